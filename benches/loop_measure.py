@@ -1,0 +1,157 @@
+"""Loop measurements"""
+
+import math
+
+import numpy as np
+
+from waveform import crossings as edge_times  # noqa: F401
+
+
+class CycleSlipError(ValueError):
+    """Raised when the output does not give exactly FCW edges per reference cycle."""
+
+    def __init__(self, message, counts):
+        super().__init__(message)
+        self.counts = counts
+
+
+def _edges(name, edges, least):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if edges.size < least:
+        raise ValueError(f"{name}: {edges.size} edges, at least {least} needed")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: edge times that are not numbers")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edge times do not increase")
+    return edges
+
+
+def _positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} must be a number") from error
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive, got {value}")
+    return value
+
+
+def _control_word(fcw):
+    value = _positive("fcw", fcw)
+    if value != round(value):
+        raise ValueError(f"fcw must be an integer, got {fcw}")
+    return int(round(value))
+
+
+def _track(fref_edges, out_edges, fcw):
+    """Raw phase of the last output edge before each reference edge, and its edge index."""
+    fref = _edges("reference edges", fref_edges, 2)
+    out = _edges("output edges", out_edges, 2)
+    fcw = _control_word(fcw)
+
+    before = np.searchsorted(out, fref, side="left") - 1
+    if before[0] < 0:
+        raise ValueError("no output edge before the first reference edge")
+
+    # Demand an output edge after the last reference edge, so a stopped record is not read as a slip.
+    if out[-1] <= fref[-1]:
+        raise ValueError("output edges end before the last reference edge")
+
+    period = np.mean(np.diff(fref)) / fcw
+    raw = out[before] - fref
+    return raw, before, period, fcw
+
+
+def phase_error_ui(fref_edges, out_edges, fcw):
+    """Phase of the output against each reference edge, in output UI.
+
+    Each value is the last output edge before the reference edge, minus that edge, over
+    the ideal period (negative when the output comes first), less the output edges
+    counted beyond FCW a cycle since the first reference edge. A cycle slip therefore
+    shows as a whole-UI step and a frequency error as a ramp. Edge times are in seconds.
+    """
+    raw, before, period, fcw = _track(fref_edges, out_edges, fcw)
+    expected = before[0] + fcw * np.arange(raw.size)
+    return raw / period - (before - expected)
+
+
+def lock_error_steps(fref_edges, out_edges, fcw, tap_ps, cycles=8):
+    """Largest phase deviation from its mean over the last cycles, in TDC steps.
+
+    Edge times are in seconds and tap_ps in ps. CycleSlipError, a ValueError, is raised
+    when any of those cycles holds other than exactly FCW output edges once the phase
+    has been unwrapped.
+    """
+    tap = _positive("tap_ps", tap_ps) * 1e-12
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles must be an integer of at least 2, got {cycles}")
+    fref = _edges("reference edges", fref_edges, cycles)
+    raw, before, period, fcw = _track(fref[-cycles:], out_edges, fcw)
+
+    # Unwrap by whole output periods, then count edges per cycle
+    theta = np.unwrap(raw * 2 * np.pi / period) * period / (2 * np.pi)
+    shift = np.round((theta - raw) / period).astype(int)
+    counts = np.diff(before) + np.diff(shift)
+    if np.any(counts != fcw):
+        raise CycleSlipError(f"output edges per reference cycle {counts.tolist()}, expected {fcw}",
+                             counts)
+
+    return float(np.max(np.abs(theta - np.mean(theta))) / tap)
+
+
+def ref_spur_dbc(out_edges, f_ref):
+    """Sideband at f_ref offset, in dBc, from the output's edge times."""
+    f_ref = _positive("f_ref", f_ref)
+    out = _edges("output edges", out_edges, 4)
+    if out[-1] - out[0] < 2 / f_ref:
+        raise ValueError(f"output edges span {out[-1] - out[0]:.4g} s, under two reference periods")
+
+    # Fit the ideal grid first, for the sinusoid's time base
+    index = np.arange(out.size, dtype=float)
+    slope, offset = np.polyfit(index, out, 1)
+    if f_ref >= 0.5 / slope:
+        raise ValueError("f_ref is above half the output frequency")
+    grid = offset + slope * index
+
+    # Fit grid and sinusoid together, which allows a record of any length
+    angle = 2 * np.pi * f_ref * grid
+    basis = np.column_stack([np.ones_like(index), index, np.cos(angle), np.sin(angle)])
+    solution, *_ = np.linalg.lstsq(basis, out - grid, rcond=None)
+    period = slope + solution[1]
+    amplitude = 2 * np.pi * math.hypot(solution[2], solution[3]) / period
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(amplitude / 2)
+
+
+def power_mw(t, i_supply, vdd, t_start, t_stop):
+    """Mean power from a supply source over a window, in mW.
+
+    i_supply is the source's current as ngspice reports it, positive from its plus node
+    through the source, so a source that delivers reads negative and its power is
+    returned positive. A source that absorbs gives a negative power.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(i_supply, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if t.size < 2:
+        raise ValueError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise ValueError("samples that are not numbers")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    vdd = _positive("vdd", vdd)
+    t_start, t_stop = float(t_start), float(t_stop)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s is not inside the record")
+
+    # Integrate the window, with its ends interpolated
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[inside], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, current)], current[inside],
+                             [np.interp(t_stop, t, current)]])
+    charge = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return -vdd * charge / (t_stop - t_start) * 1e3
