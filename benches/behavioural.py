@@ -6,7 +6,7 @@ BRIDGES = """.model to_digital adc_bridge(in_low={low} in_high={high} rise_delay
 
 
 def _bridges(vdd):
-    return BRIDGES.format(low=0.45 * vdd, high=0.55 * vdd, vdd=vdd)
+    return BRIDGES.format(low=0.5 * vdd - 1e-4, high=0.5 * vdd, vdd=vdd)
 
 
 def dco(vdd, f_top_hz, band_step_s, fine_step_s):
@@ -36,7 +36,7 @@ def tdc(vdd, tap_s, offset_s=10e-12):
              "ainput [DCO_T FREF_T] [tap_in clock] to_digital",
              f".model first d_buffer(rise_delay={offset_s:.4e} fall_delay={offset_s:.4e})",
              f".model tap d_buffer(rise_delay={tap_s:.4e} fall_delay={tap_s:.4e})",
-             ".model sampler d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12)",
+             ".model sampler d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
              "afirst tap_in tap0 first"]
     for k in range(1, 48):
         lines.append(f"atap{k} tap{k - 1} tap{k} tap")
@@ -52,13 +52,11 @@ def counter(vdd):
     ports = "VDD VSS DCO_C CKR " + " ".join(f"CNT_Q{k}" for k in range(5))
     lines = [f".subckt counter {ports} params: cwire=0.15f", _bridges(vdd),
              "ainput [DCO_C CKR] [clock sample] to_digital",
-             ".model toggle d_tff(clk_delay=12e-12 set_delay=1e-12 reset_delay=1e-12 ic=0)",
-             ".model hold d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12)",
-             "aone one tied_high",
-             ".model tied_high d_pullup"]
+             ".model toggle d_dff(clk_delay=12e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)",
+             ".model hold d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)"]
     previous = "clock"
     for k in range(5):
-        lines.append(f"abit{k} one {previous} null null bit{k} bitb{k} toggle")
+        lines.append(f"abit{k} bitb{k} {previous} null null bit{k} bitb{k} toggle")
         previous = f"bitb{k}"
     for k in range(5):
         lines.append(f"ahold{k} bit{k} sample null null q{k} qb{k} hold")
@@ -74,7 +72,7 @@ def retimer(vdd):
 ainput [FREF_R DCO_R] [data clock] to_digital
 ainvert clock clockb invert
 .model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-.model flop d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12)
+.model flop d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 afirst data clockb null null stage1 stage1b flop
 asecond stage1 clockb null null stage2 stage2b flop
 aout [stage2] [CKR] to_analog
@@ -88,10 +86,10 @@ def refbuf(vdd, skew_s=50e-12):
 ainput [FREF_IN] [fref] to_digital
 .model fast d_buffer(rise_delay=20e-12 fall_delay=20e-12)
 .model late d_buffer(rise_delay={20e-12 + skew_s:.4e} fall_delay={20e-12 + skew_s:.4e})
-alocal fref fref_l fast
-atdc fref fref_t fast
-aretime fref fref_r late
-aout [fref_l fref_t fref_r] [FREF_L FREF_T FREF_R] to_analog
+alocal fref local_d fast
+atdc fref tdc_d fast
+aretime fref retime_d late
+aout [local_d tdc_d retime_d] [FREF_L FREF_T FREF_R] to_analog
 .ends refbuf
 """
 

@@ -74,7 +74,8 @@ def deck(title, includes, vdd, fref_text, stop, cosim_library, register_file, tr
         lines.append(f"Cin_{name} {name} VSS {{0.1f*cap_scale}}")
     lines.append("")
     lines.append("* logic, cosimulated")
-    lines.append(f".model to_digital adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} "
+    # a narrow threshold band, so an edge never passes through an unknown state
+    lines.append(f".model to_digital adc_bridge(in_low={0.5 * vdd - 1e-4:.5f} in_high={0.5 * vdd:.5f} "
                  "rise_delay=1e-12 fall_delay=1e-12)")
     lines.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} t_rise=15e-12 t_fall=15e-12)")
     lines.append("acapture [" + " ".join(digital_in + ["FREF_L"]) + "] ["

@@ -71,12 +71,11 @@ def build_logic(folder):
     if build.exists():
         shutil.rmtree(build)
     build.mkdir()
-    sources = [ROOT / "benches" / "cosim" / "pll_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    for source in sources:
-        shutil.copy(source, build / (source.stem + ".v"))
-    names = ["pll_cosim.v"] + [source.stem + ".v" for source in sources[1:]]
+    # vlnggen names the library after the first .v file it is given
+    (build / "pll_cosim.v").symlink_to(ROOT / "benches" / "cosim" / "pll_cosim.sv")
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
     script = "/usr/local/share/ngspice/scripts/vlnggen"
-    arguments = ["-Wno-fatal", "--top-module", "pll_cosim"] + names
+    arguments = ["pll_cosim.v"] + sources
     log_path = build / "vlnggen.log"
     with open(log_path, "w") as handle:
         subprocess.run(["ngspice", "--", script] + arguments, cwd=build, stdout=handle,
@@ -85,6 +84,14 @@ def build_logic(folder):
     if not library.exists():
         raise RuntimeError(f"the controller did not build; see {log_path}")
     return library
+
+
+def phase_at(rows, edge):
+    """Phase error in UI of reference edge `edge`, logged by the controller one edge later."""
+    found = rows[rows[:, 0] == edge + 1]
+    if found.size == 0:
+        raise RuntimeError(f"trace has no phase sample for reference edge {edge}")
+    return found[0, 2] / PHI_SCALE
 
 
 def read_trace(path):
@@ -185,6 +192,76 @@ def choose_band(corner, cells_path, folder):
     return best, word, gain
 
 
+def run_block_deck(corner, cells_path, folder, name, body, stop, probes):
+    """One short transient of a block at the corner; returns the probed waveforms."""
+    data = f"{name}.txt"
+    text = f"""{name}
+.include {corner.header}
+.include {cells_path}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+{body}
+.tran 0.5p {stop:.4e} 0 2p
+.options method=trap
+.control
+run
+let last_time = time[length(time) - 1]
+echo "# stop_time $&last_time"
+wrdata {data} {' '.join(f'v({probe})' for probe in probes)}
+.endc
+.end
+"""
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(text)
+    ngspice(deck_path, folder, stop)
+    return waveform.read_wrdata(folder / data, probes)
+
+
+def measure_tap(corner, cells_path):
+    """Mean TDC tap from the delay line's first and last tap, rising and falling edges averaged."""
+    outputs = " ".join(f"TDC_Q{k}" for k in range(48))
+    loads = "\n".join(f"Cq{k} TDC_Q{k} VSS {{0.2f*cap_scale}}" for k in range(48))
+    body = f"""Vedge edge_source 0 pwl(0 0 100p 0 120p {{vdd}} 700p {{vdd}} 720p 0)
+Ndrive_p drive edge_source VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
+Ndrive_n drive edge_source VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Ndco_p DCO_T drive VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
+Ndco_n DCO_T drive VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Vclock FREF_T 0 0
+xtdc VDD VSS DCO_T FREF_T {outputs} tdc
+{loads}"""
+    wave = run_block_deck(corner, cells_path, corner.folder, "tdc_taps", body, 1.3e-9,
+                          ["xtdc.tap0", "xtdc.tap47"])
+    level = corner.vdd / 2
+    delays = []
+    for rising in (True, False):
+        first = waveform.crossings(wave["time"], wave["xtdc.tap0"], level, rising)
+        last = waveform.crossings(wave["time"], wave["xtdc.tap47"], level, rising)
+        if first.size != 1 or last.size != 1:
+            raise RuntimeError("tap measurement: the edge did not pass the delay line once")
+        delays.append((last[0] - first[0]) / 47)
+    return float(np.mean(delays))
+
+
+def measure_skew(corner, cells_path):
+    """FREF_R after FREF_T at the reference buffer's outputs, with the retimer and a TDC clock input as loads."""
+    body = """Vref ref_source 0 pwl(0 0 200p 0 367p {vdd} 2.2n {vdd} 2.367n 0)
+Rref ref_source FREF_IN 50
+xrefbuf VDD VSS FREF_IN FREF_L FREF_T FREF_R refbuf
+Cclock FREF_L VSS {1f*cap_scale}
+Ntdc_p tdc_clock FREF_T VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
+Ntdc_n tdc_clock FREF_T VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Ctdc tdc_clock VSS {6f*cap_scale}
+Vdco DCO_R 0 0
+xretimer VDD VSS FREF_R DCO_R CKR retimer"""
+    wave = run_block_deck(corner, cells_path, corner.folder, "refbuf_skew", body, 1.2e-9, ["FREF_T", "FREF_R"])
+    level = corner.vdd / 2
+    tdc_edge = waveform.crossings(wave["time"], wave["FREF_T"], level, True)
+    retimer_edge = waveform.crossings(wave["time"], wave["FREF_R"], level, True)
+    if tdc_edge.size != 1 or retimer_edge.size != 1:
+        raise RuntimeError("skew measurement: expected one rising edge on FREF_T and FREF_R")
+    return float(retimer_edge[0] - tdc_edge[0])
+
+
 def register_writes(preset, loop_on=True):
     integral = int(round(preset["word"] / preset["gain_lsb_per_ui"] * PHI_SCALE)) & 0xFFFFFFFF
     return [
@@ -226,7 +303,7 @@ class LoopRun:
         self.delays = delays
         folder = self.corner.folder
         last = self.first_sample + samples - 1
-        stop = self.edge_time(last + 1, delays) + 0.1e-9
+        stop = self.edge_time(last + 1, delays) + 0.3e-9
         trace = f"{self.name}_trace.txt"
         (folder / trace).unlink(missing_ok=True)
         registers = f"{self.name}_registers.txt"
@@ -252,12 +329,8 @@ class LoopRun:
 
 def report(corner, loop, rows, wave, points, stop, preset, samples):
     """Print the loop's figures from the trace and from the output's edges."""
-    phase = {int(row[0]): row[2] / PHI_SCALE for row in rows}
     cycles = list(range(loop.first_sample, loop.first_sample + samples))
-    missing = [cycle for cycle in cycles if cycle not in phase]
-    if missing:
-        raise RuntimeError(f"trace lacks phase samples for cycles {missing}")
-    sequence = np.array([phase[cycle] for cycle in cycles])
+    sequence = np.array([phase_at(rows, cycle) for cycle in cycles])
     last = cycles[-8:]
     digital_steps = float(np.max(np.abs(sequence[-8:]))) / preset["alpha_n"]
 
@@ -276,6 +349,13 @@ def report(corner, loop, rows, wave, points, stop, preset, samples):
 
     np.savetxt(corner.folder / "loop_phase.txt", np.column_stack([cycles, sequence]),
                fmt=["%d", "%.6f"], header="cycle phase_error_ui (controller trace)")
+    codes = np.array([rows[rows[:, 0] == cycle + 1][0, [1, 7, 8]] for cycle in cycles])
+    times = [loop.edge_time(cycle, loop.delays) for cycle in cycles]
+    np.savetxt(corner.folder / "loop_codes.txt", np.column_stack([times, cycles, codes]),
+               fmt=["%.6e", "%d", "%d", "%d", "%d"], header="time_s cycle gear fine band (controller trace)")
+    periods = np.diff(out_edges)
+    np.savetxt(corner.folder / "loop_output.txt", np.column_stack([out_edges[1:], 1 / periods]),
+               fmt="%.6e", header="time_s frequency_hz (CLK_OUT edges)")
     for cycle, value in zip(cycles, sequence):
         log(f"cycle {cycle - loop.first_sample + 1:2d}: phase error {value:+.4f} UI, "
             f"{value / preset['alpha_n']:+.2f} steps")
@@ -289,7 +369,7 @@ def report(corner, loop, rows, wave, points, stop, preset, samples):
     print(f"sim_stop_ns = {stop * 1e9:.2f}")
 
 
-BEHAVIOURAL_DCO = {"f_top_hz": 5.2e9, "band_step_s": 1.23e-15, "fine_step_s": 0.99e-16}
+BEHAVIOURAL_DCO = {"f_top_hz": 5.2e9, "band_step_s": 1.23e-12, "fine_step_s": 0.99e-13}
 BEHAVIOURAL_TAP_S = 8e-12
 BEHAVIOURAL_SKEW_S = 50e-12
 
@@ -364,26 +444,24 @@ def main():
     # Short run: the DCO's start phase and frequency error at the preset
     short = LoopRun(corner, cells_path, library, preset, "start")
     rows, _, _, _ = short.run({}, samples=2)
-    running = rows[rows[:, 10] == 1]
-    first = rows[rows[:, 0] == short.first_sample]
-    second = rows[rows[:, 0] == short.first_sample + 1]
-    if first.size == 0 or second.size == 0:
-        raise RuntimeError(f"start run: no phase samples at cycles {short.first_sample} and after")
-    phase_first = first[0, 2] / PHI_SCALE
-    drift = second[0, 2] / PHI_SCALE - phase_first
-    log(f"start run: first phase error {phase_first:+.3f} UI, drift {drift:+.4f} UI a cycle, "
-        f"{len(running)} running cycles logged")
+    enabled = rows[rows[:, 10] == 1]
+    if enabled.size == 0 or enabled[0, 0] != short.enable_edge:
+        found = enabled[0, 0] if enabled.size else "none"
+        raise RuntimeError(f"start run: DCO enabled at edge {found}, expected {short.enable_edge}")
+    phase_first = phase_at(rows, short.first_sample)
+    drift = phase_at(rows, short.first_sample + 1) - phase_first
+    log(f"start run: first phase error {phase_first:+.3f} UI, drift {drift:+.4f} UI a cycle")
 
-    # Reference edges: the first sample at the lock point, then a step
+    # Move the first sample to the lock point, then advance the reference by 0.65 UI
     settle = (phase_first % 1.0) * period
-    step_delay = 0.65 * period
-    delays = {cycle: settle for cycle in range(short.first_sample, short.first_sample + 400)}
-    for cycle in range(short.first_sample + 1, short.first_sample + 400):
-        delays[cycle] += step_delay
+    step_advance = 0.65 * period
+    delays = {}
+    for cycle in range(short.first_sample, short.first_sample + 400):
+        delays[cycle] = settle - (step_advance if cycle > short.first_sample else 0.0)
     correction = drift * loop_deck.F_REF / gain
     preset["word"] = int(round(word + correction))
-    log(f"main run: fine preset {preset['word']}, first edge delayed {settle * 1e12:.1f} ps, "
-        f"step {step_delay * 1e12:.1f} ps")
+    log(f"main run: fine preset {preset['word']}, first sample moved {settle * 1e12:.1f} ps, "
+        f"then the reference advanced {step_advance * 1e12:.1f} ps")
 
     loop = LoopRun(corner, cells_path, library, preset, "loop")
     rows, wave, points, stop = loop.run(delays, samples=arguments.samples)

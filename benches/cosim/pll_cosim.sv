@@ -1,0 +1,102 @@
+// PLL controller cosimulation wrapper
+
+`timescale 1ps/1ps
+
+`ifndef TRACE_FILE
+`define TRACE_FILE "loop_trace.txt"
+`endif
+
+// The pin vectors are cut into ports of at most 31 bits, because the stock vlnggen
+// shim handles neither Verilator's wide ports nor bit 31 and up. Verilator lists
+// ports narrowest type first, so d_cosim still sees din[77] down to din[0] and
+// dout[70] down to dout[0] in this order.
+module pll_cosim (
+    input  logic [15:0] din_hi,
+    input  logic [30:0] din_mid,
+    input  logic [30:0] din_lo,
+    output logic [8:0]  dout_hi,
+    output logic [30:0] dout_mid,
+    output logic [30:0] dout_lo
+);
+
+    logic [77:0] din;
+    logic [70:0] dout;
+
+    assign din                         = {din_hi, din_mid, din_lo};
+    assign {dout_hi, dout_mid, dout_lo} = dout;
+
+    // Split the pins
+    logic        fref_l;
+    // The trace reads reset as data as well, which is harmless in simulation.
+    /* verilator lint_off SYNCASYNCNET */
+    logic        rst_n;
+    /* verilator lint_on SYNCASYNCNET */
+    logic        sleep;
+    logic        reg_we;
+    logic [4:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic [47:0] tdc_q;
+    logic [4:0]  cnt_q;
+    logic        dco_en;
+    logic [6:0]  band_pins;
+    logic [62:0] fine_pins;
+
+    assign fref_l    = din[0];
+    assign rst_n     = din[1];
+    assign sleep     = din[2];
+    assign reg_we    = din[3];
+    assign reg_addr  = din[8:4];
+    assign reg_wdata = din[24:9];
+    assign tdc_q     = din[72:25];
+    assign cnt_q     = din[77:73];
+    assign dout      = {dco_en, band_pins, fine_pins};
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] reg_rdata;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    pll_ctrl u_ctrl (
+        .clk_ref   (fref_l),
+        .rst_n     (rst_n),
+        .sleep     (sleep),
+        .reg_we    (reg_we),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .tdc_q     (tdc_q),
+        .cnt_q     (cnt_q),
+        .dco_en    (dco_en),
+        .band_pins (band_pins),
+        .fine_pins (fine_pins)
+    );
+
+    // Trace every FREF_L rising edge. The sample columns hold the TDC and count word
+    // processed at this edge, and the state columns the values this edge stores.
+    integer trace;
+    integer cycle;
+
+    initial begin
+        trace = $fopen(`TRACE_FILE, "w");
+        cycle = 0;
+    end
+
+    always @(posedge fref_l) begin
+        if (trace != 0) begin
+            $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+                    cycle,
+                    u_ctrl.filter_step ? u_ctrl.gear_now : u_ctrl.gear,
+                    u_ctrl.phi_e,
+                    u_ctrl.rise_missing ? -1 : int'(u_ctrl.dt_r),
+                    u_ctrl.fall_missing ? -1 : int'(u_ctrl.dt_f),
+                    u_ctrl.edges_off,
+                    u_ctrl.loop_step ? u_ctrl.r_v_next : u_ctrl.u_phase.r_v,
+                    u_ctrl.fine_next,
+                    u_ctrl.band_next,
+                    u_ctrl.integral_next,
+                    rst_n && !sleep);
+            $fflush(trace);
+        end
+        cycle <= cycle + 1;
+    end
+
+endmodule

@@ -1,0 +1,86 @@
+#!/usr/bin/env bash
+# Controller lint, tests, synthesis check and cosimulation build
+
+set -u
+
+root="$(cd "$(dirname "$0")/.." && pwd)"
+build="${BUILD_DIR:-$root/build/rtl}"
+jobs="${JOBS:-2}"
+failed=()
+
+cd "$root"
+mkdir -p "$build"
+
+step() {
+    echo "== $1"
+}
+
+pass_or_fail() {
+    if [ "$2" -eq 0 ]; then
+        echo "PASS $1"
+    else
+        echo "FAIL $1"
+        failed+=("$1")
+    fi
+}
+
+# Lint the logic and the wrapper
+step "lint"
+verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv > "$build/lint.log" 2>&1
+pass_or_fail "lint pll_ctrl" $?
+verilator --lint-only -Wall --top-module pll_cosim benches/cosim/pll_cosim.sv rtl/*.sv >> "$build/lint.log" 2>&1
+pass_or_fail "lint pll_cosim" $?
+
+# Build and run each Verilator test
+for test in decode_test loop_test gear_test standby_test cosim_test; do
+    step "$test"
+    mkdir -p "$build/$test"
+    verilator --binary --timing -j "$jobs" --top-module "$test" -Itb \
+        '-DTRACE_FILE="cosim_trace.txt"' --Mdir "$build/$test" \
+        "tb/$test.sv" tb/dco_plant.sv benches/cosim/pll_cosim.sv rtl/*.sv \
+        > "$build/$test/build.log" 2>&1
+    status=$?
+    if [ $status -eq 0 ]; then
+        (cd "$build/$test" && "./V$test") | tee "$build/$test/run.log"
+        status=${PIPESTATUS[0]}
+    else
+        tail -20 "$build/$test/build.log"
+    fi
+    pass_or_fail "$test" $status
+done
+
+# Check for unknown outputs after reset in Icarus
+step "reset_test"
+mkdir -p "$build/reset_test"
+iverilog -g2012 -o "$build/reset_test/reset_test.vvp" -s reset_test tb/reset_test.sv rtl/*.sv \
+    > "$build/reset_test/build.log" 2>&1
+status=$?
+if [ $status -eq 0 ]; then
+    vvp -n "$build/reset_test/reset_test.vvp" | tee "$build/reset_test/run.log"
+    status=${PIPESTATUS[0]}
+fi
+pass_or_fail "reset_test" $status
+
+# Synthesise with Yosys and report the cell count
+step "yosys"
+yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl; stat" \
+    > "$build/yosys.log" 2>&1
+status=$?
+[ $status -eq 0 ] && echo "cells = $(awk '/=== pll_ctrl ===/ {top = 1} top && / cells$/ {print $1; exit}' "$build/yosys.log")"
+pass_or_fail "yosys" $status
+
+# Build the d_cosim library through vlnggen, which names it after the first .v file
+step "vlnggen"
+rm -rf "$build/pll_cosim_obj_dir" "$build/pll_cosim.so"
+ln -sf "$root/benches/cosim/pll_cosim.sv" "$build/pll_cosim.v"
+printf 'set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n' > "$build/.spiceinit"
+(cd "$build" && ngspice -- /usr/local/share/ngspice/scripts/vlnggen pll_cosim.v "$root"/rtl/*.sv \
+    > vlnggen.log 2>&1)
+[ -f "$build/pll_cosim.so" ]
+pass_or_fail "vlnggen pll_cosim.so" $?
+
+echo "failures = ${#failed[@]}"
+if [ ${#failed[@]} -ne 0 ]; then
+    printf 'failed: %s\n' "${failed[@]}"
+    exit 1
+fi
