@@ -1,0 +1,132 @@
+Reference buffer bench
+
+.param tref=4n
+.param tramp=167p
+
+* Ramp the supplies up from zero
+Vdut VDD 0 pwl(0 0 50p {vdd})
+Vbench vbench 0 pwl(0 0 50p {vdd})
+Vss VSS 0 0
+
+* Drive FREF_IN from 50 Ohm, 100 ps from 20 to 80 %
+Vref ref_source 0 pulse(0 {vdd} 500p {tramp} {tramp} {tref/2 - tramp} {tref})
+Rref ref_source FREF_IN 50
+Cref FREF_IN VSS {2f*cap_scale}
+
+Xdut VDD VSS FREF_IN FREF_L FREF_T FREF_R refbuf
+
+* Load FREF_L with the logic clock tree input
+Nlocal_p local_load FREF_L vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
+Nlocal_n local_load FREF_L VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
+Clocal FREF_L VSS {1f*cap_scale}
+Clocal_out local_load VSS {0.15f*cap_scale}
+
+* Load FREF_T with the 48 comparator clock inputs, lumped
+Ntdc_p tdc_load FREF_T vbench vbench pmos_lvt l=20n nfin=48 delvtrand=0
+Ntdc_n tdc_load FREF_T VSS VSS nmos_lvt l=20n nfin=48 delvtrand=0
+Ctdc FREF_T VSS {(48*0.15f + 5f)*cap_scale}
+Ctdc_out tdc_load VSS {48*0.15f*cap_scale}
+
+* Load FREF_R with the retimer data input
+Nretime_p retime_load FREF_R vbench vbench pmos_lvt l=20n nfin=1 delvtrand=0
+Nretime_n retime_load FREF_R VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0
+Cretime FREF_R VSS {0.5f*cap_scale}
+Cretime_out retime_load VSS {0.15f*cap_scale}
+
+.options method=trap
+.control
+set measure_log = refbuf_measure.log
+echo "# refbuf bench" > $measure_log
+let stop = 12.6n
+
+* Run the transient
+let last_time = 0
+echo "# running three reference cycles"
+tran 1p $&stop 0 1p
+let last_time = time[length(time) - 1]
+if last_time < stop - 1p
+  echo "# run stopped at $&last_time s"
+  echo "# no figures: the run stopped early"
+  quit
+end
+let supply = v(VDD)[length(time) - 1]
+let half = supply/2
+let low_level = 0.2*supply
+let high_level = 0.8*supply
+
+* Time the second and third reference cycles
+let valid = 1
+let worst_edge = 0
+let worst_fall = 0
+let skew_high = 0
+let skew_low = 1
+foreach cycle 2 3
+  let t_start = ($cycle - 1)*4n
+  let t_low = -1
+  let t_high = -1
+  let t_tdc = -1
+  let t_retime = -1
+  let t_fall_high = -1
+  let t_fall_low = -1
+  meas tran t_low when v(FREF_T)=low_level rise=1 from=t_start >> $measure_log
+  meas tran t_high when v(FREF_T)=high_level rise=1 from=t_start >> $measure_log
+  meas tran t_tdc when v(FREF_T)=half rise=1 from=t_start >> $measure_log
+  meas tran t_retime when v(FREF_R)=half rise=1 from=t_start >> $measure_log
+  meas tran t_fall_high when v(FREF_T)=high_level fall=1 from=t_start >> $measure_log
+  meas tran t_fall_low when v(FREF_T)=low_level fall=1 from=t_start >> $measure_log
+  let t_retime_low = -1
+  let t_retime_high = -1
+  meas tran t_retime_low when v(FREF_R)=low_level rise=1 from=t_start >> $measure_log
+  meas tran t_retime_high when v(FREF_R)=high_level rise=1 from=t_start >> $measure_log
+  let retime_edge_ps = (t_retime_high - t_retime_low)*1e12
+  echo "# cycle $cycle: FREF_R edge $&retime_edge_ps ps from 20 to 80 %"
+  if (t_low < 0) or (t_high < 0) or (t_tdc < 0) or (t_retime < 0) or (t_fall_high < 0) or (t_fall_low < 0)
+    echo "# cycle $cycle: an edge is missing"
+    let valid = 0
+  else
+    let edge = t_high - t_low
+    let fall = t_fall_low - t_fall_high
+    let skew = t_retime - t_tdc
+    if edge > worst_edge
+      let worst_edge = edge
+    end
+    if fall > worst_fall
+      let worst_fall = fall
+    end
+    if skew > skew_high
+      let skew_high = skew
+    end
+    if skew < skew_low
+      let skew_low = skew
+    end
+  end
+end
+
+* Average the supply power over two whole cycles
+let current = 1
+meas tran current avg i(Vdut) from=4n to=12n >> $measure_log
+if current >= 0
+  let valid = 0
+end
+let power_mw = -current*supply*1e3
+
+* Print the figures
+if valid > 0
+  let fref_t_edge_ps = worst_edge*1e12
+  let fall_ps = worst_fall*1e12
+  let skew_low_ps = skew_low*1e12
+  let skew_high_ps = skew_high*1e12
+  echo "# FREF_T falling edge $&fall_ps ps, FREF_R delay $&skew_low_ps to $&skew_high_ps ps"
+  let fref_r_delay_ps = skew_high_ps
+  if 50 - skew_low_ps > skew_high_ps - 50
+    let fref_r_delay_ps = skew_low_ps
+  end
+  echo "fref_t_edge_ps = $&fref_t_edge_ps"
+  echo "fref_r_delay_ps = $&fref_r_delay_ps"
+  echo "power_mw = $&power_mw"
+else
+  echo "# no figures: an edge or the supply current was not measured"
+end
+.endc
+
+.end
