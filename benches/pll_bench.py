@@ -60,7 +60,8 @@ def ngspice(deck_path, folder, expect_stop):
     if result.returncode != 0:
         raise RuntimeError(f"{deck_path.name}: ngspice exit {result.returncode}; see {log_path}")
     stops = re.findall(r"^# stop_time (\S+)", text, re.M)
-    if not stops or float(stops[-1]) < expect_stop * (1 - 1e-6):
+    # ngspice echoes six digits, so allow for its rounding
+    if not stops or float(stops[-1]) < expect_stop * (1 - 1e-5):
         raise RuntimeError(f"{deck_path.name}: run stopped before {expect_stop:.4g} s; see {log_path}")
     return text
 
@@ -452,16 +453,18 @@ def main():
     drift = phase_at(rows, short.first_sample + 1) - phase_first
     log(f"start run: first phase error {phase_first:+.3f} UI, drift {drift:+.4f} UI a cycle")
 
-    # Move the first sample to the lock point, then advance the reference by 0.65 UI
+    # Move the first sample to the lock point, then delay the reference by 0.55 UI. A delay
+    # walks the last rising edge from 1.15 UI back to 0.6 UI before FREF, clear of the
+    # retimer's sampling instant near 0.3 UI, where the count may be off by one.
     settle = (phase_first % 1.0) * period
-    step_advance = 0.65 * period
+    step_delay = 0.55 * period
     delays = {}
     for cycle in range(short.first_sample, short.first_sample + 400):
-        delays[cycle] = settle - (step_advance if cycle > short.first_sample else 0.0)
+        delays[cycle] = settle + (step_delay if cycle > short.first_sample else 0.0)
     correction = drift * loop_deck.F_REF / gain
     preset["word"] = int(round(word + correction))
     log(f"main run: fine preset {preset['word']}, first sample moved {settle * 1e12:.1f} ps, "
-        f"then the reference advanced {step_advance * 1e12:.1f} ps")
+        f"then the reference delayed {step_delay * 1e12:.1f} ps more")
 
     loop = LoopRun(corner, cells_path, library, preset, "loop")
     rows, wave, points, stop = loop.run(delays, samples=arguments.samples)
