@@ -109,7 +109,7 @@ Reference buffer stand-in drove half the supply
   The stand-in's digital nodes were named like its analog ports but in lower case. ngspice folds case, so each bridge drove its own input and the output sat at the bridge's unknown level. The digital nodes now carry names of their own.
 
 Operating point of the whole loop
-  The deck with the TDC on transistors stopped at the operating point with "timestep too small". The SR latches and StrongARM nodes leave nets with no DC path while the clock is low. A 10 GOhm shunt on every node (``rshunt``) lets the operating point converge and loads each net with less than 0.1 nA.
+  The deck with the TDC on transistors stopped at the operating point with "timestep too small". The SR latches and StrongARM nodes leave nets with no DC path while the clock is low. A 1 GOhm shunt on every node (``rshunt``) lets the operating point converge and loads each net with less than 1 nA. A shunt of 10 GOhm was not enough: the full loop later stopped the same way while parked, at a reference edge, with the fine switches off and their plates floating.
 
 Step through the retimer's sampling instant
   With the TDC, counter, retimer and buffers on transistors, a step made by advancing the reference 0.65 UI read one UI too many in its fifth cycle, and the integral path kept the error as a 5-step offset to the end of the run. The last rising edge walked from 0.93 UI through 0 to 0.6 UI before FREF, so it crossed 0.3 UI, where a falling edge meets the retimer's sampling instant and the count of edges to take off is uncertain. The step is now made by delaying the reference 0.55 UI, so the edge walks back from 1.15 UI to 0.6 UI and stays more than 0.1 UI clear of that instant. The rule itself is still open (second review, case 1).

@@ -73,3 +73,28 @@ Second review
      - Failing case
      - Fix
      - Covered by
+   * - 1
+     - still open
+     - At 4.5 GHz the retimer misses a falling edge that comes after FREF_T but before FREF_R, about 50 ps later, so the rule "one edge when dT_R < dT_F" takes off one edge too few and phi_E reads -0.8 UI instead of +0.2.
+     - The controller takes off two edges when alpha_N dT_R exceeds 0.5 UI minus the skew held in the ``SKEW`` register (``rtl/phase_det.sv``, decode tests in ``tb/``). The count correction toward the prediction was removed (design failure note "Count correction near the retimer").
+     - The loop bench writes ``SKEW`` from the FREF_T to FREF_R delay at the reference buffer's outputs. On transistors the retimer's sampling instant also depends on the TDC's own sampling delay (about 20 to 30 ps), the DCO_R to DCO_T skew and the flop's setup, so a count one too high was seen with the last rising edge 0.32 UI before FREF (design failure note "Step through the retimer's sampling instant"). The retimer and counter sweep that would set ``SKEW`` from simulation is not built and is listed in ``signoff/pending``.
+   * - 2
+     - fixed
+     - With one cycle of latency and an integral path charged during pull-in, a 0.5 UI step had not settled within 2 steps after 24 cycles.
+     - The integral gain of each gear is a register, and the loop bench writes zero for acquisition, since the preset codes already hold the frequency.
+     - Row ``lock_tt`` of the transistor loop at tt.
+   * - 3
+     - fixed in part
+     - At ff and FCW 12 the TDC often shows only the falling edge, and phi_E and the period estimate need both.
+     - With the rising edge missing, phi_E uses dT_F plus half a period. The period sum over cycles with both edges belongs to the alpha_N search, which is not built.
+     - The decode test in ``tb/`` with a missing rising edge. The alpha_N part is pending with ``tdc_norm``.
+   * - 4
+     - not built yet
+     - Slow drift across a band edge saturates FINE, and loss of lock fires with the band hop or before it.
+     - Saturated FINE counts toward loss of lock only after a hop has been made, or with no band left. A drift case goes into the logic bench.
+     - Pending with ``lock_detect``, the band hop and the logic bench.
+   * - 5
+     - fixed
+     - A phase offset written to make the loop bench's step moved the lock point away from 0.6 T, so lock and spur were judged at a phase the design avoids.
+     - The offset stays at zero. The bench moves the reference edge at the first sample so that it meets the lock point, then delays the following reference edges by 0.55 UI.
+     - The ``loop`` bench prints ``step_ui``, and its trace shows the first sample within one TDC step of zero.
