@@ -97,8 +97,8 @@ def deck(title, includes, vdd, fref_text, stop, cosim_library, register_file, tr
         lines.append(f"Rdrive_{name} drive_{name} {name} 2k")
     lines.append("")
     lines.append(f".tran 1p {stop:.6e} 0 {max_step:.3e}")
-    # A 10 GOhm shunt on every node lets the operating point of the latches converge
-    lines.append(".options method=trap rshunt=1e10")
+    # A 1 GOhm shunt on every node keeps floating plates and latch nodes from stalling the solver
+    lines.append(".options method=trap rshunt=1e9")
     lines.append(".control")
     lines.append("run")
     lines.append("let last_time = time[length(time) - 1]")

@@ -151,7 +151,7 @@ Nload_p tdc_in DCO_T VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
 Nload_n tdc_in DCO_T VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
 Cload tdc_in VSS {{1f*cap_scale}}
 .tran 1p {stop:.4e} 0 3p
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e9
 .control
 run
 let last_time = time[length(time) - 1]
@@ -203,7 +203,7 @@ Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
 {body}
 .tran 0.5p {stop:.4e} 0 2p
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e9
 .control
 run
 let last_time = time[length(time) - 1]
