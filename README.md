@@ -20,7 +20,28 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations (no layout is drawn) and none comes from the model, which is not built yet. Each names the run that made it. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter.
+
+| figure | specification | result | run |
+|---|---|---|---|
+| lock error, last 8 of 24 cycles, tt | at most 2 TDC steps | 1.22 steps | `benches/pll_bench.py loop`, all six blocks on transistors, tt (step 5 of `doc/loop_bringup.rst`) |
+| reference spur at 4.5 GHz, tt | below -30 dBc | -62.3 dBc | same run |
+| analog power at 4.5 GHz in lock, tt | below 32 mW with the logic | 0.64 mW | same run |
+| step after wake | 0.5 to 0.8 UI | -0.58 UI | same run |
+| DCO lowest frequency, tt | at most 3.0 GHz | 1.48 GHz (100 C), 1.65 GHz (0 C) | `signoff sim signoff/pll.toml dco --corner tt` |
+| DCO highest frequency, tt | at least 4.5 GHz | 6.32 GHz (100 C), 7.21 GHz (0 C) | same run |
+| least band overlap, tt | at least 30 % of the spacing | 64.2 % | same run |
+| fine step and range near 4.5 GHz, tt 100 C | at most 2.5 MHz, at least 120 MHz | 2.40 MHz, 141 MHz | same run |
+| TDC span, ss | at least 170 ps | 483 ps (0 C), 526 ps (100 C) | `signoff sim signoff/pll.toml tdc --corner ss` |
+| TDC coarsest step, ss | at most 20 ps | 11.9 ps (100 C) | same run |
+
+The rows at ss and ff, the model's rows (bandwidth, peaking, cold lock, relock, jitter, agreement), the logic's bench and the flow are listed in `signoff/pending` with their reasons. The plots in `doc/plots/` are the DCO tuning curves and the phase-error sequence and lock transient of the transistor loop at tt.
+
+![DCO tuning curves](doc/plots/dco_tuning_tt.png)
+
+![Phase error of the transistor loop](doc/plots/loop_phase_error_tt.png)
+
+![Lock transient of the transistor loop](doc/plots/loop_lock_transient_tt.png)
 
 ## Set-up and use
 
