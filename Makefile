@@ -32,8 +32,9 @@ signoff: $(SETUP)
 	signoff run $(CONFIG)
 
 plots: $(SETUP)
-	$(PYTHON) benches/plot_dco.py
-	$(PYTHON) benches/plot_loop.py
+	$(PYTHON) benches/plot_dco.py build/signoff/pll.sim.dco/spec/dco/tt_temp_0 --run "signoff sim dco, tt, 0.70 V, 0 C"
+	@test -n "$(TAP_PS)" || { echo "make plots: give TAP_PS, the mean TDC tap that the loop run logs" >&2; exit 1; }
+	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt --label "signoff sim loop, tt, schematic" --tap-ps $(TAP_PS)
 
 model cocotb wireload datasheet flow logic:
 	@echo "make $@: not built yet (see signoff/pending)" >&2

@@ -59,7 +59,7 @@ Other targets:
 | `make tables` | sweeps the kit's devices into gm/ID and inverter-delay tables under `tables/` and prints the ss-to-ff delay ratio |
 | `make bench B=tdc C=ss` | runs one block bench at one corner (`dco`, `tdc`, `counter`, `retimer`, `refbuf`, `outbuf`) |
 | `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
-| `make plots` | redraws the plots in `doc/plots/` from the last runs |
+| `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make bench B=dco` and `make loop` runs at tt |
 | `make model`, `make cocotb`, `make wireload`, `make datasheet` | not built yet, and fail with a message |
 
 ## Sign-off
