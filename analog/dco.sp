@@ -70,8 +70,8 @@ Cw_nstack5 nstack5 VSS {cwire*cap_scale}
 * Switches on ring1, ring3 and ring5, which park high, are pmos to VDD. Those on ring2 and ring4 are
 * nmos to VSS. An off plate then parks where it runs. With nmos on every node, the plates on the
 * high nodes started a full swing low and took over 40 cycles to recover, moving the frequency 2.7 %.
-* A bit switched off while the ring runs can be caught in the same way, so a band change
-* settles over tens of cycles.
+* A bit switched off while the ring runs is caught in the same way on a smaller scale. Bit 6
+* switched off at tt moved the period by 0.1 to 0.3 % over the next 50 cycles.
 
 * Band code inverted for the pmos switches
 Nband_p0 band0_n BAND0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ static, only holds the switch gates

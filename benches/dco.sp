@@ -268,7 +268,7 @@ Cspine spine3 0 {60f*cap_scale}
 .control
 set noaskquit
 
-* Plan and result vectors
+* Job counts and result vectors
 let bands = 128
 let fines = 64
 let band_jobs = 2*bands

@@ -144,3 +144,39 @@ Unit suffixes in ngspice control
   its edges in the wrong place. A vector made after a ``tran`` is also gone
   after the next ``reset``. The deck writes times in e-notation and keeps its
   stop time in a ``set`` variable.
+
+
+DCO
+---
+
+Slow start of the band bank
+  The first band bank switched every capacitor to VSS through an nmos. While the
+  ring is parked, the off plates on ring1, ring3 and ring5 (the nodes parked
+  high) sit a full swing below their running level. After DCO_EN rose they dipped
+  below ground, the off switches clamped them, and they took more than 40 cycles
+  to recover. At tt with every band bit off, the period grew from 144.2 to
+  148.1 ps over a 6 ns run, so every band read up to 2.7 % fast. The switches on
+  the three nodes parked high are now pmos to VDD, driven by a local inverter of
+  each band bit, and the same run holds within 0.05 % from the second cycle. The
+  fine units kept their nmos switches, because their small plates drift by less
+  than 0.01 %. A band bit switched off while the ring runs still drifts on a
+  smaller scale (bit 6 at tt, 0.1 to 0.3 % over the next 50 cycles), which the
+  loop sees after a band change and tracks with the fine bank.
+
+Fine plates named like their ports
+  The plate between a fine capacitor and its switch was first called fine0 to
+  fine62. ngspice folds case, so each plate was the same net as the FINE port
+  that drives its own switch gate. This was found while probing the plates, and
+  the plates are now finecap0 to finecap62.
+
+Bench runs that stopped with "timestep too small"
+  The first sweeps stopped in about one run of a hundred, either a few ps after
+  DCO_EN rose or at an edge of the output buffers, whenever a step of 4 to 5 ps
+  crossed a fast edge. ngspice then named an early node such as dco_en, took no
+  step of any size from that point, and failed every later run of the same
+  process at the same place. The bench now powers up from zero with uic, puts
+  breakpoints every 5 to 10 ps for 65 ps after the enable edge, caps the step at
+  a 40th of the fastest period (2.6 ps at ff and 0 C), and puts a wire capacitor
+  on every code line. DCO_EN drives a local buffer instead of the 48-fin enable
+  foot. The full sweep has since run at all six corner and temperature points
+  without a stall.
