@@ -180,3 +180,9 @@ Bench runs that stopped with "timestep too small"
   on every code line. DCO_EN drives a local buffer instead of the 48-fin enable
   foot. The full sweep has since run at all six corner and temperature points
   without a stall.
+
+DCO scan too short at the slow corner (open)
+  At ss the loop bench stops in its DCO scan with "only 2 rising edges to time". The scan deck runs 2.6 ns, and the binary search starts at mid-range bands that run near 2 GHz at ss, which leaves fewer than three timed edges after the start-up edges are skipped. The stop time must follow the slowest band being timed. Until that is done, the loop rows at ss stay in ``signoff/pending``.
+
+Start run stopped at the fast corner (open)
+  At ff the start run stops with "timestep too small" 3.1 ns into the run, just after reset is released and the controller's reset codes reach the parked DCO's switches. This is the same kind of stall as the one the 1 GOhm shunt cured at tt. Releasing reset with the preset codes, or a larger shunt conductance, are the candidates. Until then the loop rows at ff stay in ``signoff/pending``.
