@@ -20,22 +20,26 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn) and none comes from the model, which is not built yet. Each names the run that made it. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter.
+All figures are from schematic simulations (no layout is drawn) and none comes from the model, which is not built yet. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter.
 
-| figure | specification | result | run |
-|---|---|---|---|
-| lock error, last 8 of 24 cycles, tt | at most 2 TDC steps | 1.22 steps | `benches/pll_bench.py loop`, all six blocks on transistors, tt (step 5 of `doc/loop_bringup.rst`) |
-| reference spur at 4.5 GHz, tt | below -30 dBc | -62.3 dBc | same run |
-| analog power at 4.5 GHz in lock, tt | below 32 mW with the logic | 0.64 mW | same run |
-| step after wake | 0.5 to 0.8 UI | -0.58 UI | same run |
-| DCO lowest frequency, tt | at most 3.0 GHz | 1.48 GHz (100 C), 1.65 GHz (0 C) | `signoff sim signoff/pll.toml dco --corner tt` |
-| DCO highest frequency, tt | at least 4.5 GHz | 6.32 GHz (100 C), 7.21 GHz (0 C) | same run |
-| least band overlap, tt | at least 30 % of the spacing | 64.2 % | same run |
-| fine step and range near 4.5 GHz, tt 100 C | at most 2.5 MHz, at least 120 MHz | 2.40 MHz, 141 MHz | same run |
-| TDC span, ss | at least 170 ps | 483 ps (0 C), 526 ps (100 C) | `signoff sim signoff/pll.toml tdc --corner ss` |
-| TDC coarsest step, ss | at most 20 ps | 11.9 ps (100 C) | same run |
+The figures below come from one `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone (schematic, every corner at 0 and 100 C where the row asks for both).
 
-The rows at ss and ff, the model's rows (bandwidth, peaking, cold lock, relock, jitter, agreement), the logic's bench and the flow are listed in `signoff/pending` with their reasons. The plots in `doc/plots/` are the DCO tuning curves and the phase-error sequence and lock transient of the transistor loop at tt.
+| figure | specification | tt | ss | ff |
+|---|---|---|---|---|
+| lock error, last 8 of 24 cycles (loop bench) | at most 2 TDC steps | 0.78 steps | no figure (pending) | no figure (pending) |
+| reference spur at 4.5 GHz (loop bench) | below -30 dBc | -71.8 dBc | no figure (pending) | no figure (pending) |
+| analog power at 4.5 GHz in lock (loop bench) | below 32 mW with the logic | 0.64 mW | | |
+| step after wake (loop bench) | 0.5 to 0.8 UI | -0.58 UI | | |
+| DCO lowest frequency, 0 / 100 C | at most 3.0 GHz | 1.65 / 1.48 GHz | 1.08 / 0.98 GHz | 2.47 / 2.19 GHz |
+| DCO highest frequency, 0 / 100 C | at least 4.5 GHz | 7.21 / 6.32 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
+| least band overlap, 0 / 100 C | at least 30 % of the spacing | 64.2 / 64.5 % | 70.6 / 71.1 % | 58.9 / 58.7 % |
+| largest fine step near 4.5 GHz, 0 / 100 C | budget 2.5 MHz at tt | 2.10 / 2.40 MHz | 3.29 / 3.76 MHz | 1.30 / 1.48 MHz |
+| TDC span, 0 / 100 C | at least 170 ps | 365 / 397 ps | 483 / 526 ps | 290 / 315 ps |
+| TDC coarsest step, 0 / 100 C | at most 20 ps | 8.5 / 9.3 ps | 11.0 / 11.9 ps | 7.0 / 7.5 ps |
+
+The loop bench at tt ran the main closed-loop run in 41,410 time points. The bring-up of the loop, block by block, is recorded in `doc/loop_bringup.rst`.
+
+The rows at ss and ff, the model's rows (bandwidth, peaking, cold lock, relock, jitter, agreement), the logic's bench and the flow are listed in `signoff/pending` with their reasons. The plots in `doc/plots/` are the DCO tuning curves (`benches/dco.sp` at tt, 25 C) and the phase-error sequence and lock transient of the transistor loop at tt (step 5 of `doc/loop_bringup.rst`).
 
 ![DCO tuning curves](doc/plots/dco_tuning_tt.png)
 
