@@ -1,0 +1,253 @@
+"""Closed loop and its rows"""
+
+import math
+
+import control
+import numpy as np
+from scipy.optimize import brentq, minimize_scalar
+
+import params as p
+from logic import Controller
+from plant import Plant
+
+TEMP_RANGE_C = (0.0, 100.0)
+DRIFT_C = 20.0
+SEEDS = 8
+NEVER_US = 99.0
+HOLD_CYCLES = 48
+COLD_CYCLES = 420
+RELOCK_CYCLES = 140
+PARK_CYCLES = 6
+
+
+def corner_registers(corner):
+    """Registers that the benches set for a corner."""
+    return {"skew": int(round(corner.skew_taps * (1 << p.SKEW_FRAC))),
+            "flip": int(round(corner.flip_taps * (1 << p.FLIP_FRAC)))}
+
+
+class Loop:
+    """Plant and controller stepped once a reference edge."""
+
+    def __init__(self, corner, regs=None, phase_ui=0.0, temp_c=None, offset_hz=0.0):
+        self.corner = corner
+        self.period_s = 1.0 / corner.f_ref_hz
+        self.plant = Plant(corner, temp_c, phase_ui, offset_hz)
+        settings = corner_registers(corner)
+        settings.update(regs or {})
+        self.logic = Controller(corner.fine_units, settings)
+        self.cycle = 0
+        self.rows = []
+        self.samples = []
+
+    def codes(self):
+        return self.logic.band, self.logic.fine, self.logic.dco_en
+
+    def step(self, sleep=False, delay_s=0.0):
+        band, fine, enabled = self.codes()
+        sample = self.plant.edge(self.cycle * self.period_s + delay_s, band, fine, enabled)
+        row = self.logic.edge(sample, sleep)
+        self.rows.append(self.logic.trace_row(self.cycle, sample, row))
+        self.samples.append(sample)
+        self.cycle += 1
+        return row
+
+    def run(self, cycles, sleep=False):
+        for _ in range(cycles):
+            self.step(sleep)
+
+    def run_until_locked(self, limit):
+        for _ in range(limit):
+            self.step()
+            if self.logic.status.locked:
+                return True
+        return False
+
+    def tdc_step_ui(self):
+        """One mean TDC tap in UI at the running word."""
+        return self.corner.tap_mean_s() * self.logic.fcw * self.corner.f_ref_hz
+
+
+def settle_cycle(rows, start, limit_ui, hold=HOLD_CYCLES):
+    """First cycle from which phi_E stays within the limit in tracking to the end, held for a while."""
+    settled = None
+    for row in rows:
+        if row[0] < start:
+            continue
+        inside = row[1] == p.TRACK and abs(row[3]) / p.UI <= limit_ui
+        if inside and settled is None:
+            settled = row[0]
+        elif not inside:
+            settled = None
+    if settled is None or rows[-1][0] - settled + 1 < hold:
+        return None
+    return settled
+
+
+def settle_us(loop, start, corner):
+    cycle = settle_cycle(loop.rows, start, 2 * loop.tdc_step_ui())
+    if cycle is None:
+        return NEVER_US
+    return (cycle - start) / corner.f_ref_hz * 1e6
+
+
+def far_temperature(corner):
+    """Temperature 20 C from the corner's own, toward the far end of the range."""
+    low, high = TEMP_RANGE_C
+    toward = high if high - corner.temp_c >= corner.temp_c - low else low
+    return corner.temp_c + math.copysign(DRIFT_C, toward - corner.temp_c)
+
+
+def seeded_start(seed, fcw):
+    """Start phase and preset codes of one cold start."""
+    rng = np.random.default_rng(1000 * fcw + seed)
+    phase = float(rng.uniform(0, 1))
+    preset = {"band": int(rng.integers(0, p.BAND_MAX + 1)), "integral": int(rng.integers(0, 1 << 16))}
+    return phase, preset
+
+
+def cold_start(corner, fcw, seed, cycles=COLD_CYCLES):
+    phase, preset = seeded_start(seed, fcw)
+    loop = Loop(corner, phase_ui=phase)
+    loop.logic.write("fcw", fcw)
+    loop.logic.fcw = fcw
+    loop.logic.pending_fcw = None
+    for name, value in preset.items():
+        loop.logic.write(name, value)
+    loop.run(cycles)
+    return loop
+
+
+# Bandwidth with the calibrated gains
+def loop_gain(corner, loop):
+    """Loop gain against its nominal value: G, the fine gain, alpha_N and the local tap."""
+    logic = loop.logic
+    band, fine = logic.band, logic.fine
+    low, high = max(fine - 1, 0), min(fine + 1, corner.fine_units)
+    temp = loop.plant.dco.temp_c
+    slope_hz = (corner.frequency_hz(band, high, temp) - corner.frequency_hz(band, low, temp)) / (high - low)
+    fine_gain = slope_hz / corner.f_ref_hz
+    period = 1.0 / (logic.fcw * corner.f_ref_hz)
+    taps = np.asarray(corner.tap_s)
+    index = int(np.clip(np.searchsorted(taps, 0.6 * period), 2, len(taps) - 3))
+    tap = (taps[index + 2] - taps[index - 2]) / 4
+    alpha_n = p.from_fixed(logic.alpha_n, p.ALPHA_N_FRAC)
+    g = p.from_fixed(logic.g, p.G_FRAC)
+    return g * fine_gain * alpha_n * period / tap
+
+
+def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
+    """Reference-to-output phase transfer, with one cycle of latency unless told."""
+    z = control.tf([1, 0], [1], 1.0 / f_ref_hz)
+    filter_ = alpha + rho * z / (z - 1)
+    open_loop = gain * filter_ / (z ** latency * (z - 1))
+    return control.feedback(open_loop, 1)
+
+
+def bandwidth(alpha, rho, gain, f_ref_hz, latency=1):
+    """Closed-loop -3 dB frequency and peaking in dB."""
+    system = closed_loop(alpha, rho, gain, f_ref_hz, latency)
+
+    def magnitude_db(f):
+        return 20 * np.log10(abs(system(np.exp(2j * np.pi * f / f_ref_hz))))
+
+    grid = np.linspace(1e3, f_ref_hz / 2, 4001)
+    levels = np.array([magnitude_db(f) for f in grid])
+    below = np.nonzero(levels < -10 * math.log10(2))[0]
+    if below.size == 0:
+        raise ValueError("no -3 dB point below half the reference")
+    k = below[0]
+    f3 = brentq(lambda f: magnitude_db(f) + 10 * math.log10(2), grid[k - 1], grid[k], xtol=1.0)
+    top = int(np.argmax(levels))
+    low, high = grid[max(top - 1, 0)], grid[min(top + 1, len(grid) - 1)]
+    peak = -minimize_scalar(lambda f: -magnitude_db(f), bounds=(low, high), method="bounded").fun
+    return f3, max(peak, levels.max(), 0.0)
+
+
+def gear_row(gear, gain=1.0, f_ref_hz=250e6):
+    return bandwidth(p.from_fixed(gear.alpha, p.ALPHA_FRAC), p.from_fixed(gear.rho, p.RHO_FRAC), gain, f_ref_hz)
+
+
+# Rows
+def cold_lock_row(corner, log=print):
+    """Worst cold lock over every word and seed, and the loops of seed 0."""
+    worst = 0.0
+    first = {}
+    for fcw in range(p.FCW_MIN, p.FCW_MAX + 1):
+        times = []
+        for seed in range(SEEDS):
+            loop = cold_start(corner, fcw, seed)
+            times.append(settle_us(loop, 0, corner))
+            if seed == 0:
+                first[fcw] = loop
+        log(f"cold lock at FCW {fcw}: worst {max(times):.3f} us over {SEEDS} seeds")
+        worst = max(worst, max(times))
+    return worst, first
+
+
+def bandwidth_rows(corner, loops, log=print):
+    """Tracking bandwidth and peaking at every word, with the gains that calibration reached."""
+    tracking = p.GEARS[2]
+    figures = []
+    for fcw, loop in sorted(loops.items()):
+        if not loop.logic.status.locked:
+            log(f"FCW {fcw}: no lock, so no calibrated gain")
+            figures.append((0.0, 99.0))
+            continue
+        gain = loop_gain(corner, loop)
+        f3, peak = gear_row(tracking, gain, corner.f_ref_hz)
+        log(f"FCW {fcw}: loop gain {gain:.3f} of nominal, {f3 / 1e6:.2f} MHz, {peak:.2f} dB")
+        figures.append((f3 / 1e6, peak))
+    bands = [f for f, _ in figures]
+    return min(bands), max(bands), max(peak for _, peak in figures)
+
+
+def relock_row(corner, loops, log=print):
+    """Wake after a 20 C drift in standby, worst over every word."""
+    drift_to = far_temperature(corner)
+    worst = 0.0
+    for fcw, loop in sorted(loops.items()):
+        if not loop.logic.status.locked:
+            worst = max(worst, NEVER_US)
+            continue
+        loop.run(PARK_CYCLES, sleep=True)
+        loop.plant.set_temperature(drift_to)
+        start = loop.cycle
+        loop.run(RELOCK_CYCLES)
+        time = settle_us(loop, start, corner)
+        hops = loop.logic.band - loop.logic.table[fcw].band
+        log(f"relock at FCW {fcw}, {corner.temp_c:g} to {drift_to:g} C: {time:.3f} us, {hops:+d} bands")
+        worst = max(worst, time)
+        loop.plant.set_temperature(corner.temp_c)
+    return worst
+
+
+def retune_row(corner, log=print):
+    """Change to a word locked before, worst over every word."""
+    loop = Loop(corner, phase_ui=0.3)
+    words = list(range(p.FCW_MIN, p.FCW_MAX + 1))
+    for fcw in words:
+        loop.logic.write("fcw", fcw)
+        if not loop.run_until_locked(COLD_CYCLES):
+            log(f"retune: FCW {fcw} never locked")
+            return NEVER_US
+    worst = 0.0
+    for fcw in [words[0]] + words[::-1][1:]:
+        loop.logic.write("fcw", fcw)
+        start = loop.cycle
+        loop.run(RELOCK_CYCLES)
+        time = settle_us(loop, start, corner)
+        log(f"retune to FCW {fcw}: {time:.3f} us")
+        worst = max(worst, time)
+    return worst
+
+
+def rows(corner, log=print):
+    log(f"corner {corner.name} ({corner.kind}, {corner.run})")
+    cold, loops = cold_lock_row(corner, log)
+    bw_min, bw_max, peaking = bandwidth_rows(corner, loops, log)
+    relock = relock_row(corner, loops, log)
+    retune = retune_row(corner, log)
+    figures = {"bw_min_mhz": bw_min, "bw_max_mhz": bw_max, "peaking_db": float(peaking),
+               "cold_lock_us": cold, "relock_us": relock, "retune_us": retune}
+    return figures, loops

@@ -1,0 +1,99 @@
+"""Loop parameters of the controller"""
+
+from dataclasses import dataclass
+
+# Fixed-point formats (fraction bits)
+PHASE_FRAC = 16
+ALPHA_N_FRAC = 15
+ALPHA_N_BITS = 12
+G_FRAC = 6
+G_BITS = 16
+ALPHA_FRAC = 8
+RHO_FRAC = 12
+SKEW_FRAC = 2
+FLIP_FRAC = 2
+BAND_STEP_FRAC = 16
+Y_FRAC = 22
+
+UI = 1 << PHASE_FRAC
+HALF_UI = UI // 2
+REZERO_UI = 39322
+COUNTER_MODULUS = 32
+FCW_MIN = 12
+FCW_MAX = 18
+BAND_MAX = 127
+
+
+@dataclass(frozen=True)
+class Gear:
+    name: str
+    alpha: int
+    rho: int
+    length: int
+
+
+# Gears: alpha in Q0.8, rho in Q0.12, length in cycles (tracking runs on)
+GEARS = (
+    Gear("acquisition", 72, 64, 24),
+    Gear("middle", 64, 48, 12),
+    Gear("tracking", 54, 24, 0),
+)
+
+# Register reset values
+RESET = {
+    "fcw": 18,
+    "band": 64,
+    "integral": 0x4189,
+    "g": 8000,
+    "alpha_n": 1180,
+    "phase_offset": 0,
+    "skew": 16,
+    "flip": 8,
+    "gear_acq": GEARS[0].length,
+    "gear_mid": GEARS[1].length,
+    "alpha_acq": GEARS[0].alpha,
+    "alpha_mid": GEARS[1].alpha,
+    "alpha_trk": GEARS[2].alpha,
+    "rho_acq": GEARS[0].rho,
+    "rho_mid": GEARS[1].rho,
+    "rho_trk": GEARS[2].rho,
+    "lock_win": 2,
+    "loss_win": 8,
+    "band_step": 0x0800,
+    "cal_bypass": 0,
+    "loop_en": 1,
+}
+
+# Sequencer windows, in reference cycles
+SEARCH_WINDOW = 8
+COVER_WINDOW = 8
+GAIN_WINDOW = 16
+WAKE_WINDOW = 8
+NORM_WINDOW = 8
+SETTLE_CYCLES = 1
+LOCK_CYCLES = 32
+LOSS_CYCLES = 4
+SATURATED_CYCLES = 16
+HOP_CYCLES = 16
+REZERO_WAITS = 1
+
+# Gain calibration fine codes, as shares of the fine range
+GAIN_LOW_SHARE = 0.25
+GAIN_HIGH_SHARE = 0.75
+
+# Normalisation search: SAR over the top bits, then sign-LMS steps
+NORM_SAR_BITS = 10
+NORM_COARSE_STEP = 4
+NORM_FINE_STEP = 1
+
+# States of the sequencer
+PARKED, START, REZERO, SEARCH, COVER, GAIN, COUNT, TRACK, FAIL = range(9)
+STATE_NAMES = ("PARKED", "START", "REZERO", "SEARCH", "COVER", "GAIN", "COUNT", "TRACK", "FAIL")
+
+
+def to_fixed(value, frac):
+    return int(round(value * (1 << frac)))
+
+
+def from_fixed(value, frac):
+    return value / (1 << frac)

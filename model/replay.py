@@ -1,0 +1,84 @@
+"""Model replay of a transistor loop run"""
+
+import math
+
+import numpy as np
+
+import params as p
+from loop import Loop
+
+PHASE_POINTS = 256
+
+
+def first_error_ui(rows):
+    """Phase error of the first re-zeroed sample after wake, in UI."""
+    for row in rows:
+        if row[1] == p.REZERO and row[11]:
+            return row[3] / p.UI
+    return None
+
+
+def start(corner, run, phase_ui):
+    registers = dict(run.get("registers", {}))
+    registers.setdefault("cal_bypass", 1)
+    loop = Loop(corner, phase_ui=phase_ui, temp_c=run.get("temp_c"), offset_hz=run.get("offset_hz", 0.0))
+    logic = loop.logic
+    logic.fcw = run["fcw"]
+    for name, value in registers.items():
+        logic.write(name, value)
+    return loop
+
+
+def play(corner, run, phase_ui, samples):
+    loop = start(corner, run, phase_ui)
+    delays = {int(cycle): delay for cycle, delay in run.get("delays", {}).items()}
+    wake = run.get("wake_cycle", 0)
+    for cycle in range(samples):
+        loop.step(sleep=cycle < wake, delay_s=delays.get(cycle, 0.0))
+    return loop
+
+
+def start_phase(corner, run):
+    """DCO phase at wake that gives the run's first phase error."""
+    if "first_phi_ui" not in run:
+        return run.get("start_phase_ui", 0.0)
+    wanted = run["first_phi_ui"]
+    cycles = run.get("wake_cycle", 0) + 6
+    best = None
+    for phase in np.arange(PHASE_POINTS) / PHASE_POINTS:
+        found = first_error_ui(play(corner, run, float(phase), cycles).rows)
+        if found is None:
+            continue
+        miss = abs((found - wanted + 0.5) % 1.0 - 0.5) + abs(found - wanted) / 100
+        if best is None or miss < best[0]:
+            best = (miss, float(phase))
+    if best is None:
+        raise ValueError("the model never re-zeroes after wake")
+    return best[1]
+
+
+def replay(corner, run):
+    """Trace rows of the model started from the state of a transistor loop run.
+
+    run holds fcw, registers (names as in params.RESET), delays (cycle: seconds of
+    reference delay), offset_hz (DCO error seen in the start run) and samples, and may
+    hold wake_cycle, temp_c and first_phi_ui or start_phase_ui.
+    """
+    for key in ("fcw", "registers", "samples"):
+        if key not in run:
+            raise ValueError(f"replay: the run gives no {key}")
+    phase = start_phase(corner, run)
+    return play(corner, run, phase, int(run["samples"])).rows
+
+
+def model_error_pct(model_phase, transistor_phase, step_ui):
+    """RMS difference of two phase-error sequences as a share of the step, in percent."""
+    model = np.asarray(model_phase, dtype=float)
+    transistor = np.asarray(transistor_phase, dtype=float)
+    if model.shape != transistor.shape or model.ndim != 1 or model.size == 0:
+        raise ValueError(f"phase sequences of {model.shape} and {transistor.shape} samples")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise ValueError("a phase error that is not a finite number")
+    if not (math.isfinite(step_ui) and step_ui != 0):
+        raise ValueError(f"step of {step_ui} UI")
+    return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / abs(step_ui)

@@ -1,0 +1,191 @@
+"""Model loop tests: gears, rescale, calibration, rows and the run script"""
+
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import corner as corner_file
+import loop
+import params as p
+import run
+from logic import Controller, LoopFilter
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CORNER = CASES / "model_corner.json"
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return corner_file.read(CORNER)
+
+
+# Gears
+@pytest.mark.parametrize("gear, mhz, db", [(p.GEARS[0], 25.7, 1.5), (p.GEARS[1], 20.9, 1.3), (p.GEARS[2], 15.1, 0.9)])
+def test_gear_bandwidth_known_gains(gear, mhz, db):
+    f3, peak = loop.gear_row(gear)
+    print(f"{gear.name}: {f3 / 1e6:.2f} MHz, {peak:.2f} dB")
+    assert f3 / 1e6 == pytest.approx(mhz, abs=0.3)
+    assert peak == pytest.approx(db, abs=0.2)
+
+
+def test_gear_values_are_the_plan():
+    assert [(g.alpha / 256, g.rho / 4096) for g in p.GEARS] == [(9 / 32, 1 / 64), (1 / 4, 3 / 256), (27 / 128, 3 / 512)]
+
+
+def test_bandwidth_latency_and_gain():
+    """The first plan's tracking gear: 20.3 MHz with no latency, 37.5 MHz with one cycle."""
+    assert loop.bandwidth(3 / 8, 1 / 128, 1.0, 250e6, latency=0)[0] / 1e6 == pytest.approx(20.3, abs=0.3)
+    assert loop.bandwidth(3 / 8, 1 / 128, 1.0, 250e6, latency=1)[0] / 1e6 == pytest.approx(37.5, abs=0.3)
+    doubled, _ = loop.gear_row(p.GEARS[2], gain=2.0)
+    assert doubled / 1e6 > 15.1 + 3
+
+
+def test_ten_percent_gain_error_range():
+    """Tracking moves between about 12.9 and 17.6 MHz for +-10 % of loop gain."""
+    low, _ = loop.gear_row(p.GEARS[2], gain=0.9)
+    high, _ = loop.gear_row(p.GEARS[2], gain=1.1)
+    print(f"{low / 1e6:.2f} to {high / 1e6:.2f} MHz")
+    assert 12.0e6 < low < 15.1e6 < high < 18.0e6
+
+
+# Filter
+def test_rescale_leaves_tuning_word_at_gear_shift():
+    """With rho 0 and a constant error, only the rescale can hold the word as alpha drops."""
+    regs = dict(p.RESET, rho_acq=0, rho_mid=0, rho_trk=0)
+    phi = int(0.4 * p.UI)
+    g = 100 << p.G_FRAC
+    filter_ = LoopFilter(63)
+    filter_.integral = 0
+    steps = [filter_.step(phi, regs, g, cycle == 0) + (filter_.gear,) for cycle in range(40)]
+    gears = sorted({gear for _, _, gear in steps})
+    ys = [y / (1 << p.Y_FRAC) for _, y, _ in steps]
+    unscaled = (regs["alpha_acq"] - regs["alpha_trk"]) / 256 * 0.4 * 100
+    print(f"gears {gears}, control {min(ys):.3f} to {max(ys):.3f} LSB; without rescale it would move {unscaled:.2f}")
+    assert gears == [0, 1, 2]
+    assert unscaled > 2
+    assert max(ys) - min(ys) < 0.01
+
+
+def test_integral_path_and_rounding():
+    regs = dict(p.RESET)
+    filter_ = LoopFilter(63)
+    filter_.integral = 0
+    filter_.step(p.UI, regs, 64, True)
+    assert filter_.integral == p.UI * 64 // 4096
+    filter_ = LoopFilter(63)
+    filter_.integral = 0
+    filter_.step(-p.UI, regs, 64, True)
+    assert filter_.integral == -p.UI * 64 // 4096
+
+
+# Calibration and lock
+@pytest.mark.parametrize("fcw", [12, 18])
+def test_cold_lock_reaches_the_word(corner, fcw):
+    run_loop = loop.cold_start(corner, fcw, 0)
+    logic = run_loop.logic
+    frequency = corner.frequency_hz(logic.band, logic.fine)
+    true_alpha = corner.tap_mean_s() * fcw * corner.f_ref_hz * (1 << p.ALPHA_N_FRAC)
+    print(f"FCW {fcw}: band {logic.band}, fine {logic.fine}, {frequency / 1e9:.4f} GHz, "
+          f"alpha_N {logic.alpha_n} against {true_alpha:.0f}, G {logic.g}")
+    assert logic.status.locked and not logic.status.cal_fail
+    assert frequency == pytest.approx(fcw * 250e6, rel=0.01)
+    assert logic.alpha_n == pytest.approx(true_alpha, rel=0.05)
+    assert loop.loop_gain(corner, run_loop) == pytest.approx(1.0, abs=0.1)
+    assert loop.settle_us(run_loop, 0, corner) < 2.0
+
+
+def test_target_outside_the_range_sets_cal_fail(corner):
+    slow = replace(corner, period_top_s=260e-12)
+    assert slow.frequency_hz(127, 63) < 4.5e9
+    run_loop = loop.cold_start(slow, 18, 0)
+    print("state", p.STATE_NAMES[run_loop.logic.state], run_loop.logic.status)
+    assert run_loop.logic.state == p.FAIL
+    assert run_loop.logic.status.cal_fail and not run_loop.logic.status.locked
+
+
+def test_fcw_outside_range_is_refused(corner):
+    logic = Controller(corner.fine_units)
+    logic.write("fcw", 19)
+    assert logic.status.fcw_refused and logic.fcw == 18
+    logic.write("fcw", 12)
+    assert not logic.status.fcw_refused and logic.pending_fcw == 12
+
+
+def test_lock_needs_32_cycles(corner):
+    run_loop = loop.cold_start(corner, 15, 0)
+    rows = run_loop.rows
+    first_lock = next(row[0] for row in rows if row[13])
+    track = next(row[0] for row in rows if row[1] == p.TRACK) - 1
+    print("tracking from", track, "locked at", first_lock)
+    assert first_lock - track >= p.LOCK_CYCLES
+    assert all(abs(row[3]) <= 2 * run_loop.logic.alpha_n * 2 for row in rows[first_lock - p.LOCK_CYCLES:first_lock + 1])
+
+
+def test_wake_hops_the_drift(corner):
+    """A 20 C drift at FCW 18 is about 108 MHz, three band steps of about 36 MHz."""
+    run_loop = loop.cold_start(corner, 18, 0)
+    before = run_loop.logic.band
+    run_loop.run(loop.PARK_CYCLES, sleep=True)
+    run_loop.plant.set_temperature(loop.far_temperature(corner))
+    start = run_loop.cycle
+    run_loop.run(100)
+    hops = run_loop.logic.band - before
+    drift = corner.frequency_hz(before, 32) * 20 * -corner.temp_coeff_per_c
+    step = corner.frequency_hz(before + 1, 32) - corner.frequency_hz(before, 32)
+    print(f"hops {hops}, drift {drift / 1e6:.0f} MHz, band step {step / 1e6:.1f} MHz")
+    assert hops == round(drift / step)
+    assert loop.settle_us(run_loop, start, corner) < 0.4
+
+
+def test_far_temperature_both_ways(corner):
+    assert loop.far_temperature(replace(corner, temp_c=25.0)) == 45.0
+    assert loop.far_temperature(replace(corner, temp_c=100.0)) == 80.0
+    assert loop.far_temperature(replace(corner, temp_c=0.0)) == 20.0
+
+
+def test_settle_cycle_needs_hold():
+    rows = [[k, p.TRACK, 2, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0] for k in range(100)]
+    rows[30][3] = 3 * p.UI
+    assert loop.settle_cycle(rows, 0, 0.1) == 31
+    rows[90][3] = 3 * p.UI
+    assert loop.settle_cycle(rows, 0, 0.1) is None
+
+
+# Run script
+def test_run_prints_every_row(corner, capsys):
+    assert run.main([str(CORNER)]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))
+    print(figures)
+    assert set(figures) == set(run.ROWS)
+    assert 12 <= float(figures["bw_min_mhz"]) <= float(figures["bw_max_mhz"]) <= 18
+    assert float(figures["cold_lock_us"]) < 2
+
+
+def test_run_fails_on_missing_corner(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(tmp_path / "none.json")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "bw_min_mhz" not in result.stdout
+
+
+@pytest.mark.parametrize("text", ["{not json", json.dumps({"name": "x"}), ""])
+def test_run_fails_on_garbled_corner(tmp_path, text):
+    path = tmp_path / "corner.json"
+    path.write_text(text)
+    assert run.main([str(path)]) != 0
+
+
+def test_run_fails_on_bad_taps(tmp_path):
+    data = json.loads(CORNER.read_text())
+    data["tap_s"] = data["tap_s"][:40]
+    path = tmp_path / "corner.json"
+    path.write_text(json.dumps(data))
+    assert run.main([str(path)]) != 0

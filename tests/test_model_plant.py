@@ -1,0 +1,136 @@
+"""Model plant tests: DCO, TDC quantiser, counter and the edge rule"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import corner as corner_file
+import params as p
+from logic import PhaseDetector
+from plant import Dco, Plant, Tdc, decode, quantise, tdc_word
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return corner_file.read(CASES / "model_corner.json")
+
+
+def running_dco(corner, frequency_hz, phase_at_instant, instant_s):
+    """A DCO at a fixed frequency whose phase at instant_s is given."""
+    dco = Dco(corner)
+    dco.advance(0.0, frequency_hz)
+    dco.phase_ui = phase_at_instant - frequency_hz * instant_s
+    dco.previous = (-1e-9, dco.phase_ui - frequency_hz * 1e-9, frequency_hz)
+    return dco
+
+
+def test_stand_in_corner_says_so(corner):
+    print("corner", corner.name, corner.kind)
+    assert corner.kind == "stand-in"
+    assert "stand-in" in corner.run
+
+
+def test_frequency_follows_codes(corner):
+    print("band 0 to 127 at fine 0 and 63")
+    assert corner.frequency_hz(127, 63) == pytest.approx(1 / 154e-12)
+    assert corner.frequency_hz(0, 0) < 3.0e9 < 4.5e9 < corner.frequency_hz(127, 0)
+    assert corner.frequency_hz(65, 32) > corner.frequency_hz(64, 32) > corner.frequency_hz(64, 31)
+
+
+def test_quantiser_known_taps(corner):
+    """Last rise 100 ps and last fall 211.1 ps before the instant, at 4.5 GHz."""
+    tdc = Tdc(corner)
+    instant = tdc.offset_s
+    period = 1 / 4.5e9
+    dco = running_dco(corner, 4.5e9, 100e-12 / period, instant)
+    dt_r, dt_f = tdc.edges(dco, 0.0)
+    print("dT_R", dt_r, "dT_F", dt_f)
+
+    # Taps lie at 8 ps steps from 0, with tap 3 (and every fourth) 0.5 ps late
+    assert dt_r == 13
+    assert dt_f == 27
+    sample = tdc.sample(dco, 0.0)
+    assert (sample.dt_r, sample.dt_f) == (13, 27)
+    assert not sample.rise_missing and not sample.fall_missing
+
+
+def test_quantiser_catches_swapped_edge_and_factor_of_two(corner):
+    tdc = Tdc(corner)
+    dco = running_dco(corner, 4.5e9, 100e-12 * 4.5e9, tdc.offset_s)
+    dt_r, dt_f = tdc.edges(dco, 0.0)
+    assert (dt_f, dt_r) != (13, 27)
+    assert quantise(100e-12, 2 * np.asarray(corner.tap_s)) != 13
+    assert quantise(100e-12, np.asarray(corner.tap_s)) == 13
+
+
+def test_word_and_decode_agree_over_a_period(corner):
+    tdc = Tdc(corner)
+    for frequency in (3.0e9, 4.5e9):
+        for phase in np.linspace(0, 1, 97, endpoint=False):
+            dco = running_dco(corner, frequency, 7 + phase, tdc.offset_s)
+            sample = tdc.sample(dco, 0.0)
+            dt_r, dt_f = tdc.edges(dco, 0.0)
+            assert (None if sample.rise_missing else sample.dt_r) == dt_r
+            assert (None if sample.fall_missing else sample.dt_f) == dt_f
+
+
+def test_decode_suppresses_a_bubble():
+    levels = [1] * 10 + [0] * 14 + [1] * 24
+    clean = decode(tdc_word(levels))
+    levels[5] = 0
+    print("decode", clean, decode(tdc_word(levels)))
+    assert clean == (10, 24, False, False)
+    assert decode(tdc_word(levels)) == clean
+
+
+def test_decode_names_missing_edges():
+    assert decode(tdc_word([1] * 48)) == (0, 0, True, True)
+    assert decode(tdc_word([0] * 20 + [1] * 28)) == (0, 20, True, False)
+
+
+def test_parked_dco_holds_count_and_shows_no_edge(corner):
+    plant = Plant(corner, phase_ui=0.25)
+    sample = plant.edge(0.0, 64, 32, False)
+    assert sample.rise_missing and sample.fall_missing
+    again = plant.edge(4e-9, 64, 32, False)
+    assert again.count == sample.count
+
+
+def count_sweep(corner, fcw, skew_taps):
+    """Count errors of the edge rule inside and outside the flip window over one DCO period."""
+    tdc = Tdc(corner)
+    detector = PhaseDetector()
+    period = 1 / (fcw * corner.f_ref_hz)
+    alpha_n = round(corner.tap_mean_s() / period * (1 << p.ALPHA_N_FRAC))
+    skew = round(skew_taps * 4)
+    flip = round(corner.flip_taps * 4)
+    inside = outside = 0
+    for phase in np.linspace(0, 1, 400, endpoint=False):
+        dco = running_dco(corner, fcw * corner.f_ref_hz, 40 + phase, tdc.offset_s)
+        sample = tdc.sample(dco, 0.0)
+        fraction = detector.fraction(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
+        edges_off, untrusted = detector.edge_rule(fraction, alpha_n, skew, flip)
+        wrong = (sample.count - edges_off - math.floor(sample.phase_ui)) % 32 != 0
+        if wrong and untrusted:
+            inside += 1
+        elif wrong:
+            outside += 1
+    return inside, outside
+
+
+@pytest.mark.parametrize("fcw", [12, 18])
+def test_edge_rule_has_no_count_error_outside_the_flip(corner, fcw):
+    inside, outside = count_sweep(corner, fcw, corner.skew_taps)
+    print(f"FCW {fcw}: {inside} wrong counts inside the window, {outside} outside")
+    assert outside == 0
+
+
+@pytest.mark.parametrize("fcw", [12, 18])
+def test_edge_rule_with_a_wrong_skew_miscounts(corner, fcw):
+    _, outside = count_sweep(corner, fcw, corner.skew_taps + 3)
+    print(f"FCW {fcw}, SKEW 3 taps off: {outside} wrong counts outside the window")
+    assert outside > 0
