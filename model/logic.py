@@ -31,25 +31,31 @@ class PhaseDetector:
         self.phi_last = 0
         self.phi_before = 0
 
-    def fraction(self, dt_r, dt_f, rise_missing, fall_missing, alpha_n):
-        """Time since the last rising edge in Q.16 UI."""
+    def fraction_q18(self, dt_r, dt_f, rise_missing, fall_missing, alpha_n):
+        """Time since the last rising edge in Q.18 UI, where alpha_N times taps in Q.3 is exact."""
         if not rise_missing:
-            return (alpha_n * dt_r) << 1
+            return alpha_n * (dt_r << 3)
         if not fall_missing:
-            return ((alpha_n * dt_f) << 1) + p.HALF_UI
+            return alpha_n * (dt_f << 3) + (p.HALF_UI << 2)
         return 0
 
-    def edge_rule(self, fraction, alpha_n, skew, flip):
+    def fraction(self, dt_r, dt_f, rise_missing, fall_missing, alpha_n):
+        """Time since the last rising edge in Q.16 UI."""
+        return self.fraction_q18(dt_r, dt_f, rise_missing, fall_missing, alpha_n) >> 2
+
+    def edge_rule(self, rise_q18, alpha_n, skew, flip):
         """Edges to take off the count, and whether the sample lies in the flip window."""
-        retime = fraction + ((alpha_n * skew) >> 1)
-        edges_off = 2 if retime > p.HALF_UI else 1
-        window = (alpha_n * (8 + flip)) >> 2
-        return edges_off, abs(retime - p.HALF_UI) < window
+        half = p.HALF_UI << 2
+        retime = rise_q18 + alpha_n * (skew << 1)
+        window = alpha_n * (8 + flip)
+        edges_off = 2 if retime > half else 1
+        return edges_off, abs(retime - half) <= window
 
     def step(self, sample, alpha_n, skew, flip, fcw, phase_offset, rezero, commit=True):
         """Phase error of one sample, and the state it leaves."""
-        r = self.fraction(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
-        edges_off, untrusted = self.edge_rule(r, alpha_n, skew, flip)
+        rise_q18 = self.fraction_q18(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
+        r = rise_q18 >> 2
+        edges_off, untrusted = self.edge_rule(rise_q18, alpha_n, skew, flip)
         count_delta = (sample.count - self.count_last) % p.COUNTER_MODULUS
         if rezero:
             r_v = (sample.count - edges_off) & 0xFFFF
@@ -68,7 +74,8 @@ class PhaseDetector:
         if commit:
             self.r_r, self.r_v = r_r, r_v
             self.count_last, self.off_last = sample.count, edges_off
-            self.phi_before, self.phi_last = self.phi_last, phi
+            self.phi_before = phi if rezero else self.phi_last
+            self.phi_last = phi
         return result
 
 
@@ -140,11 +147,11 @@ class LoopFilter:
         return self.fine_of(self.integral, g)[0]
 
     def integral_saturates(self, g):
-        """Whether the integral alone holds FINE beyond a limit."""
+        """Whether the integral alone holds FINE at a limit."""
         y = shift_round(g * saturate(self.integral, -(1 << 24), (1 << 24) - 1), p.Y_FRAC)
-        if y < 0:
+        if y <= 0:
             return -1
-        if y > self.fine_max:
+        if y >= self.fine_max:
             return 1
         return 0
 
@@ -334,7 +341,6 @@ class Controller:
             # Wait for the next sample, because a re-zero on a wrong count would keep it. The
             # wait is bounded: a DCO already at its frequency stays in the window.
             self.rezero_waits += 1
-            self.sample_phase(sample, False)
             row.update(phi=self.phase.phi_last, edges_off=result.edges_off)
             return
         result = self.sample_phase(sample, rezero)
@@ -610,8 +616,12 @@ class Controller:
         self.hop_run = 0
 
     def trace_row(self, cycle, sample, row):
-        """One line of the 14-column trace."""
-        return [cycle, row["state"], row["gear"], row["phi"],
+        """One line of the 14-column trace.
+
+        The logic processes the sample of reference edge k at FREF_L edge k + 1, where
+        its codes leave, so the line carries cycle k + 1.
+        """
+        return [cycle + 1, row["state"], row["gear"], row["phi"],
                 -1 if sample.rise_missing else sample.dt_r, -1 if sample.fall_missing else sample.dt_f,
                 row.get("edges_off", 1), row["r_v"], row["fine"], row["band"], row["integral"],
                 row["enable"], row["replaced"], row["locked"]]

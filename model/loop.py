@@ -69,17 +69,23 @@ class Loop:
 
 
 def settle_cycle(rows, start, limit_ui, hold=HOLD_CYCLES):
-    """First cycle from which phi_E stays within the limit in tracking to the end, held for a while."""
+    """First sample from which phi_E stays within the limit in tracking to the end, held for a while.
+
+    A trace line of cycle k + 1 carries the sample of reference edge k.
+    """
     settled = None
+    last = None
     for row in rows:
-        if row[0] < start:
+        sample = row[0] - 1
+        if sample < start:
             continue
+        last = sample
         inside = row[1] == p.TRACK and abs(row[3]) / p.UI <= limit_ui
         if inside and settled is None:
-            settled = row[0]
+            settled = sample
         elif not inside:
             settled = None
-    if settled is None or rows[-1][0] - settled + 1 < hold:
+    if settled is None or last - settled + 1 < hold:
         return None
     return settled
 

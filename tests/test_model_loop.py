@@ -110,6 +110,28 @@ def test_target_outside_the_range_sets_cal_fail(corner):
     assert run_loop.logic.status.cal_fail and not run_loop.logic.status.locked
 
 
+def test_target_at_the_top_of_the_range_locks(corner):
+    """FCW 18 reachable only in the two fastest bands."""
+    top = replace(corner, period_top_s=1 / 4.56e9)
+    assert top.frequency_hz(125, 63) < 4.5e9 < top.frequency_hz(127, 63)
+    run_loop = loop.cold_start(top, 18, 0)
+    logic = run_loop.logic
+    print("band", logic.band, "fine", logic.fine, logic.status)
+    assert logic.status.locked and not logic.status.cal_fail
+    assert logic.band >= 126
+
+
+def test_target_at_the_bottom_of_the_range_locks(corner):
+    """FCW 12 reachable only in the two slowest bands."""
+    low = replace(corner, band_bit_s=[bit * 0.80002 for bit in corner.band_bit_s])
+    assert low.frequency_hz(0, 0) < 3.0e9 < low.frequency_hz(2, 0)
+    run_loop = loop.cold_start(low, 12, 0)
+    logic = run_loop.logic
+    print("band", logic.band, "fine", logic.fine, logic.status)
+    assert logic.status.locked and not logic.status.cal_fail
+    assert logic.band <= 1
+
+
 def test_fcw_outside_range_is_refused(corner):
     logic = Controller(corner.fine_units)
     logic.write("fcw", 19)
@@ -125,7 +147,7 @@ def test_lock_needs_32_cycles(corner):
     track = next(row[0] for row in rows if row[1] == p.TRACK) - 1
     print("tracking from", track, "locked at", first_lock)
     assert first_lock - track >= p.LOCK_CYCLES
-    assert all(abs(row[3]) <= 2 * run_loop.logic.alpha_n * 2 for row in rows[first_lock - p.LOCK_CYCLES:first_lock + 1])
+    assert all(abs(row[3]) <= 2 * run_loop.logic.alpha_n * 2 for row in rows[first_lock - p.LOCK_CYCLES - 1:first_lock])
 
 
 def test_wake_hops_the_drift(corner):
@@ -151,10 +173,11 @@ def test_far_temperature_both_ways(corner):
 
 
 def test_settle_cycle_needs_hold():
-    rows = [[k, p.TRACK, 2, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0] for k in range(100)]
+    rows = [[k + 1, p.TRACK, 2, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0] for k in range(100)]
     rows[30][3] = 3 * p.UI
     assert loop.settle_cycle(rows, 0, 0.1) == 31
-    rows[90][3] = 3 * p.UI
+    assert loop.settle_cycle(rows, 40, 0.1) == 40
+    rows[90][3] = -3 * p.UI
     assert loop.settle_cycle(rows, 0, 0.1) is None
 
 

@@ -112,8 +112,8 @@ def count_sweep(corner, fcw, skew_taps):
     for phase in np.linspace(0, 1, 400, endpoint=False):
         dco = running_dco(corner, fcw * corner.f_ref_hz, 40 + phase, tdc.offset_s)
         sample = tdc.sample(dco, 0.0)
-        fraction = detector.fraction(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
-        edges_off, untrusted = detector.edge_rule(fraction, alpha_n, skew, flip)
+        rise = detector.fraction_q18(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
+        edges_off, untrusted = detector.edge_rule(rise, alpha_n, skew, flip)
         wrong = (sample.count - edges_off - math.floor(sample.phase_ui)) % 32 != 0
         if wrong and untrusted:
             inside += 1
