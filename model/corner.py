@@ -43,6 +43,9 @@ class Corner:
 
     f_ref_hz: float = 250e6
 
+    # Share of the DCO period that DCO_T spends high
+    duty_cycle: float = 0.5
+
     def fine_unit_s(self, period_s):
         """Period added by one fine unit, interpolated in the period of the band."""
         points = sorted(self.fine_unit_points)
@@ -93,6 +96,8 @@ class Corner:
             problems.append("periods must be positive")
         if self.fine_units < 1:
             problems.append("no fine units")
+        if not (isinstance(self.duty_cycle, (int, float)) and 0.3 < self.duty_cycle < 0.7):
+            problems.append(f"duty cycle {self.duty_cycle} outside 0.3 to 0.7")
         if problems:
             raise ValueError("corner parameters: " + "; ".join(problems))
         return self

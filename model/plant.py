@@ -60,6 +60,7 @@ class Dco:
 
     def __init__(self, corner, temp_c=None, phase_ui=0.0, offset_hz=0.0):
         self.corner = corner
+        self.duty = corner.duty_cycle
         self.temp_c = corner.temp_c if temp_c is None else temp_c
         self.offset_hz = offset_hz
         self.time_s = 0.0
@@ -89,7 +90,7 @@ class Dco:
     def last_edge_s(self, time_s, rising):
         """Time from the last rising (or falling) edge before time_s to time_s, None if parked."""
         phase = self.phase_at(time_s)
-        edge = math.floor(phase) if rising else math.floor(phase - 0.5) + 0.5
+        edge = math.floor(phase) if rising else math.floor(phase - self.duty) + self.duty
         if time_s >= self.time_s and self.frequency_hz > 0 and edge >= self.phase_ui:
             return (phase - edge) / self.frequency_hz
 
@@ -109,7 +110,9 @@ class Tdc:
     measured that instant gets the one its SKEW implies.
     """
 
-    def __init__(self, corner):
+    def __init__(self, corner, seed=0):
+        self.random = np.random.default_rng(seed)
+        self.flip_taps = corner.flip_taps
         self.tap_s = np.asarray(corner.tap_s, dtype=float)
         self.offset_s = corner.tdc_offset_s + (self.tap_s[0] + self.tap_s[1]) / 2
         self.retimer_s = corner.retimer_instant_s or self.instant_from_skew(corner)
@@ -123,15 +126,23 @@ class Tdc:
         """DCO_T level seen by each tap at the sampling instant."""
         instant = reference_s + self.offset_s
         phases = np.array([dco.phase_at(instant - delay) for delay in self.tap_s])
-        return (np.floor(phases * 2).astype(int) % 2) == 0
+        return (phases - np.floor(phases)) < dco.duty
 
     def counter(self, dco, reference_s):
         """Count at CKR, the second falling edge after the retimer's instant, or the held count."""
         if dco.frequency_hz <= 0:
             return self.count
-        phase = dco.phase_at(reference_s + self.retimer_s)
-        self.count = (math.floor(phase - 0.5) + 2) % (1 << COUNTER_BITS)
+        phase = dco.phase_at(reference_s + self.retimer_s) - dco.duty
+
+        # Resolve a falling edge inside the flip either way, at random
+        nearest = round(phase)
+        if abs(phase - nearest) / self.tap_mean_ui(dco) < self.flip_taps / 2:
+            phase = nearest + (0.25 if self.random.random() < 0.5 else -0.25)
+        self.count = (math.floor(phase) + 2) % (1 << COUNTER_BITS)
         return self.count
+
+    def tap_mean_ui(self, dco):
+        return (self.tap_s[-1] - self.tap_s[0]) / (len(self.tap_s) - 1) * dco.frequency_hz
 
     def sample(self, dco, reference_s):
         word = tdc_word(self.levels(dco, reference_s))
@@ -152,15 +163,20 @@ class Tdc:
 class Plant:
     """The analog side of the loop: DCO, taps, counter and retimer."""
 
-    def __init__(self, corner, temp_c=None, phase_ui=0.0, offset_hz=0.0):
+    def __init__(self, corner, temp_c=None, phase_ui=0.0, offset_hz=0.0, seed=0):
         self.corner = corner
         self.dco = Dco(corner, temp_c, phase_ui, offset_hz)
-        self.tdc = Tdc(corner)
+        self.tdc = Tdc(corner, seed)
 
     def edge(self, reference_s, band, fine, enabled):
         """Switch to new codes at a reference edge and sample the DCO there."""
         self.dco.advance(reference_s, self.dco.frequency(band, fine, enabled))
         return self.tdc.sample(self.dco, reference_s)
+
+    def outputs(self, reference_s, band, fine, enabled):
+        """TDC_Q and CNT_Q for the edge, as a logic testbench drives them."""
+        sample = self.edge(reference_s, band, fine, enabled)
+        return sample.word, sample.count
 
     def set_temperature(self, temp_c):
         self.dco.temp_c = temp_c

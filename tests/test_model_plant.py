@@ -1,6 +1,7 @@
 """Model plant tests: DCO, TDC quantiser, counter and the edge rule"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -67,7 +68,9 @@ def test_quantiser_catches_swapped_edge_and_factor_of_two(corner):
     assert quantise(100e-12, np.asarray(corner.tap_s)) == 13
 
 
-def test_word_and_decode_agree_over_a_period(corner):
+@pytest.mark.parametrize("duty", [0.5, 0.47])
+def test_word_and_decode_agree_over_a_period(corner, duty):
+    corner = replace(corner, duty_cycle=duty)
     tdc = Tdc(corner)
     for frequency in (3.0e9, 4.5e9):
         for phase in np.linspace(0, 1, 97, endpoint=False):
@@ -76,6 +79,26 @@ def test_word_and_decode_agree_over_a_period(corner):
             dt_r, dt_f = tdc.edges(dco, 0.0)
             assert (None if sample.rise_missing else sample.dt_r) == dt_r
             assert (None if sample.fall_missing else sample.dt_f) == dt_f
+
+
+def test_duty_cycle_moves_the_falling_edge(corner):
+    """At 4.5 GHz and 47 % duty the fall comes 6.7 ps sooner after the rise, so 6.7 ps longer before the instant."""
+    tdc = Tdc(corner)
+    dt_half = tdc.edges(running_dco(corner, 4.5e9, 100e-12 * 4.5e9, tdc.offset_s), 0.0)
+    short = replace(corner, duty_cycle=0.47)
+    dt_short = Tdc(short).edges(running_dco(short, 4.5e9, 100e-12 * 4.5e9, tdc.offset_s), 0.0)
+    print("50 %", dt_half, "47 %", dt_short)
+    assert dt_half == (13, 27)
+    assert dt_short == (13, 28)
+
+
+def test_corner_refuses_a_wild_duty_cycle(corner, tmp_path):
+    path = tmp_path / "corner.json"
+    corner_file.write(corner, path)
+    text = path.read_text().replace('"duty_cycle": 0.5', '"duty_cycle": 0.9')
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        corner_file.read(path)
 
 
 def test_decode_suppresses_a_bubble():
