@@ -1,6 +1,6 @@
 """Controller in the logic's fixed-point formats"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import params as p
 
@@ -224,11 +224,6 @@ class Status:
     replaced: int = 0
 
 
-@dataclass
-class Trace:
-    rows: list = field(default_factory=list)
-
-
 class Controller:
     """The sequencer and every algorithm behind it, one reference edge at a time."""
 
@@ -252,7 +247,6 @@ class Controller:
         self.band_step = self.regs["band_step"]
         self.dco_en = False
         self.fcw = self.regs["fcw"]
-        self.calibrated_fcw = None
         self.pending_fcw = None
         self.rezero_wanted = False
         self.rezero_waits = 0
@@ -291,6 +285,27 @@ class Controller:
         elif name == "band_step":
             self.band_step = value
 
+    def write_register(self, name, value):
+        """A write through the register port, by the name in the register map."""
+        name = name.upper()
+        if name == "CTRL":
+            for bit, field in enumerate(("loop_en", "fine_ovr", "cal_bypass")):
+                self.regs[field] = value >> bit & 1
+            if value >> 3 & 1:
+                self.write("cal_clear", 1)
+        elif name in ("I_LO", "I_HI"):
+            shift = 0 if name == "I_LO" else 16
+            integral = (self.filter.integral & ~(0xFFFF << shift)) | (value & 0xFFFF) << shift
+            self.write("integral", integral)
+        elif name == "ALPHA_AM":
+            self.regs["alpha_acq"], self.regs["alpha_mid"] = value & 0xFF, value >> 8 & 0xFF
+        elif name == "LOCK_WIN":
+            self.regs["lock_win"], self.regs["loss_win"] = value & 0xFF, value >> 8 & 0xFF
+        elif name in p.REGISTERS:
+            self.write(p.REGISTERS[name], value)
+        else:
+            raise ValueError(f"no register {name}")
+
     @property
     def alpha_n(self):
         return self.norm.alpha_n
@@ -312,6 +327,7 @@ class Controller:
             self.dco_en = True
             self.state = p.START
         elif self.state == p.START:
+            self.status.replaced = 0
             self.state = p.REZERO
             self.rezero_wanted = True
             self.next_state = None

@@ -64,6 +64,14 @@ RESET = {
     "loop_en": 1,
 }
 
+# Register names of the map against the controller's own
+REGISTERS = {
+    "FCW": "fcw", "BAND": "band", "FINE_SET": "fine_set", "G": "g", "ALPHA_N": "alpha_n",
+    "PHASE_OFFSET": "phase_offset", "SKEW": "skew", "FLIP": "flip", "GEAR_ACQ": "gear_acq",
+    "GEAR_MID": "gear_mid", "ALPHA_TRK": "alpha_trk", "RHO_ACQ": "rho_acq", "RHO_MID": "rho_mid",
+    "RHO_TRK": "rho_trk", "BAND_STEP": "band_step",
+}
+
 # Sequencer windows, in reference cycles
 SEARCH_WINDOW = 8
 COVER_WINDOW = 8

@@ -20,12 +20,16 @@ def first_error_ui(rows):
 
 def start(corner, run, phase_ui):
     registers = dict(run.get("registers", {}))
-    registers.setdefault("cal_bypass", 1)
+    if not any(name.upper() == "CTRL" for name in registers):
+        registers["cal_bypass"] = 1
     loop = Loop(corner, phase_ui=phase_ui, temp_c=run.get("temp_c"), offset_hz=run.get("offset_hz", 0.0))
     logic = loop.logic
     logic.fcw = run["fcw"]
     for name, value in registers.items():
-        logic.write(name, value)
+        if name.upper() in p.REGISTERS or name.upper() in ("CTRL", "I_LO", "I_HI", "ALPHA_AM", "LOCK_WIN"):
+            logic.write_register(name, value)
+        else:
+            logic.write(name, value)
     return loop
 
 
@@ -60,9 +64,11 @@ def start_phase(corner, run):
 def replay(corner, run):
     """Trace rows of the model started from the state of a transistor loop run.
 
-    run holds fcw, registers (names as in params.RESET), delays (cycle: seconds of
-    reference delay), offset_hz (DCO error seen in the start run) and samples, and may
-    hold wake_cycle, temp_c and first_phi_ui or start_phase_ui.
+    run holds fcw, registers (by the register map's names, such as BAND, I_LO, I_HI, G and
+    GEAR_ACQ, or the model's own, such as integral), delays (reference edge: seconds of
+    delay), offset_hz (DCO error seen in the start run) and samples, the number of trace
+    lines. It may hold wake_cycle (first edge with SLEEP low), temp_c, and first_phi_ui or
+    start_phase_ui.
     """
     for key in ("fcw", "registers", "samples"):
         if key not in run:

@@ -140,6 +140,21 @@ def test_fcw_outside_range_is_refused(corner):
     assert not logic.status.fcw_refused and logic.pending_fcw == 12
 
 
+def test_register_port_names(corner):
+    logic = Controller(corner.fine_units)
+    logic.write_register("I_LO", 0x1234)
+    logic.write_register("I_HI", 0xFFFF)
+    assert logic.filter.integral == -0x10000 + 0x1234
+    logic.write_register("ALPHA_AM", 0x4048)
+    assert (logic.regs["alpha_acq"], logic.regs["alpha_mid"]) == (0x48, 0x40)
+    logic.write_register("CTRL", 0b0100)
+    assert (logic.regs["loop_en"], logic.regs["fine_ovr"], logic.regs["cal_bypass"]) == (0, 0, 1)
+    logic.write_register("LOCK_WIN", 0x0803)
+    assert (logic.regs["lock_win"], logic.regs["loss_win"]) == (3, 8)
+    with pytest.raises(ValueError):
+        logic.write_register("NO_SUCH", 1)
+
+
 def test_lock_needs_32_cycles(corner):
     run_loop = loop.cold_start(corner, 15, 0)
     rows = run_loop.rows

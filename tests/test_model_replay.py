@@ -85,3 +85,14 @@ def test_replay_follows_a_reference_step(corner):
 def test_replay_needs_its_fields(corner):
     with pytest.raises(ValueError):
         replay(corner, {"fcw": 18, "samples": 10})
+
+
+def test_replay_takes_register_map_names(corner):
+    state = locked_state(corner)
+    by_map = {"CTRL": 0b0101, "BAND": state["band"], "I_LO": state["integral"] & 0xFFFF,
+              "I_HI": state["integral"] >> 16 & 0xFFFF, "G": state["g"], "ALPHA_N": state["alpha_n"],
+              "GEAR_ACQ": 8, "GEAR_MID": 4, "RHO_ACQ": 0}
+    base = {"fcw": 18, "offset_hz": 1e6, "samples": 30, "start_phase_ui": 0.4, "delays": {}}
+    ours = replay(corner, dict(base, registers=state))
+    theirs = replay(corner, dict(base, registers=by_map))
+    assert [row[3] for row in ours] == [row[3] for row in theirs]
