@@ -131,11 +131,11 @@ class LoopFilter:
         phi_in = saturate(phi, -(1 << 23), (1 << 23) - 1)
 
         # Integrate, and rescale at a gear shift so that the control holds
-        integral_add = shift_round(rho * phi_in, 12)
-        rescale_add = shift_round((alpha_old - alpha) * phi_in, 8)
+        integral_add = shift_round(rho * phi_in, p.RHO_FRAC)
+        rescale_add = shift_round((alpha_old - alpha) * phi_in, p.ALPHA_FRAC)
         integral = saturate(self.integral + integral_add + rescale_add, -(1 << 31), (1 << 31) - 1)
 
-        control = ((alpha * phi_in) + (integral << 8) + 128) >> 8
+        control = shift_round(alpha * phi_in + (integral << p.ALPHA_FRAC), p.ALPHA_FRAC)
         fine, y = self.fine_of(control, g)
 
         self.integral = integral
@@ -188,7 +188,7 @@ class Normaliser:
         if self.cycles < p.NORM_WINDOW:
             return
 
-        # Sign test: alpha_N times T_D against one UI a valid sample
+        # Compare alpha_N times T_D with one UI for every sample that had both edges
         too_big = self.alpha_n * self.sum_td > (self.valid << p.ALPHA_N_FRAC)
         lowest = p.ALPHA_N_BITS - p.NORM_SAR_BITS
         if self.bit is not None and self.valid:
@@ -607,6 +607,7 @@ class Controller:
                 if gained == (p.LOCK_CYCLES * self.fcw) & 0xFFFF and not self.status.locked:
                     self.status.locked = True
                     self.status.lost = False
+                    self.norm.step_size = p.NORM_FINE_STEP
                     self.table[self.fcw] = CalEntry(self.band, self.filter.integral, self.g,
                                                     self.alpha_n, self.band_step)
                 self.lock_start = result.r_v
