@@ -14,6 +14,7 @@ TEMP_RANGE_C = (0.0, 100.0)
 DRIFT_C = 20.0
 SEEDS = 8
 NEVER_US = 99.0
+UNSTABLE_DB = 99.0
 HOLD_CYCLES = 48
 COLD_CYCLES = 420
 RELOCK_CYCLES = 140
@@ -151,8 +152,10 @@ def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
 
 
 def bandwidth(alpha, rho, gain, f_ref_hz, latency=1):
-    """Closed-loop -3 dB frequency and peaking in dB."""
+    """Closed-loop -3 dB frequency and peaking in dB; an unstable loop peaks at UNSTABLE_DB."""
     system = closed_loop(alpha, rho, gain, f_ref_hz, latency)
+    if np.max(np.abs(system.poles())) >= 1.0:
+        return 0.0, UNSTABLE_DB
 
     def magnitude_db(f):
         return 20 * np.log10(abs(system(np.exp(2j * np.pi * f / f_ref_hz))))

@@ -47,6 +47,14 @@ def test_bandwidth_latency_and_gain():
     assert doubled / 1e6 > 15.1 + 3
 
 
+def test_unstable_gain_fails_its_rows():
+    """The tracking gear loses stability between 4 and 6 times its nominal gain."""
+    f3, peak = loop.gear_row(p.GEARS[2], gain=6.0)
+    assert peak == loop.UNSTABLE_DB and f3 == 0.0
+    f3, peak = loop.gear_row(p.GEARS[2], gain=4.0)
+    assert peak < loop.UNSTABLE_DB and f3 > 0
+
+
 def test_ten_percent_gain_error_range():
     """Tracking moves between about 12.9 and 17.6 MHz for +-10 % of loop gain."""
     low, _ = loop.gear_row(p.GEARS[2], gain=0.9)

@@ -157,3 +157,16 @@ def test_edge_rule_with_a_wrong_skew_miscounts(corner, fcw):
     _, outside = count_sweep(corner, fcw, corner.skew_taps + 3)
     print(f"FCW {fcw}, SKEW 3 taps off: {outside} wrong counts outside the window")
     assert outside > 0
+
+
+def test_outputs_for_a_logic_testbench(corner):
+    plant = Plant(corner, phase_ui=0.1)
+    plant.edge(0.0, 90, 32, True)
+    words = [plant.outputs(k * 4e-9, 90, 32, True) for k in range(1, 6)]
+    counts = [count for _, count in words]
+    steps = [(b - a) % 32 for a, b in zip(counts, counts[1:])]
+    frequency = corner.frequency_hz(90, 32)
+    print("counts", counts, "steps", steps, f"{frequency / 1e9:.3f} GHz")
+    assert all(0 <= word < 1 << 48 for word, _ in words)
+    assert all(abs(step - frequency * 4e-9) <= 1 for step in steps)
+    assert sum(steps) == pytest.approx(4 * frequency * 4e-9, abs=1)
