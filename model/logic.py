@@ -63,14 +63,13 @@ class PhaseDetector:
         else:
             r_v = (self.r_v + count_delta - edges_off + self.off_last) & 0xFFFF
             r_r = wrap(self.r_r + (fcw << 16), 32)
-        phi = wrap(r_r - (r_v << 16) - r, 32)
+        measured = wrap(r_r - (r_v << 16) - r, 32)
 
         # Replace a sample in the flip window by the last error plus its last change
         replaced = untrusted and not rezero
-        if replaced:
-            phi = wrap(2 * self.phi_last - self.phi_before, 32)
+        phi = wrap(2 * self.phi_last - self.phi_before, 32) if replaced else measured
 
-        result = PhaseResult(phi, r, edges_off, untrusted, replaced, r_v, r_r)
+        result = PhaseResult(phi, measured, r, edges_off, untrusted, replaced, r_v, r_r)
         if commit:
             self.r_r, self.r_v = r_r, r_v
             self.count_last, self.off_last = sample.count, edges_off
@@ -82,6 +81,7 @@ class PhaseDetector:
 @dataclass
 class PhaseResult:
     phi: int
+    measured: int
     fraction: int
     edges_off: int
     untrusted: bool
@@ -91,8 +91,8 @@ class PhaseResult:
 
     @property
     def phase(self):
-        """Phase the DCO has gained, as the detector reports it (Q.16, wrapping)."""
-        return wrap(self.r_r - self.phi, 32)
+        """Phase the DCO has gained by its count and TDC (Q.16, wrapping)."""
+        return wrap(self.r_r - self.measured, 32)
 
 
 class LoopFilter:
@@ -397,7 +397,7 @@ class Controller:
             self.track(result, row, True)
         elif target == p.COUNT:
             self.state = p.COUNT
-            self.window = dict(start=result.phase, cycles=0)
+            self.open_window(result, p.WAKE_WINDOW, settle=0)
         else:
             self.start_search(result)
 
@@ -426,18 +426,28 @@ class Controller:
 
     # Measurement windows
     def open_window(self, result, cycles, settle=p.SETTLE_CYCLES):
-        self.window = dict(start=result.phase, cycles=-settle, length=cycles)
+        self.window = dict(cycles=-settle, length=cycles, points=[])
+        if settle == 0:
+            self.window["points"].append((result.phase, result.untrusted))
 
     def window_gain(self, result):
-        """Phase gained over a finished window, or None while it runs."""
+        """Phase gained over a finished window, or None while it runs.
+
+        A window whose first or last sample lies in the flip window moves one sample on,
+        because the count may be off by one there. It moves once at most.
+        """
         window = self.window
         window["cycles"] += 1
-        if window["cycles"] == 0:
-            window["start"] = result.phase
+        if window["cycles"] < 0:
             return None
-        if window["cycles"] < window["length"]:
+        window["points"].append((result.phase, result.untrusted))
+        points, length = window["points"], window["length"]
+        if len(points) <= length:
             return None
-        return wrap(result.phase - window["start"], 32)
+        start, end = points[-1 - length], points[-1]
+        if (start[1] or end[1]) and len(points) == length + 1:
+            return None
+        return wrap(end[0] - start[0], 32)
 
     # Band search
     def start_search(self, result):
@@ -565,10 +575,9 @@ class Controller:
 
     # Wake count and band hop
     def count(self, result):
-        self.window["cycles"] += 1
-        if self.window["cycles"] < p.WAKE_WINDOW:
+        gained = self.window_gain(result)
+        if gained is None:
             return
-        gained = wrap(result.phase - self.window["start"], 32)
         error = (p.WAKE_WINDOW * (self.fcw << 16) - gained) // p.WAKE_WINDOW
         hops = 0
         if self.band_step > 0:

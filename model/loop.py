@@ -219,12 +219,13 @@ def relock_row(corner, loops, log=print):
         if not loop.logic.status.locked:
             worst = max(worst, NEVER_US)
             continue
+        band = loop.logic.band
         loop.run(PARK_CYCLES, sleep=True)
         loop.plant.set_temperature(drift_to)
         start = loop.cycle
         loop.run(RELOCK_CYCLES)
         time = settle_us(loop, start, corner)
-        hops = loop.logic.band - loop.logic.table[fcw].band
+        hops = loop.logic.band - band
         log(f"relock at FCW {fcw}, {corner.temp_c:g} to {drift_to:g} C: {time:.3f} us, {hops:+d} bands")
         worst = max(worst, time)
         loop.plant.set_temperature(corner.temp_c)

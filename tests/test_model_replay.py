@@ -70,13 +70,17 @@ def test_replay_starts_from_the_run_and_locks(corner):
 
 
 def test_replay_follows_a_reference_step(corner):
-    base = {"fcw": 18, "registers": locked_state(corner), "offset_hz": 0.0, "samples": 30, "start_phase_ui": 0.2}
+    base = {"fcw": 18, "registers": locked_state(corner), "offset_hz": 0.0, "samples": 30, "start_phase_ui": 0.5}
     still = replay(corner, dict(base, delays={}))
+    assert [row[1] for row in still[4:6]] == [p.REZERO, p.TRACK]
     stepped = replay(corner, dict(base, delays={cycle: 0.3 / 4.5e9 for cycle in range(10, 30)}))
     before = [row[3] for row in still[:10]]
     assert before == [row[3] for row in stepped[:10]]
-    jump = (stepped[10][3] - still[10][3]) / p.UI
-    print(f"phase error jump at the step {jump:+.3f} UI")
+
+    # Take the first of the two samples before feedback acts that the prediction left alone
+    row = next(k for k in (10, 11) if not (still[k][12] or stepped[k][12]))
+    jump = (stepped[row][3] - still[row][3]) / p.UI
+    print(f"phase error jump at sample {row}: {jump:+.3f} UI")
 
     # A later reference edge finds the DCO further on, so the error falls
     assert jump == pytest.approx(-0.3, abs=0.06)
@@ -96,3 +100,14 @@ def test_replay_takes_register_map_names(corner):
     ours = replay(corner, dict(base, registers=state))
     theirs = replay(corner, dict(base, registers=by_map))
     assert [row[3] for row in ours] == [row[3] for row in theirs]
+
+
+def test_rezero_in_the_flip_waits_a_bounded_time(corner):
+    """A DCO exactly on frequency whose sample sits in the flip window would hold a re-zero for ever."""
+    run = {"fcw": 18, "registers": locked_state(corner), "offset_hz": 0.0, "samples": 30, "start_phase_ui": 0.2,
+           "delays": {}}
+    states = [row[1] for row in replay(corner, run)]
+    waits = states.count(p.REZERO)
+    print("samples in REZERO", waits)
+    assert 1 < waits <= p.REZERO_WAITS + 1
+    assert states[-1] == p.TRACK
