@@ -109,6 +109,30 @@ def test_cold_lock_reaches_the_word(corner, fcw):
     assert loop.settle_us(run_loop, 0, corner) < 2.0
 
 
+def tap_scaled(corner, tap_ps, temp_c):
+    """The stand-in with every tap scaled, its SKEW in the new taps and the retimer where SKEW puts it."""
+    scale = tap_ps / 8.0
+    return replace(corner, tap_s=[t * scale for t in corner.tap_s], skew_taps=corner.skew_taps / scale,
+                   retimer_instant_s=0.0, temp_c=temp_c)
+
+
+@pytest.mark.parametrize("tap_ps, temp_c", [(5.0, 0.0), (14.0, 100.0)])
+@pytest.mark.parametrize("fcw", [12, 18])
+def test_cold_lock_at_the_tap_extremes(corner, tap_ps, temp_c, fcw):
+    slow_or_fast = tap_scaled(corner, tap_ps, temp_c)
+    times = [loop.settle_us(loop.cold_start(slow_or_fast, fcw, seed), 0, slow_or_fast) for seed in range(3)]
+    print(f"{tap_ps} ps taps, FCW {fcw}: {times}")
+    assert max(times) < 2.0
+
+
+def test_swapped_band_bits_break_cold_lock(corner):
+    """Band bits 4 and 5 swapped at the DCO mislead band search."""
+    bits = list(corner.band_bit_s)
+    bits[4], bits[5] = bits[5], bits[4]
+    worst, _ = loop.cold_lock_row(replace(corner, band_bit_s=bits), log=print)
+    assert worst > 2.0
+
+
 def test_target_outside_the_range_sets_cal_fail(corner):
     slow = replace(corner, period_top_s=260e-12)
     assert slow.frequency_hz(127, 63) < 4.5e9
