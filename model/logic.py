@@ -263,7 +263,9 @@ class Controller:
         if name == "fcw":
             if p.FCW_MIN <= value <= p.FCW_MAX:
                 self.status.fcw_refused = False
-                if value != self.fcw:
+                if self.state == p.PARKED:
+                    self.fcw = value
+                elif value != self.fcw:
                     self.pending_fcw = value
             else:
                 self.status.fcw_refused = True

@@ -14,7 +14,7 @@ TEMP_RANGE_C = (0.0, 100.0)
 DRIFT_C = 20.0
 SEEDS = 8
 NEVER_US = 99.0
-UNSTABLE_DB = 99.0
+FAILED_DB = 99.0
 HOLD_CYCLES = 48
 COLD_CYCLES = 420
 RELOCK_CYCLES = 140
@@ -117,8 +117,6 @@ def cold_start(corner, fcw, seed, cycles=COLD_CYCLES):
     phase, preset = seeded_start(seed, fcw)
     loop = Loop(corner, phase_ui=phase)
     loop.logic.write("fcw", fcw)
-    loop.logic.fcw = fcw
-    loop.logic.pending_fcw = None
     for name, value in preset.items():
         loop.logic.write(name, value)
     loop.run(cycles)
@@ -152,10 +150,10 @@ def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
 
 
 def bandwidth(alpha, rho, gain, f_ref_hz, latency=1):
-    """Closed-loop -3 dB frequency and peaking in dB; an unstable loop peaks at UNSTABLE_DB."""
+    """Closed-loop -3 dB frequency and peaking in dB; an unstable loop peaks at FAILED_DB."""
     system = closed_loop(alpha, rho, gain, f_ref_hz, latency)
     if np.max(np.abs(system.poles())) >= 1.0:
-        return 0.0, UNSTABLE_DB
+        return 0.0, FAILED_DB
 
     def magnitude_db(f):
         return 20 * np.log10(abs(system(np.exp(2j * np.pi * f / f_ref_hz))))
@@ -201,7 +199,7 @@ def bandwidth_rows(corner, loops, log=print):
     for fcw, loop in sorted(loops.items()):
         if not loop.logic.status.locked:
             log(f"FCW {fcw}: no lock, so no calibrated gain")
-            figures.append((0.0, 99.0))
+            figures.append((0.0, FAILED_DB))
             continue
         gain = loop_gain(corner, loop)
         f3, peak = gear_row(tracking, gain, corner.f_ref_hz)
@@ -242,7 +240,7 @@ def retune_row(corner, log=print):
             log(f"retune: FCW {fcw} never locked")
             return NEVER_US
     worst = 0.0
-    for fcw in [words[0]] + words[::-1][1:]:
+    for fcw in [words[0]] + words[:0:-1]:
         loop.logic.write("fcw", fcw)
         start = loop.cycle
         loop.run(RELOCK_CYCLES)

@@ -54,8 +54,8 @@ def quantise(elapsed_s, tap_s):
 class Dco:
     """Ring phase in UI, accumulated one reference cycle at a time.
 
-    Rising edges lie at whole UI and falling edges half a UI later. The frequency
-    of a cycle is set at its reference edge and holds until the next one.
+    Rising edges lie at whole UI and falling edges one duty cycle later. The
+    frequency of a cycle is set at its reference edge and holds until the next one.
     """
 
     def __init__(self, corner, temp_c=None, phase_ui=0.0, offset_hz=0.0):

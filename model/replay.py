@@ -24,7 +24,7 @@ def start(corner, run, phase_ui):
         registers["cal_bypass"] = 1
     loop = Loop(corner, phase_ui=phase_ui, temp_c=run.get("temp_c"), offset_hz=run.get("offset_hz", 0.0))
     logic = loop.logic
-    logic.fcw = run["fcw"]
+    logic.write("fcw", run["fcw"])
     for name, value in registers.items():
         if name.upper() in p.REGISTERS or name.upper() in ("CTRL", "I_LO", "I_HI", "ALPHA_AM", "LOCK_WIN"):
             logic.write_register(name, value)

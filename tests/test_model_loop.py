@@ -50,9 +50,9 @@ def test_bandwidth_latency_and_gain():
 def test_unstable_gain_fails_its_rows():
     """The tracking gear loses stability between 4 and 6 times its nominal gain."""
     f3, peak = loop.gear_row(p.GEARS[2], gain=6.0)
-    assert peak == loop.UNSTABLE_DB and f3 == 0.0
+    assert peak == loop.FAILED_DB and f3 == 0.0
     f3, peak = loop.gear_row(p.GEARS[2], gain=4.0)
-    assert peak < loop.UNSTABLE_DB and f3 > 0
+    assert peak < loop.FAILED_DB and f3 > 0
 
 
 def test_ten_percent_gain_error_range():
@@ -169,7 +169,7 @@ def test_fcw_outside_range_is_refused(corner):
     logic.write("fcw", 19)
     assert logic.status.fcw_refused and logic.fcw == 18
     logic.write("fcw", 12)
-    assert not logic.status.fcw_refused and logic.pending_fcw == 12
+    assert not logic.status.fcw_refused and logic.fcw == 12
 
 
 def test_register_port_names(corner):
