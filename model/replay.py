@@ -11,9 +11,13 @@ PHASE_POINTS = 256
 
 
 def first_error_ui(rows):
-    """Phase error of the first re-zeroed sample after wake, in UI."""
-    for row in rows:
-        if row[1] == p.REZERO and row[11]:
+    """Phase error of the sample that re-zeroed first after wake, in UI.
+
+    A re-zero that waits on the flip window leaves REZERO lines behind it, so the
+    last REZERO line before the first other running state is the one.
+    """
+    for row, after in zip(rows, rows[1:]):
+        if row[1] == p.REZERO and row[11] and after[1] != p.REZERO:
             return row[3] / p.UI
     return None
 
@@ -53,7 +57,7 @@ def start_phase(corner, run):
         found = first_error_ui(play(corner, run, float(phase), cycles).rows)
         if found is None:
             continue
-        miss = abs((found - wanted + 0.5) % 1.0 - 0.5) + abs(found - wanted) / 100
+        miss = abs(found - wanted)
         if best is None or miss < best[0]:
             best = (miss, float(phase))
     if best is None:

@@ -111,3 +111,12 @@ def test_rezero_in_the_flip_waits_a_bounded_time(corner):
     print("samples in REZERO", waits)
     assert 1 < waits <= p.REZERO_WAITS + 1
     assert states[-1] == p.TRACK
+
+
+def test_first_error_skips_a_waiting_rezero():
+    def line(cycle, state, phi):
+        return [cycle, state, 0, int(phi * p.UI), 0, 0, 1, 0, 0, 0, 0, 1, 0, 0]
+
+    rows = [line(1, p.START, 0.0), line(2, p.REZERO, 0.9), line(3, p.REZERO, 0.25), line(4, p.TRACK, 0.2)]
+    assert first_error_ui(rows) == pytest.approx(0.25, abs=1e-4)
+    assert first_error_ui(rows[:2]) is None
