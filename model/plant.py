@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from corner import COUNTER_BITS, TDC_TAPS
+from corner import BAND_BITS, COUNTER_BITS, TDC_TAPS
 
 
 @dataclass
@@ -43,6 +43,13 @@ def decode(word):
     # Name the edges by the level at tap 0
     rise, fall = (first, second) if level[0] else (second, first)
     return (rise or 0, fall or 0, rise is None, fall is None)
+
+
+def codes_from_pins(band_pins, fine_pins, fine_units):
+    """BAND and FINE words from the controller's pins, where a high pin switches a capacitor in."""
+    band = ~band_pins & ((1 << BAND_BITS) - 1)
+    fine = fine_units - bin(fine_pins & ((1 << fine_units) - 1)).count("1")
+    return band, fine
 
 
 def quantise(elapsed_s, tap_s):

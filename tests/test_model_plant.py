@@ -10,7 +10,7 @@ import pytest
 import corner as corner_file
 import params as p
 from logic import PhaseDetector
-from plant import Dco, Plant, Tdc, decode, quantise, tdc_word
+from plant import Dco, Plant, Tdc, codes_from_pins, decode, quantise, tdc_word
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -170,3 +170,10 @@ def test_outputs_for_a_logic_testbench(corner):
     assert all(0 <= word < 1 << 48 for word, _ in words)
     assert all(abs(step - frequency * 4e-9) <= 1 for step in steps)
     assert sum(steps) == pytest.approx(4 * frequency * 4e-9, abs=1)
+
+
+def test_codes_from_pins():
+    """BAND 64 drives pins 0111111, FINE 32 of 63 drives 31 thermometer pins high."""
+    assert codes_from_pins(0b0111111, (1 << 31) - 1, 63) == (64, 32)
+    assert codes_from_pins(0b1111111, 0, 63) == (0, 63)
+    assert codes_from_pins(0, (1 << 63) - 1, 63) == (127, 0)
