@@ -194,4 +194,4 @@ Band search misled by the prediction after a re-zero
   The prediction takes the last error plus its last change, and a re-zero sets both to the re-zeroed error, so the first sample after it is predicted with no slope. Band search opens its first window right after the re-zero, while the DCO still runs at its preset band. In the model, on the stand-in corner with 14 ps taps (FCW 16, seed 7, DCO at 6 GHz before the search), that sample lay in the flip window, and the window read 128.04 UI gained over 8 cycles where band 64 gave 120.95 UI. The search ended 8 bands low and COVER set CAL_FAIL. Calibration windows now take the phase from the count and the TDC, not the prediction, and a window whose first or last sample lies in the flip window moves on by one sample. The case now locks in 0.71 us.
 
 Re-zero held in the flip window
-  A re-zero waits while its sample lies in the flip window. After gain calibration the model set the integral by successive approximation, which left the DCO at the target frequency to within a few tens of kHz. In the model at FCW 17, seed 6 (stand-in corner, 9 kHz low) the sample sat in the window and stayed there, and the model never left REZERO. The model bounds the wait to 8 samples and then re-zeroes on the count as it stands, which costs at most a 1 UI step that acquisition pulls in. The logic's own wait must be bounded in the same way.
+  A re-zero waits while its sample lies in the flip window. After gain calibration the model set the integral by successive approximation, which left the DCO at the target frequency to within a few tens of kHz. In the model at FCW 17, seed 6 (stand-in corner, 9 kHz low) the sample sat in the window and stayed there, and the model never left REZERO. The model now waits at most seven samples and re-zeroes on the eighth whatever its position, which costs at most a 1 UI step that acquisition pulls in.
