@@ -321,7 +321,10 @@ class Controller:
         """Process the sample of one reference edge and return the codes for the next cycle."""
         synced = self.sleep_sync[1]
         self.sleep_sync = [int(sleep), self.sleep_sync[0]]
-        row = dict(state=self.state, gear=self.filter.gear, phi=self.phase.phi_last, replaced=0)
+
+        # Show what the detector makes of a sample that it does not process
+        idle = self.sample_phase(sample, False, commit=False)
+        row = dict(state=self.state, gear=self.filter.gear, phi=idle.phi, edges_off=idle.edges_off, replaced=0)
 
         if synced:
             self.park()
@@ -359,7 +362,6 @@ class Controller:
             # Wait for the next sample, because a re-zero on a wrong count would keep it. The
             # wait is bounded: a DCO already at its frequency stays in the window.
             self.rezero_waits += 1
-            row.update(phi=self.phase.phi_last, edges_off=result.edges_off)
             return
         result = self.sample_phase(sample, rezero)
         self.rezero_wanted = False
@@ -369,7 +371,7 @@ class Controller:
         row.update(phi=result.phi, edges_off=result.edges_off, replaced=int(result.replaced))
         self.norm.step(sample)
 
-        if self.state == p.REZERO:
+        if self.state == p.REZERO and self.regs["loop_en"]:
             self.after_rezero(result, row)
         elif self.state == p.SEARCH:
             self.search(result)
@@ -382,6 +384,10 @@ class Controller:
         elif self.state == p.TRACK:
             self.track(result, row, rezero)
         row["gear"] = self.filter.gear
+
+        # Hold the codes and re-zero on every sample until the loop is enabled
+        if not self.regs["loop_en"]:
+            self.rezero_into(None)
 
     # Wake and re-zero
     def after_rezero(self, result, row):

@@ -83,7 +83,7 @@ LOCK_CYCLES = 32
 LOSS_CYCLES = 4
 SATURATED_CYCLES = 16
 HOP_CYCLES = 16
-REZERO_WAITS = 8
+REZERO_WAITS = 7
 
 # Gain calibration fine codes, as shares of the fine range
 GAIN_LOW_SHARE = 0.25

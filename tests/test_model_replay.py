@@ -120,3 +120,14 @@ def test_first_error_skips_a_waiting_rezero():
     rows = [line(1, p.START, 0.0), line(2, p.REZERO, 0.9), line(3, p.REZERO, 0.25), line(4, p.TRACK, 0.2)]
     assert first_error_ui(rows) == pytest.approx(0.25, abs=1e-4)
     assert first_error_ui(rows[:2]) is None
+
+
+def test_loop_disabled_holds_codes_in_rezero(corner):
+    state = locked_state(corner)
+    run = {"fcw": 18, "registers": dict(state, CTRL=0b0100), "offset_hz": 2e6, "samples": 20, "start_phase_ui": 0.5,
+           "delays": {}}
+    rows = replay(corner, run)
+    running = [row for row in rows if row[11] and row[1] != p.START]
+    print("states", [row[1] for row in running], "fine", {row[8] for row in running})
+    assert all(row[1] == p.REZERO for row in running)
+    assert len({(row[8], row[9], row[10]) for row in running}) == 1
