@@ -127,7 +127,7 @@ def test_loop_disabled_holds_codes_in_rezero(corner):
     run = {"fcw": 18, "registers": dict(state, CTRL=0b0100), "offset_hz": 2e6, "samples": 20, "start_phase_ui": 0.5,
            "delays": {}}
     rows = replay(corner, run)
-    running = [row for row in rows if row[11] and row[1] != p.START]
+    running = [row for row in rows if row[1] not in (p.PARKED, p.START)]
     print("states", [row[1] for row in running], "fine", {row[8] for row in running})
     assert all(row[1] == p.REZERO for row in running)
     assert len({(row[8], row[9], row[10]) for row in running}) == 1
