@@ -339,7 +339,7 @@ class Controller:
         else:
             self.running(sample, row)
 
-        row.update(state=row["state"], enable=int(not synced), locked=int(self.status.locked),
+        row.update(enable=int(not synced), locked=int(self.status.locked),
                    fine=self.fine, band=self.band, integral=self.filter.integral, r_v=self.phase.r_v)
         return row
 
@@ -571,6 +571,10 @@ class Controller:
             return
         if sar["name"] == "g":
             self.g = sar["value"]
+            if self.g == 0:
+                self.sar = None
+                self.fail()
+                return
             rate = sar["high"] // p.GAIN_WINDOW
             fine = (self.gain_codes[1] << p.Y_FRAC) + self.g * ((self.fcw << 16) - rate)
             target = saturate(fine, 0, self.fine_max << p.Y_FRAC)
