@@ -571,7 +571,8 @@ class Controller:
             return
         if sar["name"] == "g":
             self.g = sar["value"]
-            if self.g == 0:
+            # Fail on a gain that G cannot normalise
+            if self.g in (0, (1 << p.G_BITS) - 1):
                 self.sar = None
                 self.fail()
                 return

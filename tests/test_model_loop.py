@@ -164,6 +164,13 @@ def test_target_at_the_bottom_of_the_range_locks(corner):
     assert logic.band <= 1
 
 
+def test_fine_bank_without_gain_sets_cal_fail(corner):
+    dead = replace(corner, fine_unit_points=[[200e-12, 1e-17], [370e-12, 1e-17]])
+    run_loop = loop.cold_start(dead, 15, 0)
+    print("state", p.STATE_NAMES[run_loop.logic.state], "G", run_loop.logic.g)
+    assert run_loop.logic.state == p.FAIL and run_loop.logic.status.cal_fail
+
+
 def test_fcw_outside_range_is_refused(corner):
     logic = Controller(corner.fine_units)
     logic.write("fcw", 19)
