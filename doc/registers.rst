@@ -3,9 +3,9 @@ Register port
 
 The controller has a 16-bit register port with 32 addresses. You hold ``REG_WRITE``, ``REG_ADDR`` and ``REG_WDATA`` steady and then invert ``REG_TOGGLE``. The toggle passes a two-flop synchroniser on FREF_L, and the controller captures the address and data on the first FREF_L edge after the synchronised toggle has changed, which is the third rising edge after the toggle at most. Keep the inputs steady for three FREF_L cycles after each toggle, so one access takes three cycles. Never change an input bit by bit in the hope that each bit is synchronised on its own, because a word such as FCW 15 to 16 can then be read as any word in between.
 
-With ``REG_WRITE`` high the access writes the register. With it low the access only selects the address. ``REG_RDATA`` always shows the register at the last captured address, refreshed on every FREF_L rising edge, so a status or code register can be watched after one access.
+With ``REG_WRITE`` high the access writes the register. With it low the access only selects the address. Either way the access captures the address. ``REG_RDATA`` always shows the register at the last captured address, refreshed on every FREF_L rising edge (the capture edge included), so a status or code register can be watched after one access.
 
-``SLEEP`` passes its own two-flop synchroniser. The DCO is parked two FREF_L cycles after ``SLEEP`` rises, and restarts two cycles after it falls.
+``SLEEP`` passes its own two-flop synchroniser. ``DCO_EN`` falls on the third FREF_L rising edge after ``SLEEP`` rises, and rises on the third edge after it falls.
 
 Registers
 ---------
@@ -27,7 +27,7 @@ Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period
      - [0] LOOP_EN, [1] FINE_OVR, [2] CAL_BYPASS, [3] CAL_CLEAR
      - bits
      - 0x0001
-     - RW, CAL_CLEAR self-clears
+     - RW, CAL_CLEAR self-clears and reads 0
    * - 0x01
      - FCW
      - [4:0] control word, 12 to 18

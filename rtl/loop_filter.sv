@@ -2,7 +2,9 @@
 
 `timescale 1ps/1ps
 
-module loop_filter (
+module loop_filter #(
+    parameter int FINE_BITS = 6
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               step,
@@ -20,15 +22,23 @@ module loop_filter (
     input  logic               write_i_lo,
     input  logic               write_i_hi,
     input  logic [15:0]        wdata,
+    input  logic               load,
+    input  logic signed [31:0] load_value,
 
     output logic [1:0]         gear,
     output logic [1:0]         gear_now,
     output logic signed [31:0] integral,
     output logic signed [31:0] integral_next,
     output logic signed [41:0] y,
-    output logic [5:0]         fine_target,
+    output logic [FINE_BITS-1:0] fine_target,
+    output logic               fine_low,
+    output logic               fine_high,
+    output logic               integral_low,
+    output logic               integral_high,
     output logic [15:0]        y_readback
 );
+
+    localparam int FINE_MAX = (1 << FINE_BITS) - 1;
 
     localparam logic [1:0] GEAR_ACQ = 2'd0;
     localparam logic [1:0] GEAR_MID = 2'd1;
@@ -117,9 +127,10 @@ module loop_filter (
             integral_step = integral_sum[31:0];
     end
 
-    // Let a register write take the integral over
+    // Let a load or a register write take the integral over
     always_comb begin
         integral_next = step ? integral_step : integral;
+        if (load)       integral_next        = load_value;
         if (write_i_lo) integral_next[15:0]  = wdata;
         if (write_i_hi) integral_next[31:16] = wdata;
     end
@@ -153,11 +164,13 @@ module loop_filter (
 
     always_comb begin
         if (y_rounded < 20'sd0)
-            fine_target = 6'd0;
-        else if (y_rounded > 20'sd63)
-            fine_target = 6'd63;
+            fine_target = '0;
+        else if (y_rounded > 20'(FINE_MAX))
+            fine_target = FINE_BITS'(FINE_MAX);
         else
-            fine_target = y_rounded[5:0];
+            fine_target = y_rounded[FINE_BITS-1:0];
+        fine_low  = y_rounded <= 20'sd0;
+        fine_high = y_rounded >= 20'(FINE_MAX);
 
         if (y_q6 > 26'sd32767)
             y_readback = 16'h7fff;
@@ -166,6 +179,25 @@ module loop_filter (
         else
             y_readback = y_q6[15:0];
     end
+
+    // Scale the integral alone, which decides a band hop
+    logic signed [24:0] integral_limited;
+    logic signed [41:0] y_integral;
+    logic signed [19:0] integral_rounded;
+
+    always_comb begin
+        if (integral > 32'sd16777215)
+            integral_limited = 25'sd16777215;
+        else if (integral < -32'sd16777216)
+            integral_limited = -25'sd16777216;
+        else
+            integral_limited = integral[24:0];
+    end
+
+    assign y_integral       = $signed({1'b0, g}) * 42'(integral_limited);
+    assign integral_rounded = 20'((y_integral + 42'sd2097152) >>> 22);
+    assign integral_low     = integral_rounded <= 20'sd0;
+    assign integral_high    = integral_rounded >= 20'(FINE_MAX);
 
     // Store the integral and the gear
     always_ff @(posedge clk or negedge rst_n) begin

@@ -5,34 +5,40 @@
 module phase_det (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic               loop_step,
+    input  logic               step,
     input  logic               rezero,
     input  logic [47:0]        tdc_q,
     input  logic [4:0]         cnt_q,
     input  logic [11:0]        alpha_n,
-    input  logic [5:0]         skew,
+    input  logic [7:0]         skew,
+    input  logic [5:0]         flip,
     input  logic [4:0]         fcw,
     input  logic [15:0]        phase_offset,
 
     output logic signed [31:0] phi_e,
+    output logic signed [31:0] phi_measured,
     output logic signed [31:0] phi_last,
+    output logic               in_window,
+    output logic               replace,
     output logic [5:0]         dt_r,
     output logic [5:0]         dt_f,
     output logic               rise_missing,
     output logic               fall_missing,
     output logic [1:0]         edges_off,
+    output logic [15:0]        r_v,
     output logic [15:0]        r_v_next
 );
 
-    // Phases are Q.16 in DCO periods (UI), and alpha_n is UI per tap in Q.15.
-    localparam logic [31:0] HALF_UI   = 32'd32768;
-    localparam logic [31:0] REZERO_UI = 32'd39322;
+    // Phases are Q.16 in DCO periods (UI) and alpha_n is UI per tap in Q.15. The
+    // edge rule works in Q.18, where a tap count in Q.3 times alpha_n is exact.
+    localparam logic [22:0] HALF_UI_Q18 = 23'd131072;
+    localparam logic [31:0] REZERO_UI   = 32'd39322;
 
-    logic [31:0] r_r;
-    logic [31:0] r_r_next;
-    logic [15:0] r_v;
-    logic [4:0]  cnt_prev;
-    logic [1:0]  off_prev;
+    logic [31:0]        r_r;
+    logic [31:0]        r_r_next;
+    logic [4:0]         cnt_prev;
+    logic [1:0]         off_prev;
+    logic signed [31:0] phi_prev;
 
     // Decode the TDC word
     tdc_decode u_decode (
@@ -43,35 +49,40 @@ module phase_det (
         .fall_missing (fall_missing)
     );
 
-    // Place the last rising edge
-    logic [17:0] rise_taps;
-    logic [17:0] fall_taps;
-    logic [17:0] skew_taps;
+    // Place the last rising edge, from the falling edge when the rise is missing
+    logic [22:0] rise_q18;
+    logic [22:0] skew_q18;
+    logic [22:0] window_q18;
+    logic [22:0] retime_q18;
     logic [31:0] r;
-
-    assign rise_taps = 18'(alpha_n) * 18'(dt_r);
-    assign fall_taps = 18'(alpha_n) * 18'(dt_f);
-    assign skew_taps = 18'(alpha_n) * 18'(skew);
 
     always_comb begin
         if (!rise_missing)
-            r = {13'd0, rise_taps, 1'b0};
+            rise_q18 = 23'(alpha_n) * 23'({dt_r, 3'b000});
         else if (!fall_missing)
-            r = {13'd0, fall_taps, 1'b0} + HALF_UI;
+            rise_q18 = 23'(alpha_n) * 23'({dt_f, 3'b000}) + HALF_UI_Q18;
         else
-            r = '0;
+            rise_q18 = '0;
     end
 
-    // Take off the rising edges between FREF and CKR. There are two when the falling
-    // edge half a period after the last rise comes before FREF_R.
-    logic [31:0] retime_phase;
-    logic [4:0]  count_delta;
+    assign r = {11'd0, rise_q18[22:2]};
 
-    assign retime_phase = r + {13'd0, skew_taps, 1'b0};
-    assign edges_off    = (retime_phase > HALF_UI) ? 2'd2 : 2'd1;
-    assign count_delta  = cnt_q - cnt_prev;
+    // Take off one or two rising edges between FREF and CKR, by where the retimer
+    // samples, and flag a sample that lies within the count flip
+    logic [22:0] distance_q18;
+
+    assign skew_q18     = 23'(alpha_n) * 23'({skew, 1'b0});
+    assign window_q18   = 23'(alpha_n) * (23'd8 + 23'(flip));
+    assign retime_q18   = rise_q18 + skew_q18;
+    assign edges_off    = (retime_q18 > HALF_UI_Q18) ? 2'd2 : 2'd1;
+    assign distance_q18 = (retime_q18 > HALF_UI_Q18) ? retime_q18 - HALF_UI_Q18 : HALF_UI_Q18 - retime_q18;
+    assign in_window    = distance_q18 <= window_q18;
 
     // Unwrap the count and form phi_E
+    logic [4:0] count_delta;
+
+    assign count_delta = cnt_q - cnt_prev;
+
     always_comb begin
         if (rezero) begin
             r_v_next = 16'(cnt_q) - 16'(edges_off);
@@ -80,8 +91,13 @@ module phase_det (
             r_v_next = r_v + 16'(count_delta) - 16'(edges_off) + 16'(off_prev);
             r_r_next = r_r + {11'd0, fcw, 16'd0};
         end
-        phi_e = r_r_next - {r_v_next, 16'd0} - r;
+        phi_measured = r_r_next - {r_v_next, 16'd0} - r;
     end
+
+    // Replace a sample inside the flip by the last error plus its last change. The
+    // count keeps its own state, so the next sample undoes a wrong edge count.
+    assign replace = in_window && !rezero;
+    assign phi_e   = replace ? 32'(2 * phi_last - phi_prev) : phi_measured;
 
     // Store the accumulators
     always_ff @(posedge clk or negedge rst_n) begin
@@ -91,12 +107,14 @@ module phase_det (
             cnt_prev <= '0;
             off_prev <= 2'd1;
             phi_last <= '0;
-        end else if (loop_step) begin
+            phi_prev <= '0;
+        end else if (step) begin
             r_r      <= r_r_next;
             r_v      <= r_v_next;
             cnt_prev <= cnt_q;
             off_prev <= edges_off;
             phi_last <= phi_e;
+            phi_prev <= rezero ? phi_e : phi_last;
         end
     end
 

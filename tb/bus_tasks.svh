@@ -1,20 +1,26 @@
 // Register port tasks
 
-// Write one register at the next rising edge
-task automatic write_reg(input logic [4:0] addr, input logic [15:0] data);
+// Set up an access, invert the toggle in mid-cycle and wait for the capture edge,
+// which is the third rising edge after the toggle
+task automatic access_reg(input logic write, input logic [4:0] addr, input logic [15:0] data);
     @(negedge clk_ref);
-    reg_addr  = addr;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(posedge clk_ref);
+    reg_write  = write;
+    reg_addr   = addr;
+    reg_wdata  = data;
+    #100;
+    reg_toggle = !reg_toggle;
+    repeat (3) @(posedge clk_ref);
     #1;
-    reg_we    = 1'b0;
 endtask
 
-// Read one register between edges
+// Write one register
+task automatic write_reg(input logic [4:0] addr, input logic [15:0] data);
+    access_reg(1'b1, addr, data);
+endtask
+
+// Select a register and read it once the capture edge has refreshed REG_RDATA
 task automatic read_reg(input logic [4:0] addr, output logic [15:0] data);
-    reg_addr = addr;
-    #1;
+    access_reg(1'b0, addr, 16'h0000);
     data = reg_rdata;
 endtask
 

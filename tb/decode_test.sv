@@ -1,4 +1,4 @@
-// TDC decode, count unwrap and register test
+// TDC decode, edge rule and prediction test
 
 `timescale 1ps/1fs
 
@@ -7,7 +7,8 @@ module decode_test;
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
     logic        sleep = 1'b1;
-    logic        reg_we = 1'b0;
+    logic        reg_toggle = 1'b0;
+    logic        reg_write = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
@@ -54,33 +55,33 @@ module decode_test;
         end
     endtask
 
-    // Wake the loop on a held TDC word and check the re-zero sample
+    localparam int ALPHA_N = 1180;
+    localparam int TAP     = 2 * ALPHA_N;
+    localparam int REZERO  = 39322;
+
+    int skew_q2 = 0;
+
+    // Hold a TDC word with the loop open, so that every sample re-zeros
     task automatic decode_case(input string name, input logic [47:0] word, input int dt_r,
                                input int dt_f, input bit rise_missing, input bit fall_missing);
         logic [15:0] dt;
-        int          alpha_n;
         int          r;
         int          off;
 
-        alpha_n = 1180;
         if (!rise_missing)
-            r = 2 * alpha_n * dt_r;
+            r = TAP * dt_r;
         else if (!fall_missing)
-            r = 2 * alpha_n * dt_f + 32768;
+            r = TAP * dt_f + 32768;
         else
             r = 0;
-        off = (r + 2 * alpha_n * 6 > 32768) ? 2 : 1;
+        off = (4 * r + 2 * ALPHA_N * skew_q2 > 131072) ? 2 : 1;
 
         @(posedge clk_ref);
         #100;
         tdc_q = word;
-        @(negedge clk_ref);
-        sleep = 1'b1;
-        @(negedge clk_ref);
-        sleep = 1'b0;
-        repeat (3) @(posedge clk_ref);
+        repeat (2) @(posedge clk_ref);
         #1;
-        read_reg(5'h13, dt);
+        read_reg(5'h15, dt);
         $display("decode %-22s dT_R %2d dT_F %2d missing %b%b off %0d phi_E %0d",
                  name, dt[5:0], dt[13:8], dt[6], dt[7], dt[15:14], dut.u_phase.phi_last);
         check({name, " dT_R"}, rise_missing ? 0 : int'(dt[5:0]), dt_r);
@@ -88,38 +89,35 @@ module decode_test;
         check({name, " rise missing"}, int'(dt[6]), int'(rise_missing));
         check({name, " fall missing"}, int'(dt[7]), int'(fall_missing));
         check({name, " edges off"}, int'(dt[15:14]), off);
-        check({name, " phi_E"}, dut.u_phase.phi_last, 39322 - r);
-        check({name, " running"}, int'(dut.running), 1);
+        check({name, " phi_E"}, dut.u_phase.phi_last, REZERO - r);
+        check({name, " re-zero state"}, int'(dut.state), 2);
     endtask
 
-    // Step the count by one FCW with a new TDC word, just after a rising edge
-    task automatic unwrap_case(input string name, input logic [47:0] word, input int phi_expected,
-                               input int off_expected);
-        #100;
-        tdc_q = word;
-        cnt_q = cnt_q + 5'd18;
+    // Present one sample: the DCO phase at FREF in UI and taps, and the edges that
+    // truly fall between FREF and CKR
+    task automatic sample(input int whole_ui, input int taps, input int true_off);
+        #99;
+        tdc_q    = runs(1'b1, '{taps, 14, 14, 14});
+        cnt_q    = 5'(whole_ui + true_off);
         @(posedge clk_ref);
         #1;
-        $display("unwrap %-22s phi_E %0d off %0d", name, dut.u_phase.phi_last, dut.u_phase.off_prev);
-        check({name, " phi_E"}, dut.u_phase.phi_last, phi_expected);
-        check({name, " edges off"}, int'(dut.u_phase.off_prev), off_expected);
-    endtask
-
-    task automatic register_case(input string name, input logic [4:0] addr, input logic [15:0] data,
-                                 input logic [15:0] expected);
-        logic [15:0] value;
-        write_reg(addr, data);
-        read_reg(addr, value);
-        check(name, int'(value), int'(expected));
     endtask
 
     initial begin
+        int phi_before;
+        int r_v_before;
+        int replaced_before;
         logic [15:0] value;
 
-        // Reset, with the loop open so that FINE stays put
         apply_reset();
+
+        // Open the loop and place the flip at 0.5 UI with no window
         write_reg(5'h00, 16'h0000);
-        cnt_q = 5'd5;
+        write_reg(5'h09, 16'd0);
+        write_reg(5'h0a, 16'd0);
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        repeat (6) @(posedge clk_ref);
 
         $display("== TDC decode at re-zero");
         decode_case("rising last", runs(1'b1, '{3, 6, 6, 6}), 3, 9, 0, 0);
@@ -130,63 +128,66 @@ module decode_test;
         decode_case("rising edge missing", runs(1'b0, '{10}), 0, 10, 1, 0);
         decode_case("falling edge missing", runs(1'b1, '{47}), 47, 0, 0, 1);
         decode_case("no edge", runs(1'b1, '{48}), 0, 0, 1, 1);
+        decode_case("below the flip", runs(1'b1, '{12, 14, 14}), 12, 26, 0, 0);
+        decode_case("above the flip", runs(1'b1, '{15, 14, 14}), 15, 29, 0, 0);
 
-        // Cross r + s = 0.5 UI while the count steps by FCW only, so the missing edge
-        // must show as a whole UI
-        $display("== Count unwrap");
-        decode_case("below retimer", runs(1'b1, '{7, 6, 6}), 7, 13, 0, 0);
-        unwrap_case("above retimer", runs(1'b1, '{8, 6, 6}), 39322 + 65536 - 2 * 1180 * 8, 2);
-        unwrap_case("outside, kept", runs(1'b1, '{11, 6, 6}), 39322 + 65536 - 2 * 1180 * 11, 2);
-        unwrap_case("steady", runs(1'b1, '{11, 6, 6}), 39322 + 65536 - 2 * 1180 * 11, 2);
+        // SKEW 6 taps and FLIP 2 taps: two edges off from dT_R 8, and the window
+        // holds dT_R 6 to 9 (alpha_N 1180, so 0.5 UI is 13.9 taps)
+        $display("== Edge rule with SKEW and FLIP");
+        write_reg(5'h09, 16'd24);
+        write_reg(5'h0a, 16'd8);
+        skew_q2 = 24;
+        decode_case("one off, outside", runs(1'b1, '{5, 14, 14}), 5, 19, 0, 0);
+        decode_case("two off, outside", runs(1'b1, '{10, 14, 14}), 10, 24, 0, 0);
 
-        $display("== Registers");
-        register_case("FCW 12", 5'h01, 16'd12, 16'd12);
-        register_case("FCW 19 refused", 5'h01, 16'd19, 16'd12);
-        read_reg(5'h11, value);
-        check("refused flag set", int'(value[1]), 1);
-        register_case("FCW 11 refused", 5'h01, 16'd11, 16'd12);
-        register_case("FCW 18", 5'h01, 16'd18, 16'd18);
-        read_reg(5'h11, value);
-        check("refused flag cleared", int'(value[1]), 0);
-        register_case("BAND", 5'h02, 16'h0055, 16'h0055);
-        check("band pins", int'(band_pins), int'(7'h2a));
-        register_case("G", 5'h06, 16'd6400, 16'd6400);
-        register_case("ALPHA_N", 5'h07, 16'hffff, 16'h0fff);
-        register_case("ALPHA_N back", 5'h07, 16'd1180, 16'd1180);
-        register_case("PHASE_OFFSET", 5'h08, 16'h8001, 16'h8001);
-        register_case("PHASE_OFFSET back", 5'h08, 16'h0000, 16'h0000);
-        register_case("SKEW", 5'h09, 16'hffff, 16'h003f);
-        register_case("SKEW back", 5'h09, 16'd6, 16'd6);
-        register_case("GEAR_ACQ", 5'h0a, 16'd4, 16'd4);
-        register_case("GEAR_MID", 5'h0b, 16'd4, 16'd4);
-        register_case("ALPHA_ACQ/MID", 5'h0c, 16'h4048, 16'h4048);
-        register_case("ALPHA_TRK", 5'h0d, 16'd54, 16'd54);
-        register_case("RHO_ACQ", 5'h0e, 16'hffff, 16'h0fff);
-        register_case("RHO_MID", 5'h0f, 16'd48, 16'd48);
-        register_case("RHO_TRK", 5'h10, 16'd24, 16'd24);
-
-        // Reload FINE from G * I while parked (G 100 and I 0.2 UI give FINE 20)
-        @(negedge clk_ref);
-        sleep = 1'b1;
+        $display("== Re-zero waits outside the window");
+        tdc_q = runs(1'b1, '{7, 14, 14});
+        phi_before = dut.u_phase.phi_last;
         write_reg(5'h00, 16'h0001);
-        register_case("I_LO", 5'h04, 16'h3334, 16'h3334);
-        register_case("I_HI", 5'h05, 16'h0000, 16'h0000);
-        write_reg(5'h06, 16'd6400);
-        @(posedge clk_ref);
+        repeat (3) @(posedge clk_ref);
         #1;
-        read_reg(5'h03, value);
-        check("FINE from G * I", int'(value), 20);
-        check("fine pins", int'(fine_pins == ({63{1'b1}} >> 20)), 1);
-        read_reg(5'h14, value);
-        check("Y read-back", int'($signed(value)), 1280);
+        check("re-zero waits in the window", int'(dut.state), 2);
+        check("phase held while waiting", dut.u_phase.phi_last, phi_before);
+        sample(64, 3, 1);
+        check("re-zero on the next sample", int'(dut.state), 7);
+        check("re-zero phase", dut.u_phase.phi_last, REZERO - 3 * TAP);
+        check("re-zero count", int'(dut.u_phase.r_v[4:0]), 0);
 
-        // Override FINE
-        write_reg(5'h03, 16'd45);
-        write_reg(5'h00, 16'h0003);
+        // A steady sample, then one in the window whose count is wrong: the truth
+        // is one edge off, the rule says two
+        $display("== Prediction in the window");
+        sample(64 + 18, 3, 1);
+        check("steady phase", dut.u_phase.phi_last, REZERO - 3 * TAP);
+        replaced_before = int'(dut.replaced);
+        r_v_before = int'(dut.u_phase.r_v);
+        #99;
+        tdc_q = runs(1'b1, '{8, 14, 14});
+        cnt_q = 5'(64 + 18 + 17 + 1);
+        @(negedge clk_ref);
+        #1;
+        check("window sample flagged", int'(dut.trace_replaced), 1);
+        check("window sample takes two edges off", int'(dut.edges_off), 2);
+        check("prediction is last error plus last change", dut.phi_e, REZERO - 3 * TAP);
         @(posedge clk_ref);
         #1;
-        read_reg(5'h03, value);
-        check("FINE override", int'(value), 45);
+        check("count keeps its own state", int'(16'(dut.u_phase.r_v - 16'(r_v_before))), 16);
+        check("REPLACED counts the sample", int'(dut.replaced), replaced_before + 1);
+
+        // The next sample lies outside, two edges off: the unwrap adds back the two
+        // taken off and the count is right again
+        #99;
+        tdc_q = runs(1'b1, '{11, 14, 14});
+        cnt_q = 5'(64 + 18 + 17 + 18 + 2);
+        @(negedge clk_ref);
+        #1;
+        check("next sample not replaced", int'(dut.trace_replaced), 0);
+        check("next sample undoes the count",
+              int'(16'(dut.u_phase.r_v_next - 16'(r_v_before))), 17 + 18);
+        check("next phase error", dut.phi_e, 65536 + REZERO - 11 * TAP);
+        @(posedge clk_ref);
+        #1;
+        read_reg(5'h1b, value);
+        check("REPLACED read-back", int'(value), replaced_before + 1);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);

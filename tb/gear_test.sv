@@ -7,7 +7,8 @@ module gear_test;
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
     logic        sleep = 1'b1;
-    logic        reg_we = 1'b0;
+    logic        reg_toggle = 1'b0;
+    logic        reg_write = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
@@ -68,7 +69,7 @@ module gear_test;
         while (taken < STEPS) begin
             @(negedge clk_ref);
             #1;
-            if (dut.u_standby.loop_step) begin
+            if (dut.pd_step) begin
                 y_log[taken]     = dut.y / 4194304.0;
                 phi_log[taken]   = dut.phi_e / 65536.0;
                 gear_log[taken]  = int'(dut.gear_now);

@@ -7,7 +7,8 @@ module reset_test;
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
     logic        sleep = 1'b0;
-    logic        reg_we = 1'b0;
+    logic        reg_toggle = 1'b0;
+    logic        reg_write = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
@@ -38,13 +39,19 @@ module reset_test;
         for (int bit_index = 0; bit_index < 7; bit_index++)
             if ($isunknown(band_pins[bit_index])) found++;
         if ($isunknown(dco_en)) found++;
-        for (int addr = 0; addr < 32; addr++) begin
-            reg_addr = 5'(addr);
-            #1;
-            for (int bit_index = 0; bit_index < 16; bit_index++)
-                if ($isunknown(reg_rdata[bit_index])) found++;
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+            if ($isunknown(reg_rdata[bit_index])) found++;
+        if (rst_n) begin
+            for (int addr = 0; addr < 32; addr++) begin
+                @(negedge clk_ref);
+                reg_addr   = 5'(addr);
+                reg_toggle = !reg_toggle;
+                repeat (3) @(posedge clk_ref);
+                #1;
+                for (int bit_index = 0; bit_index < 16; bit_index++)
+                    if ($isunknown(reg_rdata[bit_index])) found++;
+            end
         end
-        reg_addr = '0;
         $display("%s: %0d unknown output bits", when, found);
         unknown_outputs += found;
     endtask
@@ -59,6 +66,8 @@ module reset_test;
         scan("after reset");
         repeat (8) @(negedge clk_ref);
         scan("running");
+        repeat (200) @(negedge clk_ref);
+        scan("running longer");
         sleep = 1'b1;
         repeat (2) @(negedge clk_ref);
         scan("asleep");

@@ -7,7 +7,8 @@ module standby_test;
     logic        clk_ref;
     logic        rst_n = 1'b1;
     logic        sleep = 1'b1;
-    logic        reg_we = 1'b0;
+    logic        reg_toggle = 1'b0;
+    logic        reg_write = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
@@ -22,7 +23,7 @@ module standby_test;
     int failures = 0;
     int cases = 0;
 
-    pll_ctrl dut (.clk_ref, .rst_n, .sleep, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    pll_ctrl dut (.clk_ref, .rst_n, .sleep, .reg_toggle, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
                   .tdc_q, .cnt_q, .dco_en, .band_pins, .fine_pins);
 
     dco_plant plant (.fref(clk_ref), .dco_en, .fine_pins, .band_pins, .tdc_q, .cnt_q);
@@ -45,7 +46,7 @@ module standby_test;
         outside = 0;
         while (taken < steps) begin
             @(negedge clk_ref);
-            step_pending = dut.loop_step;
+            step_pending = dut.pd_step;
             @(posedge clk_ref);
             #1;
             if (step_pending) begin
@@ -70,8 +71,10 @@ module standby_test;
         int          edges;
 
         apply_reset();
-        write_reg(5'h0a, 16'd4);
+        write_reg(5'h00, 16'h0005);
+        write_reg(5'h09, 16'd25);
         write_reg(5'h0b, 16'd4);
+        write_reg(5'h0c, 16'd4);
 
         $display("== Lock before standby");
         @(negedge clk_ref);
@@ -79,11 +82,14 @@ module standby_test;
         run_steps("first lock", 24, outside);
         check("locked before standby", outside == 0);
 
-        // Assert sleep in mid-cycle and hold the codes seen just before
+        // Assert sleep in mid-cycle; the loop runs two more edges and parks on the third
         $display("== Standby");
         @(posedge clk_ref);
         #1000;
-        sleep         = 1'b1;
+        sleep = 1'b1;
+        repeat (2) @(posedge clk_ref);
+        #1;
+        check("DCO_EN high for two edges after sleep", dco_en == 1'b1);
         fine_held     = fine_pins;
         band_held     = band_pins;
         integral_held = dut.integral;
@@ -92,7 +98,7 @@ module standby_test;
         gear_held     = dut.gear;
         @(posedge clk_ref);
         #1;
-        check("DCO_EN low one edge after sleep", dco_en == 1'b0);
+        check("DCO_EN low on the third edge after sleep", dco_en == 1'b0);
 
         edges = 0;
         repeat (10) begin
@@ -104,25 +110,30 @@ module standby_test;
                   fine_pins == fine_held && band_pins == band_held && dut.integral == integral_held
                   && dut.g == g_held && 16'(dut.alpha_n) == alpha_n_held && dut.gear == gear_held);
         end
-        read_reg(5'h11, status);
+        read_reg(5'h13, status);
         check("not running while asleep", status[0] == 1'b0);
-        check("gear held while asleep", status[3:2] == gear_held);
+        check("gear held while asleep", status[5:4] == gear_held);
+        check("parked state code", status[15:12] == 4'd0);
 
         // Wake and check DCO_EN, then the held codes until the re-zero edge
         $display("== Wake");
         #1000;
         sleep = 1'b0;
+        repeat (2) @(posedge clk_ref);
+        #1;
+        check("DCO_EN low for two edges after wake", dco_en == 1'b0);
         @(posedge clk_ref);
         #1;
-        check("DCO_EN high one edge after wake", dco_en == 1'b1);
+        check("DCO_EN high on the third edge after wake", dco_en == 1'b1);
+        check("start state", dut.state == 4'd1);
         check("codes held at the wake edge", fine_pins == fine_held && dut.integral == integral_held);
         @(posedge clk_ref);
         #1;
         check("codes held until re-zero", fine_pins == fine_held && dut.integral == integral_held);
-        check("re-zero pending", dut.u_standby.rezero == 1'b1);
+        check("re-zero state", dut.state == 4'd2);
         @(posedge clk_ref);
         #1;
-        check("running after re-zero", dut.running == 1'b1);
+        check("tracking after re-zero", dut.state == 4'd7);
         check("acquisition gear after re-zero", dut.gear == 2'd0);
         run_steps("relock", 24, outside);
         check("relocked after wake", outside == 0);
@@ -131,12 +142,11 @@ module standby_test;
         $display("== Reset with sleep low");
         apply_reset();
         check("DCO parked after reset", dco_en == 1'b0);
-        @(posedge clk_ref);
-        #1;
-        check("DCO_EN high one edge after reset", dco_en == 1'b1);
+        write_reg(5'h00, 16'h0005);
+        write_reg(5'h09, 16'd25);
         repeat (2) @(posedge clk_ref);
         #1;
-        check("running two edges later", dut.running == 1'b1);
+        check("tracking after reset", dut.state == 4'd7);
         run_steps("lock from reset", 48, outside);
         check("locked from reset", outside == 0);
 
