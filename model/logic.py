@@ -20,6 +20,18 @@ def shift_round(value, bits):
     return (value + (1 << (bits - 1))) >> bits
 
 
+@dataclass
+class PhaseResult:
+    phi: int
+    measured: int
+    fraction: int
+    edges_off: int
+    untrusted: bool
+    replaced: bool
+    r_v: int
+    r_r: int
+
+
 class PhaseDetector:
     """Reference accumulator, count unwrap, edge rule and prediction."""
 
@@ -39,10 +51,6 @@ class PhaseDetector:
             return alpha_n * (dt_f << 3) + (p.HALF_UI << 2)
         return 0
 
-    def fraction(self, dt_r, dt_f, rise_missing, fall_missing, alpha_n):
-        """Time since the last rising edge in Q.16 UI."""
-        return self.fraction_q18(dt_r, dt_f, rise_missing, fall_missing, alpha_n) >> 2
-
     def edge_rule(self, rise_q18, alpha_n, skew, flip):
         """Edges to take off the count, and whether the sample lies in the flip window."""
         half = p.HALF_UI << 2
@@ -51,8 +59,8 @@ class PhaseDetector:
         edges_off = 2 if retime > half else 1
         return edges_off, abs(retime - half) <= window
 
-    def step(self, sample, alpha_n, skew, flip, fcw, phase_offset, rezero, commit=True):
-        """Phase error of one sample, and the state it leaves."""
+    def evaluate(self, sample, alpha_n, skew, flip, fcw, phase_offset, rezero):
+        """Phase error of one sample, leaving the state as it is."""
         rise_q18 = self.fraction_q18(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing, alpha_n)
         r = rise_q18 >> 2
         edges_off, untrusted = self.edge_rule(rise_q18, alpha_n, skew, flip)
@@ -68,35 +76,17 @@ class PhaseDetector:
         # Replace a sample in the flip window by the last error plus its last change
         replaced = untrusted and not rezero
         phi = wrap(2 * self.phi_last - self.phi_before, 32) if replaced else measured
+        return PhaseResult(phi, measured, r, edges_off, untrusted, replaced, r_v, r_r)
 
-        result = PhaseResult(phi, measured, r, edges_off, untrusted, replaced, r_v, r_r)
-        if commit:
-            self.r_r, self.r_v = r_r, r_v
-            self.count_last, self.off_last = sample.count, edges_off
-            self.phi_before = phi if rezero else self.phi_last
-            self.phi_last = phi
-        return result
-
-
-@dataclass
-class PhaseResult:
-    phi: int
-    measured: int
-    fraction: int
-    edges_off: int
-    untrusted: bool
-    replaced: bool
-    r_v: int
-    r_r: int
-
-    @property
-    def phase(self):
-        """Phase the DCO has gained by its count and TDC (Q.16, wrapping)."""
-        return wrap(self.r_r - self.measured, 32)
+    def commit(self, sample, result, rezero):
+        self.r_r, self.r_v = result.r_r, result.r_v
+        self.count_last, self.off_last = sample.count, result.edges_off
+        self.phi_before = result.phi if rezero else self.phi_last
+        self.phi_last = result.phi
 
 
 class LoopFilter:
-    """PI filter with gears and the integral rescale at each shift."""
+    """PI filter with gears, the integral rescale at each shift, loads and adjustments."""
 
     def __init__(self, fine_max):
         self.fine_max = fine_max
@@ -104,7 +94,8 @@ class LoopFilter:
         self.gear = 0
         self.gear_cycle = 0
 
-    def gear_at(self, cycle, regs):
+    @staticmethod
+    def gear_at(cycle, regs):
         if cycle < regs["gear_acq"]:
             return 0
         if cycle < regs["gear_acq"] + regs["gear_mid"]:
@@ -116,94 +107,311 @@ class LoopFilter:
         key = ("acq", "mid", "trk")[gear]
         return regs["alpha_" + key], regs["rho_" + key]
 
-    def fine_of(self, control, g):
-        """Fine word from a control in Q.16 UI per cycle."""
+    def rounded(self, control, g):
+        """Fine word from a control in Q.16 UI per cycle, unlimited, and y in Q.22."""
         control = saturate(control, -(1 << 24), (1 << 24) - 1)
         y = g * control
-        return saturate(shift_round(y, p.Y_FRAC), 0, self.fine_max), y
+        return shift_round(y, p.Y_FRAC), y
 
-    def step(self, phi, regs, g, rezero):
-        cycle = 0 if rezero else self.gear_cycle
+    def evaluate(self, phi, regs, g, step, start, adjust=0):
+        """Integral, fine word and flags of this edge, before any load or register write."""
+        cycle = 0 if start else self.gear_cycle
         gear = self.gear_at(cycle, regs)
-        gear_old = gear if rezero else self.gear
+        gear_old = gear if start else self.gear
         alpha, rho = self.coefficients(gear, regs)
         alpha_old, _ = self.coefficients(gear_old, regs)
-        phi_in = saturate(phi, -(1 << 23), (1 << 23) - 1)
+        phi_in = saturate(phi, -(1 << 23), (1 << 23) - 1) if step else 0
 
         # Integrate, and rescale at a gear shift so that the control holds
         integral_add = shift_round(rho * phi_in, p.RHO_FRAC)
         rescale_add = shift_round((alpha_old - alpha) * phi_in, p.ALPHA_FRAC)
-        integral = saturate(self.integral + integral_add + rescale_add, -(1 << 31), (1 << 31) - 1)
+        integral = saturate(self.integral + integral_add + rescale_add + adjust, -(1 << 31), (1 << 31) - 1)
 
         control = shift_round(alpha * phi_in + (integral << p.ALPHA_FRAC), p.ALPHA_FRAC)
-        fine, y = self.fine_of(control, g)
+        level, y = self.rounded(control, g)
+        alone, _ = self.rounded(self.integral, g)
+        return dict(integral=integral, fine=saturate(level, 0, self.fine_max), y=y, gear=gear,
+                    cycle=cycle, fine_low=level <= 0, fine_high=level >= self.fine_max,
+                    integral_low=alone <= 0, integral_high=alone >= self.fine_max)
 
+    def commit(self, out, step, integral):
         self.integral = integral
-        self.gear = gear
-        self.gear_cycle = min(cycle + 1, 511)
-        return fine, y
+        if step:
+            self.gear = out["gear"]
+            self.gear_cycle = min(out["cycle"] + 1, 511)
 
     def fine_of_integral(self, g):
-        return self.fine_of(self.integral, g)[0]
+        return saturate(self.rounded(self.integral, g)[0], 0, self.fine_max)
 
-    def integral_saturates(self, g):
-        """Whether the integral alone holds FINE at a limit."""
-        y = shift_round(g * saturate(self.integral, -(1 << 24), (1 << 24) - 1), p.Y_FRAC)
-        if y <= 0:
-            return -1
-        if y >= self.fine_max:
-            return 1
-        return 0
+
+class BandSearch:
+    """Binary search of BAND from bit 6 down, then the coverage count at both fine limits."""
+
+    MID, LOW, HIGH = range(3)
+    END = p.SEARCH_COUNT + 1
+
+    def __init__(self):
+        self.active = False
+        self.covering = False
+        self.cycle = 0
+        self.bit = 0
+        self.band = 64
+        self.fine = self.MID
+        self.low_ok = False
+        self.neighbour = False
+        self.phi_start = 0
+
+    def evaluate(self, step, phi):
+        """Codes and outcome of this edge, and the state they leave."""
+        state = dict(vars(self))
+        done = fail = False
+        if not (self.active and step):
+            return state, done, fail
+        state["cycle"] = self.cycle + 1
+        if self.cycle == 1:
+            state["phi_start"] = phi
+        if self.cycle != self.END:
+            return state, done, fail
+
+        # Compare the phase gained with 8 FCW, which is a fall of phi_E for a fast DCO
+        state["cycle"] = 0
+        delta = phi - self.phi_start
+        too_fast, too_slow = delta < 0, delta > 0
+        kept = self.band & ~(1 << self.bit) if too_fast else self.band
+        if not self.covering:
+            if self.bit == 0:
+                state.update(covering=True, neighbour=False, band=kept, fine=self.LOW)
+            else:
+                state.update(bit=self.bit - 1, band=kept | 1 << (self.bit - 1))
+        elif self.fine == self.LOW:
+            state.update(low_ok=not too_fast, fine=self.HIGH)
+        elif self.low_ok and not too_slow:
+            state["active"] = False
+            done = True
+        elif (self.neighbour or (not self.low_ok and too_slow) or (not self.low_ok and self.band == 0)
+              or (self.low_ok and self.band == p.BAND_MAX)):
+            state["active"] = False
+            done = fail = True
+        else:
+            state.update(neighbour=True, band=self.band + 1 if self.low_ok else self.band - 1, fine=self.LOW)
+        return state, done, fail
+
+    @staticmethod
+    def started():
+        return dict(active=True, covering=False, cycle=0, bit=6, band=64, fine=BandSearch.MID)
+
+
+class DcoGain:
+    """Fine gain at two fine codes, the band step, G by successive approximation, and I."""
+
+    WAIT, COUNT_A, COUNT_B, COUNT_C = range(4)
+    END = p.GAIN_COUNT + 1
+
+    def __init__(self, fine_bits):
+        self.fine_a = 1 << (fine_bits - 2)
+        self.fine_b = 3 << (fine_bits - 2)
+        self.g_target = 1 << (fine_bits + 25)
+        self.active = False
+        self.chosen = 64
+        self.stage = self.WAIT
+        self.cycle = 0
+        self.band = 64
+        self.fine = self.fine_a
+        self.phi_start = 0
+        self.delta_a = 0
+        self.g = p.RESET["g"]
+        self.integral = 0
+        self.sar_busy = False
+        self.sar_bit = 0
+        self.sar_product = 0
+        self.sar_span = 0
+
+    def evaluate(self, step, phi, alpha_settled):
+        state = {key: value for key, value in vars(self).items() if key not in ("fine_a", "fine_b", "g_target")}
+        done = fail = False
+        band_step = 0
+        if self.active and step:
+            state["cycle"] = self.cycle + 1
+            counting = self.stage != self.WAIT
+            if counting and self.cycle == 1:
+                state["phi_start"] = phi
+            delta = phi - self.phi_start
+            if not counting:
+                # Wait for alpha_N, which sets the fraction of every phase below
+                if alpha_settled or self.cycle == p.GAIN_WAIT_LIMIT:
+                    state.update(stage=self.COUNT_A, cycle=0)
+            elif self.cycle == self.END:
+                state["cycle"] = 0
+                gain_span = self.delta_a - delta
+                step_span = delta - self.delta_a if self.chosen == p.BAND_MAX else self.delta_a - delta
+                if self.stage == self.COUNT_A:
+                    state.update(stage=self.COUNT_B, fine=self.fine_b, delta_a=delta)
+                elif self.stage == self.COUNT_B:
+                    if gain_span <= 0:
+                        state["active"] = False
+                        done = fail = True
+                    else:
+                        neighbour = self.chosen - 1 if self.chosen == p.BAND_MAX else self.chosen + 1
+                        state.update(stage=self.COUNT_C, fine=self.fine_a, band=neighbour, sar_busy=True,
+                                     sar_bit=15, sar_product=0, sar_span=gain_span, g=0,
+                                     integral=wrap((3 * self.delta_a - delta + 16) >> 5, 32))
+                else:
+                    state.update(active=False, band=self.chosen)
+                    done = True
+                    fail = step_span <= 0
+                    band_step = saturate((step_span + 8) >> 4, 0, 0xFFFF)
+
+        # Search G one bit an edge while the third count runs
+        if self.sar_busy:
+            trial = self.sar_product + (self.sar_span << self.sar_bit)
+            if trial <= self.g_target:
+                state["sar_product"] = trial
+                state["g"] = state["g"] | 1 << self.sar_bit
+            if self.sar_bit == 0:
+                state["sar_busy"] = False
+            else:
+                state["sar_bit"] = self.sar_bit - 1
+        return state, done, fail, band_step
+
+    def started(self, band):
+        return dict(active=True, stage=self.WAIT, cycle=0, band=band, chosen=band, fine=self.fine_a)
 
 
 class Normaliser:
-    """alpha_N by a successive-approximation search, then sign-LMS, on T_D over 8 cycles."""
+    """alpha_N: a successive approximation on each band-search window, then sign-LMS."""
 
     def __init__(self, alpha_n):
         self.alpha_n = alpha_n
-        self.bit = None
-        self.sum_td = 0
-        self.valid = 0
-        self.cycles = 0
-        self.settled = True
-        self.step_size = p.NORM_COARSE_STEP
-
-    def start_search(self):
-        self.bit = p.ALPHA_N_BITS - 1
-        self.alpha_n = 1 << self.bit
         self.settled = False
-        self.step_size = p.NORM_COARSE_STEP
-        self.restart_window()
+        self.sum = 0
+        self.count = 0
+        self.sar_armed = False
+        self.sar_busy = False
+        self.sar_bit = 0
+        self.sar_value = 0
+        self.sar_product = 0
+        self.sar_sum = 0
+        self.fine_steps = False
+        self.lms_on = False
+        self.last_high = False
+        self.have_sign = False
 
-    def restart_window(self):
-        self.sum_td = 0
-        self.valid = 0
-        self.cycles = 0
+    def edge(self, sample, step, restart, search, cold_start, write=None, load=None):
+        """Sum T_D over eight samples with both edges, and move alpha_N."""
+        period = 2 * abs(sample.dt_r - sample.dt_f)
+        valid = step and not restart and not (sample.rise_missing or sample.fall_missing)
+        window_done = valid and self.count == p.NORM_WINDOW - 1
+        window_sum = self.sum + period
+        if restart or window_done:
+            next_sum, next_count = 0, 0
+        elif valid:
+            next_sum, next_count = window_sum, self.count + 1
+        else:
+            next_sum, next_count = self.sum, self.count
 
-    def step(self, sample):
-        if not (sample.rise_missing or sample.fall_missing):
-            self.sum_td += 2 * abs(sample.dt_r - sample.dt_f)
-            self.valid += 1
-        self.cycles += 1
-        if self.cycles < p.NORM_WINDOW:
-            return
+        sar_start = window_done and window_sum != 0 and (search or (self.sar_armed and not self.sar_busy))
+        lms_window = window_done and self.lms_on and not self.sar_armed and not self.sar_busy
+        step_size = p.NORM_FINE_STEP if self.fine_steps else p.NORM_COARSE_STEP
+        product = self.alpha_n * window_sum
 
-        # Compare alpha_N times T_D with one UI for every sample that had both edges
-        too_big = self.alpha_n * self.sum_td > (self.valid << p.ALPHA_N_FRAC)
-        lowest = p.ALPHA_N_BITS - p.NORM_SAR_BITS
-        if self.bit is not None and self.valid:
-            if too_big:
-                self.alpha_n &= ~(1 << self.bit)
-            if self.bit > lowest:
-                self.bit -= 1
-                self.alpha_n |= 1 << self.bit
+        if write is not None or load is not None:
+            self.alpha_n = write if write is not None else load
+            self.settled = load is not None or self.settled
+            self.sar_armed = self.sar_busy = self.have_sign = False
+            self.fine_steps = True
+            self.lms_on = load is not None
+        elif cold_start:
+            self.settled = False
+            self.sar_armed = True
+            self.sar_busy = self.fine_steps = self.lms_on = self.have_sign = False
+        elif sar_start:
+            self.sar_busy = True
+            self.sar_bit = p.ALPHA_N_BITS - 1
+            self.sar_value = self.sar_product = 0
+            self.sar_sum = window_sum
+        elif self.sar_busy:
+            trial = self.sar_product + (self.sar_sum << self.sar_bit)
+            fits = trial <= p.NORM_TARGET
+            if fits:
+                self.sar_product = trial
+            value = self.sar_value | (1 << self.sar_bit) if fits else self.sar_value
+            if self.sar_bit == 0:
+                self.sar_busy = self.sar_armed = False
+                self.lms_on = True
+                self.alpha_n = value
             else:
-                self.bit = None
+                self.sar_bit -= 1
+            self.sar_value = value
+        elif lms_window and product != p.NORM_TARGET:
+            high = product > p.NORM_TARGET
+            if high and self.alpha_n > step_size:
+                self.alpha_n -= step_size
+            elif not high and self.alpha_n <= (1 << p.ALPHA_N_BITS) - 1 - step_size:
+                self.alpha_n += step_size
+            if self.have_sign and self.last_high != high:
+                self.fine_steps = True
                 self.settled = True
-        elif self.valid:
-            change = -self.step_size if too_big else self.step_size
-            self.alpha_n = saturate(self.alpha_n + change, 1, (1 << p.ALPHA_N_BITS) - 1)
-        self.restart_window()
+            self.have_sign = True
+            self.last_high = high
+        self.sum, self.count = next_sum, next_count
+
+
+class LockDetect:
+    """Lock after 32 samples in the window whose count gained 32 FCW, and loss of lock."""
+
+    def __init__(self):
+        self.run = 0
+        self.r_v_mark = 0
+        self.beyond = 0
+        self.saturated = 0
+        self.locked = False
+        self.lost = False
+
+    @staticmethod
+    def limits(regs, alpha_n):
+        return (regs["lock_win"] * alpha_n) << 1, (regs["loss_win"] * alpha_n) << 1
+
+    def lose(self, step, phi, regs, alpha_n, fine_saturated, hop_made, no_band_left):
+        """Loss of lock: 4 samples beyond the loss window, or 16 of saturated FINE that a hop did not cure."""
+        _, loss_limit = self.limits(regs, alpha_n)
+        return self.locked and step and (
+            (abs(phi) > loss_limit and self.beyond == p.LOSS_CYCLES - 1)
+            or (fine_saturated and self.saturated == p.SATURATED_CYCLES - 1 and (hop_made or no_band_left)))
+
+    def edge(self, step, result, r_v, fcw, regs, alpha_n, fine_saturated, hop_now, hop_made, no_band_left,
+             lose, clear):
+        """LOCKED after this edge, with the run and loss counts stepped."""
+        lock_limit, loss_limit = self.limits(regs, alpha_n)
+        size = abs(result.phi)
+        inside = size <= lock_limit
+        gained = (result.r_v - (r_v if self.run == 0 else self.r_v_mark)) & 0xFFFF
+        run_full = step and inside and self.run == p.LOCK_CYCLES - 1
+        locked_next = self.locked
+        if clear or lose:
+            locked_next = False
+        elif run_full and gained == (p.LOCK_CYCLES * fcw) & 0xFFFF:
+            locked_next = True
+
+        # Step the counts
+        if clear:
+            self.run = self.beyond = self.saturated = 0
+        elif step:
+            if inside and self.run == 0:
+                self.r_v_mark = r_v
+            self.run = 0 if (not inside or run_full) else self.run + 1
+            self.beyond = self.beyond + 1 if (size > loss_limit and self.locked) else 0
+            if not fine_saturated or not self.locked or hop_now:
+                self.saturated = 0
+            elif self.saturated != p.SATURATED_CYCLES - 1:
+                self.saturated += 1
+            elif hop_made or no_band_left:
+                self.saturated = 0
+        if lose:
+            self.lost = True
+        elif locked_next and not self.locked:
+            self.lost = False
+        self.locked = locked_next
+        return locked_next
 
 
 @dataclass
@@ -215,6 +423,46 @@ class CalEntry:
     band_step: int
 
 
+class Standby:
+    """Wake count at the frozen codes and the band hop it asks for."""
+
+    END = p.WAKE_COUNT + 1
+
+    def __init__(self):
+        self.counting = False
+        self.hopping = False
+        self.cycle = 0
+        self.phi_start = 0
+        self.error_rest = 0
+
+    def evaluate(self, step, phi, band, band_step):
+        counted = self.counting and step and self.cycle == self.END
+        half = band_step >> 1
+        hop_down = self.hopping and band_step != 0 and self.error_rest > half and band != 0
+        hop_up = self.hopping and band_step != 0 and self.error_rest < -half and band != p.BAND_MAX
+        hop_done = self.hopping and not hop_down and not hop_up
+        return counted, hop_down, hop_up, hop_done, (-(phi - self.phi_start) + 4) >> 3
+
+    def commit(self, asleep, count_start, step, phi, counted, hop_down, hop_up, hop_done, error, band_step):
+        if asleep:
+            self.counting = self.hopping = False
+        elif count_start:
+            self.counting, self.hopping, self.cycle = True, False, 0
+        elif counted:
+            self.counting, self.hopping = False, True
+            self.error_rest = wrap(error, 32)
+        elif self.counting and step:
+            if self.cycle == 1:
+                self.phi_start = phi
+            self.cycle += 1
+        elif hop_down:
+            self.error_rest -= band_step
+        elif hop_up:
+            self.error_rest += band_step
+        elif hop_done:
+            self.hopping = False
+
+
 @dataclass
 class Status:
     locked: bool = False
@@ -224,435 +472,338 @@ class Status:
     replaced: int = 0
 
 
+# Register names of the map with more than one field or a side effect
+PORT_ONLY = ("CTRL", "I_LO", "I_HI", "ALPHA_AM", "LOCK_WIN", "CAL_INDEX")
+
+
 class Controller:
-    """The sequencer and every algorithm behind it, one reference edge at a time."""
+    """The sequencer and every algorithm behind it, one FREF_L edge at a time.
+
+    Each call of edge() processes the sample of one reference edge and sets the codes
+    that leave at the next one, as the logic does at its next FREF_L edge.
+    """
 
     def __init__(self, fine_units, regs=None):
         self.fine_max = fine_units
-        self.regs = dict(p.RESET)
-        self.regs["fine_set"] = (fine_units + 1) // 2
-        if regs:
-            self.regs.update(regs)
+        self.fine_bits = (fine_units + 1).bit_length() - 1
+        self.regs = dict(p.RESET, fine_set=(fine_units + 1) // 2, fine_ovr=0)
+        self.regs.update(regs or {})
         self.phase = PhaseDetector()
         self.filter = LoopFilter(self.fine_max)
         self.filter.integral = self.regs["integral"]
+        self.search = BandSearch()
+        self.gain = DcoGain(self.fine_bits)
         self.norm = Normaliser(self.regs["alpha_n"])
+        self.lock = LockDetect()
+        self.standby = Standby()
         self.status = Status()
         self.table = {}
+        self.writes = []
         self.state = p.PARKED
-        self.sleep_sync = [1, 1]
+        self.sleep_meta = 1
+        self.asleep = 1
+        self.goal_track = False
+        self.rezero_wait = 0
         self.band = self.regs["band"]
         self.fine = self.regs["fine_set"]
         self.g = self.regs["g"]
         self.band_step = self.regs["band_step"]
-        self.dco_en = False
         self.fcw = self.regs["fcw"]
-        self.pending_fcw = None
-        self.rezero_wanted = False
-        self.rezero_waits = 0
-        self.next_state = None
-        self.window = {}
-        self.lock_run = 0
-        self.lock_start = 0
-        self.loss_run = 0
-        self.saturated_run = 0
-        self.hop_run = 0
-
-    # Register port
-    def write(self, name, value):
-        if name == "fcw":
-            if p.FCW_MIN <= value <= p.FCW_MAX:
-                self.status.fcw_refused = False
-                if self.state == p.PARKED:
-                    self.fcw = value
-                elif value != self.fcw:
-                    self.pending_fcw = value
-            else:
-                self.status.fcw_refused = True
-            return
-        if name == "cal_clear":
-            self.table.clear()
-            return
-        self.regs[name] = value
-        if name == "band":
-            self.band = value
-        elif name == "integral":
-            self.filter.integral = wrap(value, 32)
-            self.fine = self.filter.fine_of_integral(self.g)
-        elif name == "g":
-            self.g = value
-            self.fine = self.filter.fine_of_integral(self.g)
-        elif name == "alpha_n":
-            self.norm.alpha_n = value
-        elif name == "band_step":
-            self.band_step = value
-
-    def write_register(self, name, value):
-        """A write through the register port, by the name in the register map."""
-        name = name.upper()
-        if name == "CTRL":
-            for bit, field in enumerate(("loop_en", "fine_ovr", "cal_bypass")):
-                self.regs[field] = value >> bit & 1
-            if value >> 3 & 1:
-                self.write("cal_clear", 1)
-        elif name in ("I_LO", "I_HI"):
-            shift = 0 if name == "I_LO" else 16
-            integral = (self.filter.integral & ~(0xFFFF << shift)) | (value & 0xFFFF) << shift
-            self.write("integral", integral)
-        elif name == "ALPHA_AM":
-            self.regs["alpha_acq"], self.regs["alpha_mid"] = value & 0xFF, value >> 8 & 0xFF
-        elif name == "LOCK_WIN":
-            self.regs["lock_win"], self.regs["loss_win"] = value & 0xFF, value >> 8 & 0xFF
-        elif name in p.REGISTERS:
-            self.write(p.REGISTERS[name], value)
-        else:
-            raise ValueError(f"no register {name}")
+        self.dco_en = False
+        self.preset_pending = False
+        self.norm_restart = False
+        self.hop_count = 0
+        self.hop_made = False
 
     @property
     def alpha_n(self):
         return self.norm.alpha_n
 
-    def sample_phase(self, sample, rezero, commit=True):
-        regs = self.regs
-        return self.phase.step(sample, self.alpha_n, regs["skew"], regs["flip"], self.fcw,
-                               regs["phase_offset"], rezero, commit)
+    # Register port
+    def write(self, name, value):
+        """A register access, captured at the next edge; several queue one an edge."""
+        self.writes.append((name.upper(), value))
+
+    def set_register(self, name, value):
+        """Load a register, by the name in the register map or INTEGRAL for I as a whole."""
+        name = name.upper()
+        if name == "CTRL":
+            for bit, field in enumerate(("loop_en", "fine_ovr", "cal_bypass")):
+                self.regs[field] = value >> bit & 1
+        elif name in ("I_LO", "I_HI"):
+            shift = 0 if name == "I_LO" else 16
+            self.filter.integral = wrap((self.filter.integral & ~(0xFFFF << shift)) | (value & 0xFFFF) << shift, 32)
+        elif name == "INTEGRAL":
+            self.filter.integral = wrap(value, 32)
+        elif name == "ALPHA_AM":
+            self.regs["alpha_acq"], self.regs["alpha_mid"] = value & 0xFF, value >> 8 & 0xFF
+        elif name == "LOCK_WIN":
+            self.regs["lock_win"], self.regs["loss_win"] = value & 0xFF, value >> 8 & 0xFF
+        elif name == "CAL_INDEX":
+            return
+        elif name in p.REGISTERS:
+            field = p.REGISTERS[name]
+            self.regs[field] = value
+            if field == "band":
+                self.band = value
+            elif field == "g":
+                self.g = value
+            elif field == "alpha_n":
+                self.norm.alpha_n = value
+            elif field == "band_step":
+                self.band_step = value
+            elif field == "fcw":
+                self.fcw = value
+        else:
+            raise ValueError(f"no register {name}")
+
+    def preset(self, name, value):
+        """Set a register as a write while parked leaves it by the time of wake."""
+        self.set_register(name, value)
+        self.fine = self.regs["fine_set"] if self.regs["fine_ovr"] else self.filter.fine_of_integral(self.g)
+
+    def capture(self):
+        """Strobes of the write captured at this edge; other registers load at its end."""
+        strobes = dict(fcw_changed=False, fcw_write=None, band=None, i_lo=None, i_hi=None, g=None,
+                       alpha_n=None, band_step=None, cal_clear=False, load=None)
+        if not self.writes:
+            return strobes
+        name, value = self.writes.pop(0)
+        if name not in p.REGISTERS and name not in PORT_ONLY:
+            raise ValueError(f"no register {name}")
+        if name == "FCW":
+            in_range = p.FCW_MIN <= value <= p.FCW_MAX
+            self.status.fcw_refused = not in_range
+            strobes["fcw_write"] = value
+            strobes["fcw_changed"] = in_range and value != self.fcw
+        elif name in ("BAND", "I_LO", "I_HI", "G", "ALPHA_N", "BAND_STEP"):
+            strobes[name.lower()] = value
+        else:
+            strobes["cal_clear"] = name == "CTRL" and bool(value >> 3 & 1)
+            strobes["load"] = (name, value)
+        return strobes
 
     def edge(self, sample, sleep=False):
-        """Process the sample of one reference edge and return the codes for the next cycle."""
-        synced = self.sleep_sync[1]
-        self.sleep_sync = [int(sleep), self.sleep_sync[0]]
-
-        # Show what the detector makes of a sample that it does not process
-        idle = self.sample_phase(sample, False, commit=False)
-        row = dict(state=self.state, gear=self.filter.gear, phi=idle.phi, edges_off=idle.edges_off, replaced=0)
-
-        if synced:
-            self.park()
-        elif self.state == p.PARKED:
-            self.dco_en = True
-            self.state = p.START
-        elif self.state == p.START:
-            self.status.replaced = 0
-            self.state = p.REZERO
-            self.rezero_wanted = True
-            self.next_state = None
-        else:
-            self.running(sample, row)
-
-        row.update(enable=int(not synced), locked=int(self.status.locked),
-                   fine=self.fine, band=self.band, integral=self.filter.integral, r_v=self.phase.r_v)
-        return row
-
-    def park(self):
-        self.state = p.PARKED
-        self.dco_en = False
-        self.status.locked = False
-        self.lock_run = 0
-
-    def running(self, sample, row):
-        """Every state in which the DCO runs and the phase detector steps."""
-        if self.pending_fcw is not None:
-            # Let the new codes run one cycle before the re-zero, as after a wake
-            self.retune()
-            return
-
-        rezero = self.rezero_wanted
-        result = self.sample_phase(sample, rezero, commit=False)
-        if rezero and result.untrusted and self.rezero_waits < p.REZERO_WAITS:
-            # Wait for the next sample, because a re-zero on a wrong count would keep it. The
-            # wait is bounded: a DCO already at its frequency stays in the window.
-            self.rezero_waits += 1
-            return
-        result = self.sample_phase(sample, rezero)
-        self.rezero_wanted = False
-        self.rezero_waits = 0
-        if result.replaced:
-            self.status.replaced = min(self.status.replaced + 1, 0xFFFF)
-        row.update(phi=result.phi, edges_off=result.edges_off, replaced=int(result.replaced))
-        self.norm.step(sample)
-
-        if self.state == p.REZERO and self.regs["loop_en"]:
-            self.after_rezero(result, row)
-        elif self.state == p.SEARCH:
-            self.search(result)
-        elif self.state == p.COVER:
-            self.cover(result)
-        elif self.state == p.GAIN:
-            self.gain(result)
-        elif self.state == p.COUNT:
-            self.count(result)
-        elif self.state == p.TRACK:
-            self.track(result, row, rezero)
-        row["gear"] = self.filter.gear
-
-        # Hold the codes and re-zero on every sample until the loop is enabled
-        if not self.regs["loop_en"]:
-            self.rezero_into(None)
-
-    # Wake and re-zero
-    def after_rezero(self, result, row):
-        target = self.next_state
-        if target is None:
-            if self.regs["cal_bypass"]:
-                target = p.TRACK
-            elif self.fcw in self.table:
-                target = p.COUNT
-            else:
-                target = p.SEARCH
-        self.next_state = None
-        if target == p.TRACK:
-            self.state = p.TRACK
-            self.track(result, row, True)
-        elif target == p.COUNT:
-            self.state = p.COUNT
-            self.open_window(result, p.WAKE_WINDOW, settle=0)
-        else:
-            self.start_search(result)
-
-    def rezero_into(self, state):
-        self.state = p.REZERO
-        self.rezero_wanted = True
-        self.next_state = state
-
-    def load(self, entry):
-        self.band = entry.band
-        self.filter.integral = entry.integral
-        self.g = entry.g
-        self.norm.alpha_n = entry.alpha_n
-        self.band_step = entry.band_step
-        self.fine = self.filter.fine_of_integral(self.g)
-
-    def retune(self):
-        """A new FCW: its table entry relocks like a wake, a new word calibrates."""
-        self.fcw = self.pending_fcw
-        self.pending_fcw = None
-        self.status.locked = False
-        self.lock_run = 0
-        self.state = p.START
-        if self.fcw in self.table:
-            self.load(self.table[self.fcw])
-
-    # Measurement windows
-    def open_window(self, result, cycles, settle=p.SETTLE_CYCLES):
-        self.window = dict(cycles=-settle, length=cycles, points=[])
-        if settle == 0:
-            self.window["points"].append((result.phase, result.untrusted))
-
-    def window_gain(self, result):
-        """Phase gained over a finished window, or None while it runs.
-
-        A window whose first or last sample lies in the flip window moves one sample on,
-        because the count may be off by one there. It moves once at most.
-        """
-        window = self.window
-        window["cycles"] += 1
-        if window["cycles"] < 0:
-            return None
-        window["points"].append((result.phase, result.untrusted))
-        points, length = window["points"], window["length"]
-        if len(points) <= length:
-            return None
-        start, end = points[-1 - length], points[-1]
-        if (start[1] or end[1]) and len(points) == length + 1:
-            return None
-        return wrap(end[0] - start[0], 32)
-
-    # Band search
-    def start_search(self, result):
-        self.state = p.SEARCH
-        self.status.cal_fail = False
-        self.norm.start_search()
-        self.search_bit = p.BAND_MAX.bit_length() - 1
-        self.band = 1 << self.search_bit
-        self.fine = (self.fine_max + 1) // 2
-        self.open_window(result, p.SEARCH_WINDOW)
-
-    def search(self, result):
-        gained = self.window_gain(result)
-        if gained is None:
-            return
-        if gained > p.SEARCH_WINDOW * (self.fcw << 16):
-            self.band &= ~(1 << self.search_bit)
-        if self.search_bit > 0:
-            self.search_bit -= 1
-            self.band |= 1 << self.search_bit
-            self.open_window(result, p.SEARCH_WINDOW)
-        else:
-            self.start_cover(result)
-
-    # Coverage of the chosen band and its neighbour at both fine limits
-    def start_cover(self, result):
-        self.state = p.COVER
-        self.chosen = self.band
-        self.cover_points = [(self.chosen, 0), (self.chosen, self.fine_max)]
-        self.cover_gains = []
-        self.fine = 0
-        self.open_window(result, p.COVER_WINDOW)
-
-    def cover(self, result):
-        gained = self.window_gain(result)
-        if gained is None:
-            return
-        self.cover_gains.append(gained)
-        target = p.COVER_WINDOW * (self.fcw << 16)
-        if len(self.cover_gains) == 2:
-            faster = target > (self.cover_gains[0] + self.cover_gains[1]) // 2
-            neighbour = self.chosen + 1 if faster else self.chosen - 1
-            neighbour = saturate(neighbour, 0, p.BAND_MAX)
-            if neighbour == self.chosen:
-                neighbour = self.chosen - 1 if faster else self.chosen + 1
-            self.cover_points += [(neighbour, 0), (neighbour, self.fine_max)]
-        if len(self.cover_gains) < 4:
-            self.band, self.fine = self.cover_points[len(self.cover_gains)]
-            self.open_window(result, p.COVER_WINDOW)
-            return
-
-        # Pick the band that holds the target, or fail
-        chosen_low, chosen_high, other_low, other_high = self.cover_gains
-        neighbour = self.cover_points[2][0]
-        self.band_step = abs(other_low - chosen_low) // p.COVER_WINDOW
-        if chosen_low <= target <= chosen_high:
-            self.band = self.chosen
-        elif other_low <= target <= other_high:
-            self.band = neighbour
-        else:
-            self.fail()
-            return
-        self.start_gain(result)
-
-    def fail(self):
-        self.state = p.FAIL
-        self.status.cal_fail = True
-
-    # Fine gain, G and the starting integral
-    def start_gain(self, result):
-        self.state = p.GAIN
-        self.gain_codes = (round(self.fine_max * p.GAIN_LOW_SHARE), round(self.fine_max * p.GAIN_HIGH_SHARE))
-        self.gain_gains = []
-        self.fine = self.gain_codes[0]
-        self.open_window(result, p.GAIN_WINDOW)
-        self.sar = None
-
-    def gain(self, result):
-        if self.sar is not None:
-            self.sar_step()
-            return
-        if not self.norm.settled:
-            self.open_window(result, p.GAIN_WINDOW, settle=0)
-            return
-        gained = self.window_gain(result)
-        if gained is None:
-            return
-        self.gain_gains.append(gained)
-        if len(self.gain_gains) == 1:
-            self.fine = self.gain_codes[1]
-            self.open_window(result, p.GAIN_WINDOW)
-            return
-        low, high = self.gain_gains
-        if high <= low:
-            self.fail()
-            return
-        self.sar = dict(name="g", bit=p.G_BITS - 1, value=0, rise=high - low,
-                        codes=(self.gain_codes[1] - self.gain_codes[0]) * p.GAIN_WINDOW, high=high)
-        self.sar_step()
-
-    def sar_step(self):
-        """One bit a cycle: G so that G times the gain matches the fine codes, then I for the target."""
-        sar = self.sar
-        trial = sar["value"] | (1 << sar["bit"])
-        if sar["name"] == "g":
-            keep = trial * sar["rise"] <= sar["codes"] << (p.G_FRAC + p.PHASE_FRAC)
-        else:
-            keep = self.g * trial <= sar["target"]
-        if keep:
-            sar["value"] = trial
-        if sar["bit"] > 0:
-            sar["bit"] -= 1
-            return
-        if sar["name"] == "g":
-            self.g = sar["value"]
-            # Fail on a gain that G cannot normalise
-            if self.g in (0, (1 << p.G_BITS) - 1):
-                self.sar = None
-                self.fail()
-                return
-            rate = sar["high"] // p.GAIN_WINDOW
-            fine = (self.gain_codes[1] << p.Y_FRAC) + self.g * ((self.fcw << 16) - rate)
-            target = saturate(fine, 0, self.fine_max << p.Y_FRAC)
-            self.sar = dict(name="integral", bit=p.PHASE_FRAC, value=0, target=target)
-            return
-        self.filter.integral = sar["value"]
-        self.fine = self.filter.fine_of_integral(self.g)
-        self.sar = None
-        self.rezero_into(p.TRACK)
-
-    # Wake count and band hop
-    def count(self, result):
-        gained = self.window_gain(result)
-        if gained is None:
-            return
-        error = (p.WAKE_WINDOW * (self.fcw << 16) - gained) // p.WAKE_WINDOW
-        hops = 0
-        if self.band_step > 0:
-            hops = (2 * error + self.band_step) // (2 * self.band_step)
-        band = saturate(self.band + hops, 0, p.BAND_MAX)
-        hops = band - self.band
-        self.band = band
-        self.filter.integral += error - hops * self.band_step
-        self.fine = self.filter.fine_of_integral(self.g)
-        self.rezero_into(p.TRACK)
-
-    # Tracking: filter, lock detection and band hop
-    def track(self, result, row, rezero):
+        """Process one sample; return the trace columns 1 to 13 of this edge."""
         regs = self.regs
-        if rezero:
-            self.lock_run = 0
-            self.loss_run = 0
-            self.saturated_run = 0
-            self.hop_run = 0
-        if regs["loop_en"] and not regs.get("fine_ovr", 0):
-            self.fine, _ = self.filter.step(result.phi, regs, self.g, rezero)
-        elif regs.get("fine_ovr", 0):
-            self.fine = regs["fine_set"]
-        self.lock_detect(result)
-        self.band_hop()
+        asleep = bool(self.asleep)
+        ports = self.capture()
+        state = self.state
+        running = state not in (p.PARKED, p.START)
 
-    def lock_detect(self, result):
-        step = self.alpha_n << 1
-        size = abs(result.phi)
-        if size <= self.regs["lock_win"] * step:
-            if self.lock_run == 0:
-                self.lock_start = result.r_v
-            self.lock_run += 1
-            if self.lock_run > p.LOCK_CYCLES:
-                gained = (result.r_v - self.lock_start) & 0xFFFF
-                if gained == (p.LOCK_CYCLES * self.fcw) & 0xFFFF and not self.status.locked:
-                    self.status.locked = True
-                    self.status.lost = False
-                    self.norm.step_size = p.NORM_FINE_STEP
-                    self.table[self.fcw] = CalEntry(self.band, self.filter.integral, self.g,
-                                                    self.alpha_n, self.band_step)
-                self.lock_start = result.r_v
-                self.lock_run = 1
+        # Phase detector and the re-zero rule
+        rise = self.phase.fraction_q18(sample.dt_r, sample.dt_f, sample.rise_missing, sample.fall_missing,
+                                       self.alpha_n)
+        _, untrusted = self.phase.edge_rule(rise, self.alpha_n, regs["skew"], regs["flip"])
+        rezero_now = state == p.REZERO and (not untrusted or self.rezero_wait == p.REZERO_WAITS)
+        result = self.phase.evaluate(sample, self.alpha_n, regs["skew"], regs["flip"], self.fcw,
+                                     regs["phase_offset"], rezero_now)
+        pd_step = not asleep and (rezero_now or (running and state != p.REZERO))
+        phi = result.phi
+
+        # Calibration blocks
+        search_state, search_done, search_fail = self.search.evaluate(pd_step and state == p.SEARCH, phi)
+        gain_state, gain_done, gain_fail, gain_band_step = self.gain.evaluate(
+            pd_step and state == p.GAIN, phi, self.norm.settled)
+        counted, hop_down, hop_up, hop_done, error = self.standby.evaluate(
+            pd_step and state == p.COUNT, phi, self.band, self.band_step)
+        load_fcw = ports["fcw_write"] if ports["fcw_changed"] else self.fcw
+        entry = self.table.get(load_fcw)
+        table_load = ports["fcw_changed"] and entry is not None and not regs["cal_bypass"]
+
+        # Hop in tracking, decided on the integral before this step
+        preview = self.filter.evaluate(phi, regs, self.g, False, False)
+        track_now = not regs["fine_ovr"] and pd_step and state == p.TRACK
+        hop_now = (track_now and self.hop_count == p.HOP_CYCLES - 1 and self.band_step != 0
+                   and ((preview["integral_high"] and self.band != p.BAND_MAX)
+                        or (preview["integral_low"] and self.band != 0)))
+
+        # Step the sequencer
+        state_next, goal_next = state, self.goal_track
+        search_start = gain_start = gain_apply = count_start = filter_start = False
+        if asleep:
+            state_next = p.PARKED
+        elif ports["fcw_changed"] and running:
+            state_next, goal_next = p.REZERO, False
+        elif not regs["loop_en"] and running and state != p.FAIL:
+            state_next, goal_next = p.REZERO, False
+        elif state == p.PARKED:
+            state_next = p.START
+        elif state == p.START:
+            state_next, goal_next = p.REZERO, False
+        elif state == p.REZERO:
+            if rezero_now:
+                if self.goal_track or regs["cal_bypass"]:
+                    state_next, filter_start = p.TRACK, True
+                elif entry is not None:
+                    state_next, count_start = p.COUNT, True
+                else:
+                    state_next, search_start = p.SEARCH, True
+        elif state == p.SEARCH:
+            if search_done:
+                state_next = p.FAIL if search_fail else p.GAIN
+                gain_start = not search_fail
+        elif state == p.GAIN:
+            if gain_done:
+                state_next = p.FAIL if gain_fail else p.REZERO
+                goal_next = True
+                gain_apply = not gain_fail
+        elif state == p.COUNT:
+            if counted:
+                state_next = p.HOP
+        elif state == p.HOP:
+            if hop_done:
+                state_next, goal_next = p.REZERO, True
+
+        filter_step = not regs["fine_ovr"] and (filter_start or (pd_step and state == p.TRACK))
+        track_step = filter_step and state == p.TRACK
+
+        # Loop filter, with loads, adjustments and register writes
+        adjust = 0
+        if state == p.HOP and hop_done:
+            adjust = -self.standby.error_rest
+        elif hop_now:
+            adjust = -self.band_step if preview["integral_high"] else self.band_step
+        out = self.filter.evaluate(phi, regs, self.g, filter_step, filter_start, adjust)
+        integral_next = out["integral"]
+        integral_load = table_load or gain_apply
+        if integral_load:
+            integral_next = entry.integral if table_load else self.gain.integral
+        if ports["i_lo"] is not None:
+            integral_next = wrap((integral_next & ~0xFFFF) | (ports["i_lo"] & 0xFFFF), 32)
+        if ports["i_hi"] is not None:
+            integral_next = wrap((integral_next & 0xFFFF) | (ports["i_hi"] & 0xFFFF) << 16, 32)
+
+        # Detect lock, and count again after a loss of lock
+        fine_saturated = out["fine_low"] or out["fine_high"]
+        no_band_left = (out["fine_high"] and self.band == p.BAND_MAX) or (out["fine_low"] and self.band == 0)
+        lock_step = pd_step and state == p.TRACK
+        lose = self.lock.lose(lock_step, phi, regs, self.alpha_n, fine_saturated, self.hop_made, no_band_left)
+        if lose and state_next == p.TRACK:
+            state_next, count_start = p.COUNT, True
+        locked_before = self.lock.locked
+        locked_next = self.lock.edge(lock_step, result, self.phase.r_v, self.fcw, regs, self.alpha_n,
+                                     fine_saturated, hop_now, self.hop_made, no_band_left, lose,
+                                     clear=state_next != p.TRACK)
+
+        # Codes
+        search_codes = search_start or (state == p.SEARCH and not gain_start)
+        gain_codes = gain_start or state == p.GAIN
+        if search_start:
+            search_state.update(BandSearch.started())
+        if gain_start:
+            gain_state.update(self.gain.started(self.band))
+        if ports["band"] is not None:
+            band_next = ports["band"] & p.BAND_MAX
+        elif table_load:
+            band_next = entry.band
+        elif gain_codes:
+            band_next = gain_state["band"]
+        elif search_codes:
+            band_next = search_state["band"]
+        elif state == p.HOP and hop_down:
+            band_next = self.band - 1
+        elif state == p.HOP and hop_up:
+            band_next = self.band + 1
+        elif hop_now:
+            band_next = self.band + 1 if preview["integral_high"] else self.band - 1
         else:
-            self.lock_run = 0
-        self.loss_run = self.loss_run + 1 if size > self.regs["loss_win"] * step else 0
-        saturated = self.fine in (0, self.fine_max)
-        self.saturated_run = self.saturated_run + 1 if saturated else 0
-        if self.status.locked and (self.loss_run >= p.LOSS_CYCLES or self.saturated_run >= p.SATURATED_CYCLES):
-            self.status.locked = False
-            self.status.lost = True
+            band_next = self.band
 
-    def band_hop(self):
-        side = self.filter.integral_saturates(self.g)
-        self.hop_run = self.hop_run + 1 if side else 0
-        if self.hop_run < p.HOP_CYCLES:
-            return
-        band = saturate(self.band + side, 0, p.BAND_MAX)
-        if band != self.band:
-            self.filter.integral -= (band - self.band) * self.band_step
-            self.band = band
-        self.hop_run = 0
+        if regs["fine_ovr"]:
+            fine_next = regs["fine_set"]
+        elif filter_step:
+            fine_next = out["fine"]
+        elif gain_codes:
+            fine_next = gain_state["fine"]
+        elif search_codes:
+            fine_next = (self.fine_max + 1) // 2 if search_state["fine"] == BandSearch.MID else \
+                (0 if search_state["fine"] == BandSearch.LOW else self.fine_max)
+        elif self.preset_pending:
+            fine_next = out["fine"]
+        else:
+            fine_next = self.fine
+
+        # Table write at lock, with the codes and integral that leave at this edge
+        if locked_next and not locked_before:
+            self.table[self.fcw] = CalEntry(band_next, integral_next, self.g, self.alpha_n, self.band_step)
+
+        # Normalisation
+        calibrating = search_codes or gain_codes
+        self.norm.edge(sample, pd_step, self.norm_restart, state == p.SEARCH and not self.search.covering,
+                       search_start, write=ports["alpha_n"], load=entry.alpha_n if table_load else None)
+
+        # Settings that calibration owns
+        if ports["g"] is not None:
+            g_next = ports["g"]
+        elif table_load:
+            g_next = entry.g
+        elif gain_apply:
+            g_next = self.gain.g
+        else:
+            g_next = self.g
+        if ports["band_step"] is not None:
+            band_step_next = ports["band_step"]
+        elif table_load:
+            band_step_next = entry.band_step
+        elif gain_apply:
+            band_step_next = gain_band_step
+        else:
+            band_step_next = self.band_step
+        if search_start or ports["fcw_changed"]:
+            self.status.cal_fail = False
+        elif (state == p.SEARCH and search_done and search_fail) or (state == p.GAIN and gain_done and gain_fail):
+            self.status.cal_fail = True
+        if state == p.START:
+            self.status.replaced = 0
+        elif pd_step and result.replaced:
+            self.status.replaced = min(self.status.replaced + 1, 0xFFFF)
+
+        # Hop counter of tracking
+        if state != p.TRACK:
+            self.hop_count, self.hop_made = 0, False
+        elif track_step:
+            if hop_now or not (preview["integral_high"] or preview["integral_low"]):
+                self.hop_count = 0
+            elif self.hop_count != p.HOP_CYCLES - 1:
+                self.hop_count += 1
+            if hop_now:
+                self.hop_made = True
+            elif not out["fine_low"] and not out["fine_high"]:
+                self.hop_made = False
+
+        # Commit every register of this edge
+        row = dict(state=p.COVER if state == p.SEARCH and self.search.covering else state,
+                   gear=out["gear"] if filter_step else self.filter.gear, phi=phi,
+                   edges_off=result.edges_off, r_v=result.r_v if pd_step else self.phase.r_v,
+                   fine=fine_next, band=band_next, integral=integral_next, enable=int(not asleep),
+                   replaced=int(pd_step and result.replaced), locked=int(locked_next))
+        if pd_step:
+            self.phase.commit(sample, result, rezero_now)
+        self.filter.commit(out, filter_step, integral_next)
+        for key, value in search_state.items():
+            setattr(self.search, key, value)
+        for key, value in gain_state.items():
+            setattr(self.gain, key, value)
+        self.standby.commit(asleep, count_start, pd_step and state == p.COUNT, phi, counted, hop_down, hop_up,
+                            hop_done, error, self.band_step)
+        if ports["cal_clear"]:
+            self.table.clear()
+        if ports["load"] is not None:
+            self.set_register(*ports["load"])
+        self.status.locked, self.status.lost = locked_next, self.lock.lost
+        self.rezero_wait = self.rezero_wait + 1 if (state == p.REZERO and not rezero_now and not asleep) else 0
+        self.preset_pending = bool(ports["i_lo"] is not None or ports["i_hi"] is not None or ports["g"] is not None
+                                   or integral_load or (state == p.HOP and hop_done))
+        self.norm_restart = band_next != self.band or (calibrating and fine_next != self.fine)
+        if ports["fcw_write"] is not None and p.FCW_MIN <= ports["fcw_write"] <= p.FCW_MAX:
+            self.fcw = self.regs["fcw"] = ports["fcw_write"]
+        self.state, self.goal_track = state_next, goal_next
+        self.band, self.fine = band_next, fine_next
+        self.g, self.band_step = g_next, band_step_next
+        self.dco_en = not asleep
+        self.asleep, self.sleep_meta = self.sleep_meta, int(sleep)
+        return row
 
     def trace_row(self, cycle, sample, row):
         """One line of the 14-column trace.
@@ -662,5 +813,5 @@ class Controller:
         """
         return [cycle + 1, row["state"], row["gear"], row["phi"],
                 -1 if sample.rise_missing else sample.dt_r, -1 if sample.fall_missing else sample.dt_f,
-                row.get("edges_off", 1), row["r_v"], row["fine"], row["band"], row["integral"],
+                row["edges_off"], row["r_v"], row["fine"], row["band"], row["integral"],
                 row["enable"], row["replaced"], row["locked"]]

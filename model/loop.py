@@ -116,9 +116,9 @@ def seeded_start(seed, fcw):
 def cold_start(corner, fcw, seed, cycles=COLD_CYCLES):
     phase, preset = seeded_start(seed, fcw)
     loop = Loop(corner, phase_ui=phase)
-    loop.logic.write("fcw", fcw)
+    loop.logic.preset("FCW", fcw)
     for name, value in preset.items():
-        loop.logic.write(name, value)
+        loop.logic.preset(name, value)
     loop.run(cycles)
     return loop
 

@@ -62,6 +62,7 @@ RESET = {
     "band_step": 0x0800,
     "cal_bypass": 0,
     "loop_en": 1,
+    "fine_ovr": 0,
 }
 
 # Register names of the map against the controller's own
@@ -72,31 +73,27 @@ REGISTERS = {
     "RHO_TRK": "rho_trk", "BAND_STEP": "band_step",
 }
 
-# Sequencer windows, in reference cycles
-SEARCH_WINDOW = 8
-COVER_WINDOW = 8
-GAIN_WINDOW = 16
-WAKE_WINDOW = 8
+# Counts of the sequencer, in reference cycles: a count settles one edge after its
+# code leaves, takes its start phase on the next edge and its end phase COUNT later
+SEARCH_COUNT = 8
+GAIN_COUNT = 16
+WAKE_COUNT = 8
+GAIN_WAIT_LIMIT = 63
 NORM_WINDOW = 8
-SETTLE_CYCLES = 1
 LOCK_CYCLES = 32
 LOSS_CYCLES = 4
 SATURATED_CYCLES = 16
 HOP_CYCLES = 16
 REZERO_WAITS = 7
 
-# Gain calibration fine codes, as shares of the fine range
-GAIN_LOW_SHARE = 0.25
-GAIN_HIGH_SHARE = 0.75
-
-# Normalisation search: SAR over the top bits, then sign-LMS steps
-NORM_SAR_BITS = 10
+# Normalisation: alpha_N times the sum of eight T_D against 8 UI, sign-LMS steps after
+NORM_TARGET = 8 << ALPHA_N_FRAC
 NORM_COARSE_STEP = 4
 NORM_FINE_STEP = 1
 
 # States of the sequencer
-PARKED, START, REZERO, SEARCH, COVER, GAIN, COUNT, TRACK, FAIL = range(9)
-STATE_NAMES = ("PARKED", "START", "REZERO", "SEARCH", "COVER", "GAIN", "COUNT", "TRACK", "FAIL")
+PARKED, START, REZERO, SEARCH, COVER, GAIN, COUNT, TRACK, FAIL, HOP = range(10)
+STATE_NAMES = ("PARKED", "START", "REZERO", "SEARCH", "COVER", "GAIN", "COUNT", "TRACK", "FAIL", "HOP")
 
 
 def to_fixed(value, frac):

@@ -25,15 +25,12 @@ def first_error_ui(rows):
 def start(corner, run, phase_ui):
     registers = dict(run.get("registers", {}))
     if not any(name.upper() == "CTRL" for name in registers):
-        registers["cal_bypass"] = 1
+        registers["CTRL"] = 0b0101
     loop = Loop(corner, phase_ui=phase_ui, temp_c=run.get("temp_c"), offset_hz=run.get("offset_hz", 0.0))
     logic = loop.logic
-    logic.write("fcw", run["fcw"])
+    logic.preset("FCW", run["fcw"])
     for name, value in registers.items():
-        if name.upper() in p.REGISTERS or name.upper() in ("CTRL", "I_LO", "I_HI", "ALPHA_AM", "LOCK_WIN"):
-            logic.write_register(name, value)
-        else:
-            logic.write(name, value)
+        logic.preset(name, value)
     return loop
 
 

@@ -64,6 +64,12 @@ def test_ten_percent_gain_error_range():
 
 
 # Filter
+def filter_step(filter_, phi, regs, g, start):
+    out = filter_.evaluate(phi, regs, g, True, start)
+    filter_.commit(out, True, out["integral"])
+    return out
+
+
 def test_rescale_leaves_tuning_word_at_gear_shift():
     """With rho 0 and a constant error, only the rescale can hold the word as alpha drops."""
     regs = dict(p.RESET, rho_acq=0, rho_mid=0, rho_trk=0)
@@ -71,9 +77,9 @@ def test_rescale_leaves_tuning_word_at_gear_shift():
     g = 100 << p.G_FRAC
     filter_ = LoopFilter(63)
     filter_.integral = 0
-    steps = [filter_.step(phi, regs, g, cycle == 0) + (filter_.gear,) for cycle in range(40)]
-    gears = sorted({gear for _, _, gear in steps})
-    ys = [y / (1 << p.Y_FRAC) for _, y, _ in steps]
+    steps = [filter_step(filter_, phi, regs, g, cycle == 0) for cycle in range(40)]
+    gears = sorted({out["gear"] for out in steps})
+    ys = [out["y"] / (1 << p.Y_FRAC) for out in steps]
     unscaled = (regs["alpha_acq"] - regs["alpha_trk"]) / 256 * 0.4 * 100
     print(f"gears {gears}, control {min(ys):.3f} to {max(ys):.3f} LSB; without rescale it would move {unscaled:.2f}")
     assert gears == [0, 1, 2]
@@ -85,12 +91,14 @@ def test_integral_path_and_rounding():
     regs = dict(p.RESET)
     filter_ = LoopFilter(63)
     filter_.integral = 0
-    filter_.step(p.UI, regs, 64, True)
+    filter_step(filter_, p.UI, regs, 64, True)
     assert filter_.integral == p.UI * 64 // 4096
     filter_ = LoopFilter(63)
     filter_.integral = 0
-    filter_.step(-p.UI, regs, 64, True)
+    filter_step(filter_, -p.UI, regs, 64, True)
     assert filter_.integral == -p.UI * 64 // 4096
+    idle = filter_.evaluate(p.UI, regs, 64, False, False, adjust=100)
+    assert idle["integral"] == filter_.integral + 100
 
 
 # Calibration and lock
@@ -172,26 +180,31 @@ def test_fine_bank_without_gain_sets_cal_fail(corner):
 
 
 def test_fcw_outside_range_is_refused(corner):
-    logic = Controller(corner.fine_units)
-    logic.write("fcw", 19)
-    assert logic.status.fcw_refused and logic.fcw == 18
-    logic.write("fcw", 12)
-    assert not logic.status.fcw_refused and logic.fcw == 12
+    run_loop = loop.Loop(corner)
+    run_loop.logic.write("FCW", 19)
+    run_loop.step()
+    assert run_loop.logic.status.fcw_refused and run_loop.logic.fcw == 18
+    run_loop.logic.write("FCW", 12)
+    run_loop.step()
+    assert not run_loop.logic.status.fcw_refused and run_loop.logic.fcw == 12
 
 
 def test_register_port_names(corner):
     logic = Controller(corner.fine_units)
-    logic.write_register("I_LO", 0x1234)
-    logic.write_register("I_HI", 0xFFFF)
+    logic.preset("I_LO", 0x1234)
+    logic.preset("I_HI", 0xFFFF)
     assert logic.filter.integral == -0x10000 + 0x1234
-    logic.write_register("ALPHA_AM", 0x4048)
+    logic.preset("ALPHA_AM", 0x4048)
     assert (logic.regs["alpha_acq"], logic.regs["alpha_mid"]) == (0x48, 0x40)
-    logic.write_register("CTRL", 0b0100)
+    logic.preset("CTRL", 0b0100)
     assert (logic.regs["loop_en"], logic.regs["fine_ovr"], logic.regs["cal_bypass"]) == (0, 0, 1)
-    logic.write_register("LOCK_WIN", 0x0803)
+    logic.preset("LOCK_WIN", 0x0803)
     assert (logic.regs["lock_win"], logic.regs["loss_win"]) == (3, 8)
     with pytest.raises(ValueError):
-        logic.write_register("NO_SUCH", 1)
+        logic.preset("NO_SUCH", 1)
+    logic.write("NO_SUCH", 1)
+    with pytest.raises(ValueError):
+        logic.capture()
 
 
 def test_lock_needs_32_cycles(corner):
@@ -201,7 +214,7 @@ def test_lock_needs_32_cycles(corner):
     track = next(row[0] for row in rows if row[1] == p.TRACK) - 1
     print("tracking from", track, "locked at", first_lock)
     assert first_lock - track >= p.LOCK_CYCLES
-    assert all(abs(row[3]) <= 2 * run_loop.logic.alpha_n * 2 for row in rows[first_lock - p.LOCK_CYCLES - 1:first_lock])
+    assert all(abs(row[3]) <= 2 * run_loop.logic.alpha_n * 2 for row in rows[first_lock - p.LOCK_CYCLES:first_lock])
 
 
 def test_wake_hops_the_drift(corner):
