@@ -191,7 +191,13 @@ Loop model
 ----------
 
 Band search misled by the prediction after a re-zero
-  The prediction takes the last error plus its last change, and a re-zero sets both to the re-zeroed error, so the first sample after it is predicted with no slope. Band search opens its first window right after the re-zero, while the DCO still runs at its preset band. In the model, on the stand-in corner with 14 ps taps (FCW 16, seed 7, DCO at 6 GHz before the search), that sample lay in the flip window, and the window read 128.04 UI gained over 8 cycles where band 64 gave 120.95 UI. The search ended 8 bands low and COVER set CAL_FAIL. Calibration windows now take the phase from the count and the TDC, not the prediction, and a window whose first or last sample lies in the flip window moves on by one sample. The case now locks in 0.71 us.
+  The prediction takes the last error plus its last change, and a re-zero sets both to the re-zeroed error, so the first sample after it is predicted with no slope. In the model's first calibration, on the stand-in corner with 14 ps taps (FCW 16, seed 7, DCO at 6 GHz before the search), the first sample of the first count lay in the flip window, the count read 128.04 UI gained over 8 cycles where band 64 gave 120.95 UI, and the search ended 8 bands low with CAL_FAIL. The model has since been rebuilt to mirror the logic's counts, which take their start phase two samples after the code leaves, and the case now locks in the model.
 
 Re-zero held in the flip window
-  A re-zero waits while its sample lies in the flip window. After gain calibration the model set the integral by successive approximation, which left the DCO at the target frequency to within a few tens of kHz. In the model at FCW 17, seed 6 (stand-in corner, 9 kHz low) the sample sat in the window and stayed there, and the model never left REZERO. The model now waits at most seven samples and re-zeroes on the eighth whatever its position, which costs at most a 1 UI step that acquisition pulls in.
+  A re-zero waits while its sample lies in the flip window. After gain calibration the model's first calibration set the integral by successive approximation, which left the DCO at the target frequency to within a few tens of kHz. In the model at FCW 17, seed 6 (stand-in corner, 9 kHz low) the sample sat in the window and stayed there, and the model never left REZERO. The wait is now bounded, in the model as in the logic: after seven waiting samples the eighth re-zeroes on the count as it stands, which costs at most a 1 UI step that acquisition pulls in.
+
+Normalisation search restarted before it ends (open)
+  During band search the successive approximation of alpha_N restarts at the end of every window of eight T_D samples, but it needs twelve edges, so it does not finish while the search runs. In the model on the stand-in corner with 14 ps taps, alpha_N stayed at its reset value of 1180 through the whole search, against 1437 to 1736 for the bands visited. The edge rule then took off the wrong number of edges outside the flip window, and at FCW 15, seed 6 the search rejected band 62, ended at band 60 while bands 61 to 64 hold the target, and set CAL_FAIL. The search must be allowed to finish, for example by starting it only on a window that ends after the last code change of a count.
+
+Band step read one UI off (open)
+  In the model on the stand-in corner with 5 ps taps, alpha_N came out of the search 15 % high (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock. This follows from the normalisation fault above.
