@@ -133,6 +133,27 @@ def test_cold_lock_at_the_tap_extremes(corner, tap_ps, temp_c, fcw):
     assert max(times) < 2.0
 
 
+@pytest.mark.xfail(strict=True, reason="open: normalisation search restarted before it ends (Design failures, Loop model)")
+def test_cold_lock_with_14_ps_taps_at_fcw_15(corner):
+    slow = tap_scaled(corner, 14.0, 100.0)
+    run_loop = loop.cold_start(slow, 15, 6)
+    print("state", p.STATE_NAMES[run_loop.logic.state], "band", run_loop.logic.band)
+    assert loop.settle_us(run_loop, 0, slow) < 2.0
+
+
+@pytest.mark.xfail(strict=True, reason="open: band step read one UI off (Design failures, Loop model)")
+def test_relock_with_5_ps_taps_at_fcw_13(corner):
+    fast = tap_scaled(corner, 5.0, 0.0)
+    run_loop = loop.cold_start(fast, 13, 0)
+    truth = (fast.frequency_hz(run_loop.logic.band + 1, 32) - fast.frequency_hz(run_loop.logic.band, 32)) / 250e6
+    print("band step", run_loop.logic.band_step, "against", round(truth * p.UI))
+    run_loop.run(loop.PARK_CYCLES, sleep=True)
+    run_loop.plant.set_temperature(loop.far_temperature(fast))
+    start = run_loop.cycle
+    run_loop.run(loop.RELOCK_CYCLES)
+    assert loop.settle_us(run_loop, start, fast) < 0.4
+
+
 def test_swapped_band_bits_break_cold_lock(corner):
     """Band bits 4 and 5 swapped at the DCO mislead band search."""
     bits = list(corner.band_bit_s)
