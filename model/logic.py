@@ -175,7 +175,7 @@ class BandSearch:
 
         # Compare the phase gained with 8 FCW, which is a fall of phi_E for a fast DCO
         state["cycle"] = 0
-        delta = phi - self.phi_start
+        delta = wrap(phi - self.phi_start, 32)
         too_fast, too_slow = delta < 0, delta > 0
         kept = self.band & ~(1 << self.bit) if too_fast else self.band
         if not self.covering:
@@ -235,14 +235,14 @@ class DcoGain:
             counting = self.stage != self.WAIT
             if counting and self.cycle == 1:
                 state["phi_start"] = phi
-            delta = phi - self.phi_start
+            delta = wrap(phi - self.phi_start, 32)
             if not counting:
                 # Wait for alpha_N, which sets the fraction of every phase below
                 if alpha_settled or self.cycle == p.GAIN_WAIT_LIMIT:
                     state.update(stage=self.COUNT_A, cycle=0)
             elif self.cycle == self.END:
                 state["cycle"] = 0
-                gain_span = self.delta_a - delta
+                gain_span = wrap(self.delta_a - delta, 32)
                 step_span = delta - self.delta_a if self.chosen == p.BAND_MAX else self.delta_a - delta
                 if self.stage == self.COUNT_A:
                     state.update(stage=self.COUNT_B, fine=self.fine_b, delta_a=delta)
@@ -441,7 +441,7 @@ class Standby:
         hop_down = self.hopping and band_step != 0 and self.error_rest > half and band != 0
         hop_up = self.hopping and band_step != 0 and self.error_rest < -half and band != p.BAND_MAX
         hop_done = self.hopping and not hop_down and not hop_up
-        return counted, hop_down, hop_up, hop_done, (-(phi - self.phi_start) + 4) >> 3
+        return counted, hop_down, hop_up, hop_done, (4 - wrap(phi - self.phi_start, 32)) >> 3
 
     def commit(self, asleep, count_start, step, phi, counted, hop_down, hop_up, hop_done, error, band_step):
         if asleep:
