@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from waveform import crossings as edge_times  # noqa: F401
+from waveform import crossings as edge_times
 
 
 class CycleSlipError(ValueError):
@@ -155,3 +155,109 @@ def power_mw(t, i_supply, vdd, t_start, t_stop):
                              [np.interp(t_stop, t, current)]])
     charge = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
     return -vdd * charge / (t_stop - t_start) * 1e3
+
+
+def lock_point_ui(fref_edges, dco_edges, offset_s):
+    """Mean phase of the last rising DCO edge before each TDC sampling instant, in UI.
+
+    fref_edges are the FREF_T rising edges of the locked cycles and dco_edges the rising
+    DCO_T edges around them, in seconds. The TDC observes DCO_T offset_s after FREF_T, so
+    each phase is that instant less the last DCO edge before it, over the mean DCO period.
+    The mean is taken on the circle and returned in [0, 1).
+    """
+    fref = _edges("reference edges", fref_edges, 1)
+    dco = _edges("DCO edges", dco_edges, 3)
+    try:
+        offset = float(offset_s)
+    except (TypeError, ValueError) as error:
+        raise ValueError("offset_s must be a number") from error
+    if not math.isfinite(offset):
+        raise ValueError("offset_s must be finite")
+
+    instants = fref + offset
+    before = np.searchsorted(dco, instants, side="left") - 1
+    if before[0] < 1:
+        raise ValueError("fewer than two DCO edges before the first sampling instant")
+    if before[-1] >= dco.size - 1:
+        raise ValueError("DCO edges end before the last sampling instant")
+
+    # Period from the edges spanning the window
+    first, last = before[0] - 1, before[-1] + 1
+    period = (dco[last] - dco[first]) / (last - first)
+    phases = (instants - dco[before]) / period
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases)))
+    return float((angle / (2 * np.pi)) % 1.0)
+
+
+def lock_point_error_steps(lock_point, target_ui, period_s, tap_s):
+    """Distance of the lock point from its target, in TDC steps, across the wrap."""
+    period = _positive("period_s", period_s)
+    tap = _positive("tap_s", tap_s)
+    distance = (float(lock_point) - float(target_ui) + 0.5) % 1.0 - 0.5
+    return abs(distance) * period / tap
+
+
+def tap_delay(time, first_tap, last_tap, level, taps):
+    """Mean delay of one tap from one edge passing the first and the last tap.
+
+    The rising and falling edges are averaged, so a line that is faster on one edge reads
+    its mean. taps is the number of tap delays between the two probes.
+    """
+    if int(taps) != taps or taps < 1:
+        raise ValueError(f"taps must be a positive integer, got {taps}")
+    delays = []
+    for rising in (True, False):
+        start = edge_times(time, first_tap, level, rising)
+        end = edge_times(time, last_tap, level, rising)
+        if start.size != 1 or end.size != 1:
+            raise ValueError("the edge did not pass the delay line exactly once")
+        if end[0] <= start[0]:
+            raise ValueError("the last tap switched before the first")
+        delays.append((end[0] - start[0]) / taps)
+    return float(np.mean(delays))
+
+
+def phase_advance_ui(dco_edges, t_start, t_stop):
+    """DCO periods elapsed from t_start to t_stop, interpolated linearly between rising edges."""
+    dco = _edges("DCO edges", dco_edges, 2)
+    t_start, t_stop = float(t_start), float(t_stop)
+    if not t_stop > t_start:
+        raise ValueError("t_stop must come after t_start")
+    if t_start < dco[0] or t_stop >= dco[-1]:
+        raise ValueError("the DCO edges do not bracket the interval")
+
+    def phase(t):
+        index = np.searchsorted(dco, t, side="right") - 1
+        return index + (t - dco[index]) / (dco[index + 1] - dco[index])
+
+    return float(phase(t_stop) - phase(t_start))
+
+
+def tdc_offset(fref_edges, dco_edges, words, tap_s):
+    """Time after FREF_T at which the TDC observes DCO_T, so that dT_R taps = FREF_T + offset - edge.
+
+    words holds the sampled TDC_Q bits, one row of 48 for each FREF_T edge, with bit i high
+    when tap i was high. Single-tap bubbles are suppressed as in the logic. The rising edge
+    before each FREF_T edge must have passed tap 0 and no more than the line.
+    """
+    fref = _edges("reference edges", fref_edges, 1)
+    dco = _edges("DCO edges", dco_edges, 1)
+    tap = _positive("tap_s", tap_s)
+    words = np.asarray(words, dtype=bool)
+    if words.ndim != 2 or words.shape[0] != fref.size or words.shape[1] < 3:
+        raise ValueError("one word of TDC bits is needed for each reference edge")
+
+    offsets = []
+    for instant, bits in zip(fref, words):
+        level = bits.copy()
+        level[1:-1] = (bits[:-2] & bits[1:-1]) | (bits[1:-1] & bits[2:]) | (bits[:-2] & bits[2:])
+        if not level[0]:
+            raise ValueError("tap 0 reads low just after a rising edge")
+        low = np.flatnonzero(~level)
+        if low.size == 0:
+            raise ValueError("the rising edge is not inside the delay line")
+        before = dco[dco < instant]
+        if before.size == 0:
+            raise ValueError("no rising DCO edge before a reference edge")
+        offsets.append(low[0] * tap - (instant - before[-1]))
+    return float(np.mean(offsets))

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -74,9 +75,9 @@ def build_logic(folder):
     build.mkdir()
     # vlnggen names the library after the first .v file it is given
     (build / "pll_cosim.v").symlink_to(ROOT / "benches" / "cosim" / "pll_cosim.sv")
-    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
     script = "/usr/local/share/ngspice/scripts/vlnggen"
-    arguments = ["pll_cosim.v"] + sources
+    # Let Verilator find the controller's modules by name, so other files in rtl/ stay out
+    arguments = ["pll_cosim.v", "--top-module", "pll_cosim", "-y", str(ROOT / "rtl"), "+libext+.sv"]
     log_path = build / "vlnggen.log"
     with open(log_path, "w") as handle:
         subprocess.run(["ngspice", "--", script] + arguments, cwd=build, stdout=handle,
@@ -87,20 +88,18 @@ def build_logic(folder):
     return library
 
 
-def phase_at(rows, edge):
-    """Phase error in UI of reference edge `edge`, logged by the controller one edge later."""
-    found = rows[rows[:, 0] == edge + 1]
-    if found.size == 0:
-        raise RuntimeError(f"trace has no phase sample for reference edge {edge}")
-    return found[0, 2] / PHI_SCALE
+TRACE_COLUMNS = ["cycle", "state", "gear", "phi_e", "dt_r", "dt_f", "edges_off", "r_v", "fine", "band",
+                 "integral", "enable", "replaced", "locked"]
+COLUMN = {name: index for index, name in enumerate(TRACE_COLUMNS)}
+PHI_SCALE = 2.0 ** 16
 
 
 def read_trace(path):
-    """Rows of the controller's trace: cycle, gear, phi_e, dt_r, dt_f, off, r_v, fine, band, integral, enable."""
+    """Rows of the controller's trace, one for each FREF_L rising edge."""
     rows = []
     for line in Path(path).read_text().splitlines():
         fields = line.split()
-        if len(fields) != 11:
+        if len(fields) != len(TRACE_COLUMNS):
             raise ValueError(f"{path}: unexpected trace line '{line}'")
         rows.append([int(field) for field in fields])
     if not rows:
@@ -108,7 +107,17 @@ def read_trace(path):
     return np.array(rows)
 
 
-PHI_SCALE = 2.0 ** 16
+def trace_row(rows, edge):
+    """The line that processes the sample of reference edge `edge`, written one edge later."""
+    found = rows[rows[:, 0] == edge + 1]
+    if found.size == 0:
+        raise RuntimeError(f"trace has no line for reference edge {edge}")
+    return found[0]
+
+
+def phase_at(rows, edge):
+    """Phase error in UI of reference edge `edge`."""
+    return trace_row(rows, edge)[COLUMN["phi_e"]] / PHI_SCALE
 
 
 def code_sources(band_word, fine_word, vdd):
@@ -125,13 +134,24 @@ def code_sources(band_word, fine_word, vdd):
     return "\n".join(lines)
 
 
-def dco_frequency(corner, cells_path, folder, band_word, fine_word, stop=2.6e-9):
-    """Frequency of the DCO at one code, with the output buffer, counter and retimer as its loads."""
+SCAN_START_S = 0.2e-9
+SCAN_SKIP = 2
+FLOOR_HZ = 2.0e9
+
+
+def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz, periods=6):
+    """Frequency of the DCO at one code, with the output buffer, counter and retimer as its loads.
+
+    The run lasts long enough for `periods` timed periods at 0.8 times the expected frequency,
+    and once more at twice that length if the band turns out slower still.
+    """
     name = f"dco_b{band_word}_f{fine_word}"
     data = f"{name}.txt"
     pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(7)] + [f"FINE{k}" for k in range(63)]
                     + ["DCO_O DCO_C DCO_T DCO_R"])
-    text = f"""DCO at one code
+    stop = stop_time(SCAN_START_S + (SCAN_SKIP + periods + 1) / (0.8 * expected_hz))
+    for attempt in range(2):
+        text = f"""DCO at one code
 .include {corner.header}
 .include {cells_path}
 Vdd VDD 0 {{vdd}}
@@ -160,19 +180,44 @@ wrdata {data} v(DCO_T)
 .endc
 .end
 """
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    ngspice(deck_path, folder, stop)
-    wave = waveform.read_wrdata(folder / data, ["dco_t"])
-    return waveform.frequency(wave["time"], wave["dco_t"], corner.vdd / 2, skip=2, t_start=0.2e-9)
+        deck_path = folder / f"{name}.sp"
+        deck_path.write_text(text)
+        ngspice(deck_path, folder, stop)
+        wave = waveform.read_wrdata(folder / data, ["dco_t"])
+        edges = waveform.crossings(wave["time"], wave["dco_t"], corner.vdd / 2)
+        if np.count_nonzero(edges >= SCAN_START_S) >= SCAN_SKIP + periods + 1 or attempt == 1:
+            break
+        stop = stop_time(SCAN_START_S + 2 * (stop - SCAN_START_S))
+        log(f"band {band_word}, fine {fine_word}: slower than expected, run again to {stop * 1e9:.2f} ns")
+    return waveform.frequency(wave["time"], wave["dco_t"], corner.vdd / 2, skip=SCAN_SKIP, t_start=SCAN_START_S)
+
+
+def expected_frequency(measured, band_word):
+    """Frequency of a band at fine 32 by its period, linear in the band word through the nearest bands timed.
+
+    With one band timed, the period is scaled as if the fixed capacitance were a sixth of the
+    band bank, which overstates the slowing. With none, the scan's floor is returned.
+    """
+    if not measured:
+        return FLOOR_HZ
+    bands = sorted(measured, key=lambda band: abs(band - band_word))
+    if len(bands) == 1:
+        band = bands[0]
+        return measured[band] * (127 - band + 24) / (127 - band_word + 24)
+    first, second = bands[0], bands[1]
+    slope = (1 / measured[second] - 1 / measured[first]) / (second - first)
+    period = 1 / measured[first] + slope * (band_word - first)
+    return 1 / period if period > 0 else measured[first]
 
 
 def choose_band(corner, cells_path, folder):
     """Binary search for the band whose middle fine code lies nearest the target, then its fine gain."""
+    measured = {}
     low, high = 0, 127
     while low < high:
         middle = (low + high) // 2
-        frequency = dco_frequency(corner, cells_path, folder, middle, 32)
+        frequency = dco_frequency(corner, cells_path, folder, middle, 32, expected_frequency(measured, middle))
+        measured[middle] = frequency
         log(f"band {middle}, fine 32: {frequency / 1e9:.4f} GHz")
         if frequency < F_TARGET:
             low = middle + 1
@@ -180,8 +225,9 @@ def choose_band(corner, cells_path, folder):
             high = middle
     candidates = {}
     for band in sorted({max(low - 1, 0), low}):
-        bottom = dco_frequency(corner, cells_path, folder, band, 0)
-        top = dco_frequency(corner, cells_path, folder, band, 63)
+        expected = expected_frequency(measured, band)
+        bottom = dco_frequency(corner, cells_path, folder, band, 0, 0.95 * expected, periods=10)
+        top = dco_frequency(corner, cells_path, folder, band, 63, expected, periods=10)
         log(f"band {band}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
         candidates[band] = (bottom, top)
     best = min(candidates, key=lambda band: abs(sum(candidates[band]) / 2 - F_TARGET))
@@ -193,8 +239,14 @@ def choose_band(corner, cells_path, folder):
     return best, word, gain
 
 
+def stop_time(stop):
+    """A stop time with the five digits that ngspice echoes back."""
+    return float(f"{stop:.4e}")
+
+
 def run_block_deck(corner, cells_path, folder, name, body, stop, probes):
     """One short transient of a block at the corner; returns the probed waveforms."""
+    stop = stop_time(stop)
     data = f"{name}.txt"
     text = f"""{name}
 .include {corner.header}
@@ -232,15 +284,64 @@ xtdc VDD VSS DCO_T FREF_T {outputs} tdc
 {loads}"""
     wave = run_block_deck(corner, cells_path, corner.folder, "tdc_taps", body, 1.3e-9,
                           ["xtdc.tap0", "xtdc.tap47"])
+    try:
+        return loop_measure.tap_delay(wave["time"], wave["xtdc.tap0"], wave["xtdc.tap47"], corner.vdd / 2, 47)
+    except ValueError as error:
+        raise RuntimeError(f"tap measurement: {error}") from error
+
+
+VERNIER_SAMPLES = 3
+VERNIER_PERIOD_S = 700e-12
+
+
+def measure_tdc_offset(corner, cells_path, tap):
+    """Sampling offset of the TDC: the time after FREF_T at which it observes DCO_T, with dT_R in taps.
+
+    DCO_T and FREF_T run at periods a third of a tap apart, so the rising edge lies at a
+    different fraction of a tap at each sample, and the quantisation of dT_R averages out.
+    """
+    lead = 20 * tap - 25e-12
+    start = 200e-12
+    dco_points, fref_points = ["0 0"], ["0 0"]
+    for k in range(VERNIER_SAMPLES):
+        rise = start + k * VERNIER_PERIOD_S
+        clock = start + lead + k * (VERNIER_PERIOD_S + tap / VERNIER_SAMPLES)
+        dco_points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {{vdd}}",
+                       f"{rise + VERNIER_PERIOD_S / 2:.6e} {{vdd}}", f"{rise + VERNIER_PERIOD_S / 2 + 20e-12:.6e} 0"]
+        fref_points += [f"{clock:.6e} 0", f"{clock + 20e-12:.6e} {{vdd}}",
+                        f"{clock + VERNIER_PERIOD_S / 2:.6e} {{vdd}}", f"{clock + VERNIER_PERIOD_S / 2 + 20e-12:.6e} 0"]
+    stop = start + lead + (VERNIER_SAMPLES - 1) * (VERNIER_PERIOD_S + tap) + 250e-12
+    outputs = " ".join(f"TDC_Q{k}" for k in range(48))
+    loads = "\n".join(f"Cq{k} TDC_Q{k} VSS {{0.2f*cap_scale}}" for k in range(48))
+    body = f"""Vedge edge_source 0 pwl({' '.join(dco_points)})
+Ndrive_p drive edge_source VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
+Ndrive_n drive edge_source VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Ndco_p DCO_T drive VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
+Ndco_n DCO_T drive VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Vclock clock_source 0 pwl({' '.join(fref_points)})
+Nclock_p clock clock_source VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0
+Nclock_n clock clock_source VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0
+Nfref_p FREF_T clock VDD VDD pmos_lvt l=20n nfin=16 delvtrand=0
+Nfref_n FREF_T clock VSS VSS nmos_lvt l=20n nfin=16 delvtrand=0
+xtdc VDD VSS DCO_T FREF_T {outputs} tdc
+{loads}"""
+    probes = ["DCO_T", "FREF_T"] + [f"TDC_Q{k}" for k in range(48)]
+    wave = run_block_deck(corner, cells_path, corner.folder, "tdc_offset", body, stop, probes)
     level = corner.vdd / 2
-    delays = []
-    for rising in (True, False):
-        first = waveform.crossings(wave["time"], wave["xtdc.tap0"], level, rising)
-        last = waveform.crossings(wave["time"], wave["xtdc.tap47"], level, rising)
-        if first.size != 1 or last.size != 1:
-            raise RuntimeError("tap measurement: the edge did not pass the delay line once")
-        delays.append((last[0] - first[0]) / 47)
-    return float(np.mean(delays))
+    dco = waveform.crossings(wave["time"], wave["DCO_T"], level, True)
+    fref = waveform.crossings(wave["time"], wave["FREF_T"], level, True)
+    if fref.size != VERNIER_SAMPLES:
+        raise RuntimeError(f"TDC offset: {fref.size} FREF_T edges, expected {VERNIER_SAMPLES}")
+    words = []
+    for instant in fref:
+        settled = np.searchsorted(wave["time"], instant + 150e-12)
+        if settled >= wave["time"].size:
+            raise RuntimeError("TDC offset: the run ends before the last word settles")
+        words.append([wave[f"TDC_Q{k}"][settled] > level for k in range(48)])
+    try:
+        return loop_measure.tdc_offset(fref, dco, np.array(words), tap)
+    except ValueError as error:
+        raise RuntimeError(f"TDC offset: {error}") from error
 
 
 def measure_skew(corner, cells_path):
@@ -263,82 +364,232 @@ xretimer VDD VSS FREF_R DCO_R CKR retimer"""
     return float(retimer_edge[0] - tdc_edge[0])
 
 
-def register_writes(preset, loop_on=True):
+def retimer_sweep_finder():
+    """The retimer sweep's search for SKEW, where that bench is built."""
+    try:
+        import retimer_sweep
+    except ImportError:
+        return None
+    return getattr(retimer_sweep, "find_skew", None)
+
+
+def tdc_and_retimer(corner, cells_path):
+    """Tap, TDC offset, SKEW and FLIP at this corner, as the controller and the lock point need them.
+
+    The retimer sweep gives all four where it is built. Its TDC offset names the edge that reads
+    dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the edge's age.
+    Without it, the tap and offset come from two TDC decks of this bench, SKEW from the buffer
+    skew less that offset, and FLIP stays at its reset value.
+    """
+    find_skew = retimer_sweep_finder()
+    if find_skew is not None:
+        found = find_skew(corner, cells_path, corner.folder, fcw=FCW)
+        tap = float(found["tap_s"])
+        offset = float(found["tdc_offset_s"]) + tap
+        log(f"retimer sweep: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
+        return tap, offset, float(found["skew_taps"]), float(found["flip_taps"])
+    tap = measure_tap(corner, cells_path)
+    offset = measure_tdc_offset(corner, cells_path, tap)
+    skew = measure_skew(corner, cells_path)
+    log(f"no retimer sweep: SKEW from FREF_R {skew * 1e12:.1f} ps after FREF_T, less the TDC offset")
+    return tap, offset, (skew - offset) / tap, RESET_FLIP_TAPS
+
+
+RESET_FLIP_TAPS = 2.0
+TARGET_UI = 0.6
+GEAR_ACQ = 8
+GEAR_MID = 4
+ALPHA_ACQ = 72 / 256
+START_PARKED_EDGES = 5
+FAST_PERIOD = 1e-9
+
+
+def register_writes(preset):
+    """Writes that set the corner's codes and the bench's gears, in order; CTRL goes last with SLEEP."""
     integral = int(round(preset["word"] / preset["gain_lsb_per_ui"] * PHI_SCALE)) & 0xFFFFFFFF
-    return [
-        ("FCW", FCW),
+    values = [
         ("BAND", preset["band"]),
         ("I_LO", integral & 0xFFFF),
         ("I_HI", integral >> 16),
         ("G", int(round(preset["gain_lsb_per_ui"] * 64))),
         ("ALPHA_N", int(round(preset["alpha_n"] * 2 ** 15))),
-        ("PHASE_OFFSET", 0),
-        ("SKEW", int(round(preset["skew_taps"]))),
-        ("GEAR_ACQ", 4),
-        ("GEAR_MID", 4),
+        ("SKEW", int(round(preset["skew_taps"] * 4))),
+        ("FLIP", int(round(preset["flip_taps"] * 4))),
+        ("GEAR_ACQ", GEAR_ACQ),
+        ("GEAR_MID", GEAR_MID),
         ("RHO_ACQ", 0),
-        ("CTRL", 1 if loop_on else 0),
+        ("FCW", FCW),
+        # loop enabled, calibration bypassed
+        ("CTRL", 0x0005),
     ]
+    return loop_deck.needed_writes(values)
+
+
+class Timing:
+    """Reference edges of one run, with the delays added from a cycle on."""
+
+    def __init__(self, fast_edges, count):
+        self.base = loop_deck.reference_edges(fast_edges, FAST_PERIOD, count)
+        self.delays = {}
+
+    def edge(self, cycle):
+        return self.base[cycle] + self.delays.get(cycle, 0.0)
+
+    def edges(self):
+        return [self.edge(cycle) for cycle in range(len(self.base))]
+
+
+def run_deck(corner, name, build, stop):
+    """Run a deck made by build(max_step); once more at a shorter step if the solver stalls."""
+    for max_step in (MAX_STEP, 0.9 * MAX_STEP):
+        deck_path = corner.folder / f"{name}.sp"
+        deck_path.write_text(build(max_step))
+        try:
+            spice_log = ngspice(deck_path, corner.folder, stop)
+            break
+        except RuntimeError as error:
+            text = deck_path.with_suffix(".log").read_text(errors="replace")
+            stall = re.search(r"Timestep too small; time = (\S+)", text)
+            if stall is None or max_step != MAX_STEP:
+                raise
+            log(f"{name}: the solver stalled at {float(stall.group(1).rstrip(',')) * 1e9:.3f} ns; "
+                f"run again with a {0.9 * max_step * 1e12:.2f} ps step ({error})")
+    points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", spice_log)
+    if not points:
+        raise RuntimeError(f"{name}: no time point count in the log")
+    return int(points[-1])
+
+
+def start_run(corner, cells_path, preset, offset):
+    """The DCO woken at the preset codes with no loop: its age at the first sample and its drift."""
+    enable = START_PARKED_EDGES
+    timing = Timing(0, enable + 4)
+    first = enable + 1
+    stop = stop_time(timing.edge(first + 1) + 0.35e-9)
+    (corner.folder / "start_wake.txt").write_text(
+        loop_deck.wake_script((timing.edge(enable - 1) + timing.edge(enable)) / 2, stop))
+    fref = loop_deck.fref_pwl(timing.edges(), stop, corner.vdd)
+    data = "start_wave.txt"
+    def build(max_step):
+        return loop_deck.deck("Start of the DCO at the preset codes",
+                              [corner.header, cells_path, ROOT / "analog" / "pll_analog.sp"],
+                              corner.vdd, fref, stop, ["v(xpll.DCO_T)", "v(xpll.FREF_T)"], data,
+                              static=(preset["band"], preset["word"], "start_wake.txt"), max_step=max_step)
+
+    log(f"start run: {stop * 1e9:.1f} ns, DCO enabled at edge {enable}")
+    points = run_deck(corner, "start", build, stop)
+    wave = waveform.read_wrdata(corner.folder / data, ["dco_t", "fref_t"])
+    level = corner.vdd / 2
+    dco = waveform.crossings(wave["time"], wave["dco_t"], level, True)
+    fref = waveform.crossings(wave["time"], wave["fref_t"], level, True)
+    instants = [fref[np.argmin(np.abs(fref - timing.edge(cycle)))] for cycle in (first, first + 1)]
+    try:
+        age = loop_measure.lock_point_ui([instants[0]], dco, offset)
+        advance = loop_measure.phase_advance_ui(dco, instants[0] + offset, instants[1] + offset)
+    except ValueError as error:
+        raise RuntimeError(f"start run: {error}") from error
+    return age, FCW - advance, points
+
+
+MAX_STEP = 1 / F_TARGET / 50
+
+
+def window_distance_taps(age, preset):
+    """Distance of a sample's rising-edge age from the centre of the count flip, in taps."""
+    centre = 0.5 - preset["alpha_n"] * preset["skew_taps"]
+    return abs((age - centre + 0.5) % 1.0 - 0.5) / preset["alpha_n"]
+
+
+def predicted_ages(step_ui, drift_ui, samples):
+    """Ages of the samples after an advancing step, from the acquisition gear's proportional path."""
+    phases = [0.0, step_ui + drift_ui]
+    while len(phases) < samples + 1:
+        phases.append(phases[-1] + drift_ui - ALPHA_ACQ * phases[-2])
+    return [(TARGET_UI - phase) % 1.0 for phase in phases[1:]]
+
+
+def choose_step(preset, drift_ui):
+    """The advance in 0.5 to 0.8 UI that puts a sample in acquisition nearest the flip's centre."""
+    best = None
+    for step in np.arange(0.50, 0.8001, 0.005):
+        ages = predicted_ages(step, drift_ui, GEAR_ACQ)
+        distances = [window_distance_taps(age, preset) for age in ages]
+        sample = int(np.argmin(distances))
+        if best is None or distances[sample] < best[1]:
+            best = (float(step), distances[sample], sample + 1)
+    return best
 
 
 class LoopRun:
-    """One closed-loop transient: registers written while parked, then wake."""
+    """The closed loop: registers written while parked, SLEEP lowered with the last write."""
 
-    def __init__(self, corner, cells_path, library, preset, name):
+    def __init__(self, corner, cells_path, library, preset, samples):
         self.corner = corner
         self.cells_path = cells_path
         self.library = library
         self.preset = preset
-        self.name = name
+        self.samples = samples
         self.writes = register_writes(preset)
-        self.wake_cycle = len(self.writes) + 2
-        # SLEEP falls mid-cycle, the enable follows at the next edge, and the DCO runs from there
-        self.enable_edge = self.wake_cycle + 1
+        count = loop_deck.ACCESS_CYCLES * len(self.writes) + samples + 8
+        text, self.enable_edge = loop_deck.register_script(self.writes, [0.0] * (count + 1), 0.0)
+        # The reference runs fast while the DCO is parked and at 250 MHz from two edges before wake
+        self.timing = Timing(self.enable_edge - 2, count)
         self.first_sample = self.enable_edge + 1
+        self.last_sample = self.first_sample + samples - 1
 
-    def edge_time(self, cycle, delays):
-        return 1e-9 + cycle * loop_deck.T_REF + delays.get(cycle, 0.0)
-
-    def run(self, delays, samples):
-        """Simulate until the controller has logged `samples` phase samples after wake."""
-        self.delays = delays
+    def run(self):
         folder = self.corner.folder
-        last = self.first_sample + samples - 1
-        stop = self.edge_time(last + 1, delays) + 0.3e-9
-        trace = f"{self.name}_trace.txt"
+        stop = stop_time(self.timing.edge(self.last_sample + 1) + 0.3e-9)
+        trace = "loop_trace.txt"
         (folder / trace).unlink(missing_ok=True)
-        registers = f"{self.name}_registers.txt"
-        (folder / registers).write_text(loop_deck.register_script(self.writes, self.wake_cycle, stop))
-        fref = loop_deck.fref_pwl(delays, stop, self.corner.vdd)
-        data = f"{self.name}_wave.txt"
-        probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "i(Vdd)"]
-        text = loop_deck.deck(f"Closed loop {self.name}",
-                              [self.corner.header, self.cells_path, ROOT / "analog" / "pll_analog.sp"],
-                              self.corner.vdd, fref, stop, self.library, registers, trace, probes, data)
-        deck_path = folder / f"{self.name}.sp"
-        deck_path.write_text(text)
-        env_trace = folder / "loop_trace.txt"
-        env_trace.unlink(missing_ok=True)
-        log(f"{self.name}: {stop * 1e9:.1f} ns, {samples} phase samples after wake")
-        spice_log = ngspice(deck_path, folder, stop)
-        points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", spice_log)
-        shutil.move(env_trace, folder / trace)
+        registers = "loop_registers.txt"
+        text, enable = loop_deck.register_script(self.writes, self.timing.edges(), stop)
+        if enable != self.enable_edge:
+            raise RuntimeError("register script and bench disagree on the enable edge")
+        (folder / registers).write_text(text)
+        fref = loop_deck.fref_pwl(self.timing.edges(), stop, self.corner.vdd)
+        data = "loop_wave.txt"
+        probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)"]
+        def build(max_step):
+            return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
+                                                  ROOT / "analog" / "pll_analog.sp"],
+                                  self.corner.vdd, fref, stop, probes, data,
+                                  logic=(self.library, registers), max_step=max_step)
+
+        names = ", ".join(f"{name} {value}" for name, value in self.writes)
+        log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
+            f"{self.enable_edge}, {self.samples} phase samples")
+        points = run_deck(self.corner, "loop", build, stop)
         rows = read_trace(folder / trace)
-        wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "i_vdd"])
-        return rows, wave, int(points[-1]) if points else 0, stop
+        wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd"])
+        return rows, wave, points, stop
 
 
-def report(corner, loop, rows, wave, points, stop, preset, samples):
+def check_wake(loop, rows):
+    """The codes written must reach the pins, and the sequencer must re-zero on the first sample."""
+    at_enable = trace_row(rows, loop.enable_edge - 1)
+    if at_enable[COLUMN["band"]] != loop.preset["band"] or at_enable[COLUMN["fine"]] != loop.preset["word"]:
+        raise RuntimeError(f"codes at wake are band {at_enable[COLUMN['band']]}, fine {at_enable[COLUMN['fine']]}, "
+                           f"not {loop.preset['band']}, {loop.preset['word']}")
+    states = [trace_row(rows, edge)[COLUMN["state"]] for edge in (loop.first_sample, loop.first_sample + 1)]
+    if states != [2, 7]:
+        raise RuntimeError(f"states {states} at the first two samples, expected REZERO then TRACK")
+
+
+def report(corner, loop, rows, wave, preset, step, offset):
     """Print the loop's figures from the trace and from the output's edges."""
-    cycles = list(range(loop.first_sample, loop.first_sample + samples))
+    cycles = list(range(loop.first_sample, loop.last_sample + 1))
     sequence = np.array([phase_at(rows, cycle) for cycle in cycles])
     last = cycles[-8:]
     digital_steps = float(np.max(np.abs(sequence[-8:]))) / preset["alpha_n"]
+    replaced = int(sum(trace_row(rows, cycle)[COLUMN["replaced"]] for cycle in cycles))
 
-    fref_edges = waveform.crossings(wave["time"], wave["fref_t"], corner.vdd / 2)
-    out_edges = waveform.crossings(wave["time"], wave["clk_out"], corner.vdd / 2)
-    window_start = loop.edge_time(last[0], loop.delays) - 0.5e-9
-    window_stop = loop.edge_time(last[-1], loop.delays) + 0.5e-9
+    level = corner.vdd / 2
+    fref_edges = waveform.crossings(wave["time"], wave["fref_t"], level)
+    out_edges = waveform.crossings(wave["time"], wave["clk_out"], level)
+    dco_edges = waveform.crossings(wave["time"], wave["dco_t"], level)
+    window_start = loop.timing.edge(last[0]) - 0.5e-9
+    window_stop = loop.timing.edge(last[-1]) + 0.5e-9
     fref_window = fref_edges[(fref_edges > window_start) & (fref_edges < window_stop)]
     if fref_window.size != 8:
         raise RuntimeError(f"{fref_window.size} reference edges in the last 8 cycles")
@@ -347,32 +598,42 @@ def report(corner, loop, rows, wave, points, stop, preset, samples):
     in_lock = (out_edges > fref_window[0]) & (out_edges < fref_window[-1])
     spur = loop_measure.ref_spur_dbc(out_edges[in_lock], loop_deck.F_REF)
     power = loop_measure.power_mw(wave["time"], wave["i_vdd"], corner.vdd, fref_window[0], fref_window[-1])
+    lock_point = loop_measure.lock_point_ui(fref_window, dco_edges, offset)
+    point_steps = loop_measure.lock_point_error_steps(lock_point, TARGET_UI, 1 / F_TARGET, tap_ps * 1e-12)
 
     np.savetxt(corner.folder / "loop_phase.txt", np.column_stack([cycles, sequence]),
                fmt=["%d", "%.6f"], header="cycle phase_error_ui (controller trace)")
-    codes = np.array([rows[rows[:, 0] == cycle + 1][0, [1, 7, 8]] for cycle in cycles])
-    times = [loop.edge_time(cycle, loop.delays) for cycle in cycles]
+    codes = np.array([trace_row(rows, cycle)[[COLUMN["gear"], COLUMN["fine"], COLUMN["band"]]]
+                      for cycle in cycles])
+    times = [loop.timing.edge(cycle) for cycle in cycles]
     np.savetxt(corner.folder / "loop_codes.txt", np.column_stack([times, cycles, codes]),
                fmt=["%.6e", "%d", "%d", "%d", "%d"], header="time_s cycle gear fine band (controller trace)")
     periods = np.diff(out_edges)
     np.savetxt(corner.folder / "loop_output.txt", np.column_stack([out_edges[1:], 1 / periods]),
                fmt="%.6e", header="time_s frequency_hz (CLK_OUT edges)")
     for cycle, value in zip(cycles, sequence):
+        line = trace_row(rows, cycle)
         log(f"cycle {cycle - loop.first_sample + 1:2d}: phase error {value:+.4f} UI, "
-            f"{value / preset['alpha_n']:+.2f} steps")
+            f"{value / preset['alpha_n']:+.2f} steps, dT_R {line[COLUMN['dt_r']]}, "
+            f"fine {line[COLUMN['fine']]}, gear {line[COLUMN['gear']]}"
+            + (", replaced" if line[COLUMN["replaced"]] else ""))
     log(f"lock error from the trace {digital_steps:.2f} steps, from CLK_OUT edges {edge_steps:.2f} steps")
+    log(f"lock point {lock_point:.3f} UI from DCO_T and FREF_T edges, {offset * 1e12:.1f} ps TDC offset")
     print(f"lock_error_steps = {max(digital_steps, edge_steps):.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"step_ui = {sequence[1]:.3f}")
-    print(f"cycles_run = {samples + 1}")
-    print(f"time_points = {points}")
-    print(f"sim_stop_ns = {stop * 1e9:.2f}")
+    print(f"step_advance_ui = {step:.3f}")
+    print(f"replaced_samples = {replaced}")
+    print(f"lock_point_ui = {lock_point:.3f}")
+    print(f"lock_point_error_steps = {point_steps:.3f}")
+    print(f"cycles_run = {loop.samples + 1}")
 
 
 BEHAVIOURAL_DCO = {"f_top_hz": 5.2e9, "band_step_s": 1.23e-12, "fine_step_s": 0.99e-13}
 BEHAVIOURAL_TAP_S = 8e-12
 BEHAVIOURAL_SKEW_S = 50e-12
+BEHAVIOURAL_OFFSET_S = 25e-12
 
 
 def behavioural_frequency(band_word, fine_word):
@@ -408,10 +669,6 @@ def cells_file(corner, stand_ins):
     return path
 
 
-def wrap_ui(value):
-    return (value + 0.5) % 1.0 - 0.5
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
@@ -432,43 +689,47 @@ def main():
         band, word, gain = behavioural_band()
     else:
         band, word, gain = choose_band(corner, cells_path, corner.folder)
-    tap = BEHAVIOURAL_TAP_S if "tdc" in stand_ins else measure_tap(corner, cells_path)
-    skew = BEHAVIOURAL_SKEW_S if "refbuf" in stand_ins else measure_skew(corner, cells_path)
+    if {"tdc", "refbuf"} & set(stand_ins):
+        tap, offset = BEHAVIOURAL_TAP_S, BEHAVIOURAL_OFFSET_S
+        skew_taps, flip_taps = (BEHAVIOURAL_SKEW_S - offset) / tap, RESET_FLIP_TAPS
+    else:
+        tap, offset, skew_taps, flip_taps = tdc_and_retimer(corner, cells_path)
     period = 1 / F_TARGET
     preset = {"band": band, "word": word, "gain_lsb_per_ui": loop_deck.F_REF / gain,
-              "alpha_n": tap / period, "skew_taps": skew / tap}
-    log(f"preset: band {band}, fine {word}, {gain / 1e6:.3f} MHz per fine step, "
-        f"tap {tap * 1e12:.2f} ps, skew {skew * 1e12:.1f} ps")
+              "alpha_n": tap / period, "skew_taps": skew_taps, "flip_taps": flip_taps}
+    log(f"preset: band {band}, fine {word}, {gain / 1e6:.3f} MHz per fine step, tap {tap * 1e12:.2f} ps, "
+        f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps")
 
     library = build_logic(corner.folder)
 
-    # Short run: the DCO's start phase and frequency error at the preset
-    short = LoopRun(corner, cells_path, library, preset, "start")
-    rows, _, _, _ = short.run({}, samples=2)
-    enabled = rows[rows[:, 10] == 1]
-    if enabled.size == 0 or enabled[0, 0] != short.enable_edge:
-        found = enabled[0, 0] if enabled.size else "none"
-        raise RuntimeError(f"start run: DCO enabled at edge {found}, expected {short.enable_edge}")
-    phase_first = phase_at(rows, short.first_sample)
-    drift = phase_at(rows, short.first_sample + 1) - phase_first
-    log(f"start run: first phase error {phase_first:+.3f} UI, drift {drift:+.4f} UI a cycle")
+    # Wake the DCO at the preset codes alone, for its start phase and drift
+    age, drift, start_points = start_run(corner, cells_path, preset, offset)
+    correction = int(round(drift * loop_deck.F_REF / gain))
+    residual = drift - correction * gain / loop_deck.F_REF
+    log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
+        f"fine preset moved {correction:+d}")
+    preset["word"] = word + correction
+    if not 0 <= preset["word"] <= 63:
+        raise RuntimeError(f"fine preset {preset['word']} outside the bank")
 
-    # Move the first sample to the lock point, then delay the reference by 0.55 UI. A delay
-    # walks the last rising edge from 1.15 UI back to 0.6 UI before FREF, clear of the
-    # retimer's sampling instant near 0.3 UI, where the count may be off by one.
-    settle = (phase_first % 1.0) * period
-    step_delay = 0.55 * period
-    delays = {}
-    for cycle in range(short.first_sample, short.first_sample + 400):
-        delays[cycle] = settle + (step_delay if cycle > short.first_sample else 0.0)
-    correction = drift * loop_deck.F_REF / gain
-    preset["word"] = int(round(word + correction))
-    log(f"main run: fine preset {preset['word']}, first sample moved {settle * 1e12:.1f} ps, "
-        f"then the reference delayed {step_delay * 1e12:.1f} ps more")
+    # Put the first sample on the lock point, then advance the reference so that a sample in
+    # acquisition lands in the count flip, where the prediction must replace it
+    step, distance, sample = choose_step(preset, residual)
+    log(f"step: advance {step:.3f} UI, sample {sample} after it predicted {distance:.2f} taps from the flip centre")
+    loop = LoopRun(corner, cells_path, library, preset, arguments.samples)
+    age_main = age + correction * gain / loop_deck.F_REF
+    settle = ((TARGET_UI - age_main) % 1.0) * period
+    for cycle in range(loop.first_sample, len(loop.timing.base)):
+        loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
+    log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    loop = LoopRun(corner, cells_path, library, preset, "loop")
-    rows, wave, points, stop = loop.run(delays, samples=arguments.samples)
-    report(corner, loop, rows, wave, points, stop, preset, arguments.samples)
+    rows, wave, points, _ = loop.run()
+    check_wake(loop, rows)
+    report(corner, loop, rows, wave, preset, step, offset)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"time points: start run {start_points}, loop run {points}")
+    print(f"time_points = {start_points + points}")
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ def main():
     parser.add_argument("run", type=Path, help="run folder of the loop bench")
     parser.add_argument("--label", required=True, help="run named in the plot titles")
     parser.add_argument("--tap-ps", type=float, required=True)
+    parser.add_argument("--corner", default="tt", help="corner named in the file names")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
 
@@ -37,7 +38,7 @@ def main():
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(arguments.out / "loop_phase_error_tt.png")
+    figure.savefig(arguments.out / f"loop_phase_error_{arguments.corner}.png")
 
     # Plot the lock transient
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
@@ -53,8 +54,9 @@ def main():
     bottom.set_ylabel("FINE word")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(arguments.out / "loop_lock_transient_tt.png")
-    print(f"plot_loop: wrote {arguments.out}/loop_phase_error_tt.png and loop_lock_transient_tt.png")
+    figure.savefig(arguments.out / f"loop_lock_transient_{arguments.corner}.png")
+    print(f"plot_loop: wrote loop_phase_error_{arguments.corner}.png and "
+          f"loop_lock_transient_{arguments.corner}.png in {arguments.out}")
 
 
 if __name__ == "__main__":

@@ -112,7 +112,22 @@ Operating point of the whole loop
   The deck with the TDC on transistors stopped at the operating point with "timestep too small". The SR latches and StrongARM nodes leave nets with no DC path while the clock is low. A 1 GOhm shunt on every node (``rshunt``) lets the operating point converge and loads each net with less than 1 nA. A shunt of 10 GOhm was not enough: the full loop later stopped the same way while parked, at a reference edge, with the fine switches off and their plates floating.
 
 Step through the retimer's sampling instant
-  With the TDC, counter, retimer and buffers on transistors, a step made by advancing the reference 0.65 UI read one UI too many in its fifth cycle, and the integral path kept the error as a 5-step offset to the end of the run. The last rising edge walked from 0.93 UI through 0 to 0.6 UI before FREF, so it crossed 0.3 UI, where a falling edge meets the retimer's sampling instant and the count of edges to take off is uncertain. The step is now made by delaying the reference 0.55 UI, so the edge walks back from 1.15 UI to 0.6 UI and stays more than 0.1 UI clear of that instant. The rule itself is still open (second review, case 1).
+  With the TDC, counter, retimer and buffers on transistors, a step made by advancing the reference 0.65 UI read one UI too many in its fifth cycle, and the integral path kept the error as a 5-step offset to the end of the run. The last rising edge walked from 0.93 UI through 0 to 0.6 UI before FREF, so it crossed 0.3 UI, where a falling edge meets the retimer's sampling instant and the count of edges to take off is uncertain. The step was then made by delaying the reference 0.55 UI, so that the edge walked back from 1.15 UI to 0.6 UI clear of that instant. The controller now replaces a sample inside the flip window by its prediction, and the bench advances the reference again, by a step chosen from the start run so that a sample in acquisition lands in the window.
+
+DCO scan too short at the slow corner
+  At ss the loop bench stopped in its DCO scan with "only 2 rising edges to time". The scan deck ran 2.6 ns, and the binary search starts at band 63, which runs at 1.64 GHz at ss, so fewer than three edges were left once the start-up edges were skipped. Each scan run now lasts long enough for 6 timed periods (10 for the fine ends) at 0.8 times the frequency expected for its band, with the period taken as linear in the band word through the two nearest bands already timed (2.0 GHz before the first). A band slower than that is run once more at twice the length.
+
+Stop time rounded by the deck
+  With stop times that follow the band, a scan run at tt failed the check that it had reached its stop time, because the deck wrote the stop time with five digits and the check compared the echo with the unrounded figure. Every deck of the bench now takes its stop time already rounded to the five digits that ngspice echoes.
+
+Solver stall at reference edges at the fast corner
+  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, about 100 ps after a reference edge began, and a tt run stopped at 13.11 ns on node FREF_IN. The same deck run to 8 ns passed, so the stall depends on the step sequence. FREF_IN was a node of the 50 Ohm source resistor and the buffer's input gate only. Breakpoints every 20 ps around each edge did not help (stall at 7.11 ns). The source now carries the 2 fF capacitor that the reference buffer's own bench uses, and a run that stalls is repeated once at 0.9 times the largest step, with a line in the log.
+
+Reset never applied in the controller
+  In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
+
+Register writes at three cycles each
+  The write toggle passes a two-flop synchroniser, so every access is held for three FREF_L cycles, and the nine writes of the bench took 27 cycles, more than the 24 cycles of the loop itself. While the DCO is parked the bench runs the reference at 1 GHz, and it returns to 250 MHz two edges before DCO_EN rises, so the DCO starts and the loop runs on the true reference. The parked cycles still cost time points, because the largest step holds through them.
 
 TDC
 ---
@@ -180,12 +195,6 @@ Bench runs that stopped with "timestep too small"
   on every code line. DCO_EN drives a local buffer instead of the 48-fin enable
   foot. The full sweep has since run at all six corner and temperature points
   without a stall.
-
-DCO scan too short at the slow corner (open)
-  At ss the loop bench stops in its DCO scan with "only 2 rising edges to time". The scan deck runs 2.6 ns, and the binary search starts at mid-range bands that run near 2 GHz at ss, which leaves fewer than three timed edges after the start-up edges are skipped. The stop time must follow the slowest band being timed. Until that is done, the loop rows at ss stay in ``signoff/pending``.
-
-Start run stopped at the fast corner (open)
-  At ff the start run stops with "timestep too small" 3.1 ns into the run, just after reset is released and the controller's reset codes reach the parked DCO's switches. This is the same kind of stall as the one the 1 GOhm shunt cured at tt. Releasing reset with the preset codes, or a larger shunt conductance, are the candidates. Until then the loop rows at ff stay in ``signoff/pending``.
 
 Loop model
 ----------

@@ -212,3 +212,161 @@ def test_power_bad_input():
     for case in cases:
         with pytest.raises(ValueError):
             loop_measure.power_mw(*case)
+
+
+# Lock point
+
+def dco_train(age_ui, cycles=10, fcw=FCW, start=10e-9):
+    """Reference edges and DCO rising edges whose last rise lies age_ui before each sampling instant."""
+    fref = start + T_REF * np.arange(cycles)
+    period = T_REF / fcw
+    index = np.arange(-2 * fcw, (cycles + 1) * fcw)
+    return fref, start - age_ui * period + index * period
+
+
+def test_lock_point_known():
+    print("lock point of a train whose last rise leads FREF_T by 0.6 UI, with no offset and with 20 ps")
+    fref, dco = dco_train(0.6)
+    assert loop_measure.lock_point_ui(fref, dco, 0.0) == pytest.approx(0.6, abs=1e-6)
+    assert loop_measure.lock_point_ui(fref, dco, 20 * PS) == pytest.approx(0.6 + 20 * PS / T_OUT, abs=1e-6)
+    assert loop_measure.lock_point_ui(fref, dco - 20 * PS, 0.0) == pytest.approx(0.6 + 20 * PS / T_OUT, abs=1e-6)
+
+
+def test_lock_point_half_period_moves_it():
+    fref, dco = dco_train(0.6)
+    assert loop_measure.lock_point_ui(fref, dco + T_OUT / 2, 0.0) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_lock_point_across_the_wrap():
+    print("ages of 0.98 and 0.02 UI average to 0, not to 0.5")
+    fref, dco = dco_train(0.0, cycles=2)
+    dco = dco.copy()
+    first = np.searchsorted(dco, fref[0]) - 1
+    second = np.searchsorted(dco, fref[1]) - 1
+    dco[first] -= 0.02 * T_OUT
+    dco[second] += 0.02 * T_OUT
+    mean = loop_measure.lock_point_ui(fref, dco, 0.0)
+    assert min(mean, 1 - mean) < 1e-3
+    for age in (0.98, 0.02):
+        fref, dco = dco_train(age)
+        assert loop_measure.lock_point_ui(fref, dco, 0.0) == pytest.approx(age, abs=1e-6)
+
+
+def test_lock_point_error_steps():
+    assert loop_measure.lock_point_error_steps(0.65, 0.6, T_OUT, 8 * PS) == pytest.approx(0.05 * T_OUT / (8 * PS))
+    assert loop_measure.lock_point_error_steps(0.55, 0.6, T_OUT, 8 * PS) == pytest.approx(0.05 * T_OUT / (8 * PS))
+    assert loop_measure.lock_point_error_steps(0.02, 0.98, T_OUT, 8 * PS) == pytest.approx(0.04 * T_OUT / (8 * PS))
+    with pytest.raises(ValueError):
+        loop_measure.lock_point_error_steps(0.6, 0.6, T_OUT, 0.0)
+
+
+def test_lock_point_bad_input():
+    fref, dco = dco_train(0.6)
+    cases = [
+        (fref, dco[dco < fref[0] - 2 * T_OUT], 0.0),
+        (fref, dco[dco < fref[-1]], 0.0),
+        (fref, dco[dco > fref[0]], 0.0),
+        ([], dco, 0.0),
+        (fref, dco[::-1], 0.0),
+        (fref, dco, float("nan")),
+        (fref, dco, "late"),
+    ]
+    for case in cases:
+        with pytest.raises(ValueError):
+            loop_measure.lock_point_ui(*case)
+
+
+# Phase advance
+
+def test_phase_advance_known():
+    edges = 1e-9 + np.arange(40) * T_OUT
+    assert loop_measure.phase_advance_ui(edges, 2e-9, 2e-9 + T_REF) == pytest.approx(FCW)
+    slow = 1e-9 + np.arange(40) * T_OUT * 1.01
+    assert loop_measure.phase_advance_ui(slow, 2e-9, 2e-9 + T_REF) == pytest.approx(FCW / 1.01)
+    assert loop_measure.phase_advance_ui(edges, edges[3] + 0.25 * T_OUT, edges[5] + 0.75 * T_OUT) \
+        == pytest.approx(2.5)
+
+
+def test_phase_advance_bad_input():
+    edges = 1e-9 + np.arange(40) * T_OUT
+    for case in [(edges, 2e-9, 1e-9), (edges, 0.5e-9, 2e-9), (edges, 2e-9, edges[-1] + 1e-12),
+                 (edges[:1], 2e-9, 3e-9), (edges[::-1], 2e-9, 3e-9)]:
+        with pytest.raises(ValueError):
+            loop_measure.phase_advance_ui(*case)
+
+
+# Tap delay
+
+def delay_line(tap, taps=48, rise=100e-12, fall=600e-12, slope=10e-12, skew=0.0):
+    """Waveforms of the first and last tap of a line of equal taps; the fall runs `skew` slower a tap."""
+    t = np.linspace(0, 1.5e-9, 30001)
+
+    def node(k):
+        up = np.clip((t - rise - k * tap) / slope, 0, 1)
+        down = np.clip((t - fall - k * (tap + skew)) / slope, 0, 1)
+        return 0.7 * (up - down)
+
+    return t, node(0), node(taps - 1)
+
+
+def test_tap_delay_known():
+    print("8 ps taps read 8 ps; a fall 2 ps slower a tap reads the mean of 8 and 10")
+    t, first, last = delay_line(8e-12)
+    assert loop_measure.tap_delay(t, first, last, 0.35, 47) == pytest.approx(8e-12, rel=1e-3)
+    t, first, last = delay_line(8e-12, skew=2e-12)
+    assert loop_measure.tap_delay(t, first, last, 0.35, 47) == pytest.approx(9e-12, rel=1e-3)
+    t, first, last = delay_line(4e-12)
+    assert loop_measure.tap_delay(t, first, last, 0.35, 47) == pytest.approx(4e-12, rel=1e-3)
+
+
+def test_tap_delay_bad_input():
+    t, first, last = delay_line(8e-12)
+    with pytest.raises(ValueError):
+        loop_measure.tap_delay(t, last, first, 0.35, 47)
+    with pytest.raises(ValueError):
+        loop_measure.tap_delay(t, first, np.zeros_like(last), 0.35, 47)
+    with pytest.raises(ValueError):
+        loop_measure.tap_delay(t, first, last, 0.35, 0)
+
+
+# TDC offset
+
+def sampled_words(ages, offset, tap, taps=48):
+    """Words of a TDC that observes DCO_T `offset` after FREF_T, for rising edges of the given ages."""
+    words = []
+    for age in ages:
+        reached = int(np.floor((age + offset) / tap))
+        words.append([k <= reached for k in range(taps)])
+    return np.array(words)
+
+
+def test_tdc_offset_known():
+    print("a TDC sampling 28 ps late, read at three fractions of a tap")
+    tap = 8e-12
+    fref = 10e-9 + np.arange(3) * 700e-12
+    ages = 135e-12 + np.arange(3) * tap / 3
+    dco = fref - ages
+    found = loop_measure.tdc_offset(fref, dco, sampled_words(ages, 28e-12, tap), tap)
+    assert found == pytest.approx(28e-12 + tap / 2, abs=tap / 6)
+    found = loop_measure.tdc_offset(fref, dco, sampled_words(ages, 14e-12, tap), tap)
+    assert found == pytest.approx(14e-12 + tap / 2, abs=tap / 6)
+
+
+def test_tdc_offset_bubble_and_bad_input():
+    tap = 8e-12
+    fref = 10e-9 + np.arange(3) * 700e-12
+    ages = 135e-12 + np.arange(3) * tap / 3
+    dco = fref - ages
+    words = sampled_words(ages, 28e-12, tap)
+    bubbled = words.copy()
+    bubbled[:, 5] = False
+    assert loop_measure.tdc_offset(fref, dco, bubbled, tap) == pytest.approx(
+        loop_measure.tdc_offset(fref, dco, words, tap))
+    with pytest.raises(ValueError):
+        loop_measure.tdc_offset(fref, dco, ~words, tap)
+    with pytest.raises(ValueError):
+        loop_measure.tdc_offset(fref, dco, np.ones_like(words), tap)
+    with pytest.raises(ValueError):
+        loop_measure.tdc_offset(fref, dco, words[:2], tap)
+    with pytest.raises(ValueError):
+        loop_measure.tdc_offset(fref, dco + 1e-9, words, tap)

@@ -8,10 +8,10 @@
 
 // The pin vectors are cut into ports of at most 31 bits, because the stock vlnggen
 // shim handles neither Verilator's wide ports nor bit 31 and up. Verilator lists
-// ports narrowest type first, so d_cosim still sees din[77] down to din[0] and
+// ports narrowest type first, so d_cosim still sees din[78] down to din[0] and
 // dout[70] down to dout[0] in this order.
 module pll_cosim (
-    input  logic [15:0] din_hi,
+    input  logic [16:0] din_hi,
     input  logic [30:0] din_mid,
     input  logic [30:0] din_lo,
     output logic [8:0]  dout_hi,
@@ -19,20 +19,18 @@ module pll_cosim (
     output logic [30:0] dout_lo
 );
 
-    logic [77:0] din;
+    logic [78:0] din;
     logic [70:0] dout;
 
-    assign din                         = {din_hi, din_mid, din_lo};
+    assign din                          = {din_hi, din_mid, din_lo};
     assign {dout_hi, dout_mid, dout_lo} = dout;
 
     // Split the pins
     logic        fref_l;
-    // The trace reads reset as data as well, which is harmless in simulation.
-    /* verilator lint_off SYNCASYNCNET */
     logic        rst_n;
-    /* verilator lint_on SYNCASYNCNET */
     logic        sleep;
-    logic        reg_we;
+    logic        reg_toggle;
+    logic        reg_write;
     logic [4:0]  reg_addr;
     logic [15:0] reg_wdata;
     logic [47:0] tdc_q;
@@ -41,37 +39,39 @@ module pll_cosim (
     logic [6:0]  band_pins;
     logic [62:0] fine_pins;
 
-    assign fref_l    = din[0];
-    assign rst_n     = din[1];
-    assign sleep     = din[2];
-    assign reg_we    = din[3];
-    assign reg_addr  = din[8:4];
-    assign reg_wdata = din[24:9];
-    assign tdc_q     = din[72:25];
-    assign cnt_q     = din[77:73];
-    assign dout      = {dco_en, band_pins, fine_pins};
+    assign fref_l     = din[0];
+    assign rst_n      = din[1];
+    assign sleep      = din[2];
+    assign reg_toggle = din[3];
+    assign reg_write  = din[4];
+    assign reg_addr   = din[9:5];
+    assign reg_wdata  = din[25:10];
+    assign tdc_q      = din[73:26];
+    assign cnt_q      = din[78:74];
+    assign dout       = {dco_en, band_pins, fine_pins};
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] reg_rdata;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    pll_ctrl u_ctrl (
-        .clk_ref   (fref_l),
-        .rst_n     (rst_n),
-        .sleep     (sleep),
-        .reg_we    (reg_we),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_rdata (reg_rdata),
-        .tdc_q     (tdc_q),
-        .cnt_q     (cnt_q),
-        .dco_en    (dco_en),
-        .band_pins (band_pins),
-        .fine_pins (fine_pins)
+    pll_ctrl #(.FINE_BITS(6)) u_ctrl (
+        .clk_ref    (fref_l),
+        .rst_n      (rst_n),
+        .sleep      (sleep),
+        .reg_toggle (reg_toggle),
+        .reg_write  (reg_write),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_rdata  (reg_rdata),
+        .tdc_q      (tdc_q),
+        .cnt_q      (cnt_q),
+        .dco_en     (dco_en),
+        .band_pins  (band_pins),
+        .fine_pins  (fine_pins)
     );
 
-    // Trace every FREF_L rising edge. The sample columns hold the TDC and count word
-    // processed at this edge, and the state columns the values this edge stores.
+    // Write one trace line at every FREF_L rising edge, from the values the
+    // controller holds just before the edge
     integer trace;
     integer cycle;
 
@@ -82,18 +82,21 @@ module pll_cosim (
 
     always @(posedge fref_l) begin
         if (trace != 0) begin
-            $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
+            $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n",
                     cycle,
-                    u_ctrl.filter_step ? u_ctrl.gear_now : u_ctrl.gear,
-                    u_ctrl.phi_e,
-                    u_ctrl.rise_missing ? -1 : int'(u_ctrl.dt_r),
-                    u_ctrl.fall_missing ? -1 : int'(u_ctrl.dt_f),
-                    u_ctrl.edges_off,
-                    u_ctrl.loop_step ? u_ctrl.r_v_next : u_ctrl.u_phase.r_v,
-                    u_ctrl.fine_next,
-                    u_ctrl.band_next,
-                    u_ctrl.integral_next,
-                    rst_n && !sleep);
+                    u_ctrl.trace_state,
+                    u_ctrl.trace_gear,
+                    u_ctrl.trace_phi_e,
+                    u_ctrl.trace_dt_r,
+                    u_ctrl.trace_dt_f,
+                    u_ctrl.trace_edges_off,
+                    u_ctrl.trace_r_v,
+                    u_ctrl.trace_fine,
+                    u_ctrl.trace_band,
+                    u_ctrl.trace_integral,
+                    u_ctrl.trace_enable,
+                    u_ctrl.trace_replaced,
+                    u_ctrl.trace_locked);
             $fflush(trace);
         end
         cycle <= cycle + 1;
