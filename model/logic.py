@@ -514,6 +514,7 @@ class Controller:
         self.norm_restart = False
         self.hop_count = 0
         self.hop_made = False
+        self.cal_clear = False
 
     @property
     def alpha_n(self):
@@ -787,8 +788,10 @@ class Controller:
             setattr(self.gain, key, value)
         self.standby.commit(asleep, count_start, pd_step and state == p.COUNT, phi, counted, hop_down, hop_up,
                             hop_done, error, self.band_step)
-        if ports["cal_clear"]:
+        # Clear the table one edge after the write, as the CAL_CLEAR flop does
+        if self.cal_clear:
             self.table.clear()
+        self.cal_clear = ports["cal_clear"]
         if ports["load"] is not None:
             self.set_register(*ports["load"])
         self.status.locked, self.status.lost = locked_next, self.lock.lost

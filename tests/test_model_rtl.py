@@ -167,8 +167,9 @@ def locked_codes(corner):
 def scenarios(corner):
     """Cold start, standby and wake; new and known words; the loop bench's preset wake; a failed search."""
     yield "cold start, drift in standby and wake", dict(samples=440, asleep=set(range(340, 346)), drift_at=343)
-    yield "retune to a new word and back", dict(samples=760, asleep=set(),
-                                                writes={300: ("FCW", 15), 620: ("FCW", 18)})
+    yield "retune to a new word and back", dict(samples=1000, asleep=set(),
+                                                writes={300: ("FCW", 15), 620: ("FCW", 18), 720: ("CTRL", 0b1001),
+                                                        740: ("FCW", 15)})
     presets = {3 * k + 2: write for k, write in enumerate(locked_codes(corner))}
     yield "preset codes with CAL_BYPASS", dict(samples=120, asleep=set(range(0, 40)), writes=presets)
     slow = replace(corner, period_top_s=260e-12)
