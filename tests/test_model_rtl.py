@@ -165,7 +165,8 @@ def locked_codes(corner):
 
 
 def scenarios(corner):
-    """Cold start, standby and wake; new and known words; the loop bench's preset wake; a failed search."""
+    """Cold start, standby and wake; new and known words; the loop bench's preset wake; a failed search;
+    a loss of lock and a band hop in tracking."""
     yield "cold start, drift in standby and wake", dict(samples=440, asleep=set(range(340, 346)), drift_at=343)
     yield "retune to a new word and back", dict(samples=1000, asleep=set(),
                                                 writes={300: ("FCW", 15), 620: ("FCW", 18), 720: ("CTRL", 0b1001),
@@ -174,9 +175,10 @@ def scenarios(corner):
     yield "preset codes with CAL_BYPASS", dict(samples=120, asleep=set(range(0, 40)), writes=presets)
     slow = replace(corner, period_top_s=260e-12)
     yield "target out of range", dict(samples=200, asleep=set(), corner=slow)
+    yield "drift while tracking", dict(samples=600, asleep=set(), drift_at=320)
 
 
-@pytest.fixture(scope="module", params=range(4), ids=["wake", "retune", "bypass", "fail"])
+@pytest.fixture(scope="module", params=range(5), ids=["wake", "retune", "bypass", "fail", "drift"])
 def traces(request, tmp_path_factory, logic_bench):
     corner = corner_file.read(CORNER)
     name, settings = list(scenarios(corner))[request.param]
@@ -201,8 +203,10 @@ def test_model_matches_logic_line_by_line(traces):
 def test_scenarios_reach_their_states(traces):
     name, rows, _ = traces
     states = {row[1] for row in rows}
-    wanted = {"wake": {3, 4, 5, 6, 7, 9}, "retune": {3, 4, 5, 6, 7}, "bypass": {2, 7}, "fail": {3, 4, 8}}
+    wanted = {"wake": {3, 4, 5, 6, 7, 9}, "retune": {3, 4, 5, 6, 7}, "bypass": {2, 7}, "fail": {3, 4, 8},
+              "drift": {6, 7, 9}}
     key = {"cold start, drift in standby and wake": "wake", "retune to a new word and back": "retune",
-           "preset codes with CAL_BYPASS": "bypass", "target out of range": "fail"}[name]
+           "preset codes with CAL_BYPASS": "bypass", "target out of range": "fail",
+           "drift while tracking": "drift"}[name]
     assert wanted[key] <= states
     assert rows[-1][13] == (0 if key == "fail" else 1)
