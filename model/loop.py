@@ -141,12 +141,16 @@ def loop_gain(corner, loop):
     return g * fine_gain * alpha_n * period / tap
 
 
-def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
-    """Reference-to-output phase transfer, with one cycle of latency unless told."""
+def open_loop(alpha, rho, gain, f_ref_hz, latency=1):
+    """Loop gain from phase error to DCO phase, with one cycle of latency unless told."""
     z = control.tf([1, 0], [1], 1.0 / f_ref_hz)
     filter_ = alpha + rho * z / (z - 1)
-    open_loop = gain * filter_ / (z ** latency * (z - 1))
-    return control.feedback(open_loop, 1)
+    return gain * filter_ / (z ** latency * (z - 1))
+
+
+def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
+    """Reference-to-output phase transfer."""
+    return control.feedback(open_loop(alpha, rho, gain, f_ref_hz, latency), 1)
 
 
 def bandwidth(alpha, rho, gain, f_ref_hz, latency=1):

@@ -7,6 +7,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
+import control
 import numpy as np
 import pytest
 
@@ -15,6 +16,7 @@ import loop
 import params as p
 import run
 from logic import Controller, LoopFilter
+from replay import model_error_pct
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -300,3 +302,23 @@ def test_run_fails_on_bad_taps(tmp_path):
     path = tmp_path / "corner.json"
     path.write_text(json.dumps(data))
     assert run.main([str(path)]) != 0
+
+
+def test_step_response_follows_the_calibrated_linear_loop(corner):
+    """A 0.25 UI reference step in tracking against the z-domain loop with the calibrated gain."""
+    run_loop = loop.cold_start(corner, 18, 0)
+    first = run_loop.cycle
+    delay = 0.25 / (18 * corner.f_ref_hz)
+    for cycle in range(60):
+        run_loop.step(delay_s=delay if cycle >= 4 else 0.0)
+    phi = np.array([row[3] for row in run_loop.rows[first:]]) / p.UI
+    phi -= phi[:4].mean()
+
+    tracking = p.GEARS[2]
+    gain = loop.open_loop(tracking.alpha / 256, tracking.rho / 4096, loop.loop_gain(corner, run_loop),
+                          corner.f_ref_hz)
+    _, response = control.step_response(control.feedback(1, gain), T=np.arange(56) / corner.f_ref_hz)
+    linear = -0.25 * np.concatenate([np.zeros(4), response])
+    difference = model_error_pct(phi, linear, 0.25)
+    print(f"RMS difference {difference:.1f} % of the step")
+    assert difference < 10.0
