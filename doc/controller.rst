@@ -79,29 +79,151 @@ R_V = cnt - off, R_R = R_V x 2^16 + 39322 + PHASE_OFFSET (sign-extended)
 
 so the fractional part of R_R is 0.6 UI (39322 / 65536) plus the offset, and phi_E = R_R - R_V x 2^16 - r. The re-zero sample is never replaced, and both stored values of phi_E are set to it. A re-zero whose sample lies in the window waits for the next sample. A DCO that runs exactly on frequency can rest inside the window, so after seven waiting samples the eighth sample re-zeros whatever its position.
 
+Sequencer
+---------
+
+The sequencer leaves PARKED on the edge that sees SLEEP low through the synchroniser, which is also the edge on which DCO_EN rises. START lasts one cycle, because its sample was taken while the DCO was parked. The next sample re-zeros (REZERO, above), and the re-zero edge picks the path:
+
+- with CAL_BYPASS set, or after calibration or a wake hop, TRACK (acquisition starts with the re-zero sample);
+- with a valid table entry for FCW, COUNT (the wake count and hop);
+- otherwise SEARCH, a cold calibration: band search, coverage check (COVER), gain calibration (GAIN), a second re-zero and TRACK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - Event
+     - To
+   * - any
+     - synchronised SLEEP high
+     - PARKED
+   * - any running state
+     - accepted FCW write with a new word
+     - REZERO
+   * - any running state but FAIL
+     - LOOP_EN clear
+     - REZERO, where the sequencer waits
+   * - SEARCH, COVER
+     - coverage found / not found
+     - GAIN / FAIL
+   * - GAIN
+     - gain measured / no gain
+     - REZERO, then TRACK / FAIL
+   * - COUNT
+     - count done
+     - HOP
+   * - HOP
+     - error within half a band step
+     - REZERO, then TRACK
+   * - TRACK
+     - loss of lock
+     - COUNT
+
+No code moves in PARKED, and FAIL holds every code until SLEEP or a new FCW. With LOOP_EN clear the sequencer stays in REZERO, re-zeroing on every sample outside the window, and the codes hold. Setting LOOP_EN again takes the path of a wake. The state is shown in STATUS[15:12], where COVER is shown while the band search checks coverage, and RUNNING (STATUS[0]) is set in TRACK.
+
+Counts
+------
+
+Band search, coverage, gain calibration and the wake count all measure the phase that the DCO gains at fixed codes from phi_E, without a divider. A count of N cycles runs on the edges of its own state, numbered from 0 at the first edge after the one that sent its codes:
+
+- edge 0 settles (its sample was taken before the new codes took effect);
+- edge 1 stores phi_start = phi_E;
+- edge N + 1 ends the count with delta = phi_E - phi_start, and sends the next codes.
+
+A count of N cycles therefore takes N + 2 edges. The phase gained is N FCW - delta, so the DCO is faster than the target when delta < 0 and slower when delta > 0. phi_E here is the value after replacement, which is exact at constant frequency.
+
+Band search
+-----------
+
+FINE is held at 2^(FINE_BITS-1) while the band search runs, and BAND starts at 64. Seven counts of 8 cycles decide bits 6 down to 0: a trial band whose count gives delta < 0 loses its trial bit, and any other keeps it. The next trial is the result with the next lower bit set. The search takes 70 edges.
+
+The chosen band is then counted at FINE 0 and at FINE_MAX (COVER). The target is covered when the count at FINE 0 gives delta >= 0 and the count at FINE_MAX gives delta <= 0. If it is not, the neighbour toward the target (one band up when the count at FINE_MAX was too slow, one band down when the count at FINE 0 was too fast) is counted the same way and chosen when it covers. The calibration fails (CAL_FAIL, state FAIL) when the neighbour does not cover either, when there is no neighbour (band 0 or 127), or when the two counts contradict each other. The DCO then holds the last code counted.
+
+Note that the counter has 5 bits, so every band that the search visits must run below 31 FREF (7.75 GHz).
+
+TDC normalisation
+-----------------
+
+tdc_norm forms T_D = 2 \|dT_R - dT_F\| in taps on every processed sample with both edges present, and sums eight such samples into a window sum S (a missing edge skips the sample). The sample taken just after BAND changes, or after FINE changes in SEARCH, COVER or GAIN, is skipped and restarts the window, so a window never mixes two codes. At the right alpha_N, alpha_N x S = 8 UI, which is 2^18 in Q.15.
+
+The search runs in two parts:
+
+- successive approximation: from bit 11 down to bit 0, one bit an edge, bit b is kept when (value so far + 2^b) x S <= 2^18. The result is the largest alpha_N with alpha_N x S <= 2^18. A cold calibration arms it. Every window completed in SEARCH (not COVER) restarts it with the new S, so the result comes from the last window of the band search and is written to alpha_N when bit 0 is done, during COVER. An armed search that saw no window in SEARCH starts on the first window after it.
+- sign-LMS: on every later window, alpha_N falls by the step when alpha_N x S > 2^18 and rises by it when alpha_N x S < 2^18, within 1 to 4095. The step is 4 LSB until the sign differs from that of the last window that moved alpha_N, and 1 LSB from then on. alpha_N counts as settled from that reversal.
+
+A value written to ALPHA_N stops both parts until the next cold calibration, so a preset alpha_N stays as written. After reset neither part runs until a cold calibration. A table load sets alpha_N, marks it settled and runs sign-LMS at 1 LSB.
+
+Gain calibration
+----------------
+
+GAIN keeps the chosen band b and sets FINE_A = 2^(FINE_BITS-2). It waits until alpha_N has settled (at most 63 edges) and then makes three counts of 16 cycles, the first numbered from the edge after the wait ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - BAND
+     - FINE
+     - Result
+   * - A
+     - b
+     - FINE_A
+     - delta_A
+   * - B
+     - b
+     - FINE_B = 3 x 2^(FINE_BITS-2)
+     - delta_B
+   * - C
+     - b + 1 (b - 1 when b is 127)
+     - FINE_A
+     - delta_C
+
+All deltas are Q16.16 UI. With D = delta_A - delta_B, the phase that 2^(FINE_BITS-1) fine LSB add over 16 cycles:
+
+- G is the largest 16-bit value with G x D <= 2^(FINE_BITS+25), found one bit an edge from bit 15 while count C runs, so it is G rounded down (Q10.6);
+- I = (3 delta_A - delta_B + 16) >> 5 (Q16.16 UI per cycle), the integral that puts the DCO on the target at band b;
+- BAND_STEP = (delta_A - delta_C + 8) >> 4, or (delta_C - delta_A + 8) >> 4 when b is 127, saturated to 0 .. 65535 (Q0.16 UI per cycle per band LSB).
+
+The calibration fails when D <= 0 or the band step is 0 or less. Otherwise the edge that ends count C returns BAND to b and loads I, G and BAND_STEP, and the next sample re-zeros before TRACK. FINE is reloaded from G x I on the edge after the load.
+
 Loop filter
 -----------
 
 The filter runs on every sample of TRACK, the re-zero sample that enters TRACK included, unless FINE_OVR is set. With phi the phase error limited to +-128 UI (Q.16, 24 bits, saturating), alpha and rho of the gear (below), and I the integral:
 
-- I += round(rho x phi / 2^12) + round((alpha_old - alpha) x phi / 2^8), each term rounded by adding half an LSB and shifting right (towards minus infinity), the sum saturated to 32 bits;
+- I += round(rho x phi / 2^12) + round((alpha_old - alpha) x phi / 2^8) + adjust, each term rounded by adding half an LSB and shifting right (towards minus infinity), the sum saturated to 32 bits;
 - control = (alpha x phi + (I << 8) + 128) >> 8 with the new I, limited to +-256 UI (25 bits);
 - y = G x control (Q.22 fine LSB), FINE = (y + 2^21) >> 22, limited to 0 .. FINE_MAX.
 
-alpha_old is the alpha of the gear of the last filter step. At the first step after a re-zero it equals alpha, so no rescale is applied. The Y register shows y >> 16 (Q10.6), saturated to 16 bits.
+alpha_old is the alpha of the gear of the last filter step. At the first step after a re-zero it equals alpha, so no rescale is applied. adjust is 0 except at a band hop and at the end of a wake hop (below), and applies whether the filter steps or not. The Y register shows y >> 16 (Q10.6), saturated to 16 bits.
 
 The gear follows a cycle counter that the re-zero into TRACK clears: acquisition for GEAR_ACQ cycles, the middle gear for GEAR_MID cycles, then tracking. With the default registers the gears are alpha 72, 64 and 54 (Q0.8) and rho 64, 48 and 24 (Q0.12).
 
-When the loop is not stepping, a write to I_LO, I_HI or G reloads FINE from G x I on the next edge, so a DCO that wakes runs at the preset frequency.
+FINE is saturated when the unlimited (y + 2^21) >> 22 is <= 0 or >= FINE_MAX. I alone is at a limit when the same rounding of G x I (I limited to +-256 UI) is <= 0 or >= FINE_MAX.
 
-Sequencer
----------
+When the loop is not stepping, a write to I_LO, I_HI or G, a table load, a calibration result or the end of a wake hop reloads FINE from G x I on the next edge, so a DCO that wakes runs at the preset frequency.
 
-The sequencer leaves PARKED on the edge that sees SLEEP low through the synchroniser, which is also the edge on which DCO_EN rises. START lasts one cycle, because its sample was taken while the DCO was parked. The next sample re-zeros (REZERO) and, with LOOP_EN set, enters TRACK. With LOOP_EN clear the sequencer stays in REZERO, re-zeroing on every sample outside the window, and the codes hold. Clearing LOOP_EN in any running state returns it to REZERO.
+Band hop in tracking
+--------------------
 
-On the edge that sees SLEEP high the sequencer enters PARKED and DCO_EN falls. No code moves in PARKED.
+In TRACK a counter counts filter steps on which I alone is at a limit, and clears on any other step. On the sixteenth such step in a row, with a non-zero BAND_STEP and a band left in that direction, BAND moves by one (up when I alone is at FINE_MAX, down when at 0) and adjust = -BAND_STEP (up) or +BAND_STEP (down) on that same step, so FINE jumps to the other side of its range in the same edge. The counter then starts again.
 
-In this revision a wake always goes straight to acquisition after the re-zero, as CAL_BYPASS describes. Band search, calibration, lock detection and the calibration table are not built yet.
+Lock detection
+--------------
+
+lock_detect runs on the processed samples of TRACK. A sample is inside the lock window when \|phi_E\| <= 2 LOCK_WIN[7:0] x alpha_N (Q16.16) and beyond the loss window when \|phi_E\| > 2 LOCK_WIN[15:8] x alpha_N. LOCKED is set at the 32nd sample of a run of samples inside the lock window when R_V after it, less R_V before the first of them, equals 32 FCW exactly (modulo 2^16). Every 32 samples the run starts again.
+
+While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth sample in a row beyond the loss window, or on the sixteenth step in a row with FINE saturated when a band hop has been made in this stretch of saturation or no band is left (BAND 0 with FINE at 0, or BAND 127 with FINE at FINE_MAX). A band hop restarts the count of saturated steps, and the hop flag clears on the first step without saturation. On a loss the sequencer goes to COUNT, as at a wake. LOST clears at the next lock. LOCKED also clears whenever the sequencer leaves TRACK.
+
+Wake count and hop
+------------------
+
+COUNT is a count of 8 cycles at the frozen codes (10 edges), which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). HOP then moves BAND by one on each edge while err > BAND_STEP >> 1 (BAND down, err -= BAND_STEP) or err < -(BAND_STEP >> 1) (BAND up, err += BAND_STEP), and not beyond band 0 or 127. On the first edge at which neither holds, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
+
+Calibration table
+-----------------
+
+The table holds BAND, I, G, alpha_N, BAND_STEP and a valid bit for each FCW from 12 to 18. The entry of FCW is written on the edge at which LOCKED rises, with the values after that edge. CAL_CLEAR clears every valid bit. An accepted FCW write with a new word loads the new word's entry into BAND, I, G, alpha_N and BAND_STEP on the write edge when it is valid and CAL_BYPASS is clear, and a running sequencer goes to REZERO. The re-zero then takes the wake path for a valid entry and a cold calibration for an invalid one. A write while parked loads the entry the same way, and the wake that follows takes the same path. A word outside 12 to 18 is refused and changes nothing else.
 
 Trace
 -----
@@ -183,3 +305,5 @@ States
      - TRACK
    * - 8
      - FAIL
+   * - 9
+     - HOP

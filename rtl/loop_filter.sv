@@ -24,6 +24,7 @@ module loop_filter #(
     input  logic [15:0]        wdata,
     input  logic               load,
     input  logic signed [31:0] load_value,
+    input  logic signed [31:0] adjust,
 
     output logic [1:0]         gear,
     output logic [1:0]         gear_now,
@@ -114,7 +115,7 @@ module loop_filter #(
     assign alpha_gain    = 33'(alpha_drop) * 33'(phi_in);
     assign integral_add  = 25'((integral_gain + 37'sd2048) >>> 12);
     assign rescale_add   = 25'((alpha_gain + 33'sd128) >>> 8);
-    assign integral_sum  = 34'(integral) + 34'(integral_add) + 34'(rescale_add);
+    assign integral_sum  = 34'(integral) + 34'(integral_add) + 34'(rescale_add) + 34'(adjust);
 
     logic signed [31:0] integral_step;
 
@@ -129,7 +130,7 @@ module loop_filter #(
 
     // Let a load or a register write take the integral over
     always_comb begin
-        integral_next = step ? integral_step : integral;
+        integral_next = integral_step;
         if (load)       integral_next        = load_value;
         if (write_i_lo) integral_next[15:0]  = wdata;
         if (write_i_hi) integral_next[31:16] = wdata;

@@ -22,14 +22,25 @@ module pll_ctrl #(
 
     localparam int FINE_UNITS = 2**FINE_BITS - 1;
 
+    localparam logic [FINE_BITS-1:0] FINE_MAX = FINE_BITS'(FINE_UNITS);
+    localparam logic [FINE_BITS-1:0] FINE_MID = FINE_BITS'(1 << (FINE_BITS - 1));
+
     // Sequencer states
     localparam logic [3:0] PARKED = 4'd0;
     localparam logic [3:0] START  = 4'd1;
     localparam logic [3:0] REZERO = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] COVER  = 4'd4;
+    localparam logic [3:0] GAIN   = 4'd5;
+    localparam logic [3:0] COUNT  = 4'd6;
     localparam logic [3:0] TRACK  = 4'd7;
+    localparam logic [3:0] FAIL   = 4'd8;
+    localparam logic [3:0] HOP    = 4'd9;
 
-    // Settings not used until calibration is built
     /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [31:0]   phi_measured;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     logic                 cal_clear;
     logic                 fcw_changed;
     logic                 cal_bypass;
@@ -37,12 +48,10 @@ module pll_ctrl #(
     logic [7:0]           loss_window;
     logic [2:0]           cal_word;
     logic [2:0]           cal_field;
-    logic signed [31:0]   phi_measured;
     logic                 fine_low;
     logic                 fine_high;
     logic                 integral_low;
     logic                 integral_high;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // Settings
     logic                 loop_enable;
@@ -115,6 +124,42 @@ module pll_ctrl #(
     logic [15:0]          dt_readback;
     logic [15:0]          cal_data;
 
+    // Calibration
+    logic               search_start;
+    logic               search_done;
+    logic               search_fail;
+    logic               covering;
+    logic [6:0]         search_band;
+    logic [1:0]         search_fine;
+    logic               gain_start;
+    logic               gain_done;
+    logic               gain_fail;
+    logic [6:0]         gain_band;
+    logic [FINE_BITS-1:0] gain_fine;
+    logic [15:0]        gain_g;
+    logic signed [31:0] gain_integral;
+    logic [15:0]        gain_band_step;
+    logic               alpha_settled;
+    logic               norm_restart;
+    logic               count_start;
+    logic               counted;
+    logic               hop_down;
+    logic               hop_up;
+    logic               hop_done;
+    logic signed [31:0] error_rest;
+    logic               integral_load;
+    logic signed [31:0] integral_value;
+    logic signed [31:0] integral_adjust;
+    logic               table_load;
+    logic               table_write;
+    logic [4:0]         load_fcw;
+    logic               load_valid;
+    logic [6:0]         load_band;
+    logic signed [31:0] load_integral;
+    logic [15:0]        load_g;
+    logic [11:0]        load_alpha_n;
+    logic [15:0]        load_band_step;
+
     // Capture TDC_Q and CNT_Q on the falling edge, because both change within about
     // 1 ns after the rising edge and hold until the next one.
     logic [47:0] tdc_sample;
@@ -182,13 +227,6 @@ module pll_ctrl #(
         .replaced        (replaced)
     );
 
-    standby u_standby (
-        .clk    (clk_ref),
-        .rst_n  (rst_n),
-        .sleep  (sleep),
-        .asleep (asleep)
-    );
-
     phase_det u_phase (
         .clk          (clk_ref),
         .rst_n        (rst_n),
@@ -233,8 +271,9 @@ module pll_ctrl #(
         .write_i_lo    (write_i_lo),
         .write_i_hi    (write_i_hi),
         .wdata         (write_data),
-        .load          (1'b0),
-        .load_value    (32'sd0),
+        .load          (integral_load),
+        .load_value    (integral_value),
+        .adjust        (integral_adjust),
         .gear          (gear),
         .gear_now      (gear_now),
         .integral      (integral),
@@ -248,63 +287,300 @@ module pll_ctrl #(
         .y_readback    (y_readback)
     );
 
+    band_search u_search (
+        .clk       (clk_ref),
+        .rst_n     (rst_n),
+        .start     (search_start),
+        .step      (pd_step && state == SEARCH),
+        .phi_e     (phi_e),
+        .band_next (search_band),
+        .fine_next (search_fine),
+        .covering  (covering),
+        .done      (search_done),
+        .fail      (search_fail)
+    );
+
+    dco_gain #(.FINE_BITS(FINE_BITS)) u_gain (
+        .clk           (clk_ref),
+        .rst_n         (rst_n),
+        .start         (gain_start),
+        .step          (pd_step && state == GAIN),
+        .alpha_settled (alpha_settled),
+        .band_chosen   (band_word),
+        .phi_e         (phi_e),
+        .band_next     (gain_band),
+        .fine_next     (gain_fine),
+        .done          (gain_done),
+        .fail          (gain_fail),
+        .g             (gain_g),
+        .integral      (gain_integral),
+        .band_step     (gain_band_step)
+    );
+
+    tdc_norm u_norm (
+        .clk          (clk_ref),
+        .rst_n        (rst_n),
+        .step         (pd_step),
+        .restart      (norm_restart),
+        .dt_r         (dt_r),
+        .dt_f         (dt_f),
+        .rise_missing (rise_missing),
+        .fall_missing (fall_missing),
+        .search       (state == SEARCH && !covering),
+        .cold_start   (search_start),
+        .write        (write_alpha_n),
+        .load         (table_load),
+        .value        (write_alpha_n ? write_data[11:0] : load_alpha_n),
+        .alpha_n      (alpha_n),
+        .settled      (alpha_settled)
+    );
+
+    // Calibration table
+
+    assign load_fcw = fcw_changed ? write_data[4:0] : fcw;
+
+    cal_table u_table (
+        .clk            (clk_ref),
+        .rst_n          (rst_n),
+        .clear          (cal_clear),
+        .write          (table_write),
+        .write_word     (3'(fcw - 5'd12)),
+        .band           (band_next),
+        .integral       (integral_next),
+        .g              (g),
+        .alpha_n        (alpha_n),
+        .band_step      (band_step),
+        .load_word      (3'(load_fcw - 5'd12)),
+        .load_valid     (load_valid),
+        .load_band      (load_band),
+        .load_integral  (load_integral),
+        .load_g         (load_g),
+        .load_alpha_n   (load_alpha_n),
+        .load_band_step (load_band_step),
+        .read_word      (cal_word),
+        .read_field     (cal_field),
+        .read_data      (cal_data)
+    );
+
+    assign table_load = fcw_changed && load_valid && !cal_bypass;
+
     // Step the sequencer. A re-zero whose sample lies in the count flip waits for
     // the next sample, because R_R would otherwise keep the wrong count. A DCO that
     // runs exactly on frequency can rest inside the window, so the wait ends after
     // eight samples.
     logic       rezero_now;
     logic [2:0] rezero_wait;
+    logic       goal_track;
+    logic       goal_next;
+    logic       gain_apply;
+    logic       lose;
+    logic       running_state;
 
-    assign rezero_now = state == REZERO && (!in_window || rezero_wait == 3'd7);
-
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            rezero_wait <= '0;
-        else if (state == REZERO && !rezero_now && !asleep)
-            rezero_wait <= rezero_wait + 3'd1;
-        else
-            rezero_wait <= '0;
-    end
+    assign rezero_now    = state == REZERO && (!in_window || rezero_wait == 3'd7);
+    assign running_state = state != PARKED && state != START;
 
     always_comb begin
-        state_next = state;
+        state_next   = state;
+        goal_next    = goal_track;
+        search_start = 1'b0;
+        gain_start   = 1'b0;
+        gain_apply   = 1'b0;
+        count_start  = 1'b0;
+        filter_start = 1'b0;
+
         if (asleep)
             state_next = PARKED;
-        else begin
+        else if (fcw_changed && running_state) begin
+            state_next = REZERO;
+            goal_next  = 1'b0;
+        end else if (!loop_enable && running_state && state != FAIL) begin
+            state_next = REZERO;
+            goal_next  = 1'b0;
+        end else begin
             case (state)
                 PARKED: state_next = START;
-                START:  state_next = REZERO;
-                REZERO: if (rezero_now && loop_enable) state_next = TRACK;
-                default: if (!loop_enable) state_next = REZERO;
+                START: begin
+                    state_next = REZERO;
+                    goal_next  = 1'b0;
+                end
+                REZERO: begin
+                    if (rezero_now) begin
+                        if (goal_track || cal_bypass) begin
+                            state_next   = TRACK;
+                            filter_start = 1'b1;
+                        end else if (load_valid) begin
+                            state_next  = COUNT;
+                            count_start = 1'b1;
+                        end else begin
+                            state_next   = SEARCH;
+                            search_start = 1'b1;
+                        end
+                    end
+                end
+                SEARCH: begin
+                    if (search_done) begin
+                        state_next = search_fail ? FAIL : GAIN;
+                        gain_start = !search_fail;
+                    end
+                end
+                GAIN: begin
+                    if (gain_done) begin
+                        state_next = gain_fail ? FAIL : REZERO;
+                        goal_next  = 1'b1;
+                        gain_apply = !gain_fail;
+                    end
+                end
+                COUNT: if (counted) state_next = HOP;
+                HOP: begin
+                    if (hop_done) begin
+                        state_next = REZERO;
+                        goal_next  = 1'b1;
+                    end
+                end
+                TRACK: begin
+                    if (lose) begin
+                        state_next  = COUNT;
+                        count_start = 1'b1;
+                    end
+                end
+                default: ;
             endcase
         end
     end
 
-    assign pd_rezero    = rezero_now;
-    assign pd_step      = !asleep && (rezero_now || state == TRACK);
-    assign filter_start = rezero_now && loop_enable;
-    assign filter_step  = !asleep && !fine_override && (filter_start || (state == TRACK && loop_enable));
+    assign pd_rezero   = rezero_now;
+    assign pd_step     = !asleep && (rezero_now || (running_state && state != REZERO));
+    assign filter_step = !fine_override && (filter_start || (pd_step && state == TRACK));
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state  <= PARKED;
-            dco_en <= 1'b0;
+            state       <= PARKED;
+            goal_track  <= 1'b0;
+            dco_en      <= 1'b0;
+            rezero_wait <= '0;
         end else begin
-            state  <= state_next;
-            dco_en <= !asleep;
+            state      <= state_next;
+            goal_track <= goal_next;
+            dco_en     <= !asleep;
+            if (state == REZERO && !rezero_now && !asleep)
+                rezero_wait <= rezero_wait + 3'd1;
+            else
+                rezero_wait <= '0;
         end
     end
 
-    // Hold the settings that calibration will own
+    // Hop one band in tracking once I alone has held FINE at a limit for 16 cycles,
+    // moving I by the measured band step
+    logic [3:0] hop_count;
+    logic       hop_now;
+    logic       hop_made;
+    logic       track_step;
+    logic       no_band_left;
+
+    assign track_step   = filter_step && state == TRACK;
+    assign hop_now      = track_step && hop_count == 4'd15 && band_step != '0
+                          && ((integral_high && band_word != 7'd127) || (integral_low && band_word != 7'd0));
+    assign no_band_left = (fine_high && band_word == 7'd127) || (fine_low && band_word == 7'd0);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_count <= '0;
+            hop_made  <= 1'b0;
+        end else if (state != TRACK) begin
+            hop_count <= '0;
+            hop_made  <= 1'b0;
+        end else if (track_step) begin
+            if (hop_now || !(integral_high || integral_low))
+                hop_count <= '0;
+            else if (hop_count != 4'd15)
+                hop_count <= hop_count + 4'd1;
+            if (hop_now)
+                hop_made <= 1'b1;
+            else if (!fine_low && !fine_high)
+                hop_made <= 1'b0;
+        end
+    end
+
+    // Move the integral with the band
+
+    assign integral_load  = table_load || gain_apply;
+    assign integral_value = table_load ? load_integral : gain_integral;
+
+    always_comb begin
+        integral_adjust = '0;
+        if (state == HOP && hop_done)
+            integral_adjust = -error_rest;
+        else if (hop_now)
+            integral_adjust = integral_high ? -$signed({16'd0, band_step}) : $signed({16'd0, band_step});
+    end
+
+    // Detect lock and write the table at each lock
+    lock_detect u_lock (
+        .clk            (clk_ref),
+        .rst_n          (rst_n),
+        .clear          (state_next != TRACK),
+        .step           (pd_step && state == TRACK),
+        .phi_e          (phi_e),
+        .r_v            (r_v),
+        .r_v_next       (r_v_next),
+        .fcw            (fcw),
+        .alpha_n        (alpha_n),
+        .lock_window    (lock_window),
+        .loss_window    (loss_window),
+        .fine_saturated (fine_low || fine_high),
+        .hop_now        (hop_now),
+        .hop_made       (hop_made),
+        .no_band_left   (no_band_left),
+        .locked         (locked),
+        .locked_next    (locked_next),
+        .lost           (lost),
+        .lose           (lose)
+    );
+
+    assign table_write = locked_next && !locked;
+
+    standby u_standby (
+        .clk         (clk_ref),
+        .rst_n       (rst_n),
+        .sleep       (sleep),
+        .asleep      (asleep),
+        .count_start (count_start),
+        .step        (pd_step && state == COUNT),
+        .phi_e       (phi_e),
+        .band        (band_word),
+        .band_step   (band_step),
+        .counted     (counted),
+        .hop_down    (hop_down),
+        .hop_up      (hop_up),
+        .hop_done    (hop_done),
+        .error_rest  (error_rest)
+    );
+
+    // Hold the settings that calibration owns
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             g         <= 16'd8000;
-            alpha_n   <= 12'd1180;
             band_step <= 16'h0800;
+            cal_fail  <= 1'b0;
         end else begin
-            if (write_g)         g         <= write_data;
-            if (write_alpha_n)   alpha_n   <= write_data[11:0];
-            if (write_band_step) band_step <= write_data;
+            if (write_g)
+                g <= write_data;
+            else if (table_load)
+                g <= load_g;
+            else if (gain_apply)
+                g <= gain_g;
+
+            if (write_band_step)
+                band_step <= write_data;
+            else if (table_load)
+                band_step <= load_band_step;
+            else if (gain_apply)
+                band_step <= gain_band_step;
+
+            if (search_start || fcw_changed)
+                cal_fail <= 1'b0;
+            else if ((state == SEARCH && search_done && search_fail) || (state == GAIN && gain_done && gain_fail))
+                cal_fail <= 1'b1;
         end
     end
 
@@ -318,31 +594,57 @@ module pll_ctrl #(
             replaced <= replaced + 16'd1;
     end
 
-    assign locked_next = 1'b0;
-    assign locked      = 1'b0;
-    assign lost        = 1'b0;
-    assign cal_fail    = 1'b0;
-    assign cal_data    = '0;
-
     // Select the codes
+    logic calibrating;
+    logic search_codes;
+    logic gain_codes;
+
+    assign search_codes = search_start || (state == SEARCH && !gain_start);
+    assign gain_codes   = gain_start || state == GAIN;
+    assign calibrating  = search_codes || gain_codes;
+
     always_comb begin
-        band_next = write_band ? write_data[6:0] : band_word;
+        if (write_band)
+            band_next = write_data[6:0];
+        else if (table_load)
+            band_next = load_band;
+        else if (gain_codes)
+            band_next = gain_band;
+        else if (search_codes)
+            band_next = search_band;
+        else if (state == HOP && hop_down)
+            band_next = band_word - 7'd1;
+        else if (state == HOP && hop_up)
+            band_next = band_word + 7'd1;
+        else if (hop_now)
+            band_next = integral_high ? band_word + 7'd1 : band_word - 7'd1;
+        else
+            band_next = band_word;
 
         if (fine_override)
             fine_next = fine_set;
-        else if (filter_step || preset_pending)
+        else if (filter_step)
+            fine_next = fine_target;
+        else if (gain_codes)
+            fine_next = gain_fine;
+        else if (search_codes)
+            fine_next = (search_fine == 2'd1) ? '0 : (search_fine == 2'd2) ? FINE_MAX : FINE_MID;
+        else if (preset_pending)
             fine_next = fine_target;
         else
             fine_next = fine_word;
     end
 
-    // A new integral or G written while the loop is idle reloads FINE from G * I
-    // one edge later, so the DCO wakes at the preset frequency.
+    // A new integral or G while the loop is idle reloads FINE from G * I one edge
+    // later, so the DCO wakes at the preset frequency.
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             preset_pending <= 1'b0;
-        else
-            preset_pending <= write_i_lo || write_i_hi || write_g;
+            norm_restart   <= 1'b0;
+        end else begin
+            preset_pending <= write_i_lo || write_i_hi || write_g || integral_load || (state == HOP && hop_done);
+            norm_restart   <= band_next != band_word || (calibrating && fine_next != fine_word);
+        end
     end
 
     // Register the codes, and the pins straight from their own flops to keep
@@ -389,8 +691,11 @@ module pll_ctrl #(
             dt_readback <= {edges_off, dt_f, fall_missing, rise_missing, dt_r};
     end
 
-    assign status = {state, 2'd0, lost, fall_missing, rise_missing, dco_en, gear, fcw_refused, cal_fail,
-                     locked, state == TRACK};
+    logic [3:0] state_code;
+
+    assign state_code = (state == SEARCH && covering) ? COVER : state;
+    assign status     = {state_code, 2'd0, lost, fall_missing, rise_missing, dco_en, gear, fcw_refused,
+                         cal_fail, locked, state == TRACK};
 
     // Trace columns 1 to 13 of the line written at this edge. Only benches read
     // them, by hierarchical name.
@@ -411,7 +716,7 @@ module pll_ctrl #(
     logic [41:0]        y_unused;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    assign trace_state     = state;
+    assign trace_state     = state_code;
     assign trace_gear      = filter_step ? gear_now : gear;
     assign trace_phi_e     = phi_e;
     assign trace_dt_r      = rise_missing ? -7'sd1 : 7'(dt_r);

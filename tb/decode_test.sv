@@ -143,7 +143,7 @@ module decode_test;
         $display("== Re-zero waits outside the window");
         tdc_q = runs(1'b1, '{7, 14, 14});
         phi_before = dut.u_phase.phi_last;
-        write_reg(5'h00, 16'h0001);
+        write_reg(5'h00, 16'h0005);
         repeat (3) @(posedge clk_ref);
         #1;
         check("re-zero waits in the window", int'(dut.state), 2);

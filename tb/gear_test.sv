@@ -59,6 +59,9 @@ module gear_test;
         apply_reset();
 
         // Offset the lock phase by 0.4 UI, so that phi_E stays near 0.96 UI
+        // Bypass calibration, and keep the band still with a zero band step
+        write_reg(5'h00, 16'h0005);
+        write_reg(5'h1a, 16'd0);
         write_reg(5'h08, 16'd26214);
         g = 8000 / 64.0;
 

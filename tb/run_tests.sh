@@ -65,7 +65,7 @@ run_test() {
     fi
 }
 
-for test in reg_test decode_test loop_test gear_test standby_test; do
+for test in reg_test decode_test loop_test gear_test standby_test cal_test; do
     run_test "$test"
     pass_or_fail "$test" $status
 done
@@ -92,6 +92,12 @@ yosys -p "read_slang rtl/*.sv; hierarchy -top pll_ctrl; synth -top pll_ctrl; sta
 status=$?
 [ $status -eq 0 ] && echo "cells = $(awk '/=== pll_ctrl ===/ {top = 1} top && / cells$/ {print $1; exit}' "$build/yosys.log")"
 pass_or_fail "yosys" $status
+
+# Fail on any latch that synthesis inferred
+latches=$(grep -c 'Latch inferred\|\$_DLATCH\|\$dlatch' "$build/yosys.log")
+echo "latches = $latches"
+[ $status -eq 0 ] && [ "$latches" -eq 0 ]
+pass_or_fail "no latches" $?
 
 # Build the d_cosim library through vlnggen, which names it after the first .v file
 step "vlnggen"

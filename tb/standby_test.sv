@@ -138,16 +138,20 @@ module standby_test;
         run_steps("relock", 24, outside);
         check("relocked after wake", outside == 0);
 
-        // Reset with sleep low, which must start the loop by itself
+        // Reset with sleep low, which must start the loop by itself and calibrate
+        // from an empty table
         $display("== Reset with sleep low");
         apply_reset();
         check("DCO parked after reset", dco_en == 1'b0);
-        write_reg(5'h00, 16'h0005);
-        write_reg(5'h09, 16'd25);
-        repeat (2) @(posedge clk_ref);
-        #1;
-        check("tracking after reset", dut.state == 4'd7);
-        run_steps("lock from reset", 48, outside);
+        edges = 0;
+        while (!dut.locked && edges < 600) begin
+            @(posedge clk_ref);
+            #1;
+            edges++;
+        end
+        $display("cold lock from reset after %0d cycles", edges);
+        check("cold lock from reset", dut.locked);
+        run_steps("lock from reset", 24, outside);
         check("locked from reset", outside == 0);
 
         check("thermometer pins", plant.bad_codes == 0);
