@@ -205,8 +205,8 @@ Band search misled by the prediction after a re-zero
 Re-zero held in the flip window
   A re-zero waits while its sample lies in the flip window. After gain calibration the model's first calibration set the integral by successive approximation, which left the DCO at the target frequency to within a few tens of kHz. In the model at FCW 17, seed 6 (stand-in corner, 9 kHz low) the sample sat in the window and stayed there, and the model never left REZERO. The wait is now bounded, in the model as in the logic: after seven waiting samples the eighth re-zeroes on the count as it stands, which costs at most a 1 UI step that acquisition pulls in.
 
-Normalisation search restarted before it ends (open)
-  During band search the successive approximation of alpha_N restarts at the end of every window of eight T_D samples, but it needs twelve edges, so it does not finish while the search runs. In the model on the stand-in corner with 14 ps taps, alpha_N stayed at its reset value of 1180 through the whole search, against 1437 to 1736 for the bands visited. The edge rule then took off the wrong number of edges outside the flip window, and at FCW 15, seed 6 the search rejected band 62, ended at band 60 while bands 61 to 64 hold the target, and set CAL_FAIL. The search must be allowed to finish, for example by starting it only on a window that ends after the last code change of a count.
+Band search on a stale alpha_N (open)
+  The successive approximation of alpha_N restarts on every window of eight T_D samples in SEARCH and needs twelve edges, so its result comes from the last window of the search and is written during COVER. Band search itself therefore runs on the alpha_N that was there before, the reset value of 1180 after power-up. In the model on the stand-in corner with 14 ps taps, where the bands visited need 1437 to 1736, the edge rule took off the wrong number of edges outside the flip window. At FCW 15, seed 6 the search rejected band 62, ended at band 60 while bands 61 to 64 hold the target, and set CAL_FAIL. An alpha_N that fits the first band counted, for example from a search that is allowed to finish on the first window, would avoid it.
 
 Band step read one UI off (open)
-  In the model on the stand-in corner with 5 ps taps, alpha_N came out of the search 15 % high (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock. This follows from the normalisation fault above.
+  In the model on the stand-in corner with 5 ps taps, alpha_N came out of calibration 15 % high (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock. It follows from the stale alpha_N above.
