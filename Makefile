@@ -36,7 +36,13 @@ plots: $(SETUP)
 	@test -n "$(TAP_PS)" || { echo "make plots: give TAP_PS, the mean TDC tap that the loop run logs" >&2; exit 1; }
 	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt --label "signoff sim loop, tt, schematic" --tap-ps $(TAP_PS)
 
-model cocotb wireload datasheet flow logic:
+cocotb: $(SETUP)
+	$(PYTHON) tb/cocotb/run.py --folder build/cocotb
+
+logic: $(SETUP)
+	signoff sim $(CONFIG) logic
+
+model wireload datasheet flow:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
