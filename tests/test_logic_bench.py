@@ -190,6 +190,14 @@ def test_edges_after_counts_to_the_enable_change():
     assert measure.edges_after(3000, times, [1, 1, 1, 1, 1], 0) is None
 
 
+def test_edge_after_counts_edges_after_the_change():
+    times = [1000, 5000, 9000, 13000]
+    assert measure.edge_after(3000, times, 1) == 1
+    assert measure.edge_after(3000, times, 3) == 3
+    assert measure.edge_after(5000, times, 1) == 2
+    assert measure.edge_after(3000, times, 4) is None
+
+
 # Bench output
 def test_unknown_outputs_read_from_the_reset_log():
     text = "in reset: 0 unknown output bits\nunknown_outputs = 3\n"

@@ -145,6 +145,12 @@ def steady_codes(edges):
     return moves
 
 
+def edge_after(time_ps, edge_times, count):
+    """Index of the count-th FREF_L edge after time_ps, None if the run ends first."""
+    later = [index for index, when in enumerate(edge_times) if when > time_ps]
+    return later[count - 1] if len(later) >= count else None
+
+
 def edges_after(time_ps, edge_times, enables, level):
     """Count of FREF_L edges after time_ps up to the first at which DCO_EN shows level, None if never."""
     count = 0
@@ -176,7 +182,8 @@ def summarise(expected, results, tests):
 
     expected lists the case names; results maps a case to its record (checks and whether it
     reached its end); tests maps a case to cocotb's verdict (True for pass). A case that did
-    not run, or that cocotb failed without a failed check of its own, counts as one failure.
+    not run or stopped early, or that cocotb failed without a failed check of its own, counts
+    one failure more.
     Returns (lines, failures, cases).
     """
     lines = []
@@ -190,17 +197,18 @@ def summarise(expected, results, tests):
             failures += 1
             continue
         failed = [check for check in record["checks"] if not check["ok"]]
-        broke = verdict is not True and not failed
+        reasons = [f"{check['name']}: {check['detail']}" for check in failed]
         finished = record.get("finished", False)
         if finished:
             cases += 1
-        count = len(failed) + (1 if broke or not finished and not failed else 0)
+        else:
+            reasons.append("the case stopped before its end")
+        if finished and verdict is not True and not failed:
+            reasons.append("cocotb failed the case")
+        count = len(reasons)
         failures += count
         if count == 0:
             lines.append(f"PASS {name} ({len(record['checks'])} checks)")
         else:
-            reasons = [f"{check['name']}: {check['detail']}" for check in failed]
-            if broke or not finished and not failed:
-                reasons.append("the case stopped before its end" if not finished else "cocotb failed the case")
             lines.append(f"FAIL {name}: " + "; ".join(reasons))
     return lines, failures, cases

@@ -4,7 +4,7 @@ import functools
 
 import cocotb
 
-from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, PERIOD_PS, RELOCK_CYCLES, SEARCH, TRACK,
+from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, RELOCK_CYCLES, SEARCH, TRACK,
                    Bench, bit, model_loop)
 import measure
 
@@ -192,7 +192,7 @@ async def loss_of_lock(bench):
     bench.check("LOCKED falls within 16 edges of a 150 MHz jump", lost,
                 f"LOCKED {bench.edges[-1].locked} after {len(bench.edges) - start} edges")
     word = await bench.status()
-    bench.check("STATUS LOST set", word is not None and bit(word, 9) == 1,
+    bench.check("STATUS LOST set", word is not None and bit(word, LOST) == 1,
                 f"STATUS {word if word is None else hex(word)}")
     await bench.expect_lock(start, COLD_LOCK_CYCLES, fcw, "lock again after the jump")
 
@@ -284,6 +284,16 @@ async def sleep_and_toggle_offsets(bench):
             late.append((when, level, delay))
     bench.check("DCO_EN follows each SLEEP change on the third FREF_L edge", not late,
                 f"{len(bench.sleep_changes)} changes, off: {late[:3]}")
+    early = []
+    rises = sum(level for _, level, _ in bench.sleep_changes)
+    for when, level, _ in bench.sleep_changes:
+        third = measure.edge_after(when, bench.edge_times, 3)
+        if level and third is not None and third + 1 < len(bench.edges):
+            states = [bench.edges[index].state for index in range(third - 1, third + 2)]
+            if states[-1] != PARKED or PARKED in states[:-1]:
+                early.append((when, states))
+    bench.check("the sequencer parks on the third edge after SLEEP rises", not early,
+                f"{rises} rises, off: {early[:3]}")
     moves = measure.steady_codes(bench.edges[first:])
     bench.check("no code moves while parked", not moves, f"{moves[:3]}")
     torn = []
