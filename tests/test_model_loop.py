@@ -322,3 +322,16 @@ def test_step_response_follows_the_calibrated_linear_loop(corner):
     difference = model_error_pct(phi, linear, 0.25)
     print(f"RMS difference {difference:.1f} % of the step")
     assert difference < 10.0
+
+
+def test_run_prints_failing_figures_when_nothing_locks(tmp_path, capsys):
+    dead = replace(corner_file.read(CORNER), fine_unit_points=[[200e-12, 1e-17], [370e-12, 1e-17]])
+    path = tmp_path / "dead.json"
+    corner_file.write(dead, path)
+    assert run.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))}
+    print(figures)
+    assert figures["bw_min_mhz"] < 12 and figures["peaking_db"] > 2
+    assert figures["cold_lock_us"] > 2 and figures["relock_us"] > 0.4 and figures["retune_us"] > 0.4
