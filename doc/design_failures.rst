@@ -210,3 +210,6 @@ Band search on a stale alpha_N (open)
 
 Band step read one UI off (open)
   In the model on the stand-in corner with 5 ps taps, alpha_N came out of calibration 15 % high (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock. It follows from the stale alpha_N above.
+
+Gear coefficients late in Icarus (open)
+  In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
