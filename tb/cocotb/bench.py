@@ -293,6 +293,7 @@ class Bench:
                   f"fine {self.edges[-1].fine}")
         self.check(f"{label}: lock within {limit} cycles ({limit * PERIOD_PS * 1e-6:g} us)",
                    cycles is not None and cycles <= limit, detail)
+        self.note(f"{label}: {'no lock' if us is None else f'{us:.3f} us'}")
         return cycles
 
     async def expect_status(self, label, locked=True, cal_fail=False):

@@ -211,4 +211,5 @@ def summarise(expected, results, tests):
             lines.append(f"PASS {name} ({len(record['checks'])} checks)")
         else:
             lines.append(f"FAIL {name}: " + "; ".join(reasons))
+        lines.extend(f"    {note}" for note in record.get("notes", []))
     return lines, failures, cases

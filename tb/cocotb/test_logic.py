@@ -105,11 +105,11 @@ async def relock_after_drift(bench, fcw=18):
     bench.plant.set_temperature(far)
     await bench.sleep(0)
     start = bench.sleep_changes[-1][2]
-    cycles = await bench.expect_lock(start, RELOCK_CYCLES, fcw,
-                                     f"relock after {bench.corner.temp_c:g} to {far:g} C")
+    await bench.expect_lock(start, RELOCK_CYCLES, fcw,
+                            f"relock after {bench.corner.temp_c:g} to {far:g} C")
     calibrated = visited(bench, start, (SEARCH, GAIN))
     bench.check("wake skips band search and gain calibration", not calibrated, f"states {calibrated} after wake")
-    bench.note(f"relock in {cycles} edges, band {band} to {bench.edges[-1].band}")
+    bench.note(f"band {band} before the drift, {bench.edges[-1].band} after the relock")
 
 
 @case("logic_ss")
