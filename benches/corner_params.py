@@ -1,0 +1,624 @@
+"""Corner parameters from the block runs"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tdc_post  # noqa: E402
+import waveform  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import corner as model_corner  # noqa: E402
+
+F_REF = 250e6
+BAND_BITS = model_corner.BAND_BITS
+TAPS = model_corner.TDC_TAPS
+CHECK_LIMIT_PCT = 2.0
+DRIFT_C = 20.0
+PARK_S = 20e-9
+SETTLE_S = 1e-9
+WAKE_LIMIT_PCT = 0.1
+RUN_BREAK = 5e-12
+SKIP_CYCLES = 1
+TIMED_CYCLES = 3
+TDC_SAMPLES = 8
+TDC_PERIOD = 800e-12
+TDC_LEAD = 300e-12
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+# Netlist and header
+
+def dco_ports(netlist_text):
+    """Band and fine pin counts of the dco subcircuit, read from its port list.
+
+    The bench drives the pins by position, so a band or fine pin listed out of order within its
+    group is what the logic would drive too, and is accepted."""
+    match = re.search(r"^\.subckt\s+dco\s+(.*?)(?=^[^+])", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("the netlist holds no dco subcircuit")
+    words = [word.upper() for word in match.group(1).replace("+", " ").split()
+             if "=" not in word and word.lower() != "params:"]
+    bands = sum(bool(re.fullmatch(r"BAND\d+", word)) for word in words)
+    fines = sum(bool(re.fullmatch(r"FINE\d+", word)) for word in words)
+    groups = [words[:3], sorted(words[3:3 + bands]), sorted(words[3 + bands:3 + bands + fines]), words[3 + bands + fines:]]
+    expected = [["VDD", "VSS", "DCO_EN"], sorted(f"BAND{k}" for k in range(bands)),
+                sorted(f"FINE{k}" for k in range(fines)), ["DCO_O", "DCO_C", "DCO_T", "DCO_R"]]
+    if groups != expected:
+        raise ValueError(f"dco ports are not VDD VSS DCO_EN BAND.. FINE.. DCO_O DCO_C DCO_T DCO_R: {' '.join(words)}")
+    if bands != BAND_BITS or not fines:
+        raise ValueError(f"dco has {bands} band pins and {fines} fine pins")
+    return bands, fines
+
+
+def header_at(text, temp_c):
+    """The corner's header with its one .temp line set to another temperature."""
+    lines = re.findall(r"^\.temp\s+\S+\s*$", text, re.M | re.I)
+    if len(lines) != 1:
+        raise ValueError(f"the header has {len(lines)} .temp lines, not one")
+    return re.sub(r"^\.temp\s+\S+\s*$", f".temp {temp_c:g}", text, flags=re.M | re.I)
+
+
+def other_temperature(temp_c):
+    """A temperature DRIFT_C away, toward the middle of 0 to 100 C."""
+    return temp_c + DRIFT_C if temp_c < 50 else temp_c - DRIFT_C
+
+
+# Fits
+
+def period_of(edges):
+    """Least-squares period of evenly spaced edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{edges.size} edges, at least 3 needed")
+    spacing = np.diff(edges)
+    if np.any(spacing <= 0):
+        raise ValueError("edge times do not increase")
+    if spacing.max() > 1.02 * spacing.min():
+        raise ValueError(f"periods spread from {spacing.min():.4g} to {spacing.max():.4g} s")
+    index = np.arange(edges.size)
+    return float(np.polyfit(index, edges, 1)[0])
+
+
+def ring_period(t, v, level, t_start, skip=SKIP_CYCLES, least=TIMED_CYCLES):
+    """Period of a running ring from its rising edges after t_start, start-up cycles skipped."""
+    edges = waveform.crossings(t, v, level, rising=True)
+    edges = edges[edges > t_start][skip:]
+    if edges.size < least + 1:
+        raise ValueError(f"only {edges.size} rising edges after start-up, {least + 1} needed")
+    return period_of(edges)
+
+
+def ring_period_file(path, level, t_start, stop):
+    """ring_period of a wrdata file of one ring node, which must reach stop."""
+    wave = waveform.read_wrdata(path, ["ring"])
+    if wave["time"][-1] < stop * (1 - 1e-9):
+        raise ValueError(f"{path}: data end at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+    return ring_period(wave["time"], wave["ring"], level, t_start)
+
+
+def bit_weights(period_top, periods_alone):
+    """Period added by each band bit, from runs with that bit alone switched in."""
+    weights = [float(period - period_top) for period in periods_alone]
+    if len(weights) != BAND_BITS:
+        raise ValueError(f"{len(weights)} band runs, {BAND_BITS} expected")
+    low = [k for k, weight in enumerate(weights) if weight <= 0]
+    if low:
+        raise ValueError(f"band bit {low[0]} does not slow the ring ({weights[low[0]]:.4g} s)")
+    return weights
+
+
+def binary_errors(weights, low=1.5, high=2.5):
+    """Bits whose weight is not about twice the one below: (bit, ratio) pairs."""
+    return [(k, weights[k] / weights[k - 1]) for k in range(1, len(weights))
+            if not low <= weights[k] / weights[k - 1] <= high]
+
+
+def fine_unit(period_out, period_in, units):
+    """Period added by one fine unit, from runs with every unit out and every unit in."""
+    if units < 1:
+        raise ValueError("no fine units")
+    unit = (period_in - period_out) / units
+    if not unit > 0:
+        raise ValueError(f"switching the fine units in does not slow the ring ({unit:.4g} s a unit)")
+    return float(unit)
+
+
+def temperature_coefficient(frequency, temp_c, frequency_other, temp_other):
+    """Relative frequency change per degree."""
+    if temp_other == temp_c:
+        raise ValueError("the two runs are at the same temperature")
+    if not (frequency > 0 and frequency_other > 0):
+        raise ValueError("frequencies must be positive")
+    return float((frequency_other / frequency - 1) / (temp_other - temp_c))
+
+
+def band_for(corner, target_hz):
+    """Word of the slowest band whose every-fine-out frequency still reaches target_hz."""
+    reaching = [band for band in range(2 ** BAND_BITS) if 1 / corner.band_period_s(band) >= target_hz]
+    if not reaching:
+        raise ValueError(f"no band reaches {target_hz / 1e9:.3f} GHz")
+    return max(reaching, key=corner.band_period_s)
+
+
+def wake_change_pct(frequency_short, frequency_parked, limit=WAKE_LIMIT_PCT):
+    """Settled frequency after a standby park against a short park, in percent; raises beyond limit."""
+    change = 100 * (frequency_parked / frequency_short - 1)
+    if not abs(change) <= limit:
+        raise ValueError(f"a {PARK_S * 1e9:g} ns park moves the settled frequency {change:+.3f} %, "
+                         f"beyond {limit} %, so short parks do not stand for a wake")
+    return change
+
+
+def check_error_pct(corner, band, fine, measured_hz):
+    return 100 * (corner.frequency_hz(band, fine) / measured_hz - 1)
+
+
+def check_points(corner, limit=CHECK_LIMIT_PCT):
+    """Errors of the fit at its check points; raises beyond limit percent."""
+    if not corner.checks:
+        raise ValueError("no check points")
+    errors = []
+    for band, fine, measured in corner.checks:
+        error = check_error_pct(corner, int(band), int(fine), measured)
+        errors.append((int(band), int(fine), measured, error))
+    worst = max(errors, key=lambda item: abs(item[3]))
+    if not abs(worst[3]) <= limit:
+        raise ValueError(f"band {worst[0]} fine {worst[1]}: the fit is {worst[3]:+.2f} % off the "
+                         f"measured {worst[2] / 1e9:.4f} GHz, beyond {limit} %")
+    return errors
+
+
+def cumulative_taps(times):
+    """Mean delay of each tap after tap 0, over every sample (rising and falling edges alike)."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 2 or times.shape[1] != TAPS or times.shape[0] < 1:
+        raise ValueError(f"tap times of shape {times.shape}, {TAPS} taps expected")
+    delays = (times - times[:, :1]).mean(axis=0)
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("tap delays do not increase")
+    return [float(delay) for delay in delays]
+
+
+def sampling_offset(times, edges, delay):
+    """Time after the FREF_T rise at which a DCO_T edge reads between tap 0 and tap 1.
+
+    times are the tap crossings of each sample, edges its DCO_T edge, and delay the sampling
+    instant after FREF_T. Positive where that edge arrives after FREF_T, as the TDC bench prints it."""
+    times = np.asarray(times, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if times.ndim != 2 or times.shape[0] != edges.size or times.shape[1] < 2:
+        raise ValueError("tap times and edges do not pair")
+    lead = np.mean(times[:, 0] - edges) + np.mean(times[:, 1] - times[:, 0]) / 2
+    return float(delay - lead)
+
+
+# Decks
+
+def whole_ps(time):
+    """A stop time in whole picoseconds, which ngspice's five-digit echo of the last time point keeps."""
+    return round(np.ceil(time / 1e-12 - 1e-6)) * 1e-12
+
+
+def code_lines(band_word, fine_word, bands, fines):
+    """Static code pins in the logic's sense, through a logic-like output impedance."""
+    band_in = (2 ** bands - 1) - band_word
+    fine_in = fines - fine_word
+    lines = []
+    for name, count, high in (("BAND", bands, lambda k: band_in >> k & 1), ("FINE", fines, lambda k: k < fine_in)):
+        for k in range(count):
+            level = "{vdd}" if high(k) else "0"
+            lines += [f"V{name}{k} {name}{k}_source 0 pwl(0 0 50p {level})",
+                      f"R{name}{k} {name}{k}_source {name}{k} 2k",
+                      f"Cw_{name}{k} {name}{k} VSS {{0.15f*cap_scale}}"]
+    return "\n".join(lines)
+
+
+def breakpoints(name, start, stop, step):
+    """A source whose corners hold the time step near `step` from start to stop."""
+    times = np.arange(start, stop + step, step)
+    pairs = [f"{time * 1e12:.3f}p 0" for time in times]
+    rows = [" ".join(pairs[k:k + 12]) for k in range(0, len(pairs), 12)]
+    return f"V{name} {name} 0 pwl(0 0 " + "\n+ ".join(rows) + f")\nR{name} {name} 0 1k"
+
+
+def dco_deck(header, cells, bands, fines, band_word, fine_word, period_estimate, data, park=SETTLE_S):
+    """DCO at one code with its real loads, parked for `park` before its enable edge."""
+    t_on = park + 50e-12
+    stop = whole_ps(t_on + (SKIP_CYCLES + TIMED_CYCLES + 1.3) * period_estimate * 1.05)
+    pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(bands)] + [f"FINE{k}" for k in range(fines)]
+                    + ["DCO_O DCO_C DCO_T DCO_R"])
+    counts = " ".join(f"CNT_Q{k}" for k in range(5))
+    text = f"""DCO at band {band_word} fine {fine_word}
+.include {header}
+.include {cells}
+
+* Supply from zero, then parked
+Vdd VDD 0 pwl(0 0 50p {{vdd}})
+Vss VSS 0 0
+Venable enable_source 0 pwl(0 {{vdd}} 50p {{vdd}} {t_on * 1e12:.1f}p {{vdd}} {t_on * 1e12 + 15:.1f}p 0)
+Nenable_p DCO_EN enable_source VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
+Nenable_n DCO_EN enable_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
+Cw_enable DCO_EN VSS {{0.15f*cap_scale}}
+{code_lines(band_word, fine_word, bands, fines)}
+
+* Block under test
+xdco {pins} dco
+
+* Output buffer into the clock spine
+xoutbuf VDD VSS DCO_O CLK_OUT outbuf
+Cspine CLK_OUT VSS {{60f*cap_scale}}
+
+* Retimer and counter, reference held low
+Rfref FREF_R VSS 2k
+xretimer VDD VSS FREF_R DCO_R CKR retimer
+xcounter VDD VSS DCO_C CKR {counts} counter
+{chr(10).join(f"Cw_count{k} CNT_Q{k} VSS {{0.15f*cap_scale}}" for k in range(5))}
+
+* TDC input, its first buffer
+Ntdc_p1 tdc_mid DCO_T VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
+Ntdc_n1 tdc_mid DCO_T VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
+Ntdc_p2 tdc_tap tdc_mid VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
+Ntdc_n2 tdc_tap tdc_mid VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
+Cw_tdc_mid tdc_mid VSS {{0.15f*cap_scale}}
+Cw_tdc_tap tdc_tap VSS {{0.15f*cap_scale}}
+
+* Joining wires
+Cw_dco_o DCO_O VSS {{0.15f*cap_scale}}
+Cw_dco_c DCO_C VSS {{0.15f*cap_scale}}
+Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
+Cw_dco_r DCO_R VSS {{0.15f*cap_scale}}
+Cw_fref_r FREF_R VSS {{0.15f*cap_scale}}
+Cw_ckr CKR VSS {{0.15f*cap_scale}}
+
+* Steps held short while the supply ramps and once the ring runs
+* With no such limit ngspice stopped with a time step too small within 10 ps of the enable edge
+* or of the first ring edges. While parked the step may grow to 10 ps. At ss a step of 20 ps or
+* more stopped the run about 4 ns in, when the counter's dynamic nodes drifted and switched.
+{breakpoints("ramp", 4e-12, 120e-12, 4e-12)}
+{breakpoints("run", t_on - 10e-12, stop, RUN_BREAK)}
+
+.tran 1p {stop:.4e} 0 10p uic
+.options method=trap rshunt=1e9
+.control
+run
+let last_time = time[length(time) - 1]
+echo "# stop_time $&last_time"
+wrdata {data} v(xdco.ring3)
+.endc
+.end
+"""
+    return text, stop, t_on
+
+
+def tdc_deck(header, cells, span, data):
+    """TDC sampled TDC_SAMPLES times, the DCO_T edge one slide further down the line each time."""
+    margin = span / 8
+    slide = (span + 2 * margin) / (TDC_SAMPLES - 1)
+    half = TDC_PERIOD - slide
+    start = TDC_LEAD + margin
+    stop = whole_ps(TDC_LEAD + (TDC_SAMPLES - 0.1) * TDC_PERIOD)
+    outputs = " ".join(f"TDC_Q{k}" for k in range(TAPS))
+    loads = "\n".join(f"Ncap{k}p cap{k} TDC_Q{k} VDD VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ capture flop input\n"
+                      f"Ncap{k}n cap{k} TDC_Q{k} VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ capture flop input\n"
+                      f"Cw_q{k} TDC_Q{k} VSS {{0.15f*cap_scale}}\nCw_cap{k} cap{k} VSS {{0.15f*cap_scale}}"
+                      for k in range(TAPS))
+    lines = "\n".join(f"let line{k} = v(xtdc.tap{k}) - v(xtdc.mid{k})" for k in range(TAPS))
+    names = " ".join(f"line{k}" for k in range(TAPS))
+    codes = " ".join(f"v(TDC_Q{k})" for k in range(TAPS))
+    clocks = " ".join(f"v(xtdc.clk{g})" for g in range(tdc_post.GROUPS))
+    ps = 1e12
+    text = f"""TDC sampling sweep
+.include {header}
+.include {cells}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+
+* Reference and DCO_T through inverters
+Vfref fref_in 0 pulse(0 {{vdd}} {(TDC_LEAD * ps - 5):.3f}p 10p 10p {(TDC_PERIOD / 2 * ps - 10):.3f}p {TDC_PERIOD * ps:.3f}p)
+Nfref_p1 fref_drive fref_in VDD VDD pmos_lvt l=20n nfin=12 delvtrand=0 $ as the reference buffer's TDC branch
+Nfref_n1 fref_drive fref_in VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as the reference buffer's TDC branch
+Nfref_p2 FREF_T fref_drive VDD VDD pmos_lvt l=20n nfin=48 delvtrand=0 $ as the reference buffer's TDC branch
+Nfref_n2 FREF_T fref_drive VSS VSS nmos_lvt l=20n nfin=32 delvtrand=0 $ as the reference buffer's TDC branch
+Cw_fref_drive fref_drive VSS {{0.15f*cap_scale}}
+Vdco dco_in 0 pulse(0 {{vdd}} {(start * ps - 6):.3f}p 12p 12p {(half * ps - 12):.3f}p {2 * half * ps:.3f}p)
+Ndco_p DCO_T dco_in VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
+Ndco_n DCO_T dco_in VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
+Cw_fref_t FREF_T VSS {{0.15f*cap_scale}}
+Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
+
+xtdc VDD VSS DCO_T FREF_T {outputs} tdc
+{loads}
+
+.tran 0.5p {stop:.4e} 0 2p
+.options method=trap rshunt=1e9
+.control
+run
+let last_time = time[length(time) - 1]
+echo "# stop_time $&last_time"
+{lines}
+wrdata {data}_taps.txt {names}
+wrdata {data}_clock.txt v(DCO_T) v(FREF_T) {clocks}
+wrdata {data}_codes.txt {codes}
+.endc
+.end
+"""
+    return text, stop
+
+
+def tdc_line_deck(header, cells, data):
+    """One DCO_T rise and one fall down the idle line, for the tap delays."""
+    outputs = " ".join(f"TDC_Q{k}" for k in range(TAPS))
+    loads = "\n".join(f"Cq{k} TDC_Q{k} VSS {{0.3f*cap_scale}}" for k in range(TAPS))
+    lines = "\n".join(f"let line{k} = v(xtdc.tap{k}) - v(xtdc.mid{k})" for k in range(TAPS))
+    names = " ".join(f"line{k}" for k in range(TAPS))
+    stop = 1.3e-9
+    text = f"""TDC line
+.include {header}
+.include {cells}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Vdco dco_in 0 pwl(0 {{vdd}} 94p {{vdd}} 106p 0 694p 0 706p {{vdd}})
+Ndco_p DCO_T dco_in VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
+Ndco_n DCO_T dco_in VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
+Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
+Nfref_p FREF_T VSS VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0 $ reference held high, no sample taken
+Nfref_n FREF_T VSS VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ reference held high, no sample taken
+xtdc VDD VSS DCO_T FREF_T {outputs} tdc
+{loads}
+.tran 0.5p {stop:.4e} 0 2p
+.options method=trap rshunt=1e9
+.control
+run
+let last_time = time[length(time) - 1]
+echo "# stop_time $&last_time"
+{lines}
+wrdata {data} {names}
+.endc
+.end
+"""
+    return text, stop, (100e-12, 700e-12)
+
+
+def line_times(taps, edges, stop):
+    """Crossing of every tap for a rise launched at edges[0] and a fall at edges[1]."""
+    t = taps["time"]
+    if t[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"line data end at {t[-1]:.4g} s, before {stop:.4g} s")
+    windows = ((edges[0], edges[1], True), (edges[1], stop, False))
+    times = np.empty((2, TAPS))
+    for row, (begin, end, rising) in enumerate(windows):
+        for k in range(TAPS):
+            times[row, k] = tdc_post.single_crossing(t, taps[f"line{k}"], begin, end, rising)
+    return times
+
+
+# Runs
+
+class Bench:
+    """Block runs at one corner, through the corner's header and netlist."""
+
+    def __init__(self):
+        import pll_bench
+
+        self.runner = pll_bench
+        self.corner = pll_bench.Corner()
+        missing = [name for name in ("SIGNOFF_TEMP", "SIGNOFF_PROCESS") if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError(f"{', '.join(missing)} not set; run it through signoff")
+        self.temp_c = float(os.environ["SIGNOFF_TEMP"])
+        self.process = os.environ["SIGNOFF_PROCESS"]
+        self.folder = self.corner.folder
+        self.cells = pll_bench.cells_file(self.corner, [])
+        self.bands, self.fines = dco_ports(self.cells.read_text())
+        self.header_text = self.corner.header.read_text()
+        self.runs = 0
+
+    def spice(self, name, text, stop):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        self.runner.ngspice(path, self.folder, stop)
+        self.runs += 1
+
+    def header(self, temp_c):
+        if temp_c == self.temp_c:
+            return self.corner.header
+        path = self.folder / f"header_{temp_c:g}c.spice"
+        path.write_text(header_at(self.header_text, temp_c))
+        return path
+
+    def dco_period(self, band_word, fine_word, period_estimate, temp_c=None, park=SETTLE_S):
+        """Settled period at one code; one longer retry when the window held too few edges."""
+        temp_c = self.temp_c if temp_c is None else temp_c
+        name = f"dco_b{band_word}_f{fine_word}_t{temp_c:g}" + ("_parked" if park != SETTLE_S else "")
+        for attempt in range(2):
+            text, stop, t_on = dco_deck(self.header(temp_c), self.cells, self.bands, self.fines,
+                                        band_word, fine_word, period_estimate, f"{name}.txt", park)
+            self.spice(name, text, stop)
+            try:
+                return ring_period_file(self.folder / f"{name}.txt", self.corner.vdd / 2, t_on, stop)
+            except ValueError as error:
+                if attempt:
+                    raise RuntimeError(f"{name}: {error}") from None
+                log(f"{name}: {error}; again with twice the window")
+                period_estimate *= 2
+
+    def dco(self):
+        """Top period, band bits, fine units, temperature coefficient and check points."""
+        fines = self.fines
+        top = self.dco_period(2 ** BAND_BITS - 1, fines, 200e-12)
+        log(f"every capacitor out: {1 / top / 1e9:.4f} GHz")
+
+        alone = []
+        estimate = top
+        for k in range(BAND_BITS):
+            word = (2 ** BAND_BITS - 1) ^ (1 << k)
+            period = self.dco_period(word, fines, estimate)
+            alone.append(period)
+            log(f"band bit {k} alone: {1 / period / 1e9:.4f} GHz, {(period - top) * 1e12:.3f} ps")
+            estimate = top + 2.2 * (period - top)
+        weights = bit_weights(top, alone)
+        for k, ratio in binary_errors(weights):
+            log(f"band bit {k} weighs {ratio:.2f} times bit {k - 1}: the bank is not binary")
+
+        corner = model_corner.Corner(
+            name=self.corner.name, process=self.process, vdd=self.corner.vdd, temp_c=self.temp_c,
+            run="", kind="schematic", period_top_s=top, band_bit_s=weights, fine_units=fines,
+            fine_unit_points=[], temp_coeff_per_c=0.0)
+
+        # Fine bank at the FCW 12 and FCW 18 bands
+        points, checks, frequencies = [], [], {}
+        for fcw in (18, 12):
+            band = band_for(corner, fcw * F_REF)
+            period_out = self.dco_period(band, fines, corner.band_period_s(band))
+            period_in = self.dco_period(band, 0, period_out * 1.06)
+            unit = fine_unit(period_out, period_in, fines)
+            points.append([period_out, unit])
+            checks += [[band, fines, 1 / period_out], [band, 0, 1 / period_in]]
+            frequencies[fcw] = (band, 1 / period_out)
+            log(f"FCW {fcw}: band {band}, {1 / period_out / 1e9:.4f} to {1 / period_in / 1e9:.4f} GHz, "
+                f"fine unit {unit * 1e15:.2f} fs")
+        corner.fine_unit_points = points
+
+        # Middle word, between the two measured fine units
+        band = band_for(corner, 15 * F_REF)
+        fine = fines // 2
+        period = self.dco_period(band, fine, 1 / corner.frequency_hz(band, fine))
+        checks.append([band, fine, 1 / period])
+
+        # Wake after a standby, against the same code started 1 ns after power-up
+        # Every other run starts from a short park, because a 20 ns park at a 10 ps step costs
+        # 2,000 points. This run shows that the settled period does not depend on the park.
+        band, frequency = frequencies[18]
+        period = self.dco_period(band, fines, 1 / frequency, park=PARK_S)
+        change = wake_change_pct(frequency, 1 / period)
+        log(f"band {band} after a {PARK_S * 1e9:g} ns park: {1 / period / 1e9:.4f} GHz, {change:+.3f} % "
+            f"from the run after {SETTLE_S * 1e9:g} ns")
+
+        # Drift toward the middle of the temperature range
+        other = other_temperature(self.temp_c)
+        period = self.dco_period(band, fines, 1 / frequency, temp_c=other)
+        corner.temp_coeff_per_c = temperature_coefficient(frequency, self.temp_c, 1 / period, other)
+        log(f"band {band} at {other:g} C: {1 / period / 1e9:.4f} GHz, "
+            f"{(1 / period - frequency) / 1e6:+.1f} MHz for {other - self.temp_c:+g} C")
+
+        corner.checks = checks
+        return corner
+
+    def tdc_taps(self):
+        """Cumulative tap delays, rise and fall averaged, from one run of the idle line."""
+        text, stop, edges = tdc_line_deck(self.header(self.temp_c), self.cells, "tdc_line.txt")
+        self.spice("tdc_line", text, stop)
+        taps = waveform.read_wrdata(self.folder / "tdc_line.txt", [f"line{k}" for k in range(TAPS)])
+        tap_s = cumulative_taps(line_times(taps, edges, stop))
+        log(f"TDC taps {tap_s[-1] / (TAPS - 1) * 1e12:.2f} ps mean, span {tap_s[-1] * 1e12:.1f} ps")
+        return tap_s
+
+    def tdc_offset(self, span):
+        """Sampling offset of the comparators, from a short sweep of the DCO_T edge."""
+        text, stop = tdc_deck(self.header(self.temp_c), self.cells, span, "tdc_sweep")
+        self.spice("tdc_sweep", text, stop)
+        supply = self.corner.vdd
+        clock = waveform.read_wrdata(self.folder / "tdc_sweep_clock.txt",
+                                     ["dco", "fref"] + [f"clk{g}" for g in range(tdc_post.GROUPS)])
+        taps = waveform.read_wrdata(self.folder / "tdc_sweep_taps.txt", [f"line{i}" for i in range(TAPS)])
+        codes = waveform.read_wrdata(self.folder / "tdc_sweep_codes.txt", [f"q{i}" for i in range(TAPS)])
+        for data in (clock, taps, codes):
+            tdc_post.check_span(data, stop, "tdc_sweep")
+        fref, edges, rising, after, period = tdc_post.sweep_edges(clock, TDC_SAMPLES, supply)
+        times = tdc_post.tap_times(taps, edges, rising, after)
+        bits = tdc_post.read_codes(codes, fref + tdc_post.READ_AT * period, supply)
+        delay = tdc_post.fit_instant(times, fref, rising, bits)
+        wrong, _, _ = tdc_post.errors(times, fref + delay, rising, bits)
+        if np.count_nonzero(wrong):
+            log(f"{np.count_nonzero(wrong)} bits off the fitted sampling instant")
+        offset = sampling_offset(times, edges, delay)
+        log(f"TDC sampling offset {offset * 1e12:+.1f} ps")
+        return offset
+
+
+def cpu_seconds():
+    """CPU time of every simulator run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+SKEW_FIGURES = ("skew_taps", "flip_taps", "retimer_instant_s", "tdc_offset_s")
+
+
+def find_skew_function():
+    """find_skew of the retimer sweep, or None while that bench is not there."""
+    try:
+        import retimer_sweep
+    except ImportError:
+        return None
+    return getattr(retimer_sweep, "find_skew", None)
+
+
+def skew_figures(found):
+    """The retimer sweep's figures that the corner file takes, each checked for a number."""
+    values = {}
+    for name in SKEW_FIGURES:
+        value = found.get(name) if isinstance(found, dict) else None
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ValueError(f"the retimer sweep gave no number for {name}")
+        values[name] = float(value)
+    return values
+
+
+def measure():
+    """Measure the corner, check the fit, and write corner.json; returns (corner, path)."""
+    bench = Bench()
+    log(f"corner {bench.corner.name}: {bench.process}, {bench.corner.vdd} V, {bench.temp_c:g} C, "
+        f"{bench.fines} fine units")
+    corner = bench.dco()
+    corner.tap_s = bench.tdc_taps()
+
+    # SKEW, the flip and the TDC offset from the retimer sweep where it is there
+    find_skew = find_skew_function()
+    if find_skew is None:
+        corner.tdc_offset_s = bench.tdc_offset(corner.tap_s[-1])
+    log(f"{bench.runs} DCO and TDC runs, {cpu_seconds():.0f} CPU-s")
+    if find_skew is not None:
+        values = skew_figures(find_skew(bench.corner, bench.cells, bench.folder))
+        log(f"retimer sweep: skew {values['skew_taps']:.2f} taps, flip {values['flip_taps']:.2f} taps, "
+            f"TDC offset {values['tdc_offset_s'] * 1e12:+.1f} ps")
+        for name, value in values.items():
+            setattr(corner, name, value)
+        sources = ("taps from one rise and one fall down the TDC line; SKEW, flip, retimer instant and TDC "
+                   "offset from the retimer sweep at FCW 18")
+    else:
+        sources = ("taps from one rise and one fall down the TDC line, TDC offset from a sweep of 8 samples; "
+                   "skew_taps, flip_taps and retimer_instant_s are stand-ins (0), since the retimer sweep is not there")
+
+    errors = check_points(corner)
+    for band, fine, measured, error in errors:
+        log(f"check band {band} fine {fine}: {measured / 1e9:.4f} GHz measured, {error:+.3f} % by the fit")
+    corner.run = (f"corner_params at {bench.corner.name} ({bench.process}, {bench.corner.vdd:g} V, {bench.temp_c:g} C), "
+                  f"schematic blocks in ngspice; {sources}")
+    path = bench.folder / "corner.json"
+    model_corner.write(corner, path)
+    log(f"block runs {cpu_seconds():.0f} CPU-s in all")
+    log(f"wrote {path}")
+    return corner, path
+
+
+def main():
+    try:
+        measure()
+    except (RuntimeError, ValueError) as error:
+        print(f"corner_params: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
