@@ -42,7 +42,10 @@ cocotb: $(SETUP)
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
-model wireload datasheet flow:
+model: $(SETUP)
+	signoff sim $(CONFIG) model --corner $(C)
+
+wireload datasheet flow:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
