@@ -172,8 +172,8 @@ class Bench:
                 fine = fine if fine is not None else self.units - bin(fine_pins or 0).count("1")
             columns = [value if value is not None else 0 for value in columns]
 
-            # Step the plant with the codes that left on this edge
-            sample = self.plant.edge(now * 1e-12, band, fine, bool(enable))
+            # Step the plant with the codes that left on this edge, in time from the case's own start
+            sample = self.plant.edge((now - self.start_ps) * 1e-12, band, fine, bool(enable))
             edge = measure.Edge(cycle, *columns, phase_ui=sample.phase_ui, pin_band=band, pin_fine=fine,
                                 pin_enable=int(bool(enable)), rdata=shown)
             if (edge.fine, edge.band, edge.enable) != (fine, band, int(bool(enable))):
@@ -185,7 +185,8 @@ class Bench:
 
             # Drive TDC_Q at the TDC's sampling instant and CNT_Q at CKR
             tdc_at = now + max(1, round(self.plant.tdc.offset_s * 1e12))
-            count_at = measure.ckr_time_ps(self.plant.dco, self.plant.tdc.retimer_s, now)
+            count_at = measure.ckr_time_ps(self.plant.dco, self.plant.tdc.retimer_s, now - self.start_ps)
+            count_at = None if count_at is None else count_at + self.start_ps
             await Timer(tdc_at - now, "ps")
             dut.tdc_q.value = sample.word
             self.edges.append(edge)
