@@ -81,6 +81,7 @@ class Bench:
         self.running = False
         self.bad_pins = 0
         self.trace_mismatches = 0
+        self.latency_mismatches = 0
         self.start_ps = 0
 
     # Sign-off record
@@ -147,6 +148,7 @@ class Bench:
         dut = self.dut
         handles = [(getattr(dut, "trace_" + name), signed) for name, signed in TRACE]
         cycle = 0
+        last = None
         while True:
             await RisingEdge(dut.clk_ref)
             now = get_sim_time("ps")
@@ -182,6 +184,17 @@ class Bench:
                     self.check("trace columns fine, band and enable match the pins", False,
                                f"edge {cycle}: trace {edge.fine} {edge.band} {edge.enable}, "
                                f"pins {fine} {band} {int(bool(enable))}")
+
+            # Check that this edge processed the sample of the edge before, one cycle of latency
+            if last is not None:
+                expected = (-1 if last.rise_missing else last.dt_r, -1 if last.fall_missing else last.dt_f)
+                if (edge.dt_r, edge.dt_f) != expected:
+                    self.latency_mismatches += 1
+                    if self.latency_mismatches <= 5:
+                        self.check("each edge processes the sample of the edge before", False,
+                                   f"edge {cycle}: trace dT_R, dT_F {edge.dt_r}, {edge.dt_f}, "
+                                   f"sample of the edge before {expected}")
+            last = sample
 
             # Drive TDC_Q at the TDC's sampling instant and CNT_Q at CKR
             tdc_at = now + max(1, round(self.plant.tdc.offset_s * 1e12))
