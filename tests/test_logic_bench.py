@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import input_paths  # noqa: E402
 import measure  # noqa: E402
 
 # Load the runner by path, because model/ has a run.py of its own
@@ -253,6 +254,69 @@ def test_runner_lists_every_case_of_the_module():
     assert len(run.CASES) == len(set(run.CASES))
 
 
+# Paths from the tile inputs
+PATHS_MODULE = """
+module paths_top (input logic clk, rst_n, sleep, reg_toggle, input logic [47:0] tdc_q, input logic [4:0] cnt_q,
+                  output logic [7:0] state);
+    logic sleep_meta, asleep, toggle_meta, toggle_sync, toggle_seen;
+    logic [47:0] tdc_sample;
+    logic [4:0] cnt_sample;
+    always_ff @(SAMPLE_EDGE clk or negedge rst_n)
+        if (!rst_n) begin tdc_sample <= '0; cnt_sample <= '0; end
+        else begin tdc_sample <= tdc_q; cnt_sample <= cnt_q; end
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sleep_meta <= 1; asleep <= 1; toggle_meta <= 0; toggle_sync <= 0; toggle_seen <= 0; state <= '0;
+        end else begin
+            sleep_meta <= sleep; asleep <= SECOND_STAGE;
+            toggle_meta <= reg_toggle; toggle_sync <= toggle_meta; toggle_seen <= toggle_sync;
+            if (STATE_GUARD && toggle_sync != toggle_seen) state <= tdc_sample[7:0] ^ {3'd0, cnt_sample};
+        end
+endmodule
+"""
+
+
+def paths_of(tmp_path, **changes):
+    text = PATHS_MODULE
+    for key, value in dict(dict(SAMPLE_EDGE="negedge", SECOND_STAGE="sleep_meta", STATE_GUARD="!asleep"),
+                           **changes).items():
+        text = text.replace(key, value)
+    source = tmp_path / "paths_top.sv"
+    source.write_text(text)
+    result = input_paths.check([source], top="paths_top", log_path=tmp_path / "yosys.log")
+    assert result is not None, (tmp_path / "yosys.log").read_text()[-2000:]
+    return [rule for rule, _ in result[0]]
+
+
+def test_input_paths_of_a_sound_design(tmp_path):
+    assert paths_of(tmp_path) == []
+
+
+def test_input_paths_find_a_one_flop_synchroniser(tmp_path):
+    assert paths_of(tmp_path, SECOND_STAGE="sleep") == ["SLEEP passes a two-flop synchroniser before any other flop"]
+
+
+def test_input_paths_find_a_toggle_synchronised_once(tmp_path):
+    assert paths_of(tmp_path, **{"toggle_sync <= toggle_meta": "toggle_sync <= reg_toggle"}) == [
+        "REG_TOGGLE passes a two-flop synchroniser before any other flop"]
+
+
+def test_input_paths_find_sleep_at_a_state_flop(tmp_path):
+    assert paths_of(tmp_path, STATE_GUARD="!sleep") == ["SLEEP passes a two-flop synchroniser before any other flop"]
+
+
+def test_input_paths_find_a_rising_edge_capture(tmp_path):
+    assert paths_of(tmp_path, SAMPLE_EDGE="posedge") == ["TDC_Q is captured on the falling edge only",
+                                                         "CNT_Q is captured on the falling edge only"]
+
+
+def test_input_paths_parse_needs_every_mark():
+    text = "\n".join(f"{input_paths.MARK}{name}" for name in input_paths.QUERIES)
+    assert input_paths.parse(text, "top") is None
+    found = input_paths.parse(text + f"\n{input_paths.MARK}end\n", "top")
+    assert found["sleep_first"] == []
+
+
 # Stand-in corners
 def test_stand_in_corners_have_the_ss_and_ff_taps():
     slow = read(ROOT / "tests" / "cases" / "logic_ss.json")
@@ -287,6 +351,6 @@ def test_runner_fails_without_icarus(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tb" / "cocotb" / "run.py"), "--folder", str(tmp_path),
                              "--case", "gear_shift"], capture_output=True, text=True, env=environment)
     assert result.returncode != 0
-    assert "failures = 1" in result.stdout
+    assert "failures = 2" in result.stdout
     assert "cases = 0" in result.stdout
     assert f"unknown_outputs = {run.OUTPUT_BITS}" in result.stdout

@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
+import input_paths  # noqa: E402
 import measure  # noqa: E402
 
 CASES = (
@@ -63,6 +64,20 @@ def reset_test(folder):
     if found is None:
         log(f"reset test: no unknown_outputs line (exit {run.returncode})")
     return found
+
+
+def path_checks(folder):
+    """Paths from SLEEP, REG_TOGGLE, TDC_Q and CNT_Q to the flops, in Yosys; None if it can't run."""
+    log("== input paths (Yosys)")
+    result = input_paths.check(sources(), log_path=folder / "input_paths.log")
+    if result is None:
+        log("input paths: Yosys did not run or listed no flops, see input_paths.log")
+        return None
+    failed, rules = result
+    for rule, detail in failed:
+        log(f"input paths: {rule}: {detail}")
+    log(f"input paths: {rules - len(failed)} of {rules} rules hold")
+    return failed, rules
 
 
 def cocotb_cases(folder, cases):
@@ -130,14 +145,23 @@ def main():
     os.chdir(ROOT)
 
     unknown = reset_test(folder)
+    paths = path_checks(folder)
     ran = cocotb_cases(folder, cases)
-    broken = unknown is None or ran is None
+    broken = unknown is None or ran is None or paths is None
 
     log("== cases")
     if ran is None:
         lines, failures, count = [f"FAIL {name}: the bench did not build" for name in cases], len(cases), 0
     else:
         lines, failures, count = measure.summarise(cases, *ran)
+    if paths is None:
+        lines.append("FAIL input_paths: Yosys did not run")
+        failures += 1
+    elif paths[0]:
+        lines.append("FAIL input_paths: " + "; ".join(f"{rule}: {detail}" for rule, detail in paths[0]))
+        failures += len(paths[0])
+    else:
+        lines.append(f"PASS input_paths ({paths[1]} rules)")
     for line in lines:
         log(line)
     if ran is not None and not ran[0]:
