@@ -67,6 +67,26 @@ Slow data edge
   478.7 ps. The reference buffer now ends the FREF_R branch with a strong
   inverter.
 
+SKEW taken from the buffer outputs
+  SKEW was first written from the delay of FREF_R behind FREF_T at the reference
+  buffer's outputs, 6.2 taps at tt. The retimer sweep (benches/retimer_sweep.py,
+  refbuf, tdc, retimer and counter on transistors, schematic) finds the count's
+  flip where SKEW is 3.69 taps at tt and 3.39 taps at ss (FCW 18). The TDC
+  samples 19.2 ps after FREF_T at tt, and the DCO_R fall at which the count
+  flips lies 54.0 ps after it (24.5 and 68.3 ps at ss).
+  Judged with 6.2 taps, 17 of the 104 points of the tt sweep at FCW 12 and 18
+  count one edge wrong. With the measured SKEW and the flip window, none does.
+  SKEW at FCW 12 lies within 0.19 tap of SKEW at FCW 18 at both corners, and
+  the flip is at most 0.31 tap wide.
+
+Sweep over its time budget
+  The plan gave the retimer sweep about 10 CPU-minutes a corner for about 100
+  points. A point needs three DCO periods of transient (FREF high and low for
+  one and a half periods, so that the retimer sees each level), and the run
+  costs about 21 CPU-seconds a simulated nanosecond, because an edge is always
+  travelling along the TDC's 48-tap delay line. The sweep took 33 CPU-minutes at
+  tt and 28 at ss for 104 and 98 points (``signoff sim retimer_sweep``).
+
 Reference buffer
 ----------------
 
