@@ -78,13 +78,12 @@ class Bench:
         self.notes = []
         self.recorded = Event()
         self.port = Lock()
-        self.running = False
         self.bad_pins = 0
         self.trace_mismatches = 0
         self.latency_mismatches = 0
         self.start_ps = 0
 
-    # Sign-off record
+    # Checks and records
     def check(self, name, ok, detail=""):
         ok = bool(ok)
         self.checks.append({"name": name, "ok": ok, "detail": detail})

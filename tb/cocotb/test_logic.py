@@ -4,8 +4,8 @@ import functools
 
 import cocotb
 
-from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, RELOCK_CYCLES, SEARCH, TRACK,
-                   Bench, bit, model_loop)
+from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, RELOCK_CYCLES, RESET, SEARCH,
+                   TRACK, Bench, bit, model_loop)
 import measure
 
 CASE_LIMIT_US = 40
@@ -262,12 +262,10 @@ async def sleep_and_toggle_offsets(bench):
                 f"STATUS {word if word is None else hex(word)}")
 
     # Put the loop's registers back and preset the codes, so the filter steps from the first wake
-    for name in ("PHASE_OFFSET", "GEAR_ACQ", "ALPHA_AM", "LOCK_WIN", "RHO_TRK"):
-        await bench.write(name, 0x4048 if name == "ALPHA_AM" else {"PHASE_OFFSET": 0, "GEAR_ACQ": 24,
-                                                                      "LOCK_WIN": 0x0802, "RHO_TRK": 24}[name])
+    for name in ("PHASE_OFFSET", "GEAR_ACQ", "ALPHA_AM", "LOCK_WIN", "RHO_TRK", "BAND_STEP"):
+        await bench.write(name, RESET[name])
     for name, value in bench.presets(16).items():
         await bench.write(name, value)
-    await bench.write("BAND_STEP", 0x0800)
     await bench.write("CTRL", 0b0101)
 
     # Toggle SLEEP at random offsets while the filter moves the codes
