@@ -233,3 +233,9 @@ Band step read one UI off (open)
 
 Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
+
+Logic bench
+-----------
+
+Loss of lock at a band edge under a fast drift
+  In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 some 50 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). The wake count that followed the loss hopped back to the band that could not reach the target, two tracking hops then took the loop to band 90, one beyond the band of the first hop, and LOCKED returned 137 cycles after the ramp stopped. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate. Nothing in the controller was changed.
