@@ -221,8 +221,7 @@ Cw_q47 TDC_Q47 0 {cwire*cap_scale}
 Cw_cap47 cap47 0 {cwire*cap_scale}
 
 .control
-let samples = 20
-let period = 800e-12
+let samples = 8
 let lead = 300e-12
 
 * Time one DCO_T edge down the line
@@ -239,14 +238,17 @@ echo "# line span $&span s"
 * Slide the DCO_T edge across the line, one step a sample
 * Single edges are used because 2 ns is nine periods at 4.5 GHz, so comparators that fire on
 * the FREF_T fall would read a periodic DCO_T exactly as correct ones do.
-* The reference runs at 1.25 GHz here to save time points. The comparators and latches are
-* static between edges, so only the power run needs 250 MHz. A largest step of 5 ps made ngspice
-* stop with a time step too small a few ps after a DCO_T edge, so every run uses 2 ps.
+* The reference period is just long enough for the last sample's edge to leave the line, and for
+* the next edge to reach tap 0 only after the comparators have fired, to save time points. The
+* comparators and latches are static between edges, so only the power run needs 250 MHz. A largest
+* step of 5 ps made ngspice stop with a time step too small a few ps after a DCO_T edge, so every
+* run uses 2 ps.
+let period = 2e-12 * ceil((1.35 * span + 80e-12) / 2e-12)
 let margin = span / 8
 let slide = (span + 2 * margin) / (samples - 1)
 let half = period - slide
 let start = lead + margin
-let finish = lead + (samples - 0.1) * period
+let finish = 2e-12 * ceil((lead + (samples - 0.1) * period) / 2e-12)
 
 * Keep the stop time in a variable, because vectors made here are gone after the next reset
 set finish = $&finish
@@ -267,16 +269,19 @@ echo "sweep samples $&samples stop $finish end $&end supply $&supply" > tdc_plan
 linearize v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7) v(tdc_q8) v(tdc_q9) v(tdc_q10) v(tdc_q11) v(tdc_q12) v(tdc_q13) v(tdc_q14) v(tdc_q15) v(tdc_q16) v(tdc_q17) v(tdc_q18) v(tdc_q19) v(tdc_q20) v(tdc_q21) v(tdc_q22) v(tdc_q23) v(tdc_q24) v(tdc_q25) v(tdc_q26) v(tdc_q27) v(tdc_q28) v(tdc_q29) v(tdc_q30) v(tdc_q31) v(tdc_q32) v(tdc_q33) v(tdc_q34) v(tdc_q35) v(tdc_q36) v(tdc_q37) v(tdc_q38) v(tdc_q39) v(tdc_q40) v(tdc_q41) v(tdc_q42) v(tdc_q43) v(tdc_q44) v(tdc_q45) v(tdc_q46) v(tdc_q47)
 wrdata tdc_codes.txt v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7) v(tdc_q8) v(tdc_q9) v(tdc_q10) v(tdc_q11) v(tdc_q12) v(tdc_q13) v(tdc_q14) v(tdc_q15) v(tdc_q16) v(tdc_q17) v(tdc_q18) v(tdc_q19) v(tdc_q20) v(tdc_q21) v(tdc_q22) v(tdc_q23) v(tdc_q24) v(tdc_q25) v(tdc_q26) v(tdc_q27) v(tdc_q28) v(tdc_q29) v(tdc_q30) v(tdc_q31) v(tdc_q32) v(tdc_q33) v(tdc_q34) v(tdc_q35) v(tdc_q36) v(tdc_q37) v(tdc_q38) v(tdc_q39) v(tdc_q40) v(tdc_q41) v(tdc_q42) v(tdc_q43) v(tdc_q44) v(tdc_q45) v(tdc_q46) v(tdc_q47)
 
-* Supply current at 4.5 GHz and 250 MHz
-alterparam fref_period = 4n
-alterparam fref_delay = 500p
+* Supply power at 4.5 GHz and 250 MHz
+* Between reference edges the comparators and latches are static and only the line draws current,
+* so the post script adds the energy of one FREF_T rise and one fall, at 250 MHz, to the power of
+* the line alone, and one short reference pulse will do.
+alterparam fref_period = 1n
+alterparam fref_delay = 1.35n
 alterparam dco_half = 111.111p
 alterparam dco_delay = 200p
 reset
-tran 2p 4.6n
+tran 2p 2.2n
 let supply = -i(vtdc)
-wrdata tdc_power.txt supply v(fref_t)
+wrdata tdc_power.txt supply v(fref_t) v(dco_t)
 let end = time[length(time) - 1]
-echo "power stop 4.6e-9 end $&end" >> tdc_plan.txt
+echo "power stop 2.2e-9 end $&end" >> tdc_plan.txt
 .endc
 .end

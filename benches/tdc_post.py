@@ -14,6 +14,8 @@ TAPS = 48
 GROUPS = 6
 READ_AT = 0.8
 RAIL_BAND = 0.25
+REFERENCE_HZ = 250e6
+EVENT_MARGIN = 100e-12
 PS = 1e12
 
 
@@ -145,7 +147,7 @@ def fit_instant(times, fref, rising, bits):
     return float(np.median([delay for delay, score in zip(delays, scores) if score == best]))
 
 
-def sweep_figures(times, fref, edges, rising, bits, clocks):
+def sweep_figures(times, fref, edges, rising, bits, clocks, clock_rise):
     delay = fit_instant(times, fref, rising, bits)
     wrong, taps, seconds = errors(times, fref + delay, rising, bits)
     steps = np.diff(times, axis=1)
@@ -160,6 +162,7 @@ def sweep_figures(times, fref, edges, rising, bits, clocks):
         "tap_min_ps": steps.min() * PS,
         "offset_ps": (delay - lead) * PS,
         "skew_ps": clocks.max() * PS,
+        "clock_edge_ps": clock_rise.max() * PS,
         "code_error_taps": float(taps.max()),
         "wrong_bits": int(np.count_nonzero(wrong)),
         "delay_ps": delay * PS,
@@ -182,16 +185,62 @@ def clock_skew(clock, fref, supply):
     return np.array(spread)
 
 
-def power_mw(power, supply):
-    """Mean supply power over one FREF_T period."""
+def clock_edges(clock, fref, supply):
+    """20 to 80 % rise time of every group clock after each FREF_T rise."""
+    t = clock["time"]
+    edges = []
+    for g in range(GROUPS):
+        low = waveform.crossings(t, clock[f"clk{g}"], 0.2 * supply, rising=True)
+        high = waveform.crossings(t, clock[f"clk{g}"], 0.8 * supply, rising=True)
+        for edge in fref:
+            start = low[low > edge]
+            if start.size == 0:
+                raise ValueError(f"group clock {g} does not rise after FREF_T at {edge:.4g} s")
+            end = high[high > start[0]]
+            if end.size == 0:
+                raise ValueError(f"group clock {g} does not reach 80 % after FREF_T at {edge:.4g} s")
+            edges.append(end[0] - start[0])
+    return np.array(edges)
+
+
+def energy(t, current, supply, start, stop):
+    """Supply energy between two times, from the current drawn."""
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, t, current), grid) * supply)
+
+
+def power_mw(power, supply, reference=REFERENCE_HZ):
+    """Mean supply power with the reference at its own rate, from one short reference pulse.
+
+    The line's power is taken over the last whole DCO_T period that ends before the FREF_T rise,
+    from the third DCO_T rise on. Each FREF_T edge adds the energy of the whole DCO_T periods around
+    it, less the line's share of them."""
     t = power["time"]
-    rises = waveform.crossings(t, power["fref"], supply / 2, rising=True)
-    if rises.size != 2:
-        raise ValueError(f"{rises.size} FREF_T rises in the power run, not 2")
-    inside = (t >= rises[0]) & (t <= rises[1])
-    grid = np.concatenate([[rises[0]], t[inside], [rises[1]]])
-    current = np.interp(grid, t, power["supply"])
-    return float(np.trapezoid(current, grid) / (rises[1] - rises[0]) * supply * 1e3)
+    ups = waveform.crossings(t, power["fref"], supply / 2, rising=True)
+    downs = waveform.crossings(t, power["fref"], supply / 2, rising=False)
+    if ups.size != 1 or downs.size != 1 or not downs[0] > ups[0]:
+        raise ValueError(f"{ups.size} FREF_T rises and {downs.size} falls in the power run, not one pulse")
+    rises = waveform.crossings(t, power["dco"], supply / 2, rising=True)
+    if rises.size < 4:
+        raise ValueError(f"only {rises.size} DCO_T rises in the power run")
+    up, down = ups[0], downs[0]
+    before = np.nonzero((rises[1:] <= up - EVENT_MARGIN) & (rises[:-1] >= rises[2]))[0]
+    if before.size == 0:
+        raise ValueError("no whole DCO_T period before the FREF_T rise")
+    line_start, line_stop = rises[before[-1]], rises[before[-1] + 1]
+    line = energy(t, power["supply"], supply, line_start, line_stop) / (line_stop - line_start)
+
+    # Whole DCO_T periods around each FREF_T edge
+    after_up = rises[rises >= up + EVENT_MARGIN]
+    before_down = rises[rises <= down - EVENT_MARGIN]
+    after_down = rises[rises >= down + EVENT_MARGIN]
+    if after_up.size == 0 or after_down.size == 0 or before_down.size == 0 or before_down[-1] < after_up[0]:
+        raise ValueError("the FREF_T pulse does not leave whole DCO_T periods around each edge")
+    extra = 0.0
+    for start, stop in ((line_stop, after_up[0]), (before_down[-1], after_down[0])):
+        extra += energy(t, power["supply"], supply, start, stop) - line * (stop - start)
+    return (line + reference * extra) * 1e3
 
 
 def measure(folder):
@@ -203,7 +252,7 @@ def measure(folder):
     clock = waveform.read_wrdata(folder / "tdc_clock.txt", ["dco", "fref"] + [f"clk{g}" for g in range(GROUPS)])
     taps = waveform.read_wrdata(folder / "tdc_taps.txt", [f"line{i}" for i in range(TAPS)])
     codes = waveform.read_wrdata(folder / "tdc_codes.txt", [f"q{i}" for i in range(TAPS)])
-    power = waveform.read_wrdata(folder / "tdc_power.txt", ["supply", "fref"])
+    power = waveform.read_wrdata(folder / "tdc_power.txt", ["supply", "fref", "dco"])
     for name, data, stop in (("clock", clock, plan["sweep_stop"]), ("taps", taps, plan["sweep_stop"]),
                              ("codes", codes, plan["sweep_stop"]), ("power", power, plan["power_stop"])):
         check_span(data, stop, name)
@@ -214,7 +263,8 @@ def measure(folder):
     bits = read_codes(codes, fref + READ_AT * period, supply)
     log(f"{np.count_nonzero(bits < 0)} outputs off the rails at read time")
 
-    figures = sweep_figures(times, fref, edges, rising, bits, clock_skew(clock, fref, supply))
+    figures = sweep_figures(times, fref, edges, rising, bits, clock_skew(clock, fref, supply),
+                            clock_edges(clock, fref, supply))
     figures["power_mw"] = power_mw(power, supply)
     return figures
 
@@ -228,7 +278,8 @@ def main():
     except ValueError as error:
         raise SystemExit(f"tdc_post: {error}") from None
     log(f"sampling {figures.pop('delay_ps'):.2f} ps after FREF_T, {figures.pop('wrong_bits')} wrong bits")
-    for name in ("span_ps", "step_ps", "tap_ps", "tap_min_ps", "offset_ps", "skew_ps", "code_error_taps", "power_mw"):
+    for name in ("span_ps", "step_ps", "tap_ps", "tap_min_ps", "offset_ps", "skew_ps", "clock_edge_ps",
+                 "code_error_taps", "power_mw"):
         print(f"{name} = {figures[name]:.4g}")
 
 

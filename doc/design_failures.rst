@@ -180,6 +180,16 @@ Unit suffixes in ngspice control
   after the next ``reset``. The deck writes times in e-notation and keeps its
   stop time in a ``set`` variable.
 
+Reference period of the shortened sweep
+  To cut the bench's time, the sweep now takes 8 samples over a reference
+  period set from the line span measured in its first run, where it took 20
+  over 800 ps. With a period of 1.2 times the span plus 60 ps, the DCO_T edge
+  after the last sample reached tap 0 just as the comparators fired, and
+  TDC_Q0 read wrong at tt and 100 C (step_ps 471). The period is now 1.35
+  times the span plus 80 ps. The power run was cut to one short reference
+  pulse: the line's power over a whole DCO_T period before it, plus the energy
+  of one FREF_T rise and one fall at 250 MHz.
+
 
 DCO
 ---

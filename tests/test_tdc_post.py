@@ -17,6 +17,9 @@ TAP = 8e-12
 FIRST_TAP = 6e-12
 SAMPLE_AT = 25e-12
 CURRENT = 0.2e-3
+POWER_EDGES = (1.3e-9, 1.8e-9)
+POWER_SPIKES = ((1e-3, 50e-12), (0.5e-3, 40e-12))
+POWER_MW = (CURRENT + 250e6 * sum(extra * width for extra, width in POWER_SPIKES)) * SUPPLY * 1e3
 
 
 def tap_delays(coarse_at=20, coarse=14e-12, shorter=None):
@@ -46,7 +49,8 @@ def write_columns(path, time, columns):
     np.savetxt(path, data, fmt="%.10e")
 
 
-def make_run(folder, delays=None, sampler_delay=SAMPLE_AT, lags=(0, 0, 0, 0, 0, 0), stop_short=False):
+def make_run(folder, delays=None, sampler_delay=SAMPLE_AT, lags=(0, 0, 0, 0, 0, 0), stop_short=False,
+             clock_widths=(4e-12,) * 6):
     """Bench output files for an ideal TDC whose comparators fire sampler_delay after FREF_T."""
     delays = tap_delays() if delays is None else delays
     span = delays[:, -1].max() - delays[:, 0].min()
@@ -63,7 +67,8 @@ def make_run(folder, delays=None, sampler_delay=SAMPLE_AT, lags=(0, 0, 0, 0, 0, 
     fref_centres = np.sort(np.concatenate([fref, fref + PERIOD / 2]))
     fref_rising = np.arange(fref_centres.size) % 2 == 0
     clock.append(ramps(time, fref_centres, fref_rising, False))
-    clock += [ramps(time, fref_centres + 15e-12 + lag, fref_rising, False) for lag in lags]
+    clock += [ramps(time, fref_centres + 15e-12 + lag, fref_rising, False, width=width)
+              for lag, width in zip(lags, clock_widths)]
     write_columns(folder / "tdc_clock.txt", time, clock)
 
     lines = []
@@ -85,14 +90,18 @@ def make_run(folder, delays=None, sampler_delay=SAMPLE_AT, lags=(0, 0, 0, 0, 0, 
         codes.append(held)
     write_columns(folder / "tdc_codes.txt", grid, codes)
 
-    power_time = np.arange(0, 4.6e-9 + 0.5e-12, 2e-12)
+    power_time = np.arange(0, 2.05e-9 + 0.25e-12, 0.5e-12)
     supply = np.where(power_time < 400e-12, 5 * CURRENT, CURRENT)
-    power_fref = ramps(power_time, [500e-12, 2.5e-9, 4.5e-9], [True, False, True], False)
-    write_columns(folder / "tdc_power.txt", power_time, [supply, power_fref])
+    for start, (extra, width) in zip(POWER_EDGES, POWER_SPIKES):
+        supply = supply + np.where((power_time > start + 10e-12) & (power_time < start + 10e-12 + width), extra, 0.0)
+    power_fref = ramps(power_time, POWER_EDGES, [True, False], False)
+    dco_edges = 200e-12 + np.arange(17) * 111.111e-12
+    power_dco = ramps(power_time, dco_edges, np.arange(17) % 2 == 0, False)
+    write_columns(folder / "tdc_power.txt", power_time, [supply, power_fref, power_dco])
 
     end = finish * (0.9 if stop_short else 1)
     (folder / "tdc_plan.txt").write_text(
-        f"sweep samples {SAMPLES} stop {finish:.6e} end {end:.6e} supply {SUPPLY}\npower stop 4.6e-9 end 4.6E-09\n")
+        f"sweep samples {SAMPLES} stop {finish:.6e} end {end:.6e} supply {SUPPLY}\npower stop 2.05e-9 end 2.05E-09\n")
     return folder
 
 
@@ -105,7 +114,7 @@ def test_ideal_tdc_figures(tmp_path):
     assert figures["tap_ps"] == pytest.approx((46 * 8 + 14) / 47, abs=0.05)
     assert figures["code_error_taps"] == 0
     assert figures["skew_ps"] == pytest.approx(0, abs=0.05)
-    assert figures["power_mw"] == pytest.approx(CURRENT * SUPPLY * 1e3, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(POWER_MW, rel=2e-3)
 
 
 def test_offset_sign_and_size(tmp_path):
@@ -203,3 +212,22 @@ def test_main_exits_non_zero_without_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stopped:
         tdc_post.main()
     assert stopped.value.code not in (0, None)
+
+
+@pytest.mark.parametrize("slow", [0, 5])
+def test_slowest_clock_edge_taken(tmp_path, slow):
+    print(f"group clock {slow} rises over 10 ps, the others over 4 ps")
+    widths = [4e-12] * 6
+    widths[slow] = 10e-12
+    figures = tdc_post.measure(make_run(tmp_path, clock_widths=widths))
+    assert figures["clock_edge_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_power_without_a_whole_pulse_raises(tmp_path):
+    print("power run with the FREF_T fall cut off")
+    folder = make_run(tmp_path)
+    data = np.loadtxt(folder / "tdc_power.txt")
+    data[data[:, 0] > 1.7e-9, 3] = SUPPLY
+    np.savetxt(folder / "tdc_power.txt", data, fmt="%.10e")
+    with pytest.raises(ValueError, match="pulse"):
+        tdc_post.measure(folder)
