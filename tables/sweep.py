@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import waveform  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 BUILD = ROOT / "build" / "tables"
 TABLES = ROOT / "tables"
 
@@ -36,6 +35,14 @@ TRAN_STEP, TRAN_STOP = 0.5e-12, 1.4e-9
 
 def log(text):
     print(f"# {text}", flush=True)
+
+
+def kit():
+    """The ASAP7 folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "asap7"
 
 
 def gm_over_id(vgs, current):
@@ -107,7 +114,7 @@ def run_ngspice(folder, deck, outputs):
     """Run one deck in its own folder after removing old outputs."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {PDK / 'models' / 'osdi' / 'bsimcmg.osdi'}\n")
+        f"set num_threads=1\nosdi {kit() / 'models' / 'osdi' / 'bsimcmg.osdi'}\n")
     (folder / "deck.sp").write_text(deck)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
@@ -125,7 +132,7 @@ def header(title, corner):
     spec = CORNERS[corner]
     return "\n".join([
         title,
-        f".include {PDK / 'models' / 'ngspice' / spec['models']}",
+        f".include {kit() / 'models' / 'ngspice' / spec['models']}",
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
         f".param cap_scale={spec['cap_scale']}",

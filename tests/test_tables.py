@@ -140,3 +140,13 @@ def test_committed_tables_parse():
             assert len(fields) == len(columns), path.name
             numbers = [float(field) for field in fields if not field[0].isalpha()]
             assert all(np.isfinite(numbers)), path.name
+
+
+# Kit path
+
+def test_kit_comes_from_pdk_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/made/up/root")
+    assert sweep.kit() == Path("/made/up/root/asap7")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(RuntimeError):
+        sweep.kit()
