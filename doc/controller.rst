@@ -144,14 +144,14 @@ Note that the counter has 5 bits, so every band that the search visits must run 
 TDC normalisation
 -----------------
 
-tdc_norm forms T_D = 2 \|dT_R - dT_F\| in taps on every processed sample with both edges present, and sums eight such samples into a window sum S (a missing edge skips the sample). The sample taken just after BAND changes, or after FINE changes in SEARCH, COVER or GAIN, is skipped and restarts the window, so a window never mixes two codes. At the right alpha_N, alpha_N x S = 8 UI, which is 2^18 in Q.15.
+tdc_norm forms T_D = 2 \|dT_R - dT_F\| in taps on every processed sample outside TRACK with both edges present, and sums eight such samples into a window sum S (a missing edge skips the sample). TRACK is left out, and clears the window, because the phase rests there, so T_D repeats one quantised value and the sign test would pull alpha_N by up to half a tap of the half period. The sample taken just after BAND changes, or after FINE changes in SEARCH, COVER or GAIN, is skipped and restarts the window, so a window never mixes two codes. At the right alpha_N, alpha_N x S = 8 UI, which is 2^18 in Q.15.
 
 The search runs in two parts:
 
-- successive approximation: from bit 11 down to bit 0, one bit an edge, bit b is kept when (value so far + 2^b) x S <= 2^18. The result is the largest alpha_N with alpha_N x S <= 2^18. A cold calibration arms it. Every window completed in SEARCH (not COVER) restarts it with the new S, so the result comes from the last window of the band search and is written to alpha_N when bit 0 is done, during COVER. An armed search that saw no window in SEARCH starts on the first window after it.
+- successive approximation: from bit 11 down to bit 0, two bits an edge (bit b, then bit b - 1 on the product that bit b left), bit b is kept when (value so far + 2^b) x S <= 2^18. The result is the largest alpha_N with alpha_N x S <= 2^18 and is written to alpha_N on the sixth edge. A cold calibration arms it. Every window completed in SEARCH (not COVER) starts it again with the new S. Such a window ends on the edge before the count ends, so the search ends on the fourth edge of the next count and alpha_N follows the band that the search visits, which the edge rule needs. The last window of the band search sets alpha_N during COVER. An armed search that saw no window in SEARCH starts on the first window after it.
 - sign-LMS: on every later window, alpha_N falls by the step when alpha_N x S > 2^18 and rises by it when alpha_N x S < 2^18, within 1 to 4095. The step is 4 LSB until the sign differs from that of the last window that moved alpha_N, and 1 LSB from then on. alpha_N counts as settled from that reversal.
 
-A value written to ALPHA_N stops both parts until the next cold calibration, so a preset alpha_N stays as written. After reset neither part runs until a cold calibration. A table load sets alpha_N, marks it settled and runs sign-LMS at 1 LSB.
+Each sample of T_D is quantised to two taps, so the result of one window scatters by about 1 % rms (a calculation for 8 ps taps at 4.5 GHz), and the sign-LMS that follows narrows it. A value written to ALPHA_N stops both parts until the next cold calibration, so a preset alpha_N stays as written. After reset neither part runs until a cold calibration. A table load sets alpha_N, marks it settled and runs sign-LMS at 1 LSB.
 
 Gain calibration
 ----------------

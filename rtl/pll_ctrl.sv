@@ -317,11 +317,12 @@ module pll_ctrl #(
         .band_step     (gain_band_step)
     );
 
+    // Hold alpha_N in TRACK, where the phase rests and T_D repeats one quantised value
     tdc_norm u_norm (
         .clk          (clk_ref),
         .rst_n        (rst_n),
-        .step         (pd_step),
-        .restart      (norm_restart),
+        .step         (pd_step && state != TRACK),
+        .restart      (norm_restart || state == TRACK),
         .dt_r         (dt_r),
         .dt_f         (dt_f),
         .rise_missing (rise_missing),

@@ -49,8 +49,9 @@ module tdc_norm (
         end
     end
 
-    // Search alpha_n one bit an edge for the largest value whose product with the
-    // window sum stays within 8 UI. Each window of the band search restarts it.
+    // Search alpha_n two bits an edge for the largest value whose product with the
+    // window sum stays within 8 UI, so that a search ends within the next count of
+    // the band search. Each window of the band search restarts it.
     logic        sar_armed;
     logic        sar_busy;
     logic [3:0]  sar_bit;
@@ -58,10 +59,18 @@ module tdc_norm (
     logic [21:0] sar_product;
     logic [9:0]  sar_sum;
     logic [21:0] sar_trial;
+    logic [21:0] sar_trial_low;
+    logic [21:0] sar_product_high;
+    logic        sar_keep;
+    logic        sar_keep_low;
     logic        sar_start;
 
     assign sar_start = window_done && window_sum != '0 && (search || (sar_armed && !sar_busy));
-    assign sar_trial = sar_product + (22'(sar_sum) << sar_bit);
+    assign sar_trial        = sar_product + (22'(sar_sum) << sar_bit);
+    assign sar_keep         = sar_trial <= EIGHT_UI;
+    assign sar_product_high = sar_keep ? sar_trial : sar_product;
+    assign sar_trial_low    = sar_product_high + (22'(sar_sum) << (sar_bit - 4'd1));
+    assign sar_keep_low     = sar_trial_low <= EIGHT_UI;
 
     // Follow with sign-LMS on each later window, 4 LSB a step until the sign turns
     logic [21:0] error_product;
@@ -116,17 +125,16 @@ module tdc_norm (
             sar_product <= '0;
             sar_sum     <= window_sum;
         end else if (sar_busy) begin
-            if (sar_trial <= EIGHT_UI) begin
-                sar_product <= sar_trial;
-                sar_value   <= sar_value | (12'd1 << sar_bit);
-            end
-            if (sar_bit == 4'd0) begin
+            sar_product <= sar_keep_low ? sar_trial_low : sar_product_high;
+            sar_value   <= sar_value | (sar_keep ? 12'd1 << sar_bit : 12'd0)
+                                     | (sar_keep_low ? 12'd1 << (sar_bit - 4'd1) : 12'd0);
+            if (sar_bit == 4'd1) begin
                 sar_busy  <= 1'b0;
                 sar_armed <= 1'b0;
                 lms_on    <= 1'b1;
-                alpha_n   <= (sar_trial <= EIGHT_UI) ? sar_value | 12'd1 : sar_value;
+                alpha_n   <= sar_value | (sar_keep ? 12'd2 : 12'd0) | (sar_keep_low ? 12'd1 : 12'd0);
             end else
-                sar_bit <= sar_bit - 4'd1;
+                sar_bit <= sar_bit - 4'd2;
         end else if (lms_window && (now_high || now_low)) begin
             if (now_high && alpha_n > lms_step)
                 alpha_n <= alpha_n - lms_step;

@@ -2,10 +2,12 @@
 
 `timescale 1ps/1fs
 
-module dco_plant (
+module dco_plant #(
+    parameter int FINE_UNITS = 63
+) (
     output logic        fref,
     input  logic        dco_en,
-    input  logic [62:0] fine_pins,
+    input  logic [FINE_UNITS-1:0] fine_pins,
     input  logic [6:0]  band_pins,
     output logic [47:0] tdc_q,
     output logic [4:0]  cnt_q
@@ -46,9 +48,9 @@ module dco_plant (
     function automatic void read_codes();
         int zeros;
         zeros = 0;
-        for (int i = 0; i < 63; i++)
+        for (int i = 0; i < FINE_UNITS; i++)
             if (!fine_pins[i]) zeros++;
-        if (fine_pins != ({63{1'b1}} >> zeros)) begin
+        if (fine_pins != ({FINE_UNITS{1'b1}} >> zeros)) begin
             bad_codes++;
             $display("plant: fine pins not a thermometer code: %h", fine_pins);
         end

@@ -43,34 +43,40 @@ pass_fail_or_miss() {
 step "lint"
 verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv > "$build/lint.log" 2>&1
 pass_or_fail "lint pll_ctrl" $?
+verilator --lint-only -Wall --top-module pll_ctrl -GFINE_BITS=8 rtl/*.sv >> "$build/lint.log" 2>&1
+pass_or_fail "lint pll_ctrl, FINE_BITS 8" $?
 verilator --lint-only -Wall --top-module pll_cosim benches/cosim/pll_cosim.sv rtl/*.sv >> "$build/lint.log" 2>&1
 pass_fail_or_miss "lint pll_cosim" $?
 
-# Build and run each Verilator test
+# Build and run each Verilator test, in a folder of its own name
 run_test() {
     local test=$1
-    shift
-    step "$test"
-    mkdir -p "$build/$test"
+    local folder=$2
+    shift 2
+    step "$folder"
+    mkdir -p "$build/$folder"
     verilator --binary --timing -j "$jobs" --top-module "$test" -Itb \
-        '-DTRACE_FILE="cosim_trace.txt"' --Mdir "$build/$test" \
+        '-DTRACE_FILE="cosim_trace.txt"' --Mdir "$build/$folder" \
         "tb/$test.sv" tb/dco_plant.sv "$@" rtl/*.sv \
-        > "$build/$test/build.log" 2>&1
+        > "$build/$folder/build.log" 2>&1
     status=$?
     if [ $status -eq 0 ]; then
-        (cd "$build/$test" && "./V$test") | tee "$build/$test/run.log"
+        (cd "$build/$folder" && "./V$test") | tee "$build/$folder/run.log"
         status=${PIPESTATUS[0]}
     else
-        tail -20 "$build/$test/build.log"
+        tail -20 "$build/$folder/build.log"
     fi
 }
 
 for test in reg_test decode_test loop_test gear_test standby_test cal_test; do
-    run_test "$test"
+    run_test "$test" "$test"
     pass_or_fail "$test" $status
 done
 
-run_test cosim_test benches/cosim/pll_cosim.sv
+run_test cal_test cal_test_fine8 -DFINE_BITS=8
+pass_or_fail "cal_test, FINE_BITS 8" $status
+
+run_test cosim_test cosim_test benches/cosim/pll_cosim.sv
 pass_fail_or_miss cosim_test $status
 
 # Check for unknown outputs after reset in Icarus
