@@ -244,6 +244,21 @@ Band step read one UI off (open)
 Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
 
+Model bench
+-----------
+
+Time step of the DCO runs
+  With no largest time step, ngspice stopped with "timestep too small" within 10 ps of the DCO_EN edge or of the first ring edges. With a largest step of a 50th of the period, the 20 ns park cost over 5,000 time points a run. Each run now holds its steps short with breakpoints, every 4 ps while the supply ramps and every 5 ps once the ring runs, and takes steps of up to 10 ps while parked. At ss a largest step of 20 or 40 ps stopped the run about 4 ns into the park, when the counter's dynamic nodes drifted and switched with DCO_C stopped. The same run passed without the counter, and with a 10 ps step.
+
+Operating point in place of the park
+  A run started from the operating point, which is the state after a long park, stopped 0.14 ns into the transient at ss with no error line. The runs keep the supply ramp from zero with ``uic``.
+
+One wake a corner
+  A 20 ns park at 10 ps steps costs about 2,000 time points, so 15 runs a corner would have spent most of their time parked. The runs start 1 ns after the supply ramp, and one run a corner at the FCW 18 band parks for 20 ns. Its settled frequency differs from the short run's by +0.002 % at tt, +0.005 % at ss and +0.004 % at ff (schematic, ``signoff sim model``), and the bench fails beyond 0.1 %.
+
+Stop time in the echo
+  The first runs at tt failed the stop-time check at a stop time of 21.20953 ns, because ngspice echoes the last time point with five digits (2.1209E-08). The decks now stop on a whole picosecond.
+
 Logic bench
 -----------
 
