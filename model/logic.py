@@ -278,7 +278,7 @@ class DcoGain:
 
 
 class Normaliser:
-    """alpha_N: a successive approximation on each band-search window, then sign-LMS."""
+    """alpha_N: a successive approximation, two bits an edge, on each band-search window, then sign-LMS."""
 
     def __init__(self, alpha_n):
         self.alpha_n = alpha_n
@@ -330,18 +330,19 @@ class Normaliser:
             self.sar_value = self.sar_product = 0
             self.sar_sum = window_sum
         elif self.sar_busy:
-            trial = self.sar_product + (self.sar_sum << self.sar_bit)
-            fits = trial <= p.NORM_TARGET
-            if fits:
-                self.sar_product = trial
-            value = self.sar_value | (1 << self.sar_bit) if fits else self.sar_value
-            if self.sar_bit == 0:
+            # Decide two bits an edge, the lower on the product that the upper left
+            value, product = self.sar_value, self.sar_product
+            for bit in (self.sar_bit, self.sar_bit - 1):
+                trial = product + (self.sar_sum << bit)
+                if trial <= p.NORM_TARGET:
+                    product, value = trial, value | 1 << bit
+            self.sar_product, self.sar_value = product, value
+            if self.sar_bit == 1:
                 self.sar_busy = self.sar_armed = False
                 self.lms_on = True
                 self.alpha_n = value
             else:
-                self.sar_bit -= 1
-            self.sar_value = value
+                self.sar_bit -= 2
         elif lms_window and product != p.NORM_TARGET:
             high = product > p.NORM_TARGET
             if high and self.alpha_n > step_size:
@@ -729,10 +730,11 @@ class Controller:
         if locked_next and not locked_before:
             self.table[self.fcw] = CalEntry(band_next, integral_next, self.g, self.alpha_n, self.band_step)
 
-        # Normalisation
         calibrating = search_codes or gain_codes
-        self.norm.edge(sample, pd_step, self.norm_restart, state == p.SEARCH and not self.search.covering,
-                       search_start, write=ports["alpha_n"], load=entry.alpha_n if table_load else None)
+        # Normalisation, held in TRACK where the phase rests and T_D repeats one quantised value
+        self.norm.edge(sample, pd_step and state != p.TRACK, self.norm_restart or state == p.TRACK,
+                       state == p.SEARCH and not self.search.covering, search_start, write=ports["alpha_n"],
+                       load=entry.alpha_n if table_load else None)
 
         # Settings that calibration owns
         if ports["g"] is not None:

@@ -135,8 +135,8 @@ def test_cold_lock_at_the_tap_extremes(corner, tap_ps, temp_c, fcw):
     assert max(times) < 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="open: band search on a stale alpha_N (Design failures, Loop model)")
 def test_cold_lock_with_14_ps_taps_at_fcw_15(corner):
+    """Band search on a stale alpha_N rejected band 62 here (Design failures, Loop model)."""
     slow = tap_scaled(corner, 14.0, 100.0)
     run_loop = loop.cold_start(slow, 15, 6)
     print("state", p.STATE_NAMES[run_loop.logic.state], "band", run_loop.logic.band)
