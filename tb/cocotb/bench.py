@@ -112,6 +112,9 @@ class Bench:
     # Start-up
     async def start(self):
         dut = self.dut
+        if self.units != self.corner.fine_units:
+            self.check("the controller's fine pins match the corner's fine units", False,
+                       f"{self.units} pins, {self.corner.fine_units} units in {self.corner_name}")
         dut.rst_n.value = 0
         dut.sleep.value = 1
         dut.reg_toggle.value = 0
