@@ -31,6 +31,7 @@ DCO_START_S = 100e-12
 WARM_UP_S = 0.3e-9
 REF_RAMP_S = 100e-12 / 0.6
 MAX_STEP_S = 4e-12
+LARGEST_STEP = [MAX_STEP_S]
 
 COUNT_NAMES = [f"CNT_Q{k}" for k in range(COUNT_BITS)]
 TDC_NAMES = [f"TDC_Q{k}" for k in range(TAPS)]
@@ -111,14 +112,18 @@ def simulate(deck_path, folder, stop, make_deck):
     """Run a deck, and once more at half the largest step if it stops early.
 
     ASAP7 runs stop now and then with "timestep too small" at a fast edge, and a smaller step
-    gets past it."""
-    deck_path.write_text(make_deck(MAX_STEP_S))
+    gets past it. The smaller step is kept for the later runs of the process."""
+    largest_step = LARGEST_STEP
+    deck_path.write_text(make_deck(largest_step[0]))
     try:
         return ngspice(deck_path, folder, stop)
     except RuntimeError as error:
-        log(f"{error}; running again with a {MAX_STEP_S / 2 * 1e12:g} ps step")
+        if largest_step[0] < MAX_STEP_S:
+            raise
+        largest_step[0] = MAX_STEP_S / 2
+        log(f"{error}; running again with a {largest_step[0] * 1e12:g} ps step")
         deck_path.with_suffix(".log").replace(deck_path.with_name(deck_path.stem + "_first.log"))
-    deck_path.write_text(make_deck(MAX_STEP_S / 2))
+    deck_path.write_text(make_deck(largest_step[0]))
     return ngspice(deck_path, folder, stop)
 
 
@@ -141,8 +146,13 @@ def read_table(path, names):
         if columns[index + 1] not in (name, f"v({name})"):
             raise ValueError(f"{path}: column {index + 1} is {header[index + 1]}, not {name}")
         data[name] = raw[:, index + 1]
-    if np.any(np.diff(data["time"]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
+    steps = np.diff(data["time"])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    # Drop repeated times, which the printed digits give after the tiny steps at a breakpoint
+    if np.any(steps == 0):
+        keep = np.append(steps > 0, True)
+        data = {name: values[keep] for name, values in data.items()}
     return data
 
 
@@ -612,22 +622,31 @@ def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
 
     corner needs vdd and header (the signoff header of the corner); cells_path holds the four
     blocks. A run of 6 reference phases over one DCO period brackets the flip, and a run of 8
-    phases across that bracket places it within about half a tap. Returns a dict:
+    phases inside that bracket places it within about a quarter of a tap. Returns a dict:
 
     skew_taps          SKEW = N/2 - dT_R at the flip, N the DCO period in taps
-    flip_taps          width of the flip, where the edge count is uncertain, in taps
+    flip_taps          width of the flip, where the edge count is uncertain, in taps; where no
+                       point falls inside it, the gap between the two points that bracket it
     tap_s              mean tap of the delay line, tap 0 to tap 47, in seconds
     retimer_instant_s  time from the FREF_T rise to the DCO_R fall at which the count flips
     tdc_offset_s       time from the FREF_T rise to a DCO_T rise that reads dT_R = 1 (tap 0 to 1)
+    period_s           DCO period of the runs
+    centre_taps        age of the last DCO_T rise before FREF_T at the flip, in taps
     cpu_s              CPU seconds of the two runs
+    time_points        time points of the two runs
+    points             every reference edge read, as dicts (dt_r, dt_f, age_taps, absolute count,
+                       truth, between and the times they came from)
+
+    Raises RuntimeError when a run fails and ValueError when its output can't be read or holds
+    no flip.
     """
     folder = Path(folder)
     period = 1 / (fcw * F_REF)
     found, run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw, np.arange(6) * period / 6,
                            None, f"skew{fcw}_coarse")
-    _, _, centre = flip_figures(found, run["tap"], run["period"])
-    half_width = period / 12 + run["tap"] / 2
-    ages = centre + np.linspace(-half_width, half_width, 8) / run["tap"]
+    # Spread the next 8 phases inside the bracket, at least a tap either side of its centre
+    _, width, centre = flip_figures(found, run["tap"], run["period"])
+    ages = centre + max(width, 2.0) * np.linspace(-0.5, 0.5, 10)[1:-1]
     close, close_run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw,
                                  phase_for_age(found, ages, run["tap"], run["period"]), run["tap"],
                                  f"skew{fcw}_close")

@@ -238,6 +238,16 @@ def test_read_table_refuses_missing_or_garbled(tmp_path):
         retimer_sweep.read_table(path, ["FREF_T"])
 
 
+def test_read_table_drops_repeated_times_only(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(fref_t)\n0 0.1\n1e-9 0.2\n1e-9 0.3\n2e-9 0.4\n")
+    data = retimer_sweep.read_table(path, ["FREF_T"])
+    assert list(data["fref_t"]) == [0.1, 0.3, 0.4]
+    path.write_text("time v(fref_t)\n0 0.1\n1e-9 0.2\n0.5e-9 0.3\n")
+    with pytest.raises(ValueError, match="backwards"):
+        retimer_sweep.read_table(path, ["FREF_T"])
+
+
 def test_short_sweep_data_fails(tmp_path):
     path = tmp_path / "run.txt"
     names = retimer_sweep.EDGE_NAMES + retimer_sweep.TDC_NAMES + retimer_sweep.COUNT_NAMES
@@ -261,9 +271,12 @@ def test_run_that_stops_early_fails(tmp_path, monkeypatch):
         return Finished()
 
     monkeypatch.setattr(retimer_sweep.subprocess, "run", fake_run)
+    monkeypatch.setattr(retimer_sweep, "LARGEST_STEP", [retimer_sweep.MAX_STEP_S])
     deck = tmp_path / "deck.sp"
     with pytest.raises(RuntimeError, match="stopped"):
         retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step: f"* step {step}\n")
+    assert deck.read_text() == f"* step {retimer_sweep.MAX_STEP_S / 2}\n"
+    assert (tmp_path / "deck_first.log").exists()
     assert retimer_sweep.ngspice(deck, tmp_path, 1.2e-9) == 0
 
 
