@@ -439,25 +439,30 @@ class Timing:
         return [self.edge(cycle) for cycle in range(len(self.base))]
 
 
-def run_deck(corner, name, build, stop):
-    """Run a deck made by build(max_step); once more at a shorter step if the solver stalls."""
-    for max_step in (MAX_STEP, 0.9 * MAX_STEP):
+def run_deck(corner, name, build, stop, first=0):
+    """Run a deck made by build(max_step, shunt), moving down the solver settings while it stalls.
+
+    Returns the time points and the index of the settings that completed the run.
+    """
+    for index in range(first, len(SOLVER_SETTINGS)):
+        max_step, shunt = SOLVER_SETTINGS[index]
         deck_path = corner.folder / f"{name}.sp"
-        deck_path.write_text(build(max_step))
+        deck_path.write_text(build(max_step, shunt))
         try:
             spice_log = ngspice(deck_path, corner.folder, stop)
             break
         except RuntimeError as error:
             text = deck_path.with_suffix(".log").read_text(errors="replace")
             stall = re.search(r"Timestep too small; time = (\S+)", text)
-            if stall is None or max_step != MAX_STEP:
+            if stall is None or index == len(SOLVER_SETTINGS) - 1:
                 raise
-            log(f"{name}: the solver stalled at {float(stall.group(1).rstrip(',')) * 1e9:.3f} ns; "
-                f"run again with a {0.9 * max_step * 1e12:.2f} ps step ({error})")
+            following = SOLVER_SETTINGS[index + 1]
+            log(f"{name}: the solver stalled at {float(stall.group(1).rstrip(',')) * 1e9:.3f} ns; run again "
+                f"with a {following[0] * 1e12:.2f} ps step and {following[1]:.0e} Ohm shunts ({error})")
     points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", spice_log)
     if not points:
         raise RuntimeError(f"{name}: no time point count in the log")
-    return int(points[-1])
+    return int(points[-1]), index
 
 
 def start_run(corner, cells_path, preset, offset):
@@ -465,19 +470,21 @@ def start_run(corner, cells_path, preset, offset):
     enable = START_PARKED_EDGES
     timing = Timing(0, enable + 4)
     first = enable + 1
-    stop = stop_time(timing.edge(first + 1) + 0.35e-9)
+    # Run on past the second sample's instant by more than a period at the slowest corner
+    stop = stop_time(timing.edge(first + 1) + 0.6e-9)
     (corner.folder / "start_wake.txt").write_text(
         loop_deck.wake_script((timing.edge(enable - 1) + timing.edge(enable)) / 2, stop))
     fref = loop_deck.fref_pwl(timing.edges(), stop, corner.vdd)
     data = "start_wave.txt"
-    def build(max_step):
+    def build(max_step, shunt):
         return loop_deck.deck("Start of the DCO at the preset codes",
                               [corner.header, cells_path, ROOT / "analog" / "pll_analog.sp"],
                               corner.vdd, fref, stop, ["v(xpll.DCO_T)", "v(xpll.FREF_T)"], data,
-                              static=(preset["band"], preset["word"], "start_wake.txt"), max_step=max_step)
+                              static=(preset["band"], preset["word"], "start_wake.txt"),
+                              max_step=max_step, shunt=shunt)
 
     log(f"start run: {stop * 1e9:.1f} ns, DCO enabled at edge {enable}")
-    points = run_deck(corner, "start", build, stop)
+    points, settings = run_deck(corner, "start", build, stop)
     wave = waveform.read_wrdata(corner.folder / data, ["dco_t", "fref_t"])
     level = corner.vdd / 2
     dco = waveform.crossings(wave["time"], wave["dco_t"], level, True)
@@ -488,10 +495,12 @@ def start_run(corner, cells_path, preset, offset):
         advance = loop_measure.phase_advance_ui(dco, instants[0] + offset, instants[1] + offset)
     except ValueError as error:
         raise RuntimeError(f"start run: {error}") from error
-    return age, FCW - advance, points
+    return age, FCW - advance, points, settings
 
 
 MAX_STEP = 1 / F_TARGET / 50
+# Largest step and shunt resistance, tried in this order while the solver stalls
+SOLVER_SETTINGS = [(MAX_STEP, 1e9), (0.9 * MAX_STEP, 1e9), (0.9 * MAX_STEP, 1e8)]
 
 
 def window_distance_taps(age, preset):
@@ -537,7 +546,7 @@ class LoopRun:
         self.first_sample = self.enable_edge + 1
         self.last_sample = self.first_sample + samples - 1
 
-    def run(self):
+    def run(self, settings=0):
         folder = self.corner.folder
         stop = stop_time(self.timing.edge(self.last_sample + 1) + 0.3e-9)
         trace = "loop_trace.txt"
@@ -550,16 +559,16 @@ class LoopRun:
         fref = loop_deck.fref_pwl(self.timing.edges(), stop, self.corner.vdd)
         data = "loop_wave.txt"
         probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)"]
-        def build(max_step):
+        def build(max_step, shunt):
             return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
                                                   ROOT / "analog" / "pll_analog.sp"],
                                   self.corner.vdd, fref, stop, probes, data,
-                                  logic=(self.library, registers), max_step=max_step)
+                                  logic=(self.library, registers), max_step=max_step, shunt=shunt)
 
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
-        points = run_deck(self.corner, "loop", build, stop)
+        points, _ = run_deck(self.corner, "loop", build, stop, first=settings)
         rows = read_trace(folder / trace)
         wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd"])
         return rows, wave, points, stop
@@ -703,7 +712,7 @@ def main():
     library = build_logic(corner.folder)
 
     # Wake the DCO at the preset codes alone, for its start phase and drift
-    age, drift, start_points = start_run(corner, cells_path, preset, offset)
+    age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -723,7 +732,8 @@ def main():
         loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
     log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    rows, wave, points, _ = loop.run()
+    # Start the loop run at the solver settings that completed the start run
+    rows, wave, points, _ = loop.run(settings)
     check_wake(loop, rows)
     report(corner, loop, rows, wave, preset, step, offset)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
