@@ -141,10 +141,13 @@ Stop time rounded by the deck
   With stop times that follow the band, a scan run at tt failed the check that it had reached its stop time, because the deck wrote the stop time with five digits and the check compared the echo with the unrounded figure. Every deck of the bench now takes its stop time already rounded to the five digits that ngspice echoes.
 
 Solver stall at reference edges at the fast corner
-  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, about 100 ps after a reference edge began, and a tt run stopped at 13.11 ns on node FREF_IN. The same deck run to 8 ns passed, so the stall depends on the step sequence. FREF_IN was a node of the 50 Ohm source resistor and the buffer's input gate only. Breakpoints every 20 ps around each edge did not help (stall at 7.11 ns). The source now carries the 2 fF capacitor that the reference buffer's own bench uses, and a run that stalls is repeated once at 0.9 times the largest step, with a line in the log.
+  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, about 100 ps after a reference edge began, and a tt run stopped at 13.11 ns on node FREF_IN. The same deck run to 8 ns passed, so the stall depends on the step sequence. FREF_IN was a node of the 50 Ohm source resistor and the buffer's input gate only. Breakpoints every 20 ps around each edge did not help (stall at 7.11 ns). The source now carries the 2 fF capacitor that the reference buffer's own bench uses. That alone did not stop the stalls (tt at 1.113 ns, ff at 3.113 ns, both about 110 ps after a source edge began, with the DCO parked). A run that stalls is now repeated at 0.9 times the largest step (4.0 ps, the step of the first transistor loop at tt), and then with 100 MOhm shunts, and the loop run starts at the settings that completed the start run. The log names every repeat. At ff the start run stalled at 4.0 ps as well (11.11 ns), so the fast corner needs the third setting.
 
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
+
+Start run too short at the slow corner
+  At ss the start run ended 0.35 ns after the second sample's reference edge. FREF_T follows that edge by about 100 ps at ss, the TDC observes DCO_T 31 ps later still, and the next DCO edge can come a period (222 ps) after that, so the run stopped before the edge that closes the drift measurement ("the DCO edges do not bracket the interval"). The start run now runs on 0.6 ns past that edge.
 
 Register writes at three cycles each
   The write toggle passes a two-flop synchroniser, so every access is held for three FREF_L cycles, and the nine writes of the bench took 27 cycles, more than the 24 cycles of the loop itself. While the DCO is parked the bench runs the reference at 1 GHz, and it returns to 250 MHz two edges before DCO_EN rises, so the DCO starts and the loop runs on the true reference. The parked cycles still cost time points, because the largest step holds through them.
