@@ -35,7 +35,7 @@ The fine word has ``FINE_BITS`` bits (parameter of ``pll_ctrl``, 6 by default), 
 Synchronisers
 -------------
 
-SLEEP and REG_TOGGLE each pass two flops on FREF_L before any other flop sees them. Both flops of the SLEEP synchroniser reset to 1, so the DCO starts parked. The synchronised SLEEP (``asleep``) is the only form of SLEEP that the sequencer reads, and DCO_EN is a flop loaded with its inverse. DCO_EN therefore changes on the third edge after SLEEP changes, and the sequencer changes state on that same edge.
+SLEEP and REG_TOGGLE each pass two flops on FREF_L before any other flop sees them. Both flops of the SLEEP synchroniser reset to 1, so the DCO starts parked. The synchronised SLEEP (``asleep``) is the only form of SLEEP that the sequencer reads, and DCO_EN is a flop loaded with its inverse. DCO_EN therefore changes on the third edge after SLEEP changes, and the sequencer changes state on that same edge. The logic tests (``tb/run_tests.sh``) check in Yosys that SLEEP and REG_TOGGLE each reach one flop only.
 
 The toggle's synchronised copy is compared with a third flop. On the edge at which they differ (the third edge after the toggle) the controller samples REG_WRITE, REG_ADDR and REG_WDATA straight from the pins, which the tile holds steady, and no multi-bit input passes a synchroniser of its own. A write takes effect on that edge. REG_RDATA is a register loaded on every edge with the register at the captured address, and on the capture edge with the register at the new address.
 
@@ -124,18 +124,18 @@ No code moves in PARKED, and FAIL holds every code until SLEEP or a new FCW. Wit
 Counts
 ------
 
-Band search, coverage, gain calibration and the wake count all measure the phase that the DCO gains at fixed codes from phi_E, without a divider. A count of N cycles runs on the edges of its own state, numbered from 0 at the first edge after the one that sent its codes:
+Band search, coverage, gain calibration and the wake count all measure the phase that the DCO gains at fixed codes from phi_E, without a divider. They use phi_measured, never the prediction, because a prediction right after a re-zero or a code change carries the wrong slope. A count of N cycles runs on the edges of its own state, numbered from 0 at the first edge after the one that sent its codes:
 
 - edge 0 settles (its sample was taken before the new codes took effect);
-- edge 1 stores phi_start = phi_E;
-- edge N + 1 ends the count with delta = phi_E - phi_start, and sends the next codes.
+- edges 1 to 4 store four start phases and whether each sample lay in the window;
+- edge N + j (j = 1 to 4) ends the count with delta = phi_measured - (start phase of edge j) at the first j for which neither sample lies in the window, because a sample inside the count flip may carry a wrong edge count, and edge N + 4 ends it wherever its samples lie.
 
-A count of N cycles therefore takes N + 2 edges. The phase gained is N FCW - delta, so the DCO is faster than the target when delta < 0 and slower when delta > 0. phi_E here is the value after replacement, which is exact at constant frequency.
+The edge that ends a count sends the next codes, so a count of N cycles takes N + 2 to N + 5 edges. The phase gained is N FCW - delta, so the DCO is faster than the target when delta < 0 and slower when delta > 0. Wrong edge counts inside a count cancel through the unwrap.
 
 Band search
 -----------
 
-FINE is held at 2^(FINE_BITS-1) while the band search runs, and BAND starts at 64. Seven counts of 8 cycles decide bits 6 down to 0: a trial band whose count gives delta < 0 loses its trial bit, and any other keeps it. The next trial is the result with the next lower bit set. The search takes 70 edges.
+FINE is held at 2^(FINE_BITS-1) while the band search runs, and BAND starts at 64. Seven counts of 8 cycles decide bits 6 down to 0: a trial band whose count gives delta < 0 loses its trial bit, and any other keeps it. The next trial is the result with the next lower bit set. The search takes 70 to 91 edges.
 
 The chosen band is then counted at FINE 0 and at FINE_MAX (COVER). The target is covered when the count at FINE 0 gives delta >= 0 and the count at FINE_MAX gives delta <= 0. If it is not, the neighbour toward the target (one band up when the count at FINE_MAX was too slow, one band down when the count at FINE 0 was too fast) is counted the same way and chosen when it covers. The calibration fails (CAL_FAIL, state FAIL) when the neighbour does not cover either, when there is no neighbour (band 0 or 127), or when the two counts contradict each other. The DCO then holds the last code counted.
 
@@ -144,11 +144,11 @@ Note that the counter has 5 bits, so every band that the search visits must run 
 TDC normalisation
 -----------------
 
-tdc_norm forms T_D = 2 \|dT_R - dT_F\| in taps on every processed sample outside TRACK with both edges present, and sums eight such samples into a window sum S (a missing edge skips the sample). TRACK is left out, and clears the window, because the phase rests there, so T_D repeats one quantised value and the sign test would pull alpha_N by up to half a tap of the half period. The sample taken just after BAND changes, or after FINE changes in SEARCH, COVER or GAIN, is skipped and restarts the window, so a window never mixes two codes. At the right alpha_N, alpha_N x S = 8 UI, which is 2^18 in Q.15.
+tdc_norm forms T_D = 2 \|dT_R - dT_F\| in taps on every processed sample outside TRACK with both edges present, and sums eight such samples into a window sum S (a missing edge skips the sample). TRACK is left out, and clears the window, because the phase rests there, so T_D repeats one quantised value and the sign test would pull alpha_N by up to half a tap of the half period. The sample taken just after BAND moves by more than 4 LSB is skipped and restarts the window, so a window never mixes bands far apart. Smaller moves and FINE changes keep the window, because at the slow end of the range (a 333 ps period against a 240 ps TDC span at 5 ps taps) both edges are seen in only a fifth of the cycles, and a window must gather its samples over several counts. At the right alpha_N, alpha_N x S = 8 UI, which is 2^18 in Q.15.
 
 The search runs in two parts:
 
-- successive approximation: from bit 11 down to bit 0, two bits an edge (bit b, then bit b - 1 on the product that bit b left), bit b is kept when (value so far + 2^b) x S <= 2^18. The result is the largest alpha_N with alpha_N x S <= 2^18 and is written to alpha_N on the sixth edge. A cold calibration arms it. Every window completed in SEARCH (not COVER) starts it again with the new S. Such a window ends on the edge before the count ends, so the search ends on the fourth edge of the next count and alpha_N follows the band that the search visits, which the edge rule needs. The last window of the band search sets alpha_N during COVER. An armed search that saw no window in SEARCH starts on the first window after it.
+- successive approximation: from bit 11 down to bit 0, two bits an edge (bit b, then bit b - 1 on the product that bit b left), bit b is kept when (value so far + 2^b) x S <= 2^18. The result is the largest alpha_N with alpha_N x S <= 2^18 and is written to alpha_N on the sixth edge. A cold calibration arms it. Every window completed in SEARCH (not COVER) starts it again with the new S, so alpha_N follows the bands that the search visits, which the edge rule needs. Where both edges are seen on every sample, a window ends on the edge before each count ends and the search ends on the fourth edge of the next count. The last window of the band search sets alpha_N during COVER. An armed search that saw no window in SEARCH starts on the first window after it.
 - sign-LMS: on every later window, alpha_N falls by the step when alpha_N x S > 2^18 and rises by it when alpha_N x S < 2^18, within 1 to 4095. The step is 4 LSB until the sign differs from that of the last window that moved alpha_N, and 1 LSB from then on. alpha_N counts as settled from that reversal.
 
 Each sample of T_D is quantised to two taps, so the result of one window scatters by about 1 % rms (a calculation for 8 ps taps at 4.5 GHz), and the sign-LMS that follows narrows it. A value written to ALPHA_N stops both parts until the next cold calibration, so a preset alpha_N stays as written. After reset neither part runs until a cold calibration. A table load sets alpha_N, marks it settled and runs sign-LMS at 1 LSB.
@@ -218,7 +218,7 @@ While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth samp
 Wake count and hop
 ------------------
 
-COUNT is a count of 8 cycles at the frozen codes (10 edges), which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). HOP then moves BAND by one on each edge while err > BAND_STEP >> 1 (BAND down, err -= BAND_STEP) or err < -(BAND_STEP >> 1) (BAND up, err += BAND_STEP), and not beyond band 0 or 127. On the first edge at which neither holds, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
+COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). HOP then moves BAND by one on each edge while err > BAND_STEP >> 1 (BAND down, err -= BAND_STEP) or err < -(BAND_STEP >> 1) (BAND up, err += BAND_STEP), and not beyond band 0 or 127. On the first edge at which neither holds, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
 
 Calibration table
 -----------------

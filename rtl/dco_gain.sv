@@ -11,7 +11,8 @@ module dco_gain #(
     input  logic                      step,
     input  logic                      alpha_settled,
     input  logic [6:0]                band_chosen,
-    input  logic signed [31:0]        phi_e,
+    input  logic signed [31:0]        phi,
+    input  logic                      in_window,
     output logic [6:0]                band_next,
     output logic [FINE_BITS-1:0]      fine_next,
     output logic                      done,
@@ -33,9 +34,6 @@ module dco_gain #(
     // G x (phase gained at B less at A, Q16.16 over 16 cycles) = 2^(FINE_BITS + 25)
     localparam logic [39:0] G_TARGET = 40'd1 << (FINE_BITS + 25);
 
-    // A count settles one edge after its code leaves, takes its start phase on the
-    // next edge and its end phase sixteen edges later.
-    localparam logic [4:0] COUNT_END = 5'd17;
     localparam logic [5:0] WAIT_LIMIT = 6'd63;
 
     logic                 active;
@@ -45,23 +43,36 @@ module dco_gain #(
     logic [6:0]           band;
     logic [FINE_BITS-1:0] fine;
     logic                 failed;
-    logic signed [31:0]   phi_start;
     logic signed [31:0]   delta_a;
 
     logic                 active_next;
     logic [1:0]           stage_next;
     logic [5:0]           cycle_next;
 
-    // Phase change over the count, negative for a DCO faster than 16 FCW
+    // Count each code for sixteen cycles. The phase change is negative for a DCO
+    // faster than 16 FCW.
+    logic               count_start;
+    logic               count_end;
     logic signed [31:0] delta;
     logic signed [31:0] gain_span;
     logic signed [33:0] step_span;
-    logic               count_end;
 
-    assign delta     = phi_e - phi_start;
+    assign count_start = active && step && ((stage == WAIT && stage_next == COUNT_A)
+                                            || (count_end && active_next));
+
+    phase_count #(.CYCLES(16)) u_count (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (count_start),
+        .step      (step),
+        .phi       (phi),
+        .in_window (in_window),
+        .done      (count_end),
+        .delta     (delta)
+    );
+
     assign gain_span = delta_a - delta;
     assign step_span = (chosen == 7'd127) ? 34'(delta) - 34'(delta_a) : 34'(delta_a) - 34'(delta);
-    assign count_end = stage != WAIT && cycle == 6'(COUNT_END);
 
     always_comb begin
         active_next = active;
@@ -78,41 +89,36 @@ module dco_gain #(
             cycle_next  = '0;
             band_next   = band_chosen;
             fine_next   = FINE_A;
-            fail   = 1'b0;
-        end else if (active && step) begin
+            fail        = 1'b0;
+        end else if (active && step && stage == WAIT) begin
+            // Wait for alpha_N, which sets the fraction of every phase below
             cycle_next = cycle + 6'd1;
-            if (stage == WAIT) begin
-                // Wait for alpha_N, which sets the fraction of every phase below
-                if (alpha_settled || cycle == WAIT_LIMIT) begin
-                    stage_next = COUNT_A;
-                    cycle_next = '0;
+            if (alpha_settled || cycle == WAIT_LIMIT)
+                stage_next = COUNT_A;
+        end else if (active && count_end) begin
+            case (stage)
+                COUNT_A: begin
+                    stage_next = COUNT_B;
+                    fine_next  = FINE_B;
                 end
-            end else if (count_end) begin
-                cycle_next = '0;
-                case (stage)
-                    COUNT_A: begin
-                        stage_next = COUNT_B;
-                        fine_next  = FINE_B;
-                    end
-                    COUNT_B: begin
-                        if (gain_span <= 0) begin
-                            active_next = 1'b0;
-                            fail   = 1'b1;
-                            done        = 1'b1;
-                        end else begin
-                            stage_next = COUNT_C;
-                            fine_next  = FINE_A;
-                            band_next  = (chosen == 7'd127) ? chosen - 7'd1 : chosen + 7'd1;
-                        end
-                    end
-                    default: begin
+                COUNT_B: begin
+                    if (gain_span <= 0) begin
                         active_next = 1'b0;
-                        fail   = step_span <= 0;
+                        fail        = 1'b1;
                         done        = 1'b1;
-                        band_next   = chosen;
+                    end else begin
+                        stage_next = COUNT_C;
+                        fine_next  = FINE_A;
+                        band_next  = (chosen == 7'd127) ? chosen - 7'd1 : chosen + 7'd1;
                     end
-                endcase
-            end
+                end
+                default: begin
+                    active_next = 1'b0;
+                    fail        = step_span <= 0;
+                    done        = 1'b1;
+                    band_next   = chosen;
+                end
+            endcase
         end
     end
 
@@ -149,7 +155,6 @@ module dco_gain #(
             band        <= 7'd64;
             fine        <= FINE_A;
             failed      <= 1'b0;
-            phi_start   <= '0;
             delta_a     <= '0;
             g           <= 16'd8000;
             integral    <= '0;
@@ -167,10 +172,7 @@ module dco_gain #(
             fine   <= fine_next;
             failed <= fail;
 
-            if (active && step && stage != WAIT && cycle == 6'd1)
-                phi_start <= phi_e;
-
-            if (active && step && count_end) begin
+            if (active && count_end) begin
                 case (stage)
                     COUNT_A: delta_a <= delta;
                     COUNT_B: begin

@@ -37,9 +37,7 @@ module pll_ctrl #(
     localparam logic [3:0] FAIL   = 4'd8;
     localparam logic [3:0] HOP    = 4'd9;
 
-    /* verilator lint_off UNUSEDSIGNAL */
     logic signed [31:0]   phi_measured;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     logic                 cal_clear;
     logic                 fcw_changed;
@@ -292,7 +290,8 @@ module pll_ctrl #(
         .rst_n     (rst_n),
         .start     (search_start),
         .step      (pd_step && state == SEARCH),
-        .phi_e     (phi_e),
+        .phi       (phi_measured),
+        .in_window (in_window),
         .band_next (search_band),
         .fine_next (search_fine),
         .covering  (covering),
@@ -307,7 +306,8 @@ module pll_ctrl #(
         .step          (pd_step && state == GAIN),
         .alpha_settled (alpha_settled),
         .band_chosen   (band_word),
-        .phi_e         (phi_e),
+        .phi           (phi_measured),
+        .in_window     (in_window),
         .band_next     (gain_band),
         .fine_next     (gain_fine),
         .done          (gain_done),
@@ -380,21 +380,29 @@ module pll_ctrl #(
     assign rezero_now    = state == REZERO && (!in_window || rezero_wait == 3'd7);
     assign running_state = state != PARKED && state != START;
 
+    // Decide the starts apart from the next state, so that no start depends on the
+    // filter output through the state logic
+    logic sequencer_free;
+    logic rezero_go;
+    logic track_next;
+
+    assign sequencer_free = !asleep && !(fcw_changed && running_state)
+                            && !(!loop_enable && running_state && state != FAIL);
+    assign rezero_go      = sequencer_free && rezero_now;
+    assign track_next     = goal_track || cal_bypass;
+    assign filter_start   = rezero_go && track_next;
+    assign search_start   = rezero_go && !track_next && !load_valid;
+    assign count_start    = (rezero_go && !track_next && load_valid) || (sequencer_free && state == TRACK && lose);
+    assign gain_start     = sequencer_free && state == SEARCH && search_done && !search_fail;
+    assign gain_apply     = sequencer_free && state == GAIN && gain_done && !gain_fail;
+
     always_comb begin
-        state_next   = state;
-        goal_next    = goal_track;
-        search_start = 1'b0;
-        gain_start   = 1'b0;
-        gain_apply   = 1'b0;
-        count_start  = 1'b0;
-        filter_start = 1'b0;
+        state_next = state;
+        goal_next  = goal_track;
 
         if (asleep)
             state_next = PARKED;
-        else if (fcw_changed && running_state) begin
-            state_next = REZERO;
-            goal_next  = 1'b0;
-        end else if (!loop_enable && running_state && state != FAIL) begin
+        else if (!sequencer_free) begin
             state_next = REZERO;
             goal_next  = 1'b0;
         end else begin
@@ -405,30 +413,18 @@ module pll_ctrl #(
                     goal_next  = 1'b0;
                 end
                 REZERO: begin
-                    if (rezero_now) begin
-                        if (goal_track || cal_bypass) begin
-                            state_next   = TRACK;
-                            filter_start = 1'b1;
-                        end else if (load_valid) begin
-                            state_next  = COUNT;
-                            count_start = 1'b1;
-                        end else begin
-                            state_next   = SEARCH;
-                            search_start = 1'b1;
-                        end
-                    end
+                    if (filter_start)
+                        state_next = TRACK;
+                    else if (count_start)
+                        state_next = COUNT;
+                    else if (search_start)
+                        state_next = SEARCH;
                 end
-                SEARCH: begin
-                    if (search_done) begin
-                        state_next = search_fail ? FAIL : GAIN;
-                        gain_start = !search_fail;
-                    end
-                end
+                SEARCH: if (search_done) state_next = search_fail ? FAIL : GAIN;
                 GAIN: begin
                     if (gain_done) begin
                         state_next = gain_fail ? FAIL : REZERO;
                         goal_next  = 1'b1;
-                        gain_apply = !gain_fail;
                     end
                 end
                 COUNT: if (counted) state_next = HOP;
@@ -438,12 +434,7 @@ module pll_ctrl #(
                         goal_next  = 1'b1;
                     end
                 end
-                TRACK: begin
-                    if (lose) begin
-                        state_next  = COUNT;
-                        count_start = 1'b1;
-                    end
-                end
+                TRACK: if (count_start) state_next = COUNT;
                 default: ;
             endcase
         end
@@ -547,7 +538,8 @@ module pll_ctrl #(
         .asleep      (asleep),
         .count_start (count_start),
         .step        (pd_step && state == COUNT),
-        .phi_e       (phi_e),
+        .phi         (phi_measured),
+        .in_window   (in_window),
         .band        (band_word),
         .band_step   (band_step),
         .counted     (counted),
@@ -596,13 +588,11 @@ module pll_ctrl #(
     end
 
     // Select the codes
-    logic calibrating;
     logic search_codes;
     logic gain_codes;
 
     assign search_codes = search_start || (state == SEARCH && !gain_start);
     assign gain_codes   = gain_start || state == GAIN;
-    assign calibrating  = search_codes || gain_codes;
 
     always_comb begin
         if (write_band)
@@ -636,6 +626,13 @@ module pll_ctrl #(
             fine_next = fine_word;
     end
 
+    // Restart the T_D window after a band move of more than four LSB. Smaller moves
+    // keep it, because at the slow end the TDC sees both edges in only part of the
+    // cycles and a window must gather its samples over several counts.
+    logic [6:0] band_move;
+
+    assign band_move = (band_next > band_word) ? band_next - band_word : band_word - band_next;
+
     // A new integral or G while the loop is idle reloads FINE from G * I one edge
     // later, so the DCO wakes at the preset frequency.
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -644,7 +641,7 @@ module pll_ctrl #(
             norm_restart   <= 1'b0;
         end else begin
             preset_pending <= write_i_lo || write_i_hi || write_g || integral_load || (state == HOP && hop_done);
-            norm_restart   <= band_next != band_word || (calibrating && fine_next != fine_word);
+            norm_restart   <= band_move > 7'd4;
         end
     end
 

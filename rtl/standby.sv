@@ -10,7 +10,8 @@ module standby (
 
     input  logic               count_start,
     input  logic               step,
-    input  logic signed [31:0] phi_e,
+    input  logic signed [31:0] phi,
+    input  logic               in_window,
     input  logic [6:0]         band,
     input  logic [15:0]        band_step,
     output logic               counted,
@@ -33,18 +34,25 @@ module standby (
         end
     end
 
-    // Count eight cycles at the frozen codes after one settling edge
-    localparam logic [3:0] COUNT_END = 4'd9;
-
+    // Count eight cycles at the frozen codes
     logic               counting;
     logic               hopping;
-    logic [3:0]         cycle;
-    logic signed [31:0] phi_start;
+    logic               count_done;
     logic signed [31:0] delta;
     logic signed [31:0] error_measured;
 
-    assign counted        = counting && step && cycle == COUNT_END;
-    assign delta          = phi_e - phi_start;
+    phase_count #(.CYCLES(8)) u_count (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (count_start),
+        .step      (step),
+        .phi       (phi),
+        .in_window (in_window),
+        .done      (count_done),
+        .delta     (delta)
+    );
+
+    assign counted        = counting && count_done;
     assign error_measured = (-delta + 32'sd4) >>> 3;
 
     // Move BAND one step an edge while the error exceeds half a band step
@@ -61,8 +69,6 @@ module standby (
         if (!rst_n) begin
             counting   <= 1'b0;
             hopping    <= 1'b0;
-            cycle      <= '0;
-            phi_start  <= '0;
             error_rest <= '0;
         end else if (asleep) begin
             counting <= 1'b0;
@@ -70,15 +76,10 @@ module standby (
         end else if (count_start) begin
             counting <= 1'b1;
             hopping  <= 1'b0;
-            cycle    <= '0;
         end else if (counted) begin
             counting   <= 1'b0;
             hopping    <= 1'b1;
             error_rest <= error_measured;
-        end else if (counting && step) begin
-            cycle <= cycle + 4'd1;
-            if (cycle == 4'd1)
-                phi_start <= phi_e;
         end else if (hop_down)
             error_rest <= error_rest - full_step;
         else if (hop_up)

@@ -68,7 +68,7 @@ run_test() {
     fi
 }
 
-for test in reg_test decode_test loop_test gear_test standby_test cal_test; do
+for test in reg_test decode_test loop_test gear_test standby_test cal_test sweep_test; do
     run_test "$test" "$test"
     pass_or_fail "$test" $status
 done
@@ -90,6 +90,15 @@ if [ $status -eq 0 ]; then
     status=${PIPESTATUS[0]}
 fi
 pass_or_fail "reset_test" $status
+
+# Check that SLEEP and REG_TOGGLE each reach one flop only, the first of their
+# synchronisers, and that no combinational loop is left after flattening
+step "synchronisers and loops"
+yosys -q -p 'read_slang rtl/*.sv; hierarchy -top pll_ctrl; proc; opt_clean; flatten; opt_clean;
+    select -assert-count 1 w:sleep %co1 c:* %i; select -assert-count 1 w:sleep %co1 t:$adff t:$aldff %u %i;
+    select -assert-count 1 w:reg_toggle %co1 c:* %i; select -assert-count 1 w:reg_toggle %co1 t:$adff t:$aldff %u %i;
+    check -assert' > "$build/structure.log" 2>&1
+pass_or_fail "synchronisers and loops" $?
 
 # Synthesise with Yosys and report the cell count
 step "yosys"
