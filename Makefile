@@ -5,8 +5,11 @@ B ?= dco
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
 SETUP = build/.setup
+SWEEP_RUNS = build/dco_sweep
+SWEEP_CORNERS = tt,ss,ff
+comma := ,
 
-.PHONY: setup tables bench loop test signoff plots model cocotb wireload datasheet flow logic clean
+.PHONY: setup tables bench loop test signoff plots dco_sweep model cocotb wireload datasheet flow logic clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -31,8 +34,14 @@ test: $(SETUP)
 signoff: $(SETUP)
 	signoff run $(CONFIG)
 
+dco_sweep: $(SETUP)
+	signoff sim $(CONFIG) dco -j 2 --corner $(SWEEP_CORNERS) --at full_sweep=1 --out $(SWEEP_RUNS)
+	$(PYTHON) benches/plot_dco.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(SWEEP_RUNS)/spec/dco/$(corner)_*) \
+	  --output doc/plots/dco_tuning_tt.png --record doc/dco_sweep.rst
+
 plots: $(SETUP)
-	$(PYTHON) benches/plot_dco.py build/signoff/pll.sim.dco/spec/dco/tt_temp_0 --run "signoff sim dco, tt, 0.70 V, 0 C"
+	@set -- $(SWEEP_RUNS)/spec/dco/tt_*; test -d "$$1" || { echo "make plots: run make dco_sweep first" >&2; exit 1; }; \
+	  $(PYTHON) benches/plot_dco.py "$$1" --output doc/plots/dco_tuning_tt.png
 	@test -n "$(TAP_PS)" || { echo "make plots: give TAP_PS, the mean TDC tap that the loop run logs" >&2; exit 1; }
 	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt --label "signoff sim loop, tt, schematic" --tap-ps $(TAP_PS)
 

@@ -50,6 +50,30 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def crossings_cubic(t, v, level, rising=True):
+    """Crossing times as crossings() finds them, refined on the cubic through the two samples
+    either side of each, where the samples allow."""
+    t, v = _check(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for i in index:
+        linear = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+        if i < 1 or i + 2 >= t.size:
+            times.append(linear)
+            continue
+        span = t[i + 1] - t[i]
+        x = (t[i - 1:i + 3] - t[i]) / span
+        coefficients = np.polyfit(x, v[i - 1:i + 3] - level, 3)
+        roots = np.roots(coefficients)
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        times.append(t[i] + inside[0] * span if len(inside) == 1 else linear)
+    return np.array(times)
+
+
 def frequency(t, v, level, skip=1, t_start=None):
     """Mean frequency from rising crossings, dropping the first `skip` edges after t_start."""
     edges = crossings(t, v, level, rising=True)

@@ -229,6 +229,52 @@ Bench runs that stopped with "timestep too small"
   foot. The full sweep has since run at all six corner and temperature points
   without a stall.
 
+Bench time
+  The tuning bench took about 22 minutes for each corner and temperature,
+  because it timed all 128 bands at both fine limits and 64 fine codes in runs
+  of their own. It now times every code off and every code on, walks the bands
+  from the first wholly above 4.5 GHz to the first wholly below 3.0 GHz (each
+  band in one run, with the fine bank switched in halfway), runs the fine codes
+  as one staircase at the band nearest 4.5 GHz after a 20 ns park, and times the
+  duty cycle at the FCW 18 and FCW 12 bands into the cells themselves.
+  ``make dco_sweep`` runs every band.
+
+Comparisons in a let line
+  In ngspice control, ``let short = count < cycles + 1`` reads ``<`` as an input
+  redirection, so the line failed and ``short`` kept its old value of 0. No run
+  of the first reworked bench was ever retried, and the run at every code on
+  timed one period instead of two. Comparisons in ``let`` lines are written with
+  ``lt``, ``gt``, ``le`` and ``ge``.
+
+Fine steps from a staircase run
+  With the time step fixed for a whole staircase, the steps of the 13 equal
+  units on ring1, timed on linear crossings of ring3 at a 3.6 ps step,
+  scattered from 1.8 to 2.7 MHz at tt, because the edges drift across the time
+  grid from code to code. The post script times the saved ring node on cubic
+  crossings, which brings the same units to 2.04 to 2.20 MHz. The deck's own
+  linear figures are kept as a cross-check within 0.5 %.
+
+Runs that stopped at tt and 0 C
+  With the output buffer cell and its 60 fF spine on DCO_O, and then with one
+  gate of each cell on the four outputs, band runs and the fine staircase at
+  tt and 0 C stopped with "timestep too small" at dco_en, some within 100 ps of
+  the enable edge and others several ns into a run. A repeat with a shorter
+  step passed, but signoff voids a run on any such error. The frequency runs
+  went back to the stand-in loads with which the first bench had swept every
+  band at six points without a stall, and the cells load the DCO only in the
+  two duty cycle runs.
+
+Speed-up after a start at 100 C
+  This is a property of the DCO rather than a failed row. At tt and 100 C the
+  ring runs 0.15 % slow in its first periods after a start and settles over
+  about 7 ns (dco bench, schematic). In a
+  staircase of four runs of 16 codes, the first eight steps of each run read
+  1.0 to 1.5 MHz against 2.1 to 2.2 MHz settled, and the step across each
+  restart read 8.9 to 9.2 MHz. No such drift showed at 25 C. The staircase now
+  starts 10 ns after the enable edge, and the post script prints the drift of
+  the first periods. A wake at 100 C therefore starts about 7 MHz slow at
+  4.5 GHz, which the 8 counted cycles of a wake partly see.
+
 Loop model
 ----------
 

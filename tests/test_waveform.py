@@ -55,3 +55,22 @@ def test_read_wrdata(tmp_path):
         waveform.read_wrdata(tmp_path / "bad.txt", ["a"])
     with pytest.raises(ValueError):
         waveform.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_cubic_crossings_beat_linear_on_coarse_samples():
+    print("a 4.5 GHz sine sampled every 4 ps, crossings every period from 0")
+    t = np.arange(0.0, 1.9e-9, 4e-12)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 4.5e9 * t + 0.3)
+    exact = (np.arange(1, 9) - 0.3 / (2 * np.pi)) / 4.5e9
+    cubic = waveform.crossings_cubic(t, v, 0.45, rising=True)
+    linear = waveform.crossings(t, v, 0.45, rising=True)
+    shift = np.arcsin(0.1 / 0.35) / (2 * np.pi * 4.5e9)
+    assert cubic == pytest.approx(exact + shift, abs=20e-15)
+    assert np.max(np.abs(linear - exact - shift)) > 5 * np.max(np.abs(cubic - exact - shift))
+
+
+def test_cubic_crossings_direction():
+    t = np.linspace(0.0, 3.0, 31)
+    v = np.where(t < 1.5, t, 3.0 - t)
+    assert waveform.crossings_cubic(t, v, 0.55, rising=True) == pytest.approx([0.55])
+    assert waveform.crossings_cubic(t, v, 0.55, rising=False) == pytest.approx([2.45])
