@@ -144,38 +144,61 @@ class LoopFilter:
         return saturate(self.rounded(self.integral, g)[0], 0, self.fine_max)
 
 
+class PhaseCount:
+    """Phase gained over a count, from the first of four pairs of samples that lie outside the flip."""
+
+    PAIRS = 4
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+        self.active = False
+        self.cycle = 0
+        self.starts = [(0, False)] * self.PAIRS
+
+    def evaluate(self, step, phi, in_window):
+        """Whether the count ends at this sample, and the phase change over it."""
+        pair = self.cycle - (self.cycles + 1)
+        start_phi, start_in_window = self.starts[pair % self.PAIRS]
+        valid = self.cycles + 1 <= self.cycle <= self.cycles + self.PAIRS
+        done = (self.active and step and valid
+                and ((not in_window and not start_in_window) or pair == self.PAIRS - 1))
+        return done, wrap(phi - start_phi, 32)
+
+    def commit(self, start, step, phi, in_window, done):
+        if start:
+            self.active, self.cycle = True, 0
+        elif self.active and step:
+            if 1 <= self.cycle <= self.PAIRS:
+                self.starts[self.cycle - 1] = (phi, in_window)
+            self.cycle = (self.cycle + 1) % 64
+            if done:
+                self.active = False
+
+
 class BandSearch:
     """Binary search of BAND from bit 6 down, then the coverage count at both fine limits."""
 
     MID, LOW, HIGH = range(3)
-    END = p.SEARCH_COUNT + 1
 
     def __init__(self):
         self.active = False
         self.covering = False
-        self.cycle = 0
         self.bit = 0
         self.band = 64
         self.fine = self.MID
         self.low_ok = False
         self.neighbour = False
-        self.phi_start = 0
+        self.count = PhaseCount(p.SEARCH_COUNT)
 
-    def evaluate(self, step, phi):
-        """Codes and outcome of this edge, and the state they leave."""
-        state = dict(vars(self))
+    def evaluate(self, step, phi, in_window):
+        """Codes and outcome of this edge, the state they leave, and whether a new count starts."""
+        state = {key: value for key, value in vars(self).items() if key != "count"}
         done = fail = False
-        if not (self.active and step):
-            return state, done, fail
-        state["cycle"] = self.cycle + 1
-        if self.cycle == 1:
-            state["phi_start"] = phi
-        if self.cycle != self.END:
-            return state, done, fail
+        count_done, delta = self.count.evaluate(step, phi, in_window)
+        if not (self.active and count_done):
+            return state, done, fail, count_done, False
 
         # Compare the phase gained with 8 FCW, which is a fall of phi_E for a fast DCO
-        state["cycle"] = 0
-        delta = wrap(phi - self.phi_start, 32)
         too_fast, too_slow = delta < 0, delta > 0
         kept = self.band & ~(1 << self.bit) if too_fast else self.band
         if not self.covering:
@@ -194,30 +217,30 @@ class BandSearch:
             done = fail = True
         else:
             state.update(neighbour=True, band=self.band + 1 if self.low_ok else self.band - 1, fine=self.LOW)
-        return state, done, fail
+        return state, done, fail, count_done, state["active"]
 
     @staticmethod
     def started():
-        return dict(active=True, covering=False, cycle=0, bit=6, band=64, fine=BandSearch.MID)
+        return dict(active=True, covering=False, bit=6, band=64, fine=BandSearch.MID)
 
 
 class DcoGain:
     """Fine gain at two fine codes, the band step, G by successive approximation, and I."""
 
     WAIT, COUNT_A, COUNT_B, COUNT_C = range(4)
-    END = p.GAIN_COUNT + 1
+    OWN = ("fine_a", "fine_b", "g_target", "count")
 
     def __init__(self, fine_bits):
         self.fine_a = 1 << (fine_bits - 2)
         self.fine_b = 3 << (fine_bits - 2)
         self.g_target = 1 << (fine_bits + 25)
+        self.count = PhaseCount(p.GAIN_COUNT)
         self.active = False
         self.chosen = 64
         self.stage = self.WAIT
         self.cycle = 0
         self.band = 64
         self.fine = self.fine_a
-        self.phi_start = 0
         self.delta_a = 0
         self.g = p.RESET["g"]
         self.integral = 0
@@ -226,40 +249,38 @@ class DcoGain:
         self.sar_product = 0
         self.sar_span = 0
 
-    def evaluate(self, step, phi, alpha_settled):
-        state = {key: value for key, value in vars(self).items() if key not in ("fine_a", "fine_b", "g_target")}
+    def evaluate(self, step, phi, in_window, alpha_settled):
+        state = {key: value for key, value in vars(self).items() if key not in self.OWN}
         done = fail = False
         band_step = 0
-        if self.active and step:
+        count_end, delta = self.count.evaluate(step, phi, in_window)
+        count_start = False
+        if self.active and step and self.stage == self.WAIT:
+            # Wait for alpha_N, which sets the fraction of every phase below
             state["cycle"] = self.cycle + 1
-            counting = self.stage != self.WAIT
-            if counting and self.cycle == 1:
-                state["phi_start"] = phi
-            delta = wrap(phi - self.phi_start, 32)
-            if not counting:
-                # Wait for alpha_N, which sets the fraction of every phase below
-                if alpha_settled or self.cycle == p.GAIN_WAIT_LIMIT:
-                    state.update(stage=self.COUNT_A, cycle=0)
-            elif self.cycle == self.END:
-                state["cycle"] = 0
-                gain_span = wrap(self.delta_a - delta, 32)
-                step_span = delta - self.delta_a if self.chosen == p.BAND_MAX else self.delta_a - delta
-                if self.stage == self.COUNT_A:
-                    state.update(stage=self.COUNT_B, fine=self.fine_b, delta_a=delta)
-                elif self.stage == self.COUNT_B:
-                    if gain_span <= 0:
-                        state["active"] = False
-                        done = fail = True
-                    else:
-                        neighbour = self.chosen - 1 if self.chosen == p.BAND_MAX else self.chosen + 1
-                        state.update(stage=self.COUNT_C, fine=self.fine_a, band=neighbour, sar_busy=True,
-                                     sar_bit=15, sar_product=0, sar_span=gain_span, g=0,
-                                     integral=wrap((3 * self.delta_a - delta + 16) >> 5, 32))
+            if alpha_settled or self.cycle == p.GAIN_WAIT_LIMIT:
+                state["stage"] = self.COUNT_A
+                count_start = True
+        elif self.active and count_end:
+            gain_span = wrap(self.delta_a - delta, 32)
+            step_span = delta - self.delta_a if self.chosen == p.BAND_MAX else self.delta_a - delta
+            if self.stage == self.COUNT_A:
+                state.update(stage=self.COUNT_B, fine=self.fine_b, delta_a=delta)
+            elif self.stage == self.COUNT_B:
+                if gain_span <= 0:
+                    state["active"] = False
+                    done = fail = True
                 else:
-                    state.update(active=False, band=self.chosen)
-                    done = True
-                    fail = step_span <= 0
-                    band_step = saturate((step_span + 8) >> 4, 0, 0xFFFF)
+                    neighbour = self.chosen - 1 if self.chosen == p.BAND_MAX else self.chosen + 1
+                    state.update(stage=self.COUNT_C, fine=self.fine_a, band=neighbour, sar_busy=True,
+                                 sar_bit=15, sar_product=0, sar_span=gain_span, g=0,
+                                 integral=wrap((3 * self.delta_a - delta + 16) >> 5, 32))
+            else:
+                state.update(active=False, band=self.chosen)
+                done = True
+                fail = step_span <= 0
+                band_step = saturate((step_span + 8) >> 4, 0, 0xFFFF)
+            count_start = state["active"]
 
         # Search G one bit an edge while the third count runs
         if self.sar_busy:
@@ -271,7 +292,7 @@ class DcoGain:
                 state["sar_busy"] = False
             else:
                 state["sar_bit"] = self.sar_bit - 1
-        return state, done, fail, band_step
+        return state, done, fail, band_step, count_end, count_start
 
     def started(self, band):
         return dict(active=True, stage=self.WAIT, cycle=0, band=band, chosen=band, fine=self.fine_a)
@@ -427,35 +448,31 @@ class CalEntry:
 class Standby:
     """Wake count at the frozen codes and the band hop it asks for."""
 
-    END = p.WAKE_COUNT + 1
-
     def __init__(self):
         self.counting = False
         self.hopping = False
-        self.cycle = 0
-        self.phi_start = 0
         self.error_rest = 0
+        self.count = PhaseCount(p.WAKE_COUNT)
 
-    def evaluate(self, step, phi, band, band_step):
-        counted = self.counting and step and self.cycle == self.END
+    def evaluate(self, step, phi, in_window, band, band_step):
+        count_done, delta = self.count.evaluate(step, phi, in_window)
+        counted = self.counting and count_done
         half = band_step >> 1
         hop_down = self.hopping and band_step != 0 and self.error_rest > half and band != 0
         hop_up = self.hopping and band_step != 0 and self.error_rest < -half and band != p.BAND_MAX
         hop_done = self.hopping and not hop_down and not hop_up
-        return counted, hop_down, hop_up, hop_done, (4 - wrap(phi - self.phi_start, 32)) >> 3
+        return counted, hop_down, hop_up, hop_done, (4 - delta) >> 3, count_done
 
-    def commit(self, asleep, count_start, step, phi, counted, hop_down, hop_up, hop_done, error, band_step):
+    def commit(self, asleep, count_start, step, phi, in_window, counted, hop_down, hop_up, hop_done, error,
+               band_step, count_done):
+        self.count.commit(count_start, step, phi, in_window, count_done)
         if asleep:
             self.counting = self.hopping = False
         elif count_start:
-            self.counting, self.hopping, self.cycle = True, False, 0
+            self.counting, self.hopping = True, False
         elif counted:
             self.counting, self.hopping = False, True
             self.error_rest = wrap(error, 32)
-        elif self.counting and step:
-            if self.cycle == 1:
-                self.phi_start = phi
-            self.cycle += 1
         elif hop_down:
             self.error_rest -= band_step
         elif hop_up:
@@ -603,12 +620,16 @@ class Controller:
         pd_step = not asleep and (rezero_now or (running and state != p.REZERO))
         phi = result.phi
 
-        # Calibration blocks
-        search_state, search_done, search_fail = self.search.evaluate(pd_step and state == p.SEARCH, phi)
-        gain_state, gain_done, gain_fail, gain_band_step = self.gain.evaluate(
-            pd_step and state == p.GAIN, phi, self.norm.settled)
-        counted, hop_down, hop_up, hop_done, error = self.standby.evaluate(
-            pd_step and state == p.COUNT, phi, self.band, self.band_step)
+        # Calibration blocks, which count on the measured phase and avoid the flip window
+        measured = result.measured
+        search_step, gain_step, count_step = (pd_step and state == p.SEARCH, pd_step and state == p.GAIN,
+                                              pd_step and state == p.COUNT)
+        search_state, search_done, search_fail, search_counted, search_again = self.search.evaluate(
+            search_step, measured, untrusted)
+        gain_state, gain_done, gain_fail, gain_band_step, gain_counted, gain_again = self.gain.evaluate(
+            gain_step, measured, untrusted, self.norm.settled)
+        counted, hop_down, hop_up, hop_done, error, wake_counted = self.standby.evaluate(
+            count_step, measured, untrusted, self.band, self.band_step)
         load_fcw = ports["fcw_write"] if ports["fcw_changed"] else self.fcw
         entry = self.table.get(load_fcw)
         table_load = ports["fcw_changed"] and entry is not None and not regs["cal_bypass"]
@@ -730,7 +751,6 @@ class Controller:
         if locked_next and not locked_before:
             self.table[self.fcw] = CalEntry(band_next, integral_next, self.g, self.alpha_n, self.band_step)
 
-        calibrating = search_codes or gain_codes
         # Normalisation, held in TRACK where the phase rests and T_D repeats one quantised value
         self.norm.edge(sample, pd_step and state != p.TRACK, self.norm_restart or state == p.TRACK,
                        state == p.SEARCH and not self.search.covering, search_start, write=ports["alpha_n"],
@@ -786,10 +806,12 @@ class Controller:
         self.filter.commit(out, filter_step, integral_next)
         for key, value in search_state.items():
             setattr(self.search, key, value)
+        self.search.count.commit(search_start or search_again, search_step, measured, untrusted, search_counted)
         for key, value in gain_state.items():
             setattr(self.gain, key, value)
-        self.standby.commit(asleep, count_start, pd_step and state == p.COUNT, phi, counted, hop_down, hop_up,
-                            hop_done, error, self.band_step)
+        self.gain.count.commit(gain_again, gain_step, measured, untrusted, gain_counted)
+        self.standby.commit(asleep, count_start, count_step, measured, untrusted, counted, hop_down, hop_up,
+                            hop_done, error, self.band_step, wake_counted)
         # Clear the table one edge after the write, as the CAL_CLEAR flop does
         if self.cal_clear:
             self.table.clear()
@@ -800,7 +822,9 @@ class Controller:
         self.rezero_wait = self.rezero_wait + 1 if (state == p.REZERO and not rezero_now and not asleep) else 0
         self.preset_pending = bool(ports["i_lo"] is not None or ports["i_hi"] is not None or ports["g"] is not None
                                    or integral_load or (state == p.HOP and hop_done))
-        self.norm_restart = band_next != self.band or (calibrating and fine_next != self.fine)
+        # Restart the T_D window after a band move of more than four LSB only, because at the
+        # slow end a window gathers its samples over several counts
+        self.norm_restart = abs(band_next - self.band) > 4
         if ports["fcw_write"] is not None and p.FCW_MIN <= ports["fcw_write"] <= p.FCW_MAX:
             self.fcw = self.regs["fcw"] = ports["fcw_write"]
         self.state, self.goal_track = state_next, goal_next

@@ -74,7 +74,8 @@ REGISTERS = {
 }
 
 # Counts of the sequencer, in reference cycles: a count settles one edge after its
-# code leaves, takes its start phase on the next edge and its end phase COUNT later
+# code leaves, takes its start phase on the next edge and its end phase COUNT later,
+# moved on by up to three samples to keep both ends out of the flip window
 SEARCH_COUNT = 8
 GAIN_COUNT = 16
 WAKE_COUNT = 8

@@ -143,8 +143,8 @@ def test_cold_lock_with_14_ps_taps_at_fcw_15(corner):
     assert loop.settle_us(run_loop, 0, slow) < 2.0
 
 
-@pytest.mark.xfail(strict=True, reason="open: band step read one UI off (Design failures, Loop model)")
 def test_relock_with_5_ps_taps_at_fcw_13(corner):
+    """The band step was read one UI off here (Design failures, Loop model)."""
     fast = tap_scaled(corner, 5.0, 0.0)
     run_loop = loop.cold_start(fast, 13, 0)
     truth = (fast.frequency_hz(run_loop.logic.band + 1, 32) - fast.frequency_hz(run_loop.logic.band, 32)) / 250e6
