@@ -287,8 +287,8 @@ Re-zero held in the flip window
 Band search on a stale alpha_N
   The successive approximation of alpha_N restarted on every window of eight T_D samples in SEARCH and needed twelve edges, so it never finished while the search ran, and band search ran on the alpha_N that was there before, the reset value of 1180 after power-up. In the model on the stand-in corner with 14 ps taps, where the bands visited need 1437 to 1736, the edge rule took off the wrong number of edges outside the flip window. At FCW 15, seed 6 the search rejected band 62, ended at band 60 while bands 61 to 64 hold the target, and set CAL_FAIL. The search now decides two bits an edge and ends within the next count, so alpha_N follows the bands visited, and the case locks in 0.60 us in the model.
 
-Band step read one UI off (open)
-  In the model on the stand-in corner with 5 ps taps, the 48 taps span 240 ps, less than the DCO period below 4.2 GHz, so many samples lack one edge and give no T_D. A window of eight T_D samples then outlasts a count of the band search, is cleared at the next code change, and never completes, so alpha_N keeps the value from the first band counted (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock.
+Band step read one UI off
+  In the model on the stand-in corner with 5 ps taps, the 48 taps span 240 ps, less than the DCO period below 4.2 GHz, so many samples lack one edge and give no T_D. A window of eight T_D samples then outlasted a count of the band search, was cleared at the next code change, and never completed, so alpha_N kept the value from the first band counted (621 against 529 at FCW 13), and sign-LMS at 4 LSB a window had not caught up when the gain counts ran. One count of the band step then carried a count error of one UI, and the step was read as 771 (Q0.16) against 4798. The wake after a 20 C drift hopped 22 bands instead of 4, and the loop did not relock. The T_D window now survives band moves of four LSB or less, and every count takes the measured phase and ends on the first of four pairs of samples that lie outside the flip window. In the model the step now reads 4760, the wake hops 4 bands, and the loop relocks in 0.18 us.
 
 Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
