@@ -50,10 +50,7 @@ def fref_pwl(edges, stop, vdd, edge=100e-12):
         if start > stop:
             break
     text = " ".join(f"{t:.7e} {v:.5g}" for t, v in points)
-    # The source's own capacitance, as in the reference buffer's bench, keeps FREF_IN from being
-    # a node of 50 Ohm and a gate alone, on which the solver stalled at reference edges
-    return (f"Vfref fref_source 0 pwl({text})\nRfref fref_source FREF_IN 50\n"
-            "Cfref FREF_IN VSS {2f*cap_scale}\n")
+    return f"Vfref fref_source 0 pwl({text})\nRfref fref_source FREF_IN 50\n"
 
 
 def register_script(writes, edges, stop):

@@ -498,9 +498,9 @@ def start_run(corner, cells_path, preset, offset):
     return age, FCW - advance, points, settings
 
 
-MAX_STEP = 1 / F_TARGET / 50
-# Largest step and shunt resistance, tried in this order while the solver stalls
-SOLVER_SETTINGS = [(MAX_STEP, 1e9), (0.9 * MAX_STEP, 1e9), (0.9 * MAX_STEP, 1e8)]
+# Largest step and shunt resistance, tried in this order while the solver stalls. The first
+# is the setting on which the first transistor loop ran 41,401 time points at tt without a stall.
+SOLVER_SETTINGS = [(4.0e-12, 1e9), (4.0e-12, 1e8)]
 
 
 def window_distance_taps(age, preset):

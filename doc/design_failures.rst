@@ -87,6 +87,14 @@ Sweep over its time budget
   travelling along the TDC's 48-tap delay line. The sweep took 33 CPU-minutes at
   tt and 28 at ss for 104 and 98 points (``signoff sim retimer_sweep``).
 
+Sweep stalls at ff with a 4 ps step
+  At ff the sweep's first run stopped 45 ps in, while the supply ramped, with
+  "timestep too small" at the node that stands in for the ring node, and the
+  first coarse run of that corner stopped as well. The bench reruns a stopped run with a 2 ps largest step and
+  keeps that step for the rest of the corner, which makes the ff runs about a
+  third slower per simulated nanosecond (33 CPU-s against 21 at tt and ss).
+  Breakpoints through the supply ramp, as in the DCO bench, are the likely cure.
+
 Reference buffer
 ----------------
 
@@ -140,8 +148,8 @@ DCO scan too short at the slow corner
 Stop time rounded by the deck
   With stop times that follow the band, a scan run at tt failed the check that it had reached its stop time, because the deck wrote the stop time with five digits and the check compared the echo with the unrounded figure. Every deck of the bench now takes its stop time already rounded to the five digits that ngspice echoes.
 
-Solver stall at reference edges at the fast corner
-  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, about 100 ps after a reference edge began, and a tt run stopped at 13.11 ns on node FREF_IN. The same deck run to 8 ns passed, so the stall depends on the step sequence. FREF_IN was a node of the 50 Ohm source resistor and the buffer's input gate only. Breakpoints every 20 ps around each edge did not help (stall at 7.11 ns). The source now carries the 2 fF capacitor that the reference buffer's own bench uses. That alone did not stop the stalls (tt at 1.113 ns, ff at 3.113 ns, both about 110 ps after a source edge began, with the DCO parked). A run that stalls is now repeated at 0.9 times the largest step (4.0 ps, the step of the first transistor loop at tt), and then with 100 MOhm shunts, and the loop run starts at the settings that completed the start run. The log names every repeat. At ff the start run stalled at 4.0 ps as well (11.11 ns), so the fast corner needs the third setting.
+Solver stall at reference edges (open at ff)
+  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, and later runs stopped at 3.11, 7.11 and 11.11 ns at ff and at 1.113, 13.11 and 40.22 ns at tt. Every stall lies 105 to 115 ps after a reference source edge begins, when the reference buffer's gate-capacitor stages switch, and some logs warn of a singular matrix at the internal node ``#t`` of ``ndelay1_cap`` or ``ndelay2_cap`` in the buffer. The same deck run to another stop time passed the same instant, so the stall depends on the step sequence. None of these stopped it at ff: a 2 fF capacitor at FREF_IN (which made stalls at tt more frequent and was taken out), breakpoints every 20 ps around each edge, a 4.0 ps largest step, 100 MOhm shunts, ``pivtol=1e-20``, KLU, and Gear integration. The bench now runs at 4.0 ps with 1 GOhm shunts, the setting of the first transistor loop at tt, repeats a stalled run once with 100 MOhm shunts, and starts the loop run at the setting that completed the start run.
 
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
