@@ -213,7 +213,7 @@ Lock detection
 
 lock_detect runs on the processed samples of TRACK. A sample is inside the lock window when \|phi_E\| <= 2 LOCK_WIN[7:0] x alpha_N (Q16.16) and beyond the loss window when \|phi_E\| > 2 LOCK_WIN[15:8] x alpha_N. LOCKED is set at the 32nd sample of a run of samples inside the lock window when R_V after it, less R_V before the first of them, equals 32 FCW exactly (modulo 2^16). Every 32 samples the run starts again.
 
-While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth sample in a row beyond the loss window, or on the sixteenth step in a row with FINE saturated when a band hop has been made in this stretch of saturation or no band is left (BAND 0 with FINE at 0, or BAND 127 with FINE at FINE_MAX). A band hop restarts the count of saturated steps, and the hop flag clears on the first step without saturation. On a loss the sequencer goes to COUNT, as at a wake. LOST clears at the next lock. LOCKED also clears whenever the sequencer leaves TRACK.
+While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth sample in a row beyond the loss window, or on the sixteenth step in a row with FINE saturated when a band hop has been made in this stretch of saturation or no band is left (BAND 0 with FINE at 0, or BAND 127 with FINE at FINE_MAX). A band hop restarts the count of saturated steps, and the hop flag clears on the first step without saturation. On a loss the sequencer goes to COUNT, as at a wake, and with CAL_BYPASS clear it reloads the entry of FCW on that edge (BAND, I, G, alpha_N and BAND_STEP, with FINE from G x I on the next edge), because an integral wound up against a FINE limit would not agree with the frozen codes. LOST clears at the next lock. LOCKED also clears whenever the sequencer leaves TRACK.
 
 Wake count and hop
 ------------------

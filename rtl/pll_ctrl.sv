@@ -149,6 +149,8 @@ module pll_ctrl #(
     logic signed [31:0] integral_value;
     logic signed [31:0] integral_adjust;
     logic               table_load;
+    logic               sequencer_free;
+    logic               lose;
     logic               table_write;
     logic [4:0]         load_fcw;
     logic               load_valid;
@@ -363,7 +365,12 @@ module pll_ctrl #(
         .read_data      (cal_data)
     );
 
-    assign table_load = fcw_changed && load_valid && !cal_bypass;
+    // Load the entry of a new word, and reload the running word's entry at a loss of
+    // lock, so that the wake count starts from codes that agree with the integral
+    logic loss_load;
+
+    assign loss_load  = sequencer_free && state == TRACK && lose && load_valid && !cal_bypass;
+    assign table_load = (fcw_changed && load_valid && !cal_bypass) || loss_load;
 
     // Step the sequencer. A re-zero whose sample lies in the count flip waits for
     // the next sample, because R_R would otherwise keep the wrong count. A DCO that
@@ -374,7 +381,6 @@ module pll_ctrl #(
     logic       goal_track;
     logic       goal_next;
     logic       gain_apply;
-    logic       lose;
     logic       running_state;
 
     assign rezero_now    = state == REZERO && (!in_window || rezero_wait == 3'd7);
@@ -382,7 +388,6 @@ module pll_ctrl #(
 
     // Decide the starts apart from the next state, so that no start depends on the
     // filter output through the state logic
-    logic sequencer_free;
     logic rezero_go;
     logic track_next;
 

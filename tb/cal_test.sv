@@ -119,8 +119,9 @@ module cal_test;
         read_reg(5'h19, data);
     endtask
 
-    // alpha_N is held to 1.5 %, because eight samples of T_D, each quantised to two
-    // taps, scatter the search result by about 1 % rms.
+    // alpha_N is held to 1.5 % at 8 ps taps and 3 % at 13 ps taps, because eight
+    // samples of T_D, each quantised to two taps, scatter the search result by about
+    // 1 % and 1.7 % rms.
     initial begin
         int          cycles;
         int          band_before;
@@ -232,6 +233,7 @@ module cal_test;
         run_to_lock(300, cycles);
         $display("states%s, relock after %0d cycles", path, cycles);
         check("relocks after the loss", dut.locked && path == " 7 6 9 2 7");
+        check("relocks after the loss within 0.4 us", cycles < 100);
         read_reg(5'h13, value);
         check("LOST cleared at lock", value[9] == 1'b0);
 
@@ -256,7 +258,7 @@ module cal_test;
         $display("states%s, lock after %0d cycles, alpha_N %0d", path, cycles, dut.alpha_n);
         check("search restarts after the wake and locks", dut.locked && path == " 0 1 2 3 4 5 2 7");
         alpha_expected = 32768.0 * plant.tap_ps / (1.0e12 / 4.5e9);
-        check("alpha_N at 13 ps taps within 1.5 %", near(real'(dut.alpha_n), alpha_expected, 0.015));
+        check("alpha_N at 13 ps taps within 3 %", near(real'(dut.alpha_n), alpha_expected, 0.03));
         plant.tap_ps = 8.0;
 
         $display("== CAL_BYPASS wakes on the written codes");
