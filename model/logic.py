@@ -688,6 +688,17 @@ class Controller:
         elif hop_now:
             adjust = -self.band_step if preview["integral_high"] else self.band_step
         out = self.filter.evaluate(phi, regs, self.g, filter_step, filter_start, adjust)
+
+        # Detect a loss of lock, which counts again from the running word's table entry, so
+        # that the wake count starts from codes that agree with the integral
+        fine_saturated = out["fine_low"] or out["fine_high"]
+        no_band_left = (out["fine_high"] and self.band == p.BAND_MAX) or (out["fine_low"] and self.band == 0)
+        lock_step = pd_step and state == p.TRACK
+        lose = self.lock.lose(lock_step, phi, regs, self.alpha_n, fine_saturated, self.hop_made, no_band_left)
+        if lose and state_next == p.TRACK:
+            state_next, count_start = p.COUNT, True
+            table_load = table_load or (entry is not None and not regs["cal_bypass"])
+
         integral_next = out["integral"]
         integral_load = table_load or gain_apply
         if integral_load:
@@ -697,13 +708,7 @@ class Controller:
         if ports["i_hi"] is not None:
             integral_next = wrap((integral_next & 0xFFFF) | (ports["i_hi"] & 0xFFFF) << 16, 32)
 
-        # Detect lock, and count again after a loss of lock
-        fine_saturated = out["fine_low"] or out["fine_high"]
-        no_band_left = (out["fine_high"] and self.band == p.BAND_MAX) or (out["fine_low"] and self.band == 0)
-        lock_step = pd_step and state == p.TRACK
-        lose = self.lock.lose(lock_step, phi, regs, self.alpha_n, fine_saturated, self.hop_made, no_band_left)
-        if lose and state_next == p.TRACK:
-            state_next, count_start = p.COUNT, True
+        # Detect lock
         locked_before = self.lock.locked
         locked_next = self.lock.edge(lock_step, result, self.phase.r_v, self.fcw, regs, self.alpha_n,
                                      fine_saturated, hop_now, self.hop_made, no_band_left, lose,
