@@ -320,4 +320,4 @@ Logic bench
 -----------
 
 Loss of lock at a band edge under a fast drift
-  In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reaches the limit, and the hop waits for 16 cycles of the integral there, so phi_E runs past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
+  In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
