@@ -279,6 +279,22 @@ module cal_test;
         check("bypass keeps the written G and alpha_N", dut.g == 16'd7900 && dut.alpha_n == 12'd1234);
         write_reg(5'h00, 16'h0001);
 
+        $display("== FCW changed while parked loads its entry and relocks like a wake");
+        write_reg(5'h01, 16'd16);
+        run_to_lock(600, cycles);
+        check("FCW 16 calibrated again after CAL_CLEAR", dut.locked);
+        @(negedge clk_ref);
+        sleep = 1'b1;
+        repeat (6) @(posedge clk_ref);
+        write_reg(5'h01, 16'd18);
+        start_path();
+        @(negedge clk_ref);
+        sleep = 1'b0;
+        run_to_lock(300, cycles);
+        $display("states%s, lock after %0d cycles from SLEEP low, band %0d", path, cycles, dut.band_word);
+        check("parked word change wakes through the count", dut.locked && path == " 0 1 2 6 9 2 7");
+        check("locked on the new word within 0.4 us", dut.fcw == 5'd18 && cycles < 100);
+
         $display("== Target beyond the band range sets CAL_FAIL");
         @(negedge clk_ref);
         sleep = 1'b1;
