@@ -482,7 +482,7 @@ while phase < 7
     let settle = 0.8
     if chunk eq 0
       let park_now = park_long
-      let stair_hold = 1e-15*floor(3.9*period_est/1e-15)
+      let stair_hold = 1e-15*floor(4.3*period_est/1e-15)
       let period_hold = period_est
     end
     let hold_now = stair_hold

@@ -283,6 +283,12 @@ Speed-up after a start at 100 C
   the first periods. A wake at 100 C therefore starts about 7 MHz slow at
   4.5 GHz, which the 8 counted cycles of a wake partly see.
 
+Staircase hold at ss and 100 C
+  Each fine code was held for 3.9 periods of the band with every unit out. At
+  ss and 100 C every unit in slows the ring by 4.4 %, so the timed window of
+  code 60 held only two rising edges and the post script stopped. The hold is
+  now 4.3 periods.
+
 Loop model
 ----------
 
