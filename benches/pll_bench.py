@@ -500,7 +500,7 @@ def start_run(corner, cells_path, preset, offset):
 
 # Largest step and shunt resistance, tried in this order while the solver stalls. The first
 # is the setting on which the first transistor loop ran 41,401 time points at tt without a stall.
-SOLVER_SETTINGS = [(4.0e-12, 1e9), (4.0e-12, 1e8)]
+SOLVER_SETTINGS = [(4.0e-12, 1e9), (2.0e-12, 1e9)]
 
 
 def window_distance_taps(age, preset):

@@ -49,6 +49,14 @@ State lost while DCO_C is stopped
   CKR sample after a wake is therefore no valid difference, and the logic must
   take it as a new origin.
 
+Counting only up to 5 GHz
+  The first counter bench drove DCO_C from a pulse source at 4.5 and 5.0 GHz,
+  while band search visits bands up to 8.3 GHz at ff and 0 C, and it timed no
+  sampler setup. The bench now counts the DCO itself at every code off, its
+  highest frequency at the corner and temperature, with the retimer clocking
+  the counter, and it bisects for the earliest CKR rise after the carry through
+  all five bits that samples the new count at 4.5 GHz.
+
 Retimer
 -------
 
@@ -95,6 +103,14 @@ Sweep stalls at ff with a 4 ps step
   third slower per simulated nanosecond (33 CPU-s against 21 at tt and ss).
   Breakpoints through the supply ramp, as in the DCO bench, are the likely cure.
 
+Figures of a run that stopped
+  The first retimer bench printed nothing when its run stopped early, and a
+  CKR delay of 0 ps when CKR never followed a reference edge, because the worst
+  delay started at 0 and only resolved edges raised it. It now starts both
+  figures at a whole reference period and prints them in every case, so a
+  stopped run or an unresolved edge fails both rows. The same holds for the
+  reference buffer, output buffer and counter benches.
+
 Reference buffer
 ----------------
 
@@ -116,6 +132,13 @@ Sharpening the FREF_R edge
 FREF_T edge
   A 24-fin pmos in the last TDC clock stage gave a 20.5 ps rising edge at ss
   against 15 ps. The 48-fin pmos and 32-fin nmos give 11.1 ps.
+
+Load on FREF_T
+  The bench loaded FREF_T with 96 fins and 12 fF for the 48 comparators, while
+  FREF_T drives only the TDC's 4-fin clock inverter, which drives the six group
+  clocks. The bench now loads FREF_T with the TDC itself, DCO_T held low, and
+  lets the time step grow between edges, because the 1 ps step over the 12.6 ns
+  run would have cost several minutes with the TDC in the deck.
 
 Output buffer
 -------------
@@ -148,8 +171,8 @@ DCO scan too short at the slow corner
 Stop time rounded by the deck
   With stop times that follow the band, a scan run at tt failed the check that it had reached its stop time, because the deck wrote the stop time with five digits and the check compared the echo with the unrounded figure. Every deck of the bench now takes its stop time already rounded to the five digits that ngspice echoes.
 
-Solver stall at reference edges (open at ff)
-  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, and later runs stopped at 3.11, 7.11 and 11.11 ns at ff and at 1.113, 13.11 and 40.22 ns at tt. Every stall lies 105 to 115 ps after a reference source edge begins, when the reference buffer's gate-capacitor stages switch, and some logs warn of a singular matrix at the internal node ``#t`` of ``ndelay1_cap`` or ``ndelay2_cap`` in the buffer. The same deck run to another stop time passed the same instant, so the stall depends on the step sequence. None of these stopped it at ff: a 2 fF capacitor at FREF_IN (which made stalls at tt more frequent and was taken out), breakpoints every 20 ps around each edge, a 4.0 ps largest step, 100 MOhm shunts, ``pivtol=1e-20``, KLU, and Gear integration. The bench now runs at 4.0 ps with 1 GOhm shunts, the setting of the first transistor loop at tt, repeats a stalled run once with 100 MOhm shunts, and starts the loop run at the setting that completed the start run.
+Solver stall at reference edges
+  At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, and later runs stopped at 3.11, 7.11 and 11.11 ns at ff and at 1.113, 13.11 and 40.22 ns at tt. Every stall lies 105 to 115 ps after a reference source edge begins, when the reference buffer's gate-capacitor stages switch, and some logs warn of a singular matrix at the internal node ``#t`` of ``ndelay1_cap`` or ``ndelay2_cap`` in the buffer. The same deck run to another stop time passed the same instant, so the stall depends on the step sequence. None of these stopped it at ff: a 2 fF capacitor at FREF_IN (taken out again), breakpoints every 20 ps around each edge, a 4.0 ps largest step, 100 MOhm shunts, ``pivtol=1e-20``, KLU, and Gear integration. A 2.0 ps largest step, the remedy of the TDC bench, ran the same ff start deck through all four instants to 12.5 ns (266 CPU-s). The bench now runs at 4.0 ps, the setting of the first transistor loop at tt, repeats a stalled run once at 2.0 ps, and starts the loop run at the setting that completed the start run. At 2.0 ps the loop run costs twice the time points, so a corner that needs it cannot keep to 30 minutes.
 
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
