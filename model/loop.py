@@ -8,7 +8,7 @@ from scipy.optimize import brentq, minimize_scalar
 
 import params as p
 from logic import Controller
-from plant import Plant
+from plant import Plant, Tdc
 
 TEMP_RANGE_C = (0.0, 100.0)
 DRIFT_C = 20.0
@@ -256,6 +256,8 @@ def retune_row(corner, log=print):
 
 def rows(corner, log=print):
     log(f"corner {corner.name} ({corner.kind}, {corner.run})")
+    log(f"retimer instant {Tdc(corner).retimer_s * 1e12:.1f} ps after FREF_T from SKEW {corner.skew_taps:.2f} taps; "
+        f"{corner.retimer_instant_s * 1e12:.1f} ps on DCO_R in the corner")
     cold, loops = cold_lock_row(corner, log)
     bw_min, bw_max, peaking = bandwidth_rows(corner, loops, log)
     relock = relock_row(corner, loops, log)

@@ -112,9 +112,10 @@ class Tdc:
     """Taps, counter and retimer at one corner.
 
     tap_s holds each tap's delay after tap 0, and a DCO_T edge tdc_offset_s after the
-    reference edge reads halfway between taps 0 and 1 (the TDC bench's offset). The
-    retimer samples retimer_instant_s after the reference edge. A corner that has not
-    measured that instant gets the one its SKEW implies.
+    reference edge (FREF_T) reads halfway between taps 0 and 1 (the TDC bench's offset).
+    The count flips where the corner's SKEW puts it in the TDC's own frame. The corner's
+    retimer_instant_s is timed on DCO_R, whose edges lie apart from DCO_T's by the ring's
+    node delays, so it serves as a check only.
     """
 
     def __init__(self, corner, seed=0):
@@ -122,7 +123,7 @@ class Tdc:
         self.flip_taps = corner.flip_taps
         self.tap_s = np.asarray(corner.tap_s, dtype=float)
         self.offset_s = corner.tdc_offset_s + (self.tap_s[0] + self.tap_s[1]) / 2
-        self.retimer_s = corner.retimer_instant_s or self.instant_from_skew(corner)
+        self.retimer_s = self.instant_from_skew(corner)
         self.count = 0
 
     def instant_from_skew(self, corner):
