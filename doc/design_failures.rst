@@ -23,6 +23,21 @@ Wide ports in the cosimulation library
   bit, which fails from bit 31 up. The wrapper splits both vectors into ports of
   at most 31 bits, declared narrowest first, so d_cosim sees the same node order.
 
+Normalisation short of 1 % (open)
+  The plan asks the alpha_N search to settle within 1 %. One window of eight
+  T_D samples, each quantised to 2 taps, scatters about 1 % rms at 8 ps taps
+  and 1.7 % at 13 ps in the calibration test (tb/cal_test.sv), and a sweep of
+  63 cold locks (FCW 12 to 18, taps of 5, 8 and 14 ps) ended within 2.6 % of
+  the true value. The tests hold 1.5 % at 8 ps and 3 % at 13 ps. The loop gain
+  budget of +-10 % still holds, and the model's bandwidth rows pass at every
+  corner with the same search. A longer window in the successive
+  approximation, or its last two bits decided on 16 samples, is the candidate.
+
+Normalisation held in tracking
+  In lock the phase rests near 0.6 UI and T_D stops moving, so sign-LMS on it
+  drifts with a biased sign. alpha_N is now refreshed in calibration, in the
+  wake count and after a loss of lock only, and held in TRACK.
+
 
 Counter
 -------
