@@ -94,13 +94,15 @@ SKEW taken from the buffer outputs
   SKEW was first written from the delay of FREF_R behind FREF_T at the reference
   buffer's outputs, 6.2 taps at tt. The retimer sweep (benches/retimer_sweep.py,
   refbuf, tdc, retimer and counter on transistors, schematic) finds the count's
-  flip where SKEW is 3.69 taps at tt and 3.39 taps at ss (FCW 18). The TDC
-  samples 19.2 ps after FREF_T at tt, and the DCO_R fall at which the count
-  flips lies 54.0 ps after it (24.5 and 68.3 ps at ss).
+  flip where SKEW is 3.69 taps at tt, 3.39 at ss and 4.63 at ff (FCW 18). The
+  TDC samples 19.2 ps after FREF_T at tt, and the DCO_R fall at which the count
+  flips lies 54.0 ps after it (24.5 and 68.3 ps at ss, 18.2 and 49.5 ps at ff).
   Judged with 6.2 taps, 17 of the 104 points of the tt sweep at FCW 12 and 18
-  count one edge wrong. With the measured SKEW and the flip window, none does.
-  SKEW at FCW 12 lies within 0.19 tap of SKEW at FCW 18 at both corners, and
-  the flip is at most 0.31 tap wide.
+  count one edge wrong. With the measured SKEW and the flip window, none does
+  at any corner. SKEW at FCW 12 lies within 0.19 tap of SKEW at FCW 18 at tt
+  and ss and within 0.56 tap at ff, and the flip is at most 0.31 tap wide.
+  SKEW moves by 1.2 taps over the corners, so the logic needs the corner's own
+  figure.
 
 Sweep over its time budget
   The plan gave the retimer sweep about 10 CPU-minutes a corner for about 100
@@ -108,7 +110,10 @@ Sweep over its time budget
   one and a half periods, so that the retimer sees each level), and the run
   costs about 21 CPU-seconds a simulated nanosecond, because an edge is always
   travelling along the TDC's 48-tap delay line. The sweep took 33 CPU-minutes at
-  tt and 28 at ss for 104 and 98 points (``signoff sim retimer_sweep``).
+  tt and 28 at ss for 104 and 98 points, and about 57 at ff for 118 points with
+  the 2 ps step of the next note (``signoff sim retimer_sweep``). Solving with
+  KLU in place of Sparse 1.3 saved nothing (44.7 against 42.3 CPU-s for 2 ns),
+  because the transistor models take the time.
 
 Sweep stalls at ff with a 4 ps step
   At ff the sweep's first run stopped 45 ps in, while the supply ramped, with
