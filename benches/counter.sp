@@ -1,35 +1,78 @@
 Counter bench
 
+.param source=0
 .param fdco=4.5e9
 .param tdco={1/fdco}
 .param tedge=20p
 .param tclock=16p
 .param tfirst=100p
-.param tsample={tfirst + 20.5*tdco}
+.param tckr=1
+.param tref=1.5n
+.param tref_first=1n
 
 * Ramp the supplies up from zero, because the operating point of the dynamic stages does not converge
 Vdut VDD 0 pwl(0 0 50p {vdd})
 Vbench vbench 0 pwl(0 0 50p {vdd})
 Vss VSS 0 0
 
+.if (source == 1)
+
+* Count the DCO at every code off, its highest frequency at this corner and temperature
+* The retimer clocks the counter, so every sample comes half a DCO period after a DCO_C rise.
+Vdco_supply vdd_dco 0 pwl(0 0 50p {vdd})
+Venable enable_src 0 pwl(0 {vdd} 80p {vdd} 95p 0 100p 0 105p 0 110p 0 115p 0 120p 0 125p 0 130p 0 140p 0 150p 0 160p 0)
+Nenable_p DCO_EN enable_src vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
+Nenable_n DCO_EN enable_src VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
+Cw_enable DCO_EN VSS {0.15f*cap_scale}
+Ncode_p code_low vbench vbench vbench pmos_lvt l=20n nfin=1 delvtrand=0
+Ncode_n code_low vbench VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ holds 70 code gates low
+Cw_code code_low VSS {1f*cap_scale}
+Xdco vdd_dco VSS DCO_EN code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low
++ DCO_O DCO_C DCO_T DCO_R dco
+Xoutbuf vbench VSS DCO_O CLK_OUT outbuf
+Cspine CLK_OUT VSS {60f*cap_scale}
+Nload_t_p load_t DCO_T vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0 $ the TDC's first buffer
+Nload_t_n load_t DCO_T VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ the TDC's first buffer
+Cload_t load_t VSS {0.15f*cap_scale}
+Cw_o DCO_O VSS {0.15f*cap_scale}
+Cw_t DCO_T VSS {0.15f*cap_scale}
+Cw_r DCO_R VSS {0.15f*cap_scale}
+Cw_c DCO_C VSS {0.15f*cap_scale}
+Vref ref_source 0 pulse(0 {vdd} {tref_first - 8p} 16p 16p {tref/2 - 16p} {tref})
+Nref_p1 ref_mid ref_source vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
+Nref_n1 ref_mid ref_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
+Nref_p2 FREF_R ref_mid vbench vbench pmos_lvt l=20n nfin=6 delvtrand=0 $ as strong as the reference buffer's FREF_R stage
+Nref_n2 FREF_R ref_mid VSS VSS nmos_lvt l=20n nfin=6 delvtrand=0 $ as strong as the reference buffer's FREF_R stage
+Cref_mid ref_mid VSS {0.15f*cap_scale}
+Cw_fref_r FREF_R VSS {0.15f*cap_scale}
+Xretimer vbench VSS FREF_R DCO_R CKR retimer
+Cw_ckr CKR VSS {0.15f*cap_scale}
+
+.else
+
 * Drive DCO_C like a DCO tap
 Vdco dco_source 0 pulse(0 {vdd} {tfirst - tedge/2} {tedge} {tedge} {tdco/2 - tedge} {tdco})
 Ndco_p1 dco_mid dco_source vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
 Ndco_n1 dco_mid dco_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
-Ndco_p2 DCO_C dco_mid vbench vbench pmos_lvt l=20n nfin=4 delvtrand=0
-Ndco_n2 DCO_C dco_mid VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Ndco_p2 DCO_C dco_mid vbench vbench pmos_lvt l=20n nfin=8 delvtrand=0 $ as strong as the DCO's DCO_C buffer
+Ndco_n2 DCO_C dco_mid VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as strong as the DCO's DCO_C buffer
 Cdco_mid dco_mid VSS {0.15f*cap_scale}
-Cdco DCO_C VSS {1f*cap_scale}
+Cdco DCO_C VSS {0.15f*cap_scale}
 
-* Drive CKR like the retimer, half a DCO period after a DCO_C rise
-* Give CKR its own edge time so that its breakpoints never land on those of DCO_C.
-Vckr ckr_source 0 pulse(0 {vdd} {tsample - tclock/2} {tclock} {tclock} {2n - tclock} 4n)
+* Drive CKR once, like the retimer, at tckr
+Vckr ckr_source 0 pwl(0 0 {tckr - tclock/2} 0 {tckr + tclock/2} {vdd})
 Nckr_p1 ckr_mid ckr_source vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
 Nckr_n1 ckr_mid ckr_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
-Nckr_p2 CKR ckr_mid vbench vbench pmos_lvt l=20n nfin=4 delvtrand=0
-Nckr_n2 CKR ckr_mid VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
+Nckr_p2 CKR ckr_mid vbench vbench pmos_lvt l=20n nfin=6 delvtrand=0 $ as strong as the retimer's CKR stage
+Nckr_n2 CKR ckr_mid VSS VSS nmos_lvt l=20n nfin=6 delvtrand=0 $ as strong as the retimer's CKR stage
 Cckr_mid ckr_mid VSS {0.15f*cap_scale}
-Cckr CKR VSS {1f*cap_scale}
+Cckr CKR VSS {0.15f*cap_scale}
+
+.endif
 
 Xdut VDD VSS DCO_C CKR CNT_Q0 CNT_Q1 CNT_Q2 CNT_Q3 CNT_Q4 counter
 
@@ -56,129 +99,227 @@ Cload4 CNT_Q4 VSS {1f*cap_scale}
 Cload4_out load4 VSS {0.15f*cap_scale}
 
 .options method=trap
+.save v(DCO_C) v(CKR) v(VDD) i(Vdut) v(CNT_Q0) v(CNT_Q1) v(CNT_Q2) v(CNT_Q3) v(CNT_Q4)
++ v(xdut.bit0) v(xdut.bit1) v(xdut.bit2) v(xdut.bit3) v(xdut.bit4)
+
 .control
 set measure_log = counter_measure.log
-let samples = 6
-let count_ok = 1
-let ripple = 0
-let power = 0
-let runs_complete = 1
-let figures_valid = 1
 echo "# counter bench" > $measure_log
 
-* Run each DCO frequency
-foreach frequency 4.5e9 5.0e9
-  destroy all
-  alterparam fdco = $frequency
-  reset
-  let period = 1/$frequency
-  let first_sample = 100p + 20.5*period
-  let stop = first_sample + (samples - 1)*4n + 2n
-  let step = period/100
-  let last_time = 0
-  echo "# running DCO_C at $frequency Hz"
-  tran $&step $&stop 0 $&step
-  let last_time = time[length(time) - 1]
-  if last_time < stop - 1p
-    echo "# run at $frequency Hz stopped at $&last_time s"
-    let runs_complete = 0
-    let count_ok = 0
-  end
-  let supply = v(VDD)[length(time) - 1]
-  let half = supply/2
-  let low_level = 0.1*supply
-  let high_level = 0.9*supply
-  let edges = 4n*$frequency
-  echo "# $frequency Hz, $&edges DCO edges a sample"
+* Failing figures until each part has run to its end
+let period = 1/4.5e9
+let count_ok = 0
+let settle = period
+let ripple = period
+let power = 0
+let limit = 0.45*period
+let samples = 4
+let tries = 5
+let first_try = tries
+let lower = 0
+let upper = 0
+let t_wrap = 0
+let step = 0
+let stop = 0
+let last_time = 0
+let count_fast = 0
+let f_fast = 0
+let done_settle = 0
+let supply = 0
+let half = 0
+let t_read = 0
 
-* Read the count after each CKR rise
-  let previous = -1
-  let index = 0
-  while index < samples
-    let t_read = first_sample + index*4n + 1.5n
-    let count = 0
-    let weight = 1
-    foreach bit 0 1 2 3 4
-      let level = -1e3
-      meas tran level find v(CNT_Q$bit) at=t_read >> $measure_log
-      if (level < -1) or ((level > low_level) and (level < high_level))
-        echo "# CNT_Q$bit undecided at $&t_read s"
-        let count_ok = 0
+* Count the DCO at its highest frequency
+alterparam source = 1
+reset
+let stop = 1n + samples*1.5n
+tran 2p $&stop 0 2p uic
+let last_time = time[length(time) - 1]
+let supply = v(VDD)[length(time) - 1]
+let half = supply/2
+let points = length(time)
+let t0 = time[0,points - 2]
+let t1 = time[1,points - 1]
+let c0 = v(DCO_C)[0,points - 2]
+let c1 = v(DCO_C)[1,points - 1]
+let dco_rise = (c0 le half)*(c1 gt half)
+let k0 = v(CKR)[0,points - 2]
+let k1 = v(CKR)[1,points - 1]
+* Skip the CKR glitch of the supply ramp
+let ckr_rise = (k0 le half)*(k1 gt half)*(t1 gt 500p)
+let ckr_count = floor(mean(ckr_rise)*(points - 1) + 0.5)
+if last_time < stop - 1p
+  echo "# DCO run stopped at $&last_time s"
+else
+  if ckr_count ne samples
+    echo "# $&ckr_count CKR rises, not $&samples"
+  else
+    let count_fast = 1
+    let previous = -1
+    let t_previous = 0
+    let index = 1
+    while index <= samples
+      let t_ckr = -1
+      meas tran t_ckr when v(CKR)=half rise=$&index from=5e-10 >> $measure_log
+      let t_read = t_ckr + 200p
+      let count = 0
+      let weight = 1
+      foreach bit 0 1 2 3 4
+        let level = -1e3
+        meas tran level find v(CNT_Q$bit) at=t_read >> $measure_log
+        if (level < -1) or ((level > 0.1*supply) and (level < 0.9*supply))
+          echo "# CNT_Q$bit undecided at $&t_read s"
+          let count_fast = 0
+        end
+        if level > half
+          let count = count + weight
+        end
+        let weight = 2*weight
       end
-      if level > half
-        let count = count + weight
+      let between = dco_rise*(t1 gt t_previous)*(t1 le t_ckr)
+      let edges = floor(mean(between)*(points - 1) + 0.5)
+      if (previous >= 0) and (t_ckr > 0)
+        let step_count = count - previous
+        if step_count < 0
+          let step_count = step_count + 32
+        end
+        if step_count ne (edges - 32*floor(edges/32))
+          echo "# count stepped by $&step_count over $&edges DCO_C rises"
+          let count_fast = 0
+        end
       end
-      let weight = 2*weight
+      echo "# sample $&index count $&count"
+      let previous = count
+      let t_previous = t_ckr
+      let index = index + 1
     end
-    if previous >= 0
-      let step_count = count - previous
-      if step_count < 0
-        let step_count = step_count + 32
-      end
-      if step_count ne edges
-        echo "# count stepped by $&step_count, not $&edges"
-        let count_ok = 0
-      end
+    let edges = floor(mean(dco_rise)*(points - 1) + 0.5)
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(DCO_C)=half rise=20 >> $measure_log
+    meas tran t_last when v(DCO_C)=half rise=$&edges >> $measure_log
+    if (edges > 30) and (t_first > 0) and (t_last > t_first)
+      let f_fast = (edges - 20)/(t_last - t_first)
+    else
+      let count_fast = 0
     end
-    echo "# sample $&index count $&count"
-    let previous = count
-    let index = index + 1
+    let f_ghz = f_fast/1e9
+    echo "# counted DCO_C at $&f_ghz GHz"
   end
+end
+destroy $curplot
 
-* Time the ripple and the supply power at 4.5 GHz
-* Count each bit's crossings first, so that no measure runs past the last one.
-  if $frequency < 4.8e9
-    let settled = first_sample - 2*period
-    let points = length(time)
-    let in_window = time[1,points - 1] ge settled
-    foreach bit 0 1 2 3 4
-      let above = v(xdut.bit$bit) gt half
-      let changes = abs(above[1,points - 1] - above[0,points - 2])
-      let crossings = floor(mean(changes*in_window)*(points - 1) + 0.5)
-      let worst = 0
-      let crossing = 1
-      while crossing <= crossings
-        let t_bit = -1
-        let t_edge = -1
-        meas tran t_bit when v(xdut.bit$bit)=half cross=crossing from=settled >> $measure_log
-        meas tran t_edge when v(DCO_C)=half rise=LAST to=t_bit >> $measure_log
-        if (t_bit < 0) or (t_edge < 0)
-          let figures_valid = 0
-        end
-        if t_bit - t_edge > worst
-          let worst = t_bit - t_edge
-        end
-        let crossing = crossing + 1
-      end
-      let worst_ps = worst*1e12
-      echo "# bit $bit settles $&worst_ps ps after DCO_C, over $&crossings crossings"
-      if crossings < 2
-        let figures_valid = 0
-      end
-      if worst > ripple
-        let ripple = worst
+* Find the edge that carries through all five bits at 4.5 GHz
+* The search starts 2 ns in, because at ff and 100 C bit 4 fell within 0.6 ns of the supply ramp
+* while the lower bits were still settling from it.
+alterparam source = 0
+alterparam tckr = 1
+reset
+let stop = 2n + 34*period
+let step = period/60
+tran $&step $&stop 0 $&step
+let last_time = time[length(time) - 1]
+let supply = v(VDD)[length(time) - 1]
+let half = supply/2
+let t_fall = -1
+let t_wrap = -1
+meas tran t_fall when v(xdut.bit4)=half fall=1 from=2e-9 >> $measure_log
+if t_fall > 0
+  meas tran t_wrap when v(DCO_C)=half rise=LAST to=t_fall >> $measure_log
+end
+if (last_time < stop - 1p) or (t_fall < 0) or (t_wrap < 0)
+  echo "# no carry through bit 4 before $&last_time s"
+else
+  let ripple = 0
+  let t_to = t_wrap + period/2
+  foreach bit 0 1 2 3 4
+    let t_bit = -1
+    meas tran t_bit when v(xdut.bit$bit)=half cross=LAST to=t_to >> $measure_log
+    if (t_bit < t_wrap) or (t_bit - t_wrap > period/2)
+      echo "# bit $bit did not settle within half a period of the carry"
+      let ripple = period
+    else
+      if t_bit - t_wrap > ripple
+        let ripple = t_bit - t_wrap
       end
     end
-    let current = 1
-    let power_end = first_sample + 20n
-    meas tran current avg i(Vdut) from=first_sample to=power_end >> $measure_log
-    if current >= 0
-      let figures_valid = 0
-    end
+  end
+  let current = 1
+  let t_power = stop - 16*period
+  meas tran current avg i(Vdut) from=t_power to=stop >> $measure_log
+  if current < 0
     let power = -current*supply
   end
+  let upper = period/2
+  let lower = 0
+  let done_settle = 1
+end
+destroy $curplot
+
+* Bisect the latest sample after that edge that still reads the new count of 0
+while (done_settle > 0) and (tries > 0)
+  if tries eq first_try
+    let trial = upper
+  else
+    let trial = (lower + upper)/2
+  end
+  let t_sample = t_wrap + trial
+  alterparam tckr = $&t_sample
+  reset
+  let stop = t_sample + 250p
+  tran $&step $&stop 0 $&step
+  let last_time = time[length(time) - 1]
+  let supply = v(VDD)[length(time) - 1]
+  let half = supply/2
+  let t_read = stop - 10p
+  let read_ok = 1
+  if last_time < stop - 1p
+    echo "# sample run stopped at $&last_time s"
+    let done_settle = 0
+  end
+  let t_ckr = -1
+  meas tran t_ckr when v(CKR)=half rise=1 >> $measure_log
+  if t_ckr < 0
+    let read_ok = 0
+  end
+  foreach bit 0 1 2 3 4
+    let level = -1e3
+    meas tran level find v(CNT_Q$bit) at=t_read >> $measure_log
+    if (level < -1) or (level > 0.5*supply)
+      let read_ok = 0
+    end
+  end
+  let offset_ps = (t_ckr - t_wrap)*1e12
+  echo "# CKR $&offset_ps ps after the carry reads the new count: $&read_ok"
+  if read_ok > 0
+    let upper = trial
+    let settle = t_ckr - t_wrap
+  else
+    if tries eq first_try
+      let done_settle = 0
+    end
+    let lower = trial
+  end
+  let tries = tries - 1
+  destroy $curplot
+end
+if done_settle eq 0
+  let settle = period
 end
 
-* Print the figures
-if (runs_complete > 0) and (figures_valid > 0)
-  let ripple_ps = ripple*1e12
-  let power_mw = power*1e3
-  echo "count_ok = $&count_ok"
-  echo "ripple_ps = $&ripple_ps"
-  echo "power_mw = $&power_mw"
-else
-  echo "# no figures: a run stopped early or a ripple node never toggled"
-end
+* Print the figures, failing ones for a part that did not run to its end
+let count_ok = count_fast
+let f_fast_ghz = f_fast/1e9
+let settle_ps = settle*1e12
+let ripple_ps = ripple*1e12
+let power_mw = power*1e3
+let limit_ps = limit*1e12
+echo "# limit for ripple and setup $&limit_ps ps"
+echo "count_ok = $&count_ok"
+echo "count_ghz = $&f_fast_ghz"
+echo "settle_ps = $&settle_ps"
+echo "ripple_ps = $&ripple_ps"
+echo "power_mw = $&power_mw"
 .endc
 
 .end

@@ -39,6 +39,7 @@ Cload CKR VSS {1f*cap_scale}
 Cload_out load VSS {0.15f*cap_scale}
 
 .options method=trap
+.save v(FREF_R) v(DCO_R) v(CKR) v(VDD) v(xdut.first_out)
 .control
 set measure_log = retimer_measure.log
 echo "# retimer bench" > $measure_log
@@ -47,6 +48,12 @@ let period = 1/4.5e9
 let stop = 1n + (edges + 0.5)*(4n + period/24)
 let step = period/100
 
+* Failing figures until the run and every edge are timed
+* A CKR that never follows its reference edge is given a whole reference period.
+let ckr_delay = 4n
+let resolve = 4n
+let complete = 0
+
 * Run the transient
 let last_time = 0
 echo "# running 24 reference edges against DCO_R at 4.5 GHz"
@@ -54,32 +61,37 @@ tran $&step $&stop 0 $&step
 let last_time = time[length(time) - 1]
 if last_time < stop - 1p
   echo "# run stopped at $&last_time s"
-  echo "# no figures: the run stopped early"
-  quit
+else
+  let complete = 1
 end
 let supply = v(VDD)[length(time) - 1]
 let half = supply/2
 let low_level = 0.2*supply
 let high_level = 0.8*supply
-let t_low = -1
-let t_high = -1
-meas tran t_low when v(FREF_R)=low_level rise=2 >> $measure_log
-meas tran t_high when v(FREF_R)=high_level rise=2 >> $measure_log
-let data_edge_ps = (t_high - t_low)*1e12
-echo "# FREF_R edge $&data_edge_ps ps from 20 to 80 %"
+let data_edge_ps = 0
+if complete > 0
+  let t_low = -1
+  let t_high = -1
+  meas tran t_low when v(FREF_R)=low_level rise=2 >> $measure_log
+  meas tran t_high when v(FREF_R)=high_level rise=2 >> $measure_log
+  let data_edge_ps = (t_high - t_low)*1e12
+  echo "# FREF_R edge $&data_edge_ps ps from 20 to 80 %"
+end
 
-* Time CKR against each FREF_R edge
-* Count the CKR edges between reference edges first, so that no measure looks for an edge that is not there.
-let resolve_ok = 1
+* Time CKR and the first flop against each FREF_R edge
+* Count the edges between reference edges first, so that no measure looks for an edge that is not there.
+let resolve_ok = complete
 let worst_delay = 0
 let least_delay = 1
-let worst_clock_to_out = 0
+let worst_resolve = 0
 let points = length(time)
 let window_time = time[1,points - 1]
 let ckr_above = v(CKR) gt half
 let ckr_changes = abs(ckr_above[1,points - 1] - ckr_above[0,points - 2])
+let first_above = v(xdut.first_out) gt half
+let first_changes = abs(first_above[1,points - 1] - first_above[0,points - 2])
 let index = 1
-while index <= edges
+while (index <= edges) and (complete > 0)
   foreach edge_kind 1 2
     set direction = rise
     if $edge_kind eq 2
@@ -90,46 +102,61 @@ while index <= edges
     meas tran t_ref when v(FREF_R)=half $direction=index >> $measure_log
     let t_after = t_ref + 20p
     meas tran t_next when v(FREF_R)=half cross=1 from=t_after >> $measure_log
+    if t_next < 0
+      let t_next = last_time
+    end
     let in_window = (window_time gt t_ref)*(window_time lt t_next)
     let ckr_edges = floor(mean(ckr_changes*in_window)*(points - 1) + 0.5)
-    if (t_ref < 0) or (t_next < 0) or (ckr_edges ne 1)
-      echo "# FREF_R $direction $&index: $&ckr_edges CKR edges follow, not one"
+    let first_edges = floor(mean(first_changes*in_window)*(points - 1) + 0.5)
+    if (t_ref < 0) or (ckr_edges ne 1) or (first_edges ne 1)
+      echo "# FREF_R $direction $&index: $&first_edges first flop and $&ckr_edges CKR edges follow, not one"
       let resolve_ok = 0
     else
       let t_out = -1
       let t_clock = -1
+      let t_first = -1
+      let t_launch = -1
       meas tran t_out when v(CKR)=half cross=1 from=t_ref >> $measure_log
+      meas tran t_first when v(xdut.first_out)=half cross=1 from=t_ref >> $measure_log
       meas tran t_clock when v(DCO_R)=half fall=LAST to=t_out >> $measure_log
-      let delay = t_out - t_ref
-      let clock_to_out = t_out - t_clock
-      if (t_out < 0) or (t_clock < 0) or (clock_to_out > period/4)
-        echo "# FREF_R $direction $&index: CKR edge late after DCO_R"
+      meas tran t_launch when v(DCO_R)=half fall=LAST to=t_first >> $measure_log
+      if (t_out < 0) or (t_clock < 0) or (t_first < 0) or (t_launch < 0)
+        echo "# FREF_R $direction $&index: an edge is missing"
         let resolve_ok = 0
-      end
-      if clock_to_out > worst_clock_to_out
-        let worst_clock_to_out = clock_to_out
-      end
-      if $edge_kind eq 1
-        if delay > worst_delay
-          let worst_delay = delay
+      else
+        let delay = t_out - t_ref
+        if t_first - t_launch > worst_resolve
+          let worst_resolve = t_first - t_launch
         end
-        if delay < least_delay
-          let least_delay = delay
+        if t_out - t_clock > worst_resolve
+          let worst_resolve = t_out - t_clock
+        end
+        if $edge_kind eq 1
+          if delay > worst_delay
+            let worst_delay = delay
+          end
+          if delay < least_delay
+            let least_delay = delay
+          end
         end
       end
     end
   end
   let index = index + 1
 end
+if resolve_ok > 0
+  let ckr_delay = worst_delay
+  let resolve = worst_resolve
+end
 
 * Print the figures
-let ckr_delay_ps = worst_delay*1e12
+let ckr_delay_ps = ckr_delay*1e12
+let resolve_ps = resolve*1e12
 let least_ps = least_delay*1e12
 let limit_ps = (2*period + 40p)*1e12
-let clock_to_out_ps = worst_clock_to_out*1e12
-echo "# CKR delay $&least_ps to $&ckr_delay_ps ps, limit $&limit_ps ps, DCO_R fall to CKR at most $&clock_to_out_ps ps"
+echo "# CKR delay $&least_ps to $&ckr_delay_ps ps, limit $&limit_ps ps"
 echo "ckr_delay_ps = $&ckr_delay_ps"
-echo "resolve_ok = $&resolve_ok"
+echo "resolve_ps = $&resolve_ps"
 .endc
 
 .end
