@@ -72,14 +72,6 @@ Counting only up to 5 GHz
   the counter, and it bisects for the earliest CKR rise after the carry through
   all five bits that samples the new count at 4.5 GHz.
 
-Counting only up to 5 GHz
-  The first counter bench drove DCO_C from a pulse source at 4.5 and 5.0 GHz,
-  while band search visits bands up to 8.3 GHz at ff and 0 C, and it timed no
-  sampler setup. The bench now counts the DCO itself at every code off, its
-  highest frequency at the corner and temperature, with the retimer clocking
-  the counter, and it bisects for the earliest CKR rise after the carry through
-  all five bits that samples the new count at 4.5 GHz.
-
 Carry found during the supply ramp
   At ff and 100 C the settle search took a fall of bit 4 at 0.57 ns, while the
   lower bits were still settling from the supply ramp, for the carry through
@@ -144,14 +136,6 @@ Figures of a run that stopped
   stopped run or an unresolved edge fails both rows. The same holds for the
   reference buffer, output buffer and counter benches.
 
-Figures of a run that stopped
-  The first retimer bench printed nothing when its run stopped early, and a
-  CKR delay of 0 ps when CKR never followed a reference edge, because the worst
-  delay started at 0 and only resolved edges raised it. It now starts both
-  figures at a whole reference period and prints them in every case, so a
-  stopped run or an unresolved edge fails both rows. The same holds for the
-  reference buffer, output buffer and counter benches.
-
 Reference buffer
 ----------------
 
@@ -180,14 +164,6 @@ Load on FREF_T
   clocks. The bench now loads FREF_T with the TDC itself, DCO_T held low, and
   lets the time step grow between edges, because the 1 ps step over the 12.6 ns
   run would have cost several minutes with the TDC in the deck.
-
-Load on FREF_T
-  The bench loaded FREF_T with 96 fins and 12 fF for the 48 comparators, while
-  FREF_T drives only the TDC's 4-fin clock inverter, which drives the six group
-  clocks. The bench now loads FREF_T with the TDC itself, DCO_T held low. To
-  keep its time with the TDC in the deck, it runs two reference cycles at a
-  1 ps step and times the second. A free time step, tried first, stopped with a
-  timestep too small during the supply ramp at ff.
 
 Output buffer
 -------------
