@@ -161,9 +161,10 @@ FREF_T edge
 Load on FREF_T
   The bench loaded FREF_T with 96 fins and 12 fF for the 48 comparators, while
   FREF_T drives only the TDC's 4-fin clock inverter, which drives the six group
-  clocks. The bench now loads FREF_T with the TDC itself, DCO_T held low, and
-  lets the time step grow between edges, because the 1 ps step over the 12.6 ns
-  run would have cost several minutes with the TDC in the deck.
+  clocks. The bench now loads FREF_T with the TDC itself, DCO_T held low. To
+  keep its time with the TDC in the deck, it runs two reference cycles at a
+  1 ps step and times the second. A free time step, tried first, stopped with a
+  timestep too small during the supply ramp at ff.
 
 Output buffer
 -------------
