@@ -45,4 +45,77 @@ Each lock error is the largest phase error over the last 8 reference cycles, in 
      - 41,401
      - locked 8 cycles after the step, reference spur -62.3 dBc, analog power 0.64 mW, 34 minutes for the start run and the loop run together
 
-Step 5 is the configuration that ``signoff run`` judges in the ``loop`` bench. Its phase-error sequence and lock transient are drawn in ``doc/plots/loop_phase_error_tt.png`` and ``doc/plots/loop_lock_transient_tt.png`` by ``benches/plot_loop.py``. The start run of step 5 found the DCO 9 MHz slower in the loop than in the bench's own DCO measurement (a drift of +0.036 UI a cycle), and the main run's fine preset was moved by 4 steps to match. Note that these are noiseless runs, so the lock error and the spur show quantisation and settling only, never random jitter.
+Step 5 was the configuration that ``signoff run`` judged in the ``loop`` bench until the controller's register port changed. Its phase-error sequence and lock transient are drawn in ``doc/plots/loop_phase_error_tt.png`` and ``doc/plots/loop_lock_transient_tt.png`` by ``benches/plot_loop.py``. The start run of step 5 found the DCO 9 MHz slower in the loop than in the bench's own DCO measurement (a drift of +0.036 UI a cycle), and the main run's fine preset was moved by 4 steps to match. Note that these are noiseless runs, so the lock error and the spur show quantisation and settling only, never random jitter.
+
+Loop bench at the three corners
+-------------------------------
+
+The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner and then closes the loop on transistors. Its steps are listed below in the order in which they run.
+
+1. A binary search over the band word at fine 32 finds the band whose middle lies nearest 4.5 GHz, and the fine ends of that band and its neighbour give the fine gain. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
+2. Two TDC decks give the mean tap and the TDC offset, the time after the FREF_T rise at which dT_R taps equal the age of the last rising DCO_T edge. Until the retimer sweep is built, SKEW is the FREF_R delay after FREF_T less that offset, and FLIP stays at its reset value of 2 taps.
+3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L after 20 ns parked. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
+4. The loop run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip.
+
+The figures are taken from the 8 last of 23 samples after wake: the lock error (the larger of the trace's and the CLK_OUT edges'), the spur, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, the samples that the prediction replaced, and the time points of the start and loop runs together.
+
+Runs
+----
+
+Every run below is a schematic run with the controller cosimulated through d_cosim and Verilator. The figures are noiseless, so the lock error and the spur show quantisation and settling only. CPU minutes are the bench's own processes, scans included, on a machine whose 8 cores were shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Lock error
+     - Spur
+     - Step
+     - Replaced
+     - Lock point
+     - Time points
+     - CPU minutes
+     - Outcome
+   * - A
+     - ss
+     - 1.52 steps
+     - -55.6 dBc
+     - 0.607 UI
+     - 1
+     - 0.640 UI (0.76 steps)
+     - 38,682
+     - 57.2
+     - within 2 steps from the sixth sample after the step, and the fourth sample from the step replaced
+   * - B
+     - tt
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - stopped in the loop run at 40.22 ns ("timestep too small")
+   * - C
+     - ff
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - start run stopped at 3.11, 11.11 and 3.11 ns at the three solver settings of the time
+   * - D
+     - ff
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - start run stopped at 11.11 ns at 4.0 ps and passed at 2.0 ps (14,942 time points), loop run at 2.0 ps stopped unfinished for lack of time
+
+Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 97edbe8 with the loop bench of commit 7984a51 (first solver setting 4.44 ps, 2 fF at FREF_IN). The retimer sweep gave SKEW 3.40 taps and a flip of 0.35 taps, the TDC tap was 11.62 ps and its offset 35.3 ps, and the preset was band 123, fine 29 (3.52 MHz a step). The start run found the first sample 0.100 UI after the last rise and a drift of +0.0138 UI a cycle, so the fine preset was moved to 30. The step of 0.640 UI put sample 4 after it 0.02 taps from the predicted flip centre, and the controller replaced exactly that sample. Run B is the same bench at tt on commit 889292c, before the retimer sweep was built. Run C is the same at ff on commit 794fb5e, with the retimer sweep (SKEW 4.31 taps, flip 0.95 taps). Run D takes the preset, tap, offset, SKEW and flip of run C and runs the start and loop runs of the bench of commit b9db931 through a short driver. At 2.0 ps its start run found the first sample 0.130 UI after the last rise and a drift of -0.0149 UI a cycle (fine preset moved by -3), and the step chosen was 0.515 UI. The stalls of runs B, C and D are described in ``doc/design_failures.rst``.
