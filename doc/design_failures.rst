@@ -116,7 +116,10 @@ Sweep over its time budget
   costs about 21 CPU-seconds a simulated nanosecond, because an edge is always
   travelling along the TDC's 48-tap delay line. The sweep took 33 CPU-minutes at
   tt and 28 at ss for 104 and 98 points, and about 57 at ff for 118 points with
-  the 2 ps step of the next note (``signoff sim retimer_sweep``). Solving with
+  the 2 ps step of the next note (``signoff sim retimer_sweep``). The ff run
+  reached the bench's limit of 60 minutes in its last run, so its FCW 12 figures
+  come from the same decks run outside signoff, and the limit is now 100
+  minutes. Solving with
   KLU in place of Sparse 1.3 saved nothing (44.7 against 42.3 CPU-s for 2 ns),
   because the transistor models take the time.
 
