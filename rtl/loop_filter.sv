@@ -68,21 +68,25 @@ module loop_filter #(
         gear_old = rezero ? gear_now : gear;
     end
 
-    function automatic logic [7:0] alpha_of(input logic [1:0] which);
-        case (which)
-            GEAR_ACQ: alpha_of = alpha_acq;
-            GEAR_MID: alpha_of = alpha_mid;
-            default:  alpha_of = alpha_trk;
-        endcase
-    endfunction
+    // Select the gear coefficients in a block of their own, because Icarus re-evaluates a
+    // continuous assignment through a function only when the function's arguments change.
+    logic [7:0]  alpha_sel;
+    logic [7:0]  alpha_sel_old;
+    logic [11:0] rho_sel;
 
-    function automatic logic [11:0] rho_of(input logic [1:0] which);
-        case (which)
-            GEAR_ACQ: rho_of = rho_acq;
-            GEAR_MID: rho_of = rho_mid;
-            default:  rho_of = rho_trk;
+    always_comb begin
+        case (gear_now)
+            GEAR_ACQ: begin alpha_sel = alpha_acq; rho_sel = rho_acq; end
+            GEAR_MID: begin alpha_sel = alpha_mid; rho_sel = rho_mid; end
+            default:  begin alpha_sel = alpha_trk; rho_sel = rho_trk; end
         endcase
-    endfunction
+
+        case (gear_old)
+            GEAR_ACQ: alpha_sel_old = alpha_acq;
+            GEAR_MID: alpha_sel_old = alpha_mid;
+            default:  alpha_sel_old = alpha_trk;
+        endcase
+    end
 
     // Limit the error to +-128 UI and gate it off between steps
     logic signed [23:0] phi_in;
@@ -108,9 +112,9 @@ module loop_filter #(
     logic signed [24:0] rescale_add;
     logic signed [33:0] integral_sum;
 
-    assign rho_now       = $signed({1'b0, rho_of(gear_now)});
-    assign alpha_now     = $signed({1'b0, alpha_of(gear_now)});
-    assign alpha_drop    = $signed({1'b0, alpha_of(gear_old)}) - alpha_now;
+    assign rho_now       = $signed({1'b0, rho_sel});
+    assign alpha_now     = $signed({1'b0, alpha_sel});
+    assign alpha_drop    = $signed({1'b0, alpha_sel_old}) - alpha_now;
     assign integral_gain = 37'(rho_now) * 37'(phi_in);
     assign alpha_gain    = 33'(alpha_drop) * 33'(phi_in);
     assign integral_add  = 25'((integral_gain + 37'sd2048) >>> 12);
