@@ -117,5 +117,15 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - 
      - 
      - start run stopped at 11.11 ns at 4.0 ps and passed at 2.0 ps (14,942 time points), loop run at 2.0 ps stopped unfinished for lack of time
+   * - E
+     - tt
+     - 1.22 steps
+     - -60.9 dBc
+     - 0.849 UI
+     - 1
+     - 0.664 UI (1.78 steps)
+     - 42,350
+     - 56.0
+     - within 2 steps from the fifth sample after the step, and the fifth sample from the step replaced
 
-Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 97edbe8 with the loop bench of commit 7984a51 (first solver setting 4.44 ps, 2 fF at FREF_IN). The retimer sweep gave SKEW 3.40 taps and a flip of 0.35 taps, the TDC tap was 11.62 ps and its offset 35.3 ps, and the preset was band 123, fine 29 (3.52 MHz a step). The start run found the first sample 0.100 UI after the last rise and a drift of +0.0138 UI a cycle, so the fine preset was moved to 30. The step of 0.640 UI put sample 4 after it 0.02 taps from the predicted flip centre, and the controller replaced exactly that sample. Run B is the same bench at tt on commit 889292c, before the retimer sweep was built. Run C is the same at ff on commit 794fb5e, with the retimer sweep (SKEW 4.31 taps, flip 0.95 taps). Run D takes the preset, tap, offset, SKEW and flip of run C and runs the start and loop runs of the bench of commit b9db931 through a short driver. At 2.0 ps its start run found the first sample 0.130 UI after the last rise and a drift of -0.0149 UI a cycle (fine preset moved by -3), and the step chosen was 0.515 UI. The stalls of runs B, C and D are described in ``doc/design_failures.rst``.
+Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 97edbe8 with the loop bench of commit 7984a51 (first solver setting 4.44 ps, 2 fF at FREF_IN). The retimer sweep gave SKEW 3.40 taps and a flip of 0.35 taps, the TDC tap was 11.62 ps and its offset 35.3 ps, and the preset was band 123, fine 29 (3.52 MHz a step). The start run found the first sample 0.100 UI after the last rise and a drift of +0.0138 UI a cycle, so the fine preset was moved to 30. The step of 0.640 UI put sample 4 after it 0.02 taps from the predicted flip centre, and the controller replaced exactly that sample. Run B is the same bench at tt on commit 889292c, before the retimer sweep was built. Run C is the same at ff on commit 794fb5e, with the retimer sweep (SKEW 4.31 taps, flip 0.95 taps). Run D takes the preset, tap, offset, SKEW and flip of run C and runs the start and loop runs of the bench of commit b9db931 through a short driver. At 2.0 ps its start run found the first sample 0.130 UI after the last rise and a drift of -0.0149 UI a cycle (fine preset moved by -3), and the step chosen was 0.515 UI. Run E takes the preset, tap and offset of run B (SKEW 2.60 taps from the buffer skew, flip 2 taps) and runs the start and loop runs of the bench of commit 799fa0a (4.0 ps, no capacitor at FREF_IN) through the same driver, with no stall. The start run found the first sample 0.113 UI after the last rise and a drift of +0.0156 UI a cycle (fine preset moved by +2), and the advance of 0.800 UI gave a first error of 0.849 UI, because the first sample sat 0.028 UI off the lock point. Its CPU minutes cover the start and loop runs only. The stalls of runs B, C and D are described in ``doc/design_failures.rst``.
