@@ -51,7 +51,7 @@ def split_subcircuits(text):
 
 def ngspice(deck_path, folder, expect_stop):
     """Run one deck in its folder, and fail unless it reached its stop time."""
-    osdi = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "asap7/models/osdi/bsimcmg.osdi"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
     log_path = deck_path.with_suffix(".log")
     with open(log_path, "w") as handle:
@@ -439,12 +439,14 @@ class Timing:
         return [self.edge(cycle) for cycle in range(len(self.base))]
 
 
-def run_deck(corner, name, build, stop, first=0):
+def run_deck(corner, name, build, stop, first=0, last=None):
     """Run a deck made by build(max_step, shunt), moving down the solver settings while it stalls.
 
-    Returns the time points and the index of the settings that completed the run.
+    Settings from first to last are tried. Returns the time points and the index of the settings
+    that completed the run.
     """
-    for index in range(first, len(SOLVER_SETTINGS)):
+    last = len(SOLVER_SETTINGS) - 1 if last is None else last
+    for index in range(first, last + 1):
         max_step, shunt = SOLVER_SETTINGS[index]
         deck_path = corner.folder / f"{name}.sp"
         deck_path.write_text(build(max_step, shunt))
@@ -454,7 +456,7 @@ def run_deck(corner, name, build, stop, first=0):
         except RuntimeError as error:
             text = deck_path.with_suffix(".log").read_text(errors="replace")
             stall = re.search(r"Timestep too small; time = (\S+)", text)
-            if stall is None or index == len(SOLVER_SETTINGS) - 1:
+            if stall is None or index == last:
                 raise
             following = SOLVER_SETTINGS[index + 1]
             log(f"{name}: the solver stalled at {float(stall.group(1).rstrip(',')) * 1e9:.3f} ns; run again "
@@ -568,7 +570,7 @@ class LoopRun:
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
-        points, _ = run_deck(self.corner, "loop", build, stop, first=settings)
+        points, _ = run_deck(self.corner, "loop", build, stop, first=settings, last=settings)
         rows = read_trace(folder / trace)
         wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd"])
         return rows, wave, points, stop
@@ -713,6 +715,11 @@ def main():
 
     # Wake the DCO at the preset codes alone, for its start phase and drift
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
+    # Stop where only the 2.0 ps step gets through: the loop run would then take about twice
+    # the time points, over the bench's budget. The two-run form would stand in there.
+    if settings > 0:
+        raise RuntimeError(f"start run completed only with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
+                           "and a loop run at that step is over the bench's time budget")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "

@@ -118,7 +118,7 @@ pass_or_fail "no latches" $?
 step "vlnggen"
 rm -rf "$build/pll_cosim_obj_dir" "$build/pll_cosim.so"
 ln -sf "$root/benches/cosim/pll_cosim.sv" "$build/pll_cosim.v"
-printf 'set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n' > "$build/.spiceinit"
+printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "${PDK_ROOT:?PDK_ROOT is not set}" > "$build/.spiceinit"
 (cd "$build" && ngspice -- /usr/local/share/ngspice/scripts/vlnggen pll_cosim.v "$root"/rtl/*.sv \
     > vlnggen.log 2>&1)
 [ -f "$build/pll_cosim.so" ]
