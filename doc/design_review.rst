@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. The table keeps each failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was read by reviewers who had no part in it. They worked concrete cases through it by reading and calculation and reported only faults they could show. The table keeps each failing case, its severity, the fix taken into the plan, and the test or run that covers it now. Where the covering part is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - high
      - Gears sized from the open-loop crossover gave a closed-loop tracking bandwidth of 37.5 MHz with one cycle of latency, and an unstable acquisition gear with two.
      - Gears sized in z with one cycle of latency (9/32 and 1/64, 1/4 and 3/256, 27/128 and 3/512). Bandwidth is the closed-loop -3 dB of the reference-to-output phase transfer.
-     - Not built yet. The model rows ``bandwidth_min``, ``bandwidth_max`` and ``peaking`` and a model test with known gains need the model bench, which is pending.
+     - Model rows ``bandwidth_min``, ``bandwidth_max`` and ``peaking`` at every corner over FCW 12 to 18, and ``tests/test_model_loop.py``, whose known gains give these figures.
    * - R2
      - high
      - TDC_Q was registered on the same edge that changes it, so hold failed and the word mixed two cycles.
@@ -29,7 +29,7 @@ First review
      - high
      - Taking the integer part of the phase error nearest its prediction folded away an error of exactly 1 UI a cycle, so a wake from FCW 17 to 18 locked at 4.25 GHz.
      - The integer part comes from the count alone. A correction by one is allowed only where a falling edge lies within 2 taps of the retimer's sampling instant.
-     - The count unwrap in ``rtl/phase_det.sv`` has no fold, tested in ``tb/``. The cocotb cases (FCW changed during sleep, sleep during band search) and the retimer and counter sweep of FREF over one DCO period are pending.
+     - The count unwrap in ``rtl/phase_det.sv`` has no fold, tested in ``tb/``. Lock needs the count over 32 cycles to equal 32 FCW. The logic bench's cases (FCW changed during sleep, sleep during band search) and the ``retimer_sweep`` bench.
    * - R4
      - high
      - The full gear schedule plus wake and 8 locked cycles needs 45 cycles, about 43 minutes a corner on transistors.
@@ -39,27 +39,27 @@ First review
      - high
      - After wake the first phase error could be near zero, so the loop bench tested nothing. A 0.5 UI error in a steep gear clips FINE.
      - The bench sets a step of 0.5 to 0.8 UI. A band hop needs I alone at a FINE limit for 16 cycles.
-     - ``loop`` bench prints ``step_ui``. The step is made by delaying the reference edges (second review, case 5). The band hop is not built yet.
+     - ``loop`` bench prints ``step_ui``, and the step is now an advance chosen from the start run. The band hop waits for the integral alone at a FINE limit for 16 cycles (``tb/cal_test.sv``, the logic bench's band-edge case).
    * - R6
      - medium
      - A largest-difference agreement metric failed on TDC quantisation alone in 29 % of pairs.
      - ``model_error_pct`` is the RMS difference over the run as a share of the step, with the corner's measured tap table in the model.
-     - Not built yet (model bench pending), with its test of the metric.
+     - ``model_error_pct`` and its known-answer tests in ``tests/test_model_replay.py``. Row ``model_agreement`` is pending, because the loop bench does not run the replay yet.
    * - R7
      - medium
      - alpha_N walked from reset by 4 LSB a cycle and took 170 cycles at ss, so G was calibrated with a 14 to 22 % error.
      - A successive-approximation search sets alpha_N during band search, and gain calibration waits for it.
-     - Not built yet (``tdc_norm`` and the cocotb cold-lock cases are pending). The transistor loop at tt writes alpha_N from the measured taps.
+     - ``rtl/tdc_norm.sv``, the logic bench's cold-lock cases at the tap delays of ss and ff, and row ``cold_lock``. The search settles within 2.6 % rather than 1 % (``doc/design_failures.rst``).
    * - R8
      - medium
      - With the all-off DCO at only 4.7 GHz at ss, band search ended at code 0 and set CAL_FAIL although band 1 covered 4.5 GHz.
      - CAL_FAIL is judged on the chosen band and its neighbour at both fine limits. The DCO is sized for 4.9 GHz all off at ss and 2.7 GHz all on at ff.
-     - ``dco`` bench rows ``dco_fmin``, ``dco_fmax`` and ``dco_overlap`` at every corner and at 0 and 100 C. The ``make tables`` ratio of ss to ff inverter delay. The cocotb CAL_FAIL cases are pending.
+     - ``dco`` bench rows ``dco_fmin``, ``dco_fmax`` and ``dco_overlap`` at every corner and at 0 and 100 C. The ``make tables`` ratio of ss to ff inverter delay. The logic bench's case with a target outside the range.
    * - R9
      - medium
      - A change of FCW while locked reran search and calibration, at least 0.55 us.
      - A table of BAND, I, G and alpha_N for each of the seven words.
-     - Not built yet (``cal_table``, the ``retune_stretch`` row and its cocotb case are pending).
+     - ``rtl/cal_table.sv``, stretch row ``retune_stretch`` of the model bench, and the logic bench's FCW change cases.
 
 Second review
 -------------
@@ -74,27 +74,137 @@ Second review
      - Fix
      - Covered by
    * - 1
-     - still open
+     - fixed
      - At 4.5 GHz the retimer misses a falling edge that comes after FREF_T but before FREF_R, about 50 ps later, so the rule "one edge when dT_R < dT_F" takes off one edge too few and phi_E reads -0.8 UI instead of +0.2.
      - The controller takes off two edges when alpha_N dT_R exceeds 0.5 UI minus the skew held in the ``SKEW`` register (``rtl/phase_det.sv``, decode tests in ``tb/``). The count correction toward the prediction was removed (design failure note "Count correction near the retimer").
-     - The loop bench writes ``SKEW`` from the FREF_T to FREF_R delay at the reference buffer's outputs. On transistors the retimer's sampling instant also depends on the TDC's own sampling delay (about 20 to 30 ps), the DCO_R to DCO_T skew and the flop's setup, so a count one too high was seen with the last rising edge 0.32 UI before FREF (design failure note "Step through the retimer's sampling instant"). The retimer and counter sweep that would set ``SKEW`` from simulation is not built and is listed in ``signoff/pending``.
+     - SKEW and FLIP now come from the retimer sweep at each corner (``benches/retimer_sweep.py``), and a sample inside the flip window is replaced by its prediction. See R10 below.
    * - 2
      - fixed
      - With one cycle of latency and an integral path charged during pull-in, a 0.5 UI step had not settled within 2 steps after 24 cycles.
      - The integral gain of each gear is a register, and the loop bench writes zero for acquisition, since the preset codes already hold the frequency.
      - Row ``lock_tt`` of the transistor loop at tt.
    * - 3
-     - fixed in part
+     - fixed
      - At ff and FCW 12 the TDC often shows only the falling edge, and phi_E and the period estimate need both.
      - With the rising edge missing, phi_E uses dT_F plus half a period. The period sum over cycles with both edges belongs to the alpha_N search, which is not built.
-     - The decode test in ``tb/`` with a missing rising edge. The alpha_N part is pending with ``tdc_norm``.
+     - The decode test in ``tb/`` with a missing rising edge. ``rtl/tdc_norm.sv`` sums T_D only over cycles with both edges.
    * - 4
-     - not built yet
+     - fixed
      - Slow drift across a band edge saturates FINE, and loss of lock fires with the band hop or before it.
      - Saturated FINE counts toward loss of lock only after a hop has been made, or with no band left. A drift case goes into the logic bench.
-     - Pending with ``lock_detect``, the band hop and the logic bench.
+     - ``rtl/lock_detect.sv`` and the logic bench's band-edge drift case.
    * - 5
      - fixed
      - A phase offset written to make the loop bench's step moved the lock point away from 0.6 T, so lock and spur were judged at a phase the design avoids.
      - The offset stays at zero. The bench moves the reference edge at the first sample so that it meets the lock point, then delays the following reference edges by 0.55 UI.
      - The ``loop`` bench prints ``step_ui``, and its trace shows the first sample within one TDC step of zero.
+
+Review of the first transistor loop
+-----------------------------------
+
+The landed loop was read as a whole: netlists, benches, logic, the loop's trace and the sign-off run. The revised plan was then read once more. Each finding is listed with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - SKEW was written from the FREF_R-to-FREF_T delay at the buffer outputs, 2 to 3 taps above the retimer's instant as the TDC sees it, so a last rising edge 0.28 to 0.37 UI before FREF read +1 UI.
+     - SKEW (Q6.2 taps) and the flip width FLIP are measured at each corner on refbuf, tdc, retimer and counter. A sample inside the flip window is replaced by its prediction for that cycle, and a re-zero in the window waits.
+     - ``retimer_sweep`` rows ``retimer_count_errors`` and ``retimer_skew_spread`` at every corner (FCW 18 swept, FCW 12 by the short search in sign-off, both swept in full by ``make retimer_sweep``). The loop bench writes SKEW and FLIP from ``find_skew``. ``tb/decode_test.sv`` tests the window and the re-zero wait.
+   * - R11
+     - high
+     - Gear lengths 4 and 4 left 1.2 to 2.9 TDC steps over the last 8 of 24 cycles.
+     - The loop bench writes acquisition 8 cycles (rho 0) and middle 4.
+     - Rows ``lock_tt`` and ``lock``. ``model_agreement`` is still pending, because the loop bench does not run the model's replay yet.
+   * - R12
+     - high
+     - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
+     - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 1 GHz while the DCO is parked, and the start run holds the codes without the controller.
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``. The bench still takes about 56 to 57 CPU-minutes a corner (``doc/loop_bringup.rst``), over the 30 minutes, and the two-run form is not built.
+   * - R13
+     - high
+     - A clean-clone sign-off took about 320 CPU-minutes.
+     - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), the TDC bench is shortened, the retimer sweep runs FCW 12 by the short search.
+     - Each bench's time in ``build/signoff/pll/report.json``. The whole run is still over 200 CPU-minutes, listed in ``signoff/pending`` (``cpu_budget``).
+   * - R14
+     - high
+     - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
+     - The plan's block budgets are rows of the project's own at every corner, and a deck that stops early prints figures that fail them.
+     - Rows ``counter_count``, ``counter_settle``, ``retimer_delay``, ``retimer_resolve``, ``refbuf_fref_t_edge``, ``refbuf_skew``, ``outbuf_edge``, ``outbuf_duty``, ``dco_duty_fcw12``, ``dco_duty_fcw18``, ``tdc_clock_skew``. ``tests/test_block_benches.py`` tests the early-stop path.
+   * - R15
+     - medium
+     - 63 equal fine units give 82 MHz of range at ff and a 3.76 MHz step at ss.
+     - Fine bank of about 140 units or two thermometer banks. The logic's fine word width is the parameter FINE_BITS.
+     - Rows ``dco_fine_range`` and ``dco_fine_step`` (pending with their figures until the bank is redesigned). ``tb/cal_test.sv`` runs at FINE_BITS 8.
+   * - R16
+     - medium
+     - SLEEP reached the state flops unsynchronised and could freeze any fine code.
+     - Two-flop synchronisers on SLEEP and the write toggle.
+     - ``tb/reg_test.sv`` (40 offsets), the cocotb case with SLEEP and the toggle at random offsets, and a Yosys check in the logic bench that both pass two flops.
+   * - R17
+     - medium
+     - The lock error subtracts the mean phase, so a moved lock point passed.
+     - The loop bench prints the lock point from DCO_T and FREF_T edges, corrected for the TDC's sampling offset.
+     - Row ``lock_point`` (0.6 UI within 2 TDC steps), with known-answer tests in ``tests/test_loop_measure.py``.
+   * - R18
+     - medium
+     - The README quoted figures from a run other than the one its plots came from.
+     - One run is quoted for each figure, and each figure names its run.
+     - README results table. The plots are not redrawn from a sign-off run yet.
+   * - R19
+     - medium
+     - The DCO's frequencies and the tap measurement had no test.
+     - dco_post recomputes every frequency with the tested waveform code and fails beyond 0.5 %. measure_tap has a known-answer test.
+     - ``tests/test_dco_post.py``, ``tests/test_pll_bench.py``.
+   * - R20
+     - medium
+     - The DCO bench parked 40 ps, measured duty at one band into a stand-in, and hid a non-monotonic code by sorting.
+     - The ring parks 20 ns before the fine staircase, duty is measured at the FCW 12 and 18 bands into the TDC's input, and order is checked by code.
+     - Rows ``dco_band_order``, ``dco_fine_order``, ``dco_duty_fcw12``, ``dco_duty_fcw18``.
+   * - R21
+     - medium
+     - The counter bench ran at 4.5 and 5.0 GHz while band search visits up to 8.3 GHz.
+     - The counter counts the DCO itself with every capacitor out, the corner's highest frequency.
+     - Row ``counter_count`` at every corner and temperature.
+   * - R22
+     - low
+     - FREF_T was loaded by 96 fins and 12 fF, and the comparator clock edges were not timed.
+     - FREF_T drives the TDC cell in the refbuf bench, and the TDC bench times the comparator clocks.
+     - Rows ``refbuf_fref_t_edge``, ``refbuf_skew`` (pending at ss, 63.1 ps) and ``tdc_clock_skew``.
+   * - R23
+     - low
+     - Missing pending rows, wording, kit paths and a plot label.
+     - Rows ``wireload`` and ``datasheet`` added, scripts take the kit from PDK_ROOT, the plot label follows the run.
+     - ``signoff/pending`` printed by CI.
+   * - R24
+     - high
+     - SKEW read as the dT_F of the flip would take two edges off always.
+     - SKEW = N/2 - dT_R at the flip, the same at FCW 12 and 18 within a tap.
+     - Row ``retimer_skew_spread``.
+   * - R25
+     - high
+     - At ff a 20 C drift needs a band hop after 16 cycles at the fine limit, 0.52 to 0.81 us.
+     - On wake the logic counts 8 cycles at the frozen codes and hops the nearest whole number of band steps before acquisition.
+     - Row ``relock`` of the model bench at every corner, and the logic bench's relock cases at ss and ff.
+   * - R26
+     - medium
+     - An advancing step put a sample in the flip window for only a few step sizes.
+     - The bench chooses the advance from the start run so that a sample lands in the window.
+     - Row ``replaced_samples`` (at least 1).
+   * - R27
+     - medium
+     - A multi-bit input synchronised bit by bit could read FCW 15 to 16 as any word between.
+     - Address, data and the write bit are held by the tile and captured on the synchronised edge of one write toggle.
+     - ``tb/reg_test.sv`` (FCW stepped between 15 and 16), the cocotb case with the toggle and data at random offsets, and ``doc/registers.rst``.
+   * - R28
+     - medium
+     - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
+     - One-tap steps over the period and 2 ps steps near the flip.
+     - The sweep still takes 28 to 58 CPU-minutes a corner at both words, so sign-off sweeps FCW 18 and searches FCW 12. Listed in ``signoff/pending`` (``retimer_sweep``).
