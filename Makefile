@@ -9,7 +9,7 @@ SWEEP_RUNS = build/dco_sweep
 SWEEP_CORNERS = tt,ss,ff
 comma := ,
 
-.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep model cocotb wireload datasheet flow logic clean
+.PHONY: setup tables bench loop test signoff plots dco_sweep model cocotb wireload datasheet flow logic clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -53,9 +53,6 @@ logic: $(SETUP)
 
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(C)
-
-retimer_sweep: $(SETUP)
-	RETIMER_SWEEP=full signoff sim $(CONFIG) retimer_sweep --corner $(C)
 
 wireload datasheet flow:
 	@echo "make $@: not built yet (see signoff/pending)" >&2

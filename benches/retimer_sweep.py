@@ -711,15 +711,9 @@ def main():
     tap_guess = measure_tap_guess(corner.header, cells_path, corner.folder, corner.vdd)
     log(f"delay line: {tap_guess * 1e12:.2f} ps a tap from one edge")
 
-    # Sweep FCW 18 in full; FCW 12 only by the short search unless the full sweep is asked for,
-    # because the full sweep at both words costs 30 to 60 CPU-minutes a corner
-    full = os.environ.get("RETIMER_SWEEP") == "full"
     results = {}
     for fcw in (FCW_HIGH, FCW_LOW):
-        if fcw == FCW_HIGH or full:
-            result = sweep_fcw(corner, cells_path, fcw, tap_guess)
-        else:
-            result = find_skew(corner, cells_path, corner.folder, fcw)
+        result = sweep_fcw(corner, cells_path, fcw, tap_guess)
         results[fcw] = result
         log(f"FCW {fcw}: SKEW {result['skew_taps']:.2f} taps, flip {result['flip_taps']:.2f} taps wide at "
             f"{result['centre_taps']:.2f} taps after the rise, N {result['period_s'] / result['tap_s']:.2f} taps, "

@@ -139,6 +139,14 @@ Figures of a run that stopped
   stopped run or an unresolved edge fails both rows. The same holds for the
   reference buffer, output buffer and counter benches.
 
+Short search in place of the FCW 12 sweep
+  To cut the bench's time, FCW 12 was judged on the short search that the loop
+  and model benches use (6 phases over the period, then 8 inside the bracket).
+  At tt (``signoff sim retimer_sweep``) the search stopped with "fewer than two
+  TDC readings within 3.0 taps of the flip", because at FCW 12 the 6 phases are
+  6.5 taps apart and the second run landed beside the flip. The full sweep at
+  both words was put back.
+
 Reference buffer
 ----------------
 

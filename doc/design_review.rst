@@ -117,7 +117,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - SKEW was written from the FREF_R-to-FREF_T delay at the buffer outputs, 2 to 3 taps above the retimer's instant as the TDC sees it, so a last rising edge 0.28 to 0.37 UI before FREF read +1 UI.
      - SKEW (Q6.2 taps) and the flip width FLIP are measured at each corner on refbuf, tdc, retimer and counter. A sample inside the flip window is replaced by its prediction for that cycle, and a re-zero in the window waits.
-     - ``retimer_sweep`` rows ``retimer_count_errors`` and ``retimer_skew_spread`` at every corner (FCW 18 swept, FCW 12 by the short search in sign-off, both swept in full by ``make retimer_sweep``). The loop bench writes SKEW and FLIP from ``find_skew``. ``tb/decode_test.sv`` tests the window and the re-zero wait.
+     - ``retimer_sweep`` rows ``retimer_count_errors`` and ``retimer_skew_spread`` at every corner, FCW 12 and 18. The loop bench writes SKEW and FLIP from ``find_skew``. ``tb/decode_test.sv`` tests the window and the re-zero wait.
    * - R11
      - high
      - Gear lengths 4 and 4 left 1.2 to 2.9 TDC steps over the last 8 of 24 cycles.
@@ -131,7 +131,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
-     - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), the TDC bench is shortened, the retimer sweep runs FCW 12 by the short search.
+     - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
      - Each bench's time in ``build/signoff/pll/report.json``. The whole run is still over 200 CPU-minutes, listed in ``signoff/pending`` (``cpu_budget``).
    * - R14
      - high
@@ -207,4 +207,4 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
      - One-tap steps over the period and 2 ps steps near the flip.
-     - The sweep still takes 28 to 58 CPU-minutes a corner at both words, so sign-off sweeps FCW 18 and searches FCW 12. Listed in ``signoff/pending`` (``retimer_sweep``).
+     - The sweep still takes 28 to 58 CPU-minutes a corner at both words, listed in ``signoff/pending`` (``retimer_sweep``). A short search at FCW 12 in place of its sweep was tried at tt and stopped with too few TDC readings near the flip, so the sweep stays.
