@@ -367,6 +367,9 @@ Band step read one UI off
 Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
 
+Wake hop rounded to the nearest band (open)
+  HOP moves BAND until the rest of the wake error lies within half a band step, whatever FINE that rest then asks for. The fine range spans 63 LSB and a band step about 36 to 45, so a rest of up to half a step added to an integral near either end leaves the range. In the model on the schematic corners (``model/run.py``, seed 0, 20 C drift in standby) two words then never relocked. At tt, 25 to 45 C, FCW 12 woke at band 76, FINE 55 and I 12881 with BAND_STEP 8505. The count (edges 4 to 13 after the wake) read err -20586, two hops left -3576, and the end of the hop set I to 16457 at band 78, which is FINE 71 against a limit of 63 (band 78 reaches 3.0 GHz only at FINE 69, band 79 at FINE 32). FINE stayed at 63 while the integral wound up to 24088, the tracking hop to band 79 left it at 16251, still saturated, and BAND then hunted between 78 and 80 for the rest of the 140 cycles. At ss, 100 to 80 C, FCW 14 woke at band 112, FINE 56 and I 30923 with BAND_STEP 19253. The count read err +17736 (0.92 of a step), so HOP moved to band 111 with a rest of -1517 and I 32440 (FINE 60). The step from band 111 to 112 is 45 fine LSB on this corner against 35 from BAND_STEP, so band 111 reaches 3.5 GHz only at FINE 69, and band 112 held the target at FINE 24 with no hop at all. FINE saturated at 63, the integral wound up to 49326 before the tracking hop took BAND back to 112, and the loop was still pulling the excess out at the tracking gear when the run ended, with no band moved in all. FCW 15 at ss took the same path and settled in 0.328 us. The fix is to hop only while the integral left after the adjust would put FINE outside 0 to FINE_MAX (up while the rest is negative and G x (I - err) is above FINE_MAX, down while it is positive and G x (I - err) is below 0), which needs the G multiply of the fine word in HOP in both the logic and the model. A clip of the integral to the fine range while FINE is saturated in TRACK would also keep the wind-up from crossing a tracking hop.
+
 Model bench
 -----------
 
