@@ -20,26 +20,65 @@ This is a pre-layout design on the kit's predictive models. Every analog block i
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn) and none comes from the model, which is not built yet. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter.
+Every figure below is from a schematic simulation (no layout is drawn) or from the model fed with parameters measured on the schematic at the same corner, and each names its run. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter. In a noiseless run on an ideal supply a spur below about -60 dBc is at the numerical floor of the run.
 
-The figures below come from one `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone (schematic, every corner at 0 and 100 C where the row asks for both).
+### Blocks (schematic, `signoff sim signoff/pll.toml BENCH --corner C`, 0 / 100 C where the row asks for both)
 
-| figure | specification | tt | ss | ff |
+| figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock error, last 8 of 24 cycles (loop bench) | at most 2 TDC steps | 0.78 steps | no figure (pending) | no figure (pending) |
-| reference spur at 4.5 GHz (loop bench) | below -30 dBc | -71.8 dBc | no figure (pending) | no figure (pending) |
-| analog power at 4.5 GHz in lock (loop bench) | below 32 mW with the logic | 0.64 mW | | |
-| step after wake (loop bench) | 0.5 to 0.8 UI | -0.58 UI | | |
-| DCO lowest frequency, 0 / 100 C | at most 3.0 GHz | 1.65 / 1.48 GHz | 1.08 / 0.98 GHz | 2.47 / 2.19 GHz |
-| DCO highest frequency, 0 / 100 C | at least 4.5 GHz | 7.21 / 6.32 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
-| least band overlap, 0 / 100 C | at least 30 % of the spacing | 64.2 / 64.5 % | 70.6 / 71.1 % | 58.9 / 58.7 % |
-| largest fine step near 4.5 GHz, 0 / 100 C | budget 2.5 MHz at tt | 2.10 / 2.40 MHz | 3.29 / 3.76 MHz | 1.30 / 1.48 MHz |
-| TDC span, 0 / 100 C | at least 170 ps | 365 / 397 ps | 483 / 526 ps | 290 / 315 ps |
-| TDC coarsest step, 0 / 100 C | at most 20 ps | 8.5 / 9.3 ps | 11.0 / 11.9 ps | 7.0 / 7.5 ps |
+| DCO highest frequency | at least 4.5 GHz | 7.21 / 6.33 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
+| DCO lowest frequency | at most 3.0 GHz | 1.65 / 1.48 GHz | 1.08 / 0.98 GHz | 2.47 / 2.19 GHz |
+| least band overlap | at least 30 % | 64.6 / 62.9 % | 70.9 / 70.6 % | 59.0 / 56.4 % |
+| fine range near 4.5 GHz | at least 120 MHz (project) | 127.0 / 140.1 MHz | 195.5 / 219.2 MHz | 76.8 / 84.4 MHz (not met) |
+| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 2.11 / 2.31 MHz | 3.37 / 3.86 MHz (not met) | 1.27 / 1.41 MHz |
+| DCO duty at the TDC input, FCW 18 and 12 bands | 50 +- 2 % (project) | 49.0 to 49.1 % | 48.9 to 49.0 % | 49.0 to 49.3 % |
+| TDC span | at least 170 ps | 371.8 / 404.4 ps | 485.7 / 527.2 ps | 296.8 / 322.4 ps |
+| TDC coarsest step | at most 20 ps | 8.52 / 9.25 ps | 10.95 / 11.88 ps | 6.96 / 7.52 ps |
+| TDC comparator clock skew | at most 1 ps (project) | 0.003 / 0.008 ps | 0.005 / 0.006 ps | 0.005 / 0.011 ps |
+| counter settles after CKR | at most 100 ps (project) | 37.3 / 44.6 ps | 53.3 / 53.6 ps | 29.0 / 36.3 ps |
+| retimer CKR delay | at most 2 T_DCO + 40 ps (project) | 457.1 ps | 469.8 ps | 454.6 ps |
+| FREF_R after FREF_T | 40 to 60 ps (project) | 52.0 ps | 63.1 ps (not met) | 47.0 ps |
+| output edge on 60 fF, duty | 25 ps, 50 +- 5 % (project) | 13.2 ps, 50.3 % | 21.9 ps, 50.4 % | 8.7 ps, 50.2 % |
 
-The loop bench at tt ran the main closed-loop run in 41,410 time points. The bring-up of the loop, block by block, is recorded in `doc/loop_bringup.rst`.
+### Count rule (schematic, `signoff sim signoff/pll.toml retimer_sweep --corner C`)
 
-The rows at ss and ff, the model's rows (bandwidth, peaking, cold lock, relock, jitter, agreement), the logic's bench and the flow are listed in `signoff/pending` with their reasons. The plots in `doc/plots/` are the DCO tuning curves (`benches/dco.sp` at tt, 25 C) and the phase-error sequence and lock transient of the transistor loop at tt (step 5 of `doc/loop_bringup.rst`).
+The retimer sweep runs the reference buffer, TDC, retimer and counter on transistors and moves FREF over one DCO period at FCW 12 and 18. SKEW is the retimer's sampling instant as the TDC sees it, and the controller's edge rule uses the corner's own figure.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| SKEW at FCW 18 | | 3.69 taps | 3.39 taps | 4.63 taps |
+| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.19 taps | 0.06 taps | 0.56 taps |
+| flip width | | 0.31 taps | 0.20 taps | 0.31 taps |
+| count errors over the period | 0 (project) | 0 of 104 | 0 of 98 | 0 of 118 |
+
+At ff the FCW 12 half of the sweep comes from the same decks run outside `signoff sim`, because the first run inside it reached the bench's time limit (``doc/design_failures.rst``, Retimer).
+
+### Model (`signoff sim signoff/pll.toml model --corner C`: parameters measured on the schematic, figures from the model)
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 15.13 to 15.65 MHz | 14.45 to 15.99 MHz | 14.94 to 15.52 MHz |
+| peaking | below 2 dB | 0.91 dB | 0.92 dB | 0.91 dB |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.04 us | 1.24 us | 0.98 us |
+| relock after 20 C in standby, worst word | within 0.4 us | not met (FCW 12) | not met (FCW 14) | not met (FCW 18) |
+| change to a word locked before | within 0.4 us (stretch) | 0.108 us | 0.104 us | 0.068 us |
+
+Relock is reached at every other word in 0.07 to 0.33 us. At the word named, the wake hop leaves the fine word out of range and the loop does not relock (``doc/design_failures.rst``, Loop model).
+
+### Closed loop on transistors (schematic, logic cosimulated, FCW 18)
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock error, last 8 of 24 cycles | at most 2 TDC steps | 1.22 steps | 1.52 steps | no figure |
+| reference spur at 4.5 GHz | below -30 dBc | -60.9 dBc | -55.6 dBc | no figure |
+| lock point | 0.6 UI within 2 TDC steps (project) | 0.664 UI | 0.640 UI | no figure |
+| samples replaced by the prediction | at least 1 (project) | 1 | 1 | no figure |
+| step after the advance | 0.5 to 0.8 UI | 0.849 UI | 0.607 UI | no figure |
+| analog power in lock | below 32 mW with the logic | 0.64 mW (first loop) | | |
+
+The ss figures are run A of ``doc/loop_bringup.rst`` (``signoff sim signoff/pll.toml loop --corner ss``). The tt figures are run E, the bench's start and loop runs driven from a script with the preset, tap and offset of an earlier tt run of the bench, whose own loop run had stopped in the solver. At ff the solver stalls at reference edges with a 4 ps step, and the loop run at 2 ps is over the bench's time budget, so the ff rows stay open. The power figure is from the first loop's sign-off run.
+
+The plots below are from the first loop and are not yet redrawn from the runs above: the DCO tuning curves of the first DCO bench at tt and 0 C (its title says 25 C), and the phase error and lock transient of step 5 of ``doc/loop_bringup.rst`` at tt.
 
 ![DCO tuning curves](doc/plots/dco_tuning_tt.png)
 
@@ -63,8 +102,11 @@ Other targets:
 | `make tables` | sweeps the kit's devices into gm/ID and inverter-delay tables under `tables/` and prints the ss-to-ff delay ratio |
 | `make bench B=tdc C=ss` | runs one block bench at one corner (`dco`, `tdc`, `counter`, `retimer`, `refbuf`, `outbuf`) |
 | `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
-| `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make bench B=dco` and `make loop` runs at tt |
-| `make model`, `make cocotb`, `make wireload`, `make datasheet` | not built yet, and fail with a message |
+| `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model |
+| `make cocotb` | runs the self-checking logic bench, cocotb with Icarus around the model's plant |
+| `make dco_sweep` | sweeps every DCO band at every corner (not run since the DCO bench was reworked) |
+| `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make dco_sweep` and `make loop` runs at tt |
+| `make wireload`, `make datasheet` | not built yet, and fail with a message |
 
 ## Sign-off
 
@@ -76,8 +118,9 @@ The project needs the sign-off command `signoff` (`signoff help`), which runs th
 |---|---|
 | `analog/` | one subcircuit a file: `dco`, `counter`, `tdc`, `retimer`, `refbuf`, `outbuf`, and the top `pll_analog` |
 | `benches/` | ngspice decks with their post scripts, the loop bench script, behavioural stand-ins and the cosimulation wrapper |
-| `rtl/`, `tb/` | the controller and its Verilator and Icarus tests |
+| `rtl/`, `tb/` | the controller, its Verilator and Icarus tests, and the cocotb logic bench (`tb/cocotb/`) |
+| `model/` | the z-domain model of the loop, bit-true to the controller |
 | `tables/` | the device tables and their generator |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest for every measurement; `faults/` holds the planted bugs |
-| `doc/` | the design review, design failure notes, loop bring-up record and plots |
+| `doc/` | the controller and its registers, the design review, design failure notes, loop bring-up record and plots |
