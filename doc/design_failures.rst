@@ -368,7 +368,7 @@ Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
 
 Wake hop rounded to the nearest band (open)
-  HOP moves BAND until the rest of the wake error lies within half a band step, whatever FINE that rest then asks for. The fine range spans 63 LSB and a band step about 36 to 45, so a rest of up to half a step added to an integral near either end leaves the range. In the model on the schematic corners (``model/run.py``, seed 0, 20 C drift in standby) two words then never relocked. At tt, 25 to 45 C, FCW 12 woke at band 76, FINE 55 and I 12881 with BAND_STEP 8505. The count (edges 4 to 13 after the wake) read err -20586, two hops left -3576, and the end of the hop set I to 16457 at band 78, which is FINE 71 against a limit of 63 (band 78 reaches 3.0 GHz only at FINE 69, band 79 at FINE 32). FINE stayed at 63 while the integral wound up to 24088, the tracking hop to band 79 left it at 16251, still saturated, and BAND then hunted between 78 and 80 for the rest of the 140 cycles. At ss, 100 to 80 C, FCW 14 woke at band 112, FINE 56 and I 30923 with BAND_STEP 19253. The count read err +17736 (0.92 of a step), so HOP moved to band 111 with a rest of -1517 and I 32440 (FINE 60). The step from band 111 to 112 is 45 fine LSB on this corner against 35 from BAND_STEP, so band 111 reaches 3.5 GHz only at FINE 69, and band 112 held the target at FINE 24 with no hop at all. FINE saturated at 63, the integral wound up to 49326 before the tracking hop took BAND back to 112, and the loop was still pulling the excess out at the tracking gear when the run ended, with no band moved in all. FCW 15 at ss took the same path and settled in 0.328 us. The fix is to hop only while the integral left after the adjust would put FINE outside 0 to FINE_MAX (up while the rest is negative and G x (I - err) is above FINE_MAX, down while it is positive and G x (I - err) is below 0), which needs the G multiply of the fine word in HOP in both the logic and the model. A clip of the integral to the fine range while FINE is saturated in TRACK would also keep the wind-up from crossing a tracking hop.
+  HOP moves BAND until the rest of the wake error lies within half a band step, whatever FINE that rest then asks for. The fine range spans 63 LSB and a band step about 36 to 45, so a rest of up to half a step added to an integral near either end leaves the range. In the model on the schematic corners (``model/run.py``, seed 0, 20 C drift in standby) two words then never relocked. At tt, 25 to 45 C, FCW 12 woke at band 76, FINE 55 and I 12881 with BAND_STEP 8505. The count (edges 4 to 13 after the wake) read err -20586, two hops left -3576, and the end of the hop set I to 16457 at band 78, which is FINE 71 against a limit of 63 (band 78 reaches 3.0 GHz only at FINE 69, band 79 at FINE 32). FINE stayed at 63 while the integral wound up to 24088, the tracking hop to band 79 left it at 16251, still saturated, and BAND then hunted between 78 and 80 for the rest of the 140 cycles. At ss, 100 to 80 C, FCW 14 woke at band 112, FINE 56 and I 30923 with BAND_STEP 19253. The count read err +17736 (0.92 of a step), so HOP moved to band 111 with a rest of -1517 and I 32440 (FINE 60). The step from band 111 to 112 is 45 fine LSB on this corner against 35 from BAND_STEP, so band 111 reaches 3.5 GHz only at FINE 69, and band 112 held the target at FINE 24 with no hop at all. FINE saturated at 63, the integral wound up to 49326 before the tracking hop took BAND back to 112, and the loop was still pulling the excess out at the tracking gear when the run ended, with no band moved in all. FCW 15 at ss took the same path and settled in 0.328 us. The fix is to hop while the integral left after the adjust, I - err, would put FINE within 8 LSB of either end (BAND up while err is negative and G x (I - err) is above FINE_MAX - 8, down while err is positive and G x (I - err) is below 8). Without the margin, the stand-in corner with 5 ps taps at FCW 13 ended the hop at FINE 62, the proportional term of acquisition saturated FINE at once, and the wound-up integral took two tracking hops and more than 140 cycles (the case of tests/test_model_loop.py). A trial of this rule in a copy of the model alone gave relock 0.224 us at tt and 0.116 us at ss on these corner files, with bandwidth, peaking, cold lock and retune unchanged (tt 15.13 to 15.65 MHz, 0.91 dB, 1.04 us, 0.108 us, ss 14.45 to 15.99 MHz, 0.92 dB, 1.24 us, 0.104 us), and every test of tests/test_model_loop.py passed. The logic has not been changed yet. It needs a second G multiply in HOP, and a guard against hopping back and forth when BAND_STEP is larger than the window of FINE_MAX - 16 LSB, because the rule alone would then never leave HOP. A clip of the integral to the fine range while FINE is saturated in TRACK would also keep the wind-up from crossing a tracking hop.
 
 Model bench
 -----------
