@@ -78,6 +78,10 @@ Relock is reached at every other word in 0.07 to 0.33 us. At the word named, the
 
 The ss figures are run A of ``doc/loop_bringup.rst`` (``signoff sim signoff/pll.toml loop --corner ss``). The tt figures are run E, the bench's start and loop runs driven from a script with the preset, tap and offset of an earlier tt run of the bench, whose own loop run had stopped in the solver. At ff the solver stalls at reference edges with a 4 ps step, and the loop run at 2 ps is over the bench's time budget, so the ff rows stay open. The power figure is from the first loop's sign-off run.
 
+### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
+
+All 15 cases pass: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.83 to 1.04 us), relock after a 20 C drift at ss and ff (0.216 and 0.212 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
+
 The plots below are from the first loop and are not yet redrawn from the runs above: the DCO tuning curves of the first DCO bench at tt and 0 C (its title says 25 C), and the phase error and lock transient of step 5 of ``doc/loop_bringup.rst`` at tt.
 
 ![DCO tuning curves](doc/plots/dco_tuning_tt.png)
