@@ -1,5 +1,6 @@
 """Model loop tests: gears, rescale, calibration, rows and the run script"""
 
+import importlib.util
 import json
 import math
 import subprocess
@@ -14,9 +15,13 @@ import pytest
 import corner as corner_file
 import loop
 import params as p
-import run
 from logic import Controller, LoopFilter
 from replay import model_error_pct
+
+# Load the model's runner by path, because the logic bench has a run.py of its own
+spec = importlib.util.spec_from_file_location("model_run", Path(__file__).resolve().parents[1] / "model" / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
