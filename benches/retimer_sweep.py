@@ -27,6 +27,10 @@ SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
 # Reference edges sit three DCO periods apart, high for one and a half, so the falling edge lands
 # half a period from the rising one and never meets the retimer's instant while the rising one does.
 PERIODS_PER_EDGE = 3
+
+# Coarse steps in taps. FCW 12 takes two-tap steps to save time, because its 2 ps steps near
+# the flip still place SKEW, and a sweep of one-tap steps there cost 31 CPU-minutes at ff.
+COARSE_TAPS = {FCW_HIGH: 1, FCW_LOW: 2}
 DCO_START_S = 100e-12
 WARM_UP_S = 0.3e-9
 REF_RAMP_S = 100e-12 / 0.6
@@ -668,9 +672,9 @@ def summarise(point_sets, runs):
 
 
 def sweep_fcw(corner, cells_path, fcw, tap_guess):
-    """One-tap steps over a DCO period, then 2 ps steps within 2 taps of the flip."""
+    """Steps of COARSE_TAPS over a DCO period, then 2 ps steps within 2 taps of the flip."""
     period = 1 / (fcw * F_REF)
-    steps = int(np.ceil(period / tap_guess))
+    steps = int(np.ceil(period / (COARSE_TAPS[fcw] * tap_guess)))
     coarse, coarse_run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw,
                                    np.arange(steps) * period / steps, tap_guess, f"coarse{fcw}")
     _, _, centre = flip_figures(coarse, coarse_run["tap"], coarse_run["period"])

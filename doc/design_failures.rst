@@ -144,8 +144,10 @@ Short search in place of the FCW 12 sweep
   and model benches use (6 phases over the period, then 8 inside the bracket).
   At tt (``signoff sim retimer_sweep``) the search stopped with "fewer than two
   TDC readings within 3.0 taps of the flip", because at FCW 12 the 6 phases are
-  6.5 taps apart and the second run landed beside the flip. The full sweep at
-  both words was put back.
+  6.5 taps apart and the second run landed beside the flip. FCW 12 is now swept
+  in two-tap steps over the period, with the 2 ps steps near the flip kept. On
+  the points of the tt sweep, every other coarse point alone placed the flip
+  within 0.5 taps of all of them, inside the 2-tap span of the 2 ps steps.
 
 Reference buffer
 ----------------

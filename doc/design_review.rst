@@ -207,4 +207,4 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
      - One-tap steps over the period and 2 ps steps near the flip.
-     - The sweep still takes 28 to 58 CPU-minutes a corner at both words, listed in ``signoff/pending`` (``retimer_sweep``). A short search at FCW 12 in place of its sweep was tried at tt and stopped with too few TDC readings near the flip, so the sweep stays.
+     - The sweep took 28 to 58 CPU-minutes a corner at both words. A short search at FCW 12 in place of its sweep was tried at tt and stopped with too few TDC readings near the flip, so FCW 12 is swept in two-tap steps, with the same 2 ps steps near the flip. The bench is still over its time, listed in ``signoff/pending`` (``retimer_sweep``).
