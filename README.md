@@ -69,14 +69,15 @@ Relock is reached at every other word in 0.07 to 0.33 us. At the word named, the
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock error, last 8 of 24 cycles | at most 2 TDC steps | 1.22 steps | 1.52 steps | no figure |
-| reference spur at 4.5 GHz | below -30 dBc | -60.9 dBc | -55.6 dBc | no figure |
-| lock point | 0.6 UI within 2 TDC steps (project) | 0.664 UI | 0.640 UI | no figure |
+| lock error, last 8 of 24 cycles | at most 2 TDC steps | 0.53 steps | 0.52 steps | no figure |
+| reference spur at 4.5 GHz | below -30 dBc | -61.7 dBc | -99.5 dBc (numerical floor) | no figure |
+| lock point | 0.6 UI within 2 TDC steps (project) | 0.580 UI | 0.619 UI | no figure |
 | samples replaced by the prediction | at least 1 (project) | 1 | 1 | no figure |
-| step after the advance | 0.5 to 0.8 UI | 0.849 UI | 0.607 UI | no figure |
-| analog power in lock | below 32 mW with the logic | 0.64 mW (first loop) | | |
+| step after the advance | 0.5 to 0.8 UI | 0.561 UI | 0.607 UI | no figure |
+| analog power in lock | below 32 mW with the logic | 0.64 mW | 0.50 mW | |
+| time points, CPU minutes of the bench | | 43,171, 62.8 | 42,220, 57.9 | |
 
-The ss figures are run A of ``doc/loop_bringup.rst`` (``signoff sim signoff/pll.toml loop --corner ss``). The tt figures are run E, the bench's start and loop runs driven from a script with the preset, tap and offset of an earlier tt run of the bench, whose own loop run had stopped in the solver. At ff the solver stalls at reference edges with a 4 ps step, and the loop run at 2 ps is over the bench's time budget, so the ff rows stay open. The power figure is from the first loop's sign-off run.
+These figures come from the `loop` bench inside `.ci/run` on a clean clone of commit 3233e11 (SKEW from the bench's own short retimer search: 3.86 taps at tt). At ff the solver stalls at reference edges with a 4 ps step, and a loop run at 2 ps is over the bench's time budget, so the bench stops after the start run there and the ff rows stay open. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
