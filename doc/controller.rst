@@ -113,7 +113,7 @@ The sequencer leaves PARKED on the edge that sees SLEEP low through the synchron
      - count done
      - HOP
    * - HOP
-     - error within half a band step
+     - no further hop (Wake count and hop, below)
      - REZERO, then TRACK
    * - TRACK
      - loss of lock
@@ -218,7 +218,14 @@ While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth samp
 Wake count and hop
 ------------------
 
-COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). HOP then moves BAND by one on each edge while err > BAND_STEP >> 1 (BAND down, err -= BAND_STEP) or err < -(BAND_STEP >> 1) (BAND up, err += BAND_STEP), and not beyond band 0 or 127. On the first edge at which neither holds, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
+COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). The end of HOP will set I to I - err, and HOP moves BAND so that this rest leaves FINE at least 8 LSB inside both ends of its range. The rest level is formed from I - err as the filter forms the level of I alone: the 33-bit difference is limited to +-256 UI, multiplied by G and rounded, (G x (I - err) + 2^21) >> 22. On each edge of HOP, with a non-zero BAND_STEP:
+
+- BAND moves up and err += BAND_STEP when err < 0 and the rest level is above FINE_MAX - 8;
+- BAND moves down and err -= BAND_STEP when err > 0 and the rest level is below 8.
+
+A move never goes beyond band 0 or 127, and never opposes a move already made in this HOP. On the first edge with no move, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
+
+A rest that leaves FINE between the margins keeps its band even when err is larger than half a band step, and a rest near an end moves one band further than the nearest band. The number of hops can therefore differ by one from the drift divided by the band step. Note that the margins leave a window of FINE_MAX - 16 LSB. When BAND_STEP is wider than that window no band may suit, and the ban on turning back ends HOP after the move that crossed the window, with FINE within 8 LSB of the other end or beyond it. The tracking hop then takes over if the loop needs it.
 
 Calibration table
 -----------------

@@ -448,18 +448,25 @@ class CalEntry:
 class Standby:
     """Wake count at the frozen codes and the band hop it asks for."""
 
-    def __init__(self):
+    def __init__(self, fine_max):
+        self.fine_max = fine_max
         self.counting = False
         self.hopping = False
+        self.moved_up = False
+        self.moved_down = False
         self.error_rest = 0
         self.count = PhaseCount(p.WAKE_COUNT)
 
-    def evaluate(self, step, phi, in_window, band, band_step):
+    def evaluate(self, step, phi, in_window, band, band_step, filter_, g):
         count_done, delta = self.count.evaluate(step, phi, in_window)
         counted = self.counting and count_done
-        half = band_step >> 1
-        hop_down = self.hopping and band_step != 0 and self.error_rest > half and band != 0
-        hop_up = self.hopping and band_step != 0 and self.error_rest < -half and band != p.BAND_MAX
+
+        # Hop while the rest would leave FINE within the margin of an end, and never turn back
+        level, _ = filter_.rounded(filter_.integral - self.error_rest, g)
+        hop_down = (self.hopping and band_step != 0 and band != 0 and not self.moved_up
+                    and self.error_rest > 0 and level < p.HOP_MARGIN)
+        hop_up = (self.hopping and band_step != 0 and band != p.BAND_MAX and not self.moved_down
+                  and self.error_rest < 0 and level > self.fine_max - p.HOP_MARGIN)
         hop_done = self.hopping and not hop_down and not hop_up
         return counted, hop_down, hop_up, hop_done, (4 - delta) >> 3, count_done
 
@@ -472,11 +479,14 @@ class Standby:
             self.counting, self.hopping = True, False
         elif counted:
             self.counting, self.hopping = False, True
+            self.moved_up = self.moved_down = False
             self.error_rest = wrap(error, 32)
         elif hop_down:
             self.error_rest -= band_step
+            self.moved_down = True
         elif hop_up:
             self.error_rest += band_step
+            self.moved_up = True
         elif hop_done:
             self.hopping = False
 
@@ -513,7 +523,7 @@ class Controller:
         self.gain = DcoGain(self.fine_bits)
         self.norm = Normaliser(self.regs["alpha_n"])
         self.lock = LockDetect()
-        self.standby = Standby()
+        self.standby = Standby(self.fine_max)
         self.status = Status()
         self.table = {}
         self.writes = []
@@ -629,7 +639,7 @@ class Controller:
         gain_state, gain_done, gain_fail, gain_band_step, gain_counted, gain_again = self.gain.evaluate(
             gain_step, measured, untrusted, self.norm.settled)
         counted, hop_down, hop_up, hop_done, error, wake_counted = self.standby.evaluate(
-            count_step, measured, untrusted, self.band, self.band_step)
+            count_step, measured, untrusted, self.band, self.band_step, self.filter, self.g)
         load_fcw = ports["fcw_write"] if ports["fcw_changed"] else self.fcw
         entry = self.table.get(load_fcw)
         table_load = ports["fcw_changed"] and entry is not None and not regs["cal_bypass"]

@@ -85,6 +85,9 @@ LOCK_CYCLES = 32
 LOSS_CYCLES = 4
 SATURATED_CYCLES = 16
 HOP_CYCLES = 16
+
+# Fine LSB kept clear of each end of the range by the wake hop
+HOP_MARGIN = 8
 REZERO_WAITS = 7
 
 # Normalisation: alpha_N times the sum of eight T_D against 8 UI, sign-LMS steps after

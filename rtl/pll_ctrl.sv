@@ -536,7 +536,7 @@ module pll_ctrl #(
 
     assign table_write = locked_next && !locked;
 
-    standby u_standby (
+    standby #(.FINE_BITS(FINE_BITS)) u_standby (
         .clk         (clk_ref),
         .rst_n       (rst_n),
         .sleep       (sleep),
@@ -547,6 +547,8 @@ module pll_ctrl #(
         .in_window   (in_window),
         .band        (band_word),
         .band_step   (band_step),
+        .g           (g),
+        .integral    (integral),
         .counted     (counted),
         .hop_down    (hop_down),
         .hop_up      (hop_up),

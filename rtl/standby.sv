@@ -2,7 +2,9 @@
 
 `timescale 1ps/1ps
 
-module standby (
+module standby #(
+    parameter int FINE_BITS = 6
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               sleep,
@@ -14,6 +16,8 @@ module standby (
     input  logic               in_window,
     input  logic [6:0]         band,
     input  logic [15:0]        band_step,
+    input  logic [15:0]        g,
+    input  logic signed [31:0] integral,
     output logic               counted,
     output logic               hop_down,
     output logic               hop_up,
@@ -55,20 +59,47 @@ module standby (
     assign counted        = counting && count_done;
     assign error_measured = (-delta + 32'sd4) >>> 3;
 
-    // Move BAND one step an edge while the error exceeds half a band step
-    logic signed [31:0] half_step;
-    logic signed [31:0] full_step;
+    // Scale the integral that the rest would leave into fine LSBs, as the loop filter does
+    localparam int FINE_MAX = (1 << FINE_BITS) - 1;
+    localparam int MARGIN   = 8;
 
-    assign full_step = {16'd0, band_step};
-    assign half_step = {17'd0, band_step[15:1]};
-    assign hop_down  = hopping && band_step != '0 && error_rest > half_step && band != 7'd0;
-    assign hop_up    = hopping && band_step != '0 && error_rest < -half_step && band != 7'd127;
-    assign hop_done  = hopping && !hop_down && !hop_up;
+    logic signed [32:0] rest_integral;
+    logic signed [24:0] rest_limited;
+    logic signed [41:0] rest_y;
+    logic signed [19:0] rest_fine;
+
+    assign rest_integral = 33'(integral) - 33'(error_rest);
+
+    always_comb begin
+        if (rest_integral > 33'sd16777215)
+            rest_limited = 25'sd16777215;
+        else if (rest_integral < -33'sd16777216)
+            rest_limited = -25'sd16777216;
+        else
+            rest_limited = rest_integral[24:0];
+    end
+
+    assign rest_y    = $signed({1'b0, g}) * 42'(rest_limited);
+    assign rest_fine = 20'((rest_y + 42'sd2097152) >>> 22);
+
+    // Hop one band an edge while the rest would leave FINE within eight LSB of an end.
+    // A hop never turns back, because a band step wider than the window between the
+    // margins would otherwise swing BAND between two bands for good.
+    logic moved_up;
+    logic moved_down;
+
+    assign hop_down = hopping && band_step != '0 && band != 7'd0 && !moved_up
+                      && error_rest > 32'sd0 && rest_fine < 20'(MARGIN);
+    assign hop_up   = hopping && band_step != '0 && band != 7'd127 && !moved_down
+                      && error_rest < 32'sd0 && rest_fine > 20'(FINE_MAX - MARGIN);
+    assign hop_done = hopping && !hop_down && !hop_up;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             counting   <= 1'b0;
             hopping    <= 1'b0;
+            moved_up   <= 1'b0;
+            moved_down <= 1'b0;
             error_rest <= '0;
         end else if (asleep) begin
             counting <= 1'b0;
@@ -79,12 +110,16 @@ module standby (
         end else if (counted) begin
             counting   <= 1'b0;
             hopping    <= 1'b1;
+            moved_up   <= 1'b0;
+            moved_down <= 1'b0;
             error_rest <= error_measured;
-        end else if (hop_down)
-            error_rest <= error_rest - full_step;
-        else if (hop_up)
-            error_rest <= error_rest + full_step;
-        else if (hop_done)
+        end else if (hop_down) begin
+            error_rest <= error_rest - {16'd0, band_step};
+            moved_down <= 1'b1;
+        end else if (hop_up) begin
+            error_rest <= error_rest + {16'd0, band_step};
+            moved_up   <= 1'b1;
+        end else if (hop_done)
             hopping <= 1'b0;
     end
 

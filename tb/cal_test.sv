@@ -104,6 +104,13 @@ module cal_test;
         end
     endtask
 
+    // Record the FINE that the rest of each wake hop leaves
+    int hop_fine = -1;
+
+    always @(posedge clk_ref)
+        if (dut.state == 4'd9 && dut.hop_done)
+            hop_fine <= int'(dut.u_standby.rest_fine);
+
     task automatic start_path();
         path = "";
         last_state = -1;
@@ -192,10 +199,11 @@ module cal_test;
         @(negedge clk_ref);
         sleep = 1'b0;
         run_to_lock(300, cycles);
-        $display("states%s, lock after %0d cycles from SLEEP low, band %0d -> %0d", path, cycles,
-                 band_before, dut.band_word);
+        $display("states%s, lock after %0d cycles from SLEEP low, band %0d -> %0d, FINE %0d after the hop",
+                 path, cycles, band_before, dut.band_word, hop_fine);
         check("wake counts and hops", path == " 0 1 2 6 9 2 7");
-        check("band moved up by 4", int'(dut.band_word) == band_before + 4);
+        check("band moved up by 3", int'(dut.band_word) == band_before + 3);
+        check("hop leaves FINE 8 LSB inside both ends", hop_fine >= 8 && hop_fine <= FINE_UNITS - 8);
         check("relock within 0.4 us", dut.locked && cycles < 100);
 
         $display("== Slow drift across a band edge while locked");

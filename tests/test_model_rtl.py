@@ -188,10 +188,14 @@ def scenarios(corner):
     presets = {3 * k + 2: write for k, write in enumerate(locked_codes(corner))}
     yield "preset codes on frequency in the flip window", dict(samples=80, asleep=set(range(0, 40)),
                                                               writes=presets, phase=0.2)
+    # Six times the calibrated step is wider than the fine window, so the wake hop must not turn back
+    yield "band step wider than the fine window, standby and wake", dict(samples=440, asleep=set(range(340, 346)),
+                                                                         writes={330: ("BAND_STEP", 53248)},
+                                                                         drift_at=343)
 
 
-@pytest.fixture(scope="module", params=range(8),
-                ids=["wake", "retune", "bypass", "fail", "drift", "fast", "slow", "waiting"])
+@pytest.fixture(scope="module", params=range(9),
+                ids=["wake", "retune", "bypass", "fail", "drift", "fast", "slow", "waiting", "wide"])
 def traces(request, tmp_path_factory, logic_bench):
     corner = corner_file.read(CORNER)
     name, settings = list(scenarios(corner))[request.param]
@@ -220,6 +224,23 @@ def test_scenarios_reach_their_states(traces):
               "retune to a new word and back": {3, 4, 5, 6, 7}, "preset codes with CAL_BYPASS": {2, 7},
               "target out of range": {3, 4, 8}, "drift while tracking": {6, 7, 9},
               "5 ps taps at FCW 13, standby and wake": {3, 4, 5, 6, 7, 9},
-              "14 ps taps at every word": {3, 4, 5, 7}, "preset codes on frequency in the flip window": {2, 7}}
+              "14 ps taps at every word": {3, 4, 5, 7}, "preset codes on frequency in the flip window": {2, 7},
+              "band step wider than the fine window, standby and wake": {3, 4, 5, 6, 7, 9}}
     print(name, sorted(states))
     assert wanted[name] <= states
+
+
+def test_wide_band_step_ends_hop_after_one_band(logic_bench, tmp_path):
+    """The one hop up leaves FINE below 8 with err positive, where a hop down would undo it."""
+    corner = corner_file.read(CORNER)
+    name, settings = list(scenarios(corner))[8]
+    run, sleeps, port = scenario_run(corner, **settings)
+    lines = logic_trace(logic_bench, tmp_path, run, sleeps, port)
+    for source, rows in (("model", run.rows), ("logic", lines)):
+        hop = [row for row in rows if row[1] == 9]
+        count = [row for row in rows if row[1] == 6]
+        print(f"{source}: {len(count)} COUNT lines, HOP bands {[row[9] for row in hop]}, "
+              f"FINE {rows[rows.index(hop[-1]) + 1][8]} after it")
+        assert len(hop) == 2
+        assert hop[0][9] == count[-1][9] + 1 and hop[1][9] == hop[0][9]
+        assert rows[rows.index(hop[-1]) + 1][8] == 0
