@@ -17,6 +17,8 @@ import loop_measure
 import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
+# Append, so that the model's module names never shadow the benches'
+sys.path.append(str(ROOT / "model"))
 BLOCKS = ["dco", "counter", "tdc", "retimer", "refbuf", "outbuf"]
 FCW = 18
 F_TARGET = FCW * loop_deck.F_REF
@@ -210,33 +212,75 @@ def expected_frequency(measured, band_word):
     return 1 / period if period > 0 else measured[first]
 
 
+def next_band(measured, target):
+    """The band to time next at fine 32, or None once two adjacent bands bracket the target.
+
+    The period is taken as linear in the band word through the two timed bands nearest the
+    target on either side, and a band already timed is passed for its neighbour toward the target.
+    """
+    slow = [band for band in measured if measured[band] < target]
+    fast = [band for band in measured if measured[band] >= target]
+    below = max(slow) if slow else None
+    above = min(fast) if fast else None
+    if below is not None and above is not None and above == below + 1:
+        return None
+    if below is not None and below == 127:
+        raise RuntimeError(f"band 127 runs at {measured[127] / 1e9:.4f} GHz, below {target / 1e9} GHz")
+    if above is not None and above == 0:
+        raise RuntimeError(f"band 0 runs at {measured[0] / 1e9:.4f} GHz, above {target / 1e9} GHz")
+    if below is None or above is None:
+        nearest = sorted(measured, key=lambda band: abs(1 / measured[band] - 1 / target))[:2]
+    else:
+        nearest = [below, above]
+    if len(nearest) < 2:
+        only = nearest[0]
+        return min(only + 32, 127) if measured[only] < target else max(only - 32, 0)
+    first, second = nearest
+    slope = (1 / measured[second] - 1 / measured[first]) / (second - first)
+    guess = first + (1 / target - 1 / measured[first]) / slope if slope < 0 else first
+    low = 0 if below is None else below + 1
+    high = 127 if above is None else above - 1
+    band = int(min(max(round(guess), low), high))
+    if band in measured:
+        band = band - 1 if measured[band] >= target else band + 1
+    return band
+
+
 def choose_band(corner, cells_path, folder):
-    """Binary search for the band whose middle fine code lies nearest the target, then its fine gain."""
+    """Band whose fine 32 lies nearest the target, found by a search on the period, then its fine ends.
+
+    Returns the band, the fine word, the fine gain and the scan itself (fine 32 frequencies by
+    band, the fine ends of the band, and the duty cycle of DCO_T at fine 63).
+    """
     measured = {}
-    low, high = 0, 127
-    while low < high:
-        middle = (low + high) // 2
-        frequency = dco_frequency(corner, cells_path, folder, middle, 32, expected_frequency(measured, middle))
-        measured[middle] = frequency
-        log(f"band {middle}, fine 32: {frequency / 1e9:.4f} GHz")
-        if frequency < F_TARGET:
-            low = middle + 1
-        else:
-            high = middle
-    candidates = {}
-    for band in sorted({max(low - 1, 0), low}):
-        expected = expected_frequency(measured, band)
-        bottom = dco_frequency(corner, cells_path, folder, band, 0, 0.95 * expected, periods=10)
-        top = dco_frequency(corner, cells_path, folder, band, 63, expected, periods=10)
-        log(f"band {band}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
-        candidates[band] = (bottom, top)
-    best = min(candidates, key=lambda band: abs(sum(candidates[band]) / 2 - F_TARGET))
-    bottom, top = candidates[best]
-    if not bottom < F_TARGET < top:
+    band = 63
+    while band is not None:
+        if len(measured) >= 12:
+            raise RuntimeError("the band search did not bracket the target in 12 runs")
+        frequency = dco_frequency(corner, cells_path, folder, band, 32, expected_frequency(measured, band))
+        measured[band] = frequency
+        log(f"band {band}, fine 32: {frequency / 1e9:.4f} GHz")
+        band = next_band(measured, F_TARGET)
+    above = min(band for band in measured if measured[band] >= F_TARGET)
+    best = min((above - 1, above), key=lambda band: abs(measured[band] - F_TARGET))
+    ends = {}
+    for candidate in [best, above if best != above else above - 1]:
+        bottom = dco_frequency(corner, cells_path, folder, candidate, 0, 0.95 * measured[candidate], periods=10)
+        top = dco_frequency(corner, cells_path, folder, candidate, 63, measured[candidate], periods=10)
+        log(f"band {candidate}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
+        ends[candidate] = (bottom, top)
+        if bottom < F_TARGET < top:
+            best = candidate
+            break
+    else:
         raise RuntimeError(f"no band covers {F_TARGET / 1e9} GHz at fine 0 to 63")
+    bottom, top = ends[best]
     gain = (top - bottom) / 63
     word = int(round((F_TARGET - bottom) / gain))
-    return best, word, gain
+    wave = waveform.read_wrdata(folder / f"dco_b{best}_f63.txt", ["dco_t"])
+    duty = waveform.duty(wave["time"], wave["dco_t"], corner.vdd / 2, skip=SCAN_SKIP, t_start=SCAN_START_S)
+    scan = {"fine32": measured, "band": best, "bottom": bottom, "top": top, "duty": duty}
+    return best, word, gain, scan
 
 
 def stop_time(stop):
@@ -379,7 +423,8 @@ def tdc_and_retimer(corner, cells_path):
     The retimer sweep gives all four where it is built. Its TDC offset names the edge that reads
     dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the edge's age.
     Without it, the tap and offset come from two TDC decks of this bench, SKEW from the buffer
-    skew less that offset, and FLIP stays at its reset value.
+    skew less that offset, and FLIP stays at its reset value. The last value returned is the
+    sweep's own result, or None.
     """
     find_skew = retimer_sweep_finder()
     if find_skew is not None:
@@ -387,12 +432,12 @@ def tdc_and_retimer(corner, cells_path):
         tap = float(found["tap_s"])
         offset = float(found["tdc_offset_s"]) + tap
         log(f"retimer sweep: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
-        return tap, offset, float(found["skew_taps"]), float(found["flip_taps"])
+        return tap, offset, float(found["skew_taps"]), float(found["flip_taps"]), found
     tap = measure_tap(corner, cells_path)
     offset = measure_tdc_offset(corner, cells_path, tap)
     skew = measure_skew(corner, cells_path)
     log(f"no retimer sweep: SKEW from FREF_R {skew * 1e12:.1f} ps after FREF_T, less the TDC offset")
-    return tap, offset, (skew - offset) / tap, RESET_FLIP_TAPS
+    return tap, offset, (skew - offset) / tap, RESET_FLIP_TAPS, None
 
 
 RESET_FLIP_TAPS = 2.0
@@ -400,12 +445,13 @@ TARGET_UI = 0.6
 GEAR_ACQ = 8
 GEAR_MID = 4
 ALPHA_ACQ = 72 / 256
-START_PARKED_EDGES = 5
-FAST_PERIOD = 1e-9
+START_ENABLE_EDGE = 3
+FAST_PERIOD = 0.5e-9
+LOCKED_CYCLES = 8
 
 
-def register_writes(preset):
-    """Writes that set the corner's codes and the bench's gears, in order; CTRL goes last with SLEEP."""
+def register_values(preset):
+    """Register values that set the corner's codes and the bench's gears, in order; CTRL goes last."""
     integral = int(round(preset["word"] / preset["gain_lsb_per_ui"] * PHI_SCALE)) & 0xFFFFFFFF
     values = [
         ("BAND", preset["band"]),
@@ -422,7 +468,12 @@ def register_writes(preset):
         # loop enabled, calibration bypassed
         ("CTRL", 0x0005),
     ]
-    return loop_deck.needed_writes(values)
+    return values
+
+
+def register_writes(preset):
+    """Writes of register_values that differ from reset; SLEEP falls with the last, CTRL."""
+    return loop_deck.needed_writes(register_values(preset))
 
 
 class Timing:
@@ -437,6 +488,16 @@ class Timing:
 
     def edges(self):
         return [self.edge(cycle) for cycle in range(len(self.base))]
+
+
+def wake_timing(enable, count):
+    """Reference edges parked on the fast period, then 250 MHz from the edge before DCO_EN rises.
+
+    The start run and the loop run share this pattern, so the DCO wakes with the same history.
+    """
+    if enable < 1:
+        raise ValueError(f"enable edge {enable}: no edge before it")
+    return Timing(enable - 1, count)
 
 
 def run_deck(corner, name, build, stop, first=0, last=None):
@@ -469,8 +530,8 @@ def run_deck(corner, name, build, stop, first=0, last=None):
 
 def start_run(corner, cells_path, preset, offset):
     """The DCO woken at the preset codes with no loop: its age at the first sample and its drift."""
-    enable = START_PARKED_EDGES
-    timing = Timing(0, enable + 4)
+    enable = START_ENABLE_EDGE
+    timing = wake_timing(enable, enable + 4)
     first = enable + 1
     # Run on past the second sample's instant by more than a period at the slowest corner
     stop = stop_time(timing.edge(first + 1) + 0.6e-9)
@@ -543,8 +604,7 @@ class LoopRun:
         self.writes = register_writes(preset)
         count = loop_deck.ACCESS_CYCLES * len(self.writes) + samples + 8
         text, self.enable_edge = loop_deck.register_script(self.writes, [0.0] * (count + 1), 0.0)
-        # The reference runs fast while the DCO is parked and at 250 MHz from two edges before wake
-        self.timing = Timing(self.enable_edge - 2, count)
+        self.timing = wake_timing(self.enable_edge, count)
         self.first_sample = self.enable_edge + 1
         self.last_sample = self.first_sample + samples - 1
 
@@ -560,7 +620,7 @@ class LoopRun:
         (folder / registers).write_text(text)
         fref = loop_deck.fref_pwl(self.timing.edges(), stop, self.corner.vdd)
         data = "loop_wave.txt"
-        probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)"]
+        probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)", "v(FREF_L)"]
         def build(max_step, shunt):
             return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
                                                   ROOT / "analog" / "pll_analog.sp"],
@@ -570,9 +630,9 @@ class LoopRun:
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
-        points, _ = run_deck(self.corner, "loop", build, stop, first=settings, last=settings)
+        points, _ = run_deck(self.corner, "loop", build, stop, first=settings)
         rows = read_trace(folder / trace)
-        wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd"])
+        wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd", "fref_l"])
         return rows, wave, points, stop
 
 
@@ -585,6 +645,19 @@ def check_wake(loop, rows):
     states = [trace_row(rows, edge)[COLUMN["state"]] for edge in (loop.first_sample, loop.first_sample + 1)]
     if states != [2, 7]:
         raise RuntimeError(f"states {states} at the first two samples, expected REZERO then TRACK")
+
+
+def check_reference(loop, rows, wave, vdd):
+    """Every reference edge must reach FREF_L rail to rail and give the controller one trace line."""
+    stop = wave["time"][-1]
+    expected = sum(1 for edge in loop.timing.edges() if edge < stop)
+    for share in (0.2, 0.8):
+        found = waveform.crossings(wave["time"], wave["fref_l"], share * vdd, True).size
+        if found != expected:
+            raise RuntimeError(f"FREF_L rises through {share:.0%} of the supply {found} times "
+                               f"for {expected} reference edges")
+    if len(rows) != expected:
+        raise RuntimeError(f"{len(rows)} trace lines for {expected} reference edges")
 
 
 def report(corner, loop, rows, wave, preset, step, offset):
@@ -639,6 +712,112 @@ def report(corner, loop, rows, wave, preset, step, offset):
     print(f"lock_point_ui = {lock_point:.3f}")
     print(f"lock_point_error_steps = {point_steps:.3f}")
     print(f"cycles_run = {loop.samples + 1}")
+    return sequence
+
+
+def measure_tap_table(corner, cells_path):
+    """Delay of every TDC tap after tap 0, from one rise and one fall down the idle line."""
+    import corner_params
+
+    text, stop, edges = corner_params.tdc_line_deck(corner.header, cells_path, "tdc_line.txt")
+    deck_path = corner.folder / "tdc_line.sp"
+    deck_path.write_text(text)
+    ngspice(deck_path, corner.folder, stop)
+    taps = waveform.read_wrdata(corner.folder / "tdc_line.txt", [f"line{k}" for k in range(48)])
+    try:
+        return corner_params.cumulative_taps(corner_params.line_times(taps, edges, stop))
+    except ValueError as error:
+        raise RuntimeError(f"tap table: {error}") from error
+
+
+def model_corner(corner, scan, sweep, tap_table, kind):
+    """The model's corner parameters from this bench's own scans and retimer search.
+
+    The band bank is taken as linear in the band word, with the step between the chosen band
+    and its neighbour at fine 32, so the bands near the loop's own are right and the far ones
+    are not. The fine unit is the chosen band's. The temperature coefficient is not measured,
+    because the replay runs at the corner's temperature.
+    """
+    import corner as corner_file
+
+    band = scan["band"]
+    fine32 = scan["fine32"]
+    neighbour = band + 1 if band + 1 in fine32 else band - 1
+    if neighbour not in fine32:
+        raise RuntimeError(f"the scan holds no neighbour of band {band} at fine 32")
+    low, high = sorted((band, neighbour))
+    band_step = 1 / fine32[low] - 1 / fine32[high]
+    period_out = 1 / scan["top"]
+    unit = (1 / scan["bottom"] - period_out) / 63
+    missing = [name for name in ("SIGNOFF_TEMP", "SIGNOFF_PROCESS") if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set; run it through signoff")
+    checks = [[band, 63, scan["top"]], [band, 0, scan["bottom"]]] + [[b, 32, f] for b, f in sorted(fine32.items())]
+    parameters = corner_file.Corner(
+        name=corner.name, process=os.environ["SIGNOFF_PROCESS"], vdd=corner.vdd,
+        temp_c=float(os.environ["SIGNOFF_TEMP"]),
+        run=(f"loop bench at {corner.name}: band {band} and its fine ends, band step from bands {low} and "
+             f"{high} at fine 32 (bank taken as linear in the band word), taps from one rise and fall down "
+             f"the TDC line, SKEW, flip, retimer instant and TDC offset from the retimer search at FCW {FCW}; "
+             "temperature coefficient not measured"),
+        kind=kind, period_top_s=period_out - band_step * (127 - band),
+        band_bit_s=[band_step * 2 ** k for k in range(7)], fine_units=63,
+        fine_unit_points=[[period_out, unit]], temp_coeff_per_c=0.0, checks=checks, tap_s=tap_table,
+        tdc_offset_s=sweep["tdc_offset_s"], retimer_instant_s=sweep["retimer_instant_s"],
+        skew_taps=sweep["skew_taps"], flip_taps=sweep["flip_taps"], duty_cycle=scan["duty"])
+    try:
+        parameters.check()
+    except ValueError as error:
+        raise RuntimeError(str(error)) from error
+    for check_band, fine, measured in checks:
+        error = 100 * (parameters.frequency_hz(check_band, fine) / measured - 1)
+        if abs(check_band - band) <= 1:
+            log(f"model corner: band {check_band}, fine {fine} {error:+.3f} % from the scan")
+    corner_file.write(parameters, corner.folder / "loop_corner.json")
+    return parameters
+
+
+def first_sample_row(rows):
+    """Index of the model's line that re-zeroed first after wake, as replay.first_error_ui finds it."""
+    import params as model_params
+
+    for index, (row, after) in enumerate(zip(rows, rows[1:])):
+        if row[1] == model_params.REZERO and row[11] and after[1] != model_params.REZERO:
+            return index
+    raise RuntimeError("the model never re-zeroes after wake")
+
+
+def model_sequence(parameters, registers, offset_hz, first_phi, step, count):
+    """The model's phase errors from its first sample, with the reference advanced after it."""
+    import params as model_params
+    import replay as model_replay
+
+    run = {"fcw": FCW, "registers": dict(registers), "delays": {}, "offset_hz": offset_hz,
+           "samples": count + 24, "first_phi_ui": first_phi}
+    first = first_sample_row(model_replay.replay(parameters, run))
+    advance = -step / F_TARGET
+    run["delays"] = {cycle: advance for cycle in range(first + 1, first + count)}
+    run["samples"] = first + count + 1
+    rows = model_replay.replay(parameters, run)
+    if first_sample_row(rows) != first:
+        raise RuntimeError("the model's first sample moved when the step was added")
+    return np.array([rows[first + k][3] / model_params.UI for k in range(count)]), rows[first:first + count]
+
+
+def model_agreement(corner, parameters, registers, offset_hz, sequence, step):
+    """model_error_pct over the samples after the step, with both sequences logged and kept."""
+    import replay as model_replay
+
+    model, rows = model_sequence(parameters, registers, offset_hz, float(sequence[0]), step, len(sequence))
+    for index, (ours, theirs, row) in enumerate(zip(model, sequence, rows)):
+        log(f"sample {index + 1:2d}: model {ours:+.4f} UI, transistors {theirs:+.4f} UI, "
+            f"model fine {row[8]}" + (", replaced" if row[12] else ""))
+    np.savetxt(corner.folder / "loop_model.txt", np.column_stack([np.arange(1, len(model) + 1), model, sequence]),
+               fmt=["%d", "%.6f", "%.6f"], header="sample model_phase_ui transistor_phase_ui")
+    try:
+        return model_replay.model_error_pct(model[1:], sequence[1:], step)
+    except ValueError as error:
+        raise RuntimeError(f"model agreement: {error}") from error
 
 
 BEHAVIOURAL_DCO = {"f_top_hz": 5.2e9, "band_step_s": 1.23e-12, "fine_step_s": 0.99e-13}
@@ -657,7 +836,10 @@ def behavioural_band():
     best = min(range(128), key=lambda band: abs(behavioural_frequency(band, 32) - F_TARGET))
     gain = (behavioural_frequency(best, 63) - behavioural_frequency(best, 0)) / 63
     word = int(round((F_TARGET - behavioural_frequency(best, 0)) / gain))
-    return best, word, gain
+    scan = {"fine32": {band: behavioural_frequency(band, 32) for band in (best - 1, best, best + 1)},
+            "band": best, "bottom": behavioural_frequency(best, 0), "top": behavioural_frequency(best, 63),
+            "duty": 0.5}
+    return best, word, gain, scan
 
 
 def cells_file(corner, stand_ins):
@@ -684,12 +866,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
     parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins, comma separated")
-    parser.add_argument("--samples", type=int, default=23)
+    parser.add_argument("--samples", type=int, default=16,
+                        help="phase samples after wake, 8 to lock after the step and 8 locked")
     arguments = parser.parse_args()
     stand_ins = [name for name in arguments.behavioural.split(",") if name]
     unknown = set(stand_ins) - set(BLOCKS)
     if unknown:
         raise SystemExit(f"pll_bench: unknown blocks {sorted(unknown)}")
+    if not LOCKED_CYCLES + 2 <= arguments.samples <= 23:
+        raise SystemExit(f"pll_bench: {arguments.samples} samples, {LOCKED_CYCLES + 2} to 23 allowed")
 
     corner = Corner()
     log(f"corner {corner.name}, {corner.vdd} V; stand-ins: {', '.join(stand_ins) or 'none'}")
@@ -697,29 +882,33 @@ def main():
 
     # Measure the blocks at this corner
     if "dco" in stand_ins:
-        band, word, gain = behavioural_band()
+        band, word, gain, scan = behavioural_band()
     else:
-        band, word, gain = choose_band(corner, cells_path, corner.folder)
+        band, word, gain, scan = choose_band(corner, cells_path, corner.folder)
     if {"tdc", "refbuf"} & set(stand_ins):
         tap, offset = BEHAVIOURAL_TAP_S, BEHAVIOURAL_OFFSET_S
         skew_taps, flip_taps = (BEHAVIOURAL_SKEW_S - offset) / tap, RESET_FLIP_TAPS
+        sweep = None
     else:
-        tap, offset, skew_taps, flip_taps = tdc_and_retimer(corner, cells_path)
+        tap, offset, skew_taps, flip_taps, sweep = tdc_and_retimer(corner, cells_path)
+    if sweep is None:
+        sweep = {"skew_taps": skew_taps, "flip_taps": flip_taps, "tdc_offset_s": offset - tap,
+                 "retimer_instant_s": 0.0}
     period = 1 / F_TARGET
     preset = {"band": band, "word": word, "gain_lsb_per_ui": loop_deck.F_REF / gain,
               "alpha_n": tap / period, "skew_taps": skew_taps, "flip_taps": flip_taps}
     log(f"preset: band {band}, fine {word}, {gain / 1e6:.3f} MHz per fine step, tap {tap * 1e12:.2f} ps, "
-        f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps")
+        f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps, "
+        f"DCO_T duty {scan['duty']:.3f}")
+    registers = register_values(preset)
 
     library = build_logic(corner.folder)
 
     # Wake the DCO at the preset codes alone, for its start phase and drift
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
-    # Stop where only the 2.0 ps step gets through: the loop run would then take about twice
-    # the time points, over the bench's budget. The two-run form would stand in there.
     if settings > 0:
-        raise RuntimeError(f"start run completed only with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
-                           "and a loop run at that step is over the bench's time budget")
+        log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step; "
+            "the loop run tries each setting again from the first")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -739,10 +928,23 @@ def main():
         loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
     log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    # Start the loop run at the solver settings that completed the start run
-    rows, wave, points, _ = loop.run(settings)
+    # Run the loop from the first solver setting, because a stall depends on the step sequence
+    rows, wave, points, _ = loop.run()
+    check_reference(loop, rows, wave, corner.vdd)
     check_wake(loop, rows)
-    report(corner, loop, rows, wave, preset, step, offset)
+    sequence = report(corner, loop, rows, wave, preset, step, offset)
+
+    # Replay the run on the model, with the corner parameters of this bench's own runs
+    if "tdc" in stand_ins:
+        tap_table = [k * tap for k in range(48)]
+    else:
+        tap_table = measure_tap_table(corner, cells_path)
+    parameters = model_corner(corner, scan, sweep, tap_table, "stand-in" if stand_ins else "schematic")
+    offset_hz = (FCW - drift) * loop_deck.F_REF - parameters.frequency_hz(band, word)
+    log(f"model: DCO {offset_hz / 1e6:+.2f} MHz from the corner fit in the start run, "
+        f"tap table {tap_table[-1] / 47 * 1e12:.2f} ps mean")
+    print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, step):.2f}")
+
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"time points: start run {start_points}, loop run {points}")
     print(f"time_points = {start_points + points}")

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop_deck  # noqa: E402
+import params  # noqa: E402
 import pll_bench  # noqa: E402
 
 PRESET = {"band": 82, "word": 19, "gain_lsb_per_ui": 200.6, "alpha_n": 0.0278, "skew_taps": 3.0,
@@ -198,3 +199,173 @@ def test_read_trace(tmp_path):
     garbled.write_text("0 0 0 x -1 -1 1 0 32 64 0 0 0 0\n")
     with pytest.raises(ValueError):
         pll_bench.read_trace(garbled)
+
+
+def linear_bank(top_s=150e-12, step_s=3.7e-12):
+    """Fine 32 frequency of a bank whose period is linear in the band word."""
+    return lambda band: 1 / (top_s + step_s * (127 - band))
+
+
+def search(bank, target=4.5e9):
+    measured, order = {}, []
+    band = 63
+    while band is not None:
+        measured[band] = bank(band)
+        order.append(band)
+        band = pll_bench.next_band(measured, target)
+    return measured, order
+
+
+def test_next_band_brackets_a_linear_bank():
+    print("a bank linear in period is bracketed in four runs, and the bracket holds the target")
+    for step in (2.2e-12, 3.7e-12, 6.5e-12):
+        bank = linear_bank(222.2e-12 - step * 20.4, step)
+        measured, order = search(bank)
+        above = min(band for band in measured if measured[band] >= 4.5e9)
+        print(f"step {step * 1e12:.1f} ps: {order}")
+        assert len(order) <= 4
+        assert above - 1 in measured and measured[above - 1] < 4.5e9 <= measured[above]
+        assert above == 107
+
+
+def test_next_band_walks_a_bent_bank():
+    print("a bank whose slope halves above band 90 still ends on the right pair")
+    def bank(band):
+        slope = 5e-12 if band < 90 else 2.5e-12
+        return 1 / (160e-12 + slope * (127 - band) + (2.5e-12 * 37 if band < 90 else 0.0))
+    measured, order = search(bank)
+    truth = min(band for band in range(128) if bank(band) >= 4.5e9)
+    above = min(band for band in measured if measured[band] >= 4.5e9)
+    print(order)
+    assert above == truth and truth - 1 in measured and len(order) <= 8
+
+
+def test_next_band_target_out_of_reach():
+    with pytest.raises(RuntimeError):
+        pll_bench.next_band({127: 4.0e9, 126: 3.9e9}, 4.5e9)
+    with pytest.raises(RuntimeError):
+        pll_bench.next_band({0: 4.6e9, 1: 4.7e9}, 4.5e9)
+
+
+def test_wake_timing_shared_by_both_runs():
+    print("the parked edges run at the fast period and the cycle into wake at 250 MHz, in either run")
+    for enable in (pll_bench.START_ENABLE_EDGE, 27):
+        edges = pll_bench.wake_timing(enable, enable + 4).edges()
+        intervals = np.diff(edges)
+        assert intervals[:enable - 1] == pytest.approx([pll_bench.FAST_PERIOD] * (enable - 1))
+        assert intervals[enable - 1:] == pytest.approx([loop_deck.T_REF] * 4)
+    with pytest.raises(ValueError):
+        pll_bench.wake_timing(0, 4)
+
+
+class FakeRun:
+    def __init__(self, edges):
+        self.timing = pll_bench.Timing(0, len(edges))
+        self.timing.base = list(edges)
+
+
+def clock_wave(edges, stop, vdd, drop=None):
+    """FREF_L as a square wave with 10 ps ramps; the pulse at index drop reaches only half the supply."""
+    times, levels = [0.0], [0.0]
+    for index, edge in enumerate(edges):
+        high = vdd / 2 if index == drop else vdd
+        times += [edge, edge + 10e-12, edge + 0.2e-9, edge + 0.21e-9]
+        levels += [0.0, high, high, 0.0]
+    times.append(stop)
+    levels.append(0.0)
+    t = np.linspace(0, stop, 20001)
+    return {"time": t, "fref_l": np.interp(t, times, levels)}
+
+
+def test_check_reference_counts_edges():
+    print("one FREF_L pulse that stops at half the supply, or a missing trace line, fails the run")
+    edges = [1e-9 + 0.5e-9 * k for k in range(10)]
+    loop = FakeRun(edges)
+    rows = np.zeros((10, 14))
+    pll_bench.check_reference(loop, rows, clock_wave(edges, 6.5e-9, 0.7), 0.7)
+    with pytest.raises(RuntimeError):
+        pll_bench.check_reference(loop, rows, clock_wave(edges, 6.5e-9, 0.7, drop=4), 0.7)
+    with pytest.raises(RuntimeError):
+        pll_bench.check_reference(loop, rows[:9], clock_wave(edges, 6.5e-9, 0.7), 0.7)
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.name, self.vdd, self.folder = "tt", 0.7, folder
+
+
+SCAN = {"fine32": {63: 2.59e9, 95: 3.7586e9, 106: 4.4476e9, 107: 4.5228e9}, "band": 107,
+        "bottom": 4.4570e9, "top": 4.5879e9, "duty": 0.48}
+SWEEP = {"skew_taps": 3.86, "flip_taps": 0.47, "tdc_offset_s": 17.0e-12, "retimer_instant_s": 60e-12}
+TAPS = [8.6e-12 * k for k in range(48)]
+
+
+@pytest.fixture
+def signoff_env(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+
+
+def test_model_corner_matches_the_scan(tmp_path, signoff_env):
+    print("the fitted corner gives the scanned fine ends and the neighbour band's step")
+    parameters = pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS, "schematic")
+    assert parameters.frequency_hz(107, 63) == pytest.approx(4.5879e9, rel=1e-9)
+    assert parameters.frequency_hz(107, 0) == pytest.approx(4.4570e9, rel=1e-9)
+    step = 1 / parameters.frequency_hz(106, 63) - 1 / parameters.frequency_hz(107, 63)
+    assert step == pytest.approx(1 / 4.4476e9 - 1 / 4.5228e9, rel=1e-9)
+    assert parameters.skew_taps == 3.86 and parameters.tdc_offset_s == 17.0e-12 and parameters.duty_cycle == 0.48
+    assert (tmp_path / "loop_corner.json").exists()
+
+
+def test_model_corner_refuses_missing_parts(tmp_path, signoff_env, monkeypatch):
+    with pytest.raises(RuntimeError):
+        pll_bench.model_corner(FakeCorner(tmp_path), dict(SCAN, fine32={107: 4.5228e9}), SWEEP, TAPS, "schematic")
+    with pytest.raises(RuntimeError):
+        pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS[:40], "schematic")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(RuntimeError):
+        pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS, "schematic")
+
+
+def model_run(tmp_path):
+    parameters = pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS, "schematic")
+    preset = {"band": 107, "word": 23, "gain_lsb_per_ui": 250e6 / 2.078e6, "alpha_n": 8.6e-12 * 4.5e9,
+              "skew_taps": 3.86, "flip_taps": 0.47}
+    return parameters, pll_bench.register_values(preset)
+
+
+def test_model_sequence_follows_the_advance(tmp_path, signoff_env):
+    print("an advance of the reference raises the model's next phase error by the step")
+    parameters, registers = model_run(tmp_path)
+    for step in (0.55, 0.75):
+        model, _ = pll_bench.model_sequence(parameters, registers, 0.0, 0.02, step, 16)
+        print(f"step {step}: {np.round(model[:4], 3)}")
+        assert model[0] == pytest.approx(0.02, abs=0.03)
+        assert model[1] - model[0] == pytest.approx(step, abs=0.04)
+        assert abs(model[-1]) < 2 * 8.6e-12 * 4.5e9
+
+
+def test_model_agreement_known_offset(tmp_path, signoff_env):
+    print("transistor phases 0.03 UI off the model after the step read 5 % of a 0.6 UI step")
+    parameters, registers = model_run(tmp_path)
+    model, _ = pll_bench.model_sequence(parameters, registers, 0.0, 0.02, 0.6, 16)
+    shifted = model.copy()
+    shifted[1:] += 0.03
+    assert pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, shifted, 0.6) == \
+        pytest.approx(5.0, abs=0.01)
+    assert pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, model, 0.6) == \
+        pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(RuntimeError):
+        pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, model[:1], 0.6)
+
+
+def test_first_sample_row():
+    rezero, track = params.REZERO, params.TRACK
+
+    def line(cycle, state, enable=1):
+        return [cycle, state, 0, 0, 0, 0, 1, 0, 0, 0, 0, enable, 0, 0]
+
+    rows = [line(0, 0, 0), line(1, rezero), line(2, rezero), line(3, track)]
+    assert pll_bench.first_sample_row(rows) == 2
+    with pytest.raises(RuntimeError):
+        pll_bench.first_sample_row(rows[:3])
