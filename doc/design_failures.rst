@@ -369,8 +369,44 @@ Band step read one UI off
 Gear coefficients late in Icarus (open)
   In the comparison of the model with the logic, a preset wake that writes RHO_ACQ = 0 while parked ran on Icarus with an acquisition rho of 64, and its integral parted from the model's at the first filter step. loop_filter forms rho_now and alpha_now by continuous assignments that call rho_of and alpha_of, and these functions read the gear registers from outside their arguments. Icarus re-evaluates such an assignment only when an argument (the gear) changes, so a written coefficient reaches the filter at the next gear change. Verilator and synthesis take the write at once, and the comparison runs on Verilator, where every line agrees. Passing the coefficients to the functions as arguments, or selecting them in an always_comb block, makes the two simulators agree.
 
-Wake hop rounded to the nearest band (open)
-  HOP moves BAND until the rest of the wake error lies within half a band step, whatever FINE that rest then asks for. The fine range spans 63 LSB and a band step about 36 to 45, so a rest of up to half a step added to an integral near either end leaves the range. In the model on the schematic corners (``model/run.py``, seed 0, 20 C drift in standby) two words then never relocked. At tt, 25 to 45 C, FCW 12 woke at band 76, FINE 55 and I 12881 with BAND_STEP 8505. The count (edges 4 to 13 after the wake) read err -20586, two hops left -3576, and the end of the hop set I to 16457 at band 78, which is FINE 71 against a limit of 63 (band 78 reaches 3.0 GHz only at FINE 69, band 79 at FINE 32). FINE stayed at 63 while the integral wound up to 24088, the tracking hop to band 79 left it at 16251, still saturated, and BAND then hunted between 78 and 80 for the rest of the 140 cycles. At ss, 100 to 80 C, FCW 14 woke at band 112, FINE 56 and I 30923 with BAND_STEP 19253. The count read err +17736 (0.92 of a step), so HOP moved to band 111 with a rest of -1517 and I 32440 (FINE 60). The step from band 111 to 112 is 45 fine LSB on this corner against 35 from BAND_STEP, so band 111 reaches 3.5 GHz only at FINE 69, and band 112 held the target at FINE 24 with no hop at all. FINE saturated at 63, the integral wound up to 49326 before the tracking hop took BAND back to 112, and the loop was still pulling the excess out at the tracking gear when the run ended, with no band moved in all. FCW 15 at ss took the same path and settled in 0.328 us. The fix is to hop while the integral left after the adjust, I - err, would put FINE within 8 LSB of either end (BAND up while err is negative and G x (I - err) is above FINE_MAX - 8, down while err is positive and G x (I - err) is below 8). Without the margin, the stand-in corner with 5 ps taps at FCW 13 ended the hop at FINE 62, the proportional term of acquisition saturated FINE at once, and the wound-up integral took two tracking hops and more than 140 cycles (the case of tests/test_model_loop.py). A trial of this rule in a copy of the model alone gave relock 0.224 us at tt and 0.116 us at ss on these corner files, with bandwidth, peaking, cold lock and retune unchanged (tt 15.13 to 15.65 MHz, 0.91 dB, 1.04 us, 0.108 us, ss 14.45 to 15.99 MHz, 0.92 dB, 1.24 us, 0.104 us), and every test of tests/test_model_loop.py passed. The logic has not been changed yet. It needs a second G multiply in HOP, and a guard against hopping back and forth when BAND_STEP is larger than the window of FINE_MAX - 16 LSB, because the rule alone would then never leave HOP. A clip of the integral to the fine range while FINE is saturated in TRACK would also keep the wind-up from crossing a tracking hop.
+Wake hop rounded to the nearest band
+  HOP moved BAND until the rest of the wake error lay within half a band step, whatever FINE that rest then asked for. The fine range spans 63 LSB and a band step about 36 to 45, so a rest of up to half a step added to an integral near either end left the range. In the model on the schematic corners (``model/run.py``, seed 0, 20 C drift in standby) one word a corner never relocked (99 us). At tt, 25 to 45 C, FCW 12 woke at band 76, FINE 55 and I 12881 with G 18048 and BAND_STEP 8505. The count read err -20586, two hops left -3576, and the end of the hop set I to 16457 at band 78, which is FINE 71 against a limit of 63. FINE stayed at 63 while the integral wound up, and BAND then hunted between 78 and 80 for the rest of the 140 cycles. At ss, 100 to 80 C, FCW 14 woke at band 112, FINE 56 and I 30923 with G 7714 and BAND_STEP 19253. The count read err +17736 (0.92 of a step), so HOP moved to band 111 with a rest of -1517 and FINE 60. The step from band 111 to 112 is 45 fine LSB on this corner against 35 from BAND_STEP, so band 111 reached 3.5 GHz only at FINE 69, while band 112 held the target at FINE 24. At ff, FCW 18 never relocked after a +2 band hop.
+
+  HOP now hops while the rest would leave FINE within 8 LSB of either end (up while err is negative and G x (I - err) is above FINE_MAX - 8, down while err is positive and G x (I - err) is below 8), and never turns back within one HOP. ``standby`` forms G x (I - err) with a multiplier of its own, in the rounding that the filter uses for I alone. The ban on turning back is needed because the margin rule alone swings BAND between two bands for good when BAND_STEP is wider than the window of FINE_MAX - 16 LSB. The margin is needed as well. Without it, the stand-in corner with 5 ps taps at FCW 13 ended the hop at FINE 62, the proportional term of acquisition saturated FINE at once, and the wound-up integral took two tracking hops and more than 140 cycles (the case of ``tests/test_model_loop.py``). The rule is given in ``doc/controller.rst`` and tested in ``tests/test_model_hop.py`` (the tt and ss wakes above, and a 52 LSB band step), and in the logic against the model by the scenario with a written BAND_STEP of 53248 in ``tests/test_model_rtl.py``. With the rule, FCW 12 at tt hops to band 79 at FINE 34, and FCW 14 at ss keeps band 112 at FINE 24.
+
+  Each figure below is from the model bench through signoff on the schematic (``signoff sim signoff/pll.toml model --corner C``), and the model alone (``model/run.py`` on the corner files that the bench writes) gave the same figures. Every word now relocks.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - relock_us, worst word
+       - bandwidth (MHz)
+       - peaking (dB)
+       - cold_lock_us
+       - retune_us
+     * - tt
+       - 0.224 (FCW 15)
+       - 15.13 to 15.65
+       - 0.91
+       - 1.036
+       - 0.108
+     * - ss
+       - 0.116 (FCW 18)
+       - 14.45 to 15.99
+       - 0.92
+       - 1.236
+       - 0.104
+     * - ff
+       - 0.244 (FCW 18)
+       - 14.94 to 15.52
+       - 0.91
+       - 0.984
+       - 0.068
+
+  Bandwidth, peaking, cold lock and retune are the same as before the change at every corner. The 0.2 us stretch is missed at tt FCW 15 (0.224 us, the same as before the change) and at ff FCW 18 (0.244 us). In both, the hop is sized by BAND_STEP, measured between the calibrated band and the next one at the temperature of calibration, and the rest it leaves differs from what the new band needs by 0.4 to 0.7 of a step. The acquisition gear then removes the difference in about 40 cycles. A second count at the new band would size the rest, at the cost of about 12 cycles, and has not been tried.
+
+  A clip of the integral while FINE is saturated in TRACK was tried in a copy of the model (the integral add and the gear rescale dropped while I alone is at the limit it would pass). On the same corner files it left relock unchanged (0.224, 0.116 and 0.244 us) and shortened cold lock (tt 1.036 to 0.88 us, ss 1.236 to 1.068 us, ff 0.984 to 0.96 us). It is not built, because it does not help relock and it changes every loop trace that the benches have recorded.
 
 Model bench
 -----------
