@@ -18,24 +18,40 @@ F_REF = 250e6
 FCW_LOW = 12
 FCW_HIGH = 18
 FINE_STEP_S = 2e-12
-FINE_SPAN_TAPS = 2.0
 LOCAL_TAPS = 3.0
 RAIL_BAND = 0.25
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7/models/osdi/bsimcmg.osdi"
 SPICEINIT = f"set num_threads=1\nosdi {OSDI}\n"
 
-# Reference edges sit three DCO periods apart, high for one and a half, so the falling edge lands
-# half a period from the rising one and never meets the retimer's instant while the rising one does.
-PERIODS_PER_EDGE = 3
+# FREF stays high for 1.3 DCO periods, so that its fall lands 0.3 periods clear of the retimer's
+# instant whenever its rise meets it, and low for at least 1.25, so that the retimer samples each
+# level cleanly at least once.
+HIGH_PERIODS = 1.3
+LOW_PERIODS = 1.25
 
-# Coarse steps in taps. FCW 12 takes two-tap steps to save time, because its 2 ps steps near
-# the flip still place SKEW, and a sweep of one-tap steps there cost 31 CPU-minutes at ff.
-COARSE_TAPS = {FCW_HIGH: 1, FCW_LOW: 2}
+# The last CKR comes up to two periods after FREF, and its count is read 100 ps later
+TAIL_PERIODS = 2.0
+TAIL_S = 0.35e-9
+
+# Phases spread over the period at FCW 18 and FCW 12, and the reach of the 2 ps steps at FCW 12
+# either side of the flip that FCW 18 predicts
+SEARCH_POINTS = 12
+LOW_POINTS = 8
+PREDICT_S = 6e-12
+
 DCO_START_S = 100e-12
-WARM_UP_S = 0.3e-9
+WARM_UP_S = 0.2e-9
 REF_RAMP_S = 100e-12 / 0.6
+
+# The ring source has the same edge at both words, so that a reference phase gives the same age
+RING_EDGE_S = 45e-12
 MAX_STEP_S = 4e-12
-LARGEST_STEP = [MAX_STEP_S]
+
+# Scales of the largest step, tried in turn where a run stops early. The one that last passed is
+# kept for the later runs of the process. A stop comes at a point that depends on the step, so a
+# step 7 % smaller usually gets past it.
+STEP_SCALES = (1.0, 0.75, 0.7, 0.5)
+STEP_SCALE = [STEP_SCALES[0]]
 
 COUNT_NAMES = [f"CNT_Q{k}" for k in range(COUNT_BITS)]
 TDC_NAMES = [f"TDC_Q{k}" for k in range(TAPS)]
@@ -112,23 +128,23 @@ def ngspice(deck_path, folder, expect_stop):
     return int(points[-1]) if points else 0
 
 
-def simulate(deck_path, folder, stop, make_deck):
-    """Run a deck, and once more at half the largest step if it stops early.
+def simulate(deck_path, folder, stop, make_deck, largest_step=MAX_STEP_S):
+    """Run a deck, and again at the next smaller step each time it stops early.
 
-    ASAP7 runs stop now and then with "timestep too small" at a fast edge, and a smaller step
-    gets past it. The smaller step is kept for the later runs of the process."""
-    largest_step = LARGEST_STEP
-    deck_path.write_text(make_deck(largest_step[0]))
-    try:
-        return ngspice(deck_path, folder, stop)
-    except RuntimeError as error:
-        if largest_step[0] < MAX_STEP_S:
-            raise
-        largest_step[0] = MAX_STEP_S / 2
-        log(f"{error}; running again with a {largest_step[0] * 1e12:g} ps step")
-        deck_path.with_suffix(".log").replace(deck_path.with_name(deck_path.stem + "_first.log"))
-    deck_path.write_text(make_deck(largest_step[0]))
-    return ngspice(deck_path, folder, stop)
+    At ff the DCO chain's ring node stops ngspice with "timestep too small" at a 4 ps step, while
+    a smaller step gets past it."""
+    while True:
+        deck_path.write_text(make_deck(largest_step * STEP_SCALE[0]))
+        try:
+            return ngspice(deck_path, folder, stop)
+        except RuntimeError as error:
+            smaller = [scale for scale in STEP_SCALES if scale < STEP_SCALE[0]]
+            if not smaller:
+                raise
+            STEP_SCALE[0] = smaller[0]
+            log(f"{error}; running again with a {largest_step * STEP_SCALE[0] * 1e12:g} ps step")
+            failed = deck_path.with_name(f"{deck_path.stem}_failed{len(STEP_SCALES) - len(smaller)}.log")
+            deck_path.with_suffix(".log").replace(failed)
 
 
 def read_table(path, names):
@@ -199,12 +215,9 @@ def edges_off(rise, skew_taps, period_taps):
 
 # Flip and count errors
 
-def find_flip(ages, between):
-    """Where the edges between FREF and CKR go from one to two, over the age of the last rise.
-
-    Returns the centre and width of the flip in the units of `ages`. The width runs from the
-    youngest point that counts two to the oldest that counts one where they overlap, or spans the
-    gap between the last one and the first two where they do not."""
+def flip_bracket(ages, between):
+    """Age of the oldest point that counts one edge between FREF and CKR, and of the youngest
+    that counts two."""
     ages = np.asarray(ages, dtype=float)
     between = np.asarray(between)
     if ages.shape != between.shape or ages.size < 2:
@@ -213,8 +226,16 @@ def find_flip(ages, between):
     twos = ages[between == 2]
     if ones.size == 0 or twos.size == 0:
         raise ValueError("the sweep does not bracket the flip (one or two edges throughout)")
-    last_one = ones.max()
-    first_two = twos.min()
+    return float(ones.max()), float(twos.min())
+
+
+def find_flip(ages, between):
+    """Where the edges between FREF and CKR go from one to two, over the age of the last rise.
+
+    Returns the centre and width of the flip in the units of `ages`. The width runs from the
+    youngest point that counts two to the oldest that counts one where they overlap, or spans the
+    gap between the last one and the first two where they do not."""
+    last_one, first_two = flip_bracket(ages, between)
     return (last_one + first_two) / 2, abs(last_one - first_two)
 
 
@@ -257,37 +278,6 @@ def count_errors(rises, counts, truths, skew_taps, flip_taps, period_taps):
 
 # Decks
 
-def tap_deck(header, cells_path, stop, max_step):
-    outputs = " ".join(TDC_NAMES)
-    loads = "\n".join(f"Cin_{name} {name} VSS {{(cwire + 0.1f)*cap_scale}}" for name in TDC_NAMES)
-    return f"""TDC delay line, one edge
-.include {header}
-.include {cells_path}
-.param cwire=0.15f
-Vdd VDD 0 pwl(0 0 50p {{vdd}})
-Vss VSS 0 0
-Vedge ring_source 0 pwl(0 {{vdd}} 100p {{vdd}} 140p 0)
-{ring_stage()}
-{dco_buffer("t")}
-Vclock FREF_T 0 0
-xtdc VDD VSS DCO_T FREF_T {outputs} tdc
-Cw_dco_t DCO_T VSS {{cwire*cap_scale}}
-{loads}
-.tran 0.5p {stop:.4e} 0 {max_step:.3e}
-.options method=trap rshunt=1e9
-.save v(xtdc.tap0) v(xtdc.tap47)
-.control
-run
-let last_time = time[length(time) - 1]
-echo "# stop_time $&last_time"
-set wr_singlescale
-set wr_vecnames
-wrdata taps.txt v(xtdc.tap0) v(xtdc.tap47)
-.endc
-.end
-"""
-
-
 def dco_buffer(suffix):
     """One of the DCO's output chains from the ring node, as sized in the DCO."""
     return (f"Nbuf_{suffix}_p1 tap_{suffix} ring VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0 $ as in the DCO\n"
@@ -312,20 +302,31 @@ def reference_points(edges, high, vdd):
 
 
 def sweep_plan(fcw, phases):
-    """Reference edge start times: a warm-up edge, then one edge for each phase, phases ascending."""
+    """Reference edge start times: a warm-up edge, then one edge for each phase.
+
+    Each edge starts at the first instant that holds a phase still to run, once the last edge has
+    been high and low for long enough. Returns the edges, the phases in their order, and the stop."""
     period = 1 / (fcw * F_REF)
-    phases = np.sort(np.mod(np.asarray(phases, dtype=float), period))
-    first = DCO_START_S + np.ceil(WARM_UP_S / period) * period
-    spacing = PERIODS_PER_EDGE * period
-    edges = [first] + [first + (index + 1) * spacing + phase for index, phase in enumerate(phases)]
-    stop = edges[-1] + spacing + period
-    return np.array(edges), phases, stop
+    remaining = list(np.mod(np.asarray(phases, dtype=float), period))
+    gap = (HIGH_PERIODS + LOW_PERIODS) * period
+    edges = [DCO_START_S + np.ceil(WARM_UP_S / period) * period]
+    order = []
+    while remaining:
+        earliest = edges[-1] + gap
+        waits = np.mod(np.array(remaining) - (earliest - DCO_START_S), period)
+        # a wait of a whole period less rounding is no wait
+        waits[waits > period * (1 - 1e-9)] -= period
+        pick = int(np.argmin(waits))
+        edges.append(earliest + waits[pick])
+        order.append(remaining.pop(pick))
+    stop = edges[-1] + TAIL_PERIODS * period + TAIL_S
+    return np.array(edges), np.array(order), stop
 
 
 def sweep_deck(header, cells_path, vdd, fcw, edges, stop, max_step, data_name):
     period = 1 / (fcw * F_REF)
-    high = PERIODS_PER_EDGE * period / 2
-    edge = 0.2 * period
+    high = HIGH_PERIODS * period
+    edge = RING_EDGE_S
     # The logic's capture flops load each output with one small gate and its wire
     loads = "\n".join(f"Cin_{name} {name} VSS {{(cwire + 0.1f)*cap_scale}}" for name in TDC_NAMES + COUNT_NAMES)
     saved = " ".join(f"v({name})" for name in EDGE_NAMES + TDC_NAMES + COUNT_NAMES)
@@ -339,7 +340,8 @@ Vdd VDD 0 pwl(0 0 50p {{vdd}})
 Vss VSS 0 0
 
 * Drive a ring node, then the DCO's own output chains
-Vring ring_source 0 pulse({{vdd}} 0 {DCO_START_S:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
+* The source idles low, so that no gate sits above the supply while it ramps
+Vring ring_source 0 pulse(0 {{vdd}} {DCO_START_S:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
 {ring_stage()}
 {dco_buffer("c")}
 {dco_buffer("t")}
@@ -389,20 +391,6 @@ wrdata {data_name} {saved}
 
 
 # Runs
-
-def measure_tap_guess(header, cells_path, folder, vdd):
-    """Mean tap of the delay line from one rising edge, used to plan the sweep steps."""
-    stop = 1.2e-9
-    simulate(folder / "tap_guess.sp", folder, stop, lambda step: tap_deck(header, cells_path, stop, step))
-    data = read_table(folder / "taps.txt", ["xtdc.tap0", "xtdc.tap47"])
-    # the supply ramp may lift a tap for a moment before the edge is launched
-    first = waveform.crossings(data["time"], data["xtdc.tap0"], vdd / 2, rising=True)
-    last = waveform.crossings(data["time"], data["xtdc.tap47"], vdd / 2, rising=True)
-    first, last = first[first > DCO_START_S], last[last > DCO_START_S]
-    if first.size != 1 or last.size != 1:
-        raise RuntimeError("tap run: the edge did not pass the delay line once")
-    return (last[0] - first[0]) / (TAPS - 1)
-
 
 def paired_rises(dco_t, dco_c, period):
     """Rising edges of DCO_T and DCO_C, which must pair one to one."""
@@ -454,7 +442,9 @@ def read_sweep(path, vdd, fcw, edges, stop, tap_guess):
     if fref.size != len(edges):
         raise ValueError(f"{fref.size} FREF_T rises for {len(edges)} reference edges")
     run = {"rises": rises, "falls_r": crossings("dco_r", rising=False),
-           "period": float(np.mean(np.diff(rises)))}
+           "period": float(np.mean(np.diff(rises))),
+           "ref_delay": float(np.median(fref - np.asarray(edges))),
+           "dco_delay": float(np.median(np.mod(rises - DCO_START_S - period / 2, period)))}
 
     # Read the word before the next FREF_T rise, and the count before the next CKR rise
     points = []
@@ -570,6 +560,7 @@ def run_sweep(header, cells_path, folder, vdd, fcw, phases, tap_guess, name):
     for point, phase in zip(points, phases):
         point["phase"] = float(phase)
     run["offset"], run["misread"] = name_edges(points, run)
+    run["shift"] = phase_shift(points, run)
     agree = count_values(points)
     run["cpu"] = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     run["time_points"] = time_points
@@ -581,28 +572,63 @@ def run_sweep(header, cells_path, folder, vdd, fcw, phases, tap_guess, name):
 
 
 def merge(runs):
-    """Tap, period and offset of several runs at one FCW, weighted by their points."""
+    """Tap, period, offset and phase shift of several runs at one FCW, weighted by their points."""
     weights = np.array([run["points"] for run in runs], dtype=float)
     return {key: float(np.average([run[key] for run in runs], weights=weights))
-            for key in ("tap", "period", "offset")}
+            for key in ("tap", "period", "offset", "shift")}
+
+
+def usable_points(points):
+    """Points with a named rise and one or two edges between FREF and CKR."""
+    return [point for point in points if point["age_taps"] is not None and point["between"] in (1, 2)]
+
+
+def points_bracket(points):
+    """The flip's bracket over the ages of the usable points."""
+    usable = usable_points(points)
+    return flip_bracket([point["age_taps"] for point in usable], [point["between"] for point in usable])
 
 
 def flip_figures(points, tap, period):
     """SKEW and the flip's width in taps, and the flip's age in taps."""
-    usable = [point for point in points if point["age_taps"] is not None and point["between"] in (1, 2)]
+    usable = usable_points(points)
     ages = [point["age_taps"] for point in usable]
     rises = [point["rise"] for point in usable]
     between = [point["between"] for point in usable]
     return skew_at_flip(ages, rises, between, period / tap)
 
 
-def phase_for_age(points, ages_taps, tap, period):
+def phase_shift(points, run):
+    """Age of the named rise less the time from the ring source's fall to the reference edge, in
+    seconds and not wrapped to a period.
+
+    The ring source falls half a period after each phase origin, and DCO_T rises after it. The
+    delays from the two sources to FREF_T and DCO_T give the shift at any FCW, and the points' own
+    ages correct it within the run's period."""
+    base = run["ref_delay"] - run["dco_delay"]
+    residuals = np.array([point["age_taps"] * run["tap"] - (point["phase"] - run["period"] / 2) - base
+                          for point in points if point["age_taps"] is not None])
+    if residuals.size == 0:
+        raise ValueError("no point has an age to place the reference phase")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * residuals / run["period"])))
+    return base + float(angle / (2 * np.pi) * run["period"])
+
+
+def phase_for_age(ages_taps, tap, period, shift):
     """Reference phases that put the named rise the given ages before FREF_T."""
-    shifts = np.array([point["age_taps"] * tap - point["phase"] for point in points
-                       if point["age_taps"] is not None])
-    angle = np.angle(np.mean(np.exp(2j * np.pi * shifts / period)))
-    shift = float(angle / (2 * np.pi) * period)
-    return np.mod(np.asarray(ages_taps) * tap - shift, period)
+    return np.mod(np.asarray(ages_taps, dtype=float) * tap - shift + period / 2, period)
+
+
+def fine_ages(low, high, tap):
+    """Ages in taps FINE_STEP_S apart inside a bracket, clear of its ends."""
+    low, high = min(low, high), max(low, high)
+    step = FINE_STEP_S / tap
+    return np.arange(low + step, high - 0.25 * step, step)
+
+
+def resolved(last_one, first_two, tap):
+    """True where the points overlap in the flip or bracket it within a step and a half."""
+    return first_two - last_one <= 1.5 * FINE_STEP_S / tap
 
 
 def retimer_instant(points, centre_taps, tap):
@@ -622,11 +648,11 @@ def corner_setup(corner):
 
 
 def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
-    """SKEW from a short search for the flip at one FCW, on refbuf, tdc, retimer and counter.
+    """SKEW from a search for the flip at one FCW, on refbuf, tdc, retimer and counter.
 
     corner needs vdd and header (the signoff header of the corner); cells_path holds the four
-    blocks. A run of 6 reference phases over one DCO period brackets the flip, and a run of 8
-    phases inside that bracket places it within about a quarter of a tap. Returns a dict:
+    blocks. A run of SEARCH_POINTS reference phases over one DCO period brackets the flip, and a
+    run in 2 ps steps across that bracket places it. Returns a dict:
 
     skew_taps          SKEW = N/2 - dT_R at the flip, N the DCO period in taps
     flip_taps          width of the flip, where the edge count is uncertain, in taps; where no
@@ -636,6 +662,8 @@ def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
     tdc_offset_s       time from the FREF_T rise to a DCO_T rise that reads dT_R = 1 (tap 0 to 1)
     period_s           DCO period of the runs
     centre_taps        age of the last DCO_T rise before FREF_T at the flip, in taps
+    shift_s            age of the named rise less the time from the ring source's fall to the
+                       reference edge, in seconds
     cpu_s              CPU seconds of the two runs
     time_points        time points of the two runs
     points             every reference edge read, as dicts (dt_r, dt_f, age_taps, absolute count,
@@ -646,15 +674,42 @@ def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
     """
     folder = Path(folder)
     period = 1 / (fcw * F_REF)
-    found, run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw, np.arange(6) * period / 6,
-                           None, f"skew{fcw}_coarse")
-    # Spread the next 8 phases inside the bracket, at least a tap either side of its centre
-    _, width, centre = flip_figures(found, run["tap"], run["period"])
-    ages = centre + max(width, 2.0) * np.linspace(-0.5, 0.5, 10)[1:-1]
-    close, close_run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw,
-                                 phase_for_age(found, ages, run["tap"], run["period"]), run["tap"],
-                                 f"skew{fcw}_close")
-    return summarise([found, close], [run, close_run])
+    found, run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw,
+                           np.arange(SEARCH_POINTS) * period / SEARCH_POINTS, None, f"skew{fcw}_coarse")
+    last_one, first_two = points_bracket(found)
+    ages = fine_ages(last_one, first_two, run["tap"])
+    if ages.size == 0:
+        return summarise([found], [run])
+    fine, fine_run = run_sweep(corner.header, cells_path, folder, corner.vdd, fcw,
+                               phase_for_age(ages, run["tap"], period, run["shift"]), run["tap"],
+                               f"skew{fcw}_fine")
+    return summarise([found, fine], [run, fine_run])
+
+
+def sweep_low(corner, cells_path, high):
+    """FCW 12 over a period, with 2 ps steps where the flip at FCW 18 predicts it.
+
+    The flip lies at the same SKEW at both words, so its age moves by half the difference of the
+    periods. Where the flip found lies outside the 2 ps steps, a second run takes them across it."""
+    fcw = FCW_LOW
+    period = 1 / (fcw * F_REF)
+    tap = high["tap_s"]
+    centre = high["centre_taps"] + (period - high["period_s"]) / (2 * tap)
+    ages = fine_ages(centre - PREDICT_S / tap, centre + PREDICT_S / tap, tap)
+    phases = np.concatenate([np.arange(LOW_POINTS) * period / LOW_POINTS,
+                             phase_for_age(ages, tap, period, high["shift_s"])])
+    found, run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw, phases, tap,
+                           f"sweep{fcw}")
+    last_one, first_two = points_bracket(found)
+    if resolved(last_one, first_two, run["tap"]):
+        return summarise([found], [run])
+
+    log(f"FCW {fcw}: the flip lies between {last_one:.2f} and {first_two:.2f} taps, outside the 2 ps "
+        f"steps from {centre - PREDICT_S / tap:.2f} to {centre + PREDICT_S / tap:.2f}")
+    fine, fine_run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw,
+                               phase_for_age(fine_ages(last_one, first_two, run["tap"]), run["tap"],
+                                             period, run["shift"]), run["tap"], f"sweep{fcw}_fine")
+    return summarise([found, fine], [run, fine_run])
 
 
 def summarise(point_sets, runs):
@@ -667,23 +722,8 @@ def summarise(point_sets, runs):
     return {"skew_taps": skew, "flip_taps": width, "tap_s": merged["tap"],
             "retimer_instant_s": retimer_instant(points, centre, merged["tap"]),
             "tdc_offset_s": merged["offset"], "period_s": merged["period"], "centre_taps": centre,
-            "cpu_s": sum(run["cpu"] for run in runs), "time_points": sum(run["time_points"] for run in runs),
-            "points": points}
-
-
-def sweep_fcw(corner, cells_path, fcw, tap_guess):
-    """Steps of COARSE_TAPS over a DCO period, then 2 ps steps within 2 taps of the flip."""
-    period = 1 / (fcw * F_REF)
-    steps = int(np.ceil(period / (COARSE_TAPS[fcw] * tap_guess)))
-    coarse, coarse_run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw,
-                                   np.arange(steps) * period / steps, tap_guess, f"coarse{fcw}")
-    _, _, centre = flip_figures(coarse, coarse_run["tap"], coarse_run["period"])
-    tap = coarse_run["tap"]
-    offsets = np.arange(-FINE_SPAN_TAPS * tap, FINE_SPAN_TAPS * tap + FINE_STEP_S / 2, FINE_STEP_S)
-    fine, fine_run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw,
-                               phase_for_age(coarse, centre + offsets / tap, tap, period), tap_guess,
-                               f"fine{fcw}")
-    return summarise([coarse, fine], [coarse_run, fine_run])
+            "shift_s": merged["shift"], "cpu_s": sum(run["cpu"] for run in runs),
+            "time_points": sum(run["time_points"] for run in runs), "points": points}
 
 
 def write_points(path, results, skew, flip):
@@ -712,13 +752,10 @@ def main():
     log(f"corner {corner.name}, {corner.vdd} V, process {corner.process}")
     cells_path = corner_setup(corner)
     start = os.times()
-    tap_guess = measure_tap_guess(corner.header, cells_path, corner.folder, corner.vdd)
-    log(f"delay line: {tap_guess * 1e12:.2f} ps a tap from one edge")
 
-    results = {}
-    for fcw in (FCW_HIGH, FCW_LOW):
-        result = sweep_fcw(corner, cells_path, fcw, tap_guess)
-        results[fcw] = result
+    results = {FCW_HIGH: find_skew(corner, cells_path, corner.folder, FCW_HIGH)}
+    results[FCW_LOW] = sweep_low(corner, cells_path, results[FCW_HIGH])
+    for fcw, result in results.items():
         log(f"FCW {fcw}: SKEW {result['skew_taps']:.2f} taps, flip {result['flip_taps']:.2f} taps wide at "
             f"{result['centre_taps']:.2f} taps after the rise, N {result['period_s'] / result['tap_s']:.2f} taps, "
             f"retimer instant {result['retimer_instant_s'] * 1e12:.1f} ps, "

@@ -97,6 +97,13 @@ def test_flip_needs_both_counts():
         retimer_sweep.find_flip(ages, np.ones(ages.size - 1, dtype=int))
 
 
+def test_flip_bracket_in_both_orders():
+    assert retimer_sweep.flip_bracket([3.0, 5.0, 4.0, 6.0], [1, 2, 1, 2]) == (4.0, 5.0)
+    assert retimer_sweep.flip_bracket([6.0, 4.0, 5.0, 3.0], [2, 1, 2, 1]) == (4.0, 5.0)
+    # an overlap gives the oldest one beyond the youngest two
+    assert retimer_sweep.flip_bracket([3.0, 4.6, 4.4, 6.0], [1, 1, 2, 2]) == (4.6, 4.4)
+
+
 def test_reversed_flip_is_wide():
     ages, between = sweep()
     _, width = retimer_sweep.find_flip(ages, 3 - between)
@@ -271,13 +278,33 @@ def test_run_that_stops_early_fails(tmp_path, monkeypatch):
         return Finished()
 
     monkeypatch.setattr(retimer_sweep.subprocess, "run", fake_run)
-    monkeypatch.setattr(retimer_sweep, "LARGEST_STEP", [retimer_sweep.MAX_STEP_S])
+    monkeypatch.setattr(retimer_sweep, "STEP_SCALE", [1.0])
     deck = tmp_path / "deck.sp"
     with pytest.raises(RuntimeError, match="stopped"):
         retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step: f"* step {step}\n")
     assert deck.read_text() == f"* step {retimer_sweep.MAX_STEP_S / 2}\n"
-    assert (tmp_path / "deck_first.log").exists()
+    assert (tmp_path / "deck_failed1.log").exists()
+    assert (tmp_path / "deck_failed3.log").exists()
     assert retimer_sweep.ngspice(deck, tmp_path, 1.2e-9) == 0
+
+
+def test_run_recovers_at_a_smaller_step(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+
+    def fake_run(arguments, cwd, stdout, stderr):
+        step = float((tmp_path / "deck.sp").read_text().split()[-1])
+        stdout.write("# stop_time 2E-09\n" if step < 3.5e-12 else "# stop_time 4.5E-11\n")
+        stdout.write("No. of Data Rows : 700\n")
+        return Finished()
+
+    monkeypatch.setattr(retimer_sweep.subprocess, "run", fake_run)
+    monkeypatch.setattr(retimer_sweep, "STEP_SCALE", [1.0])
+    deck = tmp_path / "deck.sp"
+    assert retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step: f"* step {step}\n") == 700
+    assert retimer_sweep.STEP_SCALE == [0.75]
+    assert (tmp_path / "deck_failed1.log").exists()
+    assert not (tmp_path / "deck_failed2.log").exists()
 
 
 def test_run_without_stop_line_fails(tmp_path, monkeypatch):
@@ -307,23 +334,75 @@ def test_netlist_must_be_transistors():
 
 # Sweep plan
 
-def test_plan_orders_phases_and_spaces_edges():
+def test_plan_spaces_edges_and_keeps_phases():
     period = 1 / (18 * retimer_sweep.F_REF)
-    edges, phases, stop = retimer_sweep.sweep_plan(18, [150e-12, 10e-12, 300e-12])
-    assert list(phases) == pytest.approx([10e-12, 300e-12 - period, 150e-12], abs=1e-15)
-    spacing = np.diff(edges)
-    assert np.all(spacing >= retimer_sweep.PERIODS_PER_EDGE * period - 1e-15)
+    wanted = [150e-12, 10e-12, 300e-12, 12e-12, 14e-12]
+    edges, phases, stop = retimer_sweep.sweep_plan(18, wanted)
+    assert sorted(phases) == pytest.approx(sorted(np.mod(wanted, period)), abs=1e-15)
+    gaps = np.diff(edges)
+    least = (retimer_sweep.HIGH_PERIODS + retimer_sweep.LOW_PERIODS) * period
+    assert np.all(gaps >= least - 1e-15)
+    # no edge waits a whole period for its phase
+    assert np.all(gaps < least + period)
     # each measured edge sits at its phase from the DCO source's rises
     starts = edges[1:] - retimer_sweep.DCO_START_S
     assert np.mod(starts, period) == pytest.approx(phases, abs=1e-15)
-    assert stop >= edges[-1] + 4 * period - 1e-15
+    assert stop == pytest.approx(edges[-1] + retimer_sweep.TAIL_PERIODS * period + retimer_sweep.TAIL_S)
 
 
-def test_phase_for_age_inverts_the_sweep():
-    period = PERIOD
-    shift = 37e-12
-    phases = np.arange(0, period, TAP)
-    found = [{"phase": phase, "age_taps": ((phase + shift) % period) / TAP} for phase in phases]
-    wanted = np.array([3.0, 7.25, 20.0])
-    got = retimer_sweep.phase_for_age(found, wanted, TAP, period)
-    assert np.mod(got + shift, period) / TAP == pytest.approx(wanted)
+def test_plan_saves_time_over_three_periods():
+    period = 1 / (18 * retimer_sweep.F_REF)
+    edges, _, _ = retimer_sweep.sweep_plan(18, np.arange(12) * period / 12)
+    assert np.mean(np.diff(edges)) < 2.7 * period
+    assert np.mean(np.diff(edges)) > 2.5 * period
+
+
+def test_reference_fall_clear_of_the_rise_instant():
+    period = 1 / (12 * retimer_sweep.F_REF)
+    edges, _, _ = retimer_sweep.sweep_plan(12, [0.0, 40e-12, 90e-12])
+    values = np.array(retimer_sweep.reference_points(edges, retimer_sweep.HIGH_PERIODS * period, 0.7).split(),
+                      dtype=float).reshape(-1, 2)
+    rises = values[2::4, 0]
+    falls = values[4::4, 0]
+    assert rises.size == falls.size == 4
+    high = falls - rises
+    low = rises[1:] - falls[:-1]
+    assert high == pytest.approx(retimer_sweep.HIGH_PERIODS * period)
+    assert np.all(low >= retimer_sweep.LOW_PERIODS * period - 1e-15)
+    # the fall lands a quarter period or more away from the instant a rise meets
+    lag = np.mod(high / period, 1.0)
+    assert np.all((lag >= 0.25) & (lag <= 0.75))
+
+
+def test_phase_shift_unwrapped_across_words():
+    shift = 300e-12
+    run = {"ref_delay": 440e-12, "dco_delay": 150e-12, "tap": TAP}
+    for period in (PERIOD, 1.5 * PERIOD):
+        # DCO_T rises 150 ps after the ring source falls, half a period after each phase origin
+        rises = period / 2 + 150e-12 + period * np.arange(-3, 40)
+        phases = np.arange(0, period, TAP)
+        frefs = phases + run["ref_delay"] + 10 * period
+        found = [{"phase": phase, "age_taps": (fref - rises[rises < fref][-1]) / TAP}
+                 for phase, fref in zip(phases, frefs)]
+        got = retimer_sweep.phase_shift(found, dict(run, period=period))
+        assert got == pytest.approx(290e-12)
+        wanted = [3.0, 7.25, 20.0]
+        placed = retimer_sweep.phase_for_age(wanted, TAP, period, got) + run["ref_delay"] + 10 * period
+        assert [(fref - rises[rises < fref][-1]) / TAP for fref in placed] == pytest.approx(wanted)
+    with pytest.raises(ValueError):
+        retimer_sweep.phase_shift([{"phase": 0.0, "age_taps": None}], run)
+
+
+def test_fine_ages_inside_the_bracket():
+    ages = retimer_sweep.fine_ages(6.0, 8.0, 8e-12)
+    assert np.diff(ages) == pytest.approx(0.25)
+    assert ages[0] == pytest.approx(6.25)
+    assert ages[-1] == pytest.approx(7.75)
+    assert retimer_sweep.fine_ages(8.0, 6.0, 8e-12) == pytest.approx(ages)
+    assert retimer_sweep.fine_ages(6.0, 6.2, 8e-12).size == 0
+
+
+def test_resolved_flip():
+    assert retimer_sweep.resolved(6.0, 6.25, 8e-12)
+    assert retimer_sweep.resolved(6.4, 6.2, 8e-12)
+    assert not retimer_sweep.resolved(6.0, 8.0, 8e-12)
