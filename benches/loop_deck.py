@@ -19,6 +19,7 @@ T_REF = 1 / F_REF
 FIRST_EDGE = 1e-9
 ACCESS_CYCLES = 3
 SLEEP_LATENCY = 2
+FREF_IN_ROUTE_F = 100e-15
 
 
 def needed_writes(values):
@@ -50,7 +51,11 @@ def fref_pwl(edges, stop, vdd, edge=100e-12):
         if start > stop:
             break
     text = " ".join(f"{t:.7e} {v:.5g}" for t, v in points)
-    return f"Vfref fref_source 0 pwl({text})\nRfref fref_source FREF_IN 50\n"
+    # Load FREF_IN with its route to the reference source. With only the buffer's input gates
+    # there, the 50 Ohm source made a node of about 25 fs, and at ff ngspice stalled with a
+    # time step too small about 110 ps into a reference edge.
+    return (f"Vfref fref_source 0 pwl({text})\nRfref fref_source FREF_IN 50\n"
+            f"Cfref FREF_IN VSS {{{FREF_IN_ROUTE_F * 1e15:g}f*cap_scale}}\n")
 
 
 def register_script(writes, edges, stop):

@@ -491,13 +491,13 @@ class Timing:
 
 
 def wake_timing(enable, count):
-    """Reference edges parked on the fast period, then 250 MHz from the edge before DCO_EN rises.
+    """Reference edges parked on the fast period up to the one at which DCO_EN rises, then 250 MHz.
 
     The start run and the loop run share this pattern, so the DCO wakes with the same history.
     """
     if enable < 1:
         raise ValueError(f"enable edge {enable}: no edge before it")
-    return Timing(enable - 1, count)
+    return Timing(enable, count)
 
 
 def run_deck(corner, name, build, stop, first=0, last=None):

@@ -132,6 +132,13 @@ def test_fref_pwl_half_period_high():
     assert halves == pytest.approx([0.5e-9, 0.5e-9, 2e-9, 2e-9])
 
 
+def test_fref_source_loads_its_route():
+    print("FREF_IN carries the route capacitance, scaled by the corner, behind the 50 Ohm source")
+    lines = loop_deck.fref_pwl(loop_deck.reference_edges(0, 1e-9, 3), 12e-9, 0.7).splitlines()
+    assert lines[1].split() == ["Rfref", "fref_source", "FREF_IN", "50"]
+    assert lines[2].split() == ["Cfref", "FREF_IN", "VSS", "{100f*cap_scale}"]
+
+
 def test_code_pins_capacitors_in():
     band, fine = loop_deck.code_pins(127, 63)
     assert sum(band) == 0 and sum(fine) == 0
@@ -248,12 +255,12 @@ def test_next_band_target_out_of_reach():
 
 
 def test_wake_timing_shared_by_both_runs():
-    print("the parked edges run at the fast period and the cycle into wake at 250 MHz, in either run")
+    print("the parked edges run at the fast period up to wake and at 250 MHz after it, in either run")
     for enable in (pll_bench.START_ENABLE_EDGE, 27):
         edges = pll_bench.wake_timing(enable, enable + 4).edges()
         intervals = np.diff(edges)
-        assert intervals[:enable - 1] == pytest.approx([pll_bench.FAST_PERIOD] * (enable - 1))
-        assert intervals[enable - 1:] == pytest.approx([loop_deck.T_REF] * 4)
+        assert intervals[:enable] == pytest.approx([pll_bench.FAST_PERIOD] * enable)
+        assert intervals[enable:] == pytest.approx([loop_deck.T_REF] * 3)
     with pytest.raises(ValueError):
         pll_bench.wake_timing(0, 4)
 
