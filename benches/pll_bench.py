@@ -907,8 +907,8 @@ def main():
     # Wake the DCO at the preset codes alone, for its start phase and drift
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     if settings > 0:
-        log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step; "
-            "the loop run tries each setting again from the first")
+        log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
+            "and the loop run starts at that step")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -928,8 +928,9 @@ def main():
         loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
     log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    # Run the loop from the first solver setting, because a stall depends on the step sequence
-    rows, wave, points, _ = loop.run()
+    # Start the loop run at the step that completed the start run, because the two runs wake the
+    # DCO alike, and a run that stalls at wake has already cost its parked cycles
+    rows, wave, points, _ = loop.run(settings)
     check_reference(loop, rows, wave, corner.vdd)
     check_wake(loop, rows)
     sequence = report(corner, loop, rows, wave, preset, step, offset)
