@@ -111,25 +111,45 @@ SKEW taken from the buffer outputs
 
 Sweep over its time budget
   The plan gave the retimer sweep about 10 CPU-minutes a corner for about 100
-  points. A point needs three DCO periods of transient (FREF high and low for
-  one and a half periods, so that the retimer sees each level), and the run
-  costs about 21 CPU-seconds a simulated nanosecond, because an edge is always
-  travelling along the TDC's 48-tap delay line. The sweep took 33 CPU-minutes at
-  tt and 28 at ss for 104 and 98 points, and about 57 at ff for 118 points with
-  the 2 ps step of the next note (``signoff sim retimer_sweep``). The ff run
-  reached the bench's limit of 60 minutes in its last run, so its FCW 12 figures
-  come from the same decks run outside signoff, and the limit is now 100
-  minutes. Solving with
-  KLU in place of Sparse 1.3 saved nothing (44.7 against 42.3 CPU-s for 2 ns),
-  because the transistor models take the time.
+  points. A run costs about 21 CPU-seconds a simulated nanosecond at a 4 ps
+  step, because an edge is always travelling along the TDC's 48-tap delay line,
+  and a point took three DCO periods. One-tap steps over the period took 33
+  CPU-minutes at tt, 28 at ss and about 57 at ff for 98 to 118 points. Solving
+  with KLU in place of Sparse 1.3 saved nothing (44.7 against 42.3 CPU-s for
+  2 ns), because the transistor models take the time.
+
+  The sweep now spreads 12 phases over the period at FCW 18 and then takes 2 ps
+  steps across the bracket they leave. At FCW 12 a single run spreads 8 phases
+  and takes 2 ps steps within 6 ps of the flip that SKEW at FCW 18 predicts. A
+  second run follows only where the flip lies outside those steps. FREF stays
+  high for 1.3 periods and low for at least 1.25, and each edge takes the
+  phase that comes first, so a spread phase costs 2.6 periods and a 2 ps step
+  three. Every run times the delay line, so the separate tap run is gone. The
+  ring source keeps a 45 ps edge at both words, which makes the delay from a
+  reference phase to the age of the named rise the same at FCW 12 and 18
+  (66.5 and 66.6 ps at tt). With ``signoff sim retimer_sweep`` on a loaded
+  machine the bench took 10.0 CPU-minutes at tt for 34 points,
+  9.5 at ss for 33 and 18.9 at ff for 33.
+
+  The 2 ps steps at FCW 12 span about 1.4 taps, and SKEW comes from the mean
+  reading of the points within 3 taps of the flip, so the tap widths there
+  move SKEW at FCW 12 by up to a quarter tap with the placement of the steps
+  (3.57 and 3.33 taps in two tt runs whose steps lay 0.1 tap apart).
 
 Sweep stalls at ff with a 4 ps step
-  At ff the sweep's first run stopped 45 ps in, while the supply ramped, with
-  "timestep too small" at the node that stands in for the ring node, and the
-  first coarse run of that corner stopped as well. The bench reruns a stopped run with a 2 ps largest step and
-  keeps that step for the rest of the corner, which makes the ff runs about a
-  third slower per simulated nanosecond (33 CPU-s against 21 at tt and ss).
-  Breakpoints through the supply ramp, as in the DCO bench, are the likely cure.
+  At ff the sweep's runs stop with "timestep too small" at the ring node or a
+  DCO buffer node, 45 ps in while the supply ramps, and within the first
+  0.5 ns at a ring edge where the ramp is changed. Breakpoints through the
+  ramp, a 48 ps or 100 ps ramp, no ramp, gear, xmu = 0.4, trtol = 1, looser
+  abstol and vntol, a 100 ohm ring source, 20 nm ring devices and loads on
+  tap_o and the clock tree input only moved the stop. Nodes at a rail ring
+  from one time point to the next, internal drain nodes among them, so the
+  stop depends on the step pattern. A 3 ps step runs about 15 to 30 ns before
+  it stops, and 2.8 ps passed one such point but stopped 6.2 ns into another
+  run. The bench tries 4, 3, 2.8 and 2 ps in turn and keeps the step that last
+  passed, so ff runs at 2 to 3 ps. At tt a 6.7 ps step at FCW 12 stopped during
+  the ramp, and a 4 ps step stopped once 4.45 ns into a run, so the largest
+  step stays at 4 ps.
 
 Figures of a run that stopped
   The first retimer bench printed nothing when its run stopped early, and a
@@ -144,10 +164,11 @@ Short search in place of the FCW 12 sweep
   and model benches use (6 phases over the period, then 8 inside the bracket).
   At tt (``signoff sim retimer_sweep``) the search stopped with "fewer than two
   TDC readings within 3.0 taps of the flip", because at FCW 12 the 6 phases are
-  6.5 taps apart and the second run landed beside the flip. FCW 12 is now swept
-  in two-tap steps over the period, with the 2 ps steps near the flip kept. On
-  the points of the tt sweep, every other coarse point alone placed the flip
-  within 0.5 taps of all of them, inside the 2-tap span of the 2 ps steps.
+  6.5 taps apart and the second run landed beside the flip. FCW 12 was then
+  swept in two-tap steps over the period, with the 2 ps steps near the flip
+  kept. On the points of the tt sweep, every other coarse point alone placed
+  the flip within 0.5 taps of all of them, inside the 2-tap span of the 2 ps
+  steps.
 
 Reference buffer
 ----------------
