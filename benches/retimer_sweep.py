@@ -49,7 +49,7 @@ MAX_STEP_S = 4e-12
 
 # Scales of the largest step, tried in turn where a run stops early. The one that last passed is
 # kept for the later runs of the process. A stop comes at a point that depends on the step, so a
-# step 7 % smaller usually gets past it.
+# step 7 % smaller can get past it.
 STEP_SCALES = (1.0, 0.75, 0.7, 0.5)
 STEP_SCALE = [STEP_SCALES[0]]
 
