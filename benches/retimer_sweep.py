@@ -1,5 +1,6 @@
 """Retimer sweep bench"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -686,7 +687,42 @@ def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
     return summarise([found, fine], [run, fine_run])
 
 
-def sweep_low(corner, cells_path, high):
+def tap_ages(period_taps):
+    """Ages over one whole period, evenly spread and at most a tap apart."""
+    if not np.isfinite(period_taps) or period_taps < 2:
+        raise ValueError(f"a period of {period_taps} taps can't be swept one tap at a time")
+    count = int(np.ceil(period_taps - 1e-9))
+    return np.arange(count) * period_taps / count
+
+
+def high_phases(high, fcw=FCW_HIGH):
+    """Phases one tap apart over the period, from the tap and shift of a search at this FCW."""
+    tap = high["tap_s"]
+    if not tap > 0:
+        raise ValueError(f"tap of {tap} s")
+    period = 1 / (fcw * F_REF)
+    return phase_for_age(tap_ages(period / tap), tap, period, high["shift_s"])
+
+
+def low_phases(high, full=False):
+    """Phases at FCW 12 over its period, then 2 ps steps where the flip at FCW 18 predicts it.
+
+    The period is covered by LOW_POINTS phases, or one tap apart in the full sweep. Returns the
+    phases and the predicted age of the flip in taps."""
+    period = 1 / (FCW_LOW * F_REF)
+    tap = high["tap_s"]
+    if not tap > 0:
+        raise ValueError(f"tap of {tap} s")
+    centre = high["centre_taps"] + (period - high["period_s"]) / (2 * tap)
+    ages = fine_ages(centre - PREDICT_S / tap, centre + PREDICT_S / tap, tap)
+    if full:
+        spread = phase_for_age(tap_ages(period / tap), tap, period, high["shift_s"])
+    else:
+        spread = np.arange(LOW_POINTS) * period / LOW_POINTS
+    return np.concatenate([spread, phase_for_age(ages, tap, period, high["shift_s"])]), centre
+
+
+def sweep_low(corner, cells_path, high, full=False):
     """FCW 12 over a period, with 2 ps steps where the flip at FCW 18 predicts it.
 
     The flip lies at the same SKEW at both words, so its age moves by half the difference of the
@@ -694,10 +730,7 @@ def sweep_low(corner, cells_path, high):
     fcw = FCW_LOW
     period = 1 / (fcw * F_REF)
     tap = high["tap_s"]
-    centre = high["centre_taps"] + (period - high["period_s"]) / (2 * tap)
-    ages = fine_ages(centre - PREDICT_S / tap, centre + PREDICT_S / tap, tap)
-    phases = np.concatenate([np.arange(LOW_POINTS) * period / LOW_POINTS,
-                             phase_for_age(ages, tap, period, high["shift_s"])])
+    phases, centre = low_phases(high, full)
     found, run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw, phases, tap,
                            f"sweep{fcw}")
     last_one, first_two = points_bracket(found)
@@ -710,6 +743,31 @@ def sweep_low(corner, cells_path, high):
                                phase_for_age(fine_ages(last_one, first_two, run["tap"]), run["tap"],
                                              period, run["shift"]), run["tap"], f"sweep{fcw}_fine")
     return summarise([found, fine], [run, fine_run])
+
+
+def sweep_high_full(corner, cells_path):
+    """FCW 18 one tap apart over the period, after the search that places the flip.
+
+    Where the one-tap points move the flip outside the search's 2 ps steps, another run takes
+    2 ps steps across it."""
+    fcw = FCW_HIGH
+    period = 1 / (fcw * F_REF)
+    high = find_skew(corner, cells_path, corner.folder, fcw)
+    search = {"tap": high["tap_s"], "period": high["period_s"], "offset": high["tdc_offset_s"],
+              "shift": high["shift_s"], "cpu": high["cpu_s"], "time_points": high["time_points"]}
+    found, run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw, high_phases(high, fcw),
+                           high["tap_s"], f"sweep{fcw}_taps")
+    point_sets, runs = [high["points"], found], [search, run]
+    last_one, first_two = points_bracket(high["points"] + found)
+    if resolved(last_one, first_two, run["tap"]):
+        return summarise(point_sets, runs)
+
+    log(f"FCW {fcw}: the one-tap points put the flip between {last_one:.2f} and {first_two:.2f} taps, "
+        f"outside the search's 2 ps steps")
+    fine, fine_run = run_sweep(corner.header, cells_path, corner.folder, corner.vdd, fcw,
+                               phase_for_age(fine_ages(last_one, first_two, run["tap"]), run["tap"],
+                                             period, run["shift"]), run["tap"], f"sweep{fcw}_fine")
+    return summarise(point_sets + [fine], runs + [fine_run])
 
 
 def summarise(point_sets, runs):
@@ -747,14 +805,22 @@ def write_points(path, results, skew, flip):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="retimer sweep on refbuf, tdc, retimer and counter")
+    parser.add_argument("--full", action="store_true",
+                        help="phases one tap apart over the period at FCW 12 and 18")
+    options = parser.parse_args(arguments)
     corner = Corner()
-    log(f"corner {corner.name}, {corner.vdd} V, process {corner.process}")
+    log(f"corner {corner.name}, {corner.vdd} V, process {corner.process}, "
+        f"{'full sweep' if options.full else 'short sweep'}")
     cells_path = corner_setup(corner)
     start = os.times()
 
-    results = {FCW_HIGH: find_skew(corner, cells_path, corner.folder, FCW_HIGH)}
-    results[FCW_LOW] = sweep_low(corner, cells_path, results[FCW_HIGH])
+    if options.full:
+        results = {FCW_HIGH: sweep_high_full(corner, cells_path)}
+    else:
+        results = {FCW_HIGH: find_skew(corner, cells_path, corner.folder, FCW_HIGH)}
+    results[FCW_LOW] = sweep_low(corner, cells_path, results[FCW_HIGH], options.full)
     for fcw, result in results.items():
         log(f"FCW {fcw}: SKEW {result['skew_taps']:.2f} taps, flip {result['flip_taps']:.2f} taps wide at "
             f"{result['centre_taps']:.2f} taps after the rise, N {result['period_s'] / result['tap_s']:.2f} taps, "
