@@ -777,6 +777,14 @@ def model_corner(corner, scan, sweep, tap_table, kind):
     return parameters
 
 
+def model_registers(loop):
+    """Every register value of the loop run, for the model, checked against the writes it made."""
+    values = register_values(loop.preset)
+    if loop_deck.needed_writes(values) != loop.writes:
+        raise RuntimeError("the model's registers are not those the loop run wrote")
+    return values
+
+
 def first_sample_row(rows):
     """Index of the model's line that re-zeroed first after wake, as replay.first_error_ui finds it."""
     import params as model_params
@@ -900,8 +908,6 @@ def main():
     log(f"preset: band {band}, fine {word}, {gain / 1e6:.3f} MHz per fine step, tap {tap * 1e12:.2f} ps, "
         f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps, "
         f"DCO_T duty {scan['duty']:.3f}")
-    registers = register_values(preset)
-
     library = build_logic(corner.folder)
 
     # Wake the DCO at the preset codes alone, for its start phase and drift
@@ -944,6 +950,7 @@ def main():
     offset_hz = (FCW - drift) * loop_deck.F_REF - parameters.frequency_hz(band, word)
     log(f"model: DCO {offset_hz / 1e6:+.2f} MHz from the corner fit in the start run, "
         f"tap table {tap_table[-1] / 47 * 1e12:.2f} ps mean")
+    registers = model_registers(loop)
     print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, step):.2f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -376,3 +376,16 @@ def test_first_sample_row():
     assert pll_bench.first_sample_row(rows) == 2
     with pytest.raises(RuntimeError):
         pll_bench.first_sample_row(rows[:3])
+
+
+def test_model_registers_follow_the_moved_preset():
+    print("the model takes the fine preset after the start run moved it, as the loop run wrote it")
+    preset = dict(PRESET)
+    loop = pll_bench.LoopRun(None, None, None, preset, 16)
+    preset["word"] += 2
+    with pytest.raises(RuntimeError):
+        pll_bench.model_registers(loop)
+    loop = pll_bench.LoopRun(None, None, None, preset, 16)
+    values = dict(pll_bench.model_registers(loop))
+    assert values["I_LO"] == dict(loop.writes)["I_LO"]
+    assert values["FCW"] == 18 and values["I_HI"] == 0
