@@ -9,7 +9,7 @@ SWEEP_RUNS = build/dco_sweep
 SWEEP_CORNERS = tt,ss,ff
 comma := ,
 
-.PHONY: setup tables bench loop test signoff plots dco_sweep model cocotb wireload datasheet flow logic clean
+.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep_full model cocotb wireload datasheet flow logic clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -38,6 +38,18 @@ dco_sweep: $(SETUP)
 	signoff sim $(CONFIG) dco -j 2 --corner $(SWEEP_CORNERS) --at full_sweep=1 --out $(SWEEP_RUNS)
 	$(PYTHON) benches/plot_dco.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(SWEEP_RUNS)/spec/dco/$(corner)_*) \
 	  --output doc/plots/dco_tuning_tt.png --record doc/dco_sweep.rst
+
+# The full sweep runs under its own configuration, so that the signoff bench keeps the short sweep.
+# A corner that fails still gets its row in the record, and the record's generator then exits non-zero.
+retimer_sweep_full: $(SETUP)
+	mkdir -p build
+	printf '%s\n' 'include = "$(CONFIG)"' 'name = "pll_retimer_full"' '' '[[bench]]' 'name = "retimer_sweep_full"' \
+	  'command = "python3 benches/retimer_sweep.py --full"' 'cell = ["refbuf", "tdc", "retimer", "counter"]' \
+	  'minutes = 120' > build/retimer_sweep_full.toml
+	commit=$$(git rev-parse --short HEAD); \
+	  signoff sim build/retimer_sweep_full.toml retimer_sweep_full -j 3 --corner tt,ss,ff --out build/retimer_sweep_full; \
+	  $(PYTHON) benches/retimer_sweep_record.py build/retimer_sweep_full --corners tt,ss,ff --commit $$commit \
+	    --output doc/retimer_sweep_full.rst
 
 plots: $(SETUP)
 	@set -- $(SWEEP_RUNS)/spec/dco/tt_*; test -d "$$1" || { echo "make plots: run make dco_sweep first" >&2; exit 1; }; \

@@ -406,3 +406,70 @@ def test_resolved_flip():
     assert retimer_sweep.resolved(6.0, 6.25, 8e-12)
     assert retimer_sweep.resolved(6.4, 6.2, 8e-12)
     assert not retimer_sweep.resolved(6.0, 8.0, 8e-12)
+
+
+# Full sweep plan
+
+def placed_ages(phases, period, shift):
+    """Ages in taps that phase_for_age gave the phases, sorted."""
+    return np.sort(np.mod(np.asarray(phases) + shift - period / 2, period) / TAP)
+
+
+def circular_gaps(ages, period_taps):
+    ages = np.sort(ages)
+    return np.diff(np.append(ages, ages[0] + period_taps))
+
+
+def test_tap_ages_cover_the_period_a_tap_apart():
+    ages = retimer_sweep.tap_ages(27.0)
+    assert ages == pytest.approx(np.arange(27.0))
+    ages = retimer_sweep.tap_ages(27.78)
+    assert ages.size == 28
+    assert circular_gaps(ages, 27.78) == pytest.approx(np.full(28, 27.78 / 28))
+    for bad in (0.0, -27.0, 1.5, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            retimer_sweep.tap_ages(bad)
+
+
+def test_full_phases_at_fcw_18():
+    period = 1 / (18 * retimer_sweep.F_REF)
+    high = {"tap_s": TAP, "shift_s": 290e-12}
+    phases = retimer_sweep.high_phases(high)
+    # 222.2 ps over 8 ps taps is 27.78 taps, so 28 phases 0.99 taps apart
+    assert phases.size == 28
+    assert np.all((phases >= 0) & (phases < period))
+    ages = placed_ages(phases, period, 290e-12)
+    assert ages == pytest.approx(retimer_sweep.tap_ages(period / TAP))
+    gaps = circular_gaps(ages, period / TAP)
+    assert np.all(gaps <= 1.0) and np.all(gaps > 0.95)
+    for tap in (0.0, -TAP, float("nan")):
+        with pytest.raises(ValueError):
+            retimer_sweep.high_phases({"tap_s": tap, "shift_s": 290e-12})
+
+
+def test_full_phases_at_fcw_12_keep_the_fine_steps():
+    period = 1 / (12 * retimer_sweep.F_REF)
+    high = {"tap_s": TAP, "shift_s": 290e-12, "period_s": 1 / (18 * retimer_sweep.F_REF), "centre_taps": 7.0}
+    phases, centre = retimer_sweep.low_phases(high, full=True)
+    # the flip moves by half the 111.1 ps difference of the periods, 6.94 taps
+    assert centre == pytest.approx(7.0 + 111.111e-12 / (2 * TAP), abs=1e-3)
+    # 333.3 ps is 41.67 taps, so 42 phases a tap apart, then 2 ps steps within 6 ps of the flip
+    spread, fine = phases[:42], phases[42:]
+    gaps = circular_gaps(placed_ages(spread, period, 290e-12), period / TAP)
+    assert np.all(gaps <= 1.0) and np.all(gaps > 0.95)
+    fine_ages = placed_ages(fine, period, 290e-12)
+    assert fine_ages.size == 5
+    assert np.diff(fine_ages) == pytest.approx(np.full(4, 0.25))
+    assert fine_ages[2] == pytest.approx(centre, abs=0.13)
+    with pytest.raises(ValueError):
+        retimer_sweep.low_phases(dict(high, tap_s=0.0), full=True)
+
+
+def test_short_phases_unchanged():
+    period = 1 / (12 * retimer_sweep.F_REF)
+    high = {"tap_s": TAP, "shift_s": 290e-12, "period_s": 1 / (18 * retimer_sweep.F_REF), "centre_taps": 7.0}
+    phases, centre = retimer_sweep.low_phases(high)
+    assert phases.size == retimer_sweep.LOW_POINTS + 5
+    assert phases[:retimer_sweep.LOW_POINTS] == pytest.approx(np.arange(8) * period / 8)
+    full, _ = retimer_sweep.low_phases(high, full=True)
+    assert phases[retimer_sweep.LOW_POINTS:] == pytest.approx(full[42:])

@@ -110,6 +110,7 @@ Other targets:
 | `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model |
 | `make cocotb` | runs the self-checking logic bench, cocotb with Icarus around the model's plant |
 | `make dco_sweep` | sweeps every DCO band at every corner (not run since the DCO bench was reworked) |
+| `make retimer_sweep_full` | runs the retimer sweep one tap apart over the DCO period at tt, ss and ff and writes `doc/retimer_sweep_full.rst` |
 | `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make dco_sweep` and `make loop` runs at tt |
 | `make wireload`, `make datasheet` | not built yet, and fail with a message |
 
