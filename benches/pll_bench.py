@@ -563,7 +563,8 @@ def start_run(corner, cells_path, preset, offset):
 
 # Largest step and shunt resistance, tried in this order while the solver stalls. The first
 # is the setting on which the first transistor loop ran 41,401 time points at tt without a stall.
-SOLVER_SETTINGS = [(4.0e-12, 1e9), (2.0e-12, 1e9)]
+# At ff both decks stall at 4.0 ps once DCO_EN rises, and passed it at 3.0 ps.
+SOLVER_SETTINGS = [(4.0e-12, 1e9), (3.0e-12, 1e9), (2.0e-12, 1e9)]
 
 
 def window_distance_taps(age, preset):
