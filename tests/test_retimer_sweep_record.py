@@ -94,3 +94,15 @@ def test_record_refuses_a_log_of_another_corner(tmp_path):
     with pytest.raises(ValueError):
         retimer_sweep_record.main([str(folder), "--corners", "ss", "--commit", "abc1234",
                                    "--output", str(tmp_path / "record.rst")])
+
+
+def test_record_says_a_run_was_stopped(tmp_path):
+    stopped = "\n".join(CASE.read_text().splitlines()[:6])
+    folder = corner_folder(tmp_path, {"tt": stopped})
+    output = tmp_path / "record.rst"
+    assert retimer_sweep_record.main([str(folder), "--corners", "tt", "--commit", "abc1234", "--output", str(output),
+                                      "--stopped", "tt"]) == 1
+    assert "tt\n--\n\nThe run was stopped before the sweep finished" in output.read_text()
+    with pytest.raises(ValueError):
+        retimer_sweep_record.main([str(folder), "--corners", "tt", "--commit", "abc1234", "--output", str(output),
+                                   "--stopped", "ff"])
