@@ -52,12 +52,15 @@ Loop bench at the three corners
 
 The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner and then closes the loop on transistors. Its steps are listed below in the order in which they run.
 
-1. A binary search over the band word at fine 32 finds the band whose middle lies nearest 4.5 GHz, and the fine ends of that band and its neighbour give the fine gain. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
-2. Two TDC decks give the mean tap and the TDC offset, the time after the FREF_T rise at which dT_R taps equal the age of the last rising DCO_T edge. Until the retimer sweep is built, SKEW is the FREF_R delay after FREF_T less that offset, and FLIP stays at its reset value of 2 taps.
-3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L after 20 ns parked. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
-4. The loop run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip.
+1. A search on the band word at fine 32 times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose fine 32 lies nearer the target give the fine gain, and the fine 63 run gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
+2. The retimer sweep's short search (``find_skew`` of ``benches/retimer_sweep.py``, two runs at FCW 18) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant.
+3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
+4. The loop run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the sixteenth sample after wake, which leaves 8 locked cycles after the 8 of acquisition.
+5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the loop run from the same codes, first phase error, start-run drift and step.
 
-The figures are taken from the 8 last of 23 samples after wake: the lock error (the larger of the trace's and the CLK_OUT edges'), the spur, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, the samples that the prediction replaced, and the time points of the start and loop runs together.
+In both runs the reference is parked at 2 GHz up to the edge at which DCO_EN rises and runs at 250 MHz after it, so the DCO wakes with the same history in both. The reference source drives FREF_IN through 50 Ohm and 100 fF of route. Each run is tried at a largest step of 4.0 ps, then 3.0 and 2.0 ps while the solver stalls, and the loop run starts at the step that completed the start run. The loop run fails unless FREF_L rises through 20 % and 80 % of the supply once for every reference edge and the controller writes one trace line for each. At ss the reference buffer passes the 2 GHz reference rail to rail, with FREF_L, FREF_T and FREF_R each rising once every 500 ps (a check deck of the buffer, the TDC and the retimer at ss, schematic).
+
+The figures are taken from the 8 last of 16 samples after wake: the lock error (the larger of the trace's and the CLK_OUT edges'), the spur, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, and the samples that the prediction replaced. ``model_error_pct`` is the RMS difference of the model's phase errors from the transistors' over the 15 samples after the step, as a share of the step. The bench also prints the time points of the start and loop runs together and the CPU minutes of all its runs.
 
 Runs
 ----
@@ -74,6 +77,7 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - Step
      - Replaced
      - Lock point
+     - Model error
      - Time points
      - CPU minutes
      - Outcome
@@ -84,11 +88,13 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - 0.607 UI
      - 1
      - 0.640 UI (0.76 steps)
+     - 
      - 38,682
      - 57.2
      - within 2 steps from the sixth sample after the step, and the fourth sample from the step replaced
    * - B
      - tt
+     - 
      - 
      - 
      - 
@@ -106,9 +112,11 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - 
      - 
      - 
+     - 
      - start run stopped at 3.11, 11.11 and 3.11 ns at the three solver settings of the time
    * - D
      - ff
+     - 
      - 
      - 
      - 
@@ -124,8 +132,68 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - 0.849 UI
      - 1
      - 0.664 UI (1.78 steps)
+     - 
      - 42,350
      - 56.0
      - within 2 steps from the fifth sample after the step, and the fifth sample from the step replaced
+   * - F
+     - tt
+     - 0.53 steps
+     - -53.5 dBc
+     - 0.561 UI
+     - 1
+     - 0.584 UI (0.41 steps)
+     - 12.6 %
+     - 27,525
+     - 45.9
+     - within 2 steps from the seventh sample after wake, and the fifth sample replaced
+   * - G
+     - ss
+     - 0.52 steps
+     - -92.3 dBc
+     - 0.607 UI
+     - 1
+     - 0.626 UI (0.50 steps)
+     - 6.3 %
+     - 26,831
+     - 42.7
+     - within 2 steps from the seventh sample after wake, and the fifth sample replaced
+   * - H
+     - ff
+     - 0.67 steps
+     - -55.2 dBc
+     - 0.571 UI
+     - 1
+     - 0.588 UI (0.40 steps)
+     - 8.7 %
+     - 52,235
+     - 76.0
+     - start and loop runs at 2.0 ps after a stall at 1.364 ns at 4.0 ps; within 2 steps from the seventh sample after wake, and the fifth sample replaced
+   * - I
+     - tt
+     - 0.51 steps
+     - -52.6 dBc
+     - 0.561 UI
+     - 1
+     - 0.589 UI (0.27 steps)
+     - 10.2 % (0.39 %)
+     - 25,769
+     - 46.5
+     - within 2 steps from the seventh sample after wake, and the fifth sample replaced
+   * - J
+     - ss
+     - 0.54 steps
+     - -93.9 dBc
+     - 0.606 UI
+     - 1
+     - 0.629 UI (0.55 steps)
+     - 5.5 %
+     - 25,084
+     - 42.0
+     - within 2 steps from the seventh sample after wake, and the fifth sample replaced
 
 Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 97edbe8 with the loop bench of commit 7984a51 (first solver setting 4.44 ps, 2 fF at FREF_IN). The retimer sweep gave SKEW 3.40 taps and a flip of 0.35 taps, the TDC tap was 11.62 ps and its offset 35.3 ps, and the preset was band 123, fine 29 (3.52 MHz a step). The start run found the first sample 0.100 UI after the last rise and a drift of +0.0138 UI a cycle, so the fine preset was moved to 30. The step of 0.640 UI put sample 4 after it 0.02 taps from the predicted flip centre, and the controller replaced exactly that sample. Run B is the same bench at tt on commit 889292c, before the retimer sweep was built. Run C is the same at ff on commit 794fb5e, with the retimer sweep (SKEW 4.31 taps, flip 0.95 taps). Run D takes the preset, tap, offset, SKEW and flip of run C and runs the start and loop runs of the bench of commit b9db931 through a short driver. At 2.0 ps its start run found the first sample 0.130 UI after the last rise and a drift of -0.0149 UI a cycle (fine preset moved by -3), and the step chosen was 0.515 UI. Run E takes the preset, tap and offset of run B (SKEW 2.60 taps from the buffer skew, flip 2 taps) and runs the start and loop runs of the bench of commit 799fa0a (4.0 ps, no capacitor at FREF_IN) through the same driver, with no stall. The start run found the first sample 0.113 UI after the last rise and a drift of +0.0156 UI a cycle (fine preset moved by +2), and the advance of 0.800 UI gave a first error of 0.849 UI, because the first sample sat 0.028 UI off the lock point. Its CPU minutes cover the start and loop runs only. The stalls of runs B, C and D are described in ``doc/design_failures.rst``.
+
+Runs F, G and H are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on commit 5bede36, the first bench with 16 samples, the 2 GHz parked reference, the search on the period and the model replay, run side by side with other benches on the same machine. The controller was Verilated from the working tree about ten minutes into each run, after commit 150b257 (the wake hop) had been made. The band search took four runs at each corner and found the bands of the earlier runs (107 at tt, 123 at ss, 82 at ff). At tt and ss the start run gave the same first-sample age and drift as the start run of 20 ns parked at 250 MHz (0.099 UI and +0.0157 UI a cycle at tt). At ff both runs stalled at 1.364 ns at 4.0 ps and ran at 2.0 ps. In these runs the model was given the integral of the fine preset before the start run moved it, 2 LSB low at tt and 3 LSB high at ff, so its FINE parted from the transistors' at wake (20 against 22 at tt, 18 against 15 at ff) and the bench printed 12.57 % at tt and 8.67 % at ff. The replay now takes the registers that the loop run wrote (commit 03b50b2). Replayed with that code on the saved trace and corner file of each run, the figures are 3.88 % at tt, 6.26 % at ss (no fine move, the figure printed) and 4.23 % at ff. The model then follows the transistors at every sample within 0.039 UI at tt, 0.052 UI at ss and 0.029 UI at ff.
+
+Runs I and J are ``signoff sim signoff/pll.toml loop --corner tt`` and ``--corner ss`` on commit 59c8e33, which parks the reference at 2 GHz up to the wake edge and loads FREF_IN with 100 fF. The retimer sweep's short search had grown meanwhile to 12 phases and 9 more across the bracket (345 CPU-s at tt). The start run shrank from 14.6 to 11.1 ns and the loop run from 87.8 to 84.3 ns, and the lock errors and lock points moved by less than 0.03 steps and 0.01 UI, and the spurs by less than 2 dB. Run I's model took the unmoved fine preset as in run F and printed 10.18 %, and the replay of commit 03b50b2 on its saved trace gives 0.39 %. The loop bench has not been run at ff on this commit. Every CPU figure was taken while other benches ran on the same machine, and none of the runs kept to the 30 CPU-minutes of a corner.
