@@ -122,17 +122,17 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - Gear lengths 4 and 4 left 1.2 to 2.9 TDC steps over the last 8 of 24 cycles.
      - The loop bench writes acquisition 8 cycles (rho 0) and middle 4.
-     - Rows ``lock_tt`` and ``lock``. ``model_agreement`` is still pending, because the loop bench does not run the model's replay yet.
+     - Rows ``lock_tt`` and ``lock``, and ``model_agreement``: the loop bench replays the model on its own codes, step and gear schedule.
    * - R12
      - high
      - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
-     - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 1 GHz while the DCO is parked, and the start run holds the codes without the controller.
-     - ``loop`` prints ``time_points`` and ``cpu_minutes``. The bench still takes about 56 to 57 CPU-minutes a corner (``doc/loop_bringup.rst``), over the 30 minutes, and the two-run form is not built.
+     - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked in both runs, the loop runs 16 samples (8 to lock after the step, 8 locked), and the band is found from the period in 6 DCO runs.
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``. In the clean-clone CI of c889f12 the bench took 47, 45 and 85 CPU-minutes at tt, ss and ff (ff at 2 ps after a stall at 3 ps), over the 30 minutes, listed in ``signoff/pending`` (``loop_time``). The two-run form is not built.
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - Each bench's time in ``build/signoff/pll/report.json``. The whole run is still over 200 CPU-minutes, listed in ``signoff/pending`` (``cpu_budget``).
+     - Each bench's time in ``build/signoff/pll/report.json``. The benches of the clean-clone CI of c889f12 took about 360 CPU-minutes before the faults, still over 200, listed in ``signoff/pending`` (``cpu_budget``).
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
@@ -157,7 +157,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - The README quoted figures from a run other than the one its plots came from.
      - One run is quoted for each figure, and each figure names its run.
-     - README results table. The plots are not redrawn from a sign-off run yet.
+     - README results table. The loop plots are drawn from the tt run of the clean-clone CI that the README's loop table quotes. The DCO tuning plot waits for ``make dco_sweep`` (``signoff/pending``, ``dco_sweep``).
    * - R19
      - medium
      - The DCO's frequencies and the tap measurement had no test.
@@ -192,12 +192,12 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - At ff a 20 C drift needs a band hop after 16 cycles at the fine limit, 0.52 to 0.81 us.
      - On wake the logic counts 8 cycles at the frozen codes and hops the nearest whole number of band steps before acquisition.
-     - Row ``relock`` of the model bench at every corner, and the logic bench's relock cases at ss and ff.
+     - Row ``relock`` of the model bench at every corner, and the logic bench's relock cases at ss and ff. The nearest whole number of steps left FINE out of range at one word a corner, so the hop now keeps FINE 8 LSB inside either end and never turns back (``tests/test_model_hop.py``).
    * - R26
      - medium
      - An advancing step put a sample in the flip window for only a few step sizes.
      - The bench chooses the advance from the start run so that a sample lands in the window.
-     - Row ``replaced_samples`` (at least 1).
+     - Row ``replaced_samples`` (at least 1). It is met at tt and ss and missed at ff in the clean-clone CI of c889f12, where the chosen advance put no sample in the window (``signoff/pending``).
    * - R27
      - medium
      - A multi-bit input synchronised bit by bit could read FCW 15 to 16 as any word between.
@@ -206,5 +206,5 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
    * - R28
      - medium
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
-     - One-tap steps over the period and 2 ps steps near the flip.
-     - The sweep took 28 to 58 CPU-minutes a corner at both words. A short search at FCW 12 in place of its sweep was tried at tt and stopped with too few TDC readings near the flip, so FCW 12 is swept in two-tap steps, with the same 2 ps steps near the flip. The bench is still over its time, listed in ``signoff/pending`` (``retimer_sweep``).
+     - One-tap steps over the period and 2 ps steps near the flip, as a make target. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the flip.
+     - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 10.0, 9.5 and 18.9 CPU-minutes, and ff is over its time, listed in ``signoff/pending`` (``retimer_sweep``).

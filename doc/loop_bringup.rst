@@ -197,3 +197,5 @@ Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 9
 Runs F, G and H are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on commit 5bede36, the first bench with 16 samples, the 2 GHz parked reference, the search on the period and the model replay, run side by side with other benches on the same machine. The controller was Verilated from the working tree about ten minutes into each run, after commit 150b257 (the wake hop) had been made. The band search took four runs at each corner and found the bands of the earlier runs (107 at tt, 123 at ss, 82 at ff). At tt and ss the start run gave the same first-sample age and drift as the start run of 20 ns parked at 250 MHz (0.099 UI and +0.0157 UI a cycle at tt). At ff both runs stalled at 1.364 ns at 4.0 ps and ran at 2.0 ps. In these runs the model was given the integral of the fine preset before the start run moved it, 2 LSB low at tt and 3 LSB high at ff, so its FINE parted from the transistors' at wake (20 against 22 at tt, 18 against 15 at ff) and the bench printed 12.57 % at tt and 8.67 % at ff. The replay now takes the registers that the loop run wrote (commit 03b50b2). Replayed with that code on the saved trace and corner file of each run, the figures are 3.88 % at tt, 6.26 % at ss (no fine move, the figure printed) and 4.23 % at ff. The model then follows the transistors at every sample within 0.039 UI at tt, 0.052 UI at ss and 0.029 UI at ff.
 
 Runs I and J are ``signoff sim signoff/pll.toml loop --corner tt`` and ``--corner ss`` on commit 59c8e33, which parks the reference at 2 GHz up to the wake edge and loads FREF_IN with 100 fF. The retimer sweep's short search had grown meanwhile to 12 phases and 9 more across the bracket (345 CPU-s at tt). The start run shrank from 14.6 to 11.1 ns and the loop run from 87.8 to 84.3 ns, and the lock errors and lock points moved by less than 0.03 steps and 0.01 UI, and the spurs by less than 2 dB. Run I's model took the unmoved fine preset as in run F and printed 10.18 %, and the replay of commit 03b50b2 on its saved trace gives 0.39 %. The loop bench has not been run at ff on this commit. Every CPU figure was taken while other benches ran on the same machine, and none of the runs kept to the 30 CPU-minutes of a corner.
+
+Run K is the ``loop`` bench at ff inside ``.ci/run`` on a clean clone of commit c889f12, the first run of the bench with 100 fF at FREF_IN and the 3 ps setting at ff. The start run stalled at 2.654 ns at 4 ps and completed at 3 ps. The loop run stalled at 34.1 ns at 3 ps and ran again at 2 ps (47,015 time points, 84.7 CPU-minutes for the bench). The advance of 0.550 UI was chosen to put the fourth sample after it 0.02 taps from the flip centre, but that sample read +0.18 UI (6 steps), and no sample of the run was replaced, so ``replaced_samples`` is 0 at ff. The loop locked from the seventh sample, with a lock error of 1.98 steps over the last 8, a spur of -60.9 dBc, a lock point of 0.622 UI and a model difference of 10.7 %. At tt and ss the same CI run gave the lock error, spur and lock point of runs I and J, and model differences of 0.39 % and 5.47 % with the replay of commit 03b50b2.

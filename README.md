@@ -40,50 +40,52 @@ Every figure below is from a schematic simulation (no layout is drawn) or from t
 | FREF_R after FREF_T | 40 to 60 ps (project) | 52.0 ps | 63.1 ps (not met) | 47.0 ps |
 | output edge on 60 fF, duty | 25 ps, 50 +- 5 % (project) | 13.2 ps, 50.3 % | 21.9 ps, 50.4 % | 8.7 ps, 50.2 % |
 
-### Count rule (schematic, `signoff sim signoff/pll.toml retimer_sweep --corner C`)
+### Count rule (schematic, `retimer_sweep` bench)
 
-The retimer sweep runs the reference buffer, TDC, retimer and counter on transistors and moves FREF over one DCO period at FCW 12 and 18. SKEW is the retimer's sampling instant as the TDC sees it, and the controller's edge rule uses the corner's own figure.
-
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| SKEW at FCW 18 | | 3.69 taps | 3.39 taps | 4.63 taps |
-| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.19 taps | 0.06 taps | 0.56 taps |
-| flip width | | 0.31 taps | 0.20 taps | 0.31 taps |
-| count errors over the period | 0 (project) | 0 of 104 | 0 of 98 | 0 of 118 |
-
-At ff the FCW 12 half of the sweep comes from the same decks run outside `signoff sim`, because the first run inside it reached the bench's time limit (``doc/design_failures.rst``, Retimer).
-
-### Model (`signoff sim signoff/pll.toml model --corner C`: parameters measured on the schematic, figures from the model)
+The retimer sweep runs the reference buffer, TDC, retimer and counter on transistors and moves FREF over one DCO period at FCW 12 and 18. SKEW is the retimer's sampling instant as the TDC sees it, and the controller's edge rule uses the corner's own figure. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the count flip. `make retimer_sweep_full` spaces the phases one tap apart over the whole period at both words, and its record is ``doc/retimer_sweep_full.rst``.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 15.13 to 15.65 MHz | 14.45 to 15.99 MHz | 14.94 to 15.52 MHz |
-| peaking | below 2 dB | 0.91 dB | 0.92 dB | 0.91 dB |
-| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.04 us | 1.24 us | 0.98 us |
-| relock after 20 C in standby, worst word | within 0.4 us | not met (FCW 12) | not met (FCW 14) | not met (FCW 18) |
-| change to a word locked before | within 0.4 us (stretch) | 0.108 us | 0.104 us | 0.068 us |
+| SKEW at FCW 18 | | 3.64 taps | 3.38 taps | 4.49 taps |
+| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.31 taps | 0.30 taps | 0.39 taps |
+| flip width | | 0.30 taps | 0.21 taps | 0.29 taps |
+| count errors, sign-off bench | 0 (project) | 0 of 34 | 0 of 33 | 0 of 33 |
+| count errors, one-tap sweep | 0 | 0 of 91 | 0 of 74 | 0 of 110 |
 
-Relock is reached at every other word in 0.07 to 0.33 us. At the word named, the wake hop leaves the fine word out of range and the loop does not relock (``doc/design_failures.rst``, Loop model).
+The sign-off bench figures come from `.ci/run` on a clean clone of commit c889f12, and the one-tap sweep from `make retimer_sweep_full` at commit 0ea750e. At ff the one-tap sweep gives a spread of 0.97 taps (4.64 taps at FCW 18, 3.67 at FCW 12), just inside the row.
+
+### Model (`model` bench: parameters measured on the schematic, figures from the model)
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.77 to 15.90 MHz | 14.21 to 15.99 MHz | 14.88 to 15.62 MHz |
+| peaking | below 2 dB | 0.92 dB | 0.93 dB | 0.91 dB |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.03 us | 1.23 us | 1.06 us |
+| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.232 us | 0.132 us | 0.216 us |
+| change to a word locked before | within 0.4 us (stretch) | 0.068 us | 0.168 us | 0.068 us |
+
+These figures come from `.ci/run` on a clean clone of commit c889f12. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed at tt (FCW 15) and ff (FCW 13), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
 
 ### Closed loop on transistors (schematic, logic cosimulated, FCW 18)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock error, last 8 of 24 cycles | at most 2 TDC steps | 0.53 steps | 0.52 steps | no figure |
-| reference spur at 4.5 GHz | below -30 dBc | -61.7 dBc | -99.5 dBc (numerical floor) | no figure |
-| lock point | 0.6 UI within 2 TDC steps (project) | 0.580 UI | 0.619 UI | no figure |
-| samples replaced by the prediction | at least 1 (project) | 1 | 1 | no figure |
-| step after the advance | 0.5 to 0.8 UI | 0.561 UI | 0.607 UI | no figure |
-| analog power in lock | below 32 mW with the logic | 0.64 mW | 0.50 mW | |
-| time points, CPU minutes of the bench | | 43,171, 62.8 | 42,220, 57.9 | |
+| lock error, last 8 of 16 samples | at most 2 TDC steps | 0.51 steps | 0.54 steps | 1.98 steps |
+| reference spur at 4.5 GHz | below -30 dBc | -52.6 dBc | -93.9 dBc (numerical floor) | -60.9 dBc |
+| lock point | 0.6 UI within 2 TDC steps (project) | 0.589 UI | 0.629 UI | 0.622 UI |
+| samples replaced by the prediction | at least 1 (project) | 1 | 1 | 0 (not met) |
+| step after the advance | 0.5 to 0.8 UI | 0.561 UI | 0.606 UI | 0.540 UI |
+| model against transistors, RMS over the run | at most 20 % of the step | 0.39 % | 5.47 % | 10.71 % |
+| analog power in lock | below 32 mW with the logic | 0.64 mW | 0.50 mW | 0.85 mW |
+| time points, CPU minutes of the bench | | 25,769, 46.7 | 25,084, 44.3 | 47,015, 84.7 |
 
-These figures come from the `loop` bench inside `.ci/run` on a clean clone of commit 3233e11 (SKEW from the bench's own short retimer search: 3.86 taps at tt). At ff the solver stalls at reference edges with a 4 ps step, and a loop run at 2 ps is over the bench's time budget, so the bench stops after the start run there and the ff rows stay open. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
+These figures come from the `loop` bench inside `.ci/run` on a clean clone of commit c889f12. The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to 16 samples, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalled at 4 ps and completed at 3 ps, and the loop run stalled at 3 ps (34.1 ns) and ran again at 2 ps. The advance chosen from the start run there put no sample inside the flip window, so the ff lock shows the count rule only away from the flip, and replaced_samples stays open. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
 All 15 cases pass: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.83 to 1.04 us), relock after a 20 C drift at ss and ff (0.216 and 0.212 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
 
-The plots below are from the first loop and are not yet redrawn from the runs above: the DCO tuning curves of the first DCO bench at tt and 0 C (its title says 25 C), and the phase error and lock transient of step 5 of ``doc/loop_bringup.rst`` at tt.
+The phase error and lock transient below are drawn from the tt run of the loop table (`benches/plot_loop.py` on that run's folder). The DCO tuning curves are still those of the first DCO bench at tt and 0 C (its title says 25 C), until `make dco_sweep` is run again.
 
 ![DCO tuning curves](doc/plots/dco_tuning_tt.png)
 
