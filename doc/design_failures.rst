@@ -234,7 +234,10 @@ Stop time rounded by the deck
 Solver stall at reference edges
   At ff the old start run stopped with "timestep too small" 3.1 ns into the run, and it was first taken for the reset codes reaching the parked DCO. The new start run, which has no reset and holds the codes from time zero, stopped in the same way at 5.108 ns, and later runs stopped at 3.11, 7.11 and 11.11 ns at ff and at 1.113, 13.11 and 40.22 ns at tt. Every stall lies 105 to 115 ps after a reference source edge begins, when the reference buffer's gate-capacitor stages switch, and some logs warn of a singular matrix at the internal node ``#t`` of ``ndelay1_cap`` or ``ndelay2_cap`` in the buffer. The same deck run to another stop time passed the same instant, so the stall depends on the step sequence. None of these stopped it at ff: a 2 fF capacitor at FREF_IN (taken out again), breakpoints every 20 ps around each edge, a 4.0 ps largest step, 100 MOhm shunts, ``pivtol=1e-20``, KLU, and Gear integration. A 2.0 ps largest step, the remedy of the TDC bench, ran the same ff start deck through all four instants to 12.5 ns (266 CPU-s). The bench now runs at 4.0 ps, the setting of the first transistor loop at tt, repeats a stalled run once at 2.0 ps, and starts the loop run at the setting that completed the start run. At 2.0 ps the loop run costs twice the time points, so a corner that needs it cannot keep to 30 minutes.
 
-  The first stall of the ff loop deck, 1.364 ns into the run, repeats from run to run, and a cut-down copy of that deck to 1.6 ns reproduces it in about a minute. Without the two 169-fin gate capacitors of the buffer, the same deck stalled at 1.106 ns, so they are not the cause. FREF_IN was loaded by nothing but the input gates behind the 50 Ohm source, a node of about 25 fs. With 100 fF at FREF_IN, the route to the reference source, the deck ran through all 30 parked edges at 2 GHz at 4.0 ps. A 3.0 ps step and ``gmin=1e-10`` also passed 1.364 ns, but gmin stalled again at 6.15 ns. The loop decks now carry the 100 fF. At ff the runs still stall at 4.0 ps 150 to 300 ps after DCO_EN rises (6.29 ns in the start deck, 19.72 ns in the loop deck). At 3.0 ps, with the 100 fF, the start deck ran through wake to 8 ns and the loop deck to 24 ns, past its 30 parked edges and its wake. The bench now tries 4.0, 3.0 and 2.0 ps in turn, and the loop run starts at the step that completed the start run. No whole ff bench has been run at 3.0 ps yet.
+  The first stall of the ff loop deck, 1.364 ns into the run, repeats from run to run, and a cut-down copy of that deck to 1.6 ns reproduces it in about a minute. Without the two 169-fin gate capacitors of the buffer, the same deck stalled at 1.106 ns, so they are not the cause. FREF_IN was loaded by nothing but the input gates behind the 50 Ohm source, a node of about 25 fs. With 100 fF at FREF_IN, the route to the reference source, the deck ran through all 30 parked edges at 2 GHz at 4.0 ps. A 3.0 ps step and ``gmin=1e-10`` also passed 1.364 ns, but gmin stalled again at 6.15 ns. The loop decks now carry the 100 fF. At ff the runs still stall at 4.0 ps 150 to 300 ps after DCO_EN rises (6.29 ns in the start deck, 19.72 ns in the loop deck). At 3.0 ps, with the 100 fF, the start deck ran through wake to 8 ns and the loop deck to 24 ns, past its 30 parked edges and its wake. The bench now tries 4.0, 3.0 and 2.0 ps in turn, and the loop run starts at the step that completed the start run. In the clean-clone CI of c889f12 the ff start run stalled at 2.654 ns at 4.0 ps and completed at 3.0 ps, and the loop run stalled at 34.1 ns at 3.0 ps and completed at 2.0 ps, so the ff bench took 85 CPU-minutes.
+
+Step that missed the flip window at ff (open)
+  In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it, because the fine gain near the preset is above the mean over the bank that the bench measures from FINE 0 and 63. The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The intended fix is to predict with the fine gain measured around the preset, or to choose the advance from the first corrections of the run. It has not been built or run.
 
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
