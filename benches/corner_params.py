@@ -22,11 +22,12 @@ TAPS = model_corner.TDC_TAPS
 CHECK_LIMIT_PCT = 2.0
 DRIFT_C = 20.0
 PARK_S = 20e-9
-SETTLE_S = 1e-9
+SETTLE_S = 0.25e-9
 WAKE_LIMIT_PCT = 0.1
 RUN_BREAK = 5e-12
-SKIP_CYCLES = 1
+SKIP_CYCLES = 0
 TIMED_CYCLES = 3
+FIRST_EDGE_PERIODS = 1.0
 TDC_SAMPLES = 8
 TDC_PERIOD = 800e-12
 TDC_LEAD = 300e-12
@@ -234,7 +235,9 @@ def breakpoints(name, start, stop, step):
 def dco_deck(header, cells, bands, fines, band_word, fine_word, period_estimate, data, park=SETTLE_S):
     """DCO at one code with its real loads, parked for `park` before its enable edge."""
     t_on = park + 50e-12
-    stop = whole_ps(t_on + (SKIP_CYCLES + TIMED_CYCLES + 1.3) * period_estimate * 1.05)
+    # The first rising ring edge comes 0.8 to 0.96 periods after the enable edge, and its cycle
+    # is already as long as the later ones within the step's jitter, so none is skipped
+    stop = whole_ps(t_on + (FIRST_EDGE_PERIODS + SKIP_CYCLES + TIMED_CYCLES) * period_estimate * 1.05)
     pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(bands)] + [f"FINE{k}" for k in range(fines)]
                     + ["DCO_O DCO_C DCO_T DCO_R"])
     counts = " ".join(f"CNT_Q{k}" for k in range(5))
@@ -495,7 +498,7 @@ class Bench:
         period = self.dco_period(band, fine, 1 / corner.frequency_hz(band, fine))
         checks.append([band, fine, 1 / period])
 
-        # Wake after a standby, against the same code started 1 ns after power-up
+        # Wake after a standby, against the same code started 0.25 ns after power-up
         # Every other run starts from a short park, because a 20 ns park at a 10 ps step costs
         # 2,000 points. This run shows that the settled period does not depend on the park.
         band, frequency = frequencies[18]

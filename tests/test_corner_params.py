@@ -57,6 +57,22 @@ def test_ring_period_skips_start_up_and_counts_edges():
         corner_params.ring_period(t, v, 0.35, 1e-9, skip=1, least=10)
 
 
+def test_dco_window_holds_the_timed_edges():
+    estimate = 220e-12
+    _, stop, t_on = corner_params.dco_deck("header.spice", "cells.sp", 7, 63, 106, 63, estimate, "ring.txt")
+    for scale, fits in ((1.0, True), (1.05, True), (1.1, False)):
+        period = scale * estimate
+        # Latest first edge seen at any corner, 0.96 periods after the enable edge
+        t, v = ring_wave(period, 8, start=t_on + (0.96 - 0.25) * period)
+        kept = t <= stop
+        if fits:
+            found = corner_params.ring_period(t[kept], v[kept], 0.35, t_on)
+            assert found == pytest.approx(period, rel=1e-4)
+        else:
+            with pytest.raises(ValueError):
+                corner_params.ring_period(t[kept], v[kept], 0.35, t_on)
+
+
 def test_ring_period_file_missing_garbled_or_short(tmp_path):
     t, v = ring_wave(150e-12, 8)
     good = tmp_path / "ring.txt"
