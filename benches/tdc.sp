@@ -222,27 +222,37 @@ Cw_cap47 cap47 0 {cwire*cap_scale}
 
 .control
 let samples = 8
-let lead = 300e-12
+let lead = 100e-12
 
 * Time one DCO_T edge down the line
+* The span sets the sweep's timing and is taken on the time points of a 2 ps step, so this run
+* keeps that step.
 alterparam fref_delay = 100n
 alterparam dco_delay = 100p
 alterparam dco_half = 100n
 reset
-tran 2p 1.2n
+tran 2p 0.75n
 let first = vecmin(time + (v(xdut.tap0) gt v(xdut.mid0)))
 let last = vecmin(time + (v(xdut.tap47) gt v(xdut.mid47)))
 let span = last - first
+let span_end = time[length(time) - 1]
 echo "# line span $&span s"
+
+* Leave the sweep out, so that the post script fails, if the edge did not reach tap 47
+let timed = 1
+if (span < 100e-12) or (last > span_end - 10e-12)
+  echo "# the DCO_T edge did not reach tap 47 by $&span_end s"
+  let timed = 0
+end
 
 * Slide the DCO_T edge across the line, one step a sample
 * Single edges are used because 2 ns is nine periods at 4.5 GHz, so comparators that fire on
 * the FREF_T fall would read a periodic DCO_T exactly as correct ones do.
 * The reference period is just long enough for the last sample's edge to leave the line, and for
 * the next edge to reach tap 0 only after the comparators have fired, to save time points. The
-* comparators and latches are static between edges, so only the power run needs 250 MHz. A largest
-* step of 5 ps made ngspice stop with a time step too small a few ps after a DCO_T edge, so every
-* run uses 2 ps.
+* comparators and latches are static between edges, so only the power run needs 250 MHz.
+* A largest step of 5 ps made ngspice stop with a time step too small a few ps after a DCO_T edge,
+* and one of 3 ps moved the tap delays by 1 to 3 %, so the sweep keeps 2 ps.
 let period = 2e-12 * ceil((1.35 * span + 80e-12) / 2e-12)
 let margin = span / 8
 let slide = (span + 2 * margin) / (samples - 1)
@@ -252,11 +262,14 @@ let finish = 2e-12 * ceil((lead + (samples - 0.1) * period) / 2e-12)
 
 * Keep the stop time in a variable, because vectors made here are gone after the next reset
 set finish = $&finish
+set timed = $&timed
 alterparam fref_period = $&period
 alterparam fref_delay = $&lead
 alterparam dco_half = $&half
 alterparam dco_delay = $&start
 reset
+echo "# plan" > tdc_plan.txt
+if $timed > 0
 tran 2p $finish
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47
   let line$i = v(xdut.tap$i) - v(xdut.mid$i)
@@ -265,23 +278,27 @@ wrdata tdc_taps.txt line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 
 wrdata tdc_clock.txt v(dco_t) v(fref_t) v(xdut.clk0) v(xdut.clk1) v(xdut.clk2) v(xdut.clk3) v(xdut.clk4) v(xdut.clk5)
 let end = time[length(time) - 1]
 let supply = v(vdd)[0]
-echo "sweep samples $&samples stop $finish end $&end supply $&supply" > tdc_plan.txt
+echo "sweep samples $&samples stop $finish end $&end supply $&supply" >> tdc_plan.txt
 linearize v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7) v(tdc_q8) v(tdc_q9) v(tdc_q10) v(tdc_q11) v(tdc_q12) v(tdc_q13) v(tdc_q14) v(tdc_q15) v(tdc_q16) v(tdc_q17) v(tdc_q18) v(tdc_q19) v(tdc_q20) v(tdc_q21) v(tdc_q22) v(tdc_q23) v(tdc_q24) v(tdc_q25) v(tdc_q26) v(tdc_q27) v(tdc_q28) v(tdc_q29) v(tdc_q30) v(tdc_q31) v(tdc_q32) v(tdc_q33) v(tdc_q34) v(tdc_q35) v(tdc_q36) v(tdc_q37) v(tdc_q38) v(tdc_q39) v(tdc_q40) v(tdc_q41) v(tdc_q42) v(tdc_q43) v(tdc_q44) v(tdc_q45) v(tdc_q46) v(tdc_q47)
 wrdata tdc_codes.txt v(tdc_q0) v(tdc_q1) v(tdc_q2) v(tdc_q3) v(tdc_q4) v(tdc_q5) v(tdc_q6) v(tdc_q7) v(tdc_q8) v(tdc_q9) v(tdc_q10) v(tdc_q11) v(tdc_q12) v(tdc_q13) v(tdc_q14) v(tdc_q15) v(tdc_q16) v(tdc_q17) v(tdc_q18) v(tdc_q19) v(tdc_q20) v(tdc_q21) v(tdc_q22) v(tdc_q23) v(tdc_q24) v(tdc_q25) v(tdc_q26) v(tdc_q27) v(tdc_q28) v(tdc_q29) v(tdc_q30) v(tdc_q31) v(tdc_q32) v(tdc_q33) v(tdc_q34) v(tdc_q35) v(tdc_q36) v(tdc_q37) v(tdc_q38) v(tdc_q39) v(tdc_q40) v(tdc_q41) v(tdc_q42) v(tdc_q43) v(tdc_q44) v(tdc_q45) v(tdc_q46) v(tdc_q47)
+end
 
 * Supply power at 4.5 GHz and 250 MHz
 * Between reference edges the comparators and latches are static and only the line draws current,
 * so the post script adds the energy of one FREF_T rise and one fall, at 250 MHz, to the power of
-* the line alone, and one short reference pulse will do.
+* the line alone, and one short reference pulse will do. The FREF_T pulse starts 927.8 ps after the
+* first DCO_T edge, which leaves the line's third whole period for its power. The latch energy
+* depends on the code that FREF_T reads, so the pulse keeps its phase against DCO_T wherever it is
+* moved. A 3 ps step moved the power by 1.3 % at most.
 alterparam fref_period = 1n
-alterparam fref_delay = 1.35n
+alterparam fref_delay = 1027.778p
 alterparam dco_half = 111.111p
-alterparam dco_delay = 200p
+alterparam dco_delay = 100p
 reset
-tran 2p 2.2n
+tran 3p 1.88n
 let supply = -i(vtdc)
 wrdata tdc_power.txt supply v(fref_t) v(dco_t)
 let end = time[length(time) - 1]
-echo "power stop 2.2e-9 end $&end" >> tdc_plan.txt
+echo "power stop 1.88e-9 end $&end" >> tdc_plan.txt
 .endc
 .end
