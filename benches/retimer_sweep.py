@@ -48,11 +48,15 @@ REF_RAMP_S = 100e-12 / 0.6
 RING_EDGE_S = 45e-12
 MAX_STEP_S = 4e-12
 
-# Scales of the largest step, tried in turn where a run stops early. The one that last passed is
-# kept for the later runs of the process. A stop comes at a point that depends on the step, so a
-# step 7 % smaller can get past it.
-STEP_SCALES = (1.0, 0.75, 0.7, 0.5)
-STEP_SCALE = [STEP_SCALES[0]]
+# Solver settings, tried in turn where a run stops early: the scale of the largest step and the
+# charge tolerance (None for the ngspice default). The one that last passed is kept for the later
+# runs of the process. The default tolerance of 10 fC is far above the charge on a node here
+# (0.1 fC on 0.15 fF), so the truncation error never shortens a step. At ff a 4 ps step across a
+# fast DCO chain edge can then fail to converge, and ngspice starts each retry of the OSDI devices
+# from the failed iterate, so the run stops with "timestep too small". A 0.1 fC tolerance
+# shortens the steps at those edges, which gets past some of these stops but not all.
+SOLVER_SETTINGS = ((1.0, None), (1.0, 1e-16), (0.75, 1e-16), (0.5, 1e-16))
+SOLVER_SETTING = [SOLVER_SETTINGS[0]]
 
 COUNT_NAMES = [f"CNT_Q{k}" for k in range(COUNT_BITS)]
 TDC_NAMES = [f"TDC_Q{k}" for k in range(TAPS)]
@@ -130,21 +134,23 @@ def ngspice(deck_path, folder, expect_stop):
 
 
 def simulate(deck_path, folder, stop, make_deck, largest_step=MAX_STEP_S):
-    """Run a deck, and again at the next smaller step each time it stops early.
+    """Run a deck, and again at the next solver setting each time it stops early.
 
-    At ff the DCO chain's ring node stops ngspice with "timestep too small" at a 4 ps step, while
-    a smaller step gets past it."""
+    make_deck takes the largest step and the charge tolerance (None for the default)."""
     while True:
-        deck_path.write_text(make_deck(largest_step * STEP_SCALE[0]))
+        scale, charge = SOLVER_SETTING[0]
+        deck_path.write_text(make_deck(largest_step * scale, charge))
         try:
             return ngspice(deck_path, folder, stop)
         except RuntimeError as error:
-            smaller = [scale for scale in STEP_SCALES if scale < STEP_SCALE[0]]
-            if not smaller:
+            index = SOLVER_SETTINGS.index(SOLVER_SETTING[0]) + 1
+            if index == len(SOLVER_SETTINGS):
                 raise
-            STEP_SCALE[0] = smaller[0]
-            log(f"{error}; running again with a {largest_step * STEP_SCALE[0] * 1e12:g} ps step")
-            failed = deck_path.with_name(f"{deck_path.stem}_failed{len(STEP_SCALES) - len(smaller)}.log")
+            SOLVER_SETTING[0] = SOLVER_SETTINGS[index]
+            scale, charge = SOLVER_SETTING[0]
+            log(f"{error}; running again with a {largest_step * scale * 1e12:g} ps step and "
+                f"{'the default' if charge is None else f'a {charge:g} C'} charge tolerance")
+            failed = deck_path.with_name(f"{deck_path.stem}_failed{index}.log")
             deck_path.with_suffix(".log").replace(failed)
 
 
@@ -324,10 +330,11 @@ def sweep_plan(fcw, phases):
     return np.array(edges), np.array(order), stop
 
 
-def sweep_deck(header, cells_path, vdd, fcw, edges, stop, max_step, data_name):
+def sweep_deck(header, cells_path, vdd, fcw, edges, stop, max_step, data_name, charge_tolerance=None):
     period = 1 / (fcw * F_REF)
     high = HIGH_PERIODS * period
     edge = RING_EDGE_S
+    phase = f"(time - {DCO_START_S:.6e} - {period:.6e}*floor((time - {DCO_START_S:.6e})/{period:.6e}))"
     # The logic's capture flops load each output with one small gate and its wire
     loads = "\n".join(f"Cin_{name} {name} VSS {{(cwire + 0.1f)*cap_scale}}" for name in TDC_NAMES + COUNT_NAMES)
     saved = " ".join(f"v({name})" for name in EDGE_NAMES + TDC_NAMES + COUNT_NAMES)
@@ -341,8 +348,9 @@ Vdd VDD 0 pwl(0 0 50p {{vdd}})
 Vss VSS 0 0
 
 * Drive a ring node, then the DCO's own output chains
-* The source idles low, so that no gate sits above the supply while it ramps
-Vring ring_source 0 pulse(0 {{vdd}} {DCO_START_S:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
+* The source idles low, so that no gate sits above the supply while it ramps. It and the reference
+* are B sources, whose corners set no breakpoints; each breakpoint cost about five time points.
+Bring ring_source 0 V={{vdd}}*(time < {DCO_START_S:.6e} ? 0 : max(0, min(1, min({phase}/{edge:.4e}, ({period / 2 + edge:.6e} - {phase})/{edge:.4e}))))
 {ring_stage()}
 {dco_buffer("c")}
 {dco_buffer("t")}
@@ -352,7 +360,7 @@ Nbuf_o_n1 tap_o ring VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ DCO_O chain inp
 Cw_tap_o tap_o VSS {{cwire*cap_scale}}
 
 * Reference through its source resistance
-Vfref fref_source 0 pwl({reference_points(edges, high, vdd)})
+Bfref fref_source 0 V=pwl(time, {reference_points(edges, high, vdd).replace(" ", ", ")})
 Rfref fref_source FREF_IN 50
 
 * Blocks, joined as in pll_analog
@@ -377,7 +385,7 @@ Cw_clock_tree clock_tree VSS {{cwire*cap_scale}}
 {loads}
 
 .tran 0.5p {stop:.6e} 0 {max_step:.3e}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9{"" if charge_tolerance is None else f" chgtol={charge_tolerance:g}"}
 .save {saved}
 .control
 run
@@ -555,7 +563,8 @@ def run_sweep(header, cells_path, folder, vdd, fcw, phases, tap_guess, name):
     log(f"{name}: FCW {fcw}, {len(phases)} reference edges, {stop * 1e9:.2f} ns")
     before = os.times()
     time_points = simulate(folder / f"{name}.sp", folder, stop,
-                           lambda step: sweep_deck(header, cells_path, vdd, fcw, edges, stop, step, f"{name}.txt"))
+                           lambda step, charge: sweep_deck(header, cells_path, vdd, fcw, edges, stop, step,
+                                                           f"{name}.txt", charge))
     after = os.times()
     points, run = read_sweep(folder / f"{name}.txt", vdd, fcw, edges, stop, tap_guess)
     for point, phase in zip(points, phases):

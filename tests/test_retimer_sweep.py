@@ -278,11 +278,11 @@ def test_run_that_stops_early_fails(tmp_path, monkeypatch):
         return Finished()
 
     monkeypatch.setattr(retimer_sweep.subprocess, "run", fake_run)
-    monkeypatch.setattr(retimer_sweep, "STEP_SCALE", [1.0])
+    monkeypatch.setattr(retimer_sweep, "SOLVER_SETTING", [retimer_sweep.SOLVER_SETTINGS[0]])
     deck = tmp_path / "deck.sp"
     with pytest.raises(RuntimeError, match="stopped"):
-        retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step: f"* step {step}\n")
-    assert deck.read_text() == f"* step {retimer_sweep.MAX_STEP_S / 2}\n"
+        retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step, charge: f"* step {step} {charge}\n")
+    assert deck.read_text() == f"* step {retimer_sweep.MAX_STEP_S / 2} 1e-16\n"
     assert (tmp_path / "deck_failed1.log").exists()
     assert (tmp_path / "deck_failed3.log").exists()
     assert retimer_sweep.ngspice(deck, tmp_path, 1.2e-9) == 0
@@ -293,16 +293,17 @@ def test_run_recovers_at_a_smaller_step(tmp_path, monkeypatch):
         returncode = 0
 
     def fake_run(arguments, cwd, stdout, stderr):
-        step = float((tmp_path / "deck.sp").read_text().split()[-1])
-        stdout.write("# stop_time 2E-09\n" if step < 3.5e-12 else "# stop_time 4.5E-11\n")
+        charge = (tmp_path / "deck.sp").read_text().split()[-1]
+        stdout.write("# stop_time 2E-09\n" if charge != "None" else "# stop_time 4.5E-11\n")
         stdout.write("No. of Data Rows : 700\n")
         return Finished()
 
     monkeypatch.setattr(retimer_sweep.subprocess, "run", fake_run)
-    monkeypatch.setattr(retimer_sweep, "STEP_SCALE", [1.0])
+    monkeypatch.setattr(retimer_sweep, "SOLVER_SETTING", [retimer_sweep.SOLVER_SETTINGS[0]])
     deck = tmp_path / "deck.sp"
-    assert retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step: f"* step {step}\n") == 700
-    assert retimer_sweep.STEP_SCALE == [0.75]
+    assert retimer_sweep.simulate(deck, tmp_path, 2e-9, lambda step, charge: f"* step {step} {charge}\n") == 700
+    assert retimer_sweep.SOLVER_SETTING == [(1.0, 1e-16)]
+    assert deck.read_text() == f"* step {retimer_sweep.MAX_STEP_S} 1e-16\n"
     assert (tmp_path / "deck_failed1.log").exists()
     assert not (tmp_path / "deck_failed2.log").exists()
 
@@ -355,6 +356,44 @@ def test_plan_saves_time_over_three_periods():
     edges, _, _ = retimer_sweep.sweep_plan(18, np.arange(12) * period / 12)
     assert np.mean(np.diff(edges)) < 2.7 * period
     assert np.mean(np.diff(edges)) > 2.5 * period
+
+
+def ring_source_wave(deck, vdd, times):
+    """The deck's ring source, evaluated in Python from its B source expression."""
+    line = next(line for line in deck.splitlines() if line.startswith("Bring ring_source 0 V="))
+    text = line.split("V=", 1)[1].replace("{vdd}", repr(vdd))
+    head, rest = text.split("*(time < ", 1)
+    start, body = rest.split(" ? 0 : ", 1)
+    expression = f"{head}*(0 if time < {start} else {body[:-1]})"
+    return np.array([eval(expression, {"floor": np.floor, "min": min, "max": max, "time": t}) for t in times])
+
+
+def test_deck_sources_keep_their_waveforms():
+    fcw, vdd = 12, 0.7
+    period = 1 / (fcw * retimer_sweep.F_REF)
+    edge = retimer_sweep.RING_EDGE_S
+    start = retimer_sweep.DCO_START_S
+    edges, _, stop = retimer_sweep.sweep_plan(fcw, [0.0, 40e-12])
+    deck = retimer_sweep.sweep_deck("h.sp", "c.sp", vdd, fcw, edges, stop, 4e-12, "x.txt")
+
+    # ring source: low before the start, then a trapezoid of period and edge as set
+    later = start + 5 * period
+    times = [start - 1e-12, later + edge / 2, later + period / 4, later + period / 2 + edge / 4,
+             later + 3 * period / 4, later + period - 1e-13]
+    expected = [0.0, vdd / 2, vdd, 0.75 * vdd, 0.0, 0.0]
+    assert ring_source_wave(deck, vdd, times) == pytest.approx(expected, abs=1e-4)
+
+    # reference: the same corners as reference_points, in the B source's pwl form
+    line = next(line for line in deck.splitlines() if line.startswith("Bfref fref_source 0 V=pwl(time, "))
+    values = np.array(line.split("pwl(time, ", 1)[1].rstrip(")").split(", "), dtype=float)
+    high = retimer_sweep.HIGH_PERIODS * period
+    assert values == pytest.approx(np.array(retimer_sweep.reference_points(edges, high, vdd).split(), dtype=float))
+    assert "Rfref fref_source FREF_IN 50" in deck
+
+    # charge tolerance only where one is given
+    assert ".options method=trap rshunt=1e9\n" in deck
+    tight = retimer_sweep.sweep_deck("h.sp", "c.sp", vdd, fcw, edges, stop, 4e-12, "x.txt", 1e-16)
+    assert ".options method=trap rshunt=1e9 chgtol=1e-16\n" in tight
 
 
 def test_reference_fall_clear_of_the_rise_instant():
