@@ -24,6 +24,7 @@ DRIFT_C = 20.0
 PARK_S = 20e-9
 SETTLE_S = 0.25e-9
 WAKE_LIMIT_PCT = 0.1
+RAMP_BREAK = 8e-12
 RUN_BREAK = 5e-12
 SKIP_CYCLES = 0
 TIMED_CYCLES = 3
@@ -287,7 +288,9 @@ Cw_ckr CKR VSS {{0.15f*cap_scale}}
 * With no such limit ngspice stopped with a time step too small within 10 ps of the enable edge
 * or of the first ring edges. While parked the step may grow to 10 ps. At ss a step of 20 ps or
 * more stopped the run about 4 ns in, when the counter's dynamic nodes drifted and switched.
-{breakpoints("ramp", 4e-12, 120e-12, 4e-12)}
+* On the ramp, breakpoints 16 ps apart stopped runs 39 ps in on DCO_EN, while 12 ps held at every
+* code of tt, ss and ff.
+{breakpoints("ramp", RAMP_BREAK, 120e-12, RAMP_BREAK)}
 {breakpoints("run", t_on - 10e-12, stop, RUN_BREAK)}
 
 .tran 1p {stop:.4e} 0 10p uic
