@@ -9,7 +9,7 @@ Vbench vbench 0 pwl(0 0 50p {vdd})
 Vss VSS 0 0
 
 * Drive FREF_IN from 50 Ohm, 100 ps from 20 to 80 %
-Vref ref_source 0 pulse(0 {vdd} 500p {tramp} {tramp} {tref/2 - tramp} {tref})
+Vref ref_source 0 pulse(0 {vdd} 100p {tramp} {tramp} {tref/2 - tramp} {tref})
 Rref ref_source FREF_IN 50
 Cref FREF_IN VSS {2f*cap_scale}
 
@@ -39,12 +39,13 @@ Nretime_n retime_load FREF_R VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0
 Cretime FREF_R VSS {0.5f*cap_scale}
 Cretime_out retime_load VSS {0.15f*cap_scale}
 
-.options method=trap
+* Solve with KLU, which gave the figures of Sparse 1.3 at tt, ss and ff
+.options method=trap klu
 .save v(FREF_T) v(FREF_R) v(VDD) i(Vdut) v(xtdc.clkb)
 .control
 set measure_log = refbuf_measure.log
 echo "# refbuf bench" > $measure_log
-let stop = 8.6n
+let stop = 4.4e-9
 
 * Failing figures until the timed cycle is measured
 let fref_t_edge = 4n
@@ -54,7 +55,8 @@ let complete = 0
 
 * Run the transient
 * A free step stopped with a timestep too small during the supply ramp at ff, and timed the 5 ps
-* FREF_T edge on too few points, so the step is 1 ps, over two reference cycles only.
+* FREF_T edge on too few points, so the step is 1 ps. The run stops 0.3 ns after the second
+* FREF_IN rise, which leaves a whole cycle in steady state from 0.3 ns after the first rise.
 let last_time = 0
 echo "# running two reference cycles"
 tran 1p $&stop 0 1p
@@ -88,8 +90,10 @@ foreach cycle 2
     meas tran t_high when v(FREF_T)=high_level rise=1 from=t_start >> $measure_log
     meas tran t_tdc when v(FREF_T)=half rise=1 from=t_start >> $measure_log
     meas tran t_retime when v(FREF_R)=half rise=1 from=t_start >> $measure_log
-    meas tran t_fall_high when v(FREF_T)=high_level fall=1 from=t_start >> $measure_log
-    meas tran t_fall_low when v(FREF_T)=low_level fall=1 from=t_start >> $measure_log
+    * Time the fall in the first cycle, because the run ends before the second one
+    let t_fall_start = t_start - 2.5e-9
+    meas tran t_fall_high when v(FREF_T)=high_level fall=1 from=t_fall_start >> $measure_log
+    meas tran t_fall_low when v(FREF_T)=low_level fall=1 from=t_fall_start >> $measure_log
     let t_retime_low = -1
     let t_retime_high = -1
     meas tran t_retime_low when v(FREF_R)=low_level rise=1 from=t_start >> $measure_log
@@ -119,10 +123,10 @@ foreach cycle 2
   end
 end
 
-* Average the supply power over one whole cycle
+* Average the supply power over one whole cycle, from 0.3 ns after the first FREF_IN rise
 if valid > 0
   let current = 1
-  meas tran current avg i(Vdut) from=4n to=8n >> $measure_log
+  meas tran current avg i(Vdut) from=0.4e-9 to=4.4e-9 >> $measure_log
   if current >= 0
     let valid = 0
   end

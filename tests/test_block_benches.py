@@ -55,7 +55,7 @@ def run_stopped(folder, bench, stop_at):
     return figures
 
 
-@pytest.mark.parametrize("bench, stop_at", [("retimer", "3n"), ("outbuf", "1n"), ("refbuf", "5n"), ("counter", "2n")])
+@pytest.mark.parametrize("bench, stop_at", [("retimer", "3n"), ("outbuf", "1n"), ("refbuf", "3n"), ("counter", "2n")])
 def test_early_stop_prints_failing_figures(tmp_path, bench, stop_at):
     print(f"{bench} stopped at {stop_at}")
     figures = run_stopped(tmp_path, bench, stop_at)
