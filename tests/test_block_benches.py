@@ -64,3 +64,14 @@ def test_early_stop_prints_failing_figures(tmp_path, bench, stop_at):
     for figure, bounds in limits.items():
         assert figure in figures, f"{bench} printed no {figure}"
         assert all(fails(value, bounds) for value in figures[figure]), f"{bench}.{figure} = {figures[figure]} passes"
+
+
+def test_tdc_stopped_early_fails_in_post(tmp_path):
+    print("tdc stopped at 0.3n, before the edge reaches tap 47")
+    run_stopped(tmp_path, "tdc", "0.3n")
+    plan = (tmp_path / "tdc_plan.txt").read_text()
+    assert "sweep samples" not in plan, "the sweep ran after a span run that stopped early"
+    result = subprocess.run(["python3", str(ROOT / "benches" / "tdc_post.py")], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0, "tdc_post passed a run that stopped early"
+    assert not re.search(r"^[a-z_]+ = ", result.stdout, re.M), "tdc_post printed figures for a run that stopped early"
