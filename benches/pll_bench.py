@@ -593,13 +593,13 @@ def start_run(corner, cells_path, preset, offset):
     return age, FCW - advance, points, settings
 
 
-# Largest step and charge tolerance, tried in this order while the solver stalls. The first is
-# the setting on which the first transistor loop ran 41,401 time points at tt without a stall.
-# With the default charge tolerance of 10 fC the truncation error never shortens a step. At ff a
-# whole 4 ps step across an edge of the reference buffer or the waking DCO then failed to converge,
-# and so did every shorter retry down to the smallest step. A 0.1 fC tolerance lets the truncation
-# error shorten the steps at those edges.
-SOLVER_SETTINGS = [(4.0e-12, None), (4.0e-12, 1e-16), (3.0e-12, 1e-16), (2.0e-12, 1e-16)]
+# Largest step and charge tolerance (None for the ngspice default), tried in this order while the
+# solver stalls. The first is the setting on which the first transistor loop ran 41,401 time points
+# at tt without a stall. At ff the start deck stalls at 4.0 ps on an edge of the reference buffer
+# or the waking DCO. A 0.1 fC tolerance, which lets the truncation error shorten the steps at
+# those edges, took it past the stall, but it had spent 8.9 CPU-minutes on 6.0 of its 10.6 ns,
+# more than the whole deck costs at 3.0 ps, so it is left out.
+SOLVER_SETTINGS = [(4.0e-12, None), (3.0e-12, None), (2.0e-12, None)]
 
 
 def window_distance_taps(age, preset):
@@ -974,9 +974,8 @@ def main():
     # Wake the DCO at the preset codes alone, for its start phase and drift
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     if settings > 0:
-        max_step, charge = SOLVER_SETTINGS[settings]
-        log(f"start run completed with a {max_step * 1e12:.1f} ps step and a {charge:.0e} C charge "
-            "tolerance, and the loop run starts at that setting")
+        log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
+            "and the loop run starts at that setting")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "

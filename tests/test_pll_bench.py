@@ -148,8 +148,6 @@ def test_deck_charge_tolerance():
     assert ".options method=trap rshunt=1e+09\n" in plain
     assert ".options method=trap rshunt=1e+09 chgtol=1e-16\n" in tight
     assert ".tran 1p 1.000000e-09 0 3.000e-12\n" in tight
-    assert pll_bench.SOLVER_SETTINGS[0][1] is None
-    assert all(charge == 1e-16 for _, charge in pll_bench.SOLVER_SETTINGS[1:])
     steps = [step for step, _ in pll_bench.SOLVER_SETTINGS]
     assert steps == sorted(steps, reverse=True)
 
