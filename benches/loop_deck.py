@@ -102,7 +102,7 @@ def code_pins(band_word, fine_word):
 
 
 def deck(title, includes, vdd, fref_text, stop, probes, data_file, logic=None, static=None,
-         max_step=4e-12, shunt=1e9, charge=None):
+         max_step=4e-12, shunt=1e9):
     """The whole analog top with the controller cosimulated (logic) or with held codes (static).
 
     logic is (cosim library, register file). static is (band word, fine word, wake file): the
@@ -179,8 +179,7 @@ def deck(title, includes, vdd, fref_text, stop, probes, data_file, logic=None, s
     lines.append("")
     lines.append(f".tran 1p {stop:.6e} 0 {max_step:.3e}")
     # A shunt on every node keeps floating plates and latch nodes from stalling the solver
-    tolerance = "" if charge is None else f" chgtol={charge:.0e}"
-    lines.append(f".options method=trap rshunt={shunt:.0e}{tolerance}")
+    lines.append(f".options method=trap rshunt={shunt:.0e}")
     lines.append(".control")
     lines.append("run")
     lines.append("let last_time = time[length(time) - 1]")

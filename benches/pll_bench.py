@@ -283,29 +283,6 @@ def choose_band(corner, cells_path, folder):
     return best, word, gain, scan
 
 
-KICK_UI = 0.65
-
-
-def time_fine_words(corner, cells_path, folder, scan, word, gain):
-    """The chosen band's frequency by fine word: its ends, fine 32, the preset and the first kick.
-
-    The first correction after the step moves FINE from the preset by about the middle of the
-    advances allowed, so the band is timed at that word too, and the prediction of the step
-    follows the units that the kick switches rather than the bank's mean.
-    """
-    band = scan["band"]
-    frequencies = {0: scan["bottom"], 63: scan["top"]}
-    if band in scan["fine32"]:
-        frequencies[32] = scan["fine32"][band]
-    reached = min(63, word + int(round(ALPHA_ACQ * loop_deck.F_REF / gain * KICK_UI)))
-    for extra in (word, reached):
-        if extra not in frequencies:
-            expected = scan["bottom"] + gain * extra
-            frequencies[extra] = dco_frequency(corner, cells_path, folder, band, extra, expected)
-            log(f"band {band}, fine {extra}: {frequencies[extra] / 1e9:.4f} GHz")
-    return frequencies
-
-
 def stop_time(stop):
     """A stop time with the five digits that ngspice echoes back."""
     return float(f"{stop:.4e}")
@@ -524,16 +501,16 @@ def wake_timing(enable, count):
 
 
 def run_deck(corner, name, build, stop, first=0, last=None):
-    """Run a deck made by build(max_step, charge), moving down the solver settings while it stalls.
+    """Run a deck made by build(max_step, shunt), moving down the solver settings while it stalls.
 
     Settings from first to last are tried. Returns the time points and the index of the settings
     that completed the run.
     """
     last = len(SOLVER_SETTINGS) - 1 if last is None else last
     for index in range(first, last + 1):
-        max_step, charge = SOLVER_SETTINGS[index]
+        max_step, shunt = SOLVER_SETTINGS[index]
         deck_path = corner.folder / f"{name}.sp"
-        deck_path.write_text(build(max_step, charge))
+        deck_path.write_text(build(max_step, shunt))
         try:
             spice_log = ngspice(deck_path, corner.folder, stop)
             break
@@ -552,8 +529,8 @@ def run_deck(corner, name, build, stop, first=0, last=None):
             if index == last:
                 raise
             following = SOLVER_SETTINGS[index + 1]
-            tolerance = "the default" if following[1] is None else f"a {following[1]:.0e} C"
-            log(f"{name}: run again with a {following[0] * 1e12:.2f} ps step and {tolerance} charge tolerance")
+            log(f"{name}: run again with a {following[0] * 1e12:.2f} ps step and {following[1]:.0e} Ohm shunts "
+                f"({error})")
     points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", spice_log)
     if not points:
         raise RuntimeError(f"{name}: no time point count in the log")
@@ -571,12 +548,12 @@ def start_run(corner, cells_path, preset, offset):
         loop_deck.wake_script((timing.edge(enable - 1) + timing.edge(enable)) / 2, stop))
     fref = loop_deck.fref_pwl(timing.edges(), stop, corner.vdd)
     data = "start_wave.txt"
-    def build(max_step, charge):
+    def build(max_step, shunt):
         return loop_deck.deck("Start of the DCO at the preset codes",
                               [corner.header, cells_path, ROOT / "analog" / "pll_analog.sp"],
                               corner.vdd, fref, stop, ["v(xpll.DCO_T)", "v(xpll.FREF_T)"], data,
                               static=(preset["band"], preset["word"], "start_wake.txt"),
-                              max_step=max_step, charge=charge)
+                              max_step=max_step, shunt=shunt)
 
     log(f"start run: {stop * 1e9:.1f} ns, DCO enabled at edge {enable}")
     points, settings = run_deck(corner, "start", build, stop)
@@ -593,13 +570,13 @@ def start_run(corner, cells_path, preset, offset):
     return age, FCW - advance, points, settings
 
 
-# Largest step and charge tolerance (None for the ngspice default), tried in this order while the
-# solver stalls. The first is the setting on which the first transistor loop ran 41,401 time points
-# at tt without a stall. At ff the start deck stalls at 4.0 ps on an edge of the reference buffer
-# or the waking DCO. A 0.1 fC tolerance, which lets the truncation error shorten the steps at
-# those edges, took it past the stall, but it had spent 8.9 CPU-minutes on 6.0 of its 10.6 ns,
-# more than the whole deck costs at 3.0 ps, so it is left out.
-SOLVER_SETTINGS = [(4.0e-12, None), (3.0e-12, None), (2.0e-12, None)]
+# Largest step and shunt resistance, tried in this order while the solver stalls. The first
+# is the setting on which the first transistor loop ran 41,401 time points at tt without a stall.
+# At ff the decks stall on an edge of the reference buffer or the waking DCO, where FREF_T and
+# FREF_L swing rail to rail within one step. A 0.1 fC charge tolerance (chgtol=1e-16), which lets
+# the truncation error shorten those steps, took the ff start deck past its 4.0 ps stall, but it
+# spent 8.9 CPU-minutes on 6.0 of its 10.6 ns, more than the whole deck costs at 3.0 ps.
+SOLVER_SETTINGS = [(4.0e-12, 1e9), (3.0e-12, 1e9), (2.0e-12, 1e9)]
 
 
 def window_distance_taps(age, preset):
@@ -608,44 +585,19 @@ def window_distance_taps(age, preset):
     return abs((age - centre + 0.5) % 1.0 - 0.5) / preset["alpha_n"]
 
 
-def nominal_kick(phase_ui):
-    """Phase taken off a cycle by the acquisition gear's proportional path, at the bank's mean gain."""
-    return ALPHA_ACQ * phase_ui
-
-
-def fine_kick(frequencies, word, gain_lsb_per_ui):
-    """Phase taken off a cycle for an error, from the band's frequencies timed at several fine words.
-
-    The proportional path moves FINE from the preset by the rounded product of its gain, the
-    error and the bank's mean LSB per UI. The phase removed follows the frequency at the word it
-    reaches, linear between the words timed, so a bank whose units near the preset are stronger
-    than its mean is predicted as it runs.
-    """
-    words = sorted(frequencies)
-    if len(words) < 2 or words[0] > word or words[-1] < word:
-        raise ValueError(f"fine words {words} do not bracket the preset {word}")
-    values = [frequencies[w] for w in words]
-    start = np.interp(word, words, values)
-
-    def kick(phase_ui):
-        reached = min(max(word + int(round(ALPHA_ACQ * gain_lsb_per_ui * phase_ui)), 0), 63)
-        return float(np.interp(reached, words, values) - start) / loop_deck.F_REF
-    return kick
-
-
-def predicted_ages(step_ui, drift_ui, samples, kick=nominal_kick):
+def predicted_ages(step_ui, drift_ui, samples):
     """Ages of the samples after an advancing step, from the acquisition gear's proportional path."""
     phases = [0.0, step_ui + drift_ui]
     while len(phases) < samples + 1:
-        phases.append(phases[-1] + drift_ui - kick(phases[-2]))
+        phases.append(phases[-1] + drift_ui - ALPHA_ACQ * phases[-2])
     return [(TARGET_UI - phase) % 1.0 for phase in phases[1:]]
 
 
-def choose_step(preset, drift_ui, kick=nominal_kick):
+def choose_step(preset, drift_ui):
     """The advance in 0.5 to 0.8 UI that puts a sample in acquisition nearest the flip's centre."""
     best = None
     for step in np.arange(0.50, 0.8001, 0.005):
-        ages = predicted_ages(step, drift_ui, GEAR_ACQ, kick)
+        ages = predicted_ages(step, drift_ui, GEAR_ACQ)
         distances = [window_distance_taps(age, preset) for age in ages]
         sample = int(np.argmin(distances))
         if best is None or distances[sample] < best[1]:
@@ -682,11 +634,11 @@ class LoopRun:
         fref = loop_deck.fref_pwl(self.timing.edges(), stop, self.corner.vdd)
         data = "loop_wave.txt"
         probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)", "v(FREF_L)"]
-        def build(max_step, charge):
+        def build(max_step, shunt):
             return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
                                                   ROOT / "analog" / "pll_analog.sp"],
                                   self.corner.vdd, fref, stop, probes, data,
-                                  logic=(self.library, registers), max_step=max_step, charge=charge)
+                                  logic=(self.library, registers), max_step=max_step, shunt=shunt)
 
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
@@ -975,7 +927,7 @@ def main():
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     if settings > 0:
         log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
-            "and the loop run starts at that setting")
+            "and the loop run starts at that step")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -986,14 +938,7 @@ def main():
 
     # Put the first sample on the lock point, then advance the reference so that a sample in
     # acquisition lands in the count flip, where the prediction must replace it
-    if "dco" in stand_ins:
-        kick = nominal_kick
-    else:
-        fine_words = time_fine_words(corner, cells_path, corner.folder, scan, word, gain)
-        kick = fine_kick(fine_words, preset["word"], preset["gain_lsb_per_ui"])
-        log(f"first kick of a {KICK_UI:.2f} UI error takes off {kick(KICK_UI) / KICK_UI:.3f} of it, "
-            f"against {ALPHA_ACQ:.3f} at the bank's mean gain")
-    step, distance, sample = choose_step(preset, residual, kick)
+    step, distance, sample = choose_step(preset, residual)
     log(f"step: advance {step:.3f} UI, sample {sample} after it predicted {distance:.2f} taps from the flip centre")
     loop = LoopRun(corner, cells_path, library, preset, arguments.samples)
     age_main = age + correction * gain / loop_deck.F_REF

@@ -112,7 +112,7 @@ def test_register_script_empty():
 def test_reference_edges_fast_then_slow():
     edges = loop_deck.reference_edges(3, 1e-9, 6)
     assert np.diff(edges) == pytest.approx([1e-9, 1e-9, 1e-9, 4e-9, 4e-9])
-    assert edges[0] == pytest.approx(loop_deck.FIRST_EDGE) and loop_deck.FIRST_EDGE > 0
+    assert edges[0] == pytest.approx(1e-9)
 
 
 def test_fref_pwl_half_period_high():
@@ -137,19 +137,6 @@ def test_fref_source_loads_its_route():
     lines = loop_deck.fref_pwl(loop_deck.reference_edges(0, 1e-9, 3), 12e-9, 0.7).splitlines()
     assert lines[1].split() == ["Rfref", "fref_source", "FREF_IN", "50"]
     assert lines[2].split() == ["Cfref", "FREF_IN", "VSS", "{100f*cap_scale}"]
-
-
-def test_deck_charge_tolerance():
-    print("the deck keeps the default charge tolerance unless a setting gives one")
-    args = ("t", [], 0.7, "", 1e-9, ["v(a)"], "out.txt")
-    static = (82, 19, "wake.txt")
-    plain = loop_deck.deck(*args, static=static, max_step=4e-12)
-    tight = loop_deck.deck(*args, static=static, max_step=3e-12, charge=1e-16)
-    assert ".options method=trap rshunt=1e+09\n" in plain
-    assert ".options method=trap rshunt=1e+09 chgtol=1e-16\n" in tight
-    assert ".tran 1p 1.000000e-09 0 3.000e-12\n" in tight
-    steps = [step for step, _ in pll_bench.SOLVER_SETTINGS]
-    assert steps == sorted(steps, reverse=True)
 
 
 def test_code_pins_capacitors_in():
@@ -178,50 +165,6 @@ def test_predicted_ages_walk_back_to_the_lock_point():
     assert ages[0] == pytest.approx(0.95) and ages[1] == pytest.approx(0.95)
     assert ages[2] == pytest.approx((0.6 - 0.65 * (1 - pll_bench.ALPHA_ACQ)) % 1.0)
     assert ages[-1] == pytest.approx(0.6, abs=1e-3)
-
-
-def test_fine_kick_follows_the_timed_words():
-    print("the kick follows the band's frequencies at the words timed, in both directions")
-    gain = 1.25e6
-    lsb_per_ui = loop_deck.F_REF / gain
-    linear = {word: 4.4e9 + gain * word for word in (0, 19, 32, 51, 63)}
-    kick = pll_bench.fine_kick(linear, 19, lsb_per_ui)
-    for phase in (0.5, 0.3, -0.2):
-        reached = 19 + round(pll_bench.ALPHA_ACQ * lsb_per_ui * phase)
-        assert kick(phase) == pytest.approx((reached - 19) * gain / loop_deck.F_REF)
-    assert kick(0.5) == pytest.approx(pll_bench.nominal_kick(0.5), rel=0.02)
-    assert kick(-0.2) < 0
-    # units above word 32 twice as strong: the same error takes off more
-    bent = {word: 4.4e9 + gain * min(word, 32) + 2 * gain * max(word - 32, 0) for word in linear}
-    strong = pll_bench.fine_kick(bent, 19, lsb_per_ui)
-    reached = 19 + round(pll_bench.ALPHA_ACQ * lsb_per_ui * 0.6)
-    assert strong(0.6) == pytest.approx((13 + 2 * (reached - 32)) * gain / loop_deck.F_REF)
-    assert strong(0.6) > 1.3 * kick(0.6)
-    # the word is held inside the bank
-    assert kick(5.0) == pytest.approx(44 * gain / loop_deck.F_REF)
-
-
-def test_fine_kick_refuses_words_that_miss_the_preset():
-    with pytest.raises(ValueError):
-        pll_bench.fine_kick({32: 4.5e9, 63: 4.55e9}, 19, 200.0)
-    with pytest.raises(ValueError):
-        pll_bench.fine_kick({19: 4.5e9}, 19, 200.0)
-
-
-def test_choose_step_with_a_stronger_bank():
-    print("a bank stronger than its mean moves the chosen advance, and its prediction lands in the window")
-    gain = 1.25e6
-    lsb_per_ui = loop_deck.F_REF / gain
-    bent = {word: 4.4e9 + 1.18 * gain * word for word in (0, 19, 63)}
-    kick = pll_bench.fine_kick(bent, 19, lsb_per_ui)
-    preset = dict(PRESET, skew_taps=4.5)
-    plain = pll_bench.choose_step(preset, 0.0)
-    step, distance, sample = pll_bench.choose_step(preset, 0.0, kick)
-    assert distance < 1.0
-    ages = pll_bench.predicted_ages(step, 0.0, pll_bench.GEAR_ACQ, kick)
-    assert pll_bench.window_distance_taps(ages[sample - 1], preset) == pytest.approx(distance)
-    nominal_ages = pll_bench.predicted_ages(plain[0], 0.0, pll_bench.GEAR_ACQ, kick)
-    assert pll_bench.window_distance_taps(nominal_ages[plain[2] - 1], preset) > 1.0
 
 
 def test_window_distance():
