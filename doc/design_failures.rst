@@ -151,6 +151,19 @@ Sweep stalls at ff with a 4 ps step
   the ramp, and a 4 ps step stopped once 4.45 ns into a run, so the largest
   step stays at 4 ps.
 
+Stall of the ring chain under a 4 ps step
+  A cut-down deck of the ring source and the four DCO output chains alone
+  stops at ff within 0.2 s of CPU, about 39 ps into a ring edge, where tap and
+  DCO nodes swing rail to rail inside one 4 ps step. The default charge
+  tolerance of 10 fC is far above the 0.1 fC on such a node, so the truncation
+  error never shortened a step and every step ran at the 4 ps limit. A step
+  across the edge then failed to converge, and each retry of the OSDI devices
+  started from the failed iterate, so every shorter retry failed too. The
+  ring and reference sources are now B sources, whose corners set no
+  breakpoints, and a run that stops is repeated with a 0.1 fC charge tolerance
+  before a shorter step. At ff the fine search still stops at 4 ps and ends at
+  3 ps, so the ff sweep keeps its time.
+
 Figures of a run that stopped
   The first retimer bench printed nothing when its run stopped early, and a
   CKR delay of 0 ps when CKR never followed a reference edge, because the worst
@@ -273,6 +286,13 @@ Time step too small in the bench
   sooner. Tighter tolerances, gmin, gear integration and more iterations did not
   help. Every transient of the bench now runs with a 2 ps largest step.
 
+Span run moved by the solver
+  With KLU the TDC bench's operating point took 223 iterations in place of
+  1,646, but the span run's time points moved, the span came out 0.25 ps
+  shorter at ff and 0 C, and one code error appeared. The bench stays on
+  Sparse 1.3. Reading the codes at 0.4 of a sweep period in place of 0.8 caught
+  a latch still resolving at ff and 0 C, so the read stays at 0.8.
+
 Unit suffixes in ngspice control
   In a ``.control`` block, ``let`` reads 250p as 0, so the first sweep placed
   its edges in the wrong place. A vector made after a ``tran`` is also gone
@@ -334,6 +354,23 @@ Bench time
   as one staircase at the band nearest 4.5 GHz after a 20 ns park, and times the
   duty cycle at the FCW 18 and FCW 12 bands into the cells themselves.
   ``make dco_sweep`` runs every band.
+
+Largest step of 4 ps
+  A 4 ps cap in place of a 40th of the fastest period saved 10 % of the bench
+  at tt and 0 C, but the FCW 12 duty run at ff and 0 C stopped 43.8 ps in with
+  "timestep too small" at dco_en, and the fine step at tt and 0 C rose from
+  2.09 to 2.52 MHz, because the ring edges no longer fell at the same place
+  between time points. The cap stays at a 40th of the fastest period. The
+  extra corners of the enable source cost about 3 % of the points and were
+  kept.
+
+Supply ramp of the model bench's DCO runs
+  To cut the model bench's time, the breakpoints that hold the step during
+  the supply ramp were spread out. At 16 ps apart, 23 of the 55 DCO decks of
+  tt, ss, ff and the band-bit fault stopped 39 ps in with "timestep too small"
+  at DCO_EN, while 12 ps held in every deck. They are now 8 ps apart. A parked
+  step of 15 ps stopped the ss park run about 4.1 ns in, so the 20 ns park
+  keeps its 10 ps step.
 
 Comparisons in a let line
   In ngspice control, ``let short = count < cycles + 1`` reads ``<`` as an input

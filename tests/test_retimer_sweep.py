@@ -1,5 +1,7 @@
 """Retimer sweep bench tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -512,3 +514,105 @@ def test_short_phases_unchanged():
     assert phases[:retimer_sweep.LOW_POINTS] == pytest.approx(np.arange(8) * period / 8)
     full, _ = retimer_sweep.low_phases(high, full=True)
     assert phases[retimer_sweep.LOW_POINTS:] == pytest.approx(full[42:])
+
+
+# Search shared by the benches of a run
+
+CELLS = """* blocks
+.subckt refbuf VDD VSS A
+Na a b VDD VDD pmos_lvt l=20n nfin=2
+.ends refbuf
+.subckt tdc VDD VSS A
+Nb a b VSS VSS nmos_lvt l=20n nfin=2
+.ends tdc
+.subckt retimer VDD VSS A
+Nc a b VSS VSS nmos_lvt l=20n nfin=3
+.ends retimer
+.subckt counter VDD VSS A
+Nd a b VSS VSS nmos_lvt l=20n nfin=4
+.ends counter
+.subckt dco VDD VSS A
+Ne a b VSS VSS nmos_lvt l=20n nfin=5
+.ends dco
+"""
+
+
+class SearchCorner:
+    def __init__(self, header):
+        self.header = header
+        self.vdd = 0.7
+
+
+def run_folders(tmp_path, cells=CELLS):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    folders = []
+    for bench in ("loop", "model"):
+        folder = tmp_path / "pll" / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.sp").write_text(cells)
+        folders.append(folder)
+    return SearchCorner(header), folders
+
+
+def test_block_text_takes_the_four_blocks_only(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    text = retimer_sweep.block_text(path)
+    assert text.count(".subckt") == 4 and "nfin=5" not in text and "nfin=3" in text
+    path.write_text(CELLS.replace("retimer", "other"))
+    with pytest.raises(RuntimeError, match="retimer"):
+        retimer_sweep.block_text(path)
+
+
+def test_key_follows_the_blocks_not_the_dco(tmp_path):
+    corner, (folder, _) = run_folders(tmp_path)
+    cells = folder / "cells.sp"
+    key = retimer_sweep.skew_key(corner, cells, 18)
+    cells.write_text(CELLS.replace("nfin=5", "nfin=6"))
+    assert retimer_sweep.skew_key(corner, cells, 18) == key
+    cells.write_text(CELLS.replace("nfin=3", "nfin=6"))
+    assert retimer_sweep.skew_key(corner, cells, 18) != key
+    cells.write_text(CELLS)
+    assert retimer_sweep.skew_key(corner, cells, 12) != key
+
+
+def test_second_bench_takes_the_search(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    corner, (first, second) = run_folders(tmp_path)
+    calls = []
+
+    def search(corner, cells_path, folder, fcw):
+        calls.append(Path(folder))
+        retimer_sweep.SOLVER_SETTING[0] = retimer_sweep.SOLVER_SETTINGS[2]
+        return {"skew_taps": 3.5, "folder": str(folder)}
+
+    monkeypatch.setattr(retimer_sweep, "search_skew", search)
+    monkeypatch.setattr(retimer_sweep, "SOLVER_SETTING", [retimer_sweep.SOLVER_SETTINGS[0]])
+    found = retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
+    retimer_sweep.SOLVER_SETTING[0] = retimer_sweep.SOLVER_SETTINGS[0]
+    again = retimer_sweep.find_skew(corner, second / "cells.sp", second, 18)
+    assert calls == [first] and again == found
+    assert retimer_sweep.SOLVER_SETTING[0] == retimer_sweep.SOLVER_SETTINGS[2]
+    assert (tmp_path / "pll" / "shared_runs").is_dir()
+
+
+def test_changed_blocks_search_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    corner, (first, second) = run_folders(tmp_path)
+    (second / "cells.sp").write_text(CELLS.replace("nfin=2\n.ends tdc", "nfin=3\n.ends tdc"))
+    calls = []
+    monkeypatch.setattr(retimer_sweep, "search_skew", lambda corner, cells, folder, fcw: calls.append(folder) or {})
+    retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
+    retimer_sweep.find_skew(corner, second / "cells.sp", second, 18)
+    assert calls == [first, second]
+
+
+def test_outside_a_signoff_run_every_call_searches(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    corner, (first, _) = run_folders(tmp_path)
+    calls = []
+    monkeypatch.setattr(retimer_sweep, "search_skew", lambda corner, cells, folder, fcw: calls.append(folder) or {})
+    retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
+    retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
+    assert len(calls) == 2 and not (tmp_path / "pll" / "shared_runs").exists()
