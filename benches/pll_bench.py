@@ -579,6 +579,20 @@ def start_run(corner, cells_path, preset, offset):
 SOLVER_SETTINGS = [(4.0e-12, 1e9), (3.0e-12, 1e9), (2.0e-12, 1e9)]
 
 
+def loop_setting(start_setting):
+    """Solver setting the loop run starts at, from the one that completed the start run.
+
+    A corner whose start run stalled has stalled again in the loop run at the same step (ff in the
+    clean-clone CI of c889f12, at 3 ps 34.1 ns in), and the loop run is about eight times longer,
+    so it starts one setting further down.
+    """
+    if not 0 <= start_setting < len(SOLVER_SETTINGS):
+        raise ValueError(f"no solver setting {start_setting}")
+    if start_setting == 0:
+        return 0
+    return min(start_setting + 1, len(SOLVER_SETTINGS) - 1)
+
+
 def window_distance_taps(age, preset):
     """Distance of a sample's rising-edge age from the centre of the count flip, in taps."""
     centre = 0.5 - preset["alpha_n"] * preset["skew_taps"]
@@ -927,7 +941,7 @@ def main():
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     if settings > 0:
         log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
-            "and the loop run starts at that step")
+            f"and the loop run starts at {SOLVER_SETTINGS[loop_setting(settings)][0] * 1e12:.1f} ps")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -947,9 +961,9 @@ def main():
         loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
     log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    # Start the loop run at the step that completed the start run, because the two runs wake the
-    # DCO alike, and a run that stalls at wake has already cost its parked cycles
-    rows, wave, points, _ = loop.run(settings)
+    # Start the loop run below a step that has stalled, because the two runs wake the DCO alike,
+    # and a run that stalls late has already cost most of its time points
+    rows, wave, points, _ = loop.run(loop_setting(settings))
     check_reference(loop, rows, wave, corner.vdd)
     check_wake(loop, rows)
     sequence = report(corner, loop, rows, wave, preset, step, offset)

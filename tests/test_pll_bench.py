@@ -389,3 +389,12 @@ def test_model_registers_follow_the_moved_preset():
     values = dict(pll_bench.model_registers(loop))
     assert values["I_LO"] == dict(loop.writes)["I_LO"]
     assert values["FCW"] == 18 and values["I_HI"] == 0
+
+
+def test_loop_run_starts_below_a_step_that_stalled():
+    assert pll_bench.loop_setting(0) == 0
+    assert pll_bench.loop_setting(1) == 2
+    assert pll_bench.loop_setting(2) == 2
+    for wrong in (-1, len(pll_bench.SOLVER_SETTINGS)):
+        with pytest.raises(ValueError):
+            pll_bench.loop_setting(wrong)
