@@ -249,8 +249,10 @@ Solver stall at reference edges
 
   The first stall of the ff loop deck, 1.364 ns into the run, repeats from run to run, and a cut-down copy of that deck to 1.6 ns reproduces it in about a minute. Without the two 169-fin gate capacitors of the buffer, the same deck stalled at 1.106 ns, so they are not the cause. FREF_IN was loaded by nothing but the input gates behind the 50 Ohm source, a node of about 25 fs. With 100 fF at FREF_IN, the route to the reference source, the deck ran through all 30 parked edges at 2 GHz at 4.0 ps. A 3.0 ps step and ``gmin=1e-10`` also passed 1.364 ns, but gmin stalled again at 6.15 ns. The loop decks now carry the 100 fF. At ff the runs still stall at 4.0 ps 150 to 300 ps after DCO_EN rises (6.29 ns in the start deck, 19.72 ns in the loop deck). At 3.0 ps, with the 100 fF, the start deck ran through wake to 8 ns and the loop deck to 24 ns, past its 30 parked edges and its wake. The bench now tries 4.0, 3.0 and 2.0 ps in turn, and the loop run starts at the step that completed the start run. In the clean-clone CI of c889f12 the ff start run stalled at 2.654 ns at 4.0 ps and completed at 3.0 ps, and the loop run stalled at 34.1 ns at 3.0 ps and completed at 2.0 ps, so the ff bench took 85 CPU-minutes.
 
+  The 34.1 ns stall of that run repeats when its deck is run again at 3.0 ps. It lies on a falling reference edge, 118 ps after the source edge begins, where FREF_T falls from 0.75 to 0.23 V and FREF_L from 0.77 to 0.27 V within one step, and FREF_L then overshoots the ground rail. At the default charge tolerance of 10 fC the truncation error never shortens a step (``trtol=1`` gave the same time points), so such an edge is taken in one step, and when that step fails every shorter retry fails too. vntol, itl4, trtol, pivrel, xmu, Gear of order 2, cshunt, a plain DCO_EN source and more load on FREF_T and FREF_L did not stop it. A 0.1 fC charge tolerance (``chgtol=1e-16``) took the ff start deck past its stall at 4.0 ps, but cost more than the whole deck at 3.0 ps, so it is not used. A start run that has stalled now sends the loop run one setting further down, because the loop run is about eight times longer and has stalled again at the same step. A cure in the reference buffer's output edges or loads has not been tried.
+
 Step that missed the flip window at ff (open)
-  In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it, because the fine gain near the preset is above the mean over the bank that the bench measures from FINE 0 and 63. The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The intended fix is to predict with the fine gain measured around the preset, or to choose the advance from the first corrections of the run. It has not been built or run.
+  In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it (0.30 to 0.37 within the TDC's quantisation). The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The DCO deck of the bench at ff gives 1.22 to 1.28 MHz a step between FINE 19, 32 and 56 of band 82, which predicts 0.283 to 0.291 of the error a cycle, so a static scan around the preset does not show the larger kick of the running loop. A prediction from the run's own first corrections has not been built.
 
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
