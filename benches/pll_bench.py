@@ -576,21 +576,11 @@ def start_run(corner, cells_path, preset, offset):
 # FREF_L swing rail to rail within one step. A 0.1 fC charge tolerance (chgtol=1e-16), which lets
 # the truncation error shorten those steps, took the ff start deck past its 4.0 ps stall, but it
 # spent 8.9 CPU-minutes on 6.0 of its 10.6 ns, more than the whole deck costs at 3.0 ps.
-SOLVER_SETTINGS = [(4.0e-12, 1e9), (3.0e-12, 1e9), (2.0e-12, 1e9)]
-
-
-def loop_setting(start_setting):
-    """Solver setting the loop run starts at, from the one that completed the start run.
-
-    A corner whose start run stalled has stalled again in the loop run at the same step (ff in the
-    clean-clone CI of c889f12, at 3 ps 34.1 ns in), and the loop run is about eight times longer,
-    so it starts one setting further down.
-    """
-    if not 0 <= start_setting < len(SOLVER_SETTINGS):
-        raise ValueError(f"no solver setting {start_setting}")
-    if start_setting == 0:
-        return 0
-    return min(start_setting + 1, len(SOLVER_SETTINGS) - 1)
+# The start and loop runs must share a step, because the ring's simulated frequency moves with
+# it. At ff a start run at 3.0 ps set the fine preset about 3 LSB off the loop run's lock at
+# 2.0 ps, and the proportional-only acquisition held that as a phase error of 2.7 steps. A 3.0 ps
+# loop run stalled 34.1 ns in, so a start run that stalls at 4.0 ps goes straight to 2.0 ps.
+SOLVER_SETTINGS = [(4.0e-12, 1e9), (2.0e-12, 1e9)]
 
 
 def window_distance_taps(age, preset):
@@ -657,10 +647,10 @@ class LoopRun:
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
-        points, _ = run_deck(self.corner, "loop", build, stop, first=settings)
+        points, final = run_deck(self.corner, "loop", build, stop, first=settings)
         rows = read_trace(folder / trace)
         wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd", "fref_l"])
-        return rows, wave, points, stop
+        return rows, wave, points, final
 
 
 def check_wake(loop, rows):
@@ -941,7 +931,7 @@ def main():
     age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
     if settings > 0:
         log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
-            f"and the loop run starts at {SOLVER_SETTINGS[loop_setting(settings)][0] * 1e12:.1f} ps")
+            "and the loop run starts at that step")
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
@@ -961,9 +951,11 @@ def main():
         loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
     log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
 
-    # Start the loop run below a step that has stalled, because the two runs wake the DCO alike,
-    # and a run that stalls late has already cost most of its time points
-    rows, wave, points, _ = loop.run(loop_setting(settings))
+    # Run the loop at the step that completed the start run, so that the fine preset holds
+    rows, wave, points, final = loop.run(settings)
+    if final != settings:
+        log(f"loop run completed at {SOLVER_SETTINGS[final][0] * 1e12:.1f} ps, not the start run's "
+            f"{SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps, so the fine preset may be off the loop's lock")
     check_reference(loop, rows, wave, corner.vdd)
     check_wake(loop, rows)
     sequence = report(corner, loop, rows, wave, preset, step, offset)

@@ -391,10 +391,8 @@ def test_model_registers_follow_the_moved_preset():
     assert values["FCW"] == 18 and values["I_HI"] == 0
 
 
-def test_loop_run_starts_below_a_step_that_stalled():
-    assert pll_bench.loop_setting(0) == 0
-    assert pll_bench.loop_setting(1) == 2
-    assert pll_bench.loop_setting(2) == 2
-    for wrong in (-1, len(pll_bench.SOLVER_SETTINGS)):
-        with pytest.raises(ValueError):
-            pll_bench.loop_setting(wrong)
+
+def test_solver_settings_step_down_to_2_ps():
+    steps = [max_step for max_step, _ in pll_bench.SOLVER_SETTINGS]
+    assert steps == sorted(steps, reverse=True)
+    assert steps[0] == pytest.approx(4e-12) and steps[-1] == pytest.approx(2e-12)
