@@ -698,18 +698,23 @@ def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
     The loop, model and retimer sweep benches search alike at a corner. Inside a sign-off run the
     first bench to reach a corner makes the search and keeps its result, and a later bench takes
     it under a lock, with the solver setting the search ended on, so that its own runs follow the
-    same sequence either way. Outside a sign-off run every call searches.
+    same sequence either way. A fault's run also takes a result of the run around it, where the
+    key (blocks, corner, code and solver) is the same. Outside a sign-off run every call searches.
     """
     shared = shared_folder(folder)
     if shared is None:
         return search_skew(corner, cells_path, folder, fcw)
     shared.mkdir(parents=True, exist_ok=True)
     key = skew_key(corner, cells_path, fcw)
-    store = shared / f"skew{fcw}_{key}.pickle"
+    name = f"skew{fcw}_{key}.pickle"
+    store = shared / name
+    # A fault's run lies inside the run it checks, whose finished searches hold for the same key
+    outer = [parent / "shared_runs" / name for parent in shared.parent.parents]
     with open(shared / f"skew{fcw}_{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if store.exists():
-            saved = pickle.loads(store.read_bytes())
+        found = [path for path in [store] + outer if path.exists()]
+        if found:
+            saved = pickle.loads(found[0].read_bytes())
             SOLVER_SETTING[0] = saved["setting"]
             log(f"skew{fcw}: search taken from the runs in {saved['folder']}, on the same blocks and corner")
             return saved["result"]

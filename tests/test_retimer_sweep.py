@@ -616,3 +616,27 @@ def test_outside_a_signoff_run_every_call_searches(tmp_path, monkeypatch):
     retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
     retimer_sweep.find_skew(corner, first / "cells.sp", first, 18)
     assert len(calls) == 2 and not (tmp_path / "pll" / "shared_runs").exists()
+
+
+def test_fault_run_takes_the_search_of_the_run_around_it(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    corner, (outer, _) = run_folders(tmp_path)
+    fault = tmp_path / "pll" / "faults" / "dco_slip" / "run" / "spec" / "model" / "tt"
+    fault.mkdir(parents=True)
+    (fault / "cells.sp").write_text(CELLS.replace("nfin=5", "nfin=7"))
+    calls = []
+
+    def search(corner, cells_path, folder, fcw):
+        calls.append(Path(folder))
+        return {"skew_taps": 3.5}
+
+    monkeypatch.setattr(retimer_sweep, "search_skew", search)
+    monkeypatch.setattr(retimer_sweep, "SOLVER_SETTING", [retimer_sweep.SOLVER_SETTINGS[0]])
+    first = retimer_sweep.find_skew(corner, outer / "cells.sp", outer, 18)
+    taken = retimer_sweep.find_skew(corner, fault / "cells.sp", fault, 18)
+    assert calls == [outer] and taken == first
+
+    # A slip in one of the four blocks searches again
+    (fault / "cells.sp").write_text(CELLS.replace("nfin=4", "nfin=7"))
+    retimer_sweep.find_skew(corner, fault / "cells.sp", fault, 18)
+    assert calls == [outer, fault]
