@@ -254,6 +254,9 @@ Solver stall at reference edges
 Step that missed the flip window at ff (open)
   In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it (0.30 to 0.37 within the TDC's quantisation). The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The DCO deck of the bench at ff gives 1.22 to 1.28 MHz a step between FINE 19, 32 and 56 of band 82, which predicts 0.283 to 0.291 of the error a cycle, so a static scan around the preset does not show the larger kick of the running loop. A prediction from the run's own first corrections has not been built.
 
+Start and loop runs at different steps
+  In the clean-clone CI of 473f492 the ff start run completed at 3.0 ps and the loop run, sent one setting lower to avoid its stall at 3.0 ps, ran at 2.0 ps. The ring's simulated frequency moves with the step, so the fine preset taken from the start run was about 3 LSB (3.7 MHz) off the loop run's lock, and the proportional-only acquisition held that as a phase error of up to 2.7 steps, over the lock row. The start and loop runs now share their step, 4.0 ps or 2.0 ps, as in run H of ``doc/loop_bringup.rst``, which locked within 0.67 steps at ff.
+
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
 

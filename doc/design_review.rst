@@ -127,12 +127,12 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
      - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked in both runs, the loop runs 16 samples (8 to lock after the step, 8 locked), and the band is found from the period in 6 DCO runs.
-     - ``loop`` prints ``time_points`` and ``cpu_minutes``. In the clean-clone CI of c889f12 the bench took 47, 45 and 85 CPU-minutes at tt, ss and ff (ff at 2 ps after a stall at 3 ps), over the 30 minutes, listed in ``signoff/pending`` (``loop_time``). The two-run form is not built.
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``. In the clean-clone CI of 473f492 the bench took 50, 41 and 78 CPU-minutes at tt, ss and ff (ff at 2 ps), over the 30 minutes, listed in ``signoff/pending`` (``loop_time``). The two-run form is not built.
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - Each bench's time in ``build/signoff/pll/report.json``. The benches of the clean-clone CI of c889f12 took about 360 CPU-minutes before the faults, still over 200, listed in ``signoff/pending`` (``cpu_budget``).
+     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
@@ -207,4 +207,4 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
      - One-tap steps over the period and 2 ps steps near the flip, as a make target. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the flip.
-     - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 10.0, 9.5 and 18.9 CPU-minutes, and ff is over its time, listed in ``signoff/pending`` (``retimer_sweep``).
+     - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 9.5, 9.1 and 16.1 CPU-minutes in the clean-clone CI of 473f492, and ff is over its time, listed in ``signoff/pending`` (``retimer_sweep``).

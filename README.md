@@ -46,25 +46,25 @@ The retimer sweep runs the reference buffer, TDC, retimer and counter on transis
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| SKEW at FCW 18 | | 3.64 taps | 3.38 taps | 4.49 taps |
-| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.31 taps | 0.30 taps | 0.39 taps |
-| flip width | | 0.30 taps | 0.21 taps | 0.29 taps |
-| count errors, sign-off bench | 0 (project) | 0 of 34 | 0 of 33 | 0 of 33 |
+| SKEW at FCW 18 | | 3.71 taps | 3.20 taps | 4.30 taps |
+| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.10 taps | 0.00 taps | 0.22 taps |
+| flip width | | 0.31 taps | 0.20 taps | 0.33 taps |
+| count errors, sign-off bench | 0 (project) | 0 of 33 | 0 of 34 | 0 of 33 |
 | count errors, one-tap sweep | 0 | 0 of 91 | 0 of 74 | 0 of 110 |
 
-The sign-off bench figures come from `.ci/run` on a clean clone of commit c889f12, and the one-tap sweep from `make retimer_sweep_full` at commit 0ea750e. At ff the one-tap sweep gives a spread of 0.97 taps (4.64 taps at FCW 18, 3.67 at FCW 12), just inside the row.
+The sign-off bench figures come from `.ci/run` on a clean clone of commit 473f492, and the one-tap sweep from `make retimer_sweep_full` at commit 0ea750e, before the bench's ring and reference sources became B sources (commit f211ca5), which moved SKEW by up to 0.2 taps. At ff the one-tap sweep gives a spread of 0.97 taps (4.64 taps at FCW 18, 3.67 at FCW 12), just inside the row.
 
 ### Model (`model` bench: parameters measured on the schematic, figures from the model)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.77 to 15.90 MHz | 14.21 to 15.99 MHz | 14.88 to 15.62 MHz |
-| peaking | below 2 dB | 0.92 dB | 0.93 dB | 0.91 dB |
-| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.03 us | 1.23 us | 1.06 us |
-| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.232 us | 0.132 us | 0.216 us |
-| change to a word locked before | within 0.4 us (stretch) | 0.068 us | 0.168 us | 0.068 us |
+| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 15.04 to 15.66 MHz | 14.23 to 15.91 MHz | 14.98 to 15.68 MHz |
+| peaking | below 2 dB | 0.91 dB | 0.93 dB | 0.91 dB |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.03 us | 1.19 us | 0.94 us |
+| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.208 us | 0.240 us | 0.196 us |
+| change to a word locked before | within 0.4 us (stretch) | 0.068 us | 0.200 us | 0.064 us |
 
-These figures come from `.ci/run` on a clean clone of commit c889f12. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed at tt (FCW 15) and ff (FCW 13), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
+These figures come from `.ci/run` on a clean clone of commit 473f492. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed at tt (FCW 15) and ss (FCW 14), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
 
 ### Closed loop on transistors (schematic, logic cosimulated, FCW 18)
 
@@ -119,6 +119,17 @@ Other targets:
 ## Sign-off
 
 The project needs the sign-off command `signoff` (`signoff help`), which runs the benches at the typical, slow and fast corners and holds each figure to the specification's rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which holds every row, bench and fault that is not met or not built yet.
+
+Each sign-off also plants these faults in a copy of the project and expects the named row to fail:
+
+| fault | slip | caught by |
+|---|---|---|
+| `dco_band_bits` | band bits 4 and 5 swapped at the DCO | `cold_lock` (model bench) |
+| `outbuf_fin_count` | 7 fins in place of 76 in the output buffer's last pull-up | `outbuf_edge` |
+| `gear_rescale` | gear shift without the integral rescale | `logic_bench` |
+| `tdc_falling_edge` | TDC comparators clocked on the falling edge of FREF_T | `tdc_step`, with `signoff run --release` only, because it reruns the TDC bench at six points |
+
+The flow fault (synthesis at the fast corner only) waits for the flow script. Inside a sign-off run the retimer search at FCW 18 is made once a corner, by the first of the loop, model and retimer sweep benches to reach it, and the others take its result for the same blocks and corner.
 
 ## Layout of the repository
 
