@@ -518,23 +518,9 @@ def test_short_phases_unchanged():
 
 # Search shared by the benches of a run
 
-CELLS = """* blocks
-.subckt refbuf VDD VSS A
-Na a b VDD VDD pmos_lvt l=20n nfin=2
-.ends refbuf
-.subckt tdc VDD VSS A
-Nb a b VSS VSS nmos_lvt l=20n nfin=2
-.ends tdc
-.subckt retimer VDD VSS A
-Nc a b VSS VSS nmos_lvt l=20n nfin=3
-.ends retimer
-.subckt counter VDD VSS A
-Nd a b VSS VSS nmos_lvt l=20n nfin=4
-.ends counter
-.subckt dco VDD VSS A
-Ne a b VSS VSS nmos_lvt l=20n nfin=5
-.ends dco
-"""
+FINS = {"refbuf": 1, "tdc": 2, "retimer": 3, "counter": 4, "dco": 5}
+CELLS = "* blocks\n" + "".join(f".subckt {name} VDD VSS A\nN{name} a b VSS VSS nmos_lvt l=20n nfin={fins}\n.ends {name}\n"
+                               for name, fins in FINS.items())
 
 
 class SearchCorner:
