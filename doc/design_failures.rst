@@ -251,8 +251,8 @@ Solver stall at reference edges
 
   The 34.1 ns stall of that run repeats when its deck is run again at 3.0 ps. It lies on a falling reference edge, 118 ps after the source edge begins, where FREF_T falls from 0.75 to 0.23 V and FREF_L from 0.77 to 0.27 V within one step, and FREF_L then overshoots the ground rail. At the default charge tolerance of 10 fC the truncation error never shortens a step (``trtol=1`` gave the same time points), so such an edge is taken in one step, and when that step fails every shorter retry fails too. vntol, itl4, trtol, pivrel, xmu, Gear of order 2, cshunt, a plain DCO_EN source and more load on FREF_T and FREF_L did not stop it. A 0.1 fC charge tolerance (``chgtol=1e-16``) took the ff start deck past its stall at 4.0 ps, but cost more than the whole deck at 3.0 ps, so it is not used. A start run that has stalled now sends the loop run one setting further down, because the loop run is about eight times longer and has stalled again at the same step. A cure in the reference buffer's output edges or loads has not been tried.
 
-Step that missed the flip window at ff (open)
-  In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it (0.30 to 0.37 within the TDC's quantisation). The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The DCO deck of the bench at ff gives 1.22 to 1.28 MHz a step between FINE 19, 32 and 56 of band 82, which predicts 0.283 to 0.291 of the error a cycle, so a static scan around the preset does not show the larger kick of the running loop. A prediction from the run's own first corrections has not been built.
+Step that missed the flip window at ff
+  In the clean-clone CI of c889f12 no sample of the ff loop run was replaced, so ``replaced_samples`` read 0. The advance is chosen by predicting each sample after the step with the acquisition gear's nominal proportional gain, which takes 72/256 (0.281) of the last error off a cycle. At ff the loop took 0.18 UI a cycle off a 0.54 UI error, 0.333 of it (0.30 to 0.37 within the TDC's quantisation). The fourth sample after the step, predicted 0.02 taps from the flip centre, read +0.18 UI, about 2 taps from its prediction against a window of about 1.15 taps either side. The DCO deck of the bench at ff gives 1.22 to 1.28 MHz a step between FINE 19, 32 and 56 of band 82, which predicts 0.283 to 0.291 of the error a cycle, so a static scan around the preset does not show the larger kick of the running loop. A prediction from the run's own first corrections has not been built. The larger kick came from the step mismatch described in the next note: with the start and loop runs at one step the ff run replaced its fifth sample (run M of ``doc/loop_bringup.rst``).
 
 Start and loop runs at different steps
   In the clean-clone CI of 473f492 the ff start run completed at 3.0 ps and the loop run, sent one setting lower to avoid its stall at 3.0 ps, ran at 2.0 ps. The ring's simulated frequency moves with the step, so the fine preset taken from the start run was about 3 LSB (3.7 MHz) off the loop run's lock, and the proportional-only acquisition held that as a phase error of up to 2.7 steps, over the lock row. The start and loop runs now share their step, 4.0 ps or 2.0 ps, as in run H of ``doc/loop_bringup.rst``, which locked within 0.67 steps at ff.

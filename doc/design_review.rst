@@ -197,7 +197,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - An advancing step put a sample in the flip window for only a few step sizes.
      - The bench chooses the advance from the start run so that a sample lands in the window.
-     - Row ``replaced_samples`` (at least 1). It is met at tt and ss and missed at ff in the clean-clone CI of c889f12, where the chosen advance put no sample in the window (``signoff/pending``).
+     - Row ``replaced_samples`` (at least 1). It was met at tt and ss and missed at ff in the clean-clone CIs of c889f12 and 473f492, where the start and loop runs at ff ran at different steps. With both runs at one step it is 1 at ff (run M of ``doc/loop_bringup.rst``).
    * - R27
      - medium
      - A multi-bit input synchronised bit by bit could read FCW 15 to 16 as any word between.

@@ -224,6 +224,17 @@ Every run below is a schematic run with the controller cosimulated through d_cos
      - 47,006
      - 77.5
      - start run at 3.0 ps, loop run at 2.0 ps; held 1.7 to 2.7 steps below lock for 5 samples by the fine preset error, lock row missed
+   * - M
+     - ff
+     - 0.69 steps
+     - -59.5 dBc
+     - 0.541 UI
+     - 1
+     - 0.593 UI (0.25 steps)
+     - 6.9 %
+     - 48,746
+     - 63.1
+     - start and loop runs at 2.0 ps after a stall at 2.654 ns at 4.0 ps; within 2 steps from the seventh sample after wake, and the fifth sample replaced
 
 Run A is ``signoff sim signoff/pll.toml loop --corner ss`` on a copy of commit 97edbe8 with the loop bench of commit 7984a51 (first solver setting 4.44 ps, 2 fF at FREF_IN). The retimer sweep gave SKEW 3.40 taps and a flip of 0.35 taps, the TDC tap was 11.62 ps and its offset 35.3 ps, and the preset was band 123, fine 29 (3.52 MHz a step). The start run found the first sample 0.100 UI after the last rise and a drift of +0.0138 UI a cycle, so the fine preset was moved to 30. The step of 0.640 UI put sample 4 after it 0.02 taps from the predicted flip centre, and the controller replaced exactly that sample. Run B is the same bench at tt on commit 889292c, before the retimer sweep was built. Run C is the same at ff on commit 794fb5e, with the retimer sweep (SKEW 4.31 taps, flip 0.95 taps). Run D takes the preset, tap, offset, SKEW and flip of run C and runs the start and loop runs of the bench of commit b9db931 through a short driver. At 2.0 ps its start run found the first sample 0.130 UI after the last rise and a drift of -0.0149 UI a cycle (fine preset moved by -3), and the step chosen was 0.515 UI. Run E takes the preset, tap and offset of run B (SKEW 2.60 taps from the buffer skew, flip 2 taps) and runs the start and loop runs of the bench of commit 799fa0a (4.0 ps, no capacitor at FREF_IN) through the same driver, with no stall. The start run found the first sample 0.113 UI after the last rise and a drift of +0.0156 UI a cycle (fine preset moved by +2), and the advance of 0.800 UI gave a first error of 0.849 UI, because the first sample sat 0.028 UI off the lock point. Its CPU minutes cover the start and loop runs only. The stalls of runs B, C and D are described in ``doc/design_failures.rst``.
 
@@ -234,4 +245,6 @@ Runs I and J are ``signoff sim signoff/pll.toml loop --corner tt`` and ``--corne
 Run K is the ``loop`` bench at ff inside ``.ci/run`` on a clean clone of commit c889f12, the first run of the bench with 100 fF at FREF_IN and the 3 ps setting at ff. The start run stalled at 2.654 ns at 4 ps and completed at 3 ps. The loop run stalled at 34.1 ns at 3 ps and ran again at 2 ps (47,015 time points, 84.7 CPU-minutes for the bench). The advance of 0.550 UI was chosen to put the fourth sample after it 0.02 taps from the flip centre, but that sample read +0.18 UI (6 steps), and no sample of the run was replaced, so ``replaced_samples`` is 0 at ff. The loop locked from the seventh sample, with a lock error of 1.98 steps over the last 8, a spur of -60.9 dBc, a lock point of 0.622 UI and a model difference of 10.7 %. At tt and ss the same CI run gave the lock error, spur and lock point of runs I and J, and model differences of 0.39 % and 5.47 % with the replay of commit 03b50b2.
 
 Run L is ``.ci/run`` on a clean clone of commit 473f492, whose retimer sweep drives the ring and reference from B sources and shares its search at FCW 18 with the loop and model benches. At tt and ss the start and loop runs completed at 4.0 ps. At ff the start run stalled at 2.654 ns at 4.0 ps and completed at 3.0 ps, and the loop run then started at 2.0 ps, one setting lower, and completed. The start run at 3.0 ps found a drift of -0.0017 UI a cycle and left the fine preset at 19, but in the loop run at 2.0 ps the ring ran about 3 LSB fast at that word, so the loop settled at FINE 14 to 16. Because acquisition is proportional only (rho 0), that offset was held as a phase error of -1.7 to -2.7 steps until the integral of the middle gear pulled it in, and the lock error over the last 8 samples was 2.69 steps, over the lock row. Run H, with both runs at 2.0 ps, had locked within 0.67 steps. The bench now runs the start and loop runs at the same step (4.0 ps, or 2.0 ps after a stall). No sample of the ff run was replaced.
+
+Run M is ``signoff sim signoff/pll.toml loop --corner ff`` on commit 6419baf, whose start and loop runs share their step, with the retimer search at FCW 18 taken from run L. The start run stalled at 2.654 ns at 4.0 ps and completed at 2.0 ps, found a drift of -0.0149 UI a cycle and moved the fine preset by -3, and the loop run completed at 2.0 ps. The fifth sample was replaced, the loop was within 2 steps from the seventh sample, and the lock error over the last 8 samples was 0.69 steps. Its CPU minutes leave out the retimer search.
 

@@ -70,16 +70,16 @@ These figures come from `.ci/run` on a clean clone of commit 473f492. On wake th
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock error, last 8 of 16 samples | at most 2 TDC steps | 0.51 steps | 0.54 steps | 1.98 steps |
-| reference spur at 4.5 GHz | below -30 dBc | -52.6 dBc | -93.9 dBc (numerical floor) | -60.9 dBc |
-| lock point | 0.6 UI within 2 TDC steps (project) | 0.589 UI | 0.629 UI | 0.622 UI |
-| samples replaced by the prediction | at least 1 (project) | 1 | 1 | 0 (not met) |
-| step after the advance | 0.5 to 0.8 UI | 0.561 UI | 0.606 UI | 0.540 UI |
-| model against transistors, RMS over the run | at most 20 % of the step | 0.39 % | 5.47 % | 10.71 % |
+| lock error, last 8 of 16 samples | at most 2 TDC steps | 0.57 steps | 0.58 steps | 0.69 steps |
+| reference spur at 4.5 GHz | below -30 dBc | -57.1 dBc | -88.1 dBc | -59.5 dBc |
+| lock point | 0.6 UI within 2 TDC steps (project) | 0.603 UI | 0.634 UI | 0.593 UI |
+| samples replaced by the prediction | at least 1 (project) | 1 | 1 | 1 |
+| step after the advance | 0.5 to 0.8 UI | 0.550 UI | 0.549 UI | 0.541 UI |
+| model against transistors, RMS over the run | at most 20 % of the step | 5.0 % | 8.4 % | 6.9 % |
 | analog power in lock | below 32 mW with the logic | 0.64 mW | 0.50 mW | 0.85 mW |
-| time points, CPU minutes of the bench | | 25,769, 46.7 | 25,084, 44.3 | 47,015, 84.7 |
+| time points, CPU minutes of the bench | | 25,773, 49.7 | 25,079, 41.0 | 48,746, 63.1 (retimer search taken from run L) |
 
-These figures come from the `loop` bench inside `.ci/run` on a clean clone of commit c889f12. The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to 16 samples, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalled at 4 ps and completed at 3 ps, and the loop run stalled at 3 ps (34.1 ns) and ran again at 2 ps. The advance chosen from the start run there put no sample inside the flip window, so the ff lock shows the count rule only away from the flip, and replaced_samples stays open. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
+The tt and ss figures come from the `loop` bench inside `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``), and the ff figures from `signoff sim signoff/pll.toml loop --corner ff` on commit 6419baf (run M), which took its retimer search from run L. The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to 16 samples, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff both runs stall at 4 ps and run at 2 ps. In run L the start run at ff had completed at 3 ps and the loop run at 2 ps, and the preset taken at the other step held the ff lock 2.69 steps off, so the two runs now share their step. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
