@@ -1,10 +1,7 @@
 """Retimer sweep bench"""
 
 import argparse
-import fcntl
-import hashlib
 import os
-import pickle
 import re
 import subprocess
 import sys
@@ -660,72 +657,7 @@ def corner_setup(corner):
     return cells_path
 
 
-def block_text(cells_path):
-    """The subcircuits of the sweep's four blocks, as they stand in the cells file."""
-    text = Path(cells_path).read_text()
-    blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
-        name = match.group(1).lower()
-        if name in BLOCKS:
-            blocks[name] = match.group(0)
-    missing = [name for name in BLOCKS if name not in blocks]
-    if missing:
-        raise RuntimeError(f"{cells_path}: no subcircuit for {', '.join(missing)}")
-    return "\n".join(blocks[name] for name in BLOCKS)
-
-
-def shared_folder(folder):
-    """Folder of a sign-off run that every bench of the run can reach, or None outside one."""
-    folder = Path(folder).resolve()
-    if "SIGNOFF_DIR" not in os.environ or len(folder.parents) < 3 or folder.parents[1].name != "spec":
-        return None
-    return folder.parents[2] / "shared_runs"
-
-
-def skew_key(corner, cells_path, fcw):
-    """Everything a search's result depends on: blocks, corner header, supply, word, code, solver."""
-    digest = hashlib.sha256()
-    for part in (block_text(cells_path), Path(corner.header).read_text(), repr(corner.vdd), repr(fcw),
-                 Path(__file__).read_text(), repr(SOLVER_SETTING[0])):
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:16]
-
-
 def find_skew(corner, cells_path, folder, fcw=FCW_HIGH):
-    """SKEW from a search for the flip, made once for each corner of a sign-off run.
-
-    The loop, model and retimer sweep benches search alike at a corner. Inside a sign-off run the
-    first bench to reach a corner makes the search and keeps its result, and a later bench takes
-    it under a lock, with the solver setting the search ended on, so that its own runs follow the
-    same sequence either way. A fault's run also takes a result of the run around it, where the
-    key (blocks, corner, code and solver) is the same. Outside a sign-off run every call searches.
-    """
-    shared = shared_folder(folder)
-    if shared is None:
-        return search_skew(corner, cells_path, folder, fcw)
-    shared.mkdir(parents=True, exist_ok=True)
-    key = skew_key(corner, cells_path, fcw)
-    name = f"skew{fcw}_{key}.pickle"
-    store = shared / name
-    # A fault's run lies inside the run it checks, whose finished searches hold for the same key
-    outer = [parent / "shared_runs" / name for parent in shared.parent.parents]
-    with open(shared / f"skew{fcw}_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        found = [path for path in [store] + outer if path.exists()]
-        if found:
-            saved = pickle.loads(found[0].read_bytes())
-            SOLVER_SETTING[0] = saved["setting"]
-            log(f"skew{fcw}: search taken from the runs in {saved['folder']}, on the same blocks and corner")
-            return saved["result"]
-        result = search_skew(corner, cells_path, folder, fcw)
-        partial = store.with_suffix(".partial")
-        partial.write_bytes(pickle.dumps({"result": result, "setting": SOLVER_SETTING[0], "folder": str(folder)}))
-        partial.rename(store)
-        return result
-
-
-def search_skew(corner, cells_path, folder, fcw=FCW_HIGH):
     """SKEW from a search for the flip at one FCW, on refbuf, tdc, retimer and counter.
 
     corner needs vdd and header (the signoff header of the corner); cells_path holds the four

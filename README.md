@@ -129,7 +129,7 @@ Each sign-off also plants these faults in a copy of the project and expects the 
 | `gear_rescale` | gear shift without the integral rescale | `logic_bench` |
 | `tdc_falling_edge` | TDC comparators clocked on the falling edge of FREF_T | `tdc_step`, with `signoff run --release` only, because it reruns the TDC bench at six points |
 
-The flow fault (synthesis at the fast corner only) waits for the flow script. Inside a sign-off run the retimer search at FCW 18 is made once a corner, by the first of the loop, model and retimer sweep benches to reach it, and the others take its result for the same blocks and corner.
+The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18.
 
 ## Layout of the repository
 
