@@ -115,7 +115,7 @@ let power = 0
 let limit = 0.45*period
 let samples = 4
 let tries = 5
-let first_try = tries
+let passed = 0
 let lower = 0
 let upper = 0
 let t_wrap = 0
@@ -132,8 +132,11 @@ let t_read = 0
 * Count the DCO at its highest frequency
 alterparam source = 1
 reset
-let stop = 1n + samples*1.5n
-tran 2p $&stop 0 2p uic
+* Stop 1 ns after the last reference edge, which leaves the latest CKR of the row's 484 ps
+* and its 200 ps read inside the run. The 2.5 ps step is 48 a cycle at the fastest DCO
+* (8.3 GHz at ff and 0 C), and 3 ps stopped ngspice with a time step too small there.
+let stop = 1n + (samples - 1)*1.5n + 1n
+tran 2.5p $&stop 0 2.5p uic
 let last_time = time[length(time) - 1]
 let supply = v(VDD)[length(time) - 1]
 let half = supply/2
@@ -257,11 +260,15 @@ end
 destroy $curplot
 
 * Bisect the latest sample after that edge that still reads the new count of 0
+* The half-period sample runs last, and only when every shorter one fails, because a shorter
+* sample that reads 0 bounds the search from above already. The samples keep the search's
+* step, because steps of period/30 and period/40 stopped ngspice at ff with a time step too
+* small at the DCO_C driver.
 while (done_settle > 0) and (tries > 0)
-  if tries eq first_try
-    let trial = upper
-  else
+  if tries > 1
     let trial = (lower + upper)/2
+  else
+    let trial = upper
   end
   let t_sample = t_wrap + trial
   alterparam tckr = $&t_sample
@@ -294,16 +301,20 @@ while (done_settle > 0) and (tries > 0)
   if read_ok > 0
     let upper = trial
     let settle = t_ckr - t_wrap
+    let passed = 1
   else
-    if tries eq first_try
+    if tries eq 1
       let done_settle = 0
     end
     let lower = trial
   end
   let tries = tries - 1
+  if (tries eq 1) and (passed > 0)
+    let tries = 0
+  end
   destroy $curplot
 end
-if done_settle eq 0
+if (done_settle eq 0) or (passed eq 0)
   let settle = period
 end
 
