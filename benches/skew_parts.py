@@ -235,7 +235,8 @@ def read_flip(path, vdd, fcw, edges, stop):
         raise ValueError(f"{fref.size} FREF_T rises for {len(edges)} reference edges")
     run = {"falls_r": crossings("dco_r", rising=False), "period": float(np.mean(np.diff(own_rises))),
            "ref_delay": float(np.median(fref - np.asarray(edges))), "own_rises": own_rises,
-           "fref_rise_s": edge_time(t, data["fref_t"], fref, vdd)}
+           "fref_rise_s": edge_time(t, data["fref_t"], fref, vdd),
+           "fref_high": high_intervals(fref, crossings("fref_t", rising=False), stop)}
     points = []
     for index, edge in enumerate(fref):
         following = fref[index + 1] if index + 1 < fref.size else stop
@@ -251,6 +252,61 @@ def read_flip(path, vdd, fcw, edges, stop):
             point["counter_rises"] = int(np.count_nonzero(counter_rises < point["ckr"]))
         points.append(point)
     return points[1:], run
+
+
+def high_intervals(rises, falls, stop):
+    """(rise, fall) pairs of a clock, the last one open until stop."""
+    intervals = []
+    for rise in rises:
+        later = falls[falls > rise]
+        intervals.append((float(rise), float(later[0]) if later.size else float(stop)))
+    return intervals
+
+
+def high_fraction(start, end, intervals):
+    """Fraction of the time from start to end that lies inside the intervals."""
+    if not end > start:
+        raise ValueError("an empty span has no fraction")
+    covered = sum(max(0.0, min(end, fall) - max(start, rise)) for rise, fall in intervals)
+    return covered / (end - start)
+
+
+def line_spans(data, vdd, tap_guess, intervals, after):
+    """Tap of each DCO_T rise from tap 0 to tap 47 that starts after `after`, and the fraction of
+    its run with FREF_T high; the ends are paired as the search pairs them."""
+    first = waveform.crossings(data["time"], data["xtdc.tap0"], vdd / 2, rising=True)
+    last = waveform.crossings(data["time"], data["xtdc.tap47"], vdd / 2, rising=True)
+    expect = (TAPS - 1) * tap_guess
+    taps, fractions = [], []
+    for start in first[first > after]:
+        later = last[last > start]
+        if later.size:
+            end = later[np.argmin(np.abs(later - start - expect))]
+            if abs(end - start - expect) < 0.25 * expect:
+                taps.append((end - start) / (TAPS - 1))
+                fractions.append(high_fraction(start, end, intervals))
+    return np.array(taps), np.array(fractions)
+
+
+def fit_line(taps, fractions):
+    """Tap with FREF_T low and with FREF_T high, from a straight line through the spans."""
+    taps = np.asarray(taps, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    if taps.size != fractions.size or taps.size < 3 or np.ptp(fractions) < 0.2:
+        raise ValueError("too few line spans, or too little spread of FREF_T, to part the two taps")
+    slope, low = np.polyfit(fractions, taps, 1)
+    return float(low), float(low + slope)
+
+
+def run_tap(rises, intervals, model, stop):
+    """The mean tap that the search's line timing would give over a run's DCO_T rises."""
+    starts = np.asarray(rises, dtype=float) + model["rise_delays"][0]
+    ends = starts + (TAPS - 1) * model["tap"]
+    keep = (starts > sweep.DCO_START_S) & (ends < stop)
+    if not np.any(keep):
+        raise ValueError("no DCO_T rise runs through the whole line")
+    fractions = np.array([high_fraction(start, end, intervals) for start, end in zip(starts[keep], ends[keep])])
+    return float(np.mean(model["tap_low"] + (model["tap_high"] - model["tap_low"]) * fractions))
 
 
 def edge_time(t, values, rises, vdd):
@@ -452,14 +508,18 @@ def read_tdc(path, vdd, fcw, edges, stop, groups):
     fall_delay, fall_spread, fall_wrong = fit_delay(samples, rise_arrivals, fall_arrivals, grid, 1)
     fall_delays = fall_delays + delay - fall_delay
 
-    # Time the line as the search does, over the part of the run with reference edges
+    # Time the line as the search does, over the part of the run with reference edges, and part
+    # its tap into the taps with FREF_T low and high, which a run's reference timing mixes
     active = t >= fref[0] - period
     line = {name: data[name][active] for name in ("time", "xtdc.tap0", "xtdc.tap47")}
+    tap_low, tap_high = fit_line(*line_spans(data, vdd, float(np.mean(np.diff(rise_delays))),
+                                             high_intervals(fref, fref_falls, stop), fref[0] - period))
     model = {"period": period, "rise_delays": rise_delays, "fall_delays": fall_delays, "clock_s": clock_s,
              "delay_s": delay, "delay_range_s": spread, "wrong_bits": wrong, "fall_delay_s": fall_delay,
              "fall_delay_range_s": fall_spread, "fall_wrong_bits": fall_wrong,
              "startup_taps": int(np.count_nonzero(rise_ranks > 0) + np.count_nonzero(fall_ranks > 0)),
              "tap": sweep.line_tap(line, vdd, float(np.mean(np.diff(rise_delays)))),
+             "tap_low": tap_low, "tap_high": tap_high,
              "dco_delay": float(np.median(np.mod(rises - sweep.DCO_START_S - period / 2, period))),
              "dco_fall_delay": float(np.median(np.mod(falls - sweep.DCO_START_S, period))),
              "ref_delay": float(np.median(fref - np.asarray(edges))),
@@ -488,7 +548,7 @@ def apply_model(points, run, model, stop):
     rises, falls = periodic_edges(model, stop)
     run["rises"] = rises
     run["dco_delay"] = model["dco_delay"]
-    run["tap"] = model["tap"]
+    run["tap"] = run_tap(run["own_rises"], run["fref_high"], model, stop)
     for point in points:
         point["dt_r"], point["dt_f"] = sweep.decode_word(model_word(point["fref_t"], model, rises, falls))
 
@@ -569,8 +629,8 @@ def name_points(points, run, model):
     run["offset"], run["misread"] = sweep.name_edges(points, run)
     run["shift"] = sweep.phase_shift(points, run)
     agree = sweep.count_values(points)
-    log(f"{len(points)} points: TDC offset {run['offset'] * 1e12:.1f} ps, readings within {run['misread']:.2f} "
-        f"taps, count agrees with DCO_C at {agree} of {len(points)}")
+    log(f"{len(points)} points: tap {run['tap'] * 1e12:.3f} ps, TDC offset {run['offset'] * 1e12:.1f} ps, "
+        f"readings within {run['misread']:.2f} taps, count agrees with DCO_C at {agree} of {len(points)}")
 
 
 def run_tdc(corner, cells_path, folder, fcw, phases, groups, name):
@@ -638,7 +698,8 @@ def measure(corner, cells_path, folder, fcw=sweep.FCW_HIGH):
     result = sweep.summarise(point_sets, runs)
     result["cpu_s"] += model["cpu"]
     result["time_points"] += model["time_points"]
-    result["tdc"] = {key: model[key] for key in ("delay_s", "delay_range_s", "wrong_bits", "dco_delay",
+    result["tdc"] = {key: model[key] for key in ("tap", "tap_low", "tap_high", "delay_s", "delay_range_s",
+                                                 "wrong_bits", "dco_delay",
                                                  "ref_delay", "fref_rise_s", "cpu", "time_points")}
     log(f"skew{fcw} in parts: SKEW {result['skew_taps']:.2f} taps, flip {result['flip_taps']:.2f} taps wide at "
         f"{result['centre_taps']:.2f} taps after the rise, tap {result['tap_s'] * 1e12:.3f} ps, retimer instant "

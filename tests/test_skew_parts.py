@@ -236,3 +236,38 @@ def test_stopped_at_reads_the_last_stop_time(tmp_path):
     log.write_text("no time here\n")
     assert skew_parts.stopped_at(log) == 0.0
     assert skew_parts.stopped_at(tmp_path / "missing.log") == 0.0
+
+
+# Line taps with FREF_T low and high
+
+def test_high_fraction_known_answer():
+    intervals = skew_parts.high_intervals(np.array([100e-12, 400e-12]), np.array([50e-12, 250e-12]), 600e-12)
+    assert intervals == [(100e-12, 250e-12), (400e-12, 600e-12)]
+    assert skew_parts.high_fraction(0.0, 500e-12, intervals) == pytest.approx(250 / 500)
+    assert skew_parts.high_fraction(250e-12, 400e-12, intervals) == 0.0
+    with pytest.raises(ValueError):
+        skew_parts.high_fraction(300e-12, 300e-12, intervals)
+
+
+def test_fit_line_parts_the_two_taps():
+    fractions = np.array([0.1, 0.3, 0.5, 0.7])
+    taps = 8.3e-12 + 0.6e-12 * fractions
+    assert skew_parts.fit_line(taps, fractions) == pytest.approx((8.3e-12, 8.9e-12))
+    assert skew_parts.fit_line(taps[::-1], fractions[::-1]) == pytest.approx((8.3e-12, 8.9e-12))
+    with pytest.raises(ValueError):
+        skew_parts.fit_line(taps[:2], fractions[:2])
+    with pytest.raises(ValueError):
+        skew_parts.fit_line(taps, np.full(4, 0.5))
+
+
+def test_run_tap_weights_each_rise_by_its_time_with_fref_high():
+    model = {"rise_delays": np.full(48, 5e-12), "tap": 8e-12, "tap_low": 8e-12, "tap_high": 9e-12}
+    span = 47 * 8e-12
+    rises = np.array([200e-12, 1000e-12])
+    # the first rise runs wholly with FREF_T high, the second wholly low
+    intervals = [(0.0, 200e-12 + 5e-12 + span + 1e-12)]
+    assert skew_parts.run_tap(rises, intervals, model, 2e-9) == pytest.approx(8.5e-12)
+    # a rise that has not reached tap 47 by the stop is left out
+    assert skew_parts.run_tap(rises, intervals, model, 1.2e-9) == pytest.approx(9e-12)
+    with pytest.raises(ValueError):
+        skew_parts.run_tap(rises, intervals, model, 0.3e-9)
