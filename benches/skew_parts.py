@@ -512,14 +512,18 @@ def read_tdc(path, vdd, fcw, edges, stop, groups):
     # its tap into the taps with FREF_T low and high, which a run's reference timing mixes
     active = t >= fref[0] - period
     line = {name: data[name][active] for name in ("time", "xtdc.tap0", "xtdc.tap47")}
-    tap_low, tap_high = fit_line(*line_spans(data, vdd, float(np.mean(np.diff(rise_delays))),
-                                             high_intervals(fref, fref_falls, stop), fref[0] - period))
+    line_tap = sweep.line_tap(line, vdd, float(np.mean(np.diff(rise_delays))))
+    try:
+        tap_low, tap_high = fit_line(*line_spans(data, vdd, line_tap, high_intervals(fref, fref_falls, stop),
+                                                 fref[0] - period))
+    except ValueError as error:
+        log(f"{error}; every run takes the line's mean tap")
+        tap_low = tap_high = line_tap
     model = {"period": period, "rise_delays": rise_delays, "fall_delays": fall_delays, "clock_s": clock_s,
              "delay_s": delay, "delay_range_s": spread, "wrong_bits": wrong, "fall_delay_s": fall_delay,
              "fall_delay_range_s": fall_spread, "fall_wrong_bits": fall_wrong,
              "startup_taps": int(np.count_nonzero(rise_ranks > 0) + np.count_nonzero(fall_ranks > 0)),
-             "tap": sweep.line_tap(line, vdd, float(np.mean(np.diff(rise_delays)))),
-             "tap_low": tap_low, "tap_high": tap_high,
+             "tap": line_tap, "tap_low": tap_low, "tap_high": tap_high,
              "dco_delay": float(np.median(np.mod(rises - sweep.DCO_START_S - period / 2, period))),
              "dco_fall_delay": float(np.median(np.mod(falls - sweep.DCO_START_S, period))),
              "ref_delay": float(np.median(fref - np.asarray(edges))),
