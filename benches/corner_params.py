@@ -424,7 +424,7 @@ class Bench:
         self.temp_c = float(os.environ["SIGNOFF_TEMP"])
         self.process = os.environ["SIGNOFF_PROCESS"]
         self.folder = self.corner.folder
-        self.cells = pll_bench.cells_file(self.corner, [])
+        self.cells = pll_bench.cells_file(self.corner)
         self.bands, self.fines = dco_ports(self.cells.read_text())
         self.header_text = self.corner.header.read_text()
         self.runs = 0
@@ -562,12 +562,12 @@ SKEW_FIGURES = ("skew_taps", "flip_taps", "retimer_instant_s", "tdc_offset_s")
 
 
 def find_skew_function():
-    """find_skew of the retimer sweep, or None while that bench is not there."""
+    """The split retimer search of skew_parts, or None while it is not there."""
     try:
-        import retimer_sweep
+        import skew_parts
     except ImportError:
         return None
-    return getattr(retimer_sweep, "find_skew", None)
+    return getattr(skew_parts, "measure", None)
 
 
 def skew_figures(found):
@@ -589,19 +589,20 @@ def measure():
     corner = bench.dco()
     corner.tap_s = bench.tdc_taps()
 
-    # SKEW, the flip and the TDC offset from the retimer sweep where it is there
+    # SKEW, the flip and the TDC offset from the split retimer search where it is there
     find_skew = find_skew_function()
     if find_skew is None:
         corner.tdc_offset_s = bench.tdc_offset(corner.tap_s[-1])
     log(f"{bench.runs} DCO and TDC runs, {cpu_seconds():.0f} CPU-s")
     if find_skew is not None:
         values = skew_figures(find_skew(bench.corner, bench.cells, bench.folder))
-        log(f"retimer sweep: skew {values['skew_taps']:.2f} taps, flip {values['flip_taps']:.2f} taps, "
+        log(f"split retimer search: skew {values['skew_taps']:.2f} taps, flip {values['flip_taps']:.2f} taps, "
             f"TDC offset {values['tdc_offset_s'] * 1e12:+.1f} ps")
         for name, value in values.items():
             setattr(corner, name, value)
         sources = ("taps from one rise and one fall down the TDC line; SKEW, flip, retimer instant and TDC "
-                   "offset from the retimer sweep at FCW 18")
+                   "offset from the split retimer search at FCW 18 (the count's flip without the TDC, and the "
+                   "TDC's reading from four edges near it)")
     else:
         sources = ("taps from one rise and one fall down the TDC line, TDC offset from a sweep of 8 samples; "
                    "skew_taps, flip_taps and retimer_instant_s are stand-ins (0), since the retimer sweep is not there")
