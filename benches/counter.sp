@@ -9,10 +9,14 @@ Counter bench
 .param tckr=1
 .param tref=1.5n
 .param tref_first=1n
+.param restart=0
+.param t_origin=0
+.param dco_start={tfirst - tedge/2 + ceil((t_origin - tfirst + tedge/2)/tdco)*tdco - t_origin}
 
 * Ramp the supplies up from zero, because the operating point of the dynamic stages does not converge
-Vdut VDD 0 pwl(0 0 50p {vdd})
-Vbench vbench 0 pwl(0 0 50p {vdd})
+* A sample run that restarts from the search's state holds them at vdd.
+Vdut VDD 0 pwl(0 {restart*vdd} 50p {vdd})
+Vbench vbench 0 pwl(0 {restart*vdd} 50p {vdd})
 Vss VSS 0 0
 
 .if (source == 1)
@@ -55,7 +59,7 @@ Cw_ckr CKR VSS {0.15f*cap_scale}
 .else
 
 * Drive DCO_C like a DCO tap
-Vdco dco_source 0 pulse(0 {vdd} {tfirst - tedge/2} {tedge} {tedge} {tdco/2 - tedge} {tdco})
+Vdco dco_source 0 pulse(0 {vdd} {dco_start} {tedge} {tedge} {tdco/2 - tedge} {tdco})
 Ndco_p1 dco_mid dco_source vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
 Ndco_n1 dco_mid dco_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
 Ndco_p2 DCO_C dco_mid vbench vbench pmos_lvt l=20n nfin=8 delvtrand=0 $ as strong as the DCO's DCO_C buffer
@@ -98,6 +102,68 @@ Nload4_n load4 CNT_Q4 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0
 Cload4 CNT_Q4 VSS {1f*cap_scale}
 Cload4_out load4 VSS {0.15f*cap_scale}
 
+* Start a sample run from every node's voltage in the carry search
+* The operating point holds each node at its value, because with uic the devices do not take
+* their charges from these voltages and the run starts from a different state. The lists name
+* every net of the counter and of this bench, so they must follow analog/counter.sp, and a
+* sample run whose carry or ripple leaves the search's by more than 1 ps fails the search.
+.param ic_dco_mid=0 ic_dco_c=0 ic_ckr_mid=0 ic_ckr=0 ic_cnt_q0=0 ic_cnt_q1=0 ic_cnt_q2=0 ic_cnt_q3=0
++ ic_cnt_q4=0 ic_load0=0 ic_load1=0 ic_load2=0 ic_load3=0 ic_load4=0 ic_bit0=0 ic_bit0_stage1=0
++ ic_bit0_stage2=0 ic_bit0_stack1=0 ic_bit0_stack2=0 ic_bit0_stack3=0 ic_bit1=0 ic_bit1_stage1=0
++ ic_bit1_stage2=0 ic_bit1_stack1=0 ic_bit1_stack2=0 ic_bit1_stack3=0 ic_bit2=0 ic_bit2_stage1=0
++ ic_bit2_stage2=0 ic_bit2_stack1=0 ic_bit2_stack2=0 ic_bit2_stack3=0 ic_bit3=0 ic_bit3_stage1=0
++ ic_bit3_stage2=0 ic_bit3_stack1=0 ic_bit3_stack2=0 ic_bit3_stack3=0 ic_bit4=0 ic_bit4_stage1=0
++ ic_bit4_stage2=0 ic_bit4_stack1=0 ic_bit4_stack2=0 ic_bit4_stack3=0 ic_ckr_inv=0 ic_ckr_buf=0
++ ic_sample0_in=0 ic_sample0_master=0 ic_sample0_master_inv=0 ic_sample0_master_loop=0
++ ic_sample0_slave=0 ic_sample0_slave_inv=0 ic_sample0_slave_loop=0 ic_sample1_in=0
++ ic_sample1_master=0 ic_sample1_master_inv=0 ic_sample1_master_loop=0 ic_sample1_slave=0
++ ic_sample1_slave_inv=0 ic_sample1_slave_loop=0 ic_sample2_in=0 ic_sample2_master=0
++ ic_sample2_master_inv=0 ic_sample2_master_loop=0 ic_sample2_slave=0 ic_sample2_slave_inv=0
++ ic_sample2_slave_loop=0 ic_sample3_in=0 ic_sample3_master=0 ic_sample3_master_inv=0
++ ic_sample3_master_loop=0 ic_sample3_slave=0 ic_sample3_slave_inv=0 ic_sample3_slave_loop=0
++ ic_sample4_in=0 ic_sample4_master=0 ic_sample4_master_inv=0 ic_sample4_master_loop=0
++ ic_sample4_slave=0 ic_sample4_slave_inv=0 ic_sample4_slave_loop=0
+.if (restart == 1)
+.ic v(dco_mid)={ic_dco_mid} v(dco_c)={ic_dco_c} v(ckr_mid)={ic_ckr_mid} v(ckr)={ic_ckr}
++ v(cnt_q0)={ic_cnt_q0} v(cnt_q1)={ic_cnt_q1} v(cnt_q2)={ic_cnt_q2} v(cnt_q3)={ic_cnt_q3}
++ v(cnt_q4)={ic_cnt_q4} v(load0)={ic_load0} v(load1)={ic_load1} v(load2)={ic_load2}
++ v(load3)={ic_load3} v(load4)={ic_load4} v(xdut.bit0)={ic_bit0}
++ v(xdut.bit0_stage1)={ic_bit0_stage1} v(xdut.bit0_stage2)={ic_bit0_stage2}
++ v(xdut.bit0_stack1)={ic_bit0_stack1} v(xdut.bit0_stack2)={ic_bit0_stack2}
++ v(xdut.bit0_stack3)={ic_bit0_stack3} v(xdut.bit1)={ic_bit1} v(xdut.bit1_stage1)={ic_bit1_stage1}
++ v(xdut.bit1_stage2)={ic_bit1_stage2} v(xdut.bit1_stack1)={ic_bit1_stack1}
++ v(xdut.bit1_stack2)={ic_bit1_stack2} v(xdut.bit1_stack3)={ic_bit1_stack3} v(xdut.bit2)={ic_bit2}
++ v(xdut.bit2_stage1)={ic_bit2_stage1} v(xdut.bit2_stage2)={ic_bit2_stage2}
++ v(xdut.bit2_stack1)={ic_bit2_stack1} v(xdut.bit2_stack2)={ic_bit2_stack2}
++ v(xdut.bit2_stack3)={ic_bit2_stack3} v(xdut.bit3)={ic_bit3} v(xdut.bit3_stage1)={ic_bit3_stage1}
++ v(xdut.bit3_stage2)={ic_bit3_stage2} v(xdut.bit3_stack1)={ic_bit3_stack1}
++ v(xdut.bit3_stack2)={ic_bit3_stack2} v(xdut.bit3_stack3)={ic_bit3_stack3} v(xdut.bit4)={ic_bit4}
++ v(xdut.bit4_stage1)={ic_bit4_stage1} v(xdut.bit4_stage2)={ic_bit4_stage2}
++ v(xdut.bit4_stack1)={ic_bit4_stack1} v(xdut.bit4_stack2)={ic_bit4_stack2}
++ v(xdut.bit4_stack3)={ic_bit4_stack3} v(xdut.ckr_inv)={ic_ckr_inv} v(xdut.ckr_buf)={ic_ckr_buf}
++ v(xdut.sample0_in)={ic_sample0_in} v(xdut.sample0_master)={ic_sample0_master}
++ v(xdut.sample0_master_inv)={ic_sample0_master_inv}
++ v(xdut.sample0_master_loop)={ic_sample0_master_loop} v(xdut.sample0_slave)={ic_sample0_slave}
++ v(xdut.sample0_slave_inv)={ic_sample0_slave_inv}
++ v(xdut.sample0_slave_loop)={ic_sample0_slave_loop} v(xdut.sample1_in)={ic_sample1_in}
++ v(xdut.sample1_master)={ic_sample1_master} v(xdut.sample1_master_inv)={ic_sample1_master_inv}
++ v(xdut.sample1_master_loop)={ic_sample1_master_loop} v(xdut.sample1_slave)={ic_sample1_slave}
++ v(xdut.sample1_slave_inv)={ic_sample1_slave_inv}
++ v(xdut.sample1_slave_loop)={ic_sample1_slave_loop} v(xdut.sample2_in)={ic_sample2_in}
++ v(xdut.sample2_master)={ic_sample2_master} v(xdut.sample2_master_inv)={ic_sample2_master_inv}
++ v(xdut.sample2_master_loop)={ic_sample2_master_loop} v(xdut.sample2_slave)={ic_sample2_slave}
++ v(xdut.sample2_slave_inv)={ic_sample2_slave_inv}
++ v(xdut.sample2_slave_loop)={ic_sample2_slave_loop} v(xdut.sample3_in)={ic_sample3_in}
++ v(xdut.sample3_master)={ic_sample3_master} v(xdut.sample3_master_inv)={ic_sample3_master_inv}
++ v(xdut.sample3_master_loop)={ic_sample3_master_loop} v(xdut.sample3_slave)={ic_sample3_slave}
++ v(xdut.sample3_slave_inv)={ic_sample3_slave_inv}
++ v(xdut.sample3_slave_loop)={ic_sample3_slave_loop} v(xdut.sample4_in)={ic_sample4_in}
++ v(xdut.sample4_master)={ic_sample4_master} v(xdut.sample4_master_inv)={ic_sample4_master_inv}
++ v(xdut.sample4_master_loop)={ic_sample4_master_loop} v(xdut.sample4_slave)={ic_sample4_slave}
++ v(xdut.sample4_slave_inv)={ic_sample4_slave_inv}
++ v(xdut.sample4_slave_loop)={ic_sample4_slave_loop}
+.endif
+
 .options method=trap
 .save v(DCO_C) v(CKR) v(VDD) i(Vdut) v(CNT_Q0) v(CNT_Q1) v(CNT_Q2) v(CNT_Q3) v(CNT_Q4)
 + v(xdut.bit0) v(xdut.bit1) v(xdut.bit2) v(xdut.bit3) v(xdut.bit4)
@@ -128,6 +194,7 @@ let done_settle = 0
 let supply = 0
 let half = 0
 let t_read = 0
+let t_origin = 0
 
 * Count the DCO at its highest frequency
 alterparam source = 1
@@ -220,6 +287,7 @@ alterparam tckr = 1
 reset
 let stop = 2n + 34*period
 let step = period/60
+save all
 tran $&step $&stop 0 $&step
 let last_time = time[length(time) - 1]
 let supply = v(VDD)[length(time) - 1]
@@ -256,6 +324,38 @@ else
   let upper = period/2
   let lower = 0
   let done_settle = 1
+
+  * Keep the state at the last time point 30 ps or more before the source starts the carry edge
+  let t_source = -1
+  meas tran t_source when v(dco_source)=half rise=LAST to=t_wrap >> $measure_log
+  let target = t_source - 40p
+  let restart_index = floor(mean(time le target)*length(time) + 0.5) - 1
+  let t_origin = time[restart_index]
+  if (t_source < 0) or (t_origin < t_wrap - period)
+    echo "# no restart point before the carry"
+    let done_settle = 0
+  end
+  foreach node dco_mid dco_c ckr_mid ckr cnt_q0 cnt_q1 cnt_q2 cnt_q3 cnt_q4 load0 load1 load2 load3
+  + load4
+    let value = v($node)[restart_index]
+    alterparam ic_$node = $&value
+  end
+  foreach node bit0 bit0_stage1 bit0_stage2 bit0_stack1 bit0_stack2 bit0_stack3 bit1 bit1_stage1
+  + bit1_stage2 bit1_stack1 bit1_stack2 bit1_stack3 bit2 bit2_stage1 bit2_stage2 bit2_stack1
+  + bit2_stack2 bit2_stack3 bit3 bit3_stage1 bit3_stage2 bit3_stack1 bit3_stack2 bit3_stack3 bit4
+  + bit4_stage1 bit4_stage2 bit4_stack1 bit4_stack2 bit4_stack3 ckr_inv ckr_buf sample0_in
+  + sample0_master sample0_master_inv sample0_master_loop sample0_slave sample0_slave_inv
+  + sample0_slave_loop sample1_in sample1_master sample1_master_inv sample1_master_loop
+  + sample1_slave sample1_slave_inv sample1_slave_loop sample2_in sample2_master sample2_master_inv
+  + sample2_master_loop sample2_slave sample2_slave_inv sample2_slave_loop sample3_in sample3_master
+  + sample3_master_inv sample3_master_loop sample3_slave sample3_slave_inv sample3_slave_loop
+  + sample4_in sample4_master sample4_master_inv sample4_master_loop sample4_slave sample4_slave_inv
+  + sample4_slave_loop
+    let value = v(xdut.$node)[restart_index]
+    alterparam ic_$node = $&value
+  end
+  alterparam t_origin = $&t_origin
+  alterparam restart = 1
 end
 destroy $curplot
 
@@ -263,14 +363,15 @@ destroy $curplot
 * The half-period sample runs last, and only when every shorter one fails, because a shorter
 * sample that reads 0 bounds the search from above already. The samples keep the search's
 * step, because steps of period/30 and period/40 stopped ngspice at ff with a time step too
-* small at the DCO_C driver.
+* small at the DCO_C driver. Each sample run restarts from the search's state just before the
+* carry edge, so that it covers half a nanosecond and not the 7 ns lead-in of 31 DCO_C rises.
 while (done_settle > 0) and (tries > 0)
   if tries > 1
     let trial = (lower + upper)/2
   else
     let trial = upper
   end
-  let t_sample = t_wrap + trial
+  let t_sample = t_wrap + trial - t_origin
   alterparam tckr = $&t_sample
   reset
   let stop = t_sample + 250p
@@ -288,6 +389,37 @@ while (done_settle > 0) and (tries > 0)
   meas tran t_ckr when v(CKR)=half rise=1 >> $measure_log
   if t_ckr < 0
     let read_ok = 0
+  end
+  let t_ckr = t_ckr + t_origin
+
+  * Check that the restarted run carries and ripples as the search did
+  let t_fall = -1
+  let t_carry = -1
+  let restart_ripple = 0
+  meas tran t_fall when v(xdut.bit4)=half fall=1 >> $measure_log
+  if t_fall > 0
+    meas tran t_carry when v(DCO_C)=half rise=LAST to=t_fall >> $measure_log
+  end
+  if t_carry > 0
+    let t_to = t_carry + period/2
+    foreach bit 0 1 2 3 4
+      let t_bit = -1
+      meas tran t_bit when v(xdut.bit$bit)=half cross=LAST to=t_to >> $measure_log
+      if t_bit - t_carry > restart_ripple
+        let restart_ripple = t_bit - t_carry
+      end
+    end
+  end
+  let carry_shift_ps = (t_carry + t_origin - t_wrap)*1e12
+  let ripple_shift_ps = (restart_ripple - ripple)*1e12
+  if ripple >= period/2
+    let ripple_shift_ps = 0
+  end
+  echo "# restarted carry $&carry_shift_ps ps and ripple $&ripple_shift_ps ps from the search's"
+  if (t_fall < 0) or (t_carry < 0) or (abs(carry_shift_ps) > 1) or (abs(ripple_shift_ps) > 1)
+    echo "# the restarted sample run left the search's state"
+    let read_ok = 0
+    let done_settle = 0
   end
   foreach bit 0 1 2 3 4
     let level = -1e3
