@@ -362,7 +362,8 @@ Cspine_stand_in spine3 0 {60f*cap_scale}
 .endif
 
 .options method=trap
-.save v(xdco.ring3) v(dco_t) v(dco_en) v(vdd_dco) i(vdco)
+.save v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.ring4) v(xdco.ring5) v(dco_t) v(dco_en) v(vdd_dco)
++ i(vdco)
 
 .control
 set noaskquit
@@ -399,12 +400,26 @@ let run_stop = vector(5)*0
 let run_end = vector(5)*0
 let run_f = vector(5)*0
 let run_cycles = vector(5)*0
+let win_from = vector(fines)*0
+let win_to = vector(fines)*0
+let win_span = vector(fines)*0
+let win_cycles = vector(fines)*0
 
 * Measurement settings
 * The step is locked to a fixed share of the expected period. Each edge then falls at nearly the
 * same place between time points, which keeps the interpolation error out of neighbouring codes.
 * It never exceeds a 40th of the fastest period, because 5 ps steps across the buffer edges at ff
 * have stopped ngspice with a timestep too small.
+* Every run but the duty runs pools the whole periods of both edges of all five ring nodes, ten
+* periods for each period of run time. A window of 1.25 periods then times a band about as closely
+* as two to three periods of one node, and a fine code is held for 2.6 periods. The fine bank
+* settles within 0.4 periods of its switch edge.
+* At 100 C the ring still speeds up by 30 to 60 ppm a period over the first ns after a start, so a
+* short band run reads up to 150 ppm slower than a long one. Every band below one that ran faster
+* than 4.5 GHz with the fine bank out gets the long run (fine bank out from 1.2 to 4.4 periods, in
+* from 5.4 to 9.0), so the bands that can lie nearest 4.5 GHz and their neighbours are timed as
+* before. At ff and 100 C the two bands nearest 4.5 GHz differed in distance by only 0.53 MHz in
+* the CI run of 473f492.
 let target = 4.5e9
 let low_end = 3.0e9
 let park_short = 100e-12
@@ -442,6 +457,14 @@ let chunk_codes = 64
 let stair_settle = 10e-9
 let period_hold = 0
 let stair_hold = 0
+let lead = 0.5
+let span = 1.25
+let gap = 0.4
+let stair_span = 2.2
+let walk_least = 2
+let stair_least = 5
+let windows = 0
+let long_run = 0
 
 while phase < 7
 
@@ -453,55 +476,70 @@ while phase < 7
   let park_now = park_short
   let switch_time = 1
   let hold_now = 0
+  let windows = 0
   if phase eq 0
     let band_now = 0
     let fine_now = 0
     let fine_last = 0
+    let windows = 1
   end
   if phase eq 1
     let band_now = bands - 1
     let fine_now = fines - 1
     let fine_last = fines - 1
+    let windows = 1
   end
   if phase eq 2
     let band_now = k
     let fine_now = fines - 1
     let fine_last = fines - 1
+    let windows = 1
   end
   if phase eq 3
     let band_now = k
     let fine_now = 0
     let fine_last = fines - 1
-    let switch_time = park_now + (settle + cycles + 1.2)*period_est
+    let switch_time = park_now + (lead + span)*period_est
+    let windows = 2
+
+    * Long run below a band faster than 4.5 GHz with the fine bank out
+    let long_run = 0
+    if (k > 0) and (full eq 0)
+      if (measured[k - 1] > 0) and (f_off[k - 1] > target)
+        let long_run = 1
+      end
+    end
+    if long_run > 0
+      let switch_time = park_now + (settle + cycles + 1.2)*period_est
+    end
   end
   if phase eq 4
     let band_now = best_band
     let fine_now = chunk*chunk_codes
     let fine_last = fine_now + chunk_codes - 1
     let points = 50
-    let settle = 0.8
+    let settle = gap
     if chunk eq 0
       let park_now = park_long
-      let stair_hold = 1e-15*floor(4.3*period_est/1e-15)
+      let stair_hold = 1e-15*floor((gap + stair_span)*period_est/1e-15)
       let period_hold = period_est
     end
     let hold_now = stair_hold
     let switch_time = park_now + stair_settle
+    let windows = chunk_codes
   end
   if phase eq 5
     let band_now = best_band
     let fine_now = best_fine
     let fine_last = best_fine
-    let cycles = 4
-    let settle = 2
+    let settle = 1
     let load_now = 1
   end
   if phase eq 6
     let band_now = low_band
     let fine_now = 32
     let fine_last = 32
-    let cycles = 4
-    let settle = 2
+    let settle = 1
     let load_now = 1
   end
 
@@ -516,8 +554,17 @@ while phase < 7
   reset
   let t_skip = park_now + settle*period_est
   let t_stop = 1e-12*ceil((t_skip + (cycles + 1.2)*period_est)/1e-12)
+  if phase < 3
+    let t_skip = park_now + lead*period_est
+    let t_stop = 1e-12*ceil((t_skip + 1.05*span*period_est)/1e-12)
+  end
   if phase eq 3
-    let t_stop = 1e-12*ceil((switch_time + (1 + cycles + 1.2)*period_est*1.1)/1e-12)
+    let t_skip = park_now + lead*period_est
+    let t_stop = 1e-12*ceil((switch_time + (gap + 1.05*span)*period_est)/1e-12)
+    if long_run > 0
+      let t_skip = park_now + settle*period_est
+      let t_stop = 1e-12*ceil((switch_time + (1 + cycles + 1.2)*period_est*1.1)/1e-12)
+    end
   end
   if phase eq 4
     let t_stop = 1e-12*ceil((switch_time + (chunk_codes - 1)*hold_now)/1e-12)
@@ -544,28 +591,79 @@ while phase < 7
   * Time the edges in the first window
   let window_first = t_skip
   let window_last = t_stop
-  if phase eq 3
-    let window_last = switch_time
-  end
-  if phase eq 4
-    let window_first = switch_time - hold_now + settle*period_hold
-    let window_last = switch_time
-  end
   let keep = rise*(edge gt window_first)*(edge lt window_last)
   let count = floor(mean(keep)*length(keep) + 0.5)
   let last = vecmax(keep*edge)
   let first = vecmin(keep*edge + (1 - keep)*t_stop)
   let short = count lt (cycles + 1)
 
-  * Time the edges after the fine bank switched in
+  * Windows of the pooled runs
+  if phase < 3
+    let win_from[0] = t_skip
+    let win_to[0] = t_stop
+  end
   if phase eq 3
-    let keep = rise*(edge gt switch_time + period_est)
-    let count_on = floor(mean(keep)*length(keep) + 0.5)
-    let last_on = vecmax(keep*edge)
-    let first_on = vecmin(keep*edge + (1 - keep)*t_stop)
-    if count_on < cycles + 1
-      let short = 1
+    let win_from[0] = t_skip
+    let win_to[0] = switch_time
+    let win_from[1] = switch_time + gap*period_est
+    if long_run > 0
+      let win_from[1] = switch_time + period_est
     end
+    let win_to[1] = t_stop
+  end
+  if phase eq 4
+    let j = 0
+    while j < chunk_codes
+      let win_from[j] = switch_time + (j - 1)*hold_now + gap*period_hold
+      let win_to[j] = switch_time + j*hold_now
+      let j = j + 1
+    end
+  end
+
+  * Pool the whole periods of both edges of every ring node in each window
+  if windows > 0
+    foreach node 1 2 3 4 5
+      let v0 = v(xdco.ring$node)[0,n-2]
+      let v1 = v(xdco.ring$node)[1,n-1]
+      let edge$node = t0 + (vhalf - v0)/(v1 - v0 + (v1 eq v0))*(t1 - t0)
+      let rise$node = (v0 le vhalf)*(v1 gt vhalf)
+      let fall$node = (v0 gt vhalf)*(v1 le vhalf)
+    end
+    let w = 0
+    while w < windows
+      let a = win_from[w]
+      let b = win_to[w]
+      let span_w = 0
+      let cycles_w = 0
+      foreach node 1 2 3 4 5
+        foreach way rise fall
+          let keep = $way$node*(edge$node gt a)*(edge$node lt b)
+          let count = floor(mean(keep)*length(keep) + 0.5)
+          if count > 1
+            let span_w = span_w + vecmax(keep*edge$node) - vecmin(keep*edge$node + (1 - keep)*t_stop)
+            let cycles_w = cycles_w + count - 1
+          end
+        end
+      end
+      let win_span[w] = span_w
+      let win_cycles[w] = cycles_w
+      let w = w + 1
+    end
+    let short = 0
+    let least = walk_least
+    if phase eq 4
+      let least = stair_least
+    end
+    let w = 0
+    while w < windows
+      if win_cycles[w] < least
+        let short = 1
+      end
+      let w = w + 1
+    end
+    let count = win_cycles[0] + 1
+    let first = 0
+    let last = win_span[0]
   end
 
   * Stop the bench on a run that ended early
@@ -627,28 +725,20 @@ while phase < 7
     end
 
     if phase eq 4
-      * Time every step of this part of the staircase
+      * Keep every step of this part of the staircase
       let j = 0
       while j < chunk_codes
         let code = fine_now + j
-        let a = switch_time + (j - 1)*hold_now + settle*period_hold
-        let b = switch_time + j*hold_now
-        let keep = rise*(edge gt a)*(edge lt b)
-        let count_j = floor(mean(keep)*length(keep) + 0.5)
-        let last_j = vecmax(keep*edge)
-        let first_j = vecmin(keep*edge + (1 - keep)*t_stop)
-        let window_start[code] = a
-        let window_end[code] = b
-        let cycles_fine[code] = count_j - 1
+        let window_start[code] = win_from[j]
+        let window_end[code] = win_to[j]
+        let cycles_fine[code] = win_cycles[j]
         let chunk_fine[code] = chunk
         let stop_fine[code] = t_stop
         let end_fine[code] = t_end
-        if count_j > 1
-          let f_fine[code] = (count_j - 1)/(last_j - first_j)
-        end
+        let f_fine[code] = win_cycles[j]/win_span[j]
         let j = j + 1
       end
-      wrdata dco_wave0.txt v(dco_en) v(dco_t) v(xdco.ring3) i(vdco) v(vdd_dco)
+      wrdata dco_wave0.txt v(dco_en) v(dco_t) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3) v(xdco.ring4) v(xdco.ring5) i(vdco) v(vdd_dco)
       if chunk eq 0
         let slot = 2
         let run_band[slot] = band_now
@@ -683,11 +773,11 @@ while phase < 7
 
     if phase eq 3
       let f_off[band_now] = f_now
-      let f_on[band_now] = (count_on - 1)/(last_on - first_on)
+      let f_on[band_now] = win_cycles[1]/win_span[1]
       let stop_band[band_now] = t_stop
       let end_band[band_now] = t_end
-      let cycles_off[band_now] = count - 1
-      let cycles_on[band_now] = count_on - 1
+      let cycles_off[band_now] = win_cycles[0]
+      let cycles_on[band_now] = win_cycles[1]
       let measured[band_now] = 1
       let f_b = f_on[band_now]/1e9
       echo "# band $&band_now: $&f_ghz GHz fine off, $&f_b GHz fine on"

@@ -14,8 +14,8 @@ FINES = 64
 TARGET_HZ = 4.5e9
 RANGE_HZ = (3.0e9, 4.5e9)
 BAND_CYCLES = 2
-FINE_CYCLES = 2
-DUTY_CYCLES = 4
+FINE_CYCLES = 5
+DUTY_CYCLES = 2
 AGREEMENT = 0.005
 
 BAND_COLUMNS = ["band", "measured_n", "f_off_hz", "f_on_hz", "stop_s", "end_s", "cycles_off_n", "cycles_on_n"]
@@ -24,7 +24,8 @@ PARTS = 1
 RUN_COLUMNS = ["run", "band_code", "fine_code", "park_s", "load_flag", "stop_s", "end_s", "f_hz", "cycles_n"]
 RUNS = ("off", "on", "staircase", "fcw18", "fcw12")
 WAVE_NAMES = ["enable", "out", "current", "supply"]
-STAIRCASE_NAMES = ["enable", "out", "ring", "current", "supply"]
+RINGS = ["ring1", "ring2", "ring3", "ring4", "ring5"]
+STAIRCASE_NAMES = ["enable", "out"] + RINGS + ["current", "supply"]
 LONG_PARK_S = 20e-9
 
 
@@ -208,6 +209,27 @@ def window_frequency(t, v, level, start, stop, cubic=False):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def ring_edges(t, rings, level):
+    """Cubic crossings of every ring node, rising and falling, as a list of edge arrays."""
+    return [waveform.crossings_cubic(t, v, level, rising=rising) for v in rings for rising in (True, False)]
+
+
+def pooled_frequency(edges, start, stop, least):
+    """Frequency from the whole periods of every edge list between two times, and their number.
+
+    Each list adds the span from its first to its last edge in the window and the periods between
+    them, so the edges of all ring nodes share one mean period."""
+    span, periods = 0.0, 0
+    for times in edges:
+        inside = times[(times > start) & (times < stop)]
+        if inside.size > 1:
+            span += inside[-1] - inside[0]
+            periods += inside.size - 1
+    if periods < least:
+        raise ValueError(f"only {periods} whole periods between {start:.4g} and {stop:.4g} s")
+    return periods / span, periods
+
+
 def agree(name, deck, wave):
     """Raise unless the deck's frequency and the waveform's agree within AGREEMENT."""
     if not deck > 0 or abs(wave / deck - 1) > AGREEMENT:
@@ -229,7 +251,7 @@ def duty_run(folder, name, runs, index):
     if enabled.size == 0:
         raise ValueError(f"{name}: DCO_EN never rises")
     rise = waveform.crossings(t, wave["out"], level)
-    rise = rise[rise > enabled[0]][2:]
+    rise = rise[rise > enabled[0]][1:]
     if rise.size < DUTY_CYCLES + 1:
         raise ValueError(f"{name}: only {rise.size} settled rising edges at DCO_T")
     frequency = window_frequency(t, wave["out"], level, rise[0] - 1e-15, rise[-1] + 1e-15)
@@ -296,8 +318,8 @@ def figures(folder):
     if not np.array_equal(fine["part_n"], np.repeat(np.arange(PARTS), FINES // PARTS)):
         raise ValueError(f"the fine codes are not in {PARTS} runs in order")
 
-    # The ring node is timed on cubic crossings, which take the step's interpolation error out of the
-    # fine steps. The deck's own linear crossings must agree.
+    # The ring nodes are timed on cubic crossings, which take the step's interpolation error out of
+    # the fine steps. The deck's own linear crossings must agree.
     f_fine = np.empty(FINES)
     for part in range(PARTS):
         codes_of_part = np.nonzero(fine["part_n"] == part)[0]
@@ -305,9 +327,12 @@ def figures(folder):
         if np.any(fine["end_s"][codes_of_part] < stop * (1 - 1e-9)):
             raise ValueError(f"fine sweep: run {part} stopped before its stop time")
         wave, level = read_wave(os.path.join(folder, f"dco_wave{part}.txt"), stop, STAIRCASE_NAMES)
+        edges = ring_edges(wave["time"], [wave[name] for name in RINGS], level)
         for code in codes_of_part:
-            f_fine[code] = window_frequency(wave["time"], wave["ring"], level, fine["from_s"][code],
-                                            fine["to_s"][code], cubic=True)
+            try:
+                f_fine[code], _ = pooled_frequency(edges, fine["from_s"][code], fine["to_s"][code], FINE_CYCLES)
+            except ValueError as error:
+                raise ValueError(f"fine code {code}: {error}") from error
             agree(f"fine code {code}", fine["f_hz"][code], f_fine[code])
         if part == 0:
             start = wave
@@ -320,7 +345,7 @@ def figures(folder):
     level = float(np.median(start["supply"])) / 2
     delay = startup(start["time"], start["enable"], start["out"], level)
     enabled = waveform.crossings(start["time"], start["enable"], level)[0]
-    early = window_frequency(start["time"], start["ring"], level, enabled + 2 / f_fine[0], enabled + 6 / f_fine[0],
+    early = window_frequency(start["time"], start["ring3"], level, enabled + 2 / f_fine[0], enabled + 6 / f_fine[0],
                              cubic=True)
     notes.append(f"# the first periods after the enable edge run {100 * (early / f_fine[0] - 1):+.3f} % "
                  f"from fine code 0 settled")

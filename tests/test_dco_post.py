@@ -169,6 +169,61 @@ def test_window_frequency_and_agreement():
         dco_post.window_frequency(t, v, 0.35, 0.5e-9, 0.6e-9)
 
 
+def test_duty_run_leaves_out_first_cycle(tmp_path):
+    print("the first cycle after DCO_EN is high 30 %, the later ones 49 %")
+    t = np.arange(0, 2e-9, 0.25e-12)
+    enable = VDD * np.clip((t - 100e-12) / 10e-12, 0, 1)
+    period = 1 / 4.5e9
+    out = square(t, period, 0.49, delay=140e-12)
+    first = (t >= 140e-12) & (t < 140e-12 + period)
+    out[first] = square(t, period, 0.30, delay=140e-12)[first]
+    write_wave(os.path.join(tmp_path, "dco_duty18.txt"), t, enable, out, np.full_like(t, -0.5e-3))
+    runs = {"stop_s": np.array([2e-9]), "f_hz": np.array([4.5e9])}
+    share, power, frequency = dco_post.duty_run(str(tmp_path), "fcw18", runs, 0)
+    assert share == pytest.approx(0.49, abs=2e-3)
+    assert power == pytest.approx(0.35e-3)
+    assert frequency == pytest.approx(4.5e9, rel=1e-4)
+    print("a run that stops after three rising edges is too short")
+    short = t < 140e-12 + 2.5 * period
+    write_wave(os.path.join(tmp_path, "dco_duty18.txt"), t[short], enable[short], out[short],
+               np.full_like(t[short], -0.5e-3))
+    runs["stop_s"][0] = t[short][-1]
+    with pytest.raises(ValueError, match="settled rising edges"):
+        dco_post.duty_run(str(tmp_path), "fcw18", runs, 0)
+
+
+def test_pooled_frequency_known_answer():
+    print("five nodes at 4.5 GHz, both edges, a 1.4-period window")
+    t = np.arange(0, 3e-9, 0.5e-12)
+    rings = [square(t, 1 / 4.5e9, 0.5, delay=20e-12 + node * 45e-12) for node in range(5)]
+    edges = dco_post.ring_edges(t, rings, 0.35)
+    frequency, periods = dco_post.pooled_frequency(edges, 1e-9, 1e-9 + 1.4 / 4.5e9, 2)
+    assert frequency == pytest.approx(4.5e9, rel=1e-4)
+    assert 3 <= periods <= 5
+    frequency, periods = dco_post.pooled_frequency(edges, 0.5e-9, 2.5e-9, 2)
+    assert frequency == pytest.approx(4.5e9, rel=1e-4)
+    assert periods >= 80
+
+
+def test_pooled_frequency_takes_slow_node_at_its_own_period():
+    print("one node at half the rate pulls the pooled frequency down")
+    t = np.arange(0, 3e-9, 0.5e-12)
+    rings = [square(t, 1 / 4.5e9, 0.5, delay=20e-12)] * 4 + [square(t, 2 / 4.5e9, 0.5, delay=20e-12)]
+    edges = dco_post.ring_edges(t, rings, 0.35)
+    frequency, _ = dco_post.pooled_frequency(edges, 0.5e-9, 2.5e-9, 2)
+    assert 4.0e9 < frequency < 4.45e9
+
+
+def test_pooled_frequency_with_too_few_periods_fails():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    rings = [square(t, 1 / 4.5e9, 0.5, delay=20e-12 + node * 45e-12) for node in range(5)]
+    edges = dco_post.ring_edges(t, rings, 0.35)
+    with pytest.raises(ValueError, match="whole periods"):
+        dco_post.pooled_frequency(edges, 1e-9, 1.1e-9, 2)
+    with pytest.raises(ValueError, match="whole periods"):
+        dco_post.pooled_frequency(edges, 1e-9, 1e-9 + 1.4 / 4.5e9, 20)
+
+
 # Whole run folders
 
 FIRST, LAST, BEST, LOW = 9, 33, 10, 31
@@ -183,19 +238,22 @@ def write_table(path, columns, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def write_wave(path, t, enable, out, current, ring=None):
-    columns = [t, enable, t, out] + ([] if ring is None else [t, ring]) + [t, current, t, np.full_like(t, VDD)]
+def write_wave(path, t, enable, out, current, rings=()):
+    columns = [t, enable, t, out] + [column for ring in rings for column in (t, ring)]
+    columns += [t, current, t, np.full_like(t, VDD)]
     np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
 def staircase(frequency, start, hold, switch, stop, step=2e-12):
-    """A sine-shaped clock from start whose frequency steps to frequency[c] at switch + (c - 1) hold."""
+    """A sine-shaped clock from start whose frequency steps to frequency[c] at switch + (c - 1) hold,
+    with five ring nodes a tenth of a period apart, every other one inverted."""
     t = np.append(np.arange(0, stop - step / 2, step), stop)
     code = np.clip(np.floor((t - switch) / hold) + 1, 0, len(frequency) - 1).astype(int)
     rate = np.where(t >= start, np.asarray(frequency)[code], 0.0)
     phase = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(t))])
-    out = np.where(t >= start, VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25))), 0.0)
-    return t, out
+    rings = [np.where(t >= start, VDD / 2 * (1 + np.sin(2 * np.pi * (phase - 0.25 - 0.6 * node))), 0.0)
+             for node in range(5)]
+    return t, rings[0], rings
 
 
 def make_run(folder, fine_frequency=None, complete=1, runs_edit=None, bands_edit=None, fine_edit=None,
@@ -224,12 +282,12 @@ def make_run(folder, fine_frequency=None, complete=1, runs_edit=None, bands_edit
         switch = park + 2 * hold
         stop_part = switch + (size - 1) * hold
         codes_of_part = np.arange(size * part, size * part + size)
-        t, out = staircase(fine_frequency[codes_of_part], park + 35e-12, hold, switch, stop_part)
+        t, out, rings = staircase(fine_frequency[codes_of_part], park + 35e-12, hold, switch, stop_part)
         enable = VDD * np.clip((t - park) / 10e-12, 0, 1)
-        write_wave(os.path.join(folder, f"dco_wave{part}.txt"), t, enable, out, np.full_like(t, -0.4e-3), ring=out)
+        write_wave(os.path.join(folder, f"dco_wave{part}.txt"), t, enable, out, np.full_like(t, -0.4e-3), rings)
         for j, code in enumerate(codes_of_part):
             fine_rows.append([code, BEST, fine_frequency[code], switch + (j - 1) * hold + 0.8 * period,
-                              switch + j * hold, 2.0, part, stop_part, stop_part])
+                              switch + j * hold, 20.0, part, stop_part, stop_part])
         if part == 0:
             stop_fine = stop_part
     fine = np.array(fine_rows)
