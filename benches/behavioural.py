@@ -30,20 +30,26 @@ aout [ring_d ring_d ring_d ring_d] [DCO_O DCO_C DCO_T DCO_R] to_analog
 """
 
 
-def tdc(vdd, tap_s, offset_s=10e-12):
+def tdc(vdd, tap_s, offset_s=10e-12, clock_delay_s=1e-12):
+    """Delay line of equal taps sampled by flops; tap0 and tap47 are also driven onto analog nodes."""
     ports = " ".join(["VDD VSS DCO_T FREF_T"] + [f"TDC_Q{k}" for k in range(48)])
     lines = [f".subckt tdc {ports} params: cwire=0.15f", _bridges(vdd),
-             "ainput [DCO_T FREF_T] [tap_in clock] to_digital",
+             "ainput [DCO_T FREF_T] [tap_in clock_in] to_digital",
              f".model first d_buffer(rise_delay={offset_s:.4e} fall_delay={offset_s:.4e})",
              f".model tap d_buffer(rise_delay={tap_s:.4e} fall_delay={tap_s:.4e})",
+             f".model clocking d_buffer(rise_delay={clock_delay_s:.4e} fall_delay={clock_delay_s:.4e})",
              ".model sampler d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
-             "afirst tap_in tap0 first"]
+             "aclock clock_in clock clocking",
+             "afirst tap_in line0 first"]
     for k in range(1, 48):
-        lines.append(f"atap{k} tap{k - 1} tap{k} tap")
+        lines.append(f"atap{k} line{k - 1} line{k} tap")
     for k in range(48):
-        lines.append(f"asample{k} tap{k} clock null null q{k} qb{k} sampler")
+        lines.append(f"asample{k} line{k} clock null null q{k} qb{k} sampler")
     lines.append("aout [" + " ".join(f"q{k}" for k in range(48)) + "] ["
                  + " ".join(f"TDC_Q{k}" for k in range(48)) + "] to_analog")
+
+    # Probe points of the line's ends, as the transistor TDC has them
+    lines.append("aends [line0 line47] [tap0 tap47] to_analog")
     lines.append(".ends tdc")
     return "\n".join(lines) + "\n"
 

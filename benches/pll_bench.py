@@ -417,26 +417,37 @@ def retimer_sweep_finder():
     return getattr(retimer_sweep, "find_skew", None)
 
 
+def split_search_finder():
+    """The split retimer search of skew_parts, where it is built."""
+    try:
+        import skew_parts
+    except ImportError:
+        return None
+    return getattr(skew_parts, "measure", None)
+
+
 def tdc_and_retimer(corner, cells_path):
     """Tap, TDC offset, SKEW and FLIP at this corner, as the controller and the lock point need them.
 
-    The retimer sweep gives all four where it is built. Its TDC offset names the edge that reads
-    dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the edge's age.
+    The split retimer search gives all four where it is built: the count's flip from a deck
+    without the TDC, and the TDC's reading from four edges near it. Its TDC offset names the edge
+    that reads dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the
+    edge's age.
     Without it, the tap and offset come from two TDC decks of this bench, SKEW from the buffer
     skew less that offset, and FLIP stays at its reset value. The last value returned is the
     sweep's own result, or None.
     """
-    find_skew = retimer_sweep_finder()
+    find_skew = split_search_finder()
     if find_skew is not None:
         found = find_skew(corner, cells_path, corner.folder, fcw=FCW)
         tap = float(found["tap_s"])
         offset = float(found["tdc_offset_s"]) + tap
-        log(f"retimer sweep: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
+        log(f"split retimer search: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
         return tap, offset, float(found["skew_taps"]), float(found["flip_taps"]), found
     tap = measure_tap(corner, cells_path)
     offset = measure_tdc_offset(corner, cells_path, tap)
     skew = measure_skew(corner, cells_path)
-    log(f"no retimer sweep: SKEW from FREF_R {skew * 1e12:.1f} ps after FREF_T, less the TDC offset")
+    log(f"no split retimer search: SKEW from FREF_R {skew * 1e12:.1f} ps after FREF_T, less the TDC offset")
     return tap, offset, (skew - offset) / tap, RESET_FLIP_TAPS, None
 
 
@@ -448,6 +459,9 @@ ALPHA_ACQ = 72 / 256
 START_ENABLE_EDGE = 3
 FAST_PERIOD = 0.5e-9
 LOCKED_CYCLES = 8
+TRANSISTOR_SAMPLES = 10
+SETTLING_SAMPLES = 16
+LOCKED_TAIL = 4
 
 
 def register_values(preset):
@@ -500,15 +514,16 @@ def wake_timing(enable, count):
     return Timing(enable, count)
 
 
-def run_deck(corner, name, build, stop, first=0, last=None):
+def run_deck(corner, name, build, stop, first=0, settings=None):
     """Run a deck made by build(max_step, shunt), moving down the solver settings while it stalls.
 
-    Settings from first to last are tried. Returns the time points and the index of the settings
+    Settings from first on are tried. Returns the time points and the index of the settings
     that completed the run.
     """
-    last = len(SOLVER_SETTINGS) - 1 if last is None else last
+    settings = SOLVER_SETTINGS if settings is None else settings
+    last = len(settings) - 1
     for index in range(first, last + 1):
-        max_step, shunt = SOLVER_SETTINGS[index]
+        max_step, shunt = settings[index]
         deck_path = corner.folder / f"{name}.sp"
         deck_path.write_text(build(max_step, shunt))
         try:
@@ -528,7 +543,7 @@ def run_deck(corner, name, build, stop, first=0, last=None):
                 f"{max_step * 1e12:.2f} ps step ({stall.group(2).rstrip('.')}); log kept as {kept.name}")
             if index == last:
                 raise
-            following = SOLVER_SETTINGS[index + 1]
+            following = settings[index + 1]
             log(f"{name}: run again with a {following[0] * 1e12:.2f} ps step and {following[1]:.0e} Ohm shunts "
                 f"({error})")
     points = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", spice_log)
@@ -537,7 +552,7 @@ def run_deck(corner, name, build, stop, first=0, last=None):
     return int(points[-1]), index
 
 
-def start_run(corner, cells_path, preset, offset):
+def start_run(corner, cells_path, preset, offset, settings=None):
     """The DCO woken at the preset codes with no loop: its age at the first sample and its drift."""
     enable = START_ENABLE_EDGE
     timing = wake_timing(enable, enable + 4)
@@ -556,7 +571,7 @@ def start_run(corner, cells_path, preset, offset):
                               max_step=max_step, shunt=shunt)
 
     log(f"start run: {stop * 1e9:.1f} ns, DCO enabled at edge {enable}")
-    points, settings = run_deck(corner, "start", build, stop)
+    points, final = run_deck(corner, "start", build, stop, settings=settings)
     wave = waveform.read_wrdata(corner.folder / data, ["dco_t", "fref_t"])
     level = corner.vdd / 2
     dco = waveform.crossings(wave["time"], wave["dco_t"], level, True)
@@ -567,7 +582,7 @@ def start_run(corner, cells_path, preset, offset):
         advance = loop_measure.phase_advance_ui(dco, instants[0] + offset, instants[1] + offset)
     except ValueError as error:
         raise RuntimeError(f"start run: {error}") from error
-    return age, FCW - advance, points, settings
+    return age, FCW - advance, points, final
 
 
 # Largest step and shunt resistance, tried in this order while the solver stalls. The first
@@ -625,7 +640,7 @@ class LoopRun:
         self.first_sample = self.enable_edge + 1
         self.last_sample = self.first_sample + samples - 1
 
-    def run(self, settings=0):
+    def run(self, first=0, settings=None):
         folder = self.corner.folder
         stop = stop_time(self.timing.edge(self.last_sample + 1) + 0.3e-9)
         trace = "loop_trace.txt"
@@ -647,7 +662,7 @@ class LoopRun:
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
         log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
-        points, final = run_deck(self.corner, "loop", build, stop, first=settings)
+        points, final = run_deck(self.corner, "loop", build, stop, first=first, settings=settings)
         rows = read_trace(folder / trace)
         wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd", "fref_l"])
         return rows, wave, points, final
@@ -677,51 +692,114 @@ def check_reference(loop, rows, wave, vdd):
         raise RuntimeError(f"{len(rows)} trace lines for {expected} reference edges")
 
 
-def report(corner, loop, rows, wave, preset, step, offset):
-    """Print the loop's figures from the trace and from the output's edges."""
+def sample_instants(loop, wave, vdd):
+    """FREF_T rises of the loop's samples, the one nearest each reference source edge."""
+    fref = waveform.crossings(wave["time"], wave["fref_t"], vdd / 2, True)
+    cycles = list(range(loop.first_sample, loop.last_sample + 1))
+    return np.array([fref[np.argmin(np.abs(fref - loop.timing.edge(cycle)))] for cycle in cycles])
+
+
+def count_errors(sequence, instants, dco_edges, offset):
+    """Samples whose change of phase error differs from the DCO's own by half a UI or more.
+
+    The change the edges give is FCW less the DCO periods between the TDC's sampling
+    instants, so a count that misses or adds a DCO edge shows as a whole UI.
+    """
+    sequence = np.asarray(sequence, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if sequence.size != instants.size or sequence.size < 2:
+        raise ValueError("one sampling instant is needed for each of at least two samples")
+    errors = 0
+    for index in range(1, sequence.size):
+        advance = loop_measure.phase_advance_ui(dco_edges, instants[index - 1] + offset, instants[index] + offset)
+        if abs((sequence[index] - sequence[index - 1]) - (FCW - advance)) >= 0.5:
+            errors += 1
+    return errors
+
+
+def wrong_sign_samples(sequence, fine, gears, alpha_n, least_steps=2.0):
+    """Acquisition samples whose fine code has moved from the first sample's against the phase error.
+
+    A positive phase error needs a faster DCO, so a higher fine word. Samples within
+    least_steps TDC steps of zero are left out, because the code may rest there.
+    """
+    sequence, fine, gears = (np.asarray(values) for values in (sequence, fine, gears))
+    if not sequence.size == fine.size == gears.size:
+        raise ValueError("phase, fine and gear sequences differ in length")
+    wrong = 0
+    for phase, code, gear in zip(sequence[1:], fine[1:], gears[1:]):
+        if gear != 0 or abs(phase) < least_steps * alpha_n:
+            continue
+        if np.sign(code - fine[0]) != np.sign(phase):
+            wrong += 1
+    return wrong
+
+
+def log_cycles(loop, rows, preset, label):
+    for cycle in range(loop.first_sample, loop.last_sample + 1):
+        line = trace_row(rows, cycle)
+        value = line[COLUMN["phi_e"]] / PHI_SCALE
+        log(f"{label} {cycle - loop.first_sample + 1:2d}: phase error {value:+.4f} UI, "
+            f"{value / preset['alpha_n']:+.2f} steps, dT_R {line[COLUMN['dt_r']]}, "
+            f"fine {line[COLUMN['fine']]}, gear {line[COLUMN['gear']]}"
+            + (", replaced" if line[COLUMN["replaced"]] else ""))
+
+
+def window_edges(corner, loop, wave, cycles):
+    """FREF_T rises of the given cycles, checked to be one a cycle."""
+    fref_edges = waveform.crossings(wave["time"], wave["fref_t"], corner.vdd / 2)
+    start = loop.timing.edge(cycles[0]) - 0.5e-9
+    stop = loop.timing.edge(cycles[-1]) + 0.5e-9
+    window = fref_edges[(fref_edges > start) & (fref_edges < stop)]
+    if window.size != len(cycles):
+        raise RuntimeError(f"{window.size} reference edges in the last {len(cycles)} cycles")
+    return window
+
+
+def report_transistors(corner, loop, rows, wave, preset, step, offset):
+    """Figures of the ten-cycle transistor run: the count, the sign of the correction, the lock point."""
     cycles = list(range(loop.first_sample, loop.last_sample + 1))
     sequence = np.array([phase_at(rows, cycle) for cycle in cycles])
-    last = cycles[-8:]
-    digital_steps = float(np.max(np.abs(sequence[-8:]))) / preset["alpha_n"]
+    codes = np.array([trace_row(rows, cycle)[[COLUMN["gear"], COLUMN["fine"], COLUMN["band"]]]
+                      for cycle in cycles])
     replaced = int(sum(trace_row(rows, cycle)[COLUMN["replaced"]] for cycle in cycles))
+    log_cycles(loop, rows, preset, "cycle")
 
+    # Count and sign of the correction after the step
     level = corner.vdd / 2
-    fref_edges = waveform.crossings(wave["time"], wave["fref_t"], level)
+    dco_edges = waveform.crossings(wave["time"], wave["dco_t"], level, True)
+    instants = sample_instants(loop, wave, corner.vdd)
+    try:
+        errors = count_errors(sequence, instants, dco_edges, offset)
+    except ValueError as error:
+        raise RuntimeError(f"count check: {error}") from error
+    wrong = wrong_sign_samples(sequence, codes[:, 1], codes[:, 0], preset["alpha_n"])
+
+    # Lock error, lock point and power over the locked cycles at the end
+    tail = cycles[-LOCKED_TAIL:]
+    tail_window = window_edges(corner, loop, wave, tail)
     out_edges = waveform.crossings(wave["time"], wave["clk_out"], level)
-    dco_edges = waveform.crossings(wave["time"], wave["dco_t"], level)
-    window_start = loop.timing.edge(last[0]) - 0.5e-9
-    window_stop = loop.timing.edge(last[-1]) + 0.5e-9
-    fref_window = fref_edges[(fref_edges > window_start) & (fref_edges < window_stop)]
-    if fref_window.size != 8:
-        raise RuntimeError(f"{fref_window.size} reference edges in the last 8 cycles")
     tap_ps = preset["alpha_n"] / F_TARGET * 1e12
-    edge_steps = loop_measure.lock_error_steps(fref_window, out_edges, FCW, tap_ps, cycles=8)
-    in_lock = (out_edges > fref_window[0]) & (out_edges < fref_window[-1])
-    spur = loop_measure.ref_spur_dbc(out_edges[in_lock], loop_deck.F_REF)
-    power = loop_measure.power_mw(wave["time"], wave["i_vdd"], corner.vdd, fref_window[0], fref_window[-1])
-    lock_point = loop_measure.lock_point_ui(fref_window, dco_edges, offset)
+    trace_steps = float(np.max(np.abs(sequence[-LOCKED_TAIL:]))) / preset["alpha_n"]
+    edge_steps = loop_measure.lock_error_steps(tail_window, out_edges, FCW, tap_ps, cycles=LOCKED_TAIL)
+    power = loop_measure.power_mw(wave["time"], wave["i_vdd"], corner.vdd, tail_window[0], tail_window[-1])
+    lock_point = loop_measure.lock_point_ui(tail_window, dco_edges, offset)
     point_steps = loop_measure.lock_point_error_steps(lock_point, TARGET_UI, 1 / F_TARGET, tap_ps * 1e-12)
 
     np.savetxt(corner.folder / "loop_phase.txt", np.column_stack([cycles, sequence]),
-               fmt=["%d", "%.6f"], header="cycle phase_error_ui (controller trace)")
-    codes = np.array([trace_row(rows, cycle)[[COLUMN["gear"], COLUMN["fine"], COLUMN["band"]]]
-                      for cycle in cycles])
+               fmt=["%d", "%.6f"], header="cycle phase_error_ui (controller trace, transistor run)")
     times = [loop.timing.edge(cycle) for cycle in cycles]
     np.savetxt(corner.folder / "loop_codes.txt", np.column_stack([times, cycles, codes]),
                fmt=["%.6e", "%d", "%d", "%d", "%d"], header="time_s cycle gear fine band (controller trace)")
     periods = np.diff(out_edges)
     np.savetxt(corner.folder / "loop_output.txt", np.column_stack([out_edges[1:], 1 / periods]),
                fmt="%.6e", header="time_s frequency_hz (CLK_OUT edges)")
-    for cycle, value in zip(cycles, sequence):
-        line = trace_row(rows, cycle)
-        log(f"cycle {cycle - loop.first_sample + 1:2d}: phase error {value:+.4f} UI, "
-            f"{value / preset['alpha_n']:+.2f} steps, dT_R {line[COLUMN['dt_r']]}, "
-            f"fine {line[COLUMN['fine']]}, gear {line[COLUMN['gear']]}"
-            + (", replaced" if line[COLUMN["replaced"]] else ""))
-    log(f"lock error from the trace {digital_steps:.2f} steps, from CLK_OUT edges {edge_steps:.2f} steps")
+    log(f"transistor run: {errors} count errors, {wrong} corrections of the wrong sign; over the last "
+        f"{LOCKED_TAIL} cycles {trace_steps:.2f} steps from the trace and {edge_steps:.2f} from CLK_OUT edges")
     log(f"lock point {lock_point:.3f} UI from DCO_T and FREF_T edges, {offset * 1e12:.1f} ps TDC offset")
-    print(f"lock_error_steps = {max(digital_steps, edge_steps):.3f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"count_errors = {errors}")
+    print(f"wrong_sign_samples = {wrong}")
+    print(f"transistor_lock_steps = {max(trace_steps, edge_steps):.3f}")
     print(f"power_mw = {power:.3f}")
     print(f"step_ui = {sequence[1]:.3f}")
     print(f"step_advance_ui = {step:.3f}")
@@ -730,6 +808,27 @@ def report(corner, loop, rows, wave, preset, step, offset):
     print(f"lock_point_error_steps = {point_steps:.3f}")
     print(f"cycles_run = {loop.samples + 1}")
     return sequence
+
+
+def report_settling(corner, loop, rows, wave, preset):
+    """Lock error and spur of the settling run, over its last 8 cycles."""
+    cycles = list(range(loop.first_sample, loop.last_sample + 1))
+    sequence = np.array([phase_at(rows, cycle) for cycle in cycles])
+    log_cycles(loop, rows, preset, "settling cycle")
+    last = cycles[-LOCKED_CYCLES:]
+    window = window_edges(corner, loop, wave, last)
+    out_edges = waveform.crossings(wave["time"], wave["clk_out"], corner.vdd / 2)
+    tap_ps = preset["alpha_n"] / F_TARGET * 1e12
+    trace_steps = float(np.max(np.abs(sequence[-LOCKED_CYCLES:]))) / preset["alpha_n"]
+    edge_steps = loop_measure.lock_error_steps(window, out_edges, FCW, tap_ps, cycles=LOCKED_CYCLES)
+    in_lock = (out_edges > window[0]) & (out_edges < window[-1])
+    spur = loop_measure.ref_spur_dbc(out_edges[in_lock], loop_deck.F_REF)
+    np.savetxt(corner.folder / "settle_phase.txt", np.column_stack([cycles, sequence]),
+               fmt=["%d", "%.6f"], header="cycle phase_error_ui (controller trace, settling run)")
+    log(f"settling run: lock error from the trace {trace_steps:.2f} steps, from CLK_OUT edges {edge_steps:.2f} steps")
+    print(f"lock_error_steps = {max(trace_steps, edge_steps):.3f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"settling_cycles_run = {loop.samples + 1}")
 
 
 def measure_tap_table(corner, cells_path):
@@ -775,7 +874,7 @@ def model_corner(corner, scan, sweep, tap_table, kind):
         temp_c=float(os.environ["SIGNOFF_TEMP"]),
         run=(f"loop bench at {corner.name}: band {band} and its fine ends, band step from bands {low} and "
              f"{high} at fine 32 (bank taken as linear in the band word), taps from one rise and fall down "
-             f"the TDC line, SKEW, flip, retimer instant and TDC offset from the retimer search at FCW {FCW}; "
+             f"the TDC line, SKEW, flip, retimer instant and TDC offset from the split retimer search at FCW {FCW}; "
              "temperature coefficient not measured"),
         kind=kind, period_top_s=period_out - band_step * (127 - band),
         band_bit_s=[band_step * 2 ** k for k in range(7)], fine_units=63,
@@ -845,77 +944,122 @@ def model_agreement(corner, parameters, registers, offset_hz, sequence, step):
         raise RuntimeError(f"model agreement: {error}") from error
 
 
-BEHAVIOURAL_DCO = {"f_top_hz": 5.2e9, "band_step_s": 1.23e-12, "fine_step_s": 0.99e-13}
-BEHAVIOURAL_TAP_S = 8e-12
-BEHAVIOURAL_SKEW_S = 50e-12
-BEHAVIOURAL_OFFSET_S = 25e-12
+# The stand-ins' flops take data at the clock edge itself, so the settling run steps at 1 ps to
+# keep the bridges' timing error within an eighth of a tap
+SETTLING_SETTINGS = [(1.0e-12, 1e9)]
+STAND_IN_FIRST_S = 2e-12
+# Offsets of the stand-in chain found by its own search at tt: its TDC reads 4 ps before its
+# clock delay less the first tap, and its SKEW lies 0.13 taps below the delays' difference
+STAND_IN_OFFSET_S = 4e-12
+STAND_IN_SKEW_TAPS = -0.13
 
 
-def behavioural_frequency(band_word, fine_word):
-    period = (1 / BEHAVIOURAL_DCO["f_top_hz"] + BEHAVIOURAL_DCO["band_step_s"] * (127 - band_word)
-              + BEHAVIOURAL_DCO["fine_step_s"] * (63 - fine_word))
-    return 1 / period
+def stand_in_cells(folder, vdd, parameters, band, word, frequency_hz, tap_s, tdc_offset_s, skew_taps):
+    """Every block as a stand-in fitted to this corner's runs; returns the cells file.
+
+    The DCO's period is linear in the codes with the corner's band and fine steps, and runs at
+    the start run's frequency at the preset codes. The TDC has the mean tap, and its clock and
+    the reference buffer's FREF_R are delayed so that its offset and SKEW come near the
+    transistors'. The settling run searches its own SKEW, so these need not be exact.
+    """
+    band_step = parameters.band_bit_s[0]
+    fine_step = sorted(parameters.fine_unit_points)[-1][1]
+    period_top = 1 / frequency_hz - band_step * (127 - band) - fine_step * (63 - word)
+    clock_delay = max(1e-12, tdc_offset_s + STAND_IN_FIRST_S + STAND_IN_OFFSET_S)
+    skew_s = (skew_taps - STAND_IN_SKEW_TAPS) * tap_s - STAND_IN_FIRST_S + clock_delay
+    cells = [behavioural.dco(vdd, 1 / period_top, band_step, fine_step),
+             behavioural.counter(vdd),
+             behavioural.tdc(vdd, tap_s, STAND_IN_FIRST_S, clock_delay),
+             behavioural.retimer(vdd),
+             behavioural.refbuf(vdd, skew_s),
+             behavioural.outbuf(vdd)]
+    path = folder / "loop_cells.sp"
+    path.write_text("* stand-ins of the blocks, fitted to the corner\n" + "\n".join(cells) + "\n")
+    return path, period_top, band_step, fine_step
 
 
-def behavioural_band():
-    best = min(range(128), key=lambda band: abs(behavioural_frequency(band, 32) - F_TARGET))
-    gain = (behavioural_frequency(best, 63) - behavioural_frequency(best, 0)) / 63
-    word = int(round((F_TARGET - behavioural_frequency(best, 0)) / gain))
-    scan = {"fine32": {band: behavioural_frequency(band, 32) for band in (best - 1, best, best + 1)},
-            "band": best, "bottom": behavioural_frequency(best, 0), "top": behavioural_frequency(best, 63),
-            "duty": 0.5}
-    return best, word, gain, scan
+def stand_in_frequency(period_top, band_step, fine_step, band, word):
+    return 1 / (period_top + band_step * (127 - band) + fine_step * (63 - word))
 
 
-def cells_file(corner, stand_ins):
+def cells_file(corner):
     cells = split_subcircuits(corner.netlist.read_text())
-    missing = [name for name in BLOCKS if name not in cells and name not in stand_ins]
+    missing = [name for name in BLOCKS if name not in cells]
     if missing:
         raise RuntimeError(f"{corner.netlist}: no subcircuit for {', '.join(missing)}")
-    makers = {
-        "dco": lambda: behavioural.dco(corner.vdd, **BEHAVIOURAL_DCO),
-        "tdc": lambda: behavioural.tdc(corner.vdd, BEHAVIOURAL_TAP_S),
-        "counter": lambda: behavioural.counter(corner.vdd),
-        "retimer": lambda: behavioural.retimer(corner.vdd),
-        "refbuf": lambda: behavioural.refbuf(corner.vdd, BEHAVIOURAL_SKEW_S),
-        "outbuf": lambda: behavioural.outbuf(corner.vdd),
-    }
-    for name in stand_ins:
-        cells[name] = makers[name]()
     path = corner.folder / "loop_cells.sp"
     path.write_text("* blocks of the loop\n" + "\n".join(cells[name] for name in BLOCKS) + "\n")
     return path
 
 
+def closed_loop(corner, cells_path, library, preset, gain, offset, samples, settings):
+    """Start run, step and closed-loop run at the preset codes; returns what the reports need."""
+
+    # Wake the DCO at the preset codes alone, for its start phase and drift
+    age, drift, start_points, first = start_run(corner, cells_path, preset, offset, settings)
+    if first > 0:
+        log(f"start run completed with a {settings[first][0] * 1e12:.1f} ps step, "
+            "and the loop run starts at that step")
+    word = preset["word"]
+    correction = int(round(drift * loop_deck.F_REF / gain))
+    residual = drift - correction * gain / loop_deck.F_REF
+    log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
+        f"fine preset moved {correction:+d}")
+    preset = dict(preset, word=word + correction)
+    if not 0 <= preset["word"] <= 63:
+        raise RuntimeError(f"fine preset {preset['word']} outside the bank")
+
+    # Put the first sample on the lock point, then advance the reference so that a sample in
+    # acquisition lands in the count flip, where the prediction must replace it
+    step, distance, sample = choose_step(preset, residual)
+    log(f"step: advance {step:.3f} UI, sample {sample} after it predicted {distance:.2f} taps from the flip centre")
+    loop = LoopRun(corner, cells_path, library, preset, samples)
+    period = 1 / F_TARGET
+    age_main = age + correction * gain / loop_deck.F_REF
+    settle = ((TARGET_UI - age_main) % 1.0) * period
+    for cycle in range(loop.first_sample, len(loop.timing.base)):
+        loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
+    log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
+
+    # Run the loop at the step that completed the start run, so that the fine preset holds
+    rows, wave, points, final = loop.run(first, settings)
+    if final != first:
+        log(f"loop run completed at {settings[final][0] * 1e12:.1f} ps, not the start run's "
+            f"{settings[first][0] * 1e12:.1f} ps, so the fine preset may be off the loop's lock")
+    check_reference(loop, rows, wave, corner.vdd)
+    check_wake(loop, rows)
+    return {"loop": loop, "rows": rows, "wave": wave, "preset": preset, "step": step, "drift": drift,
+            "points": start_points + points}
+
+
+class SubCorner:
+    """The corner with its own run folder, for the settling run."""
+
+    def __init__(self, corner, name):
+        self.name = corner.name
+        self.vdd = corner.vdd
+        self.header = corner.header
+        self.netlist = corner.netlist
+        self.folder = corner.folder / name
+        self.folder.mkdir(exist_ok=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
-    parser.add_argument("--behavioural", default="", help="blocks to replace by stand-ins, comma separated")
-    parser.add_argument("--samples", type=int, default=16,
-                        help="phase samples after wake, 8 to lock after the step and 8 locked")
+    parser.add_argument("--samples", type=int, default=TRANSISTOR_SAMPLES,
+                        help="phase samples of the transistor run after wake")
     arguments = parser.parse_args()
-    stand_ins = [name for name in arguments.behavioural.split(",") if name]
-    unknown = set(stand_ins) - set(BLOCKS)
-    if unknown:
-        raise SystemExit(f"pll_bench: unknown blocks {sorted(unknown)}")
-    if not LOCKED_CYCLES + 2 <= arguments.samples <= 23:
-        raise SystemExit(f"pll_bench: {arguments.samples} samples, {LOCKED_CYCLES + 2} to 23 allowed")
+    if not LOCKED_TAIL + 5 <= arguments.samples <= 23:
+        raise SystemExit(f"pll_bench: {arguments.samples} samples, {LOCKED_TAIL + 5} to 23 allowed")
 
     corner = Corner()
-    log(f"corner {corner.name}, {corner.vdd} V; stand-ins: {', '.join(stand_ins) or 'none'}")
-    cells_path = cells_file(corner, stand_ins)
+    log(f"corner {corner.name}, {corner.vdd} V")
+    cells_path = cells_file(corner)
 
     # Measure the blocks at this corner
-    if "dco" in stand_ins:
-        band, word, gain, scan = behavioural_band()
-    else:
-        band, word, gain, scan = choose_band(corner, cells_path, corner.folder)
-    if {"tdc", "refbuf"} & set(stand_ins):
-        tap, offset = BEHAVIOURAL_TAP_S, BEHAVIOURAL_OFFSET_S
-        skew_taps, flip_taps = (BEHAVIOURAL_SKEW_S - offset) / tap, RESET_FLIP_TAPS
-        sweep = None
-    else:
-        tap, offset, skew_taps, flip_taps, sweep = tdc_and_retimer(corner, cells_path)
+    band, word, gain, scan = choose_band(corner, cells_path, corner.folder)
+    tap, offset, skew_taps, flip_taps, sweep = tdc_and_retimer(corner, cells_path)
     if sweep is None:
         sweep = {"skew_taps": skew_taps, "flip_taps": flip_taps, "tdc_offset_s": offset - tap,
                  "retimer_instant_s": 0.0}
@@ -927,54 +1071,42 @@ def main():
         f"DCO_T duty {scan['duty']:.3f}")
     library = build_logic(corner.folder)
 
-    # Wake the DCO at the preset codes alone, for its start phase and drift
-    age, drift, start_points, settings = start_run(corner, cells_path, preset, offset)
-    if settings > 0:
-        log(f"start run completed with a {SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps step, "
-            "and the loop run starts at that step")
-    correction = int(round(drift * loop_deck.F_REF / gain))
-    residual = drift - correction * gain / loop_deck.F_REF
-    log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
-        f"fine preset moved {correction:+d}")
-    preset["word"] = word + correction
-    if not 0 <= preset["word"] <= 63:
-        raise RuntimeError(f"fine preset {preset['word']} outside the bank")
+    # Ten cycles on transistors, started in lock, with the step after the first sample
+    log(f"transistor run: every block on transistors, {arguments.samples} samples")
+    run = closed_loop(corner, cells_path, library, preset, gain, offset, arguments.samples, SOLVER_SETTINGS)
+    sequence = report_transistors(corner, run["loop"], run["rows"], run["wave"], run["preset"], run["step"], offset)
 
-    # Put the first sample on the lock point, then advance the reference so that a sample in
-    # acquisition lands in the count flip, where the prediction must replace it
-    step, distance, sample = choose_step(preset, residual)
-    log(f"step: advance {step:.3f} UI, sample {sample} after it predicted {distance:.2f} taps from the flip centre")
-    loop = LoopRun(corner, cells_path, library, preset, arguments.samples)
-    age_main = age + correction * gain / loop_deck.F_REF
-    settle = ((TARGET_UI - age_main) % 1.0) * period
-    for cycle in range(loop.first_sample, len(loop.timing.base)):
-        loop.timing.delays[cycle] = settle - (step * period if cycle > loop.first_sample else 0.0)
-    log(f"main run: first sample moved {settle * 1e12:.1f} ps, then the reference advanced {step * period * 1e12:.1f} ps")
-
-    # Run the loop at the step that completed the start run, so that the fine preset holds
-    rows, wave, points, final = loop.run(settings)
-    if final != settings:
-        log(f"loop run completed at {SOLVER_SETTINGS[final][0] * 1e12:.1f} ps, not the start run's "
-            f"{SOLVER_SETTINGS[settings][0] * 1e12:.1f} ps, so the fine preset may be off the loop's lock")
-    check_reference(loop, rows, wave, corner.vdd)
-    check_wake(loop, rows)
-    sequence = report(corner, loop, rows, wave, preset, step, offset)
-
-    # Replay the run on the model, with the corner parameters of this bench's own runs
-    if "tdc" in stand_ins:
-        tap_table = [k * tap for k in range(48)]
-    else:
-        tap_table = measure_tap_table(corner, cells_path)
-    parameters = model_corner(corner, scan, sweep, tap_table, "stand-in" if stand_ins else "schematic")
-    offset_hz = (FCW - drift) * loop_deck.F_REF - parameters.frequency_hz(band, word)
+    # Replay the transistor run on the model, with the corner parameters of this bench's own runs
+    tap_table = measure_tap_table(corner, cells_path)
+    parameters = model_corner(corner, scan, sweep, tap_table, "schematic")
+    frequency = (FCW - run["drift"]) * loop_deck.F_REF
+    offset_hz = frequency - parameters.frequency_hz(band, word)
     log(f"model: DCO {offset_hz / 1e6:+.2f} MHz from the corner fit in the start run, "
         f"tap table {tap_table[-1] / 47 * 1e12:.2f} ps mean")
-    registers = model_registers(loop)
-    print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, step):.2f}")
+    registers = model_registers(run["loop"])
+    print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, run['step']):.2f}")
+
+    # Settling run: every block a stand-in fitted to this corner, with its own SKEW search
+    settling = SubCorner(corner, "settling")
+    mean_tap = tap_table[-1] / 47
+    stand_ins, period_top, band_step, fine_step = stand_in_cells(
+        settling.folder, corner.vdd, parameters, band, word, frequency, mean_tap, sweep["tdc_offset_s"], skew_taps)
+    found = retimer_sweep_finder()(settling, stand_ins, settling.folder, fcw=FCW)
+    stand_in_gain = (stand_in_frequency(period_top, band_step, fine_step, band, 63)
+                     - stand_in_frequency(period_top, band_step, fine_step, band, 0)) / 63
+    stand_in_offset = float(found["tdc_offset_s"]) + float(found["tap_s"])
+    settling_preset = dict(preset, alpha_n=float(found["tap_s"]) / period, skew_taps=float(found["skew_taps"]),
+                           flip_taps=float(found["flip_taps"]), gain_lsb_per_ui=loop_deck.F_REF / stand_in_gain)
+    log(f"settling run: stand-ins at {frequency / 1e9:.4f} GHz at band {band}, fine {word}, "
+        f"{stand_in_gain / 1e6:.3f} MHz per fine step, tap {found['tap_s'] * 1e12:.2f} ps, "
+        f"SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
+    settled = closed_loop(settling, stand_ins, library, settling_preset, stand_in_gain, stand_in_offset,
+                          SETTLING_SAMPLES, SETTLING_SETTINGS)
+    report_settling(settling, settled["loop"], settled["rows"], settled["wave"], settled["preset"])
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"time points: start run {start_points}, loop run {points}")
-    print(f"time_points = {start_points + points}")
+    log(f"time points: transistor start and loop runs {run['points']}, settling runs {settled['points']}")
+    print(f"time_points = {run['points']}")
     print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
 
 

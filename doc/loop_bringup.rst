@@ -50,17 +50,18 @@ Step 5 was the configuration that ``signoff run`` judged in the ``loop`` bench u
 Loop bench at the three corners
 -------------------------------
 
-The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner and then closes the loop on transistors. Its steps are listed below in the order in which they run.
+The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for ten reference cycles, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
 
 1. A search on the band word at fine 32 times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose fine 32 lies nearer the target give the fine gain, and the fine 63 run gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
 2. The retimer sweep's short search (``find_skew`` of ``benches/retimer_sweep.py``, two runs at FCW 18) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant.
 3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
-4. The loop run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the sixteenth sample after wake, which leaves 8 locked cycles after the 8 of acquisition.
-5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the loop run from the same codes, first phase error, start-run drift and step.
+4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the tenth sample after wake.
+5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the transistor run from the same codes, first phase error, start-run drift and step.
+6. The settling run (folder ``settling``) replaces every block by the stand-ins of ``benches/behavioural.py``, fitted to this corner: a DCO whose period is linear in the codes with the band step and fine unit of step 1, running at the start run's frequency at the preset codes, a TDC with the mean tap of step 5, and a reference buffer and TDC clock delayed toward the transistors' SKEW and offset. The same short search, run on the stand-ins, gives the SKEW and flip that its registers take. It then repeats steps 3 and 4 with the same controller for 16 samples, 8 to lock after the step and 8 locked, at a largest step of 1 ps, because the stand-ins' flops sample at the clock edge itself.
 
-In both runs the reference is parked at 2 GHz up to the edge at which DCO_EN rises and runs at 250 MHz after it, so the DCO wakes with the same history in both. The reference source drives FREF_IN through 50 Ohm and 100 fF of route. Each run is tried at a largest step of 4.0 ps, then 3.0 and 2.0 ps while the solver stalls, and the loop run starts at the step that completed the start run. The loop run fails unless FREF_L rises through 20 % and 80 % of the supply once for every reference edge and the controller writes one trace line for each. At ss the reference buffer passes the 2 GHz reference rail to rail, with FREF_L, FREF_T and FREF_R each rising once every 500 ps (a check deck of the buffer, the TDC and the retimer at ss, schematic).
+In the transistor run and its start run the reference is parked at 2 GHz up to the edge at which DCO_EN rises and runs at 250 MHz after it, so the DCO wakes with the same history in both. The reference source drives FREF_IN through 50 Ohm and 100 fF of route. Each transistor run is tried at a largest step of 4.0 ps, then 2.0 ps while the solver stalls, and the loop run starts at the step that completed the start run. Each loop run fails unless FREF_L rises through 20 % and 80 % of the supply once for every reference edge and the controller writes one trace line for each. At ss the reference buffer passes the 2 GHz reference rail to rail, with FREF_L, FREF_T and FREF_R each rising once every 500 ps (a check deck of the buffer, the TDC and the retimer at ss, schematic).
 
-The figures are taken from the 8 last of 16 samples after wake: the lock error (the larger of the trace's and the CLK_OUT edges'), the spur, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, and the samples that the prediction replaced. ``model_error_pct`` is the RMS difference of the model's phase errors from the transistors' over the 15 samples after the step, as a share of the step. The bench also prints the time points of the start and loop runs together and the CPU minutes of all its runs.
+The transistor run gives the count and sign checks, the samples that the prediction replaced, and, over its last 4 cycles, the lock error, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, and the analog power. ``count_errors`` counts the samples whose change of phase error differs by half a UI or more from FCW less the DCO_T periods between the TDC's sampling instants, so a count that misses or adds an edge shows. ``wrong_sign_samples`` counts the acquisition samples, 2 TDC steps or more from zero, whose fine code has moved from the first sample's against the phase error. ``model_error_pct`` is the RMS difference of the model's phase errors from the transistors' over the 9 samples after the step, as a share of the step. The settling run gives the lock error over its last 8 samples (the larger of the trace's and the CLK_OUT edges') and the spur. The bench also prints the time points of the transistor start and loop runs and the CPU minutes of all its runs.
 
 Runs
 ----

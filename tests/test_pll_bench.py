@@ -396,3 +396,79 @@ def test_solver_settings_step_down_to_2_ps():
     steps = [max_step for max_step, _ in pll_bench.SOLVER_SETTINGS]
     assert steps == sorted(steps, reverse=True)
     assert steps[0] == pytest.approx(4e-12) and steps[-1] == pytest.approx(2e-12)
+
+
+# Count and sign checks of the transistor run
+
+T_DCO = 1 / (18 * 250e6)
+
+
+def locked_edges(cycles, period=T_DCO, start=-1e-9):
+    return np.arange(start, cycles * 4e-9 + 1e-9, period)
+
+
+def test_count_errors_none_in_lock():
+    instants = 4e-9 * np.arange(6) + 0.3e-9
+    assert pll_bench.count_errors(np.zeros(6), instants, locked_edges(6), 20e-12) == 0
+
+
+def test_count_errors_step_of_either_sign():
+    # The reference comes 0.58 UI early from the third sample on, so the phase error rises by 0.58
+    instants = 4e-9 * np.arange(6) + 0.3e-9
+    instants[2:] -= 0.58 * T_DCO
+    sequence = np.array([0.0, 0.0, 0.58, 0.58, 0.58, 0.58])
+    assert pll_bench.count_errors(sequence, instants, locked_edges(6), 20e-12) == 0
+    assert pll_bench.count_errors(-sequence, instants, locked_edges(6), 20e-12) == 1
+
+
+def test_count_errors_whole_ui_either_way():
+    instants = 4e-9 * np.arange(6) + 0.3e-9
+    for slip in (1.0, -1.0):
+        sequence = np.array([0, 0, 0, slip, slip, slip])
+        assert pll_bench.count_errors(sequence, instants, locked_edges(6), 20e-12) == 1
+
+
+def test_count_errors_missing_edge():
+    edges = locked_edges(6)
+    dropped = np.delete(edges, np.searchsorted(edges, 9e-9))
+    instants = 4e-9 * np.arange(6) + 0.3e-9
+    assert pll_bench.count_errors(np.zeros(6), instants, dropped, 20e-12) == 1
+
+
+def test_count_errors_garbled():
+    instants = 4e-9 * np.arange(6) + 0.3e-9
+    with pytest.raises(ValueError):
+        pll_bench.count_errors(np.zeros(5), instants, locked_edges(6), 20e-12)
+    with pytest.raises(ValueError):
+        pll_bench.count_errors(np.zeros(6), instants + 1e-6, locked_edges(6), 20e-12)
+
+
+def test_wrong_sign_samples():
+    alpha = 0.04
+    phases = [0.0, 0.55, 0.44, 0.30, 0.02, -0.3]
+    gears = [0, 0, 0, 0, 0, 1]
+    assert pll_bench.wrong_sign_samples(phases, [22, 42, 38, 33, 23, 10], gears, alpha) == 0
+    # Fine moved down against a positive error, in one sample and then in all three
+    assert pll_bench.wrong_sign_samples(phases, [22, 42, 18, 33, 23, 10], gears, alpha) == 1
+    assert pll_bench.wrong_sign_samples(phases, [22, 2, 6, 11, 21, 30], gears, alpha) == 3
+    # An unmoved code counts as wrong, and a small error or a later gear is left out
+    assert pll_bench.wrong_sign_samples(phases, [22, 22, 38, 33, 22, 40], gears, alpha) == 1
+    with pytest.raises(ValueError):
+        pll_bench.wrong_sign_samples(phases, [22, 42], gears, alpha)
+
+
+def test_stand_ins_run_at_the_start_frequency(tmp_path):
+    class Parameters:
+        band_bit_s = [3.7e-12 * 2 ** k for k in range(7)]
+        fine_unit_points = [[2.18e-10, 1.0e-13]]
+
+    path, top, band_step, fine_step = pll_bench.stand_in_cells(
+        tmp_path, 0.7, Parameters(), 107, 21, 4.4966e9, 8.6e-12, 20e-12, 3.7)
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 21) == pytest.approx(4.4966e9)
+    assert band_step == pytest.approx(3.7e-12) and fine_step == pytest.approx(1.0e-13)
+    # A higher fine word runs faster, a higher band word too
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 22) > 4.4966e9
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 108, 21) > 4.4966e9
+    text = path.read_text()
+    for block in pll_bench.BLOCKS:
+        assert f".subckt {block} " in text
