@@ -220,6 +220,10 @@ Ncap47n cap47 TDC_Q47 0 0 nmos_lvt l=20n nfin=1 delvtrand=0
 Cw_q47 TDC_Q47 0 {cwire*cap_scale}
 Cw_cap47 cap47 0 {cwire*cap_scale}
 
+* Go straight to gmin stepping, because the direct operating point never converges on this
+* circuit and its failed iterations took two thirds of each operating point
+.options noopiter
+
 .control
 let samples = 8
 let lead = 100e-12
