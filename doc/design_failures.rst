@@ -42,6 +42,9 @@ Normalisation held in tracking
 Counter
 -------
 
+Sample runs restarted under uic
+  To cut the counter bench's time, each sample run restarts from the carry search's node voltages just before the carry edge, in place of replaying the 7 ns lead-in. With ``uic`` the OSDI devices did not take their charges from ``.ic``, so samples near the threshold flipped at five of six points (``settle_ps`` up to 7 ps off) and the ff, 100 C run failed. The restart now lets the operating point hold every node at its ``.ic`` value, and a restarted run whose carry or ripple moves more than 0.5 ps from the search's fails the search. Steps coarser than 2.5 ps for the DCO run, or than a 40th of a period for the search, stopped with "timestep too small" at ff.
+
 Transient stalls in the counter bench
   The first counter bench stopped with "timestep too small" at the fast corner,
   most often 35 to 50 ps after a CKR rise, while the sample flops switched.
@@ -79,6 +82,9 @@ Carry found during the supply ramp
 
 Retimer
 -------
+
+TDC reading taken with the line at one speed
+  The split retimer search (``benches/skew_parts.py``) finds the count's flip in a deck without the TDC and models the TDC's reading from a short deck of four edges near the flip. With 200 ps reference pulses and one tap for the whole run, its readings came out a tap low at older ages, and SKEW was 4.13 taps at tt against 3.71 from the search. The TDC's line is slower while its comparators evaluate (about 8.3 ps a tap with FREF_T low against 8.8 to 9.0 ps with it high), so the deck keeps the search's high and low times and takes each run's tap from the time its DCO_T rises spend with FREF_T high. It now agrees with the search within 0.13 taps at tt, ss and ff at 26 to 32 % of its CPU.
 
 CKR too late at the slow corner
   The first sizing had a 2-fin first clock inverter, 1-fin transfer gates and a
@@ -257,6 +263,9 @@ Step that missed the flip window at ff
 Start and loop runs at different steps
   In the clean-clone CI of 473f492 the ff start run completed at 3.0 ps and the loop run, sent one setting lower to avoid its stall at 3.0 ps, ran at 2.0 ps. The ring's simulated frequency moves with the step, so the fine preset taken from the start run was about 3 LSB (3.7 MHz) off the loop run's lock, and the proportional-only acquisition held that as a phase error of up to 2.7 steps, over the lock row. The start and loop runs now share their step, 4.0 ps or 2.0 ps, as in run H of ``doc/loop_bringup.rst``, which locked within 0.67 steps at ff.
 
+Loop bench over 30 minutes a corner
+  The single transistor run from the register writes to 8 locked cycles after the step (16 samples, 84.3 ns) took 41 to 78 CPU-minutes a corner with its scans and start run, in the clean-clone CI of 473f492. Leaving out writes equal to reset values, parking the reference at 2 GHz, the 6-run band search and a retimer search shared between benches each took a part, and sharing results between benches is not allowed. The bench now takes the specification's two-run form: ten cycles on transistors, started in lock, which must show no count error and no correction of the wrong sign, and a settling run on stand-ins fitted to the corner for the lock error and the spur over 8 locked cycles. At tt the transistor run fell to 60.3 ns and 19,324 time points, and the bench to 40.8 CPU-minutes (runs N of ``doc/loop_bringup.rst``). The settling run costs about 2 CPU-minutes at a 1 ps step. The stand-ins first ran with fixed delays, which put their SKEW 4 taps from the registers' and read one UI too many at the step; they now take the SKEW and flip of their own search.
+
 Reset never applied in the controller
   In a run with every block replaced by its stand-in, the phase error fell by 18 UI a cycle and FINE never moved, because ALPHA_N, FCW and the gear registers sat at zero. The register script had released RST_N before the first FREF_L edge, and RST_N starts low, so Verilator saw neither a falling RST_N nor a clock edge with RST_N low, and no flop was reset. RST_N is now held low over the first edge and released with the first write. The same stand-in run then locked to 0.42 steps with one sample replaced.
 
@@ -268,6 +277,9 @@ Register writes at three cycles each
 
 TDC
 ---
+
+Operating point by direct Newton
+  Each of the TDC bench's three operating points cost about 16 CPU-seconds, because the direct Newton attempt never converges on the comparators and gmin stepping starts only after it fails (1,646 iterations). With ``noopiter`` the bench goes straight to gmin stepping, in 510 iterations and about 7 s, and the node voltages move by less than 0.2 mV. A shorter reference period for the sweep (1.35 spans plus 20 ps in place of 80 ps) moved ``offset_ps`` by +2.5 ps at tt and 0 C and -4.6 ps at ss and 100 C, and a 3 ps sweep step moved the span by 2.4 %, so neither was kept.
 
 Delay line too slow with 1-fin buffers
   The first delay line used 1-fin inverters, with a 2-fin comparator input on

@@ -33,8 +33,8 @@ First review
    * - R4
      - high
      - The full gear schedule plus wake and 8 locked cycles needs 45 cycles, about 43 minutes a corner on transistors.
-     - The loop bench writes gear lengths of 4 and 4 and runs at most 24 reference cycles.
-     - ``loop`` bench prints ``cycles_run`` and ``time_points``. The full schedule on transistors is a recorded make target, not built yet.
+     - The loop bench writes gear lengths of 8 and 4. It runs ten cycles on transistors and lets a run on stand-ins fitted to the corner settle to 8 locked cycles (the specification's two-run form).
+     - ``loop`` bench prints ``cycles_run``, ``settling_cycles_run`` and ``time_points``. The full schedule on transistors is a recorded make target, not built yet.
    * - R5
      - high
      - After wake the first phase error could be near zero, so the loop bench tested nothing. A 0.5 UI error in a steep gear clips FINE.
@@ -126,13 +126,13 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
    * - R12
      - high
      - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
-     - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked in both runs, the loop runs 16 samples (8 to lock after the step, 8 locked), and the band is found from the period in 6 DCO runs.
-     - ``loop`` prints ``time_points`` and ``cpu_minutes``. In the clean-clone CI of 473f492 the bench took 50, 41 and 78 CPU-minutes at tt, ss and ff (ff at 2 ps), over the 30 minutes, listed in ``signoff/pending`` (``loop_time``). The two-run form is not built.
+     - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked, and the band is found from the period in 6 DCO runs. The bench takes the two-run form: ten cycles on transistors started in lock, with rows on the count, the sign of the correction and the lock over the last 4 cycles, and a settling run on fitted stand-ins for the lock error and spur over 8 locked cycles. SKEW comes from the split retimer search.
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``, and rows ``loop_count``, ``loop_correction_sign`` and ``loop_transistor_lock`` judge the transistor run. Runs O of ``doc/loop_bringup.rst`` took 36.5 and 35.4 CPU-minutes at tt and ss, still over 30, listed in ``signoff/pending`` (``loop_time``).
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
+     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. Benches may share no results, so each bench now makes its own runs, and the loop and model benches take SKEW from the split retimer search at about a third of the search's CPU. That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
@@ -151,7 +151,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
    * - R17
      - medium
      - The lock error subtracts the mean phase, so a moved lock point passed.
-     - The loop bench prints the lock point from DCO_T and FREF_T edges, corrected for the TDC's sampling offset.
+     - The loop bench prints the lock point from DCO_T and FREF_T edges over the last 4 cycles of its transistor run, corrected for the TDC's sampling offset.
      - Row ``lock_point`` (0.6 UI within 2 TDC steps), with known-answer tests in ``tests/test_loop_measure.py``.
    * - R18
      - medium

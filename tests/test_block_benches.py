@@ -75,3 +75,21 @@ def test_tdc_stopped_early_fails_in_post(tmp_path):
                             text=True, timeout=120, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0, "tdc_post passed a run that stopped early"
     assert not re.search(r"^[a-z_]+ = ", result.stdout, re.M), "tdc_post printed figures for a run that stopped early"
+
+
+def test_counter_restart_holds_every_internal_net():
+    """A sample run that restarts from the carry search must hold every net of the counter."""
+    cell = (ROOT / "analog" / "counter.sp").read_text()
+    header = re.search(r"^\.subckt\s+counter\s+(.*?)(?=^[^+])", cell, re.M | re.S).group(1)
+    ports = {name.lower() for name in header.replace("+", " ").split() if "=" not in name and name != "params:"}
+    nets = set()
+    for line in cell.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Nn":
+            nets.update(field.lower() for field in fields[1:5])
+    internal = nets - ports - {"vdd", "vss"}
+    deck = (ROOT / "benches" / "counter.sp").read_text().lower()
+    held = set(re.findall(r"v\(xdut\.(\w+)\)=\{ic_", deck))
+    saved = set(re.search(r"foreach node (bit0 .*?)\n\s+let value = v\(xdut", deck, re.S).group(1)
+                .replace("+", " ").split())
+    assert internal and internal == held == saved
