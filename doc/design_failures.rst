@@ -330,6 +330,9 @@ Reference period of the shortened sweep
 DCO
 ---
 
+Short band runs at 100 C
+  To cut the DCO bench's time, every run now times both edges of all five ring nodes and a band run lasts about 4 periods in place of 9.5. At 100 C the ring speeds up by 30 to 60 ppm a period for the first nanosecond after a start, so the short runs read bands up to 150 ppm slow, and at ff and 100 C the band nearest 4.5 GHz flipped from 34 to 33 and the fine step moved by 3.6 %. The bands that can lie nearest 4.5 GHz, and their neighbours, keep the long run. Stepping several band codes within one transient was not tried, because a band bit switched off while the ring runs drifts by 0.1 to 0.3 %.
+
 Slow start of the band bank
   The first band bank switched every capacitor to VSS through an nmos. While the
   ring is parked, the off plates on ring1, ring3 and ring5 (the nodes parked
