@@ -3,6 +3,7 @@
 C ?= tt
 B ?= dco
 PYTHON ?= python3
+JOBS ?= 2
 CONFIG = signoff/pll.toml
 SETUP = build/.setup
 SWEEP_RUNS = build/dco_sweep
@@ -66,7 +67,13 @@ logic: $(SETUP)
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(C)
 
-wireload datasheet flow:
+# The DCO and TDC benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
+# tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a
+# row is missed with doubled loads
+wireload: $(SETUP)
+	$(PYTHON) benches/wireload.py -j $(JOBS) --record doc/wireload.md
+
+datasheet flow:
 	@echo "make $@: not built yet (see signoff/pending)" >&2
 	@exit 1
 
