@@ -235,7 +235,7 @@ alterparam fref_delay = 100n
 alterparam dco_delay = 100p
 alterparam dco_half = 100n
 reset
-tran 2p 0.75n
+tran 2p 1.1n
 let first = vecmin(time + (v(xdut.tap0) gt v(xdut.mid0)))
 let last = vecmin(time + (v(xdut.tap47) gt v(xdut.mid47)))
 let span = last - first
