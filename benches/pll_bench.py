@@ -14,6 +14,8 @@ import numpy as np
 import behavioural
 import loop_deck
 import loop_measure
+import retimer_sweep
+import skew_parts
 import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -288,170 +290,21 @@ def stop_time(stop):
     return float(f"{stop:.4e}")
 
 
-def run_block_deck(corner, cells_path, folder, name, body, stop, probes):
-    """One short transient of a block at the corner; returns the probed waveforms."""
-    stop = stop_time(stop)
-    data = f"{name}.txt"
-    text = f"""{name}
-.include {corner.header}
-.include {cells_path}
-Vdd VDD 0 {{vdd}}
-Vss VSS 0 0
-{body}
-.tran 0.5p {stop:.4e} 0 2p
-.options method=trap rshunt=1e9
-.control
-run
-let last_time = time[length(time) - 1]
-echo "# stop_time $&last_time"
-wrdata {data} {' '.join(f'v({probe})' for probe in probes)}
-.endc
-.end
-"""
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    ngspice(deck_path, folder, stop)
-    return waveform.read_wrdata(folder / data, probes)
-
-
-def measure_tap(corner, cells_path):
-    """Mean TDC tap from the delay line's first and last tap, rising and falling edges averaged."""
-    outputs = " ".join(f"TDC_Q{k}" for k in range(48))
-    loads = "\n".join(f"Cq{k} TDC_Q{k} VSS {{0.2f*cap_scale}}" for k in range(48))
-    body = f"""Vedge edge_source 0 pwl(0 0 100p 0 120p {{vdd}} 700p {{vdd}} 720p 0)
-Ndrive_p drive edge_source VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
-Ndrive_n drive edge_source VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
-Ndco_p DCO_T drive VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
-Ndco_n DCO_T drive VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
-Vclock FREF_T 0 0
-xtdc VDD VSS DCO_T FREF_T {outputs} tdc
-{loads}"""
-    wave = run_block_deck(corner, cells_path, corner.folder, "tdc_taps", body, 1.3e-9,
-                          ["xtdc.tap0", "xtdc.tap47"])
-    try:
-        return loop_measure.tap_delay(wave["time"], wave["xtdc.tap0"], wave["xtdc.tap47"], corner.vdd / 2, 47)
-    except ValueError as error:
-        raise RuntimeError(f"tap measurement: {error}") from error
-
-
-VERNIER_SAMPLES = 3
-VERNIER_PERIOD_S = 700e-12
-
-
-def measure_tdc_offset(corner, cells_path, tap):
-    """Sampling offset of the TDC: the time after FREF_T at which it observes DCO_T, with dT_R in taps.
-
-    DCO_T and FREF_T run at periods a third of a tap apart, so the rising edge lies at a
-    different fraction of a tap at each sample, and the quantisation of dT_R averages out.
-    """
-    lead = 20 * tap - 25e-12
-    start = 200e-12
-    dco_points, fref_points = ["0 0"], ["0 0"]
-    for k in range(VERNIER_SAMPLES):
-        rise = start + k * VERNIER_PERIOD_S
-        clock = start + lead + k * (VERNIER_PERIOD_S + tap / VERNIER_SAMPLES)
-        dco_points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {{vdd}}",
-                       f"{rise + VERNIER_PERIOD_S / 2:.6e} {{vdd}}", f"{rise + VERNIER_PERIOD_S / 2 + 20e-12:.6e} 0"]
-        fref_points += [f"{clock:.6e} 0", f"{clock + 20e-12:.6e} {{vdd}}",
-                        f"{clock + VERNIER_PERIOD_S / 2:.6e} {{vdd}}", f"{clock + VERNIER_PERIOD_S / 2 + 20e-12:.6e} 0"]
-    stop = start + lead + (VERNIER_SAMPLES - 1) * (VERNIER_PERIOD_S + tap) + 250e-12
-    outputs = " ".join(f"TDC_Q{k}" for k in range(48))
-    loads = "\n".join(f"Cq{k} TDC_Q{k} VSS {{0.2f*cap_scale}}" for k in range(48))
-    body = f"""Vedge edge_source 0 pwl({' '.join(dco_points)})
-Ndrive_p drive edge_source VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
-Ndrive_n drive edge_source VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
-Ndco_p DCO_T drive VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
-Ndco_n DCO_T drive VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
-Vclock clock_source 0 pwl({' '.join(fref_points)})
-Nclock_p clock clock_source VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0
-Nclock_n clock clock_source VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0
-Nfref_p FREF_T clock VDD VDD pmos_lvt l=20n nfin=16 delvtrand=0
-Nfref_n FREF_T clock VSS VSS nmos_lvt l=20n nfin=16 delvtrand=0
-xtdc VDD VSS DCO_T FREF_T {outputs} tdc
-{loads}"""
-    probes = ["DCO_T", "FREF_T"] + [f"TDC_Q{k}" for k in range(48)]
-    wave = run_block_deck(corner, cells_path, corner.folder, "tdc_offset", body, stop, probes)
-    level = corner.vdd / 2
-    dco = waveform.crossings(wave["time"], wave["DCO_T"], level, True)
-    fref = waveform.crossings(wave["time"], wave["FREF_T"], level, True)
-    if fref.size != VERNIER_SAMPLES:
-        raise RuntimeError(f"TDC offset: {fref.size} FREF_T edges, expected {VERNIER_SAMPLES}")
-    words = []
-    for instant in fref:
-        settled = np.searchsorted(wave["time"], instant + 150e-12)
-        if settled >= wave["time"].size:
-            raise RuntimeError("TDC offset: the run ends before the last word settles")
-        words.append([wave[f"TDC_Q{k}"][settled] > level for k in range(48)])
-    try:
-        return loop_measure.tdc_offset(fref, dco, np.array(words), tap)
-    except ValueError as error:
-        raise RuntimeError(f"TDC offset: {error}") from error
-
-
-def measure_skew(corner, cells_path):
-    """FREF_R after FREF_T at the reference buffer's outputs, with the retimer and a TDC clock input as loads."""
-    body = """Vref ref_source 0 pwl(0 0 200p 0 367p {vdd} 2.2n {vdd} 2.367n 0)
-Rref ref_source FREF_IN 50
-xrefbuf VDD VSS FREF_IN FREF_L FREF_T FREF_R refbuf
-Cclock FREF_L VSS {1f*cap_scale}
-Ntdc_p tdc_clock FREF_T VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0
-Ntdc_n tdc_clock FREF_T VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0
-Ctdc tdc_clock VSS {6f*cap_scale}
-Vdco DCO_R 0 0
-xretimer VDD VSS FREF_R DCO_R CKR retimer"""
-    wave = run_block_deck(corner, cells_path, corner.folder, "refbuf_skew", body, 1.2e-9, ["FREF_T", "FREF_R"])
-    level = corner.vdd / 2
-    tdc_edge = waveform.crossings(wave["time"], wave["FREF_T"], level, True)
-    retimer_edge = waveform.crossings(wave["time"], wave["FREF_R"], level, True)
-    if tdc_edge.size != 1 or retimer_edge.size != 1:
-        raise RuntimeError("skew measurement: expected one rising edge on FREF_T and FREF_R")
-    return float(retimer_edge[0] - tdc_edge[0])
-
-
-def retimer_sweep_finder():
-    """The retimer sweep's search for SKEW, where that bench is built."""
-    try:
-        import retimer_sweep
-    except ImportError:
-        return None
-    return getattr(retimer_sweep, "find_skew", None)
-
-
-def split_search_finder():
-    """The split retimer search of skew_parts, where it is built."""
-    try:
-        import skew_parts
-    except ImportError:
-        return None
-    return getattr(skew_parts, "measure", None)
-
-
 def tdc_and_retimer(corner, cells_path):
     """Tap, TDC offset, SKEW and FLIP at this corner, as the controller and the lock point need them.
 
-    The split retimer search gives all four where it is built: the count's flip from a deck
-    without the TDC, and the TDC's reading from four edges near it. Its TDC offset names the edge
-    that reads dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the
-    edge's age.
-    Without it, the tap and offset come from two TDC decks of this bench, SKEW from the buffer
-    skew less that offset, and FLIP stays at its reset value. The last value returned is the
-    sweep's own result, or None.
+    The split retimer search gives all four: the count's flip from a deck without the TDC, and
+    the TDC's reading from a few edges near it. Its TDC offset names the edge that reads
+    dT_R = 1, so one tap is added to give the instant at which dT_R taps equal the edge's age.
+    The last value returned is the search's own result.
     """
-    find_skew = split_search_finder()
-    if find_skew is not None:
-        found = find_skew(corner, cells_path, corner.folder, fcw=FCW)
-        tap = float(found["tap_s"])
-        offset = float(found["tdc_offset_s"]) + tap
-        log(f"split retimer search: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
-        return tap, offset, float(found["skew_taps"]), float(found["flip_taps"]), found
-    tap = measure_tap(corner, cells_path)
-    offset = measure_tdc_offset(corner, cells_path, tap)
-    skew = measure_skew(corner, cells_path)
-    log(f"no split retimer search: SKEW from FREF_R {skew * 1e12:.1f} ps after FREF_T, less the TDC offset")
-    return tap, offset, (skew - offset) / tap, RESET_FLIP_TAPS, None
+    found = skew_parts.measure(corner, cells_path, corner.folder, fcw=FCW)
+    tap = float(found["tap_s"])
+    offset = float(found["tdc_offset_s"]) + tap
+    log(f"split retimer search: SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
+    return tap, offset, float(found["skew_taps"]), float(found["flip_taps"]), found
 
 
-RESET_FLIP_TAPS = 2.0
 TARGET_UI = 0.6
 GEAR_ACQ = 8
 GEAR_MID = 4
@@ -1091,7 +944,7 @@ def main():
     mean_tap = tap_table[-1] / 47
     stand_ins, period_top, band_step, fine_step = stand_in_cells(
         settling.folder, corner.vdd, parameters, band, word, frequency, mean_tap, sweep["tdc_offset_s"], skew_taps)
-    found = retimer_sweep_finder()(settling, stand_ins, settling.folder, fcw=FCW)
+    found = retimer_sweep.find_skew(settling, stand_ins, settling.folder, fcw=FCW)
     stand_in_gain = (stand_in_frequency(period_top, band_step, fine_step, band, 63)
                      - stand_in_frequency(period_top, band_step, fine_step, band, 0)) / 63
     stand_in_offset = float(found["tdc_offset_s"]) + float(found["tap_s"])

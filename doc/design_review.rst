@@ -117,7 +117,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - SKEW was written from the FREF_R-to-FREF_T delay at the buffer outputs, 2 to 3 taps above the retimer's instant as the TDC sees it, so a last rising edge 0.28 to 0.37 UI before FREF read +1 UI.
      - SKEW (Q6.2 taps) and the flip width FLIP are measured at each corner on refbuf, tdc, retimer and counter. A sample inside the flip window is replaced by its prediction for that cycle, and a re-zero in the window waits.
-     - ``retimer_sweep`` rows ``retimer_count_errors`` and ``retimer_skew_spread`` at every corner, FCW 12 and 18. The loop bench writes SKEW and FLIP from ``find_skew``. ``tb/decode_test.sv`` tests the window and the re-zero wait.
+     - ``retimer_sweep`` rows ``retimer_count_errors`` and ``retimer_skew_spread`` at every corner, FCW 12 and 18. The loop and model benches write SKEW and FLIP from the split retimer search (``benches/skew_parts.py``), which gave SKEW within 0.13 taps of ``find_skew`` at tt, ss and ff in runs on commit f2be311. ``tb/decode_test.sv`` tests the window and the re-zero wait.
    * - R11
      - high
      - Gear lengths 4 and 4 left 1.2 to 2.9 TDC steps over the last 8 of 24 cycles.
