@@ -69,7 +69,7 @@ model: $(SETUP)
 
 # The DCO and TDC benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
 # tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a
-# row is missed with doubled loads
+# row is missed with either load
 wireload: $(SETUP)
 	$(PYTHON) benches/wireload.py -j $(JOBS) --record doc/wireload.md
 

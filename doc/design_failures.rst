@@ -330,6 +330,12 @@ Reference period of the shortened sweep
 DCO
 ---
 
+Band weights trimmed against one wire load (open)
+  Each band bit switches its capacitor through one switch whose node carries one wire load, and the capacitors were sized against that node (bit 0 0.60 fF, bit 1 1.09 fF, bit 2 2.06 fF on each ring node, not 1 : 2 : 4), so that each bit's step, its capacitor less the series of capacitor and off node, came out binary at 0.15 fF. A small bit loses a larger share of its step to that node than a large one. With every wire load doubled (``make wireload``, ``doc/wireload.md``), bits 0 to 4 together fall short of bit 5 by much more than one unit, and the step from band 31 to band 32 leaves a gap that the fine bank can't cover: the least overlap falls from 64.7, 70.8 and 58.9 % to -42.9, -31.9 and -50.4 % at tt, ss and ff (0 C), between bands 31 and 32 at every corner. Fix, not made yet: build bit k from 2^k equal unit cells, each with its own switch and node, so that every load of a bit scales with its weight whatever the wire load, and check the overlap with normal and doubled loads.
+
+TDC bench span run at doubled loads
+  With every wire load doubled, the edge took longer than the 0.75 ns span run to reach tap 47 at ss, and the bench left the sweep out, so that the post script failed. The span run now lasts 1.1 ns (commit fab927c), and the figures at normal loads are unchanged.
+
 Short band runs at 100 C
   To cut the DCO bench's time, every run now times both edges of all five ring nodes and a band run lasts about 4 periods in place of 9.5. At 100 C the ring speeds up by 30 to 60 ppm a period for the first nanosecond after a start, so the short runs read bands up to 150 ppm slow, and at ff and 100 C the band nearest 4.5 GHz flipped from 34 to 33 and the fine step moved by 3.6 %. The bands that can lie nearest 4.5 GHz, and their neighbours, keep the long run. Stepping several band codes within one transient was not tried, because a band bit switched off while the ring runs drifts by 0.1 to 0.3 %.
 

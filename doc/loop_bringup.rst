@@ -53,7 +53,7 @@ Loop bench at the three corners
 The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for ten reference cycles, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
 
 1. A search on the band word at fine 32 times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose fine 32 lies nearer the target give the fine gain, and the fine 63 run gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
-2. The retimer sweep's short search (``find_skew`` of ``benches/retimer_sweep.py``, two runs at FCW 18) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant.
+2. The split retimer search (``measure`` of ``benches/skew_parts.py``) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant. A flip deck of the reference buffer, retimer and counter, with copies of the TDC's clock tree and line input in place of the TDC, runs 12 reference phases over a DCO period at FCW 18 and then 2 ps steps across the bracket; a short deck samples four edges near the flip on the TDC itself and gives each tap's delay, and every point of the flip deck takes the word that this gives. Run beside the retimer sweep's full search (``find_skew`` of ``benches/retimer_sweep.py``) at tt, ss and ff on commit f2be311, it gave SKEW within 0.13 taps of the full search's at 26 to 32 % of its CPU time (design failure note "TDC reading taken with the line at one speed"); those runs are not kept in the repository. The settling run still uses the full search on the stand-ins.
 3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
 4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the tenth sample after wake.
 5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the transistor run from the same codes, first phase error, start-run drift and step.
@@ -249,3 +249,97 @@ Run L is ``.ci/run`` on a clean clone of commit 473f492, whose retimer sweep dri
 
 Run M is ``signoff sim signoff/pll.toml loop --corner ff`` on commit 6419baf, whose start and loop runs share their step, with the retimer search at FCW 18 taken from run L. The start run stalled at 2.654 ns at 4.0 ps and completed at 2.0 ps, found a drift of -0.0149 UI a cycle and moved the fine preset by -3, and the loop run completed at 2.0 ps. The fifth sample was replaced, the loop was within 2 steps from the seventh sample, and the lock error over the last 8 samples was 0.69 steps. Its CPU minutes leave out the retimer search.
 
+Runs of the two-run bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor columns come from the ten cycles on transistors: count errors, corrections of the wrong sign, the lock error and lock point over the last 4 samples, the samples replaced by the prediction and the model's RMS difference over the 9 samples after the step. The settling columns come from the settling run on the fitted stand-ins, over its last 8 of 16 samples. Time points are those of the transistor start and loop runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Count errors
+     - Wrong sign
+     - Lock error, transistors
+     - Lock point
+     - Replaced
+     - Model error
+     - Lock error, settling
+     - Spur, settling
+     - Time points
+     - CPU minutes
+   * - N
+     - tt
+     - 0
+     - 0
+     - 1.43 steps
+     - 0.591 UI (0.22 steps)
+     - 1
+     - 6.1 %
+     - 0.57 steps
+     - -56.3 dBc
+     - 19,324
+     - 40.8
+   * - N
+     - ss
+     - 0
+     - 0
+     - 0.91 steps
+     - 0.616 UI (0.31 steps)
+     - 1
+     - 7.9 %
+     - 1.29 steps
+     - -70.7 dBc
+     - 18,851
+     - 39.1
+   * - N
+     - ff
+     - 0
+     - 0
+     - 1.31 steps
+     - 0.586 UI (0.48 steps)
+     - 1
+     - 7.8 %
+     - 0.51 steps
+     - -58.3 dBc
+     - 36,572
+     - 66.5
+   * - O
+     - tt
+     - 0
+     - 0
+     - 1.43 steps
+     - 0.586 UI (0.36 steps)
+     - 1
+     - 7.7 %
+     - 0.57 steps
+     - -54.6 dBc
+     - 19,315
+     - 36.5
+   * - O
+     - ss
+     - 0
+     - 0
+     - 0.91 steps
+     - 0.616 UI (0.31 steps)
+     - 1
+     - 7.9 %
+     - 1.29 steps
+     - -83.0 dBc
+     - 18,852
+     - 35.4
+   * - O
+     - ff
+     - 0
+     - 0
+     - 1.35 steps
+     - 0.580 UI (0.68 steps)
+     - 1
+     - 5.2 %
+     - 0.51 steps
+     - -55.2 dBc
+     - 36,566
+     - 50.8
+
+Runs N are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on a working tree of the two-run bench before commit 6a6c287, which still took SKEW from the retimer sweep's full search (``find_skew``). Runs O are the same on commit 6a6c287, with SKEW from the split retimer search. Both were run side by side with other benches on the same machine. At ff the start run stalled at 2.654 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the transistor run read no count error and no correction of the wrong sign, one sample was replaced by the prediction, and the settling run locked within 2 steps. In run O at ff the step was an advance of 0.530 UI, chosen to put the fourth sample after it 0.03 taps from the flip centre, and one sample of the run was replaced. The split search cut the bench by about 4 CPU-minutes at tt and ss; the ff figures of 66.5 and 50.8 CPU-minutes were taken under different loads of the machine (run O beside six DCO and TDC bench runs), so they don't measure the cut. None of the corners kept to the 30 CPU-minutes of R12 (``loop_time`` in ``signoff/pending``).

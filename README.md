@@ -26,19 +26,21 @@ Every figure below is from a schematic simulation (no layout is drawn) or from t
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DCO highest frequency | at least 4.5 GHz | 7.21 / 6.33 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
+| DCO highest frequency | at least 4.5 GHz | 7.21 / 6.32 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
 | DCO lowest frequency | at most 3.0 GHz | 1.65 / 1.48 GHz | 1.08 / 0.98 GHz | 2.47 / 2.19 GHz |
-| least band overlap | at least 30 % | 64.6 / 62.9 % | 70.9 / 70.6 % | 59.0 / 56.4 % |
-| fine range near 4.5 GHz | at least 120 MHz (project) | 127.0 / 140.1 MHz | 195.5 / 219.2 MHz | 76.8 / 84.4 MHz (not met) |
-| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 2.11 / 2.31 MHz | 3.37 / 3.86 MHz (not met) | 1.27 / 1.41 MHz |
+| least band overlap | at least 30 % | 64.7 / 64.6 % | 70.8 / 71.0 % | 59.0 / 58.9 % |
+| fine range near 4.5 GHz | at least 120 MHz (project) | 127.0 / 140.1 MHz | 195.2 / 219.4 MHz | 76.8 / 84.4 MHz (not met) |
+| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 2.14 / 2.33 MHz | 3.39 / 3.78 MHz (not met) | 1.28 / 1.41 MHz |
 | DCO duty at the TDC input, FCW 18 and 12 bands | 50 +- 2 % (project) | 49.0 to 49.1 % | 48.9 to 49.0 % | 49.0 to 49.3 % |
-| TDC span | at least 170 ps | 371.8 / 404.4 ps | 485.7 / 527.2 ps | 296.8 / 322.4 ps |
-| TDC coarsest step | at most 20 ps | 8.52 / 9.25 ps | 10.95 / 11.88 ps | 6.96 / 7.52 ps |
+| TDC span | at least 170 ps | 372.0 / 404.4 ps | 485.7 / 527.2 ps | 296.8 / 322.4 ps |
+| TDC coarsest step | at most 20 ps | 8.52 / 9.25 ps | 10.96 / 11.88 ps | 6.96 / 7.52 ps |
 | TDC comparator clock skew | at most 1 ps (project) | 0.003 / 0.008 ps | 0.005 / 0.006 ps | 0.005 / 0.011 ps |
 | counter settles after CKR | at most 100 ps (project) | 37.3 / 44.6 ps | 53.3 / 53.6 ps | 29.0 / 36.3 ps |
 | retimer CKR delay | at most 2 T_DCO + 40 ps (project) | 457.1 ps | 469.8 ps | 454.6 ps |
 | FREF_R after FREF_T | 40 to 60 ps (project) | 52.0 ps | 63.1 ps (not met) | 47.0 ps |
 | output edge on 60 fF, duty | 25 ps, 50 +- 5 % (project) | 13.2 ps, 50.3 % | 21.9 ps, 50.4 % | 8.7 ps, 50.2 % |
+
+The DCO and TDC figures come from the normal-load runs of `make wireload` on commit bc2e674 (`signoff sim` of the `dco` and `tdc` benches in a copy of the tracked files), and the counter, retimer, reference buffer and output buffer figures from `signoff sim signoff/pll.toml counter retimer refbuf outbuf --corner tt,ss,ff` on the same commit.
 
 ### Count rule (schematic, `retimer_sweep` bench)
 
@@ -58,34 +60,54 @@ The sign-off bench figures come from `.ci/run` on a clean clone of commit 473f49
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 15.04 to 15.66 MHz | 14.23 to 15.91 MHz | 14.98 to 15.68 MHz |
+| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.84 to 15.83 MHz | 14.23 to 15.91 MHz | 14.94 to 15.64 MHz |
 | peaking | below 2 dB | 0.91 dB | 0.93 dB | 0.91 dB |
-| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.03 us | 1.19 us | 0.94 us |
-| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.208 us | 0.240 us | 0.196 us |
-| change to a word locked before | within 0.4 us (stretch) | 0.068 us | 0.200 us | 0.064 us |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.00 us | 1.23 us | 0.93 us |
+| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.204 us | 0.128 us | 0.172 us |
+| change to a word locked before | within 0.4 us (stretch) | 0.064 us | 0.108 us | 0.064 us |
 
-These figures come from `.ci/run` on a clean clone of commit 473f492. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed at tt (FCW 15) and ss (FCW 14), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
+These figures come from `signoff sim signoff/pll.toml model --corner tt,ss,ff` on commit bc2e674, whose model bench takes SKEW, the flip and the TDC offset from the split retimer search; the block runs took 348 CPU-seconds at tt and the model 11. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed by 4 ns at tt (FCW 15), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
 
-### Closed loop on transistors (schematic, logic cosimulated, FCW 18)
+### Closed loop (schematic, logic cosimulated, FCW 18)
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| lock error, last 8 of 16 samples | at most 2 TDC steps | 0.57 steps | 0.58 steps | 0.69 steps |
-| reference spur at 4.5 GHz | below -30 dBc | -57.1 dBc | -88.1 dBc | -59.5 dBc |
-| lock point | 0.6 UI within 2 TDC steps (project) | 0.603 UI | 0.634 UI | 0.593 UI |
-| samples replaced by the prediction | at least 1 (project) | 1 | 1 | 1 |
-| step after the advance | 0.5 to 0.8 UI | 0.550 UI | 0.549 UI | 0.541 UI |
-| model against transistors, RMS over the run | at most 20 % of the step | 5.0 % | 8.4 % | 6.9 % |
-| analog power in lock | below 32 mW with the logic | 0.64 mW | 0.50 mW | 0.85 mW |
-| time points, CPU minutes of the bench | | 25,773, 49.7 | 25,079, 41.0 | 48,746, 63.1 (retimer search taken from run L) |
+The loop bench takes the specification's two-run form. Ten reference cycles run on transistors, started in lock at the corner's measured codes, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. A settling run then closes the same controller around stand-ins of every block, fitted to the corner's DCO, TDC and retimer runs, for 16 samples, and gives the lock error and spur over the last 8.
 
-The tt and ss figures come from the `loop` bench inside `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``), and the ff figures from `signoff sim signoff/pll.toml loop --corner ff` on commit 6419baf (run M), which took its retimer search from run L. The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to 16 samples, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff both runs stall at 4 ps and run at 2 ps. In run L the start run at ff had completed at 3 ps and the loop run at 2 ps, and the preset taken at the other step held the ff lock 2.69 steps off, so the two runs now share their step. The bring-up runs before this one are in ``doc/loop_bringup.rst``.
+| figure | run | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| count errors | transistors | none (project) | 0 | 0 | 0 |
+| corrections of the wrong sign | transistors | none (project) | 0 | 0 | 0 |
+| lock error, last 4 of 10 samples | transistors | at most 2 TDC steps (project) | 1.43 steps | 0.91 steps | 1.35 steps |
+| lock point, last 4 samples | transistors | 0.6 UI within 2 TDC steps (project) | 0.586 UI | 0.616 UI | 0.580 UI |
+| samples replaced by the prediction | transistors | at least 1 (project) | 1 | 1 | 1 |
+| step after the advance | transistors | 0.5 to 0.8 UI | 0.550 UI | 0.550 UI | 0.541 UI |
+| model against transistors, RMS over 9 samples | transistors | at most 20 % of the step | 7.7 % | 7.9 % | 5.2 % |
+| analog power in lock | transistors | below 32 mW with the logic | 0.64 mW | 0.50 mW | 0.85 mW |
+| lock error, last 8 of 16 samples | settling, stand-ins | at most 2 TDC steps | 0.57 steps | 1.29 steps | 0.51 steps |
+| reference spur at 4.5 GHz | settling, stand-ins | below -30 dBc | -54.6 dBc | -83.0 dBc | -55.2 dBc |
+| time points of the transistor runs, CPU minutes of the bench | | | 19,315, 36.5 | 18,852, 35.4 | 36,566, 50.8 |
+
+These figures come from runs O of ``doc/loop_bringup.rst``, `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 6a6c287, run side by side with other benches on the same machine. The bench finds the band and the corner's SKEW (from the split retimer search of `benches/skew_parts.py`), wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to the tenth sample. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalls at 4 ps, and both transistor runs then take a 2 ps step. The figures are noiseless, so the lock errors and spurs show quantisation and settling only. The single-run bench that came before, and its bring-up, are in ``doc/loop_bringup.rst``.
+
+### Doubled wire loads (schematic, `make wireload`)
+
+No analog block is drawn, so the 0.15 fF wire load on every local net stands in for the layout, and `make wireload` doubles it to stand in for an extraction. The whole table, with every row's margin under both loads, is in `doc/wireload.md`, from `make wireload` on commit bc2e674.
+
+| figure | limit | normal loads, worst corner | doubled loads, worst corner |
+|---|---|---|---|
+| TDC span | at least 170 ps | 296.8 ps (ff 0 C) | 364.1 ps (ff 0 C) |
+| TDC coarsest step | at most 20 ps | 11.88 ps (ss 100 C) | 15.67 ps (ss 100 C) |
+| DCO highest frequency | at least 4.5 GHz | 5.22 GHz (ss 100 C) | 4.77 GHz (ss 100 C) |
+| least band overlap | at least 30 % | 58.9 % (ff 100 C) | -50.4 % (ff 100 C, not met at any corner) |
+| fine range near 4.5 GHz | at least 120 MHz (project) | 76.8 MHz (ff 0 C, not met) | 49.9 MHz (ff 0 C, not met; 80.7 MHz at tt) |
+| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 3.78 MHz (ss 100 C, not met) | 2.92 MHz (ss 0 C, not met) |
+
+The band bank fails with doubled loads: its binary capacitors were sized against one switch node of 0.15 fF each, so with more load on those nodes the low bits weigh too little and a gap opens between bands 31 and 32 at every corner (``doc/design_failures.rst``, "Band weights trimmed against one wire load"). The TDC meets its rows with doubled loads. Both DCO banks are to be rebuilt, and until then these rows stand in `signoff/pending`.
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
 All 15 cases pass: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.83 to 1.04 us), relock after a 20 C drift at ss and ff (0.216 and 0.212 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
 
-The phase error and lock transient below are drawn from the tt run of the loop table (`benches/plot_loop.py` on that run's folder). The DCO tuning curves are still those of the first DCO bench at tt and 0 C (its title says 25 C), until `make dco_sweep` is run again.
+The phase error and lock transient below are drawn from the tt run of the single-run loop bench in `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``, `benches/plot_loop.py` on that run's folder), 16 samples on transistors. The DCO tuning curves are still those of the first DCO bench at tt and 0 C (its title says 25 C), until `make dco_sweep` is run again.
 
 ![DCO tuning curves](doc/plots/dco_tuning_tt.png)
 
@@ -99,7 +121,7 @@ Two commands set everything up on a fresh machine of this kind (ngspice, Verilat
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the closed loop on transistors at the typical corner (`C=ss` or `C=ff` for the others) with the logic cosimulated |
+| `make loop` | runs the loop bench at the typical corner (`C=ss` or `C=ff` for the others): ten cycles on transistors and a settling run on fitted stand-ins, with the logic cosimulated |
 | `make test` | runs the tests of every measurement the project writes, and the controller's Verilator and Icarus tests |
 
 Other targets:
@@ -114,7 +136,8 @@ Other targets:
 | `make dco_sweep` | sweeps every DCO band at every corner (not run since the DCO bench was reworked) |
 | `make retimer_sweep_full` | runs the retimer sweep one tap apart over the DCO period at tt, ss and ff and writes `doc/retimer_sweep_full.rst` |
 | `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make dco_sweep` and `make loop` runs at tt |
-| `make wireload`, `make datasheet` | not built yet, and fail with a message |
+| `make wireload JOBS=6` | reruns the DCO and TDC benches at tt, ss and ff with normal and with doubled wire loads, each in a copy of the tracked files, writes the table to `doc/wireload.md`, and fails where a row is missed with either load |
+| `make datasheet` | not built yet, and fails with a message |
 
 ## Sign-off
 
@@ -129,7 +152,7 @@ Each sign-off also plants these faults in a copy of the project and expects the 
 | `gear_rescale` | gear shift without the integral rescale | `logic_bench` |
 | `tdc_falling_edge` | TDC comparators clocked on the falling edge of FREF_T | `tdc_step`, with `signoff run --release` only, because it reruns the TDC bench at six points |
 
-The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18.
+The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18: the loop and model benches with the split search of `benches/skew_parts.py` (the count's flip without the TDC, and a short TDC deck), the retimer sweep bench with the full search on all four blocks, whose points over the DCO period it also judges.
 
 ## Layout of the repository
 
