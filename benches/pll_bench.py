@@ -897,6 +897,17 @@ class SubCorner:
         self.folder.mkdir(exist_ok=True)
 
 
+def stage_cpu(stage, before):
+    """Log the CPU seconds of the runs (child processes) and of this script since before.
+
+    before is the pair that the last call returned, or (0, 0); returns the running pair."""
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    total = (runs.ru_utime + runs.ru_stime, own.ru_utime + own.ru_stime)
+    log(f"{stage}: {total[0] - before[0]:.0f} CPU-s in runs, {total[1] - before[1]:.0f} CPU-s in the script")
+    return total
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop"])
@@ -912,10 +923,9 @@ def main():
 
     # Measure the blocks at this corner
     band, word, gain, scan = choose_band(corner, cells_path, corner.folder)
+    spent = stage_cpu("band scans", (0.0, 0.0))
     tap, offset, skew_taps, flip_taps, sweep = tdc_and_retimer(corner, cells_path)
-    if sweep is None:
-        sweep = {"skew_taps": skew_taps, "flip_taps": flip_taps, "tdc_offset_s": offset - tap,
-                 "retimer_instant_s": 0.0}
+    spent = stage_cpu("split retimer search", spent)
     period = 1 / F_TARGET
     preset = {"band": band, "word": word, "gain_lsb_per_ui": loop_deck.F_REF / gain,
               "alpha_n": tap / period, "skew_taps": skew_taps, "flip_taps": flip_taps}
@@ -923,11 +933,13 @@ def main():
         f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps, "
         f"DCO_T duty {scan['duty']:.3f}")
     library = build_logic(corner.folder)
+    spent = stage_cpu("controller build", spent)
 
     # Ten cycles on transistors, started in lock, with the step after the first sample
     log(f"transistor run: every block on transistors, {arguments.samples} samples")
     run = closed_loop(corner, cells_path, library, preset, gain, offset, arguments.samples, SOLVER_SETTINGS)
     sequence = report_transistors(corner, run["loop"], run["rows"], run["wave"], run["preset"], run["step"], offset)
+    spent = stage_cpu("transistor start and loop runs", spent)
 
     # Replay the transistor run on the model, with the corner parameters of this bench's own runs
     tap_table = measure_tap_table(corner, cells_path)
@@ -938,6 +950,7 @@ def main():
         f"tap table {tap_table[-1] / 47 * 1e12:.2f} ps mean")
     registers = model_registers(run["loop"])
     print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, run['step']):.2f}")
+    spent = stage_cpu("tap table and model replay", spent)
 
     # Settling run: every block a stand-in fitted to this corner, with its own SKEW search
     settling = SubCorner(corner, "settling")
@@ -956,6 +969,7 @@ def main():
     settled = closed_loop(settling, stand_ins, library, settling_preset, stand_in_gain, stand_in_offset,
                           SETTLING_SAMPLES, SETTLING_SETTINGS)
     report_settling(settling, settled["loop"], settled["rows"], settled["wave"], settled["preset"])
+    stage_cpu("settling search and run", spent)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"time points: transistor start and loop runs {run['points']}, settling runs {settled['points']}")

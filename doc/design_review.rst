@@ -127,12 +127,12 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
      - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked, and the band is found from the period in 6 DCO runs. The bench takes the two-run form: ten cycles on transistors started in lock, with rows on the count, the sign of the correction and the lock over the last 4 cycles, and a settling run on fitted stand-ins for the lock error and spur over 8 locked cycles. SKEW comes from the split retimer search.
-     - ``loop`` prints ``time_points`` and ``cpu_minutes``, and rows ``loop_count``, ``loop_correction_sign`` and ``loop_transistor_lock`` judge the transistor run. Runs O of ``doc/loop_bringup.rst`` took 36.5 and 35.4 CPU-minutes at tt and ss, still over 30, listed in ``signoff/pending`` (``loop_time``).
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``, and rows ``loop_count``, ``loop_correction_sign`` and ``loop_transistor_lock`` judge the transistor run. Runs O of ``doc/loop_bringup.rst`` took 36.5, 35.4 and 50.8 CPU-minutes at tt, ss and ff, and the clean-clone CI of 58a2ac0 33.1, 33.1 and 48.6, still over 30, listed in ``signoff/pending`` (``loop_time``). The bench logs the CPU of each stage.
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. Benches may share no results, so each bench now makes its own runs, and the loop and model benches take SKEW from the split retimer search at about a third of the search's CPU. That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
+     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. Benches may share no results, so each bench now makes its own runs, and the loop and model benches take SKEW from the split retimer search at about a third of the search's CPU. The clean-clone CI of 58a2ac0 took 3289 s of spec and 682 s of faults on 8 cores, and about 230 to 250 CPU-minutes of benches before the logic bench and faults (report.json keeps no CPU time; the figure adds the benches' printed CPU to earlier runs of those that print none). That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.

@@ -472,3 +472,12 @@ def test_stand_ins_run_at_the_start_frequency(tmp_path):
     text = path.read_text()
     for block in pll_bench.BLOCKS:
         assert f".subckt {block} " in text
+
+
+def test_stage_cpu_counts_a_child_run_and_returns_the_running_pair(capsys):
+    import subprocess
+    first = pll_bench.stage_cpu("start", (0.0, 0.0))
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    second = pll_bench.stage_cpu("child", first)
+    assert second[0] > first[0] and second[1] >= first[1]
+    assert "# child:" in capsys.readouterr().out
