@@ -331,7 +331,7 @@ DCO
 ---
 
 Band weights trimmed against one wire load (open)
-  Each band bit switches its capacitor through one switch whose node carries one wire load, and the capacitors were sized against that node (bit 0 0.60 fF, bit 1 1.09 fF, bit 2 2.06 fF on each ring node, not 1 : 2 : 4), so that each bit's step, its capacitor less the series of capacitor and off node, came out binary at 0.15 fF. A small bit loses a larger share of its step to that node than a large one. With every wire load doubled (``make wireload``, ``doc/wireload.md``), bits 0 to 4 together fall short of bit 5 by much more than one unit, and the step from band 31 to band 32 leaves a gap that the fine bank can't cover: the least overlap falls from 64.7, 70.8 and 58.9 % to -42.9, -31.9 and -50.4 % at tt, ss and ff (0 C), between bands 31 and 32 at every corner. Fix, not made yet: build bit k from 2^k equal unit cells, each with its own switch and node, so that every load of a bit scales with its weight whatever the wire load, and check the overlap with normal and doubled loads.
+  Each band bit switches its capacitor through one switch whose node carries one wire load, and the capacitors were sized against that node (bit 0 0.60 fF, bit 1 1.09 fF, bit 2 2.06 fF on each ring node, not 1 : 2 : 4), so that each bit's step, its capacitor less the series of capacitor and off node, came out binary at 0.15 fF. A small bit loses a larger share of its step to that node than a large one. With every wire load doubled (``make wireload``, ``doc/wireload.md``), bits 0 to 4 together fall short of bit 5 by much more than one unit, and the step from band 31 to band 32 leaves a gap that the fine bank can't cover: the least overlap falls from 64.7, 70.8 and 58.9 % to -42.9, -31.9 and -50.4 % at tt, ss and ff (0 C), between bands 31 and 32 at every corner. A first fix, tried in a scratch copy of commit bc2e674 and not kept: bit k scaled as 2^k unit cells (capacitor, switch fins and node wire load all times 2^k), so that every load of a bit scales with its weight. ``signoff sim signoff/pll.toml dco --corner tt`` on that copy (schematic, normal loads) kept the overlap at 70.0 %, but the highest frequency fell to 3.93 GHz at 0 C and 3.48 GHz at 100 C, under the 4.5 GHz row, because the off plates of the larger bits then load each ring node with about 14 fF more. Fix, not made yet: a fine range that covers the widest band step with doubled loads (by a hand estimate about 0.86 fF of band capacitance, 2.9 band steps at normal loads against 1.65 now), made with the fine bank of R15.
 
 TDC bench span run at doubled loads
   With every wire load doubled, the edge took longer than the 0.75 ns span run to reach tap 47 at ss, and the bench left the sweep out, so that the post script failed. The span run now lasts 1.1 ns (commit fab927c), and the figures at normal loads are unchanged.
