@@ -517,3 +517,21 @@ Logic bench
 
 Loss of lock at a band edge under a fast drift
   In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
+
+TDC mismatch bench
+------------------
+
+Comparator offset at the crossing level
+  The first comparator run held each comparator's inputs at the level where tap
+  and mid node cross in the line run. That level is about 0.56 V on the falling
+  DCO_T edge and 0.12 V on the rising one at tt. At 0.12 V the input pair sits
+  below threshold, and comparator 0 of seed 1 read high at every step of a
+  ramp from -0.3 to +0.3 V, so no offset could be found there. The comparator
+  run now holds the inputs at half the supply, and that offset stands for both
+  edges.
+
+Comparator run stopped without an error
+  With a largest step of 20 ps the comparator run of seed 1 at tt stopped at
+  8.75 ns of 9.1 ns, with exit code 0 and no error line, and the stop-time check
+  failed it. The run now takes a 5 ps largest step, and runs again at 2 ps and
+  then 1 ps where it stops early.
