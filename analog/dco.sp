@@ -5,7 +5,11 @@
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
 + FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26 FINE27 FINE28 FINE29 FINE30 FINE31
 + FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40 FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47
-+ FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62
++ FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63
++ FINE64 FINE65 FINE66 FINE67 FINE68 FINE69 FINE70 FINE71 FINE72 FINE73 FINE74 FINE75 FINE76 FINE77 FINE78 FINE79
++ FINE80 FINE81 FINE82 FINE83 FINE84 FINE85 FINE86 FINE87 FINE88 FINE89 FINE90 FINE91 FINE92 FINE93 FINE94 FINE95
++ FINE96 FINE97 FINE98 FINE99 FINE100 FINE101 FINE102 FINE103 FINE104 FINE105 FINE106 FINE107 FINE108 FINE109 FINE110 FINE111
++ FINE112 FINE113 FINE114 FINE115 FINE116 FINE117 FINE118 FINE119 FINE120 FINE121 FINE122 FINE123 FINE124 FINE125 FINE126
 + DCO_O DCO_C DCO_T DCO_R params: cwire=0.15f
 
 * Enable buffer
@@ -215,208 +219,139 @@ Cband6_5 ring5 bandcap6_5 {30.82f*cap_scale} $ step of 64 units
 Nband6_5 bandcap6_5 band6_n VDD VDD pmos_lvt l=20n nfin=115 delvtrand=0 $ Ron*C near 2 ps, 1.4 times the nmos fins
 Cw_bandcap6_5 bandcap6_5 VSS {cwire*cap_scale}
 
-* Fine bank, thermometer units 13, 13, 13, 12 and 12 on ring1 to ring5
-* Every fine switch is nmos. The small plates swing little, and all 63 together drift by
-* less than 0.01 % after a start from the parked state.
+* Fine bank, 127 thermometer varactors dealt out over the five ring nodes in turn
+* Each unit is a pmos with its gate on the ring node and source and drain on its FINE line, so
+* no plate floats. FINE high inverts the channel while the node is low, which adds capacitance
+* and lowers the frequency. Unit k sits on ring node k mod 5 + 1, so a partly filled bank loads
+* the five nodes within one unit of each other.
 
-* Fine units on ring1
-Cfine0 ring1 finecap0 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine0 finecap0 FINE0 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap0 finecap0 VSS {cwire*cap_scale}
-Cfine1 ring1 finecap1 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine1 finecap1 FINE1 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap1 finecap1 VSS {cwire*cap_scale}
-Cfine2 ring1 finecap2 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine2 finecap2 FINE2 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap2 finecap2 VSS {cwire*cap_scale}
-Cfine3 ring1 finecap3 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine3 finecap3 FINE3 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap3 finecap3 VSS {cwire*cap_scale}
-Cfine4 ring1 finecap4 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine4 finecap4 FINE4 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap4 finecap4 VSS {cwire*cap_scale}
-Cfine5 ring1 finecap5 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine5 finecap5 FINE5 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap5 finecap5 VSS {cwire*cap_scale}
-Cfine6 ring1 finecap6 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine6 finecap6 FINE6 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap6 finecap6 VSS {cwire*cap_scale}
-Cfine7 ring1 finecap7 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine7 finecap7 FINE7 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap7 finecap7 VSS {cwire*cap_scale}
-Cfine8 ring1 finecap8 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine8 finecap8 FINE8 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap8 finecap8 VSS {cwire*cap_scale}
-Cfine9 ring1 finecap9 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine9 finecap9 FINE9 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap9 finecap9 VSS {cwire*cap_scale}
-Cfine10 ring1 finecap10 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine10 finecap10 FINE10 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap10 finecap10 VSS {cwire*cap_scale}
-Cfine11 ring1 finecap11 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine11 finecap11 FINE11 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap11 finecap11 VSS {cwire*cap_scale}
-Cfine12 ring1 finecap12 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine12 finecap12 FINE12 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap12 finecap12 VSS {cwire*cap_scale}
-
-* Fine units on ring2
-Cfine13 ring2 finecap13 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine13 finecap13 FINE13 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap13 finecap13 VSS {cwire*cap_scale}
-Cfine14 ring2 finecap14 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine14 finecap14 FINE14 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap14 finecap14 VSS {cwire*cap_scale}
-Cfine15 ring2 finecap15 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine15 finecap15 FINE15 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap15 finecap15 VSS {cwire*cap_scale}
-Cfine16 ring2 finecap16 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine16 finecap16 FINE16 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap16 finecap16 VSS {cwire*cap_scale}
-Cfine17 ring2 finecap17 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine17 finecap17 FINE17 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap17 finecap17 VSS {cwire*cap_scale}
-Cfine18 ring2 finecap18 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine18 finecap18 FINE18 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap18 finecap18 VSS {cwire*cap_scale}
-Cfine19 ring2 finecap19 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine19 finecap19 FINE19 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap19 finecap19 VSS {cwire*cap_scale}
-Cfine20 ring2 finecap20 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine20 finecap20 FINE20 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap20 finecap20 VSS {cwire*cap_scale}
-Cfine21 ring2 finecap21 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine21 finecap21 FINE21 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap21 finecap21 VSS {cwire*cap_scale}
-Cfine22 ring2 finecap22 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine22 finecap22 FINE22 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap22 finecap22 VSS {cwire*cap_scale}
-Cfine23 ring2 finecap23 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine23 finecap23 FINE23 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap23 finecap23 VSS {cwire*cap_scale}
-Cfine24 ring2 finecap24 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine24 finecap24 FINE24 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap24 finecap24 VSS {cwire*cap_scale}
-Cfine25 ring2 finecap25 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine25 finecap25 FINE25 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap25 finecap25 VSS {cwire*cap_scale}
-
-* Fine units on ring3
-Cfine26 ring3 finecap26 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine26 finecap26 FINE26 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap26 finecap26 VSS {cwire*cap_scale}
-Cfine27 ring3 finecap27 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine27 finecap27 FINE27 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap27 finecap27 VSS {cwire*cap_scale}
-Cfine28 ring3 finecap28 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine28 finecap28 FINE28 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap28 finecap28 VSS {cwire*cap_scale}
-Cfine29 ring3 finecap29 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine29 finecap29 FINE29 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap29 finecap29 VSS {cwire*cap_scale}
-Cfine30 ring3 finecap30 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine30 finecap30 FINE30 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap30 finecap30 VSS {cwire*cap_scale}
-Cfine31 ring3 finecap31 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine31 finecap31 FINE31 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap31 finecap31 VSS {cwire*cap_scale}
-Cfine32 ring3 finecap32 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine32 finecap32 FINE32 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap32 finecap32 VSS {cwire*cap_scale}
-Cfine33 ring3 finecap33 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine33 finecap33 FINE33 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap33 finecap33 VSS {cwire*cap_scale}
-Cfine34 ring3 finecap34 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine34 finecap34 FINE34 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap34 finecap34 VSS {cwire*cap_scale}
-Cfine35 ring3 finecap35 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine35 finecap35 FINE35 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap35 finecap35 VSS {cwire*cap_scale}
-Cfine36 ring3 finecap36 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine36 finecap36 FINE36 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap36 finecap36 VSS {cwire*cap_scale}
-Cfine37 ring3 finecap37 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine37 finecap37 FINE37 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap37 finecap37 VSS {cwire*cap_scale}
-Cfine38 ring3 finecap38 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine38 finecap38 FINE38 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap38 finecap38 VSS {cwire*cap_scale}
-
-* Fine units on ring4
-Cfine39 ring4 finecap39 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine39 finecap39 FINE39 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap39 finecap39 VSS {cwire*cap_scale}
-Cfine40 ring4 finecap40 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine40 finecap40 FINE40 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap40 finecap40 VSS {cwire*cap_scale}
-Cfine41 ring4 finecap41 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine41 finecap41 FINE41 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap41 finecap41 VSS {cwire*cap_scale}
-Cfine42 ring4 finecap42 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine42 finecap42 FINE42 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap42 finecap42 VSS {cwire*cap_scale}
-Cfine43 ring4 finecap43 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine43 finecap43 FINE43 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap43 finecap43 VSS {cwire*cap_scale}
-Cfine44 ring4 finecap44 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine44 finecap44 FINE44 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap44 finecap44 VSS {cwire*cap_scale}
-Cfine45 ring4 finecap45 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine45 finecap45 FINE45 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap45 finecap45 VSS {cwire*cap_scale}
-Cfine46 ring4 finecap46 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine46 finecap46 FINE46 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap46 finecap46 VSS {cwire*cap_scale}
-Cfine47 ring4 finecap47 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine47 finecap47 FINE47 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap47 finecap47 VSS {cwire*cap_scale}
-Cfine48 ring4 finecap48 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine48 finecap48 FINE48 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap48 finecap48 VSS {cwire*cap_scale}
-Cfine49 ring4 finecap49 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine49 finecap49 FINE49 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap49 finecap49 VSS {cwire*cap_scale}
-Cfine50 ring4 finecap50 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine50 finecap50 FINE50 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap50 finecap50 VSS {cwire*cap_scale}
-
-* Fine units on ring5
-Cfine51 ring5 finecap51 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine51 finecap51 FINE51 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap51 finecap51 VSS {cwire*cap_scale}
-Cfine52 ring5 finecap52 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine52 finecap52 FINE52 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap52 finecap52 VSS {cwire*cap_scale}
-Cfine53 ring5 finecap53 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine53 finecap53 FINE53 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap53 finecap53 VSS {cwire*cap_scale}
-Cfine54 ring5 finecap54 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine54 finecap54 FINE54 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap54 finecap54 VSS {cwire*cap_scale}
-Cfine55 ring5 finecap55 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine55 finecap55 FINE55 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap55 finecap55 VSS {cwire*cap_scale}
-Cfine56 ring5 finecap56 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine56 finecap56 FINE56 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap56 finecap56 VSS {cwire*cap_scale}
-Cfine57 ring5 finecap57 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine57 finecap57 FINE57 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap57 finecap57 VSS {cwire*cap_scale}
-Cfine58 ring5 finecap58 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine58 finecap58 FINE58 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap58 finecap58 VSS {cwire*cap_scale}
-Cfine59 ring5 finecap59 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine59 finecap59 FINE59 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap59 finecap59 VSS {cwire*cap_scale}
-Cfine60 ring5 finecap60 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine60 finecap60 FINE60 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap60 finecap60 VSS {cwire*cap_scale}
-Cfine61 ring5 finecap61 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine61 finecap61 FINE61 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap61 finecap61 VSS {cwire*cap_scale}
-Cfine62 ring5 finecap62 {0.1357f*cap_scale} $ 2.1 MHz at 4.5 GHz, tt
-Nfine62 finecap62 FINE62 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ one fin, Ron*C under 1 ps
-Cw_finecap62 finecap62 VSS {cwire*cap_scale}
+Nfine0 FINE0 ring1 FINE0 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine1 FINE1 ring2 FINE1 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine2 FINE2 ring3 FINE2 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine3 FINE3 ring4 FINE3 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine4 FINE4 ring5 FINE4 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine5 FINE5 ring1 FINE5 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine6 FINE6 ring2 FINE6 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine7 FINE7 ring3 FINE7 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine8 FINE8 ring4 FINE8 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine9 FINE9 ring5 FINE9 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine10 FINE10 ring1 FINE10 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine11 FINE11 ring2 FINE11 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine12 FINE12 ring3 FINE12 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine13 FINE13 ring4 FINE13 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine14 FINE14 ring5 FINE14 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine15 FINE15 ring1 FINE15 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine16 FINE16 ring2 FINE16 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine17 FINE17 ring3 FINE17 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine18 FINE18 ring4 FINE18 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine19 FINE19 ring5 FINE19 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine20 FINE20 ring1 FINE20 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine21 FINE21 ring2 FINE21 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine22 FINE22 ring3 FINE22 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine23 FINE23 ring4 FINE23 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine24 FINE24 ring5 FINE24 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine25 FINE25 ring1 FINE25 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine26 FINE26 ring2 FINE26 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine27 FINE27 ring3 FINE27 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine28 FINE28 ring4 FINE28 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine29 FINE29 ring5 FINE29 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine30 FINE30 ring1 FINE30 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine31 FINE31 ring2 FINE31 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine32 FINE32 ring3 FINE32 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine33 FINE33 ring4 FINE33 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine34 FINE34 ring5 FINE34 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine35 FINE35 ring1 FINE35 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine36 FINE36 ring2 FINE36 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine37 FINE37 ring3 FINE37 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine38 FINE38 ring4 FINE38 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine39 FINE39 ring5 FINE39 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine40 FINE40 ring1 FINE40 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine41 FINE41 ring2 FINE41 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine42 FINE42 ring3 FINE42 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine43 FINE43 ring4 FINE43 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine44 FINE44 ring5 FINE44 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine45 FINE45 ring1 FINE45 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine46 FINE46 ring2 FINE46 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine47 FINE47 ring3 FINE47 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine48 FINE48 ring4 FINE48 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine49 FINE49 ring5 FINE49 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine50 FINE50 ring1 FINE50 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine51 FINE51 ring2 FINE51 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine52 FINE52 ring3 FINE52 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine53 FINE53 ring4 FINE53 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine54 FINE54 ring5 FINE54 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine55 FINE55 ring1 FINE55 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine56 FINE56 ring2 FINE56 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine57 FINE57 ring3 FINE57 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine58 FINE58 ring4 FINE58 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine59 FINE59 ring5 FINE59 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine60 FINE60 ring1 FINE60 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine61 FINE61 ring2 FINE61 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine62 FINE62 ring3 FINE62 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine63 FINE63 ring4 FINE63 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine64 FINE64 ring5 FINE64 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine65 FINE65 ring1 FINE65 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine66 FINE66 ring2 FINE66 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine67 FINE67 ring3 FINE67 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine68 FINE68 ring4 FINE68 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine69 FINE69 ring5 FINE69 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine70 FINE70 ring1 FINE70 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine71 FINE71 ring2 FINE71 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine72 FINE72 ring3 FINE72 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine73 FINE73 ring4 FINE73 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine74 FINE74 ring5 FINE74 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine75 FINE75 ring1 FINE75 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine76 FINE76 ring2 FINE76 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine77 FINE77 ring3 FINE77 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine78 FINE78 ring4 FINE78 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine79 FINE79 ring5 FINE79 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine80 FINE80 ring1 FINE80 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine81 FINE81 ring2 FINE81 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine82 FINE82 ring3 FINE82 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine83 FINE83 ring4 FINE83 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine84 FINE84 ring5 FINE84 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine85 FINE85 ring1 FINE85 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine86 FINE86 ring2 FINE86 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine87 FINE87 ring3 FINE87 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine88 FINE88 ring4 FINE88 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine89 FINE89 ring5 FINE89 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine90 FINE90 ring1 FINE90 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine91 FINE91 ring2 FINE91 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine92 FINE92 ring3 FINE92 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine93 FINE93 ring4 FINE93 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine94 FINE94 ring5 FINE94 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine95 FINE95 ring1 FINE95 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine96 FINE96 ring2 FINE96 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine97 FINE97 ring3 FINE97 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine98 FINE98 ring4 FINE98 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine99 FINE99 ring5 FINE99 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine100 FINE100 ring1 FINE100 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine101 FINE101 ring2 FINE101 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine102 FINE102 ring3 FINE102 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine103 FINE103 ring4 FINE103 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine104 FINE104 ring5 FINE104 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine105 FINE105 ring1 FINE105 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine106 FINE106 ring2 FINE106 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine107 FINE107 ring3 FINE107 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine108 FINE108 ring4 FINE108 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine109 FINE109 ring5 FINE109 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine110 FINE110 ring1 FINE110 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine111 FINE111 ring2 FINE111 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine112 FINE112 ring3 FINE112 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine113 FINE113 ring4 FINE113 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine114 FINE114 ring5 FINE114 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine115 FINE115 ring1 FINE115 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine116 FINE116 ring2 FINE116 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine117 FINE117 ring3 FINE117 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine118 FINE118 ring4 FINE118 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine119 FINE119 ring5 FINE119 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine120 FINE120 ring1 FINE120 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine121 FINE121 ring2 FINE121 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine122 FINE122 ring3 FINE122 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine123 FINE123 ring4 FINE123 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine124 FINE124 ring5 FINE124 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine125 FINE125 ring1 FINE125 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
+Nfine126 FINE126 ring2 FINE126 VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ varactor unit, step under 2.25 MHz at ss
 
 * Output buffers, one chain for each load
 * All four start at ring3 and have the same depth, so DCO_C, DCO_T and DCO_R stay in phase.

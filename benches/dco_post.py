@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
 BANDS = 128
-FINES = 64
+FINES = 128
 TARGET_HZ = 4.5e9
 RANGE_HZ = (3.0e9, 4.5e9)
 BAND_CYCLES = 2
@@ -306,7 +306,7 @@ def figures(folder):
     # Fine staircase at the band nearest 4.5 GHz, after a long park
     fine = read_table(os.path.join(folder, "dco_fine.txt"), FINE_COLUMNS, FINES)
     if not np.array_equal(fine["fine"], np.arange(FINES)):
-        raise ValueError("fine codes are not 0 to 63 in order")
+        raise ValueError(f"fine codes are not 0 to {FINES - 1} in order")
     if np.any(fine["band_code"] != codes[best]):
         raise ValueError(f"fine sweep ran at band {fine['band_code'][0]:g}, not at band {codes[best]} nearest 4.5 GHz")
     staircase = RUNS.index("staircase")

@@ -233,12 +233,12 @@ def test_cumulative_taps_refuse_bad_shapes():
 # Netlist
 
 def test_dco_ports_of_the_netlist():
-    assert corner_params.dco_ports((ROOT / "analog" / "dco.sp").read_text()) == (7, 63)
+    assert corner_params.dco_ports((ROOT / "analog" / "dco.sp").read_text()) == (7, 127)
 
 
 def test_dco_ports_accepts_swapped_band_pins_refuses_garbled():
     text = (ROOT / "analog" / "dco.sp").read_text()
-    assert corner_params.dco_ports(text.replace("BAND4 BAND5", "BAND5 BAND4", 1)) == (7, 63)
+    assert corner_params.dco_ports(text.replace("BAND4 BAND5", "BAND5 BAND4", 1)) == (7, 127)
     with pytest.raises(ValueError):
         corner_params.dco_ports(text.replace("BAND6\n", "\n", 1))
     with pytest.raises(ValueError):

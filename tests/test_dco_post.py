@@ -228,7 +228,7 @@ def test_pooled_frequency_with_too_few_periods_fails():
 
 FIRST, LAST, BEST, LOW = 9, 33, 10, 31
 PARK = 20e-9
-STEP = 100e6 / 63
+STEP = 100e6 / (dco_post.FINES - 1)
 
 
 def write_table(path, columns, rows):
@@ -297,7 +297,7 @@ def make_run(folder, fine_frequency=None, complete=1, runs_edit=None, bands_edit
 
     # Duty runs into the cells
     runs = [[0, 0, 0, 100e-12, 0, 1e-9, 1e-9, 6.0e9, 2],
-            [1, 127, 63, 100e-12, 0, 3e-9, 3e-9, 2.0e9, 2],
+            [1, 127, dco_post.FINES - 1, 100e-12, 0, 3e-9, 3e-9, 2.0e9, 2],
             [2, BEST, 0, PARK, 0, stop_fine, stop_fine, fine_frequency[0], 3]]
     for row, (band, fine_code, frequency, share) in enumerate(
             [(BEST, 30, fine_frequency[30], duty[0]), (LOW, 32, centre[LOW], duty[1])], start=3):
@@ -328,7 +328,7 @@ def test_figures_end_to_end(tmp_path):
     assert found["band_reversals"] == 0
     assert found["kband_mhz"] == pytest.approx(70.0)
     assert found["fine_range_mhz"] == pytest.approx(100.0, abs=0.01)
-    assert found["fine_step_mhz"] == pytest.approx(100 / 63, abs=0.005)
+    assert found["fine_step_mhz"] == pytest.approx(100 / (dco_post.FINES - 1), abs=0.005)
     assert found["fine_reversals"] == 0
     assert found["duty_fcw18_pct"] == pytest.approx(49.0, abs=0.1)
     assert found["duty_fcw12_pct"] == pytest.approx(51.5, abs=0.1)
@@ -339,12 +339,12 @@ def test_figures_end_to_end(tmp_path):
 
 def test_reversed_fine_unit_is_counted(tmp_path):
     print("unit 40 raises the frequency")
-    steps = np.full(63, STEP)
+    steps = np.full(dco_post.FINES - 1, STEP)
     steps[40] = -STEP
     make_run(tmp_path, fine_frequency=4.55e9 - np.concatenate([[0.0], np.cumsum(steps)]))
     found = dict(dco_post.figures(str(tmp_path))[0])
     assert found["fine_reversals"] == 1
-    assert found["fine_range_mhz"] == pytest.approx(61 * STEP / 1e6, abs=0.01)
+    assert found["fine_range_mhz"] == pytest.approx((dco_post.FINES - 3) * STEP / 1e6, abs=0.01)
 
 
 def test_swapped_band_codes_are_counted(tmp_path):
