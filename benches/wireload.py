@@ -73,9 +73,19 @@ def double_wires(tree):
     return changed
 
 
-def run_benches(tree, out, cores):
-    """signoff sim of the DCO and TDC benches at every corner, in the copy at tree."""
-    command = ["signoff", "sim", "signoff/pll.toml", *BENCHES, "--corner", CORNERS, "-j", str(cores),
+def chosen_benches(names):
+    """The benches to run, in the order of BENCHES; every one of them when none is named."""
+    if not names:
+        return list(BENCHES)
+    unknown = [name for name in names if name not in BENCHES]
+    if unknown:
+        raise ValueError(f"no bench {', '.join(unknown)} in make wireload (only {', '.join(BENCHES)})")
+    return [name for name in BENCHES if name in names]
+
+
+def run_benches(tree, out, cores, benches=BENCHES):
+    """signoff sim of the chosen benches at every corner, in the copy at tree."""
+    command = ["signoff", "sim", "signoff/pll.toml", *benches, "--corner", CORNERS, "-j", str(cores),
                "--out", str(out)]
     log(f"{tree.name}: {' '.join(command)}")
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
@@ -196,7 +206,9 @@ def main(arguments=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "wireload"))
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--record", help="write the table here, headed by the run that made it")
+    parser.add_argument("--bench", action="append", help="run only this bench (dco or tdc), once for each")
     options = parser.parse_args(arguments)
+    benches = chosen_benches(options.bench)
     out = Path(options.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
@@ -208,12 +220,13 @@ def main(arguments=None):
     doubled_tree = copy_tree(ROOT, out / "doubled")
     changed = double_wires(doubled_tree)
     log(f"cwire {NORMAL} -> {DOUBLED}: " + ", ".join(f"{name} {count}" for name, count in changed.items()))
-    normal = read_values(run_benches(normal_tree, out / "normal_runs", options.cores))
-    doubled = read_values(run_benches(doubled_tree, out / "doubled_runs", options.cores))
+    normal = read_values(run_benches(normal_tree, out / "normal_runs", options.cores, benches))
+    doubled = read_values(run_benches(doubled_tree, out / "doubled_runs", options.cores, benches))
     lines = compare(normal, doubled, read_limits(normal_tree / "signoff" / "pll.toml"))
 
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    heading = (f"DCO and TDC benches, schematic, with the wire load of every local net at {NORMAL}F and doubled to "
+    names = " and ".join(name.upper() for name in benches)
+    heading = (f"{names} benches, schematic, with the wire load of every local net at {NORMAL}F and doubled to "
                f"{DOUBLED}F: `make wireload` (benches/wireload.py) on {source}. Margins are shares of the limit; "
                f"a limit of 0 has none.")
     text = table(lines, heading)

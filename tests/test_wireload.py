@@ -121,3 +121,12 @@ def test_table_marks_a_missed_row(tmp_path):
     lines = wireload.compare(normal, doubled, {"dco_overlap": (30.0, None)})
     assert lines[0]["met_normal"] and not lines[0]["met_doubled"]
     assert "| -42.9 (not met) |" in wireload.table(lines, "heading")
+
+
+def test_chosen_benches_keeps_the_order_and_refuses_an_unknown_name():
+    print("no name runs both benches; dco alone; an unknown bench fails")
+    assert wireload.chosen_benches(None) == wireload.BENCHES
+    assert wireload.chosen_benches(["dco"]) == ["dco"]
+    assert wireload.chosen_benches(["tdc", "dco"]) == wireload.BENCHES
+    with pytest.raises(ValueError):
+        wireload.chosen_benches(["dco", "counter"])
