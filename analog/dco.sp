@@ -24,9 +24,9 @@ Cw_enable enable VSS {cwire*cap_scale}
 * A NAND stage is used rather than a gated one because it parks every node at a rail, so the ring
 * draws only leakage, and the first enable edge launches a single edge around the loop.
 Npstack1 pstack1 VSS VDD VDD pmos_lvt l=20n nfin=48 delvtrand=0 $ rail-gated header, starves the stage lightly
-Npin1 ring1 ring5 pstack1 VDD pmos_lvt l=60n nfin=48 delvtrand=0 $ 60n against flicker, 48 fins for 5.2 GHz all off at ss
+Npin1 ring1 ring5 pstack1 VDD pmos_lvt l=60n nfin=48 delvtrand=0 $ 60n against flicker, 48 fins for 5.0 GHz all off at ss, 100 C and doubled wire loads
 Npen1 ring1 enable pstack1 VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ only holds ring1 high while parked
-Nnin1 ring1 ring5 nstack1 VSS nmos_lvt l=60n nfin=48 delvtrand=0 $ 60n against flicker, 48 fins for 5.2 GHz all off at ss
+Nnin1 ring1 ring5 nstack1 VSS nmos_lvt l=60n nfin=48 delvtrand=0 $ 60n against flicker, 48 fins for 5.0 GHz all off at ss, 100 C and doubled wire loads
 Nnen1 nstack1 enable VSS VSS nmos_lvt l=20n nfin=48 delvtrand=0 $ enable foot, same as the other stages' feet
 Cw_ring1 ring1 VSS {cwire*cap_scale}
 Cw_pstack1 pstack1 VSS {cwire*cap_scale}
@@ -252,133 +252,133 @@ Cw_bandcap6_19 bandcap6_19 VSS {cwire*cap_scale}
 * and lowers the frequency. Unit k sits on ring node k mod 5 + 1, so a partly filled bank loads
 * the five nodes within one unit of each other.
 
-Nfine0 FINE0 ring1 FINE0 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine1 FINE1 ring2 FINE1 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine2 FINE2 ring3 FINE2 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine3 FINE3 ring4 FINE3 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine4 FINE4 ring5 FINE4 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine5 FINE5 ring1 FINE5 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine6 FINE6 ring2 FINE6 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine7 FINE7 ring3 FINE7 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine8 FINE8 ring4 FINE8 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine9 FINE9 ring5 FINE9 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine10 FINE10 ring1 FINE10 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine11 FINE11 ring2 FINE11 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine12 FINE12 ring3 FINE12 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine13 FINE13 ring4 FINE13 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine14 FINE14 ring5 FINE14 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine15 FINE15 ring1 FINE15 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine16 FINE16 ring2 FINE16 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine17 FINE17 ring3 FINE17 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine18 FINE18 ring4 FINE18 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine19 FINE19 ring5 FINE19 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine20 FINE20 ring1 FINE20 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine21 FINE21 ring2 FINE21 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine22 FINE22 ring3 FINE22 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine23 FINE23 ring4 FINE23 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine24 FINE24 ring5 FINE24 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine25 FINE25 ring1 FINE25 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine26 FINE26 ring2 FINE26 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine27 FINE27 ring3 FINE27 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine28 FINE28 ring4 FINE28 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine29 FINE29 ring5 FINE29 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine30 FINE30 ring1 FINE30 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine31 FINE31 ring2 FINE31 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine32 FINE32 ring3 FINE32 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine33 FINE33 ring4 FINE33 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine34 FINE34 ring5 FINE34 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine35 FINE35 ring1 FINE35 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine36 FINE36 ring2 FINE36 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine37 FINE37 ring3 FINE37 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine38 FINE38 ring4 FINE38 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine39 FINE39 ring5 FINE39 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine40 FINE40 ring1 FINE40 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine41 FINE41 ring2 FINE41 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine42 FINE42 ring3 FINE42 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine43 FINE43 ring4 FINE43 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine44 FINE44 ring5 FINE44 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine45 FINE45 ring1 FINE45 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine46 FINE46 ring2 FINE46 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine47 FINE47 ring3 FINE47 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine48 FINE48 ring4 FINE48 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine49 FINE49 ring5 FINE49 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine50 FINE50 ring1 FINE50 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine51 FINE51 ring2 FINE51 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine52 FINE52 ring3 FINE52 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine53 FINE53 ring4 FINE53 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine54 FINE54 ring5 FINE54 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine55 FINE55 ring1 FINE55 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine56 FINE56 ring2 FINE56 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine57 FINE57 ring3 FINE57 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine58 FINE58 ring4 FINE58 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine59 FINE59 ring5 FINE59 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine60 FINE60 ring1 FINE60 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine61 FINE61 ring2 FINE61 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine62 FINE62 ring3 FINE62 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine63 FINE63 ring4 FINE63 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine64 FINE64 ring5 FINE64 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine65 FINE65 ring1 FINE65 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine66 FINE66 ring2 FINE66 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine67 FINE67 ring3 FINE67 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine68 FINE68 ring4 FINE68 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine69 FINE69 ring5 FINE69 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine70 FINE70 ring1 FINE70 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine71 FINE71 ring2 FINE71 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine72 FINE72 ring3 FINE72 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine73 FINE73 ring4 FINE73 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine74 FINE74 ring5 FINE74 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine75 FINE75 ring1 FINE75 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine76 FINE76 ring2 FINE76 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine77 FINE77 ring3 FINE77 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine78 FINE78 ring4 FINE78 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine79 FINE79 ring5 FINE79 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine80 FINE80 ring1 FINE80 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine81 FINE81 ring2 FINE81 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine82 FINE82 ring3 FINE82 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine83 FINE83 ring4 FINE83 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine84 FINE84 ring5 FINE84 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine85 FINE85 ring1 FINE85 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine86 FINE86 ring2 FINE86 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine87 FINE87 ring3 FINE87 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine88 FINE88 ring4 FINE88 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine89 FINE89 ring5 FINE89 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine90 FINE90 ring1 FINE90 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine91 FINE91 ring2 FINE91 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine92 FINE92 ring3 FINE92 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine93 FINE93 ring4 FINE93 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine94 FINE94 ring5 FINE94 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine95 FINE95 ring1 FINE95 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine96 FINE96 ring2 FINE96 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine97 FINE97 ring3 FINE97 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine98 FINE98 ring4 FINE98 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine99 FINE99 ring5 FINE99 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine100 FINE100 ring1 FINE100 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine101 FINE101 ring2 FINE101 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine102 FINE102 ring3 FINE102 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine103 FINE103 ring4 FINE103 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine104 FINE104 ring5 FINE104 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine105 FINE105 ring1 FINE105 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine106 FINE106 ring2 FINE106 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine107 FINE107 ring3 FINE107 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine108 FINE108 ring4 FINE108 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine109 FINE109 ring5 FINE109 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine110 FINE110 ring1 FINE110 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine111 FINE111 ring2 FINE111 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine112 FINE112 ring3 FINE112 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine113 FINE113 ring4 FINE113 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine114 FINE114 ring5 FINE114 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine115 FINE115 ring1 FINE115 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine116 FINE116 ring2 FINE116 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine117 FINE117 ring3 FINE117 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine118 FINE118 ring4 FINE118 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine119 FINE119 ring5 FINE119 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine120 FINE120 ring1 FINE120 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine121 FINE121 ring2 FINE121 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine122 FINE122 ring3 FINE122 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine123 FINE123 ring4 FINE123 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine124 FINE124 ring5 FINE124 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine125 FINE125 ring1 FINE125 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
-Nfine126 FINE126 ring2 FINE126 VDD pmos_lvt l=32n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 32n for a step near 1.8 MHz at ss
+Nfine0 FINE0 ring1 FINE0 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine1 FINE1 ring2 FINE1 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine2 FINE2 ring3 FINE2 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine3 FINE3 ring4 FINE3 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine4 FINE4 ring5 FINE4 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine5 FINE5 ring1 FINE5 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine6 FINE6 ring2 FINE6 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine7 FINE7 ring3 FINE7 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine8 FINE8 ring4 FINE8 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine9 FINE9 ring5 FINE9 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine10 FINE10 ring1 FINE10 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine11 FINE11 ring2 FINE11 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine12 FINE12 ring3 FINE12 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine13 FINE13 ring4 FINE13 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine14 FINE14 ring5 FINE14 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine15 FINE15 ring1 FINE15 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine16 FINE16 ring2 FINE16 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine17 FINE17 ring3 FINE17 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine18 FINE18 ring4 FINE18 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine19 FINE19 ring5 FINE19 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine20 FINE20 ring1 FINE20 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine21 FINE21 ring2 FINE21 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine22 FINE22 ring3 FINE22 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine23 FINE23 ring4 FINE23 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine24 FINE24 ring5 FINE24 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine25 FINE25 ring1 FINE25 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine26 FINE26 ring2 FINE26 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine27 FINE27 ring3 FINE27 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine28 FINE28 ring4 FINE28 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine29 FINE29 ring5 FINE29 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine30 FINE30 ring1 FINE30 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine31 FINE31 ring2 FINE31 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine32 FINE32 ring3 FINE32 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine33 FINE33 ring4 FINE33 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine34 FINE34 ring5 FINE34 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine35 FINE35 ring1 FINE35 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine36 FINE36 ring2 FINE36 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine37 FINE37 ring3 FINE37 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine38 FINE38 ring4 FINE38 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine39 FINE39 ring5 FINE39 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine40 FINE40 ring1 FINE40 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine41 FINE41 ring2 FINE41 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine42 FINE42 ring3 FINE42 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine43 FINE43 ring4 FINE43 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine44 FINE44 ring5 FINE44 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine45 FINE45 ring1 FINE45 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine46 FINE46 ring2 FINE46 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine47 FINE47 ring3 FINE47 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine48 FINE48 ring4 FINE48 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine49 FINE49 ring5 FINE49 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine50 FINE50 ring1 FINE50 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine51 FINE51 ring2 FINE51 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine52 FINE52 ring3 FINE52 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine53 FINE53 ring4 FINE53 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine54 FINE54 ring5 FINE54 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine55 FINE55 ring1 FINE55 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine56 FINE56 ring2 FINE56 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine57 FINE57 ring3 FINE57 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine58 FINE58 ring4 FINE58 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine59 FINE59 ring5 FINE59 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine60 FINE60 ring1 FINE60 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine61 FINE61 ring2 FINE61 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine62 FINE62 ring3 FINE62 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine63 FINE63 ring4 FINE63 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine64 FINE64 ring5 FINE64 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine65 FINE65 ring1 FINE65 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine66 FINE66 ring2 FINE66 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine67 FINE67 ring3 FINE67 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine68 FINE68 ring4 FINE68 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine69 FINE69 ring5 FINE69 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine70 FINE70 ring1 FINE70 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine71 FINE71 ring2 FINE71 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine72 FINE72 ring3 FINE72 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine73 FINE73 ring4 FINE73 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine74 FINE74 ring5 FINE74 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine75 FINE75 ring1 FINE75 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine76 FINE76 ring2 FINE76 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine77 FINE77 ring3 FINE77 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine78 FINE78 ring4 FINE78 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine79 FINE79 ring5 FINE79 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine80 FINE80 ring1 FINE80 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine81 FINE81 ring2 FINE81 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine82 FINE82 ring3 FINE82 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine83 FINE83 ring4 FINE83 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine84 FINE84 ring5 FINE84 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine85 FINE85 ring1 FINE85 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine86 FINE86 ring2 FINE86 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine87 FINE87 ring3 FINE87 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine88 FINE88 ring4 FINE88 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine89 FINE89 ring5 FINE89 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine90 FINE90 ring1 FINE90 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine91 FINE91 ring2 FINE91 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine92 FINE92 ring3 FINE92 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine93 FINE93 ring4 FINE93 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine94 FINE94 ring5 FINE94 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine95 FINE95 ring1 FINE95 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine96 FINE96 ring2 FINE96 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine97 FINE97 ring3 FINE97 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine98 FINE98 ring4 FINE98 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine99 FINE99 ring5 FINE99 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine100 FINE100 ring1 FINE100 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine101 FINE101 ring2 FINE101 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine102 FINE102 ring3 FINE102 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine103 FINE103 ring4 FINE103 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine104 FINE104 ring5 FINE104 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine105 FINE105 ring1 FINE105 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine106 FINE106 ring2 FINE106 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine107 FINE107 ring3 FINE107 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine108 FINE108 ring4 FINE108 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine109 FINE109 ring5 FINE109 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine110 FINE110 ring1 FINE110 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine111 FINE111 ring2 FINE111 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine112 FINE112 ring3 FINE112 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine113 FINE113 ring4 FINE113 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine114 FINE114 ring5 FINE114 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine115 FINE115 ring1 FINE115 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine116 FINE116 ring2 FINE116 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine117 FINE117 ring3 FINE117 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine118 FINE118 ring4 FINE118 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine119 FINE119 ring5 FINE119 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine120 FINE120 ring1 FINE120 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine121 FINE121 ring2 FINE121 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine122 FINE122 ring3 FINE122 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine123 FINE123 ring4 FINE123 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine124 FINE124 ring5 FINE124 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine125 FINE125 ring1 FINE125 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
+Nfine126 FINE126 ring2 FINE126 VDD pmos_lvt l=30n nfin=1 delvtrand=0 $ one fin, so off it loads the node little; 30n for a step near 1.8 MHz at ss
 
 * Output buffers, one chain for each load
 * All four start at ring3 and have the same depth, so DCO_C, DCO_T and DCO_R stay in phase.
@@ -393,21 +393,21 @@ Cw_tap_o tap_o VSS {cwire*cap_scale}
 * DCO_C buffer
 Nbuf_c_p1 tap_c ring3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
 Nbuf_c_n1 tap_c ring3 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
-Nbuf_c_p2 DCO_C tap_c VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
+Nbuf_c_p2 DCO_C tap_c VDD VDD pmos_lvt l=20n nfin=3 delvtrand=0 $ a fin more than the nmos, which centres the 48.9 % duty cycle of ring3
 Nbuf_c_n2 DCO_C tap_c VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
 Cw_tap_c tap_c VSS {cwire*cap_scale}
 
 * DCO_T buffer
 Nbuf_t_p1 tap_t ring3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
 Nbuf_t_n1 tap_t ring3 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
-Nbuf_t_p2 DCO_T tap_t VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
+Nbuf_t_p2 DCO_T tap_t VDD VDD pmos_lvt l=20n nfin=3 delvtrand=0 $ a fin more than the nmos, which centres the 48.9 % duty cycle of ring3
 Nbuf_t_n2 DCO_T tap_t VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
 Cw_tap_t tap_t VSS {cwire*cap_scale}
 
 * DCO_R buffer
 Nbuf_r_p1 tap_r ring3 VDD VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
 Nbuf_r_n1 tap_r ring3 VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ fan-out near 3 into the second stage and its wire
-Nbuf_r_p2 DCO_R tap_r VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
+Nbuf_r_p2 DCO_R tap_r VDD VDD pmos_lvt l=20n nfin=3 delvtrand=0 $ a fin more than the nmos, which centres the 48.9 % duty cycle of ring3
 Nbuf_r_n2 DCO_R tap_r VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ fan-out near 3 into the 4 fins of its load and the wire
 Cw_tap_r tap_r VSS {cwire*cap_scale}
 

@@ -330,8 +330,8 @@ Reference period of the shortened sweep
 DCO
 ---
 
-Band weights trimmed against one wire load (open)
-  Each band bit switches its capacitor through one switch whose node carries one wire load, and the capacitors were sized against that node (bit 0 0.60 fF, bit 1 1.09 fF, bit 2 2.06 fF on each ring node, not 1 : 2 : 4), so that each bit's step, its capacitor less the series of capacitor and off node, came out binary at 0.15 fF. A small bit loses a larger share of its step to that node than a large one. With every wire load doubled (``make wireload``, ``doc/wireload.md``), bits 0 to 4 together fall short of bit 5 by much more than one unit, and the step from band 31 to band 32 leaves a gap that the fine bank can't cover: the least overlap falls from 64.7, 70.8 and 58.9 % to -42.9, -31.9 and -50.4 % at tt, ss and ff (0 C), between bands 31 and 32 at every corner. A first fix, tried in a scratch copy of commit bc2e674 and not kept: bit k scaled as 2^k unit cells (capacitor, switch fins and node wire load all times 2^k), so that every load of a bit scales with its weight. ``signoff sim signoff/pll.toml dco --corner tt`` on that copy (schematic, normal loads) kept the overlap at 70.0 %, but the highest frequency fell to 3.93 GHz at 0 C and 3.48 GHz at 100 C, under the 4.5 GHz row, because the off plates of the larger bits then load each ring node with about 14 fF more. Fix, not made yet: a fine range that covers the widest band step with doubled loads (by a hand estimate about 0.86 fF of band capacitance, 2.9 band steps at normal loads against 1.65 now), made with the fine bank of R15.
+Band weights trimmed against one wire load
+  Each band bit switches its capacitor through one switch whose node carries one wire load, and the capacitors were sized against that node (bit 0 0.60 fF, bit 1 1.09 fF, bit 2 2.06 fF on each ring node, not 1 : 2 : 4), so that each bit's step, its capacitor less the series of capacitor and off node, came out binary at 0.15 fF. A small bit loses a larger share of its step to that node than a large one. With every wire load doubled (``make wireload``, ``doc/wireload.md``), bits 0 to 4 together fall short of bit 5 by much more than one unit, and the step from band 31 to band 32 leaves a gap that the fine bank can't cover: the least overlap falls from 64.7, 70.8 and 58.9 % to -42.9, -31.9 and -50.4 % at tt, ss and ff (0 C), between bands 31 and 32 at every corner. A first fix, tried in a scratch copy of commit bc2e674 and not kept: bit k scaled as 2^k unit cells (capacitor, switch fins and node wire load all times 2^k), so that every load of a bit scales with its weight. ``signoff sim signoff/pll.toml dco --corner tt`` on that copy (schematic, normal loads) kept the overlap at 70.0 %, but the highest frequency fell to 3.93 GHz at 0 C and 3.48 GHz at 100 C, under the 4.5 GHz row, because the off plates of the larger bits then load each ring node with about 14 fF more. Fix: every plate loses about one wire load of step when it is off, so each bit now has about as many plates as all lower bits together. Bits 4 to 6 are 1, 2 and 4 cells of 16 units on every node, bit 3 one plate on every node, and bits 0 to 2 one plate each on a single node. With the varactor fine bank, ``make wireload`` with ``--bench dco`` on commit d48a07d gave a least overlap of 49.9 % with normal and 51.2 % with doubled loads.
 
 TDC bench span run at doubled loads
   With every wire load doubled, the edge took longer than the 0.75 ns span run to reach tap 47 at ss, and the bench left the sweep out, so that the post script failed. The span run now lasts 1.1 ns (commit fab927c), and the figures at normal loads are unchanged.
@@ -439,6 +439,21 @@ Staircase hold at ss and 100 C
   ss and 100 C every unit in slows the ring by 4.4 %, so the timed window of
   code 60 held only two rising edges and the post script stopped. The hold is
   now 4.3 periods.
+
+Fine varactors of two fins
+  The first varactor units (pmos, gate on the ring node, source and drain on the FINE line, two fins of 20n) gave the largest fine step of 2.78 MHz at ss and 100 C and 2.50 MHz at ss and 0 C (``signoff sim signoff/pll.toml dco --corner ss`` on commit db0e2be, schematic). An off varactor loads its node with overlap capacitance that grows with its fins but not with its length, so a unit of one fin and a longer channel gives the same step with half the off load. In a scratch ring deck one fin of 34n and one of 40n ran the ring at the same 5.40 GHz all off at ss and 100 C, against 5.21 GHz with two fins of 20n. The units are now one fin of 30n.
+
+Band plates on single nodes
+  A band bank with 1, 1, 1, 1, 2, 5 and 10 plates for bits 0 to 6, each of the lower bits on one node, made every bit's weight hold under both wire loads in a hand count, with fewer plates than before. It was not kept. A ring's period is not the sum of what each node's load adds on its own, so a plate on one node reads light (bit 3 alone on ring5 added 25.8 ps at tt against 30.8 ps for the same capacitance spread over the five nodes), and the unequal node loads spread the fine units' steps by node from 1.27 to 1.57 MHz at tt and 0 C. ``signoff sim signoff/pll.toml dco --corner tt,ss,ff`` on that tree missed three rows: overlap 28.8 % at ss and 0 C, fine step 2.51 MHz at ss and 100 C, and duty cycle 47.4 % at the FCW 18 band at tt and 100 C. With bits 0 to 3 on single nodes and bits 4 to 6 in cells, the steps into bands 16, 32, 48 and 64 read 0.45 to 0.51 of a bit 0 step at tt in a scratch deck, because the four single plates together weigh about half a unit more than their sum. The bank now keeps only bits 0 to 2 on single nodes (7 units, drawn 3 to 6 % larger against the light reading), and bits 3 to 6 on every node.
+
+Switch fins doubled
+  To see whether the light single-node plates came from the switch resistance, every switch got twice its fins. The bits' weights moved by less than 1.5 % against each other while the ring lost 11 % of its highest frequency to the drains, so the resistance was not the cause. The switches are now sized for a resistance times capacitance near 3 ps in place of 2 ps, because their drains are the largest off load of the band bank.
+
+Fine steps near the start of the staircase
+  With every wire load doubled, the first 17 codes of the staircase at ss and 0 C scattered by up to 0.4 MHz about a smooth curve, and two steps read 0.53 and 2.26 MHz (``make wireload`` with ``--bench dco`` on commit d48a07d). A run at a fixed code with the same 4.4 ps step held its frequency within 0.05 MHz, so the scatter comes from timing edges that move slowly across the time grid, not from the ring. The staircase now takes 64 points a period in place of 50.
+
+Duty cycle of the smaller tap buffers
+  With the tap buffers resized for a fan-out near 3, the duty cycle at DCO_T followed ring3, whose high time is 48.9 % of the period at tt, and read 48.2 to 49.6 % in the bench. The second stage of each tap buffer now has one pmos fin more than its nmos (3 against 2), which moved DCO_T to 49.2 to 50.7 % at tt, ss and 0 C, and ss and 100 C in a scratch deck.
 
 Loop model
 ----------
