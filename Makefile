@@ -36,9 +36,9 @@ signoff: $(SETUP)
 	signoff run $(CONFIG)
 
 dco_sweep: $(SETUP)
-	signoff sim $(CONFIG) dco -j 2 --corner $(SWEEP_CORNERS) --at full_sweep=1 --out $(SWEEP_RUNS)
+	signoff sim $(CONFIG) dco -j $(JOBS) --corner $(SWEEP_CORNERS) --at full_sweep=1 --out $(SWEEP_RUNS)
 	$(PYTHON) benches/plot_dco.py $(foreach corner,$(subst $(comma), ,$(SWEEP_CORNERS)),$(SWEEP_RUNS)/spec/dco/$(corner)_*) \
-	  --output doc/plots/dco_tuning_tt.png --record doc/dco_sweep.rst
+	  --plots doc/plots --record doc/dco_sweep.rst
 
 # The full sweep runs under its own configuration, so that the signoff bench keeps the short sweep.
 # A corner that fails still gets its row in the record, and the record's generator then exits non-zero.
@@ -54,7 +54,7 @@ retimer_sweep_full: $(SETUP)
 
 plots: $(SETUP)
 	@set -- $(SWEEP_RUNS)/spec/dco/tt_*; test -d "$$1" || { echo "make plots: run make dco_sweep first" >&2; exit 1; }; \
-	  $(PYTHON) benches/plot_dco.py "$$1" --output doc/plots/dco_tuning_tt.png
+	  $(PYTHON) benches/plot_dco.py $(SWEEP_RUNS)/spec/dco/*_* --plots doc/plots
 	@test -n "$(TAP_PS)" || { echo "make plots: give TAP_PS, the mean TDC tap that the loop run logs" >&2; exit 1; }
 	$(PYTHON) benches/plot_loop.py build/signoff/pll.sim.loop/spec/loop/tt --label "signoff sim loop, tt, schematic" --tap-ps $(TAP_PS)
 
