@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner_params  # noqa: E402
+import jitter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "run.py"
@@ -49,7 +50,7 @@ def run_model(parameters, model=MODEL):
     corner_params.log(f"running {name} {parameters}")
     result = subprocess.run([sys.executable, str(model), str(parameters)], cwd=ROOT,
                             capture_output=True, text=True)
-    # Echo the model's notes, but no figure of its own: jitter_ps is not built yet
+    # Echo the model's notes, but no figure of its own
     for line in result.stdout.splitlines():
         if line.strip() and not LINE.match(line):
             corner_params.log(f"model: {line.lstrip('# ')}")
@@ -61,12 +62,19 @@ def run_model(parameters, model=MODEL):
 
 def main():
     try:
-        _, path = corner_params.measure()
+        corner, path = corner_params.measure()
         figures = run_model(path)
+
+        # Estimate random jitter at the slow corner only, where its row is
+        if jitter.due(corner.name):
+            figures["jitter_ps"] = jitter.estimate(corner, path, plot=path.with_name("phase_noise.png"))
+        else:
+            corner_params.log(f"no jitter_ps at {corner.name}: the random jitter estimate runs at "
+                              f"{jitter.CORNER} only, where its row is")
     except (RuntimeError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)
-    for name in FIGURES:
+    for name in figures:
         print(f"{name} = {figures[name]:.6g}")
 
 

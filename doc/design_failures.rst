@@ -517,3 +517,15 @@ Logic bench
 
 Loss of lock at a band edge under a fast drift
   In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
+
+Random jitter estimate
+----------------------
+
+Stage noise taken at the trip point with the output free
+  The first estimate of the reference buffer and TDC noise integrated each stage's output noise voltage from 1 kHz to 100 GHz at its DC trip point and divided it by the edge slope. At its trip point a stage has the gain of its two devices, so the output noise settles to several times kT/C over a bandwidth far below the edge's, and the result was 0.57 ps an edge for the reference path and 0.83 ps for the 12 line buffers before the sample (``benches/jitter.py`` at ss on c0961de, schematic). A real edge passes the trip point in a few picoseconds. The estimate now takes each stage's white noise current at its trip point (the output noise density at 1 GHz times the output admittance) and lets it charge the output for the time the edge takes to swing half the supply, which gives 0.35 and 0.33 ps.
+
+Trip points searched with the whole TDC
+  Forcing one stage's input inside the full reference buffer and TDC and sweeping it to find the trip point took the operating point through gmin and source stepping at every step, because of the 48 comparator latches, and the first stage's sweep had not finished after several minutes. Each stage is now cut out of its subcircuit with its gate loads, whose other nodes are held at mid-supply, and its sweep takes under a second.
+
+Flicker fit on a node with no flicker
+  At bias points where the only conducting device of a node was the quiet polarity, the noise rose by 0.6 % from 10 kHz to 100 MHz through the node's capacitances, and the fit S = W + K/f gave a negative K and stopped the run. A rise of up to 5 % with falling flicker is now read as white noise alone.
