@@ -24,6 +24,7 @@ KICK_SPACING = 3
 SETTLE_PERIODS = 6
 KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 4e-12
+PERIOD_MARGIN = 0.05
 STEPS_PER_PERIOD = 200
 BIAS_POINTS = 24
 FLICKER_HZ = 1e4
@@ -102,9 +103,15 @@ def dco_pins(bands, fines):
 
 # Impulse sensitivity
 
-def kick_schedule(t_first, period, kicks=KICKS, spacing=KICK_SPACING):
-    """Kick centres, each 1/kicks of a period later in the cycle than the one before."""
-    return t_first + np.arange(kicks) * (spacing + 1.0 / kicks) * period
+def kick_schedule(edges, period, first, kicks=KICKS, spacing=KICK_SPACING):
+    """Kick centres (k + 0.5) / kicks of a period after every `spacing`-th rise from edges[first].
+
+    The rises are the unkicked run's, so the kicks cover one cycle whatever the period turns out."""
+    edges = np.asarray(edges, dtype=float)
+    needed = first + kicks * spacing + 1
+    if edges.size < needed:
+        raise ValueError(f"{edges.size} rises in the unkicked run, {needed} needed for {kicks} kicks")
+    return np.array([edges[first + k * spacing] + (k + 0.5) / kicks * period for k in range(kicks)])
 
 
 def kick_source(times, charge, width=KICK_WIDTH):
@@ -118,11 +125,15 @@ def kick_source(times, charge, width=KICK_WIDTH):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def isf_deck(header, cells, bands, fines, band, fine, period, charge, data):
-    """DCO at one code, kicked on ring3 (or with zero charge for the unkicked run)."""
+def isf_deck(header, cells, bands, fines, band, fine, period, charge, data, times=None):
+    """DCO at one code, kicked on ring3 at the given times, or unkicked and long enough for them."""
     t_on = corner_params.SETTLE_S + 50e-12
-    times = kick_schedule(t_on + SETTLE_PERIODS * period, period)
-    stop = corner_params.whole_ps(times[-1] + (KICK_SPACING + 0.5) * period)
+    if times is None:
+        stop = corner_params.whole_ps(t_on + (SETTLE_PERIODS + (KICKS + 2) * KICK_SPACING) * period * (1 + PERIOD_MARGIN))
+        kick = ""
+    else:
+        stop = corner_params.whole_ps(times[-1] + (KICK_SPACING + 0.5) * period)
+        kick = f"Ikick 0 xdco.ring3 {kick_source(times, charge)}"
     step = period / STEPS_PER_PERIOD
     counts = " ".join(f"CNT_Q{k}" for k in range(5))
     nodes = " ".join(f"v(xdco.ring{k})" for k in range(1, RING + 1))
@@ -141,7 +152,7 @@ Cw_enable DCO_EN VSS {{0.15f*cap_scale}}
 
 * Block under test and its charge kicks
 xdco {dco_pins(bands, fines)} dco
-Ikick 0 xdco.ring3 {kick_source(times, charge)}
+{kick}
 
 * Output buffer, retimer, counter and the TDC's first buffer as loads
 xoutbuf VDD VSS DCO_O CLK_OUT outbuf
@@ -176,7 +187,7 @@ wrdata {data} {nodes}
 .endc
 .end
 """
-    return text, stop, times
+    return text, stop
 
 
 def match_edges(plain, kicked, period):
@@ -212,15 +223,16 @@ def isf_samples(plain, kicked, kicks, charge, settle=1):
     floor = float(np.max(np.abs(shift[edges < kicks[0]])))
 
     phases, values = [], []
+    moved = edges + shift
     for index, time in enumerate(kicks):
-        last = np.nonzero(edges < time)[0]
+        last = np.nonzero(moved < time)[0]
         if last.size == 0:
             raise ValueError(f"kick {index} comes before the first edge")
         end = kicks[index + 1] if index + 1 < kicks.size else np.inf
-        after = np.nonzero((edges > time) & (edges < end))[0]
+        after = np.nonzero((moved > time) & (moved < end))[0]
         if after.size < settle + 1:
             raise ValueError(f"kick {index}: {after.size} edges before the next kick, {settle + 1} needed")
-        phases.append(((time - edges[last[-1]]) / period) % 1.0)
+        phases.append(((time - moved[last[-1]]) / period) % 1.0)
         values.append((shift[after[-1]] - shift[last[-1]]) / charge)
     order = np.argsort(phases)
     return np.asarray(phases)[order], np.asarray(values)[order], period, floor
@@ -585,29 +597,38 @@ class JitterBench:
         return text
 
     def isf(self, band, fine, period):
-        """Kicked and unkicked runs; ISF samples, their waveform and the kicks."""
-        runs = {}
+        """Unkicked and kicked runs; ISF samples, the measured period, the unkicked waveform and its rises."""
+        level = self.site.vdd / 2
+        names = [f"ring{k}" for k in range(1, RING + 1)]
+        t_start = corner_params.SETTLE_S + 50e-12 + 2 * period
+
+        # Run unkicked, then kick after its own rises
+        waves, rises = {}, {}
+        times = None
         for name, charge in (("isf_plain", 0.0), ("isf_kicked", KICK_CHARGE)):
-            text, stop, kicks = isf_deck(self.site.header, self.cells, self.bands, self.fines, band, fine,
-                                         period, charge, f"{name}.txt")
+            text, stop = isf_deck(self.site.header, self.cells, self.bands, self.fines, band, fine, period, charge,
+                                  f"{name}.txt", times)
             self.spice(name, text, stop)
-            wave = waveform.read_wrdata(self.folder / f"{name}.txt", [f"ring{k}" for k in range(1, RING + 1)])
+            wave = waveform.read_wrdata(self.folder / f"{name}.txt", names)
             if wave["time"][-1] < stop * (1 - 1e-6):
                 raise RuntimeError(f"{name}: data end at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
-            runs[name] = wave
-        # Compare ring3's rises after start-up
-        level = self.site.vdd / 2
-        plain = waveform.crossings_cubic(runs["isf_plain"]["time"], runs["isf_plain"]["ring3"], level)
-        kicked = waveform.crossings_cubic(runs["isf_kicked"]["time"], runs["isf_kicked"]["ring3"], level)
-        start = corner_params.SETTLE_S + 50e-12 + 2 * period
-        plain, kicked = plain[plain > start], kicked[kicked > start]
-        phases, values, measured, floor = isf_samples(plain, kicked, kicks, KICK_CHARGE)
+            edges = waveform.crossings_cubic(wave["time"], wave["ring3"], level)
+            waves[name], rises[name] = wave, edges[edges > t_start]
+            if times is None:
+                plain = rises[name]
+                measured = corner_params.period_of(plain[:SETTLE_PERIODS])
+                times = kick_schedule(plain, measured, SETTLE_PERIODS - 2)
+
+        # Compare ring3's rises over the kicked run
+        end = waves["isf_kicked"]["time"][-1]
+        plain = rises["isf_plain"][rises["isf_plain"] < end]
+        phases, values, measured, floor = isf_samples(plain, rises["isf_kicked"], times, KICK_CHARGE)
         log(f"ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC on ring3: period {measured * 1e12:.2f} ps, "
             f"edge shift {values.min() * KICK_CHARGE * 1e12:+.3f} to {values.max() * KICK_CHARGE * 1e12:+.3f} ps, "
             f"{floor * 1e15:.1f} fs before the first kick")
         if floor > 0.05 * np.max(np.abs(values)) * KICK_CHARGE:
             raise RuntimeError(f"the runs differ by {floor * 1e15:.1f} fs before any kick, over 5 % of the largest step")
-        return phases, values, measured, runs["isf_plain"], plain[plain < kicks[0]]
+        return phases, values, measured, waves["isf_plain"], plain[plain < times[0]]
 
     def ring_noise(self, band, fine, wave, start, period):
         """White and flicker densities of every ring node at the bias points, one polarity quiet at a time."""
@@ -692,23 +713,27 @@ def run_name():
 
 
 def estimate(corner, corner_path, plot=None):
-    """Run the noise decks at the corner and the noise model; returns (jitter in ps, its log lines)."""
+    """Run the noise decks at the corner and the noise model; returns the jitter estimate in ps."""
     began = cpu_seconds()
     bench = JitterBench(corner)
+
     # Pick the code nearest 4.5 GHz
     band, fine, frequency = lock_code(corner, FCW * corner.f_ref_hz)
     period = 1.0 / frequency
     log(f"jitter estimate at band {band} fine {fine} ({frequency / 1e9:.4f} GHz by the corner's fit)")
 
     phases, values, measured, wave, edges = bench.isf(band, fine, period)
+    log(f"ISF runs {cpu_seconds() - began:.0f} CPU-s")
 
     # Bias cycle from ring3's rise two periods before the first kick, so its phases are the ISF's
     start = edges[-3]
     bias_phases, lags, white, flicker_n, flicker_p = bench.ring_noise(band, fine, wave, start, measured)
     isf = periodic_interp(phases, values, bias_phases[:, None] - lags[None, :])
     dco_white, dco_flicker = dco_coefficients(isf, white, flicker_n, flicker_p)
+    log(f"ISF and ring noise runs {cpu_seconds() - began:.0f} CPU-s")
     log(f"ring: white {dco_white:.4g} /Hz, flicker {dco_flicker:.4g} of excess-time rate; "
         f"node lags {', '.join(f'{lag:.2f}' for lag in lags)} of a period")
+
     # Add the sampling path and the quantisation steps
     reference_s, line_s = bench.sampling_path(corner.tap_mean_s(), measured)
     step = fine_step_hz(corner, band, fine)

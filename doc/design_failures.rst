@@ -529,3 +529,6 @@ Trip points searched with the whole TDC
 
 Flicker fit on a node with no flicker
   At bias points where the only conducting device of a node was the quiet polarity, the noise rose by 0.6 % from 10 kHz to 100 MHz through the node's capacitances, and the fit S = W + K/f gave a negative K and stopped the run. A rise of up to 5 % with falling flicker is now read as white noise alone.
+
+Kicks spaced by the corner fit's period
+  The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of dco-banks d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.

@@ -133,11 +133,12 @@ def test_fine_step_matches_held_frequency_error():
 
 def synthetic_edges(h, charge, period=222e-12, kicks=24):
     plain = 1e-9 + period * np.arange(120)
-    times = jitter.kick_schedule(plain[6] + 0.01 * period, period, kicks=kicks)
+    times = jitter.kick_schedule(plain, period, 6, kicks=kicks)
     kicked = plain.copy()
     phases = []
     for time in times:
-        phase = ((time - plain[plain < time][-1]) / period) % 1
+        before = np.nonzero(kicked < time)[0][-1]
+        phase = ((time - kicked[before]) / period) % 1
         phases.append(phase)
         step = h(phase) * charge
         after = plain > time
@@ -145,6 +146,15 @@ def synthetic_edges(h, charge, period=222e-12, kicks=24):
         # The first edge after the kick has only half settled
         kicked[np.nonzero(after)[0][0]] -= step / 2
     return plain, kicked, times, np.asarray(phases)
+
+
+def test_kicks_cover_one_cycle_after_the_rises():
+    plain = 1e-9 + 230e-12 * np.arange(100)
+    times = jitter.kick_schedule(plain, 230e-12, 4, kicks=24, spacing=3)
+    assert times[0] == pytest.approx(plain[4] + 0.5 / 24 * 230e-12)
+    assert times[23] == pytest.approx(plain[4 + 69] + 23.5 / 24 * 230e-12)
+    with pytest.raises(ValueError):
+        jitter.kick_schedule(plain[:70], 230e-12, 4, kicks=24, spacing=3)
 
 
 def test_isf_recovers_known_sensitivity():
