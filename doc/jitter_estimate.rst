@@ -1,0 +1,74 @@
+Random jitter estimate
+======================
+
+The jitter row is judged on an estimate, never on a simulated random jitter. ngspice has no periodic noise analysis and its devices are silent in a transient, so the model bench builds the figure from sensitivities and device noise measured on the schematic, and the loop model shapes and integrates them. The estimate runs at ss only, where its row is, and the bench prints ``jitter_ps`` there. At tt and ff the bench logs that it makes no estimate.
+
+Sources
+-------
+
+Each source is referred to the DCO output as excess time and shaped by the closed loop of the tracking gear at the loop gain that calibration reaches in the model at FCW 18, with the loop's one cycle of latency. The sources on the reference side pass the low-pass transfer from reference to output, and the DCO's own sources pass the high-pass one. The rms jitter is the integral from 10 kHz to 100 MHz. The method follows the Carleton University master's thesis on an ADPLL with delta-sigma modulation, multi-phase outputs and dynamic element matching (sections 2.3 and 2.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - how it is measured
+     - shaping
+   * - DCO thermal noise
+     - ISF of ring3 from 24 charge kicks of 0.2 fC, spread over one period in one transient and read against an unkicked run; short-circuit noise current of every ring node held at 24 bias points of the cycle (``.noise``); the cycle mean of h^2 S for each node, each node's ISF shifted by its measured lag
+     - high-pass
+   * - DCO flicker noise
+     - the same runs, once with the nmos and once with the pmos flicker off (copies of the kit's cards with ``noia``, ``noib`` and ``noic`` at 0); each polarity is carried by the cycle mean of h sqrt(K), its own Gamma_dc
+     - high-pass
+   * - fine-step quantisation
+     - the corner's measured fine unit at the FCW 18 band, as a frequency error of step^2/12 held for a reference cycle
+     - high-pass
+   * - TDC quantisation
+     - the corner's coarsest tap, step^2/12 at the reference rate
+     - low-pass
+   * - reference buffer and TDC clock
+     - each inverter of the FREF_T path and the TDC clock tree cut out with its gate loads; its white noise current at its trip point (``.noise``) charges its output for the time the edge takes to swing half the supply at the slope of the transient edge
+     - low-pass
+   * - TDC delay line
+     - the same for one buffer of the line, times the buffers that the timed DCO_T rise passes before the sample (0.6 of a DCO period)
+     - low-pass
+
+Running it
+----------
+
+``signoff sim signoff/pll.toml model --corner ss`` runs the block benches, the model and the estimate. The run folder then holds ``noise_sources.json`` and ``phase_noise.png``, and you can repeat the shaping alone with ``python3 model/noise.py corner.json noise_sources.json --plot phase_noise.png``. The estimate took 205 CPU-seconds at ss with the DCO of this branch, 151 of them in the two ISF runs, and 246 with the 127-unit DCO.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - source at ss, FCW 18 band
+     - DCO of this branch (63 units)
+     - DCO of dco-banks afa1e65 (127 units)
+   * - fine-step quantisation
+     - 1.634 ps
+     - 0.815 ps
+   * - TDC quantisation
+     - 1.364 ps
+     - 1.412 ps
+   * - DCO thermal and flicker
+     - 1.295 ps
+     - 1.174 ps
+   * - reference buffer and TDC clock
+     - 0.139 ps
+     - 0.143 ps
+   * - TDC delay line
+     - 0.130 ps
+     - 0.135 ps
+   * - total estimate (row 5 ps, stretch 4 ps)
+     - 2.499 ps
+     - 2.019 ps
+
+The first column is from ``signoff sim signoff/pll.toml model --corner ss`` on 4a63e8b (schematic, plotted in ``doc/plots/phase_noise_ss.png``), and the second from the same command with ``analog/dco.sp`` of dco-banks afa1e65 in the tree. The fine step is the corner's mean unit at the code, 3.5 MHz with 63 units and 1.7 MHz with 127. With 127 units the corner's fit puts the code 0.9 % above the ring's measured 4.46 GHz, and the estimate is made there. The free-running ring lies near -86 dBc/Hz at 1 MHz, with a flicker corner of the excess time near 70 kHz.
+
+Caveats
+-------
+
+The estimate leaves out the reference input itself, supply noise, the flicker of the buffer stages, the StrongARM comparators' own noise and the DCO_T buffer. The ISF is read on ring3 alone, and the other nodes take it with their measured lag, which assumes that the five stages are alike (stage 1 is a NAND). In a check on 91f2877 at ss, kicks of 0.1 fC gave an ISF whose rms differs by 1 % from that of the 0.2 fC kicks and whose points differ by up to 5 % of its peak, while its mean differs by 22 %, so the flicker term carries the larger error. The stage noise of the sampling path counts white noise only, over a window set by the edge slope.
