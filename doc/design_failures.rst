@@ -550,3 +550,18 @@ Comparator run stopped without an error
   8.75 ns of 9.1 ns, with exit code 0 and no error line, and the stop-time check
   failed it. The run now takes a 5 ps largest step, and runs again at 2 ps and
   then 1 ps where it stops early.
+
+Random jitter estimate
+----------------------
+
+Stage noise taken at the trip point with the output free
+  The first estimate of the reference buffer and TDC noise integrated each stage's output noise voltage from 1 kHz to 100 GHz at its DC trip point and divided it by the edge slope. At its trip point a stage has the gain of its two devices, so the output noise settles to several times kT/C over a bandwidth far below the edge's, and the result was 0.57 ps an edge for the reference path and 0.83 ps for the 12 line buffers before the sample (``benches/jitter.py`` at ss on c0961de, schematic). A real edge passes the trip point in a few picoseconds. The estimate now takes each stage's white noise current at its trip point (the output noise density at 1 GHz times the output admittance) and lets it charge the output for the time the edge takes to swing half the supply, which gives 0.35 and 0.33 ps.
+
+Trip points searched with the whole TDC
+  Forcing one stage's input inside the full reference buffer and TDC and sweeping it to find the trip point took the operating point through gmin and source stepping at every step, because of the 48 comparator latches, and the first stage's sweep had not finished after several minutes. Each stage is now cut out of its subcircuit with its gate loads, whose other nodes are held at mid-supply, and its sweep takes under a second.
+
+Flicker fit on a node with no flicker
+  At bias points where the only conducting device of a node was the quiet polarity, the noise rose by 0.6 % from 10 kHz to 100 MHz through the node's capacitances, and the fit S = W + K/f gave a negative K and stopped the run. A rise of up to 5 % with falling flicker is now read as white noise alone.
+
+Kicks spaced by the corner fit's period
+  The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of dco-banks d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.
