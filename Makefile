@@ -67,7 +67,7 @@ logic: $(SETUP)
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(C)
 
-# The DCO and TDC benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
+# The DCO, TDC and counter benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
 # tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a
 # row is missed with either load
 wireload: $(SETUP)

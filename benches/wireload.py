@@ -1,9 +1,9 @@
-"""make wireload: the DCO and TDC benches with every wire load doubled, against the normal loads.
+"""make wireload: the DCO, TDC and counter benches with every wire load doubled, against the normal loads.
 
 On ASAP7 no analog block is drawn, so the 0.15 fF wire load on every local net (cwire) stands in
 for the layout, and doubling it stands in for an extraction. This script copies the project's
 tracked files twice under the output folder, doubles cwire in one copy (every subcircuit's
-default and every bench deck that sets it), runs the DCO and TDC benches through
+default and every bench deck that sets it), runs the DCO, TDC and counter benches through
 `signoff sim` in both at tt, ss and ff, and prints one line a row and corner: the limit, the
 figure with normal and with doubled loads, and each margin as a share of the limit.
 
@@ -24,7 +24,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["dco", "tdc"]
+# The counter counts at each corner's highest DCO frequency, which the doubled loads move
+BENCHES = ["dco", "tdc", "counter"]
 CORNERS = "tt,ss,ff"
 NORMAL = "0.15f"
 DOUBLED = "0.3f"
@@ -202,11 +203,11 @@ def table(lines, heading):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="DCO and TDC benches with doubled wire loads")
+    parser = argparse.ArgumentParser(description="DCO, TDC and counter benches with doubled wire loads")
     parser.add_argument("--out", default=str(ROOT / "build" / "wireload"))
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--record", help="write the table here, headed by the run that made it")
-    parser.add_argument("--bench", action="append", help="run only this bench (dco or tdc), once for each")
+    parser.add_argument("--bench", action="append", help="run only this bench (dco, tdc or counter), once for each")
     options = parser.parse_args(arguments)
     benches = chosen_benches(options.bench)
     out = Path(options.out).resolve()

@@ -124,9 +124,9 @@ def test_table_marks_a_missed_row(tmp_path):
 
 
 def test_chosen_benches_keeps_the_order_and_refuses_an_unknown_name():
-    print("no name runs both benches; dco alone; an unknown bench fails")
+    print("no name runs every bench; dco alone; an unknown bench fails")
     assert wireload.chosen_benches(None) == wireload.BENCHES
     assert wireload.chosen_benches(["dco"]) == ["dco"]
-    assert wireload.chosen_benches(["tdc", "dco"]) == wireload.BENCHES
+    assert wireload.chosen_benches(["counter", "tdc", "dco"]) == wireload.BENCHES
     with pytest.raises(ValueError):
-        wireload.chosen_benches(["dco", "counter"])
+        wireload.chosen_benches(["dco", "retimer"])
