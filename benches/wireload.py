@@ -226,7 +226,8 @@ def main(arguments=None):
     lines = compare(normal, doubled, read_limits(normal_tree / "signoff" / "pll.toml"))
 
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    names = " and ".join(name.upper() for name in benches)
+    titles = [name if name == "counter" else name.upper() for name in benches]
+    names = titles[0] if len(titles) == 1 else ", ".join(titles[:-1]) + " and " + titles[-1]
     heading = (f"{names} benches, schematic, with the wire load of every local net at {NORMAL}F and doubled to "
                f"{DOUBLED}F: `make wireload` (benches/wireload.py) on {source}. Margins are shares of the limit; "
                f"a limit of 0 has none.")
