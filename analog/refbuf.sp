@@ -3,16 +3,25 @@
 .subckt refbuf VDD VSS FREF_IN FREF_L FREF_T FREF_R params: cwire=0.15f
 
 * Square the input
-Ninput_p input_bar FREF_IN VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0 $ steep gain on the slow input edge
-Ninput_n input_bar FREF_IN VSS VSS nmos_lvt l=20n nfin=3 delvtrand=0 $ trip point near half supply with the pmos
-Nsplit_p reference input_bar VDD VDD pmos_lvt l=20n nfin=6 delvtrand=0 $ drives the three branches, fanout about four
-Nsplit_n reference input_bar VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ drives the three branches, fanout about four
+Ninput_p input_bar FREF_IN VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0 $ steep gain on the slow input edge, drives the split stage at fanout about four
+Ninput_n input_bar FREF_IN VSS VSS nmos_lvt l=20n nfin=6 delvtrand=0 $ trip point near half supply with the pmos
+Nsplit_p reference input_bar VDD VDD pmos_lvt l=20n nfin=16 delvtrand=0 $ drives the TDC delay stage and the logic branch, fanout about four
+Nsplit_n reference input_bar VSS VSS nmos_lvt l=20n nfin=12 delvtrand=0 $ drives the TDC delay stage and the logic branch, fanout about four
 
-* Drive the TDC clocks
-Ntdc_pre_p tdc_drive reference VDD VDD pmos_lvt l=20n nfin=12 delvtrand=0 $ fanout four into the final stage
-Ntdc_pre_n tdc_drive reference VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ fanout four into the final stage
-Ntdc_p FREF_T tdc_drive VDD VDD pmos_lvt l=20n nfin=48 delvtrand=0 $ rising edge under 15 ps at ss into 48 comparators
-Ntdc_n FREF_T tdc_drive VSS VSS nmos_lvt l=20n nfin=32 delvtrand=0 $ falling edge matched to the rising one
+* Drive the TDC clock
+* The FREF_R delay spreads 1.37 times from ff to ss. The sram stage below spreads about 1.8 times
+* and rises more with temperature, and its delay is taken from the FREF_R delay, so the skew stays
+* within a few ps over the corners and crossings without relying on cap_scale. Its node is large
+* (about 150 fF) to keep the noise of the slow fall small.
+Ntdc_delay_p tdc_delay reference VDD VDD pmos_sram l=20n nfin=16 delvtrand=0 $ untimed rise, a third of the pull-down
+Ntdc_delay_n tdc_delay reference VSS VSS nmos_sram l=20n nfin=48 delvtrand=0 $ sram, its delay spreads most over the corners
+Ntdc_delay_cap VDD tdc_delay VDD VDD pmos_slvt l=20n nfin=2880 delvtrand=0 $ gate capacitor, depleted at the start of the fall, about 37 ps at tt
+Ntdc_sharp_p tdc_sharp tdc_delay VDD VDD pmos_slvt l=20n nfin=6 delvtrand=0 $ slvt, sharpens the slow fall and keeps the delay rising with temperature
+Ntdc_sharp_n tdc_sharp tdc_delay VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, as the pull-up
+Ntdc_pre_p tdc_drive tdc_sharp VDD VDD pmos_lvt l=20n nfin=4 delvtrand=0 $ fanout under two into the final stage
+Ntdc_pre_n tdc_drive tdc_sharp VSS VSS nmos_lvt l=20n nfin=3 delvtrand=0 $ fanout under two into the final stage
+Ntdc_p FREF_T tdc_drive VDD VDD pmos_lvt l=20n nfin=6 delvtrand=0 $ the TDC's 4-fin clock inverter and its wire, about 4 ps rise at ss
+Ntdc_n FREF_T tdc_drive VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ falling edge matched to the rising one
 
 * Drive the logic clock
 Nlocal_pre_p local_drive reference VDD VDD pmos_lvt l=20n nfin=3 delvtrand=0 $ small, off the TDC path
@@ -22,20 +31,21 @@ Nlocal_n FREF_L local_drive VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ clock tr
 
 * Delay the retimer data
 * The delay comes from gate capacitors that stay inverted through the timed edge, which do not scale
-* with cap_scale. It starts one stage before the TDC branch, whose wire-loaded delay spreads more and
-* is subtracted, so the skew of FREF_R behind FREF_T grows only 1.3 times from ff to ss.
+* with cap_scale. It starts one stage before the TDC branch.
 Ndelay1_p delay_first input_bar VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
 Ndelay1_n delay_first input_bar VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
-Ndelay1_cap VDD delay_first VDD VDD pmos_slvt l=20n nfin=169 delvtrand=0 $ gate capacitor, inverted while delay_first rises, about 30 ps at tt
+Ndelay1_cap VDD delay_first VDD VDD pmos_slvt l=20n nfin=283 delvtrand=0 $ gate capacitor, inverted while delay_first rises, about 48 ps at tt
 Ndelay2_p delay_second delay_first VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
 Ndelay2_n delay_second delay_first VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
-Ndelay2_cap VSS delay_second VSS VSS nmos_slvt l=20n nfin=169 delvtrand=0 $ gate capacitor, inverted while delay_second falls, about 30 ps at tt
+Ndelay2_cap VSS delay_second VSS VSS nmos_slvt l=20n nfin=283 delvtrand=0 $ gate capacitor, inverted while delay_second falls, about 52 ps at tt
 Nretime_p FREF_R delay_second VDD VDD pmos_slvt l=20n nfin=6 delvtrand=0 $ slvt and strong, so the slow ramp adds little spread
 Nretime_n FREF_R delay_second VSS VSS nmos_slvt l=20n nfin=6 delvtrand=0 $ slvt and strong, so the slow ramp adds little spread
 
 * Load the local nets
 Cw_input_bar input_bar VSS {cwire*cap_scale}
 Cw_reference reference VSS {cwire*cap_scale}
+Cw_tdc_delay tdc_delay VSS {cwire*cap_scale}
+Cw_tdc_sharp tdc_sharp VSS {cwire*cap_scale}
 Cw_tdc_drive tdc_drive VSS {cwire*cap_scale}
 Cw_local_drive local_drive VSS {cwire*cap_scale}
 Cw_delay_first delay_first VSS {cwire*cap_scale}

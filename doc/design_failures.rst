@@ -219,6 +219,41 @@ Load on FREF_T
   1 ps step and times the second. A free time step, tried first, stopped with a
   timestep too small during the supply ramp at ff.
 
+Skew spread with the TDC as the load
+  With FREF_T loaded by the TDC's own clock inverter, the 48-fin and 32-fin
+  last stage left the TDC branch at 17 ps, and its spread over the corners
+  was close to that of the FREF_R delay, so the skew kept the FREF_R delay's
+  spread and its rise with temperature: 52.0, 63.1 and 47.0 ps at tt, ss and ff
+  (benches/refbuf.sp, schematic), and 62.3 ps at ss with capacitors -15 % in a
+  scratch deck whose FREF_T load was the TDC's clock inverter and its group
+  inverters. A 6-fin and 4-fin last stage alone gave 50.4 to 67.3 ps over tt,
+  ss, ff and the four crossings in that deck.
+
+Delay scaled by cap_scale in the TDC branch
+  A 1 fF capacitor times cap_scale on the TDC branch brought the corners to
+  46.4 to 57.9 ps, but ss with capacitors -15 % gave 59.8 ps and ff with
+  capacitors +15 % 45.4 ps, because the crossings move the capacitors against
+  the transistors. It was not kept.
+
+TDC branch delay from an sram stage
+  The skew now subtracts a TDC branch stage whose delay spreads more than the
+  FREF_R delay: an sram pull-down discharging a pmos gate capacitor that is
+  depleted at the start of the fall (1.8 times from ff to ss, against 1.37 for
+  the FREF_R stages). Driving FREF_T straight from that stage gave a 13.8 ps
+  FREF_T edge at ss, so two small stages sharpen it. With lvt sharpening
+  stages, whose delay fell with temperature on the slow ramp, ss at 0 C gave
+  40.6 ps. Slvt sharpening stages bring the scratch deck to 48.6 to 52.3 ps
+  over the corners and crossings, and benches/refbuf.sp gives 50.1, 52.8 and
+  50.1 ps at tt, ss and ff with a 3.6 ps FREF_T edge at ss (schematic).
+
+Noise of the slow TDC branch node
+  The first sram stage (12 fins into 720 fins of gate capacitor, about 37 fF)
+  gave an estimate of 83 fs rms at ss from the node's kT/C over its slope at
+  the switching point, against 60 fs for the whole buffer. The stage and its
+  capacitor were made four times larger (about 150 fF, 41 fs by the same
+  estimate), with the split and input stages sized up to drive it. This is a
+  hand estimate from a noiseless run, not a simulated jitter.
+
 Output buffer
 -------------
 
