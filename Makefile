@@ -9,8 +9,13 @@ SETUP = build/.setup
 SWEEP_RUNS = build/dco_sweep
 SWEEP_CORNERS = tt,ss,ff
 comma := ,
+CROSSING_RUNS = build/crossings
+# Name and temperature of each crossing; the rows held over 0 to 100 C run at the crossing's own
+CROSSINGS = ss_cold:0 ff_hot_low:100 ff_cap_high:0 ss_cap_low:100
+CROSSING_BENCHES ?= counter retimer refbuf outbuf tdc dco
+CROSSING_NOTE ?=
 
-.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep_full model cocotb wireload datasheet flow logic clean
+.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep_full crossings crossings_record model cocotb wireload datasheet flow logic clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -51,6 +56,35 @@ retimer_sweep_full: $(SETUP)
 	  signoff sim build/retimer_sweep_full.toml retimer_sweep_full -j 3 --corner tt,ss,ff --out build/retimer_sweep_full; \
 	  $(PYTHON) benches/retimer_sweep_record.py build/retimer_sweep_full --corners tt,ss,ff --commit $$commit \
 	    --output doc/retimer_sweep_full.rst
+
+# The shortest bench of each block at the four crossings of process, supply, temperature and capacitors,
+# one signoff sim run a bench and crossing, outside CI. A run that misses a row or stops keeps its folder
+# and exit status, the record lists it, and the record's generator then exits non-zero.
+crossings: $(SETUP)
+	mkdir -p $(CROSSING_RUNS)
+	printf '%s\n' 'include = "$(CONFIG)"' 'name = "pll_crossings"' \
+	  '' '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 0.665' 'temp = 0' 'params = {cap_scale = 1.15}' \
+	  '' '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 0.665' 'temp = 100' 'params = {cap_scale = 0.85}' \
+	  '' '[[corner]]' 'name = "ff_cap_high"' 'process = "ff"' 'vdd = 0.735' 'temp = 0' 'params = {cap_scale = 1.15}' \
+	  '' '[[corner]]' 'name = "ss_cap_low"' 'process = "ss"' 'vdd = 0.665' 'temp = 100' 'params = {cap_scale = 0.85}' \
+	  > $(CROSSING_RUNS)/crossings.toml
+	signoff validate $(CROSSING_RUNS)/crossings.toml
+	for bench in $(CROSSING_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    name=$${crossing%%:*}; temp=$${crossing##*:}; out=$(CROSSING_RUNS)/$$bench/$$name; \
+	    echo "# $$bench at $$name"; mkdir -p $$out; \
+	    source=$$({ echo "commit $$(git rev-parse --short HEAD)"; \
+	      git diff --name-only HEAD -- analog benches | sed 's/^/changed /'; \
+	      test -z "$(CROSSING_NOTE)" || echo "note $(CROSSING_NOTE)"; }); \
+	    signoff sim $(CROSSING_RUNS)/crossings.toml $$bench --corner $$name --at temp=$$temp -j 1 --out $$out \
+	      > $$out.log 2>&1; status=$$?; \
+	    printf 'status %s\n%s\n' $$status "$$source" > $$out.stamp; \
+	  done; \
+	done
+	$(MAKE) crossings_record
+
+crossings_record:
+	$(PYTHON) benches/crossings_record.py $(CROSSING_RUNS) --commit $$(git rev-parse --short HEAD) --output doc/crossings.rst
 
 plots: $(SETUP)
 	@set -- $(SWEEP_RUNS)/spec/dco/tt_*; test -d "$$1" || { echo "make plots: run make dco_sweep first" >&2; exit 1; }; \
