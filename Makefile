@@ -84,7 +84,8 @@ crossings: $(SETUP)
 	$(MAKE) crossings_record
 
 crossings_record:
-	$(PYTHON) benches/crossings_record.py $(CROSSING_RUNS) --commit $$(git rev-parse --short HEAD) --output doc/crossings.rst
+	$(PYTHON) benches/crossings_record.py $(CROSSING_RUNS) --config $(CROSSING_RUNS)/crossings.toml \
+	  --commit $$(git rev-parse --short HEAD) --output doc/crossings.rst
 
 plots: $(SETUP)
 	@set -- $(SWEEP_RUNS)/spec/dco/tt_*; test -d "$$1" || { echo "make plots: run make dco_sweep first" >&2; exit 1; }; \

@@ -5,6 +5,7 @@ import csv
 import io
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 BENCHES = ("counter", "retimer", "refbuf", "outbuf", "tdc", "dco")
@@ -63,14 +64,46 @@ def parse_table(text):
     return rows
 
 
-def join(values, table):
-    """Each values.csv row with the limit and status of the table.md row in the same place.
+def row_names(config, root=Path(".")):
+    """Row name of each row text (its about) in a configuration and the files it includes.
 
-    A run at one crossing gives one value a row, so the table's worst must equal it."""
-    if len(values) != len(table):
-        raise ValueError(f"{len(values)} rows in values.csv against {len(table)} in table.md")
+    Included paths are relative to the project's root, as signoff reads them."""
+    names = {}
+    seen = set()
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            pending.append(Path(root) / data["include"])
+        for row in data.get("spec", []):
+            about = row.get("about", row["name"])
+            names.setdefault(about, set()).add(row["name"])
+    return names
+
+
+def join(values, table, names):
+    """Each table.md row with its value from values.csv, in the same order.
+
+    A row that signoff could not measure has no worst in table.md and no line in values.csv, so
+    it takes its name from the configuration. A run at one crossing gives one value a row, so the
+    table's worst must equal it."""
+    remaining = list(values)
     joined = []
-    for value, row in zip(values, table):
+    for row in table:
+        if not row["Worst"]:
+            candidates = names.get(row["Row"], set())
+            if len(candidates) != 1:
+                raise ValueError(f"table.md: no single row named for {row['Row']!r}")
+            joined.append({"row": candidates.pop(), "value": None, "unit": row["Unit"], "limit": row["Limit"],
+                           "status": row["Status"], "netlist": None})
+            continue
+        if not remaining:
+            raise ValueError(f"table.md: {row['Row']!r} has no line in values.csv")
+        value = remaining.pop(0)
         try:
             worst = float(row["Worst"])
         except ValueError:
@@ -81,6 +114,8 @@ def join(values, table):
             raise ValueError(f"{value['row']}: unit {value['unit']} in values.csv against {row['Unit']} in table.md")
         joined.append({"row": value["row"], "value": value["value"], "unit": value["unit"],
                        "limit": row["Limit"], "status": row["Status"], "netlist": value["netlist"]})
+    if remaining:
+        raise ValueError(f"{len(remaining)} rows in values.csv beyond those of table.md")
     return joined
 
 
@@ -107,7 +142,18 @@ def parse_stamp(text):
     return stamp
 
 
-def read_run(folder, bench, crossing):
+def run_error(log_path, bench, crossing):
+    """The bench's own summary line in a signoff sim log, else its last line."""
+    if not log_path.is_file():
+        return "no log"
+    lines = [line.strip() for line in log_path.read_text(errors="replace").splitlines() if line.strip()]
+    summary = [line for line in lines if line.startswith(f"{bench} {crossing}")]
+    if summary:
+        return summary[-1]
+    return lines[-1] if lines else "empty log"
+
+
+def read_run(folder, bench, crossing, names):
     """One bench at one crossing: its stamp, its rows and its state (met, missed, failed or not run)."""
     stamp_path = folder / bench / f"{crossing}.stamp"
     if not stamp_path.is_file():
@@ -116,12 +162,10 @@ def read_run(folder, bench, crossing):
     spec = folder / bench / crossing / "spec"
     if (spec / "values.csv").is_file() and (spec / "table.md").is_file():
         run["rows"] = join(parse_values((spec / "values.csv").read_text()),
-                           parse_table((spec / "table.md").read_text()))
-    if not run["rows"]:
+                           parse_table((spec / "table.md").read_text()), names)
+    if not run["rows"] or any(row["value"] is None for row in run["rows"]):
         run["state"] = "failed"
-        log_path = folder / bench / f"{crossing}.log"
-        tail = log_path.read_text(errors="replace").strip().splitlines()[-1:] if log_path.is_file() else []
-        run["error"] = tail[0] if tail else "no log"
+        run["error"] = run_error(folder / bench / f"{crossing}.log", bench, crossing)
     elif any(not row["status"].startswith("met") for row in run["rows"]):
         run["state"] = "missed"
     elif run["stamp"]["status"] != 0:
@@ -170,6 +214,9 @@ def bench_section(bench, runs):
                 continue
             row = found[0]
             cells[1] = cells[1] or f"{row['limit']} {row['unit']}".strip()
+            if row["value"] is None:
+                cells.append("not measured")
+                continue
             mark = "" if row["status"].startswith("met") else " (missed)"
             cells.append(f"{row['value']:g}{mark}")
         rows.append(cells)
@@ -222,6 +269,8 @@ def main(arguments=None):
     parser.add_argument("folder", type=Path, help="the folder that make crossings runs in")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--config", type=Path, default=Path("signoff/pll.toml"),
+                        help="the configuration whose rows the runs judged, for rows that were not measured")
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--crossings", default=",".join(CROSSINGS))
     options = parser.parse_args(arguments)
@@ -230,11 +279,12 @@ def main(arguments=None):
     if unknown:
         raise ValueError(f"unknown crossings {', '.join(unknown)}")
 
+    names = row_names(options.config)
     results = {}
     for bench in options.benches.split(","):
         results[bench] = {}
         for crossing in crossings:
-            run = read_run(options.folder, bench, crossing)
+            run = read_run(options.folder, bench, crossing, names)
             results[bench][crossing] = run
             log(f"{bench} at {crossing}: {run['state']}")
     write_record(options.output, results, options.commit)

@@ -552,3 +552,21 @@ Logic bench
 
 Loss of lock at a band edge under a fast drift
   In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
+
+Crossings
+---------
+
+Record of a run that stopped
+  The first record generator paired the rows of table.md with the lines of
+  values.csv by position. The dco run at ff process, 0.735 V, 0 C and
+  capacitors +15 % stopped, so signoff wrote nine rows marked not measured and
+  no values, and the generator stopped on the count. Rows that were not measured
+  now take their names from the configuration's row texts and are recorded as
+  not measured, and the run is recorded as failed.
+
+DCO at the crossings (open)
+  With the DCO of the dco-banks branch at db0e2be, the dco bench stopped 0.165 ns
+  into its run at ff process, 0.735 V, 0 C and capacitors +15 % with a timestep
+  too small on node band0, and at ss process, 0.665 V, 100 C and capacitors
+  -15 % the fine step was 2.85 MHz against 2.5 MHz (doc/crossings.rst,
+  schematic). Both belong to the DCO redesign.
