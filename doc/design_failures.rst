@@ -564,9 +564,10 @@ Record of a run that stopped
   now take their names from the configuration's row texts and are recorded as
   not measured, and the run is recorded as failed.
 
-DCO at the crossings (open)
+DCO at the crossings
   With the DCO of the dco-banks branch at db0e2be, the dco bench stopped 0.165 ns
   into its run at ff process, 0.735 V, 0 C and capacitors +15 % with a timestep
   too small on node band0, and at ss process, 0.665 V, 100 C and capacitors
-  -15 % the fine step was 2.85 MHz against 2.5 MHz (doc/crossings.rst,
-  schematic). Both belong to the DCO redesign.
+  -15 % the fine step was 2.85 MHz against 2.5 MHz (schematic). The DCO of
+  d48a07d, with the band bank in unit cells and 1-fin fine varactors, meets every
+  dco row at the four crossings (doc/crossings.rst).
