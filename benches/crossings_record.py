@@ -252,8 +252,8 @@ def write_record(path, results, commit):
              ""]
     lines += table([["crossing", "process, supply, temperature, capacitors"]]
                    + [[name, CROSSINGS[name]] for name in crossings]) + [""]
-    lines += ["A row held over 0 to 100 C is run at the crossing's own temperature only, because its other "
-              "temperature is already one of the corners. A value marked missed fails the row's limit.",
+    lines += ["A row that the corners hold at 0 and 100 C is run at the crossing's own temperature only. "
+              "A value marked missed fails the row's limit.",
               "",
               "You can rerun every bench with ``make crossings``, or some of them with "
               "``make crossings CROSSING_BENCHES=\"counter retimer\"``, which keeps the other benches' runs and "
