@@ -13,7 +13,7 @@ Nsplit_n reference input_bar VSS VSS nmos_lvt l=20n nfin=12 delvtrand=0 $ drives
 * and rises more with temperature, and its delay is taken from the FREF_R delay, so the skew stays
 * within a few ps over the corners and crossings without relying on cap_scale. Its node is large
 * (about 150 fF) to keep the noise of the slow fall small.
-Ntdc_delay_p tdc_delay reference VDD VDD pmos_sram l=20n nfin=16 delvtrand=0 $ untimed rise, a third of the pull-down
+Ntdc_delay_p tdc_delay reference VDD VDD pmos_lvt l=20n nfin=32 delvtrand=0 $ strong untimed rise, so the node settles before a reference edge 250 ps later
 Ntdc_delay_n tdc_delay reference VSS VSS nmos_sram l=20n nfin=48 delvtrand=0 $ sram, its delay spreads most over the corners
 Ntdc_delay_cap VDD tdc_delay VDD VDD pmos_slvt l=20n nfin=2880 delvtrand=0 $ gate capacitor, depleted at the start of the fall, about 37 ps at tt
 Ntdc_sharp_p tdc_sharp tdc_delay VDD VDD pmos_slvt l=20n nfin=6 delvtrand=0 $ slvt, sharpens the slow fall and keeps the delay rising with temperature
@@ -34,10 +34,10 @@ Nlocal_n FREF_L local_drive VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ clock tr
 * with cap_scale. It starts one stage before the TDC branch.
 Ndelay1_p delay_first input_bar VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
 Ndelay1_n delay_first input_bar VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
-Ndelay1_cap VDD delay_first VDD VDD pmos_slvt l=20n nfin=283 delvtrand=0 $ gate capacitor, inverted while delay_first rises, about 48 ps at tt
+Ndelay1_cap VDD delay_first VDD VDD pmos_slvt l=20n nfin=289 delvtrand=0 $ gate capacitor, inverted while delay_first rises, about 49 ps at tt
 Ndelay2_p delay_second delay_first VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
 Ndelay2_n delay_second delay_first VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ slvt, its delay spreads least over the corners
-Ndelay2_cap VSS delay_second VSS VSS nmos_slvt l=20n nfin=283 delvtrand=0 $ gate capacitor, inverted while delay_second falls, about 52 ps at tt
+Ndelay2_cap VSS delay_second VSS VSS nmos_slvt l=20n nfin=289 delvtrand=0 $ gate capacitor, inverted while delay_second falls, about 53 ps at tt
 Nretime_p FREF_R delay_second VDD VDD pmos_slvt l=20n nfin=6 delvtrand=0 $ slvt and strong, so the slow ramp adds little spread
 Nretime_n FREF_R delay_second VSS VSS nmos_slvt l=20n nfin=6 delvtrand=0 $ slvt and strong, so the slow ramp adds little spread
 

@@ -243,8 +243,9 @@ TDC branch delay from an sram stage
   FREF_T edge at ss, so two small stages sharpen it. With lvt sharpening
   stages, whose delay fell with temperature on the slow ramp, ss at 0 C gave
   40.6 ps. Slvt sharpening stages bring the scratch deck to 48.6 to 52.3 ps
-  over the corners and crossings, and benches/refbuf.sp gives 50.1, 52.8 and
-  50.1 ps at tt, ss and ff with a 3.6 ps FREF_T edge at ss (schematic).
+  over the corners and crossings. With the pull-up of the next note,
+  benches/refbuf.sp gives 50.1, 52.7 and 50.2 ps at tt, ss and ff with a 3.6 ps
+  FREF_T edge at ss (schematic).
 
 Noise of the slow TDC branch node
   The first sram stage (12 fins into 720 fins of gate capacitor, about 37 fF)
@@ -253,6 +254,17 @@ Noise of the slow TDC branch node
   capacitor were made four times larger (about 150 fF, 41 fs by the same
   estimate), with the split and input stages sized up to drive it. This is a
   hand estimate from a noiseless run, not a simulated jitter.
+
+Slow return of the TDC branch node
+  The first sram stage had a 16-fin sram pull-up, which at ss did not bring
+  tdc_delay back to the supply within the retimer sweep's short reference pulses
+  (1.3 DCO periods high and 1.25 low). The FREF_T delay then depended on the
+  reference's last edges: 83.4 ps with a 250 MHz reference, 48.7 ps with a
+  289 ps high and 278 ps low pulse (scratch deck at ss). The retimer_sweep bench
+  at ss found SKEW 4.53 taps at FCW 18 and 2.24 at FCW 12, a spread of 2.29
+  taps, and one count error at FCW 12 (signoff sim on 2ea9a56, schematic), and
+  0.65 taps of spread at tt. A 32-fin lvt pull-up holds the FREF_T delay within
+  0.2 ps for every such pulse, and the FREF_R delay was retrimmed for it.
 
 Output buffer
 -------------
