@@ -31,8 +31,10 @@ HIGH_PERIODS = 1.3
 LOW_PERIODS = 1.25
 
 # The last CKR comes up to two periods after FREF, and its count is read 100 ps later
+# The reference buffer's FREF_R comes about 150 ps after the FREF_IN edge at ss, so TAIL_S leaves
+# room for it, a CKR that waits a third period at the flip, and the count read.
 TAIL_PERIODS = 2.0
-TAIL_S = 0.35e-9
+TAIL_S = 0.45e-9
 
 # Phases spread over the period at FCW 18 and FCW 12, and the reach of the 2 ps steps at FCW 12
 # either side of the flip that FCW 18 predicts

@@ -18,7 +18,8 @@ CLOCK_PREFIX = "tdc_copy_"
 # comparators evaluate, so a reading depends on how long FREF_T has been low. Its first edge waits
 # until the first DCO_T rise has run through the whole line at ss, with FREF_T still low.
 TDC_FIRST_S = 0.8e-9
-TDC_TAIL_S = 0.25e-9
+# The last word is read just before the stop, and FREF_T comes about 180 ps after its source edge at ss
+TDC_TAIL_S = 0.3e-9
 TDC_EDGES = 4
 
 # Edges of the TDC deck are this far apart in age, so that the line's boundaries fall at

@@ -189,6 +189,16 @@ Short search in place of the FCW 12 sweep
   the flip within 0.5 taps of all of them, inside the 2-tap span of the 2 ps
   steps.
 
+Sweep tail after the slower reference buffer
+  With the reference buffer's sram stage, FREF_R comes about 150 ps after the
+  FREF_IN edge at ss, against about 105 ps before. At FCW 18 the last point of
+  the fine run at ss lay at the flip and its CKR waited a third DCO period. The
+  count, read 5 ps before the run's stop, was then only 89 ps after CKR, inside
+  the 100 ps that the bench leaves it to settle, so the point had no count and
+  counted as an error (signoff sim retimer_sweep on ee0091a).
+  The sweep's tail after the last reference edge is now 0.45 ns past two DCO
+  periods, against 0.35 ns.
+
 Reference buffer
 ----------------
 
