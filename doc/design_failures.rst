@@ -189,6 +189,16 @@ Short search in place of the FCW 12 sweep
   the flip within 0.5 taps of all of them, inside the 2-tap span of the 2 ps
   steps.
 
+Sweep tail after the slower reference buffer
+  With the reference buffer's sram stage, FREF_R comes about 150 ps after the
+  FREF_IN edge at ss, against about 105 ps before. At FCW 18 the last point of
+  the fine run at ss lay at the flip and its CKR waited a third DCO period. The
+  count, read 5 ps before the run's stop, was then only 89 ps after CKR, inside
+  the 100 ps that the bench leaves it to settle, so the point had no count and
+  counted as an error (signoff sim retimer_sweep on ee0091a).
+  The sweep's tail after the last reference edge is now 0.45 ns past two DCO
+  periods, against 0.35 ns.
+
 Reference buffer
 ----------------
 
@@ -218,6 +228,53 @@ Load on FREF_T
   keep its time with the TDC in the deck, it runs two reference cycles at a
   1 ps step and times the second. A free time step, tried first, stopped with a
   timestep too small during the supply ramp at ff.
+
+Skew spread with the TDC as the load
+  With FREF_T loaded by the TDC's own clock inverter, the 48-fin and 32-fin
+  last stage left the TDC branch at 17 ps, and its spread over the corners
+  was close to that of the FREF_R delay, so the skew kept the FREF_R delay's
+  spread and its rise with temperature: 52.0, 63.1 and 47.0 ps at tt, ss and ff
+  (benches/refbuf.sp, schematic), and 62.3 ps at ss with capacitors -15 % in a
+  scratch deck whose FREF_T load was the TDC's clock inverter and its group
+  inverters. A 6-fin and 4-fin last stage alone gave 50.4 to 67.3 ps over tt,
+  ss, ff and the four crossings in that deck.
+
+Delay scaled by cap_scale in the TDC branch
+  A 1 fF capacitor times cap_scale on the TDC branch brought the corners to
+  46.4 to 57.9 ps, but ss with capacitors -15 % gave 59.8 ps and ff with
+  capacitors +15 % 45.4 ps, because the crossings move the capacitors against
+  the transistors. It was not kept.
+
+TDC branch delay from an sram stage
+  The skew now subtracts a TDC branch stage whose delay spreads more than the
+  FREF_R delay: an sram pull-down discharging a pmos gate capacitor that is
+  depleted at the start of the fall (1.8 times from ff to ss, against 1.37 for
+  the FREF_R stages). Driving FREF_T straight from that stage gave a 13.8 ps
+  FREF_T edge at ss, so two small stages sharpen it. With lvt sharpening
+  stages, whose delay fell with temperature on the slow ramp, ss at 0 C gave
+  40.6 ps. Slvt sharpening stages bring the scratch deck to 48.6 to 52.3 ps
+  over the corners and crossings. With the pull-up of the next note,
+  benches/refbuf.sp gives 50.1, 52.7 and 50.2 ps at tt, ss and ff with a 3.6 ps
+  FREF_T edge at ss (schematic).
+
+Noise of the slow TDC branch node
+  The first sram stage (12 fins into 720 fins of gate capacitor, about 37 fF)
+  gave an estimate of 83 fs rms at ss from the node's kT/C over its slope at
+  the switching point, against 60 fs for the whole buffer. The stage and its
+  capacitor were made four times larger (about 150 fF, 41 fs by the same
+  estimate), with the split and input stages sized up to drive it. This is a
+  hand estimate from a noiseless run, not a simulated jitter.
+
+Slow return of the TDC branch node
+  The first sram stage had a 16-fin sram pull-up, which at ss did not bring
+  tdc_delay back to the supply within the retimer sweep's short reference pulses
+  (1.3 DCO periods high and 1.25 low). The FREF_T delay then depended on the
+  reference's last edges: 83.4 ps with a 250 MHz reference, 48.7 ps with a
+  289 ps high and 278 ps low pulse (scratch deck at ss). The retimer_sweep bench
+  at ss found SKEW 4.53 taps at FCW 18 and 2.24 at FCW 12, a spread of 2.29
+  taps, and one count error at FCW 12 (signoff sim on 2ea9a56, schematic), and
+  0.65 taps of spread at tt. A 32-fin lvt pull-up holds the FREF_T delay within
+  0.2 ps for every such pulse, and the FREF_R delay was retrimmed for it.
 
 Output buffer
 -------------
@@ -565,3 +622,22 @@ Flicker fit on a node with no flicker
 
 Kicks spaced by the corner fit's period
   The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of dco-banks d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.
+
+Crossings
+---------
+
+Record of a run that stopped
+  The first record generator paired the rows of table.md with the lines of
+  values.csv by position. The dco run at ff process, 0.735 V, 0 C and
+  capacitors +15 % stopped, so signoff wrote nine rows marked not measured and
+  no values, and the generator stopped on the count. Rows that were not measured
+  now take their names from the configuration's row texts and are recorded as
+  not measured, and the run is recorded as failed.
+
+DCO at the crossings
+  With the DCO of the dco-banks branch at db0e2be, the dco bench stopped 0.165 ns
+  into its run at ff process, 0.735 V, 0 C and capacitors +15 % with a timestep
+  too small on node band0, and at ss process, 0.665 V, 100 C and capacitors
+  -15 % the fine step was 2.85 MHz against 2.5 MHz (schematic). The DCO of
+  d48a07d, with the band bank in unit cells and 1-fin fine varactors, meets every
+  dco row at the four crossings (doc/crossings.rst).
