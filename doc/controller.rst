@@ -197,7 +197,7 @@ The filter runs on every sample of TRACK, the re-zero sample that enters TRACK i
 
 alpha_old is the alpha of the gear of the last filter step. At the first step after a re-zero it equals alpha, so no rescale is applied. adjust is 0 except at a band hop and at the end of a wake hop (below), and applies whether the filter steps or not. The Y register shows y >> 16 (Q10.6), saturated to 16 bits.
 
-The gear follows a cycle counter that the re-zero into TRACK clears: acquisition for GEAR_ACQ cycles, the middle gear for GEAR_MID cycles, then tracking. With the default registers the gears are alpha 72, 64 and 54 (Q0.8) and rho 64, 48 and 24 (Q0.12).
+The gear follows a cycle counter that the re-zero into TRACK clears: acquisition for GEAR_ACQ cycles, the middle gear for GEAR_MID cycles, then tracking. With the default registers the gears are alpha 72, 64 and 54 (Q0.8) and rho 64, 48 and 24 (Q0.12). With a calibrated loop gain of 1 they give closed-loop bandwidths of 25.7, 20.9 and 15.1 MHz. Bandwidth here is always the -3 dB point of the closed-loop transfer from reference phase to output phase, with the loop's one cycle of latency, and never the open-loop crossover (8.6 MHz for the tracking gear).
 
 FINE is saturated when the unlimited (y + 2^21) >> 22 is <= 0 or >= FINE_MAX. I alone is at a limit when the same rounding of G x I (I limited to +-256 UI) is <= 0 or >= FINE_MAX.
 

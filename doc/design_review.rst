@@ -208,3 +208,118 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
      - One-tap steps over the period and 2 ps steps near the flip, as a make target. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the flip.
      - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 9.5, 9.1 and 16.1 CPU-minutes in the clean-clone CI of 473f492, and ff is over its time, listed in ``signoff/pending`` (``retimer_sweep``).
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The landed controller, model, logic bench, two-run loop bench, block benches and doubled-wire-load table were read again, one reader each on the analog blocks, on the loop, model and logic, and on verification and CI cost. A second reading of the changed plan added R44 to R48. Rows marked open are not built yet and stand in ``signoff/pending`` or in the list below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - high
+     - ``model_error_pct`` compares samples of the acquisition gear with rho 0, one of them equal by construction, so it passes a model whose loop gain is off by -35 to +50 %.
+     - The transistor run takes its step in the tracking gear, leaves out samples fixed by construction, and fits a loop gain to both sequences (``model_gain_error_pct``, at most 10 %).
+     - Open. ``model_agreement`` is still judged on the acquisition samples.
+   * - R30
+     - medium
+     - The settling run's counter and retimer stand-ins, the stand-in duty cycle and two offsets found at tt are used at every corner.
+     - Every stand-in parameter comes from the bench's own runs at its corner, and the log names its source.
+     - Open.
+   * - R31
+     - medium
+     - alpha_N is held while locked, and the TDC span moves 8.7 % from 0 to 100 C.
+     - A model case drifts the DCO and taps from 0 to 100 C while locked. Where a row fails, alpha_N is updated again in each wake's acquisition.
+     - Open.
+   * - R32
+     - medium
+     - The logic bench's ss and ff cases share the tt stand-in DCO and differ only in tap delay.
+     - Case files generated from the model bench's measured corner files.
+     - Open. ``tests/cases/logic_ss.json`` and ``logic_ff.json`` are regenerated for the 127-unit bank but are still stand-ins.
+   * - R33
+     - medium
+     - ``tb/run_tests.sh`` turns wrapper failures into misses.
+     - The switch goes.
+     - Open.
+   * - R34
+     - high
+     - The model bench falls back to SKEW 0 when the retimer search cannot be imported.
+     - The fallback goes, and a missing search fails the bench.
+     - Open.
+   * - R35
+     - medium
+     - The decks' own measurements of refbuf skew, outbuf edge and the retimer's worst phase have no known-answer tests.
+     - Each is run on PWL sources with known edges.
+     - Open.
+   * - R36
+     - medium
+     - ``benches/wireload.py`` judges rows itself and disagrees with signoff on ``dco_fine_step``, which holds at ss only.
+     - ``make wireload`` runs ``signoff run`` in both copies and only tabulates the two reports.
+     - Open. The table of ``doc/wireload.md`` lists ``dco_fine_step`` at every corner, and every figure there meets the limit, so the verdicts agree today.
+   * - R37
+     - medium
+     - The pending list quoted runs on a loaded machine and missed the 30-minute CI aim.
+     - Pending rewritten from the last clean-clone run.
+     - ``signoff/pending``, rewritten with the merge of the new DCO banks, reference buffer, mismatch bench and jitter estimate. The CI aim row waits for a clean-clone run of that tree.
+   * - R38
+     - high
+     - Band capacitors trimmed against one 0.15 fF switch node open a gap of -31.7 to -50.4 % between bands 31 and 32 with doubled loads.
+     - Bits 4 to 6 are built from 16-unit cells on every node, bit 3 is one plate a node, and every plate is sized against 0.225 fF of wire, between the two loads.
+     - ``make wireload`` on 486da18 (``doc/wireload.md``): least overlap 41.3 % with normal and 42.3 % with doubled loads, both at ss and 0 C.
+   * - R39
+     - high
+     - A fine unit smaller than its switch node keeps 46 % of its step, and 63 such units cannot meet the range at ff and the step at ss.
+     - 127 thermometer pmos varactors (one fin, 30 nm) with the gate on the ring node and source and drain on the FINE line. The logic's fine word is 7 bits.
+     - ``make wireload`` on 486da18: fine range at least 163.2 MHz (ff, 0 C) and fine step at most 2.01 MHz at ss, with both loads. Duty rows 49.1 to 50.5 %.
+   * - R40
+     - high
+     - fmax is 4.77 GHz at ss and 100 C with doubled loads, and the counter is never run with doubled loads.
+     - Ring and bank rebuilt for at least 4.95 GHz there. ``make wireload`` also reruns the counter.
+     - ``make wireload`` on 486da18: 5.05 GHz at ss and 100 C with doubled loads, and every counter row met with both loads (worst settle 74.5 ps).
+   * - R41
+     - medium
+     - FREF_R trails FREF_T by 63.1 ps at ss, because the FREF_T stage was sized for 48 comparators.
+     - FREF_T stage sized for the TDC's clock inverter, and a TDC-branch delay whose spread over the corners follows the FREF_R delay.
+     - Row ``refbuf_skew``: 50.1, 52.7 and 50.2 ps at tt, ss and ff, and 49.0 to 52.5 ps at the crossings (``doc/crossings.rst``).
+   * - R42
+     - medium
+     - The DCO's second tap buffers drive a fan-out of 0.25, which gives 1 to 2 ps edges at ff and stalls the solver.
+     - Tap buffers of 1 and 2 fins (3-fin pmos in DCO_T's second stage to centre its duty cycle).
+     - Duty rows of the ``dco`` bench. The ff loop run at 4 ps is open: the loop bench still steps ff at 2 ps.
+   * - R43
+     - low
+     - Bandwidth read as the open-loop crossover fails the 12 to 18 MHz row.
+     - The documents state that bandwidth is the -3 dB point of the closed-loop reference-to-output phase transfer.
+     - ``doc/controller.rst`` and the README. The model test of known gains is ``tests/test_model_loop.py``.
+   * - R44
+     - high
+     - Pointing signoff at doubled-load copies of the blocks alone would leave the TDC bench's own ``cwire`` at normal loads.
+     - Two copies of the tracked files, the second with every ``cwire`` doubled. The run fails where a bench's doubled figures all equal its normal ones.
+     - ``benches/wireload.py`` doubles every default in both the blocks and the decks and fails where a wired file has none. The check on equal figures is open.
+   * - R45
+     - high
+     - CI cannot pass in 120 minutes on 2 cores.
+     - CI runs on 8 cores within 90 minutes, and the 200 CPU-minute goal stays pending.
+     - CI log and ``cpu_budget`` in ``signoff/pending``.
+   * - R46
+     - medium
+     - A mismatch budget of 5 CPU-minutes a corner is too little to time 48 comparators.
+     - At most 25 CPU-minutes over the three corners, one line run and one comparator run a seed.
+     - ``tdc_mismatch`` bench: 5.2, 4.7 and 4.8 CPU-minutes at tt, ss and ff (``signoff sim`` on a8f8d87), rows ``tdc_span_mismatch`` and ``tdc_step_mismatch`` met.
+   * - R47
+     - medium
+     - A fine bank sized for 120 MHz at ff leaves about 12 % of overlap at ss.
+     - The fine bank is sized against 1.3 times the widest band spacing of each corner under both loads.
+     - The fine range covers at least 1.41 times the widest band spacing at every corner and load (``dco_overlap`` in ``doc/wireload.md``).
+   * - R48
+     - medium
+     - A one-tap dither in tracking adds about 3.4 ps rms at ss.
+     - No dither, and alpha_N stays held in tracking.
+     - The controller has no dither. The random jitter estimate (``jitter`` row) is 2.0 to 2.5 ps at ss. The drift case of R31 is open.
