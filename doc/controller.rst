@@ -30,7 +30,7 @@ Formats
    * - band step
      - Q0.16 UI per cycle per band LSB
 
-The fine word has ``FINE_BITS`` bits (parameter of ``pll_ctrl``, 6 by default), and ``fine_pins`` has 2^FINE_BITS - 1 thermometer pins. FINE_MAX below is 2^FINE_BITS - 1.
+The fine word has ``FINE_BITS`` bits (parameter of ``pll_ctrl``, 7 by default for the 127-unit fine bank), and ``fine_pins`` has 2^FINE_BITS - 1 thermometer pins. FINE_MAX below is 2^FINE_BITS - 1 (127), and the hop margin M is 2^(FINE_BITS-3) fine LSB (16), an eighth of the range. Word w drives ``fine_pins[i]`` high for i < FINE_MAX - w, so the units fill from pin 0 as the word falls.
 
 Synchronisers
 -------------
@@ -184,7 +184,7 @@ All deltas are Q16.16 UI. With D = delta_A - delta_B, the phase that 2^(FINE_BIT
 - I = (3 delta_A - delta_B + 16) >> 5 (Q16.16 UI per cycle), the integral that puts the DCO on the target at band b;
 - BAND_STEP = (delta_A - delta_C + 8) >> 4, or (delta_C - delta_A + 8) >> 4 when b is 127, saturated to 0 .. 65535 (Q0.16 UI per cycle per band LSB).
 
-The calibration fails when D <= 0 or the band step is 0 or less. Otherwise the edge that ends count C returns BAND to b and loads I, G and BAND_STEP, and the next sample re-zeros before TRACK. FINE is reloaded from G x I on the edge after the load.
+G holds at most 1023 fine LSB per (UI per cycle), so a fine LSB must move the DCO by at least 0.25 MHz. The 127-unit bank, with at least 120 MHz of range, gives about 1 MHz. The calibration fails when D <= 0 or the band step is 0 or less. Otherwise the edge that ends count C returns BAND to b and loads I, G and BAND_STEP, and the next sample re-zeros before TRACK. FINE is reloaded from G x I on the edge after the load.
 
 Loop filter
 -----------
@@ -218,14 +218,14 @@ While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth samp
 Wake count and hop
 ------------------
 
-COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). The end of HOP will set I to I - err, and HOP moves BAND so that this rest leaves FINE at least 8 LSB inside both ends of its range. The rest level is formed from I - err as the filter forms the level of I alone: the 33-bit difference is limited to +-256 UI, multiplied by G and rounded, (G x (I - err) + 2^21) >> 22. On each edge of HOP, with a non-zero BAND_STEP:
+COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). The end of HOP will set I to I - err, and HOP moves BAND so that this rest leaves FINE at least M LSB inside both ends of its range. The rest level is formed from I - err as the filter forms the level of I alone: the 33-bit difference is limited to +-256 UI, multiplied by G and rounded, (G x (I - err) + 2^21) >> 22. On each edge of HOP, with a non-zero BAND_STEP:
 
-- BAND moves up and err += BAND_STEP when err < 0 and the rest level is above FINE_MAX - 8;
-- BAND moves down and err -= BAND_STEP when err > 0 and the rest level is below 8.
+- BAND moves up and err += BAND_STEP when err < 0 and the rest level is above FINE_MAX - M;
+- BAND moves down and err -= BAND_STEP when err > 0 and the rest level is below M.
 
 A move never goes beyond band 0 or 127, and never opposes a move already made in this HOP. On the first edge with no move, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
 
-A rest that leaves FINE between the margins keeps its band even when err is larger than half a band step, and a rest near an end moves one band further than the nearest band. The number of hops can therefore differ by one from the drift divided by the band step. Note that the margins leave a window of FINE_MAX - 16 LSB. When BAND_STEP is wider than that window no band may suit, and the ban on turning back ends HOP after the move that crossed the window, with FINE within 8 LSB of the other end or beyond it. The tracking hop then takes over if the loop needs it.
+A rest that leaves FINE between the margins keeps its band even when err is larger than half a band step, and a rest near an end moves one band further than the nearest band. The number of hops can therefore differ by one from the drift divided by the band step. Note that the margins leave a window of FINE_MAX - 2M LSB (95). When BAND_STEP is wider than that window no band may suit, and the ban on turning back ends HOP after the move that crossed the window, with FINE within M LSB of the other end or beyond it. The tracking hop then takes over if the loop needs it.
 
 Calibration table
 -----------------

@@ -10,7 +10,7 @@ With ``REG_WRITE`` high the access writes the register. With it low the access o
 Registers
 ---------
 
-Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period, and a cycle is one reference period. Widths marked F follow the parameter ``FINE_BITS`` (6 for the 63-unit fine bank).
+Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period, and a cycle is one reference period. Widths marked F follow the parameter ``FINE_BITS`` (7 for the 127-unit fine bank).
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@ Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period
      - FINE_SET
      - [F-1:0] fine word used while FINE_OVR is set
      - integer
-     - 2^(F-1)
+     - 2^(F-1) (64)
      - RW
    * - 0x04
      - I_LO
@@ -62,7 +62,7 @@ Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period
      - G
      - [15:0] normalising gain, fine LSB per (UI per cycle)
      - Q10.6
-     - 8000
+     - 125 x 2^F (16000)
      - RW
    * - 0x07
      - ALPHA_N
@@ -164,7 +164,7 @@ Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period
      - FINE
      - [F-1:0] live fine word
      - integer
-     - 2^(F-1)
+     - 2^(F-1) (64)
      - RO
    * - 0x18
      - CAL_INDEX
@@ -191,7 +191,7 @@ Formats: Qm.n is a fixed-point number with n fraction bits, UI is one DCO period
      - 0
      - RO
 
-Addresses 0x1C to 0x1F read 0 and ignore writes.
+Addresses 0x1C to 0x1F read 0 and ignore writes. The reset values of I (0.256 UI per cycle) and G put the fine word at 2^(F-1) after reset.
 
 Control bits
 ------------

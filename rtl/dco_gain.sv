@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module dco_gain #(
-    parameter int FINE_BITS = 6
+    parameter int FINE_BITS = 7
 ) (
     input  logic                      clk,
     input  logic                      rst_n,
@@ -156,7 +156,7 @@ module dco_gain #(
             fine        <= FINE_A;
             failed      <= 1'b0;
             delta_a     <= '0;
-            g           <= 16'd8000;
+            g           <= 16'(125 << FINE_BITS);
             integral    <= '0;
             sar_busy    <= 1'b0;
             sar_bit     <= '0;

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module loop_filter #(
-    parameter int FINE_BITS = 6
+    parameter int FINE_BITS = 7
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -45,7 +45,8 @@ module loop_filter #(
     localparam logic [1:0] GEAR_MID = 2'd1;
     localparam logic [1:0] GEAR_TRK = 2'd2;
 
-    // Integral reset gives FINE 32 at the reset G of 125 LSB per UI.
+    // Integral reset gives the middle fine word at the reset G of 2^FINE_BITS x 125 / 64
+    // LSB per UI (FINE 64 at 250 LSB per UI for 7 bits).
     localparam logic signed [31:0] INTEGRAL_RESET = 32'sd16777;
 
     logic [8:0] gear_cycle;
@@ -153,7 +154,7 @@ module loop_filter #(
     assign control_full = 33'(control_sum >>> 8);
 
     // Limit the control to +-256 UI before the multiply, which is beyond the fine
-    // range for any G above 0.25 LSB per UI.
+    // range for any G above FINE_MAX / 256 LSB per UI (0.5 for 7 bits).
     always_comb begin
         if (control_full > 33'sd16777215)
             control = 25'sd16777215;

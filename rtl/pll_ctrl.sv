@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module pll_ctrl #(
-    parameter int FINE_BITS = 6
+    parameter int FINE_BITS = 7
 ) (
     input  logic                      clk_ref,
     input  logic                      rst_n,
@@ -24,6 +24,7 @@ module pll_ctrl #(
 
     localparam logic [FINE_BITS-1:0] FINE_MAX = FINE_BITS'(FINE_UNITS);
     localparam logic [FINE_BITS-1:0] FINE_MID = FINE_BITS'(1 << (FINE_BITS - 1));
+    localparam logic [15:0]          G_RESET  = 16'(125 << FINE_BITS);
 
     // Sequencer states
     localparam logic [3:0] PARKED = 4'd0;
@@ -559,7 +560,7 @@ module pll_ctrl #(
     // Hold the settings that calibration owns
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            g         <= 16'd8000;
+            g         <= G_RESET;
             band_step <= 16'h0800;
             cal_fail  <= 1'b0;
         end else begin

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module regs #(
-    parameter int FINE_BITS = 6
+    parameter int FINE_BITS = 7
 ) (
     input  logic                 clk,
     input  logic                 rst_n,

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module standby #(
-    parameter int FINE_BITS = 6
+    parameter int FINE_BITS = 7
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -61,7 +61,7 @@ module standby #(
 
     // Scale the integral that the rest would leave into fine LSBs, as the loop filter does
     localparam int FINE_MAX = (1 << FINE_BITS) - 1;
-    localparam int MARGIN   = 8;
+    localparam int MARGIN   = 1 << (FINE_BITS - 3);
 
     logic signed [32:0] rest_integral;
     logic signed [24:0] rest_limited;
@@ -82,7 +82,8 @@ module standby #(
     assign rest_y    = $signed({1'b0, g}) * 42'(rest_limited);
     assign rest_fine = 20'((rest_y + 42'sd2097152) >>> 22);
 
-    // Hop one band an edge while the rest would leave FINE within eight LSB of an end.
+    // Hop one band an edge while the rest would leave FINE within an eighth of its range
+    // of an end (16 LSB for 7 bits).
     // A hop never turns back, because a band step wider than the window between the
     // margins would otherwise swing BAND between two bands for good.
     logic moved_up;

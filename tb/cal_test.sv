@@ -3,13 +3,14 @@
 `timescale 1ps/1fs
 
 `ifndef FINE_BITS
-`define FINE_BITS 6
+`define FINE_BITS 7
 `endif
 
 module cal_test;
 
     localparam int FINE_BITS = `FINE_BITS;
     localparam int FINE_UNITS = 2**FINE_BITS - 1;
+    localparam int MARGIN = 2**(FINE_BITS - 3);
 
     logic        clk_ref;
     logic        rst_n = 1'b1;
@@ -203,7 +204,8 @@ module cal_test;
                  path, cycles, band_before, dut.band_word, hop_fine);
         check("wake counts and hops", path == " 0 1 2 6 9 2 7");
         check("band moved up by 3", int'(dut.band_word) == band_before + 3);
-        check("hop leaves FINE 8 LSB inside both ends", hop_fine >= 8 && hop_fine <= FINE_UNITS - 8);
+        check("hop leaves FINE an eighth of the range inside both ends",
+              hop_fine >= MARGIN && hop_fine <= FINE_UNITS - MARGIN);
         check("relock within 0.4 us", dut.locked && cycles < 100);
 
         $display("== Slow drift across a band edge while locked");

@@ -16,10 +16,10 @@ module cosim_test;
     logic [4:0]  cnt_q;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     logic [78:0] din;
-    logic [70:0] dout;
+    logic [134:0] dout;
 
     localparam int EDGES = 64;
 
@@ -34,9 +34,11 @@ module cosim_test;
         .din_hi   (din[78:62]),
         .din_mid  (din[61:31]),
         .din_lo   (din[30:0]),
-        .dout_hi  (dout[70:62]),
-        .dout_mid (dout[61:31]),
-        .dout_lo  (dout[30:0])
+        .dout_hi    (dout[134:124]),
+        .dout_upper (dout[123:93]),
+        .dout_mid   (dout[92:62]),
+        .dout_lower (dout[61:31]),
+        .dout_lo    (dout[30:0])
     );
 
     dco_plant plant (.fref(clk_ref), .dco_en, .fine_pins, .band_pins, .tdc_q, .cnt_q);

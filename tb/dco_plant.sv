@@ -3,7 +3,7 @@
 `timescale 1ps/1fs
 
 module dco_plant #(
-    parameter int FINE_UNITS = 63
+    parameter int FINE_UNITS = 127
 ) (
     output logic        fref,
     input  logic        dco_en,
@@ -14,7 +14,7 @@ module dco_plant #(
 );
 
     real f0_hz        = 4.436e9;
-    real kf_hz        = 2.0e6;
+    real kf_hz        = 1.0e6;
     real kband_hz     = 30.0e6;
     int  band_ref     = 64;
     real tap_ps       = 8.0;
@@ -27,7 +27,7 @@ module dco_plant #(
     real step_ui      = 0.0;
 
     int  edge_count   = 0;
-    int  fine_code    = 32;
+    int  fine_code    = 64;
     int  band_code    = 64;
     int  bad_codes    = 0;
     real freq_hz      = 0.0;

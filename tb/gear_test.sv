@@ -16,7 +16,7 @@ module gear_test;
     logic [4:0]  cnt_q = '0;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     localparam int STEPS = 44;
 
@@ -63,7 +63,7 @@ module gear_test;
         write_reg(5'h00, 16'h0005);
         write_reg(5'h1a, 16'd0);
         write_reg(5'h08, 16'd26214);
-        g = 8000 / 64.0;
+        g = real'(dut.g) / 64.0;
 
         @(negedge clk_ref);
         sleep = 1'b0;

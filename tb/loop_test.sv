@@ -16,7 +16,7 @@ module loop_test;
     logic [4:0]  cnt_q;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     localparam int ALPHA_N    = 1180;
     localparam int STEPS      = 40;
@@ -62,7 +62,7 @@ module loop_test;
         write_reg(5'h00, 16'h0005);
         write_reg(5'h01, 16'd18);
         write_reg(5'h02, 16'd64);
-        write_reg(5'h06, 16'd8000);
+        write_reg(5'h06, 16'd16000);
         write_reg(5'h07, 16'(ALPHA_N));
         write_reg(5'h08, 16'd0);
         write_reg(5'h09, 16'd25);
@@ -134,14 +134,14 @@ module loop_test;
                   phi_log[j] < limit && phi_log[j] > -limit);
         check({name, " tracking gear"}, gear_log[STEPS - 1] == 2);
         check({name, " FINE at the lock word"},
-              fine_mean > (4.5e9 - f0_hz) / 2.0e6 - 1.0 && fine_mean < (4.5e9 - f0_hz) / 2.0e6 + 1.0);
+              fine_mean > (4.5e9 - f0_hz) / 1.0e6 - 1.0 && fine_mean < (4.5e9 - f0_hz) / 1.0e6 + 1.0);
         check({name, " thermometer pins"}, plant.bad_codes == 0);
     endtask
 
     initial begin
         apply_reset();
 
-        run_scenario("lock word 32", 4.436e9, -0.5, 1'b0, 2);
+        run_scenario("lock word 64", 4.436e9, -0.5, 1'b0, 2);
         run_scenario("preset 1 MHz high", 4.437e9, -0.5, 1'b0, 2);
 
         // The long middle gear of this step leaves the integral 3 taps off for a while

@@ -16,7 +16,7 @@ module reg_test;
     logic [4:0]  cnt_q = '0;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     int failures = 0;
     int cases = 0;
@@ -67,7 +67,7 @@ module reg_test;
         int          edges;
         int          seed;
         logic [15:0] reset_values[28];
-        logic [62:0] fine_held;
+        logic [126:0] fine_held;
         logic [6:0]  band_held;
         logic [31:0] integral_held;
 
@@ -75,9 +75,9 @@ module reg_test;
         apply_reset();
 
         $display("== Reset values");
-        reset_values = '{16'h0001, 16'd18, 16'd64, 16'd32, 16'h4189, 16'h0000, 16'd8000, 16'd1180,
+        reset_values = '{16'h0001, 16'd18, 16'd64, 16'd64, 16'h4189, 16'h0000, 16'd16000, 16'd1180,
                          16'd0, 16'd16, 16'd8, 16'd24, 16'd12, 16'h4048, 16'd54, 16'd64,
-                         16'd48, 16'd24, 16'h0802, 16'd0, 16'd0, 16'd0, 16'd0, 16'd32,
+                         16'd48, 16'd24, 16'h0802, 16'd0, 16'd0, 16'd0, 16'd0, 16'd64,
                          16'd0, 16'd0, 16'h0800, 16'd0};
         foreach (reset_values[addr]) begin
             if (addr >= 'h13 && addr <= 'h16)
@@ -101,7 +101,7 @@ module reg_test;
         check("FCW_REFUSED cleared", int'(value[3]), 0);
         register_case("BAND", 5'h02, 16'hff55, 16'h0055);
         check("band pins", int'(band_pins), int'(7'h2a));
-        register_case("FINE_SET", 5'h03, 16'hffff, 16'h003f);
+        register_case("FINE_SET", 5'h03, 16'hffff, 16'h007f);
         register_case("G", 5'h06, 16'd6400, 16'd6400);
         register_case("ALPHA_N", 5'h07, 16'hffff, 16'h0fff);
         register_case("ALPHA_N back", 5'h07, 16'd1180, 16'd1180);

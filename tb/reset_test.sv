@@ -16,7 +16,7 @@ module reset_test;
     logic [4:0]  cnt_q = '0;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     int unknown_outputs = 0;
 
@@ -34,7 +34,7 @@ module reset_test;
     task automatic scan(input string when);
         int found;
         found = 0;
-        for (int bit_index = 0; bit_index < 63; bit_index++)
+        for (int bit_index = 0; bit_index < 127; bit_index++)
             if ($isunknown(fine_pins[bit_index])) found++;
         for (int bit_index = 0; bit_index < 7; bit_index++)
             if ($isunknown(band_pins[bit_index])) found++;

@@ -16,7 +16,7 @@ module standby_test;
     logic [4:0]  cnt_q;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     localparam int LOCK_LIMIT = 4 * 1180;
 
@@ -60,7 +60,7 @@ module standby_test;
     endtask
 
     initial begin
-        logic [62:0] fine_held;
+        logic [126:0] fine_held;
         logic [6:0]  band_held;
         logic [31:0] integral_held;
         logic [15:0] g_held;

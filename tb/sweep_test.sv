@@ -16,7 +16,7 @@ module sweep_test;
     logic [4:0]  cnt_q;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     int failures = 0;
     int cases = 0;

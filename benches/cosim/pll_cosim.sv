@@ -9,21 +9,23 @@
 // The pin vectors are cut into ports of at most 31 bits, because the stock vlnggen
 // shim handles neither Verilator's wide ports nor bit 31 and up. Verilator lists
 // ports narrowest type first, so d_cosim still sees din[78] down to din[0] and
-// dout[70] down to dout[0] in this order.
+// dout[134] down to dout[0] in this order.
 module pll_cosim (
     input  logic [16:0] din_hi,
     input  logic [30:0] din_mid,
     input  logic [30:0] din_lo,
-    output logic [8:0]  dout_hi,
+    output logic [10:0] dout_hi,
+    output logic [30:0] dout_upper,
     output logic [30:0] dout_mid,
+    output logic [30:0] dout_lower,
     output logic [30:0] dout_lo
 );
 
-    logic [78:0] din;
-    logic [70:0] dout;
+    logic [78:0]  din;
+    logic [134:0] dout;
 
-    assign din                          = {din_hi, din_mid, din_lo};
-    assign {dout_hi, dout_mid, dout_lo} = dout;
+    assign din                                                 = {din_hi, din_mid, din_lo};
+    assign {dout_hi, dout_upper, dout_mid, dout_lower, dout_lo} = dout;
 
     // Split the pins
     logic        fref_l;
@@ -37,7 +39,7 @@ module pll_cosim (
     logic [4:0]  cnt_q;
     logic        dco_en;
     logic [6:0]  band_pins;
-    logic [62:0] fine_pins;
+    logic [126:0] fine_pins;
 
     assign fref_l     = din[0];
     assign rst_n      = din[1];
@@ -54,7 +56,7 @@ module pll_cosim (
     logic [15:0] reg_rdata;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    pll_ctrl #(.FINE_BITS(6)) u_ctrl (
+    pll_ctrl #(.FINE_BITS(7)) u_ctrl (
         .clk_ref    (fref_l),
         .rst_n      (rst_n),
         .sleep      (sleep),
