@@ -9,12 +9,12 @@ def _bridges(vdd):
     return BRIDGES.format(low=0.5 * vdd - 1e-4, high=0.5 * vdd, vdd=vdd)
 
 
-def dco(vdd, f_top_hz, band_step_s, fine_step_s):
+def dco(vdd, f_top_hz, band_step_s, fine_step_s, fines):
     """Ring as a digital oscillator whose period grows linearly with the capacitors switched in."""
     band = " + ".join(f"{2 ** k}*v(BAND{k})" for k in range(7))
-    fine = " + ".join(f"v(FINE{k})" for k in range(63))
+    fine = " + ".join(f"v(FINE{k})" for k in range(fines))
     ports = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(7)]
-                     + [f"FINE{k}" for k in range(63)] + ["DCO_O DCO_C DCO_T DCO_R"])
+                     + [f"FINE{k}" for k in range(fines)] + ["DCO_O DCO_C DCO_T DCO_R"])
     return f""".subckt dco {ports} params: cwire=0.15f
 {_bridges(vdd)}
 * control in GHz

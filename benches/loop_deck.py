@@ -7,9 +7,13 @@ REGISTERS = {
     "RHO_MID": 0x10, "RHO_TRK": 0x11, "LOCK_WIN": 0x12, "BAND_STEP": 0x1A,
 }
 
+# Fine width of the controller that the cosimulation wrapper builds
+FINE_BITS = 7
+FINE_UNITS = 2 ** FINE_BITS - 1
+
 RESET_VALUES = {
-    "CTRL": 0x0001, "FCW": 18, "BAND": 64, "FINE_SET": 32, "I_LO": 0x4189, "I_HI": 0x0000,
-    "G": 8000, "ALPHA_N": 1180, "PHASE_OFFSET": 0, "SKEW": 16, "FLIP": 8, "GEAR_ACQ": 24,
+    "CTRL": 0x0001, "FCW": 18, "BAND": 64, "FINE_SET": 1 << (FINE_BITS - 1), "I_LO": 0x4189, "I_HI": 0x0000,
+    "G": 125 << FINE_BITS, "ALPHA_N": 1180, "PHASE_OFFSET": 0, "SKEW": 16, "FLIP": 8, "GEAR_ACQ": 24,
     "GEAR_MID": 12, "ALPHA_AM": 72 | (64 << 8), "ALPHA_TRK": 54, "RHO_ACQ": 64, "RHO_MID": 48,
     "RHO_TRK": 24, "LOCK_WIN": 2 | (8 << 8), "BAND_STEP": 0x0800,
 }
@@ -94,14 +98,16 @@ def register_script(writes, edges, stop):
     return "\n".join(rows) + "\n", enable_edge
 
 
-def code_pins(band_word, fine_word):
+def code_pins(band_word, fine_word, fines):
     """Pin levels of the codes as the controller drives them: a high pin switches a capacitor in."""
+    if not 0 <= fine_word <= fines:
+        raise ValueError(f"fine word {fine_word} outside 0 to {fines}")
     band = [(~band_word >> k) & 1 for k in range(7)]
-    fine = [1 if k < 63 - fine_word else 0 for k in range(63)]
+    fine = [1 if k < fines - fine_word else 0 for k in range(fines)]
     return band, fine
 
 
-def deck(title, includes, vdd, fref_text, stop, probes, data_file, logic=None, static=None,
+def deck(title, includes, vdd, fref_text, stop, probes, data_file, fines, logic=None, static=None,
          max_step=4e-12, shunt=1e9):
     """The whole analog top with the controller cosimulated (logic) or with held codes (static).
 
@@ -114,7 +120,9 @@ def deck(title, includes, vdd, fref_text, stop, probes, data_file, logic=None, s
     digital_in = ([f"CNT_Q{k}" for k in range(4, -1, -1)] + [f"TDC_Q{k}" for k in range(47, -1, -1)])
     stimulus = ["rst_n", "sleep", "reg_toggle", "reg_write"] + [f"reg_addr{k}" for k in range(4, -1, -1)] \
         + [f"reg_wdata{k}" for k in range(15, -1, -1)]
-    fine = [f"FINE{k}" for k in range(63)]
+    if logic is not None and fines != FINE_UNITS:
+        raise ValueError(f"the DCO has {fines} fine pins and the controller drives {FINE_UNITS}")
+    fine = [f"FINE{k}" for k in range(fines)]
     band = [f"BAND{k}" for k in range(7)]
     logic_out = ["DCO_EN"] + band[::-1] + fine[::-1]
     lines = [title]
@@ -160,7 +168,7 @@ def deck(title, includes, vdd, fref_text, stop, probes, data_file, logic=None, s
                      + " ".join(f"drive_{n}" for n in logic_out) + "] to_analog")
     else:
         band_word, fine_word, wake_file = static
-        band_levels, fine_levels = code_pins(band_word, fine_word)
+        band_levels, fine_levels = code_pins(band_word, fine_word, fines)
         lines.append("* codes held at the controller's pin levels")
         for name, level in zip(band + fine, band_levels + fine_levels):
             lines.append(f"Vcode_{name} drive_{name} 0 {vdd * level:.4f}")

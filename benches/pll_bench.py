@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import behavioural
+import corner_params
 import loop_deck
 import loop_measure
 import retimer_sweep
@@ -124,15 +125,15 @@ def phase_at(rows, edge):
     return trace_row(rows, edge)[COLUMN["phi_e"]] / PHI_SCALE
 
 
-def code_sources(band_word, fine_word, vdd):
+def code_sources(band_word, fine_word, vdd, fines):
     """Static code pins through a logic-like source impedance; capacitors in = 1."""
     band_in = 127 - band_word
-    fine_in = 63 - fine_word
+    fine_in = fines - fine_word
     lines = []
     for k in range(7):
         level = vdd if (band_in >> k) & 1 else 0.0
         lines.append(f"Vband{k} band{k}_source 0 {level:.4f}\nRband{k} band{k}_source BAND{k} 2k")
-    for k in range(63):
+    for k in range(fines):
         level = vdd if k < fine_in else 0.0
         lines.append(f"Vfine{k} fine{k}_source 0 {level:.4f}\nRfine{k} fine{k}_source FINE{k} 2k")
     return "\n".join(lines)
@@ -143,7 +144,7 @@ SCAN_SKIP = 2
 FLOOR_HZ = 2.0e9
 
 
-def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz, periods=6):
+def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz, fines, periods=6):
     """Frequency of the DCO at one code, with the output buffer, counter and retimer as its loads.
 
     The run lasts long enough for `periods` timed periods at 0.8 times the expected frequency,
@@ -151,7 +152,7 @@ def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz,
     """
     name = f"dco_b{band_word}_f{fine_word}"
     data = f"{name}.txt"
-    pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(7)] + [f"FINE{k}" for k in range(63)]
+    pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(7)] + [f"FINE{k}" for k in range(fines)]
                     + ["DCO_O DCO_C DCO_T DCO_R"])
     stop = stop_time(SCAN_START_S + (SCAN_SKIP + periods + 1) / (0.8 * expected_hz))
     for attempt in range(2):
@@ -162,7 +163,7 @@ Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
 Venable enable_source 0 pwl(0 0 100p 0 115p {{vdd}})
 Renable enable_source DCO_EN 2k
-{code_sources(band_word, fine_word, corner.vdd)}
+{code_sources(band_word, fine_word, corner.vdd, fines)}
 xdco {pins} dco
 xoutbuf VDD VSS DCO_O CLK_OUT outbuf
 Cspine CLK_OUT VSS {{60f*cap_scale}}
@@ -197,7 +198,7 @@ wrdata {data} v(DCO_T)
 
 
 def expected_frequency(measured, band_word):
-    """Frequency of a band at fine 32 by its period, linear in the band word through the nearest bands timed.
+    """Frequency of a band at the middle fine word by its period, linear in the band word through the nearest bands timed.
 
     With one band timed, the period is scaled as if the fixed capacitance were a sixth of the
     band bank, which overstates the slowing. With none, the scan's floor is returned.
@@ -215,7 +216,7 @@ def expected_frequency(measured, band_word):
 
 
 def next_band(measured, target):
-    """The band to time next at fine 32, or None once two adjacent bands bracket the target.
+    """The band to time next at the middle fine word, or None once two adjacent bands bracket the target.
 
     The period is taken as linear in the band word through the two timed bands nearest the
     target on either side, and a band already timed is passed for its neighbour toward the target.
@@ -248,40 +249,43 @@ def next_band(measured, target):
     return band
 
 
-def choose_band(corner, cells_path, folder):
-    """Band whose fine 32 lies nearest the target, found by a search on the period, then its fine ends.
+def choose_band(corner, cells_path, folder, fines):
+    """Band whose middle fine word lies nearest the target, found by a search on the period, then its fine ends.
 
-    Returns the band, the fine word, the fine gain and the scan itself (fine 32 frequencies by
-    band, the fine ends of the band, and the duty cycle of DCO_T at fine 63).
+    Returns the band, the fine word, the fine gain and the scan itself (frequencies at the middle
+    fine word by band, the fine ends of the band, and the duty cycle of DCO_T at the top fine word).
     """
+    middle = (fines + 1) // 2
     measured = {}
     band = 63
     while band is not None:
         if len(measured) >= 12:
             raise RuntimeError("the band search did not bracket the target in 12 runs")
-        frequency = dco_frequency(corner, cells_path, folder, band, 32, expected_frequency(measured, band))
+        frequency = dco_frequency(corner, cells_path, folder, band, middle, expected_frequency(measured, band),
+                                  fines)
         measured[band] = frequency
-        log(f"band {band}, fine 32: {frequency / 1e9:.4f} GHz")
+        log(f"band {band}, fine {middle}: {frequency / 1e9:.4f} GHz")
         band = next_band(measured, F_TARGET)
     above = min(band for band in measured if measured[band] >= F_TARGET)
     best = min((above - 1, above), key=lambda band: abs(measured[band] - F_TARGET))
     ends = {}
     for candidate in [best, above if best != above else above - 1]:
-        bottom = dco_frequency(corner, cells_path, folder, candidate, 0, 0.95 * measured[candidate], periods=10)
-        top = dco_frequency(corner, cells_path, folder, candidate, 63, measured[candidate], periods=10)
+        bottom = dco_frequency(corner, cells_path, folder, candidate, 0, 0.95 * measured[candidate], fines,
+                               periods=10)
+        top = dco_frequency(corner, cells_path, folder, candidate, fines, measured[candidate], fines, periods=10)
         log(f"band {candidate}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz")
         ends[candidate] = (bottom, top)
         if bottom < F_TARGET < top:
             best = candidate
             break
     else:
-        raise RuntimeError(f"no band covers {F_TARGET / 1e9} GHz at fine 0 to 63")
+        raise RuntimeError(f"no band covers {F_TARGET / 1e9} GHz at fine 0 to {fines}")
     bottom, top = ends[best]
-    gain = (top - bottom) / 63
+    gain = (top - bottom) / fines
     word = int(round((F_TARGET - bottom) / gain))
-    wave = waveform.read_wrdata(folder / f"dco_b{best}_f63.txt", ["dco_t"])
+    wave = waveform.read_wrdata(folder / f"dco_b{best}_f{fines}.txt", ["dco_t"])
     duty = waveform.duty(wave["time"], wave["dco_t"], corner.vdd / 2, skip=SCAN_SKIP, t_start=SCAN_START_S)
-    scan = {"fine32": measured, "band": best, "bottom": bottom, "top": top, "duty": duty}
+    scan = {"middle": measured, "fines": fines, "band": best, "bottom": bottom, "top": top, "duty": duty}
     return best, word, gain, scan
 
 
@@ -319,12 +323,15 @@ LOCKED_TAIL = 4
 
 def register_values(preset):
     """Register values that set the corner's codes and the bench's gears, in order; CTRL goes last."""
+    g = int(round(preset["gain_lsb_per_ui"] * 64))
+    if not 0 < g <= 0xFFFF:
+        raise RuntimeError(f"G of {preset['gain_lsb_per_ui']:.1f} fine LSB per UI does not fit Q10.6")
     integral = int(round(preset["word"] / preset["gain_lsb_per_ui"] * PHI_SCALE)) & 0xFFFFFFFF
     values = [
         ("BAND", preset["band"]),
         ("I_LO", integral & 0xFFFF),
         ("I_HI", integral >> 16),
-        ("G", int(round(preset["gain_lsb_per_ui"] * 64))),
+        ("G", g),
         ("ALPHA_N", int(round(preset["alpha_n"] * 2 ** 15))),
         ("SKEW", int(round(preset["skew_taps"] * 4))),
         ("FLIP", int(round(preset["flip_taps"] * 4))),
@@ -420,7 +427,7 @@ def start_run(corner, cells_path, preset, offset, settings=None):
         return loop_deck.deck("Start of the DCO at the preset codes",
                               [corner.header, cells_path, ROOT / "analog" / "pll_analog.sp"],
                               corner.vdd, fref, stop, ["v(xpll.DCO_T)", "v(xpll.FREF_T)"], data,
-                              static=(preset["band"], preset["word"], "start_wake.txt"),
+                              preset["fines"], static=(preset["band"], preset["word"], "start_wake.txt"),
                               max_step=max_step, shunt=shunt)
 
     log(f"start run: {stop * 1e9:.1f} ns, DCO enabled at edge {enable}")
@@ -509,7 +516,7 @@ class LoopRun:
         def build(max_step, shunt):
             return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
                                                   ROOT / "analog" / "pll_analog.sp"],
-                                  self.corner.vdd, fref, stop, probes, data,
+                                  self.corner.vdd, fref, stop, probes, data, self.preset["fines"],
                                   logic=(self.library, registers), max_step=max_step, shunt=shunt)
 
         names = ", ".join(f"{name} {value}" for name, value in self.writes)
@@ -686,8 +693,6 @@ def report_settling(corner, loop, rows, wave, preset):
 
 def measure_tap_table(corner, cells_path):
     """Delay of every TDC tap after tap 0, from one rise and one fall down the idle line."""
-    import corner_params
-
     text, stop, edges = corner_params.tdc_line_deck(corner.header, cells_path, "tdc_line.txt")
     deck_path = corner.folder / "tdc_line.sp"
     deck_path.write_text(text)
@@ -703,34 +708,37 @@ def model_corner(corner, scan, sweep, tap_table, kind):
     """The model's corner parameters from this bench's own scans and retimer search.
 
     The band bank is taken as linear in the band word, with the step between the chosen band
-    and its neighbour at fine 32, so the bands near the loop's own are right and the far ones
+    and its neighbour at the middle fine word, so the bands near the loop's own are right and the far ones
     are not. The fine unit is the chosen band's. The temperature coefficient is not measured,
     because the replay runs at the corner's temperature.
     """
     import corner as corner_file
 
     band = scan["band"]
-    fine32 = scan["fine32"]
-    neighbour = band + 1 if band + 1 in fine32 else band - 1
-    if neighbour not in fine32:
-        raise RuntimeError(f"the scan holds no neighbour of band {band} at fine 32")
+    fines = scan["fines"]
+    middle = (fines + 1) // 2
+    measured = scan["middle"]
+    neighbour = band + 1 if band + 1 in measured else band - 1
+    if neighbour not in measured:
+        raise RuntimeError(f"the scan holds no neighbour of band {band} at fine {middle}")
     low, high = sorted((band, neighbour))
-    band_step = 1 / fine32[low] - 1 / fine32[high]
+    band_step = 1 / measured[low] - 1 / measured[high]
     period_out = 1 / scan["top"]
-    unit = (1 / scan["bottom"] - period_out) / 63
+    unit = (1 / scan["bottom"] - period_out) / fines
     missing = [name for name in ("SIGNOFF_TEMP", "SIGNOFF_PROCESS") if not os.environ.get(name)]
     if missing:
         raise RuntimeError(f"{', '.join(missing)} not set; run it through signoff")
-    checks = [[band, 63, scan["top"]], [band, 0, scan["bottom"]]] + [[b, 32, f] for b, f in sorted(fine32.items())]
+    checks = ([[band, fines, scan["top"]], [band, 0, scan["bottom"]]]
+              + [[b, middle, f] for b, f in sorted(measured.items())])
     parameters = corner_file.Corner(
         name=corner.name, process=os.environ["SIGNOFF_PROCESS"], vdd=corner.vdd,
         temp_c=float(os.environ["SIGNOFF_TEMP"]),
         run=(f"loop bench at {corner.name}: band {band} and its fine ends, band step from bands {low} and "
-             f"{high} at fine 32 (bank taken as linear in the band word), taps from one rise and fall down "
+             f"{high} at fine {middle} (bank taken as linear in the band word), taps from one rise and fall down "
              f"the TDC line, SKEW, flip, retimer instant and TDC offset from the split retimer search at FCW {FCW}; "
              "temperature coefficient not measured"),
         kind=kind, period_top_s=period_out - band_step * (127 - band),
-        band_bit_s=[band_step * 2 ** k for k in range(7)], fine_units=63,
+        band_bit_s=[band_step * 2 ** k for k in range(7)], fine_units=fines,
         fine_unit_points=[[period_out, unit]], temp_coeff_per_c=0.0, checks=checks, tap_s=tap_table,
         tdc_offset_s=sweep["tdc_offset_s"], retimer_instant_s=sweep["retimer_instant_s"],
         skew_taps=sweep["skew_taps"], flip_taps=sweep["flip_taps"], duty_cycle=scan["duty"])
@@ -817,10 +825,11 @@ def stand_in_cells(folder, vdd, parameters, band, word, frequency_hz, tap_s, tdc
     """
     band_step = parameters.band_bit_s[0]
     fine_step = sorted(parameters.fine_unit_points)[-1][1]
-    period_top = 1 / frequency_hz - band_step * (127 - band) - fine_step * (63 - word)
+    fines = parameters.fine_units
+    period_top = 1 / frequency_hz - band_step * (127 - band) - fine_step * (fines - word)
     clock_delay = max(1e-12, tdc_offset_s + STAND_IN_FIRST_S + STAND_IN_OFFSET_S)
     skew_s = (skew_taps - STAND_IN_SKEW_TAPS) * tap_s - STAND_IN_FIRST_S + clock_delay
-    cells = [behavioural.dco(vdd, 1 / period_top, band_step, fine_step),
+    cells = [behavioural.dco(vdd, 1 / period_top, band_step, fine_step, fines),
              behavioural.counter(vdd),
              behavioural.tdc(vdd, tap_s, STAND_IN_FIRST_S, clock_delay),
              behavioural.retimer(vdd),
@@ -831,8 +840,8 @@ def stand_in_cells(folder, vdd, parameters, band, word, frequency_hz, tap_s, tdc
     return path, period_top, band_step, fine_step
 
 
-def stand_in_frequency(period_top, band_step, fine_step, band, word):
-    return 1 / (period_top + band_step * (127 - band) + fine_step * (63 - word))
+def stand_in_frequency(period_top, band_step, fine_step, band, word, fines):
+    return 1 / (period_top + band_step * (127 - band) + fine_step * (fines - word))
 
 
 def cells_file(corner):
@@ -859,7 +868,7 @@ def closed_loop(corner, cells_path, library, preset, gain, offset, samples, sett
     log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
         f"fine preset moved {correction:+d}")
     preset = dict(preset, word=word + correction)
-    if not 0 <= preset["word"] <= 63:
+    if not 0 <= preset["word"] <= preset["fines"]:
         raise RuntimeError(f"fine preset {preset['word']} outside the bank")
 
     # Put the first sample on the lock point, then advance the reference so that a sample in
@@ -920,14 +929,18 @@ def main():
     corner = Corner()
     log(f"corner {corner.name}, {corner.vdd} V")
     cells_path = cells_file(corner)
+    _, fines = corner_params.dco_ports(cells_path.read_text())
+    log(f"dco: {fines} fine units")
+    if fines != loop_deck.FINE_UNITS:
+        raise RuntimeError(f"the DCO has {fines} fine pins and the controller drives {loop_deck.FINE_UNITS}")
 
     # Measure the blocks at this corner
-    band, word, gain, scan = choose_band(corner, cells_path, corner.folder)
+    band, word, gain, scan = choose_band(corner, cells_path, corner.folder, fines)
     spent = stage_cpu("band scans", (0.0, 0.0))
     tap, offset, skew_taps, flip_taps, sweep = tdc_and_retimer(corner, cells_path)
     spent = stage_cpu("split retimer search", spent)
     period = 1 / F_TARGET
-    preset = {"band": band, "word": word, "gain_lsb_per_ui": loop_deck.F_REF / gain,
+    preset = {"band": band, "word": word, "fines": fines, "gain_lsb_per_ui": loop_deck.F_REF / gain,
               "alpha_n": tap / period, "skew_taps": skew_taps, "flip_taps": flip_taps}
     log(f"preset: band {band}, fine {word}, {gain / 1e6:.3f} MHz per fine step, tap {tap * 1e12:.2f} ps, "
         f"TDC offset {offset * 1e12:.1f} ps, SKEW {skew_taps:.2f} taps, flip {flip_taps:.2f} taps, "
@@ -958,8 +971,9 @@ def main():
     stand_ins, period_top, band_step, fine_step = stand_in_cells(
         settling.folder, corner.vdd, parameters, band, word, frequency, mean_tap, sweep["tdc_offset_s"], skew_taps)
     found = retimer_sweep.find_skew(settling, stand_ins, settling.folder, fcw=FCW)
-    stand_in_gain = (stand_in_frequency(period_top, band_step, fine_step, band, 63)
-                     - stand_in_frequency(period_top, band_step, fine_step, band, 0)) / 63
+    fines = parameters.fine_units
+    stand_in_gain = (stand_in_frequency(period_top, band_step, fine_step, band, fines, fines)
+                     - stand_in_frequency(period_top, band_step, fine_step, band, 0, fines)) / fines
     stand_in_offset = float(found["tdc_offset_s"]) + float(found["tap_s"])
     settling_preset = dict(preset, alpha_n=float(found["tap_s"]) / period, skew_taps=float(found["skew_taps"]),
                            flip_taps=float(found["flip_taps"]), gain_lsb_per_ui=loop_deck.F_REF / stand_in_gain)

@@ -242,7 +242,7 @@ class DcoGain:
         self.band = 64
         self.fine = self.fine_a
         self.delta_a = 0
-        self.g = p.RESET["g"]
+        self.g = p.reset_g(fine_bits)
         self.integral = 0
         self.sar_busy = False
         self.sar_bit = 0
@@ -450,6 +450,7 @@ class Standby:
 
     def __init__(self, fine_max):
         self.fine_max = fine_max
+        self.margin = p.hop_margin((fine_max + 1).bit_length() - 1)
         self.counting = False
         self.hopping = False
         self.moved_up = False
@@ -464,9 +465,9 @@ class Standby:
         # Hop while the rest would leave FINE within the margin of an end, and never turn back
         level, _ = filter_.rounded(filter_.integral - self.error_rest, g)
         hop_down = (self.hopping and band_step != 0 and band != 0 and not self.moved_up
-                    and self.error_rest > 0 and level < p.HOP_MARGIN)
+                    and self.error_rest > 0 and level < self.margin)
         hop_up = (self.hopping and band_step != 0 and band != p.BAND_MAX and not self.moved_down
-                  and self.error_rest < 0 and level > self.fine_max - p.HOP_MARGIN)
+                  and self.error_rest < 0 and level > self.fine_max - self.margin)
         hop_done = self.hopping and not hop_down and not hop_up
         return counted, hop_down, hop_up, hop_done, (4 - delta) >> 3, count_done
 
@@ -514,7 +515,7 @@ class Controller:
     def __init__(self, fine_units, regs=None):
         self.fine_max = fine_units
         self.fine_bits = (fine_units + 1).bit_length() - 1
-        self.regs = dict(p.RESET, fine_set=(fine_units + 1) // 2, fine_ovr=0)
+        self.regs = dict(p.RESET, g=p.reset_g(self.fine_bits), fine_set=(fine_units + 1) // 2, fine_ovr=0)
         self.regs.update(regs or {})
         self.phase = PhaseDetector()
         self.filter = LoopFilter(self.fine_max)

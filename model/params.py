@@ -44,7 +44,6 @@ RESET = {
     "fcw": 18,
     "band": 64,
     "integral": 0x4189,
-    "g": 8000,
     "alpha_n": 1180,
     "phase_offset": 0,
     "skew": 16,
@@ -86,8 +85,6 @@ LOSS_CYCLES = 4
 SATURATED_CYCLES = 16
 HOP_CYCLES = 16
 
-# Fine LSB kept clear of each end of the range by the wake hop
-HOP_MARGIN = 8
 REZERO_WAITS = 7
 
 # Normalisation: alpha_N times the sum of eight T_D against 8 UI, sign-LMS steps after
@@ -98,6 +95,16 @@ NORM_FINE_STEP = 1
 # States of the sequencer
 PARKED, START, REZERO, SEARCH, COVER, GAIN, COUNT, TRACK, FAIL, HOP = range(10)
 STATE_NAMES = ("PARKED", "START", "REZERO", "SEARCH", "COVER", "GAIN", "COUNT", "TRACK", "FAIL", "HOP")
+
+
+def reset_g(fine_bits):
+    """G after reset, which puts the reset integral at the middle fine word."""
+    return 125 << fine_bits
+
+
+def hop_margin(fine_bits):
+    """Fine LSB kept clear of each end of the range by the wake hop, an eighth of the range."""
+    return 1 << (fine_bits - 3)
 
 
 def to_fixed(value, frac):

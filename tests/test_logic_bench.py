@@ -331,8 +331,9 @@ def test_stand_in_corners_have_the_ss_and_ff_taps():
 def test_stand_in_range_corners():
     narrow = read(ROOT / "tests" / "cases" / "logic_narrow.json")
     top = read(ROOT / "tests" / "cases" / "logic_top.json")
-    assert narrow.frequency_hz(127, 63) < 4.5e9
-    assert top.frequency_hz(125, 63) < 4.5e9 < top.frequency_hz(127, 63)
+    assert narrow.fine_units == top.fine_units == 127
+    assert narrow.frequency_hz(127, 127) < 4.5e9
+    assert top.frequency_hz(125, 127) < 4.5e9 < top.frequency_hz(127, 127)
 
 
 def test_stand_in_corners_match_their_generator(tmp_path):

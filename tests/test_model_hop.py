@@ -87,7 +87,16 @@ def test_zero_band_step_moves_only_the_integral():
 
 
 def test_fine_bits_sets_the_upper_margin():
-    """With FINE_BITS 8 the upper margin is FINE 247."""
+    """The margin is an eighth of the range: FINE 111 is the upper limit for 7 bits, FINE 223 for 8."""
     g = 4096
-    assert wake_hop(200 * 1024, g, -47 * 1024, 30 * 1024, fine_max=255)[:2] == (64, 247)
-    assert wake_hop(200 * 1024, g, -48 * 1024, 30 * 1024, fine_max=255)[:2] == (65, 218)
+    assert wake_hop(100 * 1024, g, -11 * 1024, 30 * 1024, fine_max=127)[:2] == (64, 111)
+    assert wake_hop(100 * 1024, g, -12 * 1024, 30 * 1024, fine_max=127)[:2] == (65, 82)
+    assert wake_hop(200 * 1024, g, -23 * 1024, 30 * 1024, fine_max=255)[:2] == (64, 223)
+    assert wake_hop(200 * 1024, g, -24 * 1024, 30 * 1024, fine_max=255)[:2] == (65, 194)
+
+
+def test_fine_bits_sets_the_lower_margin():
+    """FINE 16 is the lower limit for 7 bits, and a rest below it hops down."""
+    g = 4096
+    assert wake_hop(30 * 1024, g, 14 * 1024, 30 * 1024, fine_max=127)[:2] == (64, 16)
+    assert wake_hop(30 * 1024, g, 15 * 1024, 30 * 1024, fine_max=127)[:2] == (63, 45)

@@ -181,7 +181,8 @@ def test_target_outside_the_range_sets_cal_fail(corner):
 def test_target_at_the_top_of_the_range_locks(corner):
     """FCW 18 reachable only in the two fastest bands."""
     top = replace(corner, period_top_s=1 / 4.56e9)
-    assert top.frequency_hz(125, 63) < 4.5e9 < top.frequency_hz(127, 63)
+    top_word = top.fine_units
+    assert top.frequency_hz(125, top_word) < 4.5e9 < top.frequency_hz(127, top_word)
     run_loop = loop.cold_start(top, 18, 0)
     logic = run_loop.logic
     print("band", logic.band, "fine", logic.fine, logic.status)

@@ -36,10 +36,11 @@ def test_stand_in_corner_says_so(corner):
 
 
 def test_frequency_follows_codes(corner):
-    print("band 0 to 127 at fine 0 and 63")
-    assert corner.frequency_hz(127, 63) == pytest.approx(1 / 154e-12)
+    print(f"band 0 to 127 at fine 0 and {corner.fine_units}")
+    assert corner.fine_units == 127
+    assert corner.frequency_hz(127, 127) == pytest.approx(1 / 154e-12)
     assert corner.frequency_hz(0, 0) < 3.0e9 < 4.5e9 < corner.frequency_hz(127, 0)
-    assert corner.frequency_hz(65, 32) > corner.frequency_hz(64, 32) > corner.frequency_hz(64, 31)
+    assert corner.frequency_hz(65, 64) > corner.frequency_hz(64, 64) > corner.frequency_hz(64, 63)
 
 
 def test_quantiser_known_taps(corner):

@@ -11,7 +11,7 @@ import loop_deck  # noqa: E402
 import params  # noqa: E402
 import pll_bench  # noqa: E402
 
-PRESET = {"band": 82, "word": 19, "gain_lsb_per_ui": 200.6, "alpha_n": 0.0278, "skew_taps": 3.0,
+PRESET = {"band": 82, "word": 39, "fines": 127, "gain_lsb_per_ui": 200.6, "alpha_n": 0.0278, "skew_taps": 3.0,
           "flip_taps": 2.0}
 
 
@@ -68,6 +68,22 @@ def test_writes_leave_out_reset_values():
     assert dict(writes)["CTRL"] == 0x0005
     assert dict(writes)["SKEW"] == 12
     assert dict(writes)["G"] == round(200.6 * 64)
+
+
+def test_reset_g_and_fine_set_follow_the_width():
+    print("G 16000 and FINE_SET 64 are the 7-bit reset values, so a gain of 250 LSB per UI is not written")
+    assert loop_deck.RESET_VALUES["G"] == 16000 and loop_deck.RESET_VALUES["FINE_SET"] == 64
+    names = [name for name, _ in pll_bench.register_writes(dict(PRESET, gain_lsb_per_ui=250.0))]
+    assert "G" not in names and "I_LO" in names
+    assert "G" in [name for name, _ in pll_bench.register_writes(dict(PRESET, gain_lsb_per_ui=125.0))]
+
+
+def test_register_values_refuse_a_gain_beyond_q10_6():
+    assert dict(pll_bench.register_values(dict(PRESET, gain_lsb_per_ui=1023.9)))["G"] == 65530
+    with pytest.raises(RuntimeError):
+        pll_bench.register_values(dict(PRESET, gain_lsb_per_ui=1024.1))
+    with pytest.raises(RuntimeError):
+        pll_bench.register_values(dict(PRESET, gain_lsb_per_ui=0.0))
 
 
 def test_needed_writes_unknown_register():
@@ -140,12 +156,25 @@ def test_fref_source_loads_its_route():
 
 
 def test_code_pins_capacitors_in():
-    band, fine = loop_deck.code_pins(127, 63)
-    assert sum(band) == 0 and sum(fine) == 0
-    band, fine = loop_deck.code_pins(0, 0)
-    assert sum(band) == 7 and sum(fine) == 63
-    band, fine = loop_deck.code_pins(0b1010101, 60)
+    band, fine = loop_deck.code_pins(127, 127, 127)
+    assert sum(band) == 0 and sum(fine) == 0 and len(fine) == 127
+    band, fine = loop_deck.code_pins(0, 0, 127)
+    assert sum(band) == 7 and sum(fine) == 127
+    band, fine = loop_deck.code_pins(0b1010101, 124, 127)
     assert band == [0, 1, 0, 1, 0, 1, 0] and fine[:3] == [1, 1, 1] and sum(fine) == 3
+    band, fine = loop_deck.code_pins(0, 60, 63)
+    assert len(fine) == 63 and sum(fine) == 3
+    with pytest.raises(ValueError):
+        loop_deck.code_pins(0, 128, 127)
+
+
+def test_deck_follows_the_fine_pins():
+    print("the static deck drives every fine pin of the DCO, and the cosimulated one refuses a width it can't drive")
+    text = loop_deck.deck("t", [], 0.7, "", 1e-9, ["v(CLK_OUT)"], "d.txt", 127, static=(100, 64, "wake.txt"))
+    assert "Vcode_FINE126 " in text and "Vcode_FINE127 " not in text
+    assert sum(line.startswith("Vcode_FINE") and line.endswith(" 0.7000") for line in text.splitlines()) == 63
+    with pytest.raises(ValueError):
+        loop_deck.deck("t", [], 0.7, "", 1e-9, ["v(CLK_OUT)"], "d.txt", 63, logic=("lib.so", "regs.txt"))
 
 
 def test_expected_frequency():
@@ -301,7 +330,7 @@ class FakeCorner:
         self.name, self.vdd, self.folder = "tt", 0.7, folder
 
 
-SCAN = {"fine32": {63: 2.59e9, 95: 3.7586e9, 106: 4.4476e9, 107: 4.5228e9}, "band": 107,
+SCAN = {"middle": {63: 2.59e9, 95: 3.7586e9, 106: 4.4476e9, 107: 4.5228e9}, "fines": 127, "band": 107,
         "bottom": 4.4570e9, "top": 4.5879e9, "duty": 0.48}
 SWEEP = {"skew_taps": 3.86, "flip_taps": 0.47, "tdc_offset_s": 17.0e-12, "retimer_instant_s": 60e-12}
 TAPS = [8.6e-12 * k for k in range(48)]
@@ -316,9 +345,10 @@ def signoff_env(monkeypatch):
 def test_model_corner_matches_the_scan(tmp_path, signoff_env):
     print("the fitted corner gives the scanned fine ends and the neighbour band's step")
     parameters = pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS, "schematic")
-    assert parameters.frequency_hz(107, 63) == pytest.approx(4.5879e9, rel=1e-9)
+    assert parameters.fine_units == 127
+    assert parameters.frequency_hz(107, 127) == pytest.approx(4.5879e9, rel=1e-9)
     assert parameters.frequency_hz(107, 0) == pytest.approx(4.4570e9, rel=1e-9)
-    step = 1 / parameters.frequency_hz(106, 63) - 1 / parameters.frequency_hz(107, 63)
+    step = 1 / parameters.frequency_hz(106, 127) - 1 / parameters.frequency_hz(107, 127)
     assert step == pytest.approx(1 / 4.4476e9 - 1 / 4.5228e9, rel=1e-9)
     assert parameters.skew_taps == 3.86 and parameters.tdc_offset_s == 17.0e-12 and parameters.duty_cycle == 0.48
     assert (tmp_path / "loop_corner.json").exists()
@@ -326,7 +356,7 @@ def test_model_corner_matches_the_scan(tmp_path, signoff_env):
 
 def test_model_corner_refuses_missing_parts(tmp_path, signoff_env, monkeypatch):
     with pytest.raises(RuntimeError):
-        pll_bench.model_corner(FakeCorner(tmp_path), dict(SCAN, fine32={107: 4.5228e9}), SWEEP, TAPS, "schematic")
+        pll_bench.model_corner(FakeCorner(tmp_path), dict(SCAN, middle={107: 4.5228e9}), SWEEP, TAPS, "schematic")
     with pytest.raises(RuntimeError):
         pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS[:40], "schematic")
     monkeypatch.delenv("SIGNOFF_TEMP")
@@ -336,8 +366,8 @@ def test_model_corner_refuses_missing_parts(tmp_path, signoff_env, monkeypatch):
 
 def model_run(tmp_path):
     parameters = pll_bench.model_corner(FakeCorner(tmp_path), SCAN, SWEEP, TAPS, "schematic")
-    preset = {"band": 107, "word": 23, "gain_lsb_per_ui": 250e6 / 2.078e6, "alpha_n": 8.6e-12 * 4.5e9,
-              "skew_taps": 3.86, "flip_taps": 0.47}
+    preset = {"band": 107, "word": 42, "fines": 127, "gain_lsb_per_ui": 250e6 / 1.031e6,
+              "alpha_n": 8.6e-12 * 4.5e9, "skew_taps": 3.86, "flip_taps": 0.47}
     return parameters, pll_bench.register_values(preset)
 
 
@@ -460,16 +490,18 @@ def test_wrong_sign_samples():
 def test_stand_ins_run_at_the_start_frequency(tmp_path):
     class Parameters:
         band_bit_s = [3.7e-12 * 2 ** k for k in range(7)]
-        fine_unit_points = [[2.18e-10, 1.0e-13]]
+        fine_unit_points = [[2.18e-10, 0.5e-13]]
+        fine_units = 127
 
     path, top, band_step, fine_step = pll_bench.stand_in_cells(
-        tmp_path, 0.7, Parameters(), 107, 21, 4.4966e9, 8.6e-12, 20e-12, 3.7)
-    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 21) == pytest.approx(4.4966e9)
-    assert band_step == pytest.approx(3.7e-12) and fine_step == pytest.approx(1.0e-13)
+        tmp_path, 0.7, Parameters(), 107, 42, 4.4966e9, 8.6e-12, 20e-12, 3.7)
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 42, 127) == pytest.approx(4.4966e9)
+    assert band_step == pytest.approx(3.7e-12) and fine_step == pytest.approx(0.5e-13)
     # A higher fine word runs faster, a higher band word too
-    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 22) > 4.4966e9
-    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 108, 21) > 4.4966e9
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 43, 127) > 4.4966e9
+    assert pll_bench.stand_in_frequency(top, band_step, fine_step, 108, 42, 127) > 4.4966e9
     text = path.read_text()
+    assert "v(FINE126)" in text and "v(FINE127)" not in text
     for block in pll_bench.BLOCKS:
         assert f".subckt {block} " in text
 

@@ -38,10 +38,10 @@ REGISTERS = {
 }
 
 RESET = {
-    "CTRL": 0x0001, "FCW": 18, "BAND": 64, "I_LO": 0x4189, "I_HI": 0, "G": 8000, "ALPHA_N": 1180,
+    "CTRL": 0x0001, "FCW": 18, "BAND": 64, "I_LO": 0x4189, "I_HI": 0, "ALPHA_N": 1180,
     "PHASE_OFFSET": 0, "SKEW": 16, "FLIP": 8, "GEAR_ACQ": 24, "GEAR_MID": 12, "ALPHA_AM": 0x4048,
     "ALPHA_TRK": 54, "RHO_ACQ": 64, "RHO_MID": 48, "RHO_TRK": 24, "LOCK_WIN": 0x0802, "BAND_STEP": 0x0800,
-    "FINE_SET": 32, "CAL_INDEX": 0,
+    "CAL_INDEX": 0,
 }
 
 # STATUS bits
@@ -70,7 +70,8 @@ class Bench:
         self.corner_name = corner
         self.units = len(dut.fine_pins)
         self.plant = Plant(self.corner, phase_ui=self.random.random(), seed=self.random.randrange(1 << 16))
-        self.regs = dict(RESET)
+        # G and FINE_SET reset with the fine width, to the middle word
+        self.regs = dict(RESET, G=125 * (self.units + 1), FINE_SET=(self.units + 1) // 2)
         self.edges = []
         self.edge_times = []
         self.sleep_changes = []

@@ -25,7 +25,7 @@ CASES = (
 )
 
 # fine_pins, band_pins, dco_en and reg_rdata, every one counted unknown when the reset test can't run
-OUTPUT_BITS = 63 + 7 + 1 + 16
+OUTPUT_BITS = 127 + 7 + 1 + 16
 SEED = 1
 
 

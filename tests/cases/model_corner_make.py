@@ -20,7 +20,7 @@ def stand_in():
         run="stand-in for the model tests, written by tests/cases/model_corner_make.py, measured by no bench",
         kind="stand-in",
         period_top_s=154e-12, band_bit_s=[1.7e-12 * 2 ** k for k in range(7)],
-        fine_units=63, fine_unit_points=[[200e-12, 0.086e-12], [370e-12, 0.159e-12]],
+        fine_units=127, fine_unit_points=[[200e-12, 0.043e-12], [370e-12, 0.0795e-12]],
         temp_coeff_per_c=-1.2e-3,
         tap_s=taps, tdc_offset_s=TDC_OFFSET_S, retimer_instant_s=RETIMER_S,
         skew_taps=skew, flip_taps=0.5)
