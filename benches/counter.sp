@@ -29,7 +29,7 @@ Nenable_p DCO_EN enable_src vbench vbench pmos_lvt l=20n nfin=2 delvtrand=0
 Nenable_n DCO_EN enable_src VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0
 Cw_enable DCO_EN VSS {0.15f*cap_scale}
 Ncode_p code_low vbench vbench vbench pmos_lvt l=20n nfin=1 delvtrand=0
-Ncode_n code_low vbench VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ holds 134 code gates low
+Ncode_n code_low vbench VSS VSS nmos_lvt l=20n nfin=4 delvtrand=0 $ holds the 134 code lines low
 Cw_code code_low VSS {1f*cap_scale}
 Xdco vdd_dco VSS DCO_EN code_low code_low code_low code_low code_low code_low code_low
 + code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low

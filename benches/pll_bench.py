@@ -142,6 +142,14 @@ def code_sources(band_word, fine_word, vdd, fines):
 SCAN_START_S = 0.2e-9
 SCAN_SKIP = 2
 FLOOR_HZ = 2.0e9
+# Up before DCO_EN rises at 100 ps
+SUPPLY_RAMP = "pwl(0 0 50p {vdd})"
+
+
+def operating_point_failed(log_text):
+    """True when ngspice found no operating point at time zero, not when a run stalled later."""
+    return bool(re.search(r"Transient op failed|initial timepoint", log_text, re.I))
+
 
 
 def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz, fines, periods=6):
@@ -155,11 +163,13 @@ def dco_frequency(corner, cells_path, folder, band_word, fine_word, expected_hz,
     pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(7)] + [f"FINE{k}" for k in range(fines)]
                     + ["DCO_O DCO_C DCO_T DCO_R"])
     stop = stop_time(SCAN_START_S + (SCAN_SKIP + periods + 1) / (0.8 * expected_hz))
-    for attempt in range(2):
+    supply = "{vdd}"
+    attempt = 0
+    while True:
         text = f"""DCO at one code
 .include {corner.header}
 .include {cells_path}
-Vdd VDD 0 {{vdd}}
+Vdd VDD 0 {supply}
 Vss VSS 0 0
 Venable enable_source 0 pwl(0 0 100p 0 115p {{vdd}})
 Renable enable_source DCO_EN 2k
@@ -187,11 +197,21 @@ wrdata {data} v(DCO_T)
 """
         deck_path = folder / f"{name}.sp"
         deck_path.write_text(text)
-        ngspice(deck_path, folder, stop)
+        try:
+            ngspice(deck_path, folder, stop)
+        except RuntimeError:
+            # At ss and 100 C, with every fine unit out, no operating point was found with the
+            # supply up at time zero. A supply ramped from zero starts from the trivial one.
+            if supply != "{vdd}" or not operating_point_failed(deck_path.with_suffix(".log").read_text(errors="replace")):
+                raise
+            supply = SUPPLY_RAMP
+            log(f"band {band_word}, fine {fine_word}: no operating point, run again with the supply ramped from zero")
+            continue
         wave = waveform.read_wrdata(folder / data, ["dco_t"])
         edges = waveform.crossings(wave["time"], wave["dco_t"], corner.vdd / 2)
         if np.count_nonzero(edges >= SCAN_START_S) >= SCAN_SKIP + periods + 1 or attempt == 1:
             break
+        attempt += 1
         stop = stop_time(SCAN_START_S + 2 * (stop - SCAN_START_S))
         log(f"band {band_word}, fine {fine_word}: slower than expected, run again to {stop * 1e9:.2f} ns")
     return waveform.frequency(wave["time"], wave["dco_t"], corner.vdd / 2, skip=SCAN_SKIP, t_start=SCAN_START_S)

@@ -52,7 +52,7 @@ Loop bench at the three corners
 
 The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for ten reference cycles, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
 
-1. A search on the band word at fine 32 times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose fine 32 lies nearer the target give the fine gain, and the fine 63 run gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
+1. The bench counts the FINE pins of the ``dco`` subcircuit (127) and stops unless the controller drives that many. A search on the band word at the middle fine word (64) times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose middle word lies nearer the target give the fine gain, and the run at the top fine word (127) gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band. A scan run that finds no operating point with the supply up at time zero is run again with the supply ramped from zero in the first 50 ps.
 2. The split retimer search (``measure`` of ``benches/skew_parts.py``) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant. A flip deck of the reference buffer, retimer and counter, with copies of the TDC's clock tree and line input in place of the TDC, runs 12 reference phases over a DCO period at FCW 18 and then 2 ps steps across the bracket; a short deck samples four edges near the flip on the TDC itself and gives each tap's delay, and every point of the flip deck takes the word that this gives. Run beside the retimer sweep's full search (``find_skew`` of ``benches/retimer_sweep.py``) at tt, ss and ff on commit f2be311, it gave SKEW within 0.13 taps of the full search's at 26 to 32 % of its CPU time (design failure note "TDC reading taken with the line at one speed"); those runs are not kept in the repository. The settling run still uses the full search on the stand-ins.
 3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
 4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the tenth sample after wake.

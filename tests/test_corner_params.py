@@ -233,17 +233,7 @@ def test_cumulative_taps_refuse_bad_shapes():
 # Netlist
 
 def test_dco_ports_of_the_netlist():
-    print("the DCO has the 127 fine pins that the controller drives")
     assert corner_params.dco_ports((ROOT / "analog" / "dco.sp").read_text()) == (7, 127)
-
-
-def test_dco_ports_counts_the_pins_listed():
-    ports = " ".join([f"FINE{k}" for k in range(63)])
-    text = f".subckt dco VDD VSS DCO_EN\n+ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6\n+ {ports}\n" \
-           "+ DCO_O DCO_C DCO_T DCO_R params: cwire=0.15f\nNm1 a b c d nmos_lvt\n.ends dco\n"
-    assert corner_params.dco_ports(text) == (7, 63)
-    with pytest.raises(ValueError):
-        corner_params.dco_ports(text.replace("FINE62", "FINE63", 1))
 
 
 def test_dco_ports_accepts_swapped_band_pins_refuses_garbled():
@@ -255,6 +245,16 @@ def test_dco_ports_accepts_swapped_band_pins_refuses_garbled():
         corner_params.dco_ports(text.replace("DCO_O DCO_C", "DCO_C DCO_O", 1))
     with pytest.raises(ValueError):
         corner_params.dco_ports(text.replace(".subckt dco", ".subckt ring", 1))
+
+
+def test_dco_ports_counts_the_pins_listed():
+    print("a 63-pin port list reads 63, and a gap in the fine pins is refused")
+    ports = " ".join([f"FINE{k}" for k in range(63)])
+    text = f".subckt dco VDD VSS DCO_EN\n+ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6\n+ {ports}\n" \
+           "+ DCO_O DCO_C DCO_T DCO_R params: cwire=0.15f\nNm1 a b c d nmos_lvt\n.ends dco\n"
+    assert corner_params.dco_ports(text) == (7, 63)
+    with pytest.raises(ValueError):
+        corner_params.dco_ports(text.replace("FINE62", "FINE63", 1))
 
 
 def test_whole_ps_rounds_up():

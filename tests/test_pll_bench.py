@@ -177,6 +177,16 @@ def test_deck_follows_the_fine_pins():
         loop_deck.deck("t", [], 0.7, "", 1e-9, ["v(CLK_OUT)"], "d.txt", 63, logic=("lib.so", "regs.txt"))
 
 
+def test_operating_point_failed():
+    assert pll_bench.operating_point_failed("Warning: source stepping failed\nNote: Transient op started\n"
+                                            "Error: Transient op failed, timestep too small\n")
+    assert pll_bench.operating_point_failed('doAnalyses: TRAN:  Timestep too small; initial timepoint: '
+                                            'trouble with node "band5"')
+    assert not pll_bench.operating_point_failed("doAnalyses: TRAN:  Timestep too small; time = 3.4e-08, "
+                                                "timestep = 1.25e-20: trouble with node \"xpll.ring1\"")
+    assert not pll_bench.operating_point_failed("")
+
+
 def test_expected_frequency():
     print("periods linear in the band word are predicted exactly from two bands")
     measured = {63: 1 / 260e-12, 95: 1 / 195e-12}
