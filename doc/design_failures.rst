@@ -517,3 +517,9 @@ Logic bench
 
 Loss of lock at a band edge under a fast drift
   In the band-edge case a ramp of 0.02 C a cycle (about 108 kHz a cycle at FCW 18 on the stand-in corner) dropped LOCKED at the band hop. The proportional path held FINE at 63 for 44 to 52 cycles before the integral alone reached the limit, and the hop waits for 16 cycles of the integral there, so phi_E ran past the 8-step loss window (0.35 UI at the hop). With the controller that reloads the running word's table entry at a loss of lock, the loss comes one cycle after the hop and puts the old band back, the wake count then hops to the new band, and LOCKED returns 47 cycles after the loss. Before that reload, the wake count hopped back to the band that could not reach the target, and two tracking hops then took the loop one band too far. At 0.004 C a cycle, still far faster than a die warms, phi_E stays within 1.6 TDC steps through the hop and LOCKED holds, and the case runs at that rate.
+
+Fine bank of 127 units
+----------------------
+
+No operating point with every fine unit out
+  Before the varactor DCO of 127 units was available, the loop bench ran against a DCO in the working tree whose 63 switched capacitors were repeated to 127 units. At ss its scan run at band 126 with every fine unit out (FINE 127) stopped at time zero, because gmin and source stepping both failed and the transient found no operating point. With one unit in, the same deck started. A scan run that fails at the operating point now runs again with the supply ramped from zero over 50 ps, as the model bench's DCO runs start. At FINE 64 of the same band the ramped run read 0.43 MHz (0.01 %) below the run with the supply held. That DCO was not kept. Its tt loop run (24.1 CPU-minutes, 19,334 time points) only checked the bench at the new width.

@@ -178,3 +178,11 @@ def test_codes_from_pins():
     assert codes_from_pins(0b0111111, (1 << 31) - 1, 63) == (64, 32)
     assert codes_from_pins(0b1111111, 0, 63) == (0, 63)
     assert codes_from_pins(0, (1 << 63) - 1, 63) == (127, 0)
+
+
+def test_codes_from_pins_at_127_units():
+    """FINE 64 of 127 drives 63 thermometer pins high, and the top pin counts."""
+    assert codes_from_pins(0b0111111, (1 << 63) - 1, 127) == (64, 64)
+    assert codes_from_pins(0b0111111, (1 << 127) - 1, 127) == (64, 0)
+    assert codes_from_pins(0b0111111, 0, 127) == (64, 127)
+    assert codes_from_pins(0b0111111, 1 << 126, 127) == (64, 126)
