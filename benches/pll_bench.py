@@ -874,8 +874,35 @@ def cells_file(corner):
     return path
 
 
-def closed_loop(corner, cells_path, library, preset, gain, offset, samples, settings):
-    """Start run, step and closed-loop run at the preset codes; returns what the reports need."""
+def first_sample_age(loop, wave, vdd, offset):
+    """Age of the last DCO_T rise at the TDC's sampling instant of the loop run's first sample, in UI."""
+    dco = waveform.crossings(wave["time"], wave["dco_t"], vdd / 2, True)
+    fref = waveform.crossings(wave["time"], wave["fref_t"], vdd / 2, True)
+    if fref.size == 0:
+        raise RuntimeError("the loop run has no FREF_T rise")
+    instant = fref[np.argmin(np.abs(fref - loop.timing.edge(loop.first_sample)))]
+    try:
+        return loop_measure.lock_point_ui([instant], dco, offset)
+    except ValueError as error:
+        raise RuntimeError(f"first sample: {error}") from error
+
+
+def realign_ui(age):
+    """Shift in UI, within half a UI either way, that moves a first sample of this age onto the lock point."""
+    return (TARGET_UI - age + 0.5) % 1.0 - 0.5
+
+
+# A stand-in DCO's phase at wake follows its whole code history, so the start run does not
+# predict the loop run's first sample; the settling run is repeated once when it lands this far off
+REALIGN_LIMIT_UI = 0.05
+
+
+def closed_loop(corner, cells_path, library, preset, gain, offset, samples, settings, realign=False):
+    """Start run, step and closed-loop run at the preset codes; returns what the reports need.
+
+    With realign, a loop run whose first sample lies more than REALIGN_LIMIT_UI from the lock
+    point runs again with every reference edge from the first sample moved by the difference.
+    """
 
     # Wake the DCO at the preset codes alone, for its start phase and drift
     age, drift, start_points, first = start_run(corner, cells_path, preset, offset, settings)
@@ -905,6 +932,15 @@ def closed_loop(corner, cells_path, library, preset, gain, offset, samples, sett
 
     # Run the loop at the step that completed the start run, so that the fine preset holds
     rows, wave, points, final = loop.run(first, settings)
+    if realign:
+        shift = realign_ui(first_sample_age(loop, wave, corner.vdd, offset))
+        if abs(shift) > REALIGN_LIMIT_UI:
+            log(f"loop run: first sample {shift:+.3f} UI from the lock point, run again with the reference "
+                f"moved {shift * period * 1e12:+.1f} ps from the first sample on")
+            for cycle in range(loop.first_sample, len(loop.timing.base)):
+                loop.timing.delays[cycle] += shift * period
+            rows, wave, again, final = loop.run(first, settings)
+            points += again
     if final != first:
         log(f"loop run completed at {settings[final][0] * 1e12:.1f} ps, not the start run's "
             f"{settings[first][0] * 1e12:.1f} ps, so the fine preset may be off the loop's lock")
@@ -1001,7 +1037,7 @@ def main():
         f"{stand_in_gain / 1e6:.3f} MHz per fine step, tap {found['tap_s'] * 1e12:.2f} ps, "
         f"SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")
     settled = closed_loop(settling, stand_ins, library, settling_preset, stand_in_gain, stand_in_offset,
-                          SETTLING_SAMPLES, SETTLING_SETTINGS)
+                          SETTLING_SAMPLES, SETTLING_SETTINGS, realign=True)
     report_settling(settling, settled["loop"], settled["rows"], settled["wave"], settled["preset"])
     stage_cpu("settling search and run", spent)
 

@@ -177,6 +177,31 @@ def test_deck_follows_the_fine_pins():
         loop_deck.deck("t", [], 0.7, "", 1e-9, ["v(CLK_OUT)"], "d.txt", 63, logic=("lib.so", "regs.txt"))
 
 
+def test_realign_ui_wraps_to_the_nearest_lock_point():
+    assert pll_bench.realign_ui(0.6) == pytest.approx(0.0)
+    assert pll_bench.realign_ui(0.35) == pytest.approx(0.25)
+    assert pll_bench.realign_ui(0.8) == pytest.approx(-0.2)
+    assert pll_bench.realign_ui(0.05) == pytest.approx(-0.45)
+    assert pll_bench.realign_ui(0.15) == pytest.approx(0.45)
+
+
+def test_first_sample_age_reads_the_last_rise():
+    print("DCO_T rises every 222.2 ps from 10 ps; the sample 4 ns on, read 20 ps after FREF_T, is 0.35 UI after a rise")
+    period = 1 / 4.5e9
+    rises = 10e-12 + period * np.arange(40)
+    instant = rises[18] + 0.35 * period - 20e-12
+    loop = FakeRun([0.0, instant])
+    loop.first_sample = 1
+    times = np.arange(0, rises[-1], 0.25e-12)
+    dco = np.where(((times - 10e-12) % period) < period / 2, 0.7, 0.0)
+    fref = np.where((times >= instant) & (times < instant + 1e-9), 0.7, 0.0)
+    wave = {"time": times, "dco_t": dco, "fref_t": fref}
+    assert pll_bench.first_sample_age(loop, wave, 0.7, 20e-12) == pytest.approx(0.35, abs=0.01)
+    assert pll_bench.first_sample_age(loop, wave, 0.7, 20e-12 + 0.1 * period) == pytest.approx(0.45, abs=0.01)
+    with pytest.raises(RuntimeError):
+        pll_bench.first_sample_age(loop, dict(wave, fref_t=np.zeros_like(times)), 0.7, 20e-12)
+
+
 def test_operating_point_failed():
     assert pll_bench.operating_point_failed("Warning: source stepping failed\nNote: Transient op started\n"
                                             "Error: Transient op failed, timestep too small\n")
