@@ -523,3 +523,6 @@ Fine bank of 127 units
 
 No operating point with every fine unit out
   Before the varactor DCO of 127 units was available, the loop bench ran against a DCO in the working tree whose 63 switched capacitors were repeated to 127 units. At ss its scan run at band 126 with every fine unit out (FINE 127) stopped at time zero, because gmin and source stepping both failed and the transient found no operating point. With one unit in, the same deck started. A scan run that fails at the operating point now runs again with the supply ramped from zero over 50 ps, as the model bench's DCO runs start. At FINE 64 of the same band the ramped run read 0.43 MHz (0.01 %) below the run with the supply held. That DCO was not kept. Its tt loop run (24.1 CPU-minutes, 19,334 time points) only checked the bench at the new width.
+
+First settling sample inside the count flip
+  With the DCO of 127 units from the DCO branch (commit afa1e65) the loop bench stopped at tt in its settling run, because the sequencer stayed in REZERO for the first two samples. The first sample read dT_R 9 (0.35 UI) instead of the lock point, so it lay inside the count flip and the re-zero waited, as the controller is meant to. The stand-in DCO is a free-running ``d_osc`` gated by DCO_EN, so its phase at wake follows the whole code history of the run, and the start run, which holds the codes from time zero, does not predict it. The settling runs before this one had read their first sample 0.17 to 0.20 UI from the lock point without reaching the flip. The settling run now measures the first sample's age from DCO_T and FREF_T, and runs once more with every reference edge from the first sample on moved by the difference when it lies more than 0.05 UI off. Rerun from the saved stand-ins of that tt run, it moved the reference 51.1 ps and read the first sample 0.017 UI from the lock point.

@@ -377,7 +377,45 @@ The transistor columns come from the ten cycles on transistors: count errors, co
      - -56.8 dBc
      - 36,565
      - 33.0
+   * - Q
+     - tt
+     - 0
+     - 0
+     - 1.43 steps
+     - 0.588 UI (0.32 steps)
+     - 1
+     - 6.9 %
+     - 0.57 steps
+     - -68.1 dBc
+     - 19,324
+     - 19.2
+   * - Q
+     - ss
+     - 0
+     - 0
+     - 0.93 steps
+     - 0.607 UI (0.14 steps)
+     - 1
+     - 6.5 %
+     - 0.71 steps
+     - -80.7 dBc
+     - 18,856
+     - 15.9
+   * - Q
+     - ff
+     - 0
+     - 0
+     - 1.35 steps
+     - 0.598 UI (0.06 steps)
+     - 1
+     - 6.8 %
+     - 0.51 steps
+     - -53.1 dBc
+     - 36,554
+     - 23.9
 
 Runs N are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on a working tree of the two-run bench before commit 6a6c287, which still took SKEW from the retimer sweep's full search (``find_skew``). Runs O are the same on commit 6a6c287, with SKEW from the split retimer search. Both were run side by side with other benches on the same machine. At ff the start run stalled at 2.654 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the transistor run read no count error and no correction of the wrong sign, one sample was replaced by the prediction, and the settling run locked within 2 steps. In run O at ff the step was an advance of 0.530 UI, chosen to put the fourth sample after it 0.03 taps from the flip centre, and one sample of the run was replaced. The split search cut the bench by about 4 CPU-minutes at tt and ss; the ff figures of 66.5 and 50.8 CPU-minutes were taken under different loads of the machine (run O beside six DCO and TDC bench runs), so they don't measure the cut. None of the corners kept to the 30 CPU-minutes of R12 (``loop_time`` in ``signoff/pending``).
 
 Runs P are ``signoff sim signoff/pll.toml loop --corner C``, one corner at a time, on commit 752beda with the varactor DCO of 127 fine units from commit db0e2be of the DCO branch copied into the tree, the controller at FINE_BITS 7. The three corners ran two at a time beside other benches on the same machine. The scans found band 108 at tt (1.869 MHz a fine step, preset FINE 59), band 123 at ss (2.343 MHz, FINE 77) and band 84 at ff (1.667 MHz, FINE 70), and the start runs moved the preset by +4, +2 and 0. At ff the start run stalled at 1.368 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the fourth sample after the step was replaced and the transistor run read no count error and no correction of the wrong sign. By stage the bench spent 128, 114 and 117 CPU-seconds on the band scans, 42, 28 and 77 on the retimer search, 777, 596 and 1,626 on the transistor start and loop runs, and 134, 142 and 136 on the settling search and run at tt, ss and ff.
+
+Runs Q are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 2`` on commit 44a25be with the DCO of commit afa1e65 of the DCO branch copied into the tree, beside other benches on the same machine. At tt the settling run stopped with its first sample inside the count flip (design failure note "First settling sample inside the count flip"), and the tt row is ``--corner tt`` on commit 2958fd8, whose settling run moved the reference 51.4 ps and ran once more. The scans found band 105 at tt (1.427 MHz a fine step, preset FINE 37), band 121 at ss (1.802 MHz, FINE 36) and band 80 at ff (1.282 MHz, FINE 69), and the start runs moved the preset by +4, +3 and -1. At ff the start run stalled at 1.868 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. By stage the bench spent 85, 106 and 98 CPU-seconds on the band scans, 32, 29 and 58 on the retimer search, 776, 658 and 1,116 on the transistor start and loop runs, and 241, 133 and 144 on the settling search and runs at tt, ss and ff.
