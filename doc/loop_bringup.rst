@@ -52,7 +52,7 @@ Loop bench at the three corners
 
 The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for ten reference cycles, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
 
-1. A search on the band word at fine 32 times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose fine 32 lies nearer the target give the fine gain, and the fine 63 run gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band.
+1. The bench counts the FINE pins of the ``dco`` subcircuit (127) and stops unless the controller drives that many. A search on the band word at the middle fine word (64) times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose middle word lies nearer the target give the fine gain, and the run at the top fine word (127) gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band. A scan run that finds no operating point with the supply up at time zero is run again with the supply ramped from zero in the first 50 ps.
 2. The split retimer search (``measure`` of ``benches/skew_parts.py``) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant. A flip deck of the reference buffer, retimer and counter, with copies of the TDC's clock tree and line input in place of the TDC, runs 12 reference phases over a DCO period at FCW 18 and then 2 ps steps across the bracket; a short deck samples four edges near the flip on the TDC itself and gives each tap's delay, and every point of the flip deck takes the word that this gives. Run beside the retimer sweep's full search (``find_skew`` of ``benches/retimer_sweep.py``) at tt, ss and ff on commit f2be311, it gave SKEW within 0.13 taps of the full search's at 26 to 32 % of its CPU time (design failure note "TDC reading taken with the line at one speed"); those runs are not kept in the repository. The settling run still uses the full search on the stand-ins.
 3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
 4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the tenth sample after wake.
@@ -341,5 +341,81 @@ The transistor columns come from the ten cycles on transistors: count errors, co
      - -55.2 dBc
      - 36,566
      - 50.8
+   * - P
+     - tt
+     - 0
+     - 0
+     - 1.43 steps
+     - 0.578 UI (0.56 steps)
+     - 1
+     - 3.3 %
+     - 0.57 steps
+     - -65.5 dBc
+     - 19,333
+     - 18.4
+   * - P
+     - ss
+     - 0
+     - 0
+     - 1.58 steps
+     - 0.634 UI (0.64 steps)
+     - 1
+     - 10.6 %
+     - 0.71 steps
+     - -61.5 dBc
+     - 18,857
+     - 15.3
+   * - P
+     - ff
+     - 0
+     - 0
+     - 1.35 steps
+     - 0.600 UI (0.01 steps)
+     - 1
+     - 6.8 %
+     - 0.51 steps
+     - -56.8 dBc
+     - 36,565
+     - 33.0
+   * - Q
+     - tt
+     - 0
+     - 0
+     - 1.43 steps
+     - 0.588 UI (0.32 steps)
+     - 1
+     - 6.9 %
+     - 0.57 steps
+     - -68.1 dBc
+     - 19,324
+     - 19.2
+   * - Q
+     - ss
+     - 0
+     - 0
+     - 0.93 steps
+     - 0.607 UI (0.14 steps)
+     - 1
+     - 6.5 %
+     - 0.71 steps
+     - -80.7 dBc
+     - 18,856
+     - 15.9
+   * - Q
+     - ff
+     - 0
+     - 0
+     - 1.35 steps
+     - 0.598 UI (0.06 steps)
+     - 1
+     - 6.8 %
+     - 0.51 steps
+     - -53.1 dBc
+     - 36,554
+     - 23.9
 
 Runs N are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on a working tree of the two-run bench before commit 6a6c287, which still took SKEW from the retimer sweep's full search (``find_skew``). Runs O are the same on commit 6a6c287, with SKEW from the split retimer search. Both were run side by side with other benches on the same machine. At ff the start run stalled at 2.654 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the transistor run read no count error and no correction of the wrong sign, one sample was replaced by the prediction, and the settling run locked within 2 steps. In run O at ff the step was an advance of 0.530 UI, chosen to put the fourth sample after it 0.03 taps from the flip centre, and one sample of the run was replaced. The split search cut the bench by about 4 CPU-minutes at tt and ss; the ff figures of 66.5 and 50.8 CPU-minutes were taken under different loads of the machine (run O beside six DCO and TDC bench runs), so they don't measure the cut. None of the corners kept to the 30 CPU-minutes of R12 (``loop_time`` in ``signoff/pending``).
+
+Runs P are ``signoff sim signoff/pll.toml loop --corner C``, one corner at a time, on commit 752beda with the varactor DCO of 127 fine units from commit db0e2be of the DCO branch copied into the tree, the controller at FINE_BITS 7. The three corners ran two at a time beside other benches on the same machine. The scans found band 108 at tt (1.869 MHz a fine step, preset FINE 59), band 123 at ss (2.343 MHz, FINE 77) and band 84 at ff (1.667 MHz, FINE 70), and the start runs moved the preset by +4, +2 and 0. At ff the start run stalled at 1.368 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the fourth sample after the step was replaced and the transistor run read no count error and no correction of the wrong sign. By stage the bench spent 128, 114 and 117 CPU-seconds on the band scans, 42, 28 and 77 on the retimer search, 777, 596 and 1,626 on the transistor start and loop runs, and 134, 142 and 136 on the settling search and run at tt, ss and ff.
+
+Runs Q are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 2`` on commit 44a25be with the DCO of commit afa1e65 of the DCO branch copied into the tree, beside other benches on the same machine. At tt the settling run stopped with its first sample inside the count flip (design failure note "First settling sample inside the count flip"), and the tt row is ``--corner tt`` on commit 2958fd8, whose settling run moved the reference 51.4 ps and ran once more. The scans found band 105 at tt (1.427 MHz a fine step, preset FINE 37), band 121 at ss (1.802 MHz, FINE 36) and band 80 at ff (1.282 MHz, FINE 69), and the start runs moved the preset by +4, +3 and -1. At ff the start run stalled at 1.868 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. By stage the bench spent 85, 106 and 98 CPU-seconds on the band scans, 32, 29 and 58 on the retimer search, 776, 658 and 1,116 on the transistor start and loop runs, and 241, 133 and 144 on the settling search and runs at tt, ss and ff.
