@@ -40,7 +40,9 @@ CPU_BUDGET_S = 15 * 60
 REFERENCE_STAGES = (
     ("refbuf", "FREF_IN", "input_bar", (), "xref.input_bar", False),
     ("refbuf", "input_bar", "reference", (), "xref.reference", True),
-    ("refbuf", "reference", "tdc_drive", (), "xref.tdc_drive", False),
+    ("refbuf", "reference", "tdc_delay", (), "xref.tdc_delay", False),
+    ("refbuf", "tdc_delay", "tdc_sharp", (), "xref.tdc_sharp", True),
+    ("refbuf", "tdc_sharp", "tdc_drive", (), "xref.tdc_drive", False),
     ("refbuf", "tdc_drive", "FREF_T", (("tdc", "FREF_T"),), "FREF_T", True),
     ("tdc", "FREF_T", "clkb", (), "xtdc.clkb", False),
     ("tdc", "clkb", "clk0", (), "xtdc.clk0", True),
