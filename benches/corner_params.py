@@ -233,32 +233,15 @@ def breakpoints(name, start, stop, step):
     return f"V{name} {name} 0 pwl(0 0 " + "\n+ ".join(rows) + f")\nR{name} {name} 0 1k"
 
 
-def dco_deck(header, cells, bands, fines, band_word, fine_word, period_estimate, data, park=SETTLE_S):
-    """DCO at one code with its real loads, parked for `park` before its enable edge."""
-    t_on = park + 50e-12
-    # The first rising ring edge comes 0.8 to 0.96 periods after the enable edge, and its cycle
-    # is already as long as the later ones within the step's jitter, so none is skipped
-    stop = whole_ps(t_on + (FIRST_EDGE_PERIODS + SKIP_CYCLES + TIMED_CYCLES) * period_estimate * 1.05)
-    pins = " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(bands)] + [f"FINE{k}" for k in range(fines)]
+def dco_pins(bands, fines):
+    return " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(bands)] + [f"FINE{k}" for k in range(fines)]
                     + ["DCO_O DCO_C DCO_T DCO_R"])
+
+
+def dco_loads():
+    """The DCO's real loads: output buffer and spine, retimer and counter, the TDC's first buffer."""
     counts = " ".join(f"CNT_Q{k}" for k in range(5))
-    text = f"""DCO at band {band_word} fine {fine_word}
-.include {header}
-.include {cells}
-
-* Supply from zero, then parked
-Vdd VDD 0 pwl(0 0 50p {{vdd}})
-Vss VSS 0 0
-Venable enable_source 0 pwl(0 {{vdd}} 50p {{vdd}} {t_on * 1e12:.1f}p {{vdd}} {t_on * 1e12 + 15:.1f}p 0)
-Nenable_p DCO_EN enable_source VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
-Nenable_n DCO_EN enable_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
-Cw_enable DCO_EN VSS {{0.15f*cap_scale}}
-{code_lines(band_word, fine_word, bands, fines)}
-
-* Block under test
-xdco {pins} dco
-
-* Output buffer into the clock spine
+    return f"""* Output buffer into the clock spine
 xoutbuf VDD VSS DCO_O CLK_OUT outbuf
 Cspine CLK_OUT VSS {{60f*cap_scale}}
 
@@ -282,7 +265,33 @@ Cw_dco_c DCO_C VSS {{0.15f*cap_scale}}
 Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
 Cw_dco_r DCO_R VSS {{0.15f*cap_scale}}
 Cw_fref_r FREF_R VSS {{0.15f*cap_scale}}
-Cw_ckr CKR VSS {{0.15f*cap_scale}}
+Cw_ckr CKR VSS {{0.15f*cap_scale}}"""
+
+
+def dco_deck(header, cells, bands, fines, band_word, fine_word, period_estimate, data, park=SETTLE_S):
+    """DCO at one code with its real loads, parked for `park` before its enable edge."""
+    t_on = park + 50e-12
+    # The first rising ring edge comes 0.8 to 0.96 periods after the enable edge, and its cycle
+    # is already as long as the later ones within the step's jitter, so none is skipped
+    stop = whole_ps(t_on + (FIRST_EDGE_PERIODS + SKIP_CYCLES + TIMED_CYCLES) * period_estimate * 1.05)
+    pins = dco_pins(bands, fines)
+    text = f"""DCO at band {band_word} fine {fine_word}
+.include {header}
+.include {cells}
+
+* Supply from zero, then parked
+Vdd VDD 0 pwl(0 0 50p {{vdd}})
+Vss VSS 0 0
+Venable enable_source 0 pwl(0 {{vdd}} 50p {{vdd}} {t_on * 1e12:.1f}p {{vdd}} {t_on * 1e12 + 15:.1f}p 0)
+Nenable_p DCO_EN enable_source VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
+Nenable_n DCO_EN enable_source VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ logic-sized driver
+Cw_enable DCO_EN VSS {{0.15f*cap_scale}}
+{code_lines(band_word, fine_word, bands, fines)}
+
+* Block under test
+xdco {pins} dco
+
+{dco_loads()}
 
 * Steps held short while the supply ramps and once the ring runs
 * With no such limit ngspice stopped with a time step too small within 10 ps of the enable edge

@@ -98,11 +98,6 @@ def static_codes(band_word, fine_word, bands, fines):
     return "\n".join(lines)
 
 
-def dco_pins(bands, fines):
-    return " ".join(["VDD VSS DCO_EN"] + [f"BAND{k}" for k in range(bands)] + [f"FINE{k}" for k in range(fines)]
-                    + ["DCO_O DCO_C DCO_T DCO_R"])
-
-
 # Impulse sensitivity
 
 def kick_schedule(edges, period, first, kicks=KICKS, spacing=KICK_SPACING):
@@ -137,7 +132,6 @@ def isf_deck(header, cells, bands, fines, band, fine, period, charge, data, time
         stop = corner_params.whole_ps(times[-1] + (KICK_SPACING + 0.5) * period)
         kick = f"Ikick 0 xdco.ring3 {kick_source(times, charge)}"
     step = period / STEPS_PER_PERIOD
-    counts = " ".join(f"CNT_Q{k}" for k in range(5))
     nodes = " ".join(f"v(xdco.ring{k})" for k in range(1, RING + 1))
     text = f"""DCO kicked on ring3 at band {band} fine {fine}
 .include {header}
@@ -153,28 +147,10 @@ Cw_enable DCO_EN VSS {{0.15f*cap_scale}}
 {corner_params.code_lines(band, fine, bands, fines)}
 
 * Block under test and its charge kicks
-xdco {dco_pins(bands, fines)} dco
+xdco {corner_params.dco_pins(bands, fines)} dco
 {kick}
 
-* Output buffer, retimer, counter and the TDC's first buffer as loads
-xoutbuf VDD VSS DCO_O CLK_OUT outbuf
-Cspine CLK_OUT VSS {{60f*cap_scale}}
-Rfref FREF_R VSS 2k
-xretimer VDD VSS FREF_R DCO_R CKR retimer
-xcounter VDD VSS DCO_C CKR {counts} counter
-{chr(10).join(f"Cw_count{k} CNT_Q{k} VSS {{0.15f*cap_scale}}" for k in range(5))}
-Ntdc_p1 tdc_mid DCO_T VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
-Ntdc_n1 tdc_mid DCO_T VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
-Ntdc_p2 tdc_tap tdc_mid VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
-Ntdc_n2 tdc_tap tdc_mid VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ as the delay line's first stage
-Cw_tdc_mid tdc_mid VSS {{0.15f*cap_scale}}
-Cw_tdc_tap tdc_tap VSS {{0.15f*cap_scale}}
-Cw_dco_o DCO_O VSS {{0.15f*cap_scale}}
-Cw_dco_c DCO_C VSS {{0.15f*cap_scale}}
-Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
-Cw_dco_r DCO_R VSS {{0.15f*cap_scale}}
-Cw_fref_r FREF_R VSS {{0.15f*cap_scale}}
-Cw_ckr CKR VSS {{0.15f*cap_scale}}
+{corner_params.dco_loads()}
 
 * Short steps on the supply ramp, as in the model bench's DCO runs
 {corner_params.breakpoints("ramp", corner_params.RAMP_BREAK, 120e-12, corner_params.RAMP_BREAK)}
@@ -329,7 +305,7 @@ Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
 Venable DCO_EN 0 {{vdd}}
 {static_codes(band, fine, bands, fines)}
-xdco {dco_pins(bands, fines)} dco
+xdco {corner_params.dco_pins(bands, fines)} dco
 {wires}
 {holds}
 * Sparse solver, because KLU breaks .noise
