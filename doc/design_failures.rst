@@ -621,7 +621,7 @@ Flicker fit on a node with no flicker
   At bias points where the only conducting device of a node was the quiet polarity, the noise rose by 0.6 % from 10 kHz to 100 MHz through the node's capacitances, and the fit S = W + K/f gave a negative K and stopped the run. A rise of up to 5 % with falling flicker is now read as white noise alone.
 
 Kicks spaced by the corner fit's period
-  The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of dco-banks d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.
+  The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of commit d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.
 
 Crossings
 ---------
@@ -635,7 +635,7 @@ Record of a run that stopped
   not measured, and the run is recorded as failed.
 
 DCO at the crossings
-  With the DCO of the dco-banks branch at db0e2be, the dco bench stopped 0.165 ns
+  With the DCO of commit db0e2be, the dco bench stopped 0.165 ns
   into its run at ff process, 0.735 V, 0 C and capacitors +15 % with a timestep
   too small on node band0, and at ss process, 0.665 V, 100 C and capacitors
   -15 % the fine step was 2.85 MHz against 2.5 MHz (schematic). The DCO of
@@ -649,4 +649,4 @@ No operating point with every fine unit out
   Before the varactor DCO of 127 units was available, the loop bench ran against a DCO in the working tree whose 63 switched capacitors were repeated to 127 units. At ss its scan run at band 126 with every fine unit out (FINE 127) stopped at time zero, because gmin and source stepping both failed and the transient found no operating point. With one unit in, the same deck started. A scan run that fails at the operating point now runs again with the supply ramped from zero over 50 ps, as the model bench's DCO runs start. At FINE 64 of the same band the ramped run read 0.43 MHz (0.01 %) below the run with the supply held. That DCO was not kept. Its tt loop run (24.1 CPU-minutes, 19,334 time points) only checked the bench at the new width.
 
 First settling sample inside the count flip
-  With the DCO of 127 units from the DCO branch (commit afa1e65) the loop bench stopped at tt in its settling run, because the sequencer stayed in REZERO for the first two samples. The first sample read dT_R 9 (0.35 UI) instead of the lock point, so it lay inside the count flip and the re-zero waited, as the controller is meant to. The stand-in DCO is a free-running ``d_osc`` gated by DCO_EN, so its phase at wake follows the whole code history of the run, and the start run, which holds the codes from time zero, does not predict it. The settling runs before this one had read their first sample 0.17 to 0.20 UI from the lock point without reaching the flip. The settling run now measures the first sample's age from DCO_T and FREF_T, and runs once more with every reference edge from the first sample on moved by the difference when it lies more than 0.05 UI off. Rerun from the saved stand-ins of that tt run, it moved the reference 51.1 ps and read the first sample 0.017 UI from the lock point.
+  With the DCO of 127 units of commit afa1e65 the loop bench stopped at tt in its settling run, because the sequencer stayed in REZERO for the first two samples. The first sample read dT_R 9 (0.35 UI) instead of the lock point, so it lay inside the count flip and the re-zero waited, as the controller is meant to. The stand-in DCO is a free-running ``d_osc`` gated by DCO_EN, so its phase at wake follows the whole code history of the run, and the start run, which holds the codes from time zero, does not predict it. The settling runs before this one had read their first sample 0.17 to 0.20 UI from the lock point without reaching the flip. The settling run now measures the first sample's age from DCO_T and FREF_T, and runs once more with every reference edge from the first sample on moved by the difference when it lies more than 0.05 UI off. Rerun from the saved stand-ins of that tt run, it moved the reference 51.1 ps and read the first sample 0.017 UI from the lock point.

@@ -267,7 +267,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - medium
      - The pending list quoted runs on a loaded machine and missed the 30-minute CI aim.
      - Pending rewritten from the last clean-clone run.
-     - ``signoff/pending``, rewritten with the merge of the new DCO banks, reference buffer, mismatch bench and jitter estimate. The CI aim row waits for a clean-clone run of that tree.
+     - ``signoff/pending``, rewritten from the clean-clone CI of 2ab7532, with the rows ``cpu_budget``, ``loop_time`` and ``ci_time`` (the specification's 30-minute aim) and the stale record of ``make retimer_sweep_full``.
    * - R38
      - high
      - Band capacitors trimmed against one 0.15 fF switch node open a gap of -31.7 to -50.4 % between bands 31 and 32 with doubled loads.
@@ -292,7 +292,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - medium
      - The DCO's second tap buffers drive a fan-out of 0.25, which gives 1 to 2 ps edges at ff and stalls the solver.
      - Tap buffers of 1 and 2 fins (3-fin pmos in DCO_T's second stage to centre its duty cycle).
-     - Duty rows of the ``dco`` bench. The ff loop run at 4 ps is open: the loop bench still steps ff at 2 ps.
+     - Duty rows of the ``dco`` bench. The ff runs at 4 ps are open: the loop bench's start run still stalls at 4 ps and both transistor runs take 2 ps, and the retimer sweep's first settings still stop at ff and finish on its retries (7.7 CPU-minutes of ngspice at ff in the clean-clone CI of 2ab7532, within its time). ``loop_time`` in ``signoff/pending``.
    * - R43
      - low
      - Bandwidth read as the open-loop crossover fails the 12 to 18 MHz row.

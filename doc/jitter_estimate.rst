@@ -36,7 +36,7 @@ Each source is referred to the DCO output as excess time and shaped by the close
 Running it
 ----------
 
-``signoff sim signoff/pll.toml model --corner ss`` runs the block benches, the model and the estimate. The run folder then holds ``noise_sources.json`` and ``phase_noise.png``, and you can repeat the shaping alone with ``python3 model/noise.py corner.json noise_sources.json --plot phase_noise.png``. The estimate took 205 CPU-seconds at ss with the DCO of this branch, 151 of them in the two ISF runs, and 246 with the 127-unit DCO.
+``signoff sim signoff/pll.toml model --corner ss`` runs the block benches, the model and the estimate. The run folder then holds ``noise_sources.json`` and ``phase_noise.png``, and you can repeat the shaping alone with ``python3 model/noise.py corner.json noise_sources.json --plot phase_noise.png``. The estimate takes about 250 CPU-seconds at ss, about three quarters of them in the two ISF runs.
 
 Results
 -------
@@ -45,28 +45,30 @@ Results
    :header-rows: 1
 
    * - source at ss, FCW 18 band
-     - DCO of this branch (63 units)
-     - DCO of dco-banks afa1e65 (127 units)
-   * - fine-step quantisation
-     - 1.634 ps
-     - 0.815 ps
+     - 127-unit DCO, retrimmed reference buffer
+     - 63-unit DCO, first reference buffer
    * - TDC quantisation
+     - 1.417 ps
      - 1.364 ps
-     - 1.412 ps
    * - DCO thermal and flicker
+     - 1.171 ps
      - 1.295 ps
-     - 1.174 ps
+   * - fine-step quantisation
+     - 0.813 ps
+     - 1.634 ps
    * - reference buffer and TDC clock
+     - 0.207 ps
      - 0.139 ps
-     - 0.143 ps
    * - TDC delay line
+     - 0.136 ps
      - 0.130 ps
-     - 0.135 ps
    * - total estimate (row 5 ps, stretch 4 ps)
+     - 2.026 ps
      - 2.499 ps
-     - 2.019 ps
 
-The first column is from ``signoff sim signoff/pll.toml model --corner ss`` on 4a63e8b (schematic, plotted in ``doc/plots/phase_noise_ss.png``), and the second from the same command with ``analog/dco.sp`` of dco-banks afa1e65 in the tree. The fine step is the corner's mean unit at the code, 3.5 MHz with 63 units and 1.7 MHz with 127. With 127 units the corner's fit puts the code 0.9 % above the ring's measured 4.46 GHz, and the estimate is made there. The free-running ring lies near -86 dBc/Hz at 1 MHz, with a flicker corner of the excess time near 70 kHz.
+The first column is from ``.ci/run`` on a clean clone of commit 2ab7532 (``signoff run``, model bench at ss, schematic ISF and ``.noise``), plotted in ``doc/plots/phase_noise_ss.png``. The second is from ``signoff sim signoff/pll.toml model --corner ss`` on commit 4a63e8b, before the fine bank grew to 127 units and the reference buffer was retrimmed. The fine step is the corner's mean unit at the code, 3.5 MHz with 63 units and 1.7 MHz with 127. The corner's fit puts the code at 4.50 GHz, and the ISF run measures the ring at 4.46 GHz there, so the estimate is made at 4.46 GHz. The free-running ring lies near -86 dBc/Hz at 1 MHz, with a flicker corner of the excess time near 70 kHz. The estimate took 254 CPU-seconds in the clean-clone run.
+
+The reference buffer's stages give 0.49 ps an edge between them, most of it from the stage that sharpens the slow TDC-branch delay node (0.41 ps) and from the input stage on the bench's 167 ps FREF_IN ramp (0.24 ps). That misses the buffer's budget of 60 fs, and stands in ``signoff/pending``. The loop filters it to 0.21 ps of the total.
 
 Caveats
 -------

@@ -413,9 +413,47 @@ The transistor columns come from the ten cycles on transistors: count errors, co
      - -53.1 dBc
      - 36,554
      - 23.9
+   * - R
+     - tt
+     - 0
+     - 0
+     - 1.37 steps
+     - 0.595 UI (0.13 steps)
+     - 1
+     - 6.3 %
+     - 0.57 steps
+     - -56.5 dBc
+     - 19,435
+     - 20.3
+   * - R
+     - ss
+     - 0
+     - 0
+     - 0.73 steps
+     - 0.625 UI (0.48 steps)
+     - 1
+     - 7.8 %
+     - 0.71 steps
+     - -58.9 dBc
+     - 18,847
+     - 18.1
+   * - R
+     - ff
+     - 0
+     - 0
+     - 1.48 steps
+     - 0.602 UI (0.08 steps)
+     - 1
+     - 10.6 %
+     - 0.53 steps
+     - -60.8 dBc
+     - 36,533
+     - 36.5
 
 Runs N are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff`` on a working tree of the two-run bench before commit 6a6c287, which still took SKEW from the retimer sweep's full search (``find_skew``). Runs O are the same on commit 6a6c287, with SKEW from the split retimer search. Both were run side by side with other benches on the same machine. At ff the start run stalled at 2.654 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the transistor run read no count error and no correction of the wrong sign, one sample was replaced by the prediction, and the settling run locked within 2 steps. In run O at ff the step was an advance of 0.530 UI, chosen to put the fourth sample after it 0.03 taps from the flip centre, and one sample of the run was replaced. The split search cut the bench by about 4 CPU-minutes at tt and ss; the ff figures of 66.5 and 50.8 CPU-minutes were taken under different loads of the machine (run O beside six DCO and TDC bench runs), so they don't measure the cut. None of the corners kept to the 30 CPU-minutes of R12 (``loop_time`` in ``signoff/pending``).
 
-Runs P are ``signoff sim signoff/pll.toml loop --corner C``, one corner at a time, on commit 752beda with the varactor DCO of 127 fine units from commit db0e2be of the DCO branch copied into the tree, the controller at FINE_BITS 7. The three corners ran two at a time beside other benches on the same machine. The scans found band 108 at tt (1.869 MHz a fine step, preset FINE 59), band 123 at ss (2.343 MHz, FINE 77) and band 84 at ff (1.667 MHz, FINE 70), and the start runs moved the preset by +4, +2 and 0. At ff the start run stalled at 1.368 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the fourth sample after the step was replaced and the transistor run read no count error and no correction of the wrong sign. By stage the bench spent 128, 114 and 117 CPU-seconds on the band scans, 42, 28 and 77 on the retimer search, 777, 596 and 1,626 on the transistor start and loop runs, and 134, 142 and 136 on the settling search and run at tt, ss and ff.
+Runs P are ``signoff sim signoff/pll.toml loop --corner C``, one corner at a time, on commit 752beda with the varactor DCO of 127 fine units from commit db0e2be copied into the tree, the controller at FINE_BITS 7. The three corners ran two at a time beside other benches on the same machine. The scans found band 108 at tt (1.869 MHz a fine step, preset FINE 59), band 123 at ss (2.343 MHz, FINE 77) and band 84 at ff (1.667 MHz, FINE 70), and the start runs moved the preset by +4, +2 and 0. At ff the start run stalled at 1.368 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. At every corner the fourth sample after the step was replaced and the transistor run read no count error and no correction of the wrong sign. By stage the bench spent 128, 114 and 117 CPU-seconds on the band scans, 42, 28 and 77 on the retimer search, 777, 596 and 1,626 on the transistor start and loop runs, and 134, 142 and 136 on the settling search and run at tt, ss and ff.
 
-Runs Q are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 2`` on commit 44a25be with the DCO of commit afa1e65 of the DCO branch copied into the tree, beside other benches on the same machine. At tt the settling run stopped with its first sample inside the count flip (design failure note "First settling sample inside the count flip"), and the tt row is ``--corner tt`` on commit 2958fd8, whose settling run moved the reference 51.4 ps and ran once more. The scans found band 105 at tt (1.427 MHz a fine step, preset FINE 37), band 121 at ss (1.802 MHz, FINE 36) and band 80 at ff (1.282 MHz, FINE 69), and the start runs moved the preset by +4, +3 and -1. At ff the start run stalled at 1.868 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. By stage the bench spent 85, 106 and 98 CPU-seconds on the band scans, 32, 29 and 58 on the retimer search, 776, 658 and 1,116 on the transistor start and loop runs, and 241, 133 and 144 on the settling search and runs at tt, ss and ff.
+Runs Q are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 2`` on commit 44a25be with the DCO of commit afa1e65 copied into the tree, beside other benches on the same machine. At tt the settling run stopped with its first sample inside the count flip (design failure note "First settling sample inside the count flip"), and the tt row is ``--corner tt`` on commit 2958fd8, whose settling run moved the reference 51.4 ps and ran once more. The scans found band 105 at tt (1.427 MHz a fine step, preset FINE 37), band 121 at ss (1.802 MHz, FINE 36) and band 80 at ff (1.282 MHz, FINE 69), and the start runs moved the preset by +4, +3 and -1. At ff the start run stalled at 1.868 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. By stage the bench spent 85, 106 and 98 CPU-seconds on the band scans, 32, 29 and 58 on the retimer search, 776, 658 and 1,116 on the transistor start and loop runs, and 241, 133 and 144 on the settling search and runs at tt, ss and ff.
+
+Runs R are the ``loop`` bench inside ``.ci/run`` on a clean clone of commit 2ab7532, with the 127-unit DCO of afa1e65 and the retrimmed reference buffer of ee0091a, each corner beside the other benches of the sign-off run. The scans found band 105 at tt, 121 at ss and 80 at ff, as in runs Q, and the start runs moved the fine preset by +4, +3 and -1. At ff the start and loop runs again completed at 2.0 ps. By stage the bench spent 94, 111 and 106 CPU-seconds on the band scans, 796, 652 and 1,748 on the transistor start and loop runs, and 268, 254 and 250 on the settling search and runs at tt, ss and ff. The ff bench took 36.5 CPU-minutes against 23.9 in runs Q, where its transistor runs took 1,116 CPU-seconds beside fewer other runs.

@@ -6,7 +6,7 @@ The loop is phase-domain. A 5-bit counter of DCO edges and a 48-tap TDC give the
 
 ```
 FREF_IN -->[refbuf]--+-- FREF_L --------------------------------> [pll_ctrl] --> BAND[6:0]
-                     +-- FREF_T --> clock of [tdc] --TDC_Q[47:0]-->   (SV)    --> FINE[62:0]
+                     +-- FREF_T --> clock of [tdc] --TDC_Q[47:0]-->   (SV)    --> FINE[126:0]
                      +-- FREF_R --> D of [retimer] --CKR--+   |                --> DCO_EN
                                           ^ DCO_R         v   | CNT_Q[4:0]        |
                                           |          [counter]+---^               |
@@ -16,57 +16,118 @@ FREF_IN -->[refbuf]--+-- FREF_L --------------------------------> [pll_ctrl] -->
                       +-----------------------------------------------------------+
 ```
 
-This is a pre-layout design on the kit's predictive models. Every analog block is a hand-written SPICE subcircuit under `analog/`, simulated as a schematic with a 0.15 fF wire load on every local net.
+This is a pre-layout design on the kit's predictive models. Every analog block is a hand-written SPICE subcircuit under `analog/`, simulated as a schematic with a 0.15 fF wire load on every local net. The kit's model cards carry no junction or fringe capacitance, so junction areas change nothing here, and the wire loads (doubled in `make wireload`) stand in for them and for the layout. Mismatch is a threshold offset of 20 mV over the root of each device's fin count, set by the mismatch bench on its own copy of the netlist, because the kit has no mismatch models.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn) or from the model fed with parameters measured on the schematic at the same corner, and each names its run. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter. In a noiseless run on an ideal supply a spur below about -60 dBc is at the numerical floor of the run.
+Every figure below is from a schematic simulation (no layout is drawn) or from the model fed with parameters measured on the schematic at the same corner, and each names its run. The closed-loop runs are noiseless, so their lock error and spur show settling and quantisation only, never random jitter. In a noiseless run on an ideal supply a spur below about -60 dBc is at the numerical floor of the run. Bandwidth is always the -3 dB point of the closed-loop transfer from reference phase to output phase, with the loop's one cycle of latency.
 
-### Blocks (schematic, `signoff sim signoff/pll.toml BENCH --corner C`, 0 / 100 C where the row asks for both)
+### Blocks (schematic, 0 / 100 C where the row asks for both)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DCO highest frequency | at least 4.5 GHz | 7.21 / 6.32 GHz | 5.91 / 5.22 GHz | 8.33 / 7.30 GHz |
-| DCO lowest frequency | at most 3.0 GHz | 1.65 / 1.48 GHz | 1.08 / 0.98 GHz | 2.47 / 2.19 GHz |
-| least band overlap | at least 30 % | 64.7 / 64.6 % | 70.8 / 71.0 % | 59.0 / 58.9 % |
-| fine range near 4.5 GHz | at least 120 MHz (project) | 127.0 / 140.1 MHz | 195.2 / 219.4 MHz | 76.8 / 84.4 MHz (not met) |
-| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 2.14 / 2.33 MHz | 3.39 / 3.78 MHz (not met) | 1.28 / 1.41 MHz |
-| DCO duty at the TDC input, FCW 18 and 12 bands | 50 +- 2 % (project) | 49.0 to 49.1 % | 48.9 to 49.0 % | 49.0 to 49.3 % |
+| DCO highest frequency | at least 4.5 GHz | 7.63 / 6.69 GHz | 6.35 / 5.59 GHz | 8.71 / 7.63 GHz |
+| DCO lowest frequency | at most 3.0 GHz | 1.67 / 1.49 GHz | 1.10 / 0.99 GHz | 2.47 / 2.19 GHz |
+| least band overlap | at least 30 % | 112.5 / 131.2 % | 41.3 / 57.2 % | 242.0 / 264.3 % |
+| fine range near 4.5 GHz | at least 120 MHz (project) | 166.9 / 206.6 MHz | 183.0 / 226.6 MHz | 163.2 / 195.8 MHz |
+| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 1.41 / 1.76 MHz | 1.77 / 2.01 MHz | 1.38 / 1.65 MHz |
+| DCO duty at the TDC input, FCW 18 and 12 bands | 50 +- 2 % (project) | 49.5 to 49.9 % | 49.1 to 50.5 % | 49.5 to 49.8 % |
 | TDC span | at least 170 ps | 372.0 / 404.4 ps | 485.7 / 527.2 ps | 296.8 / 322.4 ps |
 | TDC coarsest step | at most 20 ps | 8.52 / 9.25 ps | 10.96 / 11.88 ps | 6.96 / 7.52 ps |
+| TDC least span, 8 mismatch seeds | at least 170 ps | 371.3 ps | 513.5 ps | 289.0 ps |
+| TDC coarsest step, 8 mismatch seeds, comparator offsets included | at most 20 ps | 8.93 ps | 12.44 ps | 6.92 ps |
 | TDC comparator clock skew | at most 1 ps (project) | 0.003 / 0.008 ps | 0.005 / 0.006 ps | 0.005 / 0.011 ps |
 | counter settles after CKR | at most 100 ps (project) | 37.3 / 44.6 ps | 53.3 / 53.6 ps | 29.0 / 36.3 ps |
 | retimer CKR delay | at most 2 T_DCO + 40 ps (project) | 457.1 ps | 469.8 ps | 454.6 ps |
-| FREF_R after FREF_T | 40 to 60 ps (project) | 52.0 ps | 63.1 ps (not met) | 47.0 ps |
+| FREF_R after FREF_T | 40 to 60 ps (project) | 50.1 ps | 52.7 ps | 50.2 ps |
+| FREF_T edge into the TDC | at most 15 ps (project) | 2.5 ps | 3.6 ps | 2.1 ps |
 | output edge on 60 fF, duty | 25 ps, 50 +- 5 % (project) | 13.2 ps, 50.3 % | 21.9 ps, 50.4 % | 8.7 ps, 50.2 % |
 
-The DCO and TDC figures come from the normal-load runs of `make wireload` on commit bc2e674 (`signoff sim` of the `dco` and `tdc` benches in a copy of the tracked files), and the counter, retimer, reference buffer and output buffer figures from `signoff sim signoff/pll.toml counter retimer refbuf outbuf --corner tt,ss,ff` on the same commit.
+The DCO, TDC and counter figures come from the normal-load runs of `make wireload` on commit 486da18 (`signoff sim` of the `dco`, `tdc` and `counter` benches in a copy of the tracked files). The mismatch rows come from `signoff sim signoff/pll.toml tdc_mismatch --corner C` on commit a8f8d87, at each corner's own temperature, with eight fixed seeds of a 20 mV threshold offset over the root of each device's fin count. The retimer, reference buffer and output buffer figures come from `.ci/run` on a clean clone of commit 2ab7532.
+
+The DCO's fine bank has 127 thermometer units, each a one-fin pmos varactor with its gate on a ring node and its source and drain on its FINE line, so no plate floats and the step shrinks where the ring is most sensitive. The band bank's upper bits are built from 16-unit cells on every node, so that each bit keeps its weight under any wire load. The tuning curves below come from `make dco_sweep` on commit afa1e65, with every band at both fine limits (``doc/dco_sweep.rst``).
+
+![DCO tuning curves at tt](doc/plots/dco_tuning_tt.png)
+
+![DCO tuning curves at ss](doc/plots/dco_tuning_ss.png)
+
+![DCO tuning curves at ff](doc/plots/dco_tuning_ff.png)
+
+#### Margins
+
+Every block row above holds with at least 10 % of its limit to spare at tt, ss and ff, except the retimer's CKR delay, and the duty rows, whose limits are windows around 50 %.
+
+| row | least margin | why it is no larger |
+|---|---|---|
+| retimer CKR delay | 3.0 % at ss (469.8 against 484.4 ps) | CKR is FREF_R retimed by the second falling DCO edge, so it trails by about two DCO periods (444.4 ps at 4.5 GHz) by construction, and the row leaves the flops 40 ps. The flops use 12.7, 25.4 and 10.2 ps of it at tt, ss and ff, so 36 % or more of the part that the design sets is left. |
+| DCO duty at the TDC input | 49.1 % at ss and 0 C, 0.9 points off centre | A share of the limit does not describe a window of +-2 points around 50 %. The worst point uses 45 % of the half-window with normal loads and 34 % with doubled loads. |
+| output duty | 50.4 % at ss, 0.4 points off centre | The same holds for the +-5 point window, of which 8 % of the half-window is used. |
+
+The plan's budgets are held too: DCO all codes off at least 4.95 GHz at ss and 100 C with doubled loads (5.05 GHz), all codes on at most 2.7 GHz at ff (2.47 GHz), TDC tap at most 14 ps at ss (11.9 ps), counter settling within 0.45 T_DCO (at most 74.5 ps with doubled loads against 100 ps), FREF_T edge at most 15 ps at ss (3.6 ps), and FREF_R within 10 % of 50 ps at every corner and crossing (49.0 to 52.7 ps). The reference buffer's added jitter misses the plan's 60 fs, as the jitter section says, and stands in `signoff/pending`.
+
+### Doubled wire loads (schematic, `make wireload`)
+
+No analog block is drawn, so the 0.15 fF wire load on every local net stands in for the layout, and `make wireload` doubles it to stand in for an extraction. Every DCO, TDC and counter row is met with both loads at tt, ss and ff, at 0 and 100 C. The whole table, with each row's margin under both loads, is in `doc/wireload.md`, from `make wireload` on commit 486da18.
+
+| figure | limit | normal loads, worst point | doubled loads, worst point |
+|---|---|---|---|
+| DCO highest frequency | at least 4.5 GHz | 5.59 GHz (ss 100 C) | 5.05 GHz (ss 100 C) |
+| DCO lowest frequency | at most 3.0 GHz | 2.47 GHz (ff 0 C) | 2.46 GHz (ff 0 C) |
+| least band overlap | at least 30 % | 41.3 % (ss 0 C) | 42.3 % (ss 0 C) |
+| fine range near 4.5 GHz | at least 120 MHz (project) | 163.2 MHz (ff 0 C) | 163.6 MHz (ff 0 C) |
+| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 2.01 MHz (ss 100 C) | 1.96 MHz (ss 100 C) |
+| DCO duty at the TDC input | 50 +- 2 % (project) | 49.1 to 50.5 % | 49.3 to 50.3 % |
+| TDC span | at least 170 ps | 296.8 ps (ff 0 C) | 364.1 ps (ff 0 C) |
+| TDC coarsest step | at most 20 ps | 11.88 ps (ss 100 C) | 15.67 ps (ss 100 C) |
+| counter settles after CKR | at most 100 ps (project) | 53.6 ps (ss 100 C) | 74.5 ps (ss 100 C) |
+
+### Crossings (schematic, `make crossings`)
+
+The corners move process, supply, temperature and capacitors together. The crossings move them apart within the specification's ranges: slow and cold (ss, 0.665 V, 0 C, capacitors +15 %), fast and hot at low supply (ff, 0.665 V, 100 C, capacitors -15 %), and capacitors against transistors (ff with capacitors +15 %, ss with capacitors -15 %). The shortest bench of every block met every row at all four, and ``doc/crossings.rst`` holds the figures from runs on commits 0a7800c to c4df401, whose block netlists and benches are the same. The closest rows there are the retimer's CKR delay (469.2 ps at ss and 0 C, for the reason above) and the output edge (19.0 ps at ss and 0 C against 25 ps).
 
 ### Count rule (schematic, `retimer_sweep` bench)
 
-The retimer sweep runs the reference buffer, TDC, retimer and counter on transistors and moves FREF over one DCO period at FCW 12 and 18. SKEW is the retimer's sampling instant as the TDC sees it, and the controller's edge rule uses the corner's own figure. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the count flip. `make retimer_sweep_full` spaces the phases one tap apart over the whole period at both words, and its record is ``doc/retimer_sweep_full.rst``.
+The retimer sweep runs the reference buffer, TDC, retimer and counter on transistors and moves FREF over one DCO period at FCW 12 and 18. SKEW is the retimer's sampling instant as the TDC sees it, and the controller's edge rule uses the corner's own figure. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the count flip.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| SKEW at FCW 18 | | 3.71 taps | 3.20 taps | 4.30 taps |
-| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.10 taps | 0.00 taps | 0.22 taps |
-| flip width | | 0.31 taps | 0.20 taps | 0.33 taps |
-| count errors, sign-off bench | 0 (project) | 0 of 33 | 0 of 34 | 0 of 33 |
-| count errors, one-tap sweep | 0 | 0 of 91 | 0 of 74 | 0 of 110 |
+| SKEW at FCW 18 | | 3.46 taps | 2.30 taps | 5.04 taps |
+| SKEW at FCW 12 less FCW 18 | at most 1 tap (project) | 0.30 taps | 0.02 taps | 0.59 taps |
+| flip width | | 0.22 taps | 0.18 taps | 0.30 taps |
+| count errors | 0 (project) | 0 of 33 | 0 of 34 | 0 of 34 |
+| CPU minutes of ngspice | | 3.4 | 3.0 | 7.7 |
 
-The sign-off bench figures come from `.ci/run` on a clean clone of commit 473f492, and the one-tap sweep from `make retimer_sweep_full` at commit 0ea750e, before the bench's ring and reference sources became B sources (commit f211ca5), which moved SKEW by up to 0.2 taps. At ff the one-tap sweep gives a spread of 0.97 taps (4.64 taps at FCW 18, 3.67 at FCW 12), just inside the row.
+These figures come from `.ci/run` on a clean clone of commit 2ab7532. `make retimer_sweep_full` spaces the phases one tap apart over the whole period at both words. Its record, ``doc/retimer_sweep_full.rst``, is from commit 0ea750e and predates both the sweep's B sources and the retrimmed reference buffer, which moved SKEW by -0.25, -0.90 and +0.74 taps at tt, ss and ff, so it has to be rerun before it describes this design.
 
 ### Model (`model` bench: parameters measured on the schematic, figures from the model)
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.84 to 15.83 MHz | 14.23 to 15.91 MHz | 14.94 to 15.64 MHz |
-| peaking | below 2 dB | 0.91 dB | 0.93 dB | 0.91 dB |
-| cold lock, worst of 7 words and 8 seeds | within 2 us | 1.00 us | 1.23 us | 0.93 us |
-| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.204 us | 0.128 us | 0.172 us |
-| change to a word locked before | within 0.4 us (stretch) | 0.064 us | 0.108 us | 0.064 us |
+| tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.59 to 15.87 MHz | 15.13 to 16.13 MHz | 15.02 to 15.55 MHz |
+| peaking | below 2 dB | 0.92 dB | 0.91 dB | 0.91 dB |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 0.908 us | 0.960 us | 0.824 us |
+| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.204 us | 0.120 us | 0.176 us |
+| change to a word locked before | within 0.4 us (stretch) | 0.064 us | 0.068 us | 0.064 us |
+| random jitter estimate, 10 kHz to 100 MHz at 4.5 GHz | below 5 ps rms (4 ps stretch) | | 2.03 ps | |
 
-These figures come from `signoff sim signoff/pll.toml model --corner tt,ss,ff` on commit bc2e674, whose model bench takes SKEW, the flip and the TDC offset from the split retimer search; the block runs took 348 CPU-seconds at tt and the model 11. On wake the logic hops whole band steps until the integral left would put FINE at least 8 LSB inside either end, so every word relocks. The relock stretch of 0.2 us is missed by 4 ns at tt (FCW 15), where acquisition still has to pull in the part of the wake error that the whole band steps leave.
+These figures come from `.ci/run` on a clean clone of commit 2ab7532. The model bench measures the DCO, TDC and retimer at its corner, takes SKEW, the flip and the TDC offset from the split retimer search, and runs the model with the corner's band table, 127-unit fine gain and tap table. On wake the logic hops whole band steps until the integral left would put FINE at least 16 LSB (an eighth of the range) inside either end, so every word relocks. The relock stretch of 0.2 us is missed by 4 ns at tt, where acquisition still has to pull in the part of the wake error that the whole band steps leave. The jitter estimate runs at ss only, where its row is.
+
+### Random jitter estimate (schematic sensitivities, shaped by the model)
+
+The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench at ss finds the DCO's impulse sensitivity from 24 charge kicks of 0.2 fC on one ring node in one transient, against an unkicked run, and the ring's thermal and flicker noise from `.noise` at 24 bias points of the cycle. It adds the noise of each stage of the reference buffer, the TDC clock and the delay line at its trip point, and the TDC and fine-step quantisation. Each source is shaped by the closed loop of the tracking gear at the calibrated gain and integrated from 10 kHz to 100 MHz. The method and its caveats are in ``doc/jitter_estimate.rst``.
+
+| source at ss | ps rms | share of the variance |
+|---|---|---|
+| TDC quantisation | 1.42 | 49 % |
+| DCO thermal and flicker | 1.17 | 33 % |
+| fine-step quantisation | 0.81 | 16 % |
+| reference buffer and TDC clock | 0.21 | 1 % |
+| TDC delay line | 0.14 | 0.4 % |
+| estimate | 2.03 | |
+
+The figures come from `.ci/run` on a clean clone of commit 2ab7532 (254 CPU-seconds for the estimate). With the earlier 63-unit fine bank the same estimate gave 2.50 ps, of which 1.63 ps was fine-step quantisation. The reference buffer's own stages add about 0.49 ps to each edge, over its 60 fs budget, which `signoff/pending` lists.
+
+![Phase noise by source at ss, an estimate](doc/plots/phase_noise_ss.png)
 
 ### Closed loop (schematic, logic cosimulated, FCW 18)
 
@@ -76,40 +137,23 @@ The loop bench takes the specification's two-run form. Ten reference cycles run 
 |---|---|---|---|---|---|
 | count errors | transistors | none (project) | 0 | 0 | 0 |
 | corrections of the wrong sign | transistors | none (project) | 0 | 0 | 0 |
-| lock error, last 4 of 10 samples | transistors | at most 2 TDC steps (project) | 1.43 steps | 0.91 steps | 1.35 steps |
-| lock point, last 4 samples | transistors | 0.6 UI within 2 TDC steps (project) | 0.586 UI | 0.616 UI | 0.580 UI |
+| lock error, last 4 of 10 samples | transistors | at most 2 TDC steps (project) | 1.37 steps | 0.73 steps | 1.48 steps |
+| lock point, last 4 samples | transistors | 0.6 UI within 2 TDC steps (project) | 0.595 UI | 0.625 UI | 0.602 UI |
 | samples replaced by the prediction | transistors | at least 1 (project) | 1 | 1 | 1 |
-| step after the advance | transistors | 0.5 to 0.8 UI | 0.550 UI | 0.550 UI | 0.541 UI |
-| model against transistors, RMS over 9 samples | transistors | at most 20 % of the step | 7.7 % | 7.9 % | 5.2 % |
-| analog power in lock | transistors | below 32 mW with the logic | 0.64 mW | 0.50 mW | 0.85 mW |
-| lock error, last 8 of 16 samples | settling, stand-ins | at most 2 TDC steps | 0.57 steps | 1.29 steps | 0.51 steps |
-| reference spur at 4.5 GHz | settling, stand-ins | below -30 dBc | -54.6 dBc | -83.0 dBc | -55.2 dBc |
-| time points of the transistor runs, CPU minutes of the bench | | | 19,315, 36.5 | 18,852, 35.4 | 36,566, 50.8 |
+| step after the advance | transistors | 0.5 to 0.8 UI | 0.522 UI | 0.495 UI (0.005 UI under) | 0.537 UI |
+| model against transistors, RMS over 9 samples | transistors | at most 20 % of the step | 6.3 % | 7.8 % | 10.6 % |
+| analog power in lock | transistors | below 32 mW with the logic | 0.66 mW | 0.51 mW | 0.87 mW |
+| lock error, last 8 of 16 samples | settling, stand-ins | at most 2 TDC steps | 0.57 steps | 0.71 steps | 0.53 steps |
+| reference spur at 4.5 GHz | settling, stand-ins | below -30 dBc | -56.5 dBc | -58.9 dBc | -60.8 dBc |
+| time points of the transistor runs, CPU minutes of the bench | | | 19,435, 20.3 | 18,847, 18.1 | 36,533, 36.5 |
 
-These figures come from runs O of ``doc/loop_bringup.rst``, `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 6a6c287, run side by side with other benches on the same machine. The bench finds the band and the corner's SKEW (from the split retimer search of `benches/skew_parts.py`), wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to the tenth sample. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalls at 4 ps, and both transistor runs then take a 2 ps step. The figures are noiseless, so the lock errors and spurs show quantisation and settling only. The single-run bench that came before, and its bring-up, are in ``doc/loop_bringup.rst``.
-
-### Doubled wire loads (schematic, `make wireload`)
-
-No analog block is drawn, so the 0.15 fF wire load on every local net stands in for the layout, and `make wireload` doubles it to stand in for an extraction. The whole table, with every row's margin under both loads, is in `doc/wireload.md`, from `make wireload` on commit bc2e674.
-
-| figure | limit | normal loads, worst corner | doubled loads, worst corner |
-|---|---|---|---|
-| TDC span | at least 170 ps | 296.8 ps (ff 0 C) | 364.1 ps (ff 0 C) |
-| TDC coarsest step | at most 20 ps | 11.88 ps (ss 100 C) | 15.67 ps (ss 100 C) |
-| DCO highest frequency | at least 4.5 GHz | 5.22 GHz (ss 100 C) | 4.77 GHz (ss 100 C) |
-| least band overlap | at least 30 % | 58.9 % (ff 100 C) | -50.4 % (ff 100 C, not met at any corner) |
-| fine range near 4.5 GHz | at least 120 MHz (project) | 76.8 MHz (ff 0 C, not met) | 49.9 MHz (ff 0 C, not met; 80.7 MHz at tt) |
-| fine step near 4.5 GHz | at most 2.5 MHz at ss (project) | 3.78 MHz (ss 100 C, not met) | 2.92 MHz (ss 0 C, not met) |
-
-The band bank fails with doubled loads: its binary capacitors were sized against one switch node of 0.15 fF each, so with more load on those nodes the low bits weigh too little and a gap opens between bands 31 and 32 at every corner (``doc/design_failures.rst``, "Band weights trimmed against one wire load"). The TDC meets its rows with doubled loads. Both DCO banks are to be rebuilt, and until then these rows stand in `signoff/pending`.
+These figures come from `.ci/run` on a clean clone of commit 2ab7532 (runs R of ``doc/loop_bringup.rst``). The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to the tenth sample. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalls at 4 ps, and both transistor runs then take a 2 ps step, so the ff bench is over its 30 CPU-minutes (`loop_time` in `signoff/pending`). The figures are noiseless, so the lock errors and spurs show quantisation and settling only. The step after the advance is the first phase error that the advance leaves, and the advance itself lies in 0.5 to 0.8 UI at every corner (0.505, 0.505 and 0.585 UI).
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
-All 15 cases pass: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.83 to 1.04 us), relock after a 20 C drift at ss and ff (0.216 and 0.212 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
+All 15 cases pass with the 7-bit fine word: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.77 to 0.99 us), relock after a 20 C drift at ss and ff (0.200 and 0.216 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. These figures come from `.ci/run` on a clean clone of commit 2ab7532. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps and 127 fine units (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
 
-The phase error and lock transient below are drawn from the tt run of the single-run loop bench in `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``, `benches/plot_loop.py` on that run's folder), 16 samples on transistors. The DCO tuning curves are still those of the first DCO bench at tt and 0 C (its title says 25 C), until `make dco_sweep` is run again.
-
-![DCO tuning curves](doc/plots/dco_tuning_tt.png)
+The phase error and lock transient below are drawn from the tt run of the single-run loop bench in `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``, `benches/plot_loop.py` on that run's folder), 16 samples on transistors with the 63-unit DCO. They have not been redrawn for the present DCO.
 
 ![Phase error of the transistor loop](doc/plots/loop_phase_error_tt.png)
 
@@ -129,14 +173,15 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | sweeps the kit's devices into gm/ID and inverter-delay tables under `tables/` and prints the ss-to-ff delay ratio |
-| `make bench B=tdc C=ss` | runs one block bench at one corner (`dco`, `tdc`, `counter`, `retimer`, `refbuf`, `outbuf`) |
+| `make bench B=tdc C=ss` | runs one block bench at one corner (`dco`, `tdc`, `tdc_mismatch`, `counter`, `retimer`, `refbuf`, `outbuf`) |
 | `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
-| `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model |
+| `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model, with the random jitter estimate at ss |
 | `make cocotb` | runs the self-checking logic bench, cocotb with Icarus around the model's plant |
-| `make dco_sweep` | sweeps every DCO band at every corner (not run since the DCO bench was reworked) |
+| `make dco_sweep` | sweeps every DCO band at both fine limits at tt, ss and ff, 0 and 100 C, writes `doc/dco_sweep.rst` and draws one tuning plot a corner |
 | `make retimer_sweep_full` | runs the retimer sweep one tap apart over the DCO period at tt, ss and ff and writes `doc/retimer_sweep_full.rst` |
-| `make plots TAP_PS=7.95` | redraws the plots in `doc/plots/` from the last `make dco_sweep` and `make loop` runs at tt |
-| `make wireload JOBS=6` | reruns the DCO and TDC benches at tt, ss and ff with normal and with doubled wire loads, each in a copy of the tracked files, writes the table to `doc/wireload.md`, and fails where a row is missed with either load |
+| `make plots TAP_PS=7.95` | redraws the tuning plots from the last `make dco_sweep` and the loop plots from the last `make loop` run at tt |
+| `make wireload JOBS=6` | reruns the DCO, TDC and counter benches at tt, ss and ff with normal and with doubled wire loads, each in a copy of the tracked files, writes the table to `doc/wireload.md`, and fails where a row is missed with either load |
+| `make crossings` | runs the shortest bench of every block at the four crossings of process, supply, temperature and capacitors, one `signoff sim` run each, and writes `doc/crossings.rst` (`CROSSING_BENCHES="counter retimer"` runs some) |
 | `make datasheet` | not built yet, and fails with a message |
 
 ## Sign-off
@@ -165,4 +210,4 @@ The flow fault (synthesis at the fast corner only) waits for the flow script. Ev
 | `tables/` | the device tables and their generator |
 | `signoff/` | the configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest for every measurement; `faults/` holds the planted bugs |
-| `doc/` | the controller and its registers, the design review, design failure notes, loop bring-up record and plots |
+| `doc/` | the controller and its registers, the design review, design failure notes, the loop bring-up record, the records of the DCO sweep, wire loads, crossings and jitter estimate, and plots |
