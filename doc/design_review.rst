@@ -132,7 +132,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - Each bench's time in ``build/signoff/pll/report.json``. The clean-clone CI of 473f492 took about 340 CPU-minutes of benches and faults (350 with the tests, against about 430 for c889f12), with one retimer search a corner shared by three benches and the TDC fault at release only. Benches may share no results, so each bench now makes its own runs, and the loop and model benches take SKEW from the split retimer search at about a third of the search's CPU. The clean-clone CI of 58a2ac0 took 3289 s of spec and 682 s of faults on 8 cores, and about 230 to 250 CPU-minutes of benches before the logic bench and faults (report.json keeps no CPU time; the figure adds the benches' printed CPU to earlier runs of those that print none). That is still over 200, listed in ``signoff/pending`` (``cpu_budget``).
+     - ``/usr/bin/time`` around ``.ci/run``, because ``build/signoff/pll/report.json`` keeps the wall seconds of each check and no CPU time, and the benches' own CPU logs. The clean-clone CI of 2ab7532 took 163 CPU-minutes in all, tests and faults included, within the 200 of the goal. Before it, the CI of 473f492 took about 350 and that of d20f658 293.
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
@@ -267,7 +267,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - medium
      - The pending list quoted runs on a loaded machine and missed the 30-minute CI aim.
      - Pending rewritten from the last clean-clone run.
-     - ``signoff/pending``, rewritten from the clean-clone CI of 2ab7532, with the rows ``cpu_budget``, ``loop_time`` and ``ci_time`` (the specification's 30-minute aim) and the stale record of ``make retimer_sweep_full``.
+     - ``signoff/pending``, rewritten from the clean-clone CI of 2ab7532, with the rows ``loop_time`` and ``ci_time`` (the specification's 30-minute aim) and the stale record of ``make retimer_sweep_full``. The 200 CPU-minute goal is met there (163 CPU-minutes in all).
    * - R38
      - high
      - Band capacitors trimmed against one 0.15 fF switch node open a gap of -31.7 to -50.4 % between bands 31 and 32 with doubled loads.
@@ -307,7 +307,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - high
      - CI cannot pass in 120 minutes on 2 cores.
      - CI runs on 8 cores within 90 minutes, and the 200 CPU-minute goal stays pending.
-     - CI log and ``cpu_budget`` in ``signoff/pending``.
+     - CI log: ``.ci/run`` on a clean clone of 2ab7532 took 52.5 minutes of wall time and 163 CPU-minutes on 8 cores, tests and faults included. The 30-minute aim stands in ``signoff/pending`` as ``ci_time``.
    * - R46
      - medium
      - A mismatch budget of 5 CPU-minutes a corner is too little to time 48 comparators.

@@ -197,7 +197,7 @@ Each sign-off also plants these faults in a copy of the project and expects the 
 | `gear_rescale` | gear shift without the integral rescale | `logic_bench` |
 | `tdc_falling_edge` | TDC comparators clocked on the falling edge of FREF_T | `tdc_step`, with `signoff run --release` only, because it reruns the TDC bench at six points |
 
-The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18: the loop and model benches with the split search of `benches/skew_parts.py` (the count's flip without the TDC, and a short TDC deck), the retimer sweep bench with the full search on all four blocks, whose points over the DCO period it also judges.
+A clean-clone `.ci/run` of commit 2ab7532 took 52.5 minutes of wall time and 163 CPU-minutes on 8 cores, tests and faults included, and ended in SIGNOFF OPEN with only the flow's rows failing. The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18: the loop and model benches with the split search of `benches/skew_parts.py` (the count's flip without the TDC, and a short TDC deck), the retimer sweep bench with the full search on all four blocks, whose points over the DCO period it also judges.
 
 ## Layout of the repository
 
