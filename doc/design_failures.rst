@@ -623,6 +623,9 @@ Flicker fit on a node with no flicker
 Kicks spaced by the corner fit's period
   The kicks were first spaced by 3 + 1/24 of the period that the corner's fit gives at the chosen code. With the DCO of commit d48a07d at ss the ring ran at 224.26 ps against 222.27 ps by the fit, so each kick moved only 0.015 of a cycle on from the last, the 24 kicks covered a third of the cycle, and the bench stopped on a gap of 0.63 of a cycle in the ISF (``signoff sim signoff/pll.toml model --corner ss`` with that DCO in the tree). The unkicked run now comes first, and the kicks are placed after its own rises at its measured period. Each kick's phase is read against the kicked run's own last rise, because the earlier kicks have already moved it.
 
+Sampling path after the reference buffer was retrimmed
+  With the retrimmed reference buffer the model bench at ss stopped before printing any figure, because the estimate's list of FREF_T path stages still named the old chain (reference to tdc_drive), and the stage cut-out found tdc_drive driven from tdc_sharp instead (``signoff sim signoff/pll.toml model --corner ss`` on c4df401, schematic). The list now follows the new chain through tdc_delay, tdc_sharp and tdc_drive (2ab7532), and the estimate gives 2.03 ps. A stage list that does not match the cell still stops the bench, so a later change of the buffer cannot pass with a stale path.
+
 Crossings
 ---------
 
