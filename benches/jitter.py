@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner_params  # noqa: E402
+import corner_runs  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -462,7 +463,7 @@ echo "# admittance $&conductance $&susceptance"
 
 
 def path_loads():
-    taps = " ".join(f"TDC_Q{k}" for k in range(corner_params.TAPS))
+    taps = " ".join(f"TDC_Q{k}" for k in range(corner_runs.TAPS))
     return f"""xref VDD VSS FREF_IN FREF_L FREF_T FREF_R refbuf
 Nlocal_p local_load FREF_L VDD VDD pmos_lvt l=20n nfin=2 delvtrand=0 $ logic clock tree input
 Nlocal_n local_load FREF_L VSS VSS nmos_lvt l=20n nfin=2 delvtrand=0 $ logic clock tree input
@@ -477,7 +478,7 @@ Cw_fref_t FREF_T VSS {{0.15f*cap_scale}}
 Cw_fref_r FREF_R VSS {{0.15f*cap_scale}}
 Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
 xtdc VDD VSS DCO_T FREF_T {taps} tdc
-{chr(10).join(f"Cw_q{k} TDC_Q{k} VSS {{0.15f*cap_scale}}" for k in range(corner_params.TAPS))}"""
+{chr(10).join(f"Cw_q{k} TDC_Q{k} VSS {{0.15f*cap_scale}}" for k in range(corner_runs.TAPS))}"""
 
 
 def edge_deck(header, cells, nodes, data):
@@ -546,16 +547,14 @@ def line_stages(tap_mean, period, lock_point=LOCK_POINT_UI):
 
 class JitterBench:
     def __init__(self, corner):
-        import pll_bench
-
-        self.runner = pll_bench
-        self.site = pll_bench.Corner()
+        self.runner = corner_runs
+        self.site = corner_runs.Corner()
         self.folder = self.site.folder
         self.corner = corner
         netlist = self.site.netlist.read_text()
-        self.cells_text = pll_bench.split_subcircuits(netlist)
-        self.cells = pll_bench.cells_file(self.site)
-        self.bands, self.fines = corner_params.dco_ports(self.cells.read_text())
+        self.cells_text = corner_runs.split_subcircuits(netlist)
+        self.cells = corner_runs.cells_file(self.site)
+        self.bands, self.fines = corner_runs.dco_ports(self.cells.read_text())
         self.header_text = self.site.header.read_text()
 
     def spice(self, name, text, stop=None):

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 import behavioural
-import corner_params
+from corner_runs import Corner, cells_file, dco_ports, log, ngspice
+from corner_runs import cumulative_taps, line_times, tdc_line_deck
 import loop_deck
 import loop_measure
 import retimer_sweep
@@ -22,54 +23,8 @@ import waveform
 ROOT = Path(__file__).resolve().parents[1]
 # Append, so that the model's module names never shadow the benches'
 sys.path.append(str(ROOT / "model"))
-BLOCKS = ["dco", "counter", "tdc", "retimer", "refbuf", "outbuf"]
 FCW = 18
 F_TARGET = FCW * loop_deck.F_REF
-SPICEINIT = "set num_threads=1\nosdi {osdi}\n"
-
-
-class Corner:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                     "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"pll_bench: {', '.join(missing)} not set; run it through signoff")
-        self.name = os.environ["SIGNOFF_CORNER"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-
-
-def log(text):
-    print(f"# {text}", flush=True)
-
-
-def split_subcircuits(text):
-    """Subcircuit bodies by name, from .subckt to its .ends."""
-    found = {}
-    pattern = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.S | re.M | re.I)
-    for match in pattern.finditer(text):
-        found[match.group(1).lower()] = match.group(0)
-    return found
-
-
-def ngspice(deck_path, folder, expect_stop):
-    """Run one deck in its folder, and fail unless it reached its stop time."""
-    osdi = Path(os.environ.get("PDK_ROOT", "")) / "asap7/models/osdi/bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"{deck_path.name}: ngspice exit {result.returncode}; see {log_path}")
-    stops = re.findall(r"^# stop_time (\S+)", text, re.M)
-    # ngspice echoes six digits, so allow for its rounding
-    if not stops or float(stops[-1]) < expect_stop * (1 - 1e-5):
-        raise RuntimeError(f"{deck_path.name}: run stopped before {expect_stop:.4g} s; see {log_path}")
-    return text
 
 
 def build_logic(folder):
@@ -713,13 +668,13 @@ def report_settling(corner, loop, rows, wave, preset):
 
 def measure_tap_table(corner, cells_path):
     """Delay of every TDC tap after tap 0, from one rise and one fall down the idle line."""
-    text, stop, edges = corner_params.tdc_line_deck(corner.header, cells_path, "tdc_line.txt")
+    text, stop, edges = tdc_line_deck(corner.header, cells_path, "tdc_line.txt")
     deck_path = corner.folder / "tdc_line.sp"
     deck_path.write_text(text)
     ngspice(deck_path, corner.folder, stop)
     taps = waveform.read_wrdata(corner.folder / "tdc_line.txt", [f"line{k}" for k in range(48)])
     try:
-        return corner_params.cumulative_taps(corner_params.line_times(taps, edges, stop))
+        return cumulative_taps(line_times(taps, edges, stop))
     except ValueError as error:
         raise RuntimeError(f"tap table: {error}") from error
 
@@ -864,16 +819,6 @@ def stand_in_frequency(period_top, band_step, fine_step, band, word, fines):
     return 1 / (period_top + band_step * (127 - band) + fine_step * (fines - word))
 
 
-def cells_file(corner):
-    cells = split_subcircuits(corner.netlist.read_text())
-    missing = [name for name in BLOCKS if name not in cells]
-    if missing:
-        raise RuntimeError(f"{corner.netlist}: no subcircuit for {', '.join(missing)}")
-    path = corner.folder / "loop_cells.sp"
-    path.write_text("* blocks of the loop\n" + "\n".join(cells[name] for name in BLOCKS) + "\n")
-    return path
-
-
 def first_sample_age(loop, wave, vdd, offset):
     """Age of the last DCO_T rise at the TDC's sampling instant of the loop run's first sample, in UI."""
     dco = waveform.crossings(wave["time"], wave["dco_t"], vdd / 2, True)
@@ -985,7 +930,7 @@ def main():
     corner = Corner()
     log(f"corner {corner.name}, {corner.vdd} V")
     cells_path = cells_file(corner)
-    _, fines = corner_params.dco_ports(cells_path.read_text())
+    _, fines = dco_ports(cells_path.read_text())
     log(f"dco: {fines} fine units")
     if fines != loop_deck.FINE_UNITS:
         raise RuntimeError(f"the DCO has {fines} fine pins and the controller drives {loop_deck.FINE_UNITS}")

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import corner_params  # noqa: E402
+import corner_runs  # noqa: E402
 import model_bench  # noqa: E402
 from model import corner as model_corner  # noqa: E402
 
@@ -215,7 +216,7 @@ def test_cumulative_taps_known_answer():
     steps[20] = 14e-12
     delays = np.concatenate([[0.0], np.cumsum(steps)])
     times = np.vstack([1e-9 + delays, 2e-9 + 6e-12 + delays * 1.02])
-    taps = corner_params.cumulative_taps(times)
+    taps = corner_runs.cumulative_taps(times)
     assert taps[0] == 0.0
     assert taps[-1] == pytest.approx(delays[-1] * 1.01, rel=1e-9)
     assert taps[21] - taps[20] == pytest.approx(14e-12 * 1.01, rel=1e-9)
@@ -223,28 +224,28 @@ def test_cumulative_taps_known_answer():
 
 def test_cumulative_taps_refuse_bad_shapes():
     with pytest.raises(ValueError):
-        corner_params.cumulative_taps(np.zeros((3, 47)))
+        corner_runs.cumulative_taps(np.zeros((3, 47)))
     times = np.tile(np.arange(48) * 8e-12, (2, 1))
     times[:, 30] = times[:, 29]
     with pytest.raises(ValueError):
-        corner_params.cumulative_taps(times)
+        corner_runs.cumulative_taps(times)
 
 
 # Netlist
 
 def test_dco_ports_of_the_netlist():
-    assert corner_params.dco_ports((ROOT / "analog" / "dco.sp").read_text()) == (7, 127)
+    assert corner_runs.dco_ports((ROOT / "analog" / "dco.sp").read_text()) == (7, 127)
 
 
 def test_dco_ports_accepts_swapped_band_pins_refuses_garbled():
     text = (ROOT / "analog" / "dco.sp").read_text()
-    assert corner_params.dco_ports(text.replace("BAND4 BAND5", "BAND5 BAND4", 1)) == (7, 127)
+    assert corner_runs.dco_ports(text.replace("BAND4 BAND5", "BAND5 BAND4", 1)) == (7, 127)
     with pytest.raises(ValueError):
-        corner_params.dco_ports(text.replace("BAND6\n", "\n", 1))
+        corner_runs.dco_ports(text.replace("BAND6\n", "\n", 1))
     with pytest.raises(ValueError):
-        corner_params.dco_ports(text.replace("DCO_O DCO_C", "DCO_C DCO_O", 1))
+        corner_runs.dco_ports(text.replace("DCO_O DCO_C", "DCO_C DCO_O", 1))
     with pytest.raises(ValueError):
-        corner_params.dco_ports(text.replace(".subckt dco", ".subckt ring", 1))
+        corner_runs.dco_ports(text.replace(".subckt dco", ".subckt ring", 1))
 
 
 def test_dco_ports_counts_the_pins_listed():
@@ -252,9 +253,9 @@ def test_dco_ports_counts_the_pins_listed():
     ports = " ".join([f"FINE{k}" for k in range(63)])
     text = f".subckt dco VDD VSS DCO_EN\n+ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6\n+ {ports}\n" \
            "+ DCO_O DCO_C DCO_T DCO_R params: cwire=0.15f\nNm1 a b c d nmos_lvt\n.ends dco\n"
-    assert corner_params.dco_ports(text) == (7, 63)
+    assert corner_runs.dco_ports(text) == (7, 63)
     with pytest.raises(ValueError):
-        corner_params.dco_ports(text.replace("FINE62", "FINE63", 1))
+        corner_runs.dco_ports(text.replace("FINE62", "FINE63", 1))
 
 
 def test_whole_ps_rounds_up():
@@ -415,18 +416,18 @@ def line_waves(delays, fall_scale=1.0, stop=1.3e-9):
 
 def test_line_times_rise_and_fall():
     delays = 6e-12 + 8e-12 * np.arange(48)
-    times = corner_params.line_times(line_waves(delays, fall_scale=1.1), (100e-12, 700e-12), 1.3e-9)
+    times = corner_runs.line_times(line_waves(delays, fall_scale=1.1), (100e-12, 700e-12), 1.3e-9)
     assert times[0] - 100e-12 == pytest.approx(delays, abs=0.1e-12)
     assert times[1] - 700e-12 == pytest.approx(delays * 1.1, abs=0.1e-12)
-    taps = corner_params.cumulative_taps(times)
+    taps = corner_runs.cumulative_taps(times)
     assert taps[-1] == pytest.approx(47 * 8e-12 * 1.05, rel=1e-3)
 
 
 def test_line_times_short_or_missing_edge():
     delays = 6e-12 + 8e-12 * np.arange(48)
     with pytest.raises(ValueError):
-        corner_params.line_times(line_waves(delays, stop=1.0e-9), (100e-12, 700e-12), 1.3e-9)
+        corner_runs.line_times(line_waves(delays, stop=1.0e-9), (100e-12, 700e-12), 1.3e-9)
     waves = line_waves(delays)
     waves["line30"] = np.full(waves["time"].shape, -0.35)
     with pytest.raises(ValueError):
-        corner_params.line_times(waves, (100e-12, 700e-12), 1.3e-9)
+        corner_runs.line_times(waves, (100e-12, 700e-12), 1.3e-9)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import corner_runs  # noqa: E402
 import loop_deck  # noqa: E402
 import params  # noqa: E402
 import pll_bench  # noqa: E402
@@ -537,7 +538,7 @@ def test_stand_ins_run_at_the_start_frequency(tmp_path):
     assert pll_bench.stand_in_frequency(top, band_step, fine_step, 108, 42, 127) > 4.4966e9
     text = path.read_text()
     assert "v(FINE126)" in text and "v(FINE127)" not in text
-    for block in pll_bench.BLOCKS:
+    for block in corner_runs.BLOCKS:
         assert f".subckt {block} " in text
 
 
