@@ -22,6 +22,7 @@ F_REF = 250e6
 BAND_BITS = model_corner.BAND_BITS
 CHECK_LIMIT_PCT = 2.0
 DRIFT_C = 20.0
+TEMP_RANGE_C = (0.0, 100.0)
 PARK_S = 20e-9
 SETTLE_S = 0.25e-9
 WAKE_LIMIT_PCT = 0.1
@@ -52,6 +53,12 @@ def header_at(text, temp_c):
 def other_temperature(temp_c):
     """A temperature DRIFT_C away, toward the middle of 0 to 100 C."""
     return temp_c + DRIFT_C if temp_c < 50 else temp_c - DRIFT_C
+
+
+def far_end(temp_c):
+    """The end of 0 to 100 C farther from temp_c."""
+    low, high = TEMP_RANGE_C
+    return high if temp_c - low < high - temp_c else low
 
 
 # Fits
@@ -121,6 +128,22 @@ def temperature_coefficient(frequency, temp_c, frequency_other, temp_other):
     if not (frequency > 0 and frequency_other > 0):
         raise ValueError("frequencies must be positive")
     return float((frequency_other / frequency - 1) / (temp_other - temp_c))
+
+
+def tap_coefficient(tap_s, temp_c, tap_other_s, temp_other):
+    """Relative change of the tap delays per degree, one least-squares scale over the whole line."""
+    if temp_other == temp_c:
+        raise ValueError("the two lines are at the same temperature")
+    here = np.asarray(tap_s, dtype=float)
+    there = np.asarray(tap_other_s, dtype=float)
+    if here.shape != there.shape or here.ndim != 1 or here.size < 2:
+        raise ValueError(f"tap tables of {here.size} and {there.size} taps do not pair")
+    if not (np.all(np.isfinite(here)) and np.all(np.isfinite(there))):
+        raise ValueError("a tap delay that is not a finite number")
+    if np.any(np.diff(here) <= 0) or np.any(np.diff(there) <= 0):
+        raise ValueError("tap delays do not increase")
+    scale = float(np.dot(here, there) / np.dot(here, here))
+    return (scale - 1) / (temp_other - temp_c)
 
 
 def band_for(corner, target_hz):
@@ -448,14 +471,23 @@ class Bench:
         corner.checks = checks
         return corner
 
-    def tdc_taps(self):
+    def tdc_taps(self, temp_c=None):
         """Cumulative tap delays, rise and fall averaged, from one run of the idle line."""
-        text, stop, edges = tdc_line_deck(self.header(self.temp_c), self.cells, "tdc_line.txt")
-        self.spice("tdc_line", text, stop)
-        taps = waveform.read_wrdata(self.folder / "tdc_line.txt", [f"line{k}" for k in range(TAPS)])
+        temp_c = self.temp_c if temp_c is None else temp_c
+        name = "tdc_line" if temp_c == self.temp_c else f"tdc_line_t{temp_c:g}"
+        text, stop, edges = tdc_line_deck(self.header(temp_c), self.cells, f"{name}.txt")
+        self.spice(name, text, stop)
+        taps = waveform.read_wrdata(self.folder / f"{name}.txt", [f"line{k}" for k in range(TAPS)])
         tap_s = cumulative_taps(line_times(taps, edges, stop))
-        log(f"TDC taps {tap_s[-1] / (TAPS - 1) * 1e12:.2f} ps mean, span {tap_s[-1] * 1e12:.1f} ps")
+        log(f"TDC taps at {temp_c:g} C {tap_s[-1] / (TAPS - 1) * 1e12:.2f} ps mean, span {tap_s[-1] * 1e12:.1f} ps")
         return tap_s
+
+    def tap_drift(self, tap_s):
+        """Tap coefficient from a second line run at the far end of the temperature range."""
+        other = far_end(self.temp_c)
+        coefficient = tap_coefficient(tap_s, self.temp_c, self.tdc_taps(other), other)
+        log(f"taps move {coefficient * 1e2 * (other - self.temp_c):+.2f} % from {self.temp_c:g} to {other:g} C")
+        return coefficient
 
     def tdc_offset(self, span):
         """Sampling offset of the comparators, from a short sweep of the DCO_T edge."""
@@ -516,6 +548,7 @@ def measure():
         f"{bench.fines} fine units")
     corner = bench.dco()
     corner.tap_s = bench.tdc_taps()
+    corner.tap_temp_coeff_per_c = bench.tap_drift(corner.tap_s)
 
     # SKEW, the flip and the TDC offset from the split retimer search where it is there
     find_skew = find_skew_function()
@@ -528,11 +561,13 @@ def measure():
             f"TDC offset {values['tdc_offset_s'] * 1e12:+.1f} ps")
         for name, value in values.items():
             setattr(corner, name, value)
-        sources = ("taps from one rise and one fall down the TDC line; SKEW, flip, retimer instant and TDC "
+        sources = ("taps from one rise and one fall down the TDC line, and their temperature coefficient from a "
+                   f"second line run at {far_end(bench.temp_c):g} C; SKEW, flip, retimer instant and TDC "
                    "offset from the split retimer search at FCW 18 (the count's flip without the TDC, and the "
                    "TDC's reading from four edges near it)")
     else:
-        sources = ("taps from one rise and one fall down the TDC line, TDC offset from a sweep of 8 samples; "
+        sources = ("taps from one rise and one fall down the TDC line, and their temperature coefficient from a "
+                   f"second line run at {far_end(bench.temp_c):g} C; TDC offset from a sweep of 8 samples; "
                    "skew_taps, flip_taps and retimer_instant_s are stand-ins (0), since the retimer sweep is not there")
 
     errors = check_points(corner)

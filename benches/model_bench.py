@@ -13,7 +13,9 @@ import jitter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "run.py"
-FIGURES = ["bw_min_mhz", "bw_max_mhz", "peaking_db", "cold_lock_us", "relock_us", "retune_us"]
+FIGURES = ["bw_min_mhz", "bw_max_mhz", "peaking_db", "cold_lock_us", "relock_us", "retune_us",
+           "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_peaking_db", "drift_lock_error_steps",
+           "drift_unlocked_cycles"]
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 

@@ -9,6 +9,10 @@ BAND_BITS = 7
 TDC_TAPS = 48
 COUNTER_BITS = 5
 KINDS = ("schematic", "stand-in")
+TEMP_SPAN_C = 100.0
+
+# A corner file must carry these, although a corner built in Python at one temperature may leave them at 0
+FILE_FIELDS = ("tap_temp_coeff_per_c",)
 
 
 @dataclass
@@ -36,6 +40,8 @@ class Corner:
 
     # TDC, retimer and counter
     tap_s: list = field(default_factory=list)
+    # Relative change of every tap delay per degree, from the line at both temperatures
+    tap_temp_coeff_per_c: float = 0.0
     tdc_offset_s: float = 0.0
     retimer_instant_s: float = 0.0
     skew_taps: float = 0.0
@@ -71,6 +77,12 @@ class Corner:
     def tap_mean_s(self):
         return (self.tap_s[-1] - self.tap_s[0]) / (len(self.tap_s) - 1)
 
+    def tap_scale(self, temp_c=None):
+        """Tap delays at a temperature against those at the corner's own."""
+        if temp_c is None:
+            return 1.0
+        return 1.0 + self.tap_temp_coeff_per_c * (temp_c - self.temp_c)
+
     def check(self):
         """Refuse a parameter set that no bench could have measured."""
         problems = []
@@ -86,7 +98,7 @@ class Corner:
             problems.append("tap delays do not increase")
         if not self.fine_unit_points:
             problems.append("no fine unit measured")
-        numbers = [self.vdd, self.period_top_s, self.temp_coeff_per_c, self.tdc_offset_s,
+        numbers = [self.vdd, self.period_top_s, self.temp_coeff_per_c, self.tap_temp_coeff_per_c, self.tdc_offset_s,
                    self.retimer_instant_s, self.skew_taps, self.flip_taps, self.f_ref_hz]
         numbers += list(self.band_bit_s) + list(self.tap_s)
         numbers += [value for point in self.fine_unit_points for value in point]
@@ -94,6 +106,8 @@ class Corner:
             problems.append("a figure that is not a finite number")
         elif self.period_top_s <= 0 or min(self.band_bit_s, default=0) <= 0:
             problems.append("periods must be positive")
+        elif abs(self.tap_temp_coeff_per_c) * TEMP_SPAN_C >= 0.5:
+            problems.append(f"taps that move {self.tap_temp_coeff_per_c * TEMP_SPAN_C:+.0%} over {TEMP_SPAN_C:g} C")
         if self.fine_units < 1:
             problems.append("no fine units")
         if not (isinstance(self.duty_cycle, (int, float)) and 0.3 < self.duty_cycle < 0.7):
@@ -113,6 +127,9 @@ def read(path):
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise ValueError(f"corner parameters {path}: {error}") from error
+    missing = [name for name in FILE_FIELDS if not isinstance(data, dict) or name not in data]
+    if missing:
+        raise ValueError(f"corner parameters {path}: no {', '.join(missing)}")
     try:
         corner = Corner(**data)
     except TypeError as error:

@@ -14,11 +14,23 @@ TEMP_RANGE_C = (0.0, 100.0)
 DRIFT_C = 20.0
 SEEDS = 8
 NEVER_US = 99.0
+NEVER_CYCLES = 99999
 FAILED_DB = 99.0
 HOLD_CYCLES = 48
 COLD_CYCLES = 420
 RELOCK_CYCLES = 140
 PARK_CYCLES = 6
+
+# Drift across the whole range while locked
+DRIFT_WORDS = (12, 18)
+# The whole range in 1 ms, faster than a die's bulk heats (its thermal time constants are
+# milliseconds or longer). The ramp's phase error grows with the rate, but the end figures
+# do not depend on it while G and alpha_N are held.
+DRIFT_C_PER_US = 0.1
+DRIFT_SEED = 0
+DRIFT_SETTLE_CYCLES = 200
+DRIFT_WINDOW_CYCLES = 64
+FAILED_STEPS = 99.0
 
 
 def corner_registers(corner):
@@ -113,9 +125,9 @@ def seeded_start(seed, fcw):
     return phase, preset
 
 
-def cold_start(corner, fcw, seed, cycles=COLD_CYCLES):
+def cold_start(corner, fcw, seed, cycles=COLD_CYCLES, temp_c=None):
     phase, preset = seeded_start(seed, fcw)
-    loop = Loop(corner, phase_ui=phase)
+    loop = Loop(corner, phase_ui=phase, temp_c=temp_c)
     loop.logic.preset("FCW", fcw)
     for name, value in preset.items():
         loop.logic.preset(name, value)
@@ -125,7 +137,7 @@ def cold_start(corner, fcw, seed, cycles=COLD_CYCLES):
 
 # Bandwidth with the calibrated gains
 def loop_gain(corner, loop):
-    """Loop gain against its nominal value: G, the fine gain, alpha_N and the local tap."""
+    """Loop gain against its nominal value: G, the fine gain, alpha_N and the local tap, at the plant's temperature."""
     logic = loop.logic
     band, fine = logic.band, logic.fine
     low, high = max(fine - 1, 0), min(fine + 1, corner.fine_units)
@@ -133,7 +145,7 @@ def loop_gain(corner, loop):
     slope_hz = (corner.frequency_hz(band, high, temp) - corner.frequency_hz(band, low, temp)) / (high - low)
     fine_gain = slope_hz / corner.f_ref_hz
     period = 1.0 / (logic.fcw * corner.f_ref_hz)
-    taps = np.asarray(corner.tap_s)
+    taps = np.asarray(loop.plant.tdc.tap_s)
     index = int(np.clip(np.searchsorted(taps, 0.6 * period), 2, len(taps) - 3))
     tap = (taps[index + 2] - taps[index - 2]) / 4
     alpha_n = p.from_fixed(logic.alpha_n, p.ALPHA_N_FRAC)
@@ -254,6 +266,82 @@ def retune_row(corner, log=print):
     return worst
 
 
+def lock_error_steps(loop, cycles):
+    """Largest phase error over the last cycles, in TDC steps at the plant's temperature.
+
+    The larger of phi_E and the DCO phase's deviation from its own mean over the window,
+    as the loop bench takes them. Also returns that mean's distance from the lock point.
+    """
+    step = loop.plant.tdc.tap_mean_s() * loop.logic.fcw * loop.corner.f_ref_hz
+    phi = max(abs(row[3]) for row in loop.rows[-cycles:]) / p.UI
+    point = p.REZERO_UI / p.UI
+    errors = np.array([point - sample.phase_ui for sample in loop.samples[-cycles:]])
+    errors -= np.floor(errors + 0.5)
+    spread = float(np.max(np.abs(errors - errors.mean())))
+    return max(phi, spread) / step, float(errors.mean()) / step
+
+
+def drift_end(corner, loop, label, log):
+    """Loop gain, bandwidth, peaking and lock error at one end, with G and alpha_N held since lock."""
+    gain = loop_gain(corner, loop)
+    f3, peak = gear_row(p.GEARS[2], gain, corner.f_ref_hz)
+    error, offset = lock_error_steps(loop, DRIFT_WINDOW_CYCLES)
+    log(f"{label}: loop gain {gain:.3f} of nominal, {f3 / 1e6:.2f} MHz, {peak:.2f} dB, lock error "
+        f"{error:.2f} steps, mean phase {offset:+.2f} steps from the lock point, band {loop.logic.band}, "
+        f"fine {loop.logic.fine}, alpha_N {loop.logic.alpha_n}")
+    return {"gain": gain, "bw_mhz": f3 / 1e6, "peaking_db": peak, "lock_error_steps": error}
+
+
+def drift_run(corner, fcw, start_c, end_c, rate=None, log=print):
+    """Lock at one end of the range, then ramp the DCO and the taps to the other, one step an edge.
+
+    Returns the figures at both ends and the edges on which LOCKED was clear from the
+    start of the ramp to the end of its settling.
+    """
+    rate = DRIFT_C_PER_US if rate is None else rate
+    label = f"drift at FCW {fcw}, {start_c:g} to {end_c:g} C"
+    loop = cold_start(corner, fcw, DRIFT_SEED, cycles=0, temp_c=start_c)
+    if not loop.run_until_locked(COLD_CYCLES):
+        log(f"{label}: no lock at {start_c:g} C")
+        failed = {"gain": 0.0, "bw_mhz": 0.0, "peaking_db": FAILED_DB, "lock_error_steps": FAILED_STEPS}
+        return [failed, failed], NEVER_CYCLES
+    loop.run(DRIFT_WINDOW_CYCLES)
+    ends = [drift_end(corner, loop, f"{label}, at {start_c:g} C", log)]
+
+    # Ramp, then let the last hop settle
+    edges = max(1, round(abs(end_c - start_c) / rate * corner.f_ref_hz / 1e6))
+    start = loop.cycle
+    worst = 0
+    for edge in range(1, edges + 1):
+        loop.plant.set_temperature(start_c + (end_c - start_c) * edge / edges)
+        loop.step()
+        worst = max(worst, abs(loop.rows[-1][3]))
+    band = loop.logic.band
+    loop.run(DRIFT_SETTLE_CYCLES + DRIFT_WINDOW_CYCLES)
+    unlocked = sum(1 for row in loop.rows[start:] if not row[13])
+    step = loop.plant.tdc.tap_mean_s() * fcw * corner.f_ref_hz
+    log(f"{label}: {edges} edges at {rate:g} C/us, LOCKED clear on {unlocked}, largest phi_E "
+        f"{worst / p.UI / step:.2f} steps, band {band} at the end of the ramp")
+    ends.append(drift_end(corner, loop, f"{label}, at {end_c:g} C", log))
+    return ends, unlocked
+
+
+def drift_rows(corner, log=print):
+    """Figures at both ends of a drift over the whole range, both ways, at each drift word."""
+    low, high = TEMP_RANGE_C
+    ends, unlocked = [], 0
+    for fcw in DRIFT_WORDS:
+        for start_c, end_c in ((low, high), (high, low)):
+            figures, clear = drift_run(corner, fcw, start_c, end_c, log=log)
+            ends += figures
+            unlocked += clear
+    return {"drift_bw_min_mhz": min(end["bw_mhz"] for end in ends),
+            "drift_bw_max_mhz": max(end["bw_mhz"] for end in ends),
+            "drift_peaking_db": float(max(end["peaking_db"] for end in ends)),
+            "drift_lock_error_steps": float(max(end["lock_error_steps"] for end in ends)),
+            "drift_unlocked_cycles": unlocked}
+
+
 def rows(corner, log=print):
     log(f"corner {corner.name} ({corner.kind}, {corner.run})")
     log(f"retimer instant {Tdc(corner).retimer_s * 1e12:.1f} ps after FREF_T from SKEW {corner.skew_taps:.2f} taps; "
@@ -264,4 +352,5 @@ def rows(corner, log=print):
     retune = retune_row(corner, log)
     figures = {"bw_min_mhz": bw_min, "bw_max_mhz": bw_max, "peaking_db": float(peaking),
                "cold_lock_us": cold, "relock_us": relock, "retune_us": retune}
+    figures.update(drift_rows(corner, log))
     return figures, loops

@@ -115,20 +115,28 @@ class Tdc:
     reference edge (FREF_T) reads halfway between taps 0 and 1 (the TDC bench's offset).
     The count flips where the corner's SKEW puts it in the TDC's own frame. The corner's
     retimer_instant_s is timed on DCO_R, whose edges lie apart from DCO_T's by the ring's
-    node delays, so it serves as a check only.
+    node delays, so it serves as a check only. Away from the corner's temperature every one
+    of these times moves with the taps, so SKEW holds in taps.
     """
 
-    def __init__(self, corner, seed=0):
+    def __init__(self, corner, seed=0, temp_c=None):
         self.random = np.random.default_rng(seed)
+        self.corner = corner
         self.flip_taps = corner.flip_taps
-        self.tap_s = np.asarray(corner.tap_s, dtype=float)
-        self.offset_s = corner.tdc_offset_s + (self.tap_s[0] + self.tap_s[1]) / 2
-        self.retimer_s = self.instant_from_skew(corner)
         self.count = 0
+        self.set_temperature(temp_c)
+
+    def set_temperature(self, temp_c):
+        """Scale the taps, the sampling offset and the retimer instant alike to a temperature."""
+        self.scale = self.corner.tap_scale(temp_c)
+        taps = np.asarray(self.corner.tap_s, dtype=float)
+        self.tap_s = taps * self.scale
+        self.offset_s = (self.corner.tdc_offset_s + (taps[0] + taps[1]) / 2) * self.scale
+        self.retimer_s = self.instant_from_skew(self.corner)
 
     def instant_from_skew(self, corner):
         """Retimer instant at which the rule's flip, dT_R + SKEW = N/2, lies."""
-        return self.offset_s - self.tap_s[0] + (corner.skew_taps + 0.5) * corner.tap_mean_s()
+        return self.offset_s - self.tap_s[0] + (corner.skew_taps + 0.5) * corner.tap_mean_s() * self.scale
 
     def levels(self, dco, reference_s):
         """DCO_T level seen by each tap at the sampling instant."""
@@ -148,6 +156,9 @@ class Tdc:
             phase = nearest + (0.25 if self.random.random() < 0.5 else -0.25)
         self.count = (math.floor(phase) + 2) % (1 << COUNTER_BITS)
         return self.count
+
+    def tap_mean_s(self):
+        return (self.tap_s[-1] - self.tap_s[0]) / (len(self.tap_s) - 1)
 
     def tap_mean_ui(self, dco):
         return (self.tap_s[-1] - self.tap_s[0]) / (len(self.tap_s) - 1) * dco.frequency_hz
@@ -174,7 +185,7 @@ class Plant:
     def __init__(self, corner, temp_c=None, phase_ui=0.0, offset_hz=0.0, seed=0):
         self.corner = corner
         self.dco = Dco(corner, temp_c, phase_ui, offset_hz)
-        self.tdc = Tdc(corner, seed)
+        self.tdc = Tdc(corner, seed, temp_c)
 
     def edge(self, reference_s, band, fine, enabled):
         """Switch to new codes at a reference edge and sample the DCO there."""
@@ -188,3 +199,4 @@ class Plant:
 
     def set_temperature(self, temp_c):
         self.dco.temp_c = temp_c
+        self.tdc.set_temperature(temp_c)

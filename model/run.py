@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corner_file  # noqa: E402
 import loop  # noqa: E402
 
-ROWS = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "cold_lock_us", "relock_us", "retune_us")
+ROWS = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "cold_lock_us", "relock_us", "retune_us",
+        "drift_bw_min_mhz", "drift_bw_max_mhz", "drift_peaking_db", "drift_lock_error_steps", "drift_unlocked_cycles")
 
 
 def log(text):

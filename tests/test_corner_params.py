@@ -272,6 +272,11 @@ peaking_db = 0.95
 cold_lock_us = 1.03
 relock_us = 0.21
 retune_us = 0.18
+drift_bw_min_mhz = 13.6
+drift_bw_max_mhz = 17.1
+drift_peaking_db = 0.96
+drift_lock_error_steps = 1.4
+drift_unlocked_cycles = 0
 jitter_ps = 2.4
 """
 
@@ -279,12 +284,18 @@ jitter_ps = 2.4
 def test_read_figures_known():
     figures = model_bench.read_figures(MODEL_TEXT)
     assert figures == {"bw_min_mhz": 14.2, "bw_max_mhz": 15.9, "peaking_db": 0.95,
-                       "cold_lock_us": 1.03, "relock_us": 0.21, "retune_us": 0.18}
+                       "cold_lock_us": 1.03, "relock_us": 0.21, "retune_us": 0.18,
+                       "drift_bw_min_mhz": 13.6, "drift_bw_max_mhz": 17.1, "drift_peaking_db": 0.96,
+                       "drift_lock_error_steps": 1.4, "drift_unlocked_cycles": 0}
 
 
 def test_read_figures_missing_garbled_or_twice():
     with pytest.raises(ValueError):
         model_bench.read_figures(MODEL_TEXT.replace("relock_us = 0.21\n", ""))
+    with pytest.raises(ValueError):
+        model_bench.read_figures(MODEL_TEXT.replace("drift_unlocked_cycles = 0\n", ""))
+    with pytest.raises(ValueError):
+        model_bench.read_figures(MODEL_TEXT.replace("drift_bw_min_mhz = 13.6", "drift_bw_min_mhz = nan"))
     with pytest.raises(ValueError):
         model_bench.read_figures(MODEL_TEXT.replace("peaking_db = 0.95", "peaking_db = 0.9x5"))
     with pytest.raises(ValueError):

@@ -278,7 +278,8 @@ def test_settle_cycle_needs_hold():
 
 
 # Run script
-def test_run_prints_every_row(corner, capsys):
+def test_run_prints_every_row(corner, capsys, monkeypatch):
+    monkeypatch.setattr(loop, "DRIFT_C_PER_US", 1.0)
     assert run.main([str(CORNER)]) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line and not line.startswith("#"))

@@ -325,7 +325,7 @@ class Bench:
         """Loop gain against its nominal value, from the model's own formula."""
         state = SimpleNamespace(
             logic=SimpleNamespace(band=band, fine=fine, fcw=fcw, alpha_n=alpha_n_code, g=g_code),
-            plant=SimpleNamespace(dco=SimpleNamespace(temp_c=self.plant.dco.temp_c)))
+            plant=SimpleNamespace(dco=SimpleNamespace(temp_c=self.plant.dco.temp_c), tdc=self.plant.tdc))
         return model_loop.loop_gain(self.corner, state)
 
     def presets(self, fcw):

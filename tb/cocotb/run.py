@@ -19,7 +19,7 @@ import measure  # noqa: E402
 
 CASES = (
     "cold_lock_fcw12_ss", "cold_lock_fcw18_ss", "cold_lock_fcw12_ff", "cold_lock_fcw18_ff",
-    "relock_drift_ss", "relock_drift_ff", "fcw_new_word", "fcw_known_word",
+    "relock_drift_ss", "relock_drift_ff", "drift_range_ss", "drift_range_ff", "fcw_new_word", "fcw_known_word",
     "target_out_of_range", "target_at_range_edge", "loss_of_lock", "band_edge_drift",
     "sleep_and_toggle_offsets", "sleep_during_search", "gear_shift",
 )

@@ -4,16 +4,19 @@ import functools
 
 import cocotb
 
-from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, RELOCK_CYCLES, RESET, SEARCH,
-                   TRACK, Bench, bit, model_loop)
+from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, PERIOD_PS, RELOCK_CYCLES, RESET,
+                   SEARCH, TRACK, Bench, bit, model_loop)
 import measure
 
 CASE_LIMIT_US = 40
 DRIFT_C_PER_EDGE = 0.004
 DRIFT_EDGES = 4000
+RANGE_C_PER_US = 1.0
+RANGE_SETTLE_EDGES = 200
+RANGE_LIMIT_US = 260
 
 
-def case(corner="model_corner"):
+def case(corner="model_corner", limit_us=CASE_LIMIT_US):
     """Run a case body on a fresh bench and record its checks, also when it stops early."""
     def wrap(body):
         @functools.wraps(body)
@@ -28,7 +31,7 @@ def case(corner="model_corner"):
                 bench.save(finished)
             failed = [check["name"] for check in bench.checks if not check["ok"]]
             assert not failed, f"{len(failed)} failed checks: {failed}"
-        return cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")(test)
+        return cocotb.test(timeout_time=limit_us, timeout_unit="us")(test)
     return wrap
 
 
@@ -120,6 +123,57 @@ async def relock_drift_ss(bench):
 @case("logic_ff")
 async def relock_drift_ff(bench):
     await relock_after_drift(bench)
+
+
+# Drift over the whole temperature range while locked, DCO and taps together
+async def drift_over_range(bench, fcw=18):
+    """Lock at the corner's own end of 0 to 100 C, ramp to the other end and back.
+
+    The ramps take 1 C/us, ten times the model's rate, so that they fit the bench's
+    time. LOCKED is harder to hold at the faster rate, and alpha_N and G stay held.
+    """
+    if not await cold_lock(bench, fcw):
+        bench.check("LOCKED holds through the drift", False, "no cold lock to drift from")
+        return
+    low, high = model_loop.TEMP_RANGE_C
+    home_c = bench.corner.temp_c
+    far_c = high if home_c - low < high - home_c else low
+    edges = round(abs(far_c - home_c) / RANGE_C_PER_US / (PERIOD_PS * 1e-6))
+    for start_c, end_c in ((home_c, far_c), (far_c, home_c)):
+        band = bench.edges[-1].band
+        start = len(bench.edges)
+        for edge in range(1, edges + 1):
+            bench.plant.set_temperature(start_c + (end_c - start_c) * edge / edges)
+            await bench.run(1)
+        await bench.run(RANGE_SETTLE_EDGES)
+
+        # Judge every edge from the start of the ramp to the end of its settling
+        dropped = [edge.cycle for edge in bench.edges[start:] if not edge.locked]
+        step = bench.plant.tdc.tap_mean_s() * fcw * bench.corner.f_ref_hz
+        worst = max(abs(edge.phi_e) for edge in bench.edges[start:]) / 65536 / step
+        bench.check(f"LOCKED holds from {start_c:g} to {end_c:g} C at {RANGE_C_PER_US:g} C/us", not dropped,
+                    f"LOCKED clear at {len(dropped)} of {len(bench.edges) - start} edges, first {dropped[:3]}; "
+                    f"largest phi_E {worst:.2f} TDC steps at the taps of {end_c:g} C")
+        bench.note(f"band {band} at {start_c:g} C, {bench.edges[-1].band} at {end_c:g} C, fine {bench.edges[-1].fine}")
+
+        # Show the loop gain that the held G and alpha_N give at the far end
+        if end_c == far_c:
+            g = await bench.read("G")
+            alpha_n = await bench.read("ALPHA_N")
+            if g is not None and alpha_n is not None:
+                last = bench.edges[-1]
+                gain = bench.normalisation(fcw, last.pin_band, last.pin_fine, g, alpha_n)
+                bench.note(f"loop gain {gain:.3f} of nominal at {end_c:g} C with G {g} and alpha_N {alpha_n} held")
+
+
+@case("logic_ss", RANGE_LIMIT_US)
+async def drift_range_ss(bench):
+    await drift_over_range(bench)
+
+
+@case("logic_ff", RANGE_LIMIT_US)
+async def drift_range_ff(bench):
+    await drift_over_range(bench)
 
 
 # Change of FCW while locked

@@ -9,6 +9,8 @@ from corner import Corner, write  # noqa: E402
 TAP_S = 8e-12
 TDC_OFFSET_S = 24e-12
 RETIMER_S = 60e-12
+# 372 to 404 ps of span from 0 to 100 C at tt
+TAP_TEMP_COEFF_PER_C = 8.7e-4
 
 
 def stand_in():
@@ -22,7 +24,7 @@ def stand_in():
         period_top_s=154e-12, band_bit_s=[1.7e-12 * 2 ** k for k in range(7)],
         fine_units=127, fine_unit_points=[[200e-12, 0.043e-12], [370e-12, 0.0795e-12]],
         temp_coeff_per_c=-1.2e-3,
-        tap_s=taps, tdc_offset_s=TDC_OFFSET_S, retimer_instant_s=RETIMER_S,
+        tap_s=taps, tap_temp_coeff_per_c=TAP_TEMP_COEFF_PER_C, tdc_offset_s=TDC_OFFSET_S, retimer_instant_s=RETIMER_S,
         skew_taps=skew, flip_taps=0.5)
 
 
