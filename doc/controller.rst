@@ -215,6 +215,49 @@ lock_detect runs on the processed samples of TRACK. A sample is inside the lock 
 
 While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth sample in a row beyond the loss window, or on the sixteenth step in a row with FINE saturated when a band hop has been made in this stretch of saturation or no band is left (BAND 0 with FINE at 0, or BAND 127 with FINE at FINE_MAX). A band hop restarts the count of saturated steps, and the hop flag clears on the first step without saturation. On a loss the sequencer goes to COUNT, as at a wake, and with CAL_BYPASS clear it reloads the entry of FCW on that edge (BAND, I, G, alpha_N and BAND_STEP, with FINE from G x I on the next edge), because an integral wound up against a FINE limit would not agree with the frozen codes. LOST clears at the next lock. LOCKED also clears whenever the sequencer leaves TRACK.
 
+Drift in tracking
+-----------------
+
+Nothing moves G or alpha_N in TRACK, so a temperature drift while locked changes the loop gain through the taps and the fine gain of the band the loop reaches. The model's drift case shows what that costs. It locks at 0 C and at 100 C at FCW 12 and FCW 18, ramps the DCO (``temp_coeff_per_c``) and the taps (``tap_temp_coeff_per_c``) together to the other end at 0.1 C/us, one step a reference cycle, and lets the loop settle for 200 cycles. At each end it takes the loop gain from the held G and alpha_N, the taps of that temperature and the fine gain of the band reached, and gives the tracking bandwidth and peaking of that gain. The lock error is the larger of \|phi_E\| and the spread of the DCO phase about its mean over the last 64 cycles, in taps of that temperature. The ramp covers the range in 1 ms, faster than a die's bulk heats, and the figures at the ends do not depend on it.
+
+The model bench prints the figures below as ``drift_bw_min_mhz``, ``drift_bw_max_mhz``, ``drift_peaking_db``, ``drift_lock_error_steps`` and ``drift_unlocked_cycles``, and the project's rows hold them to 12 to 18 MHz, 2 dB, the lock window of 2 steps and no cycle with LOCKED clear. The figures are from ``signoff sim signoff/pll.toml model`` on the schematic corner files of commit 31dd07c. You can run the case alone with ``model/run.py`` on a corner file that the bench writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Taps over 0 to 100 C
+     - Loop gain at the ends
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Lock error (TDC steps)
+     - Cycles with LOCKED clear
+   * - tt
+     - +8.4 %
+     - 0.956 to 1.080
+     - 14.14 to 17.11
+     - 0.93
+     - 0.80
+     - 230
+   * - ss
+     - +8.6 %
+     - 0.989 to 1.041
+     - 14.89 to 16.13
+     - 0.91
+     - 1.46
+     - 174
+   * - ff
+     - +8.7 %
+     - 0.931 to 1.078
+     - 13.59 to 17.05
+     - 0.95
+     - 1.43
+     - 0
+
+Bandwidth, peaking and lock error hold at every corner with alpha_N held, so the acquisition after a wake does not update alpha_N beyond the sign-LMS of the wake count. Note that the held alpha_N moves the lock point, because the loop keeps alpha_N x dT_R at 0.6 UI. At the far end the DCO phase sits up to 2.7 TDC steps from 0.6 UI (ff, FCW 12, 100 to 0 C). LOCKED clears in 5 of the 8 runs at tt and ss, for 69 to 90 cycles each, after a tracking hop across a band carry whose step BAND_STEP does not match (see ``doc/design_failures.rst``).
+
+The logic bench cases ``drift_range_ss`` and ``drift_range_ff`` lock on the case files at their own temperature, ramp the DCO and the taps to the other end of the range and back at 1 C/us, and check LOCKED on every edge. On these stand-ins, whose band banks are exactly binary, LOCKED holds.
+
 Wake count and hop
 ------------------
 

@@ -39,6 +39,9 @@ Normalisation held in tracking
   wake count and after a loss of lock only, and held in TRACK.
 
 
+Loss of lock at a tracking hop over a band carry (open)
+  In the model's drift case (``signoff sim signoff/pll.toml model`` on 31dd07c, schematic corner files, a ramp over 0 to 100 C at 0.1 C/us), LOCKED cleared in 5 of the 8 runs at tt and ss, for 69 to 90 cycles each, and in none at ff. Every loss came 6 to 10 cycles after a tracking hop across a band transition that carries into bit 3 or bit 4, whose step is 1.1 to 1.6 times BAND_STEP. At tt, FCW 12, 0 to 100 C, the hop from band 79 to 80 at 79 C needs 46.7 MHz, while BAND_STEP, measured between bands 70 and 71 at 0 C, moves I by 29.9 MHz. phi_E reached -0.21 UI (8 TDC steps) and stayed beyond the loss window for four samples. The loss reloads the table entry (band 70, written at 0 C), and the wake count then hops back to band 80. At ss, FCW 18, the hops between bands 119 and 120 need 162 to 164 MHz against a BAND_STEP of 100 to 114 MHz. A trial script that set alpha_N on every edge to the value of the drifted taps kept LOCKED in only one of the five runs (tt, FCW 12, 0 to 100 C), so updating alpha_N does not cure it. The candidates are a tracking hop sized by the step of the transition it crosses (from the band bits' own weights) and a band bank whose carries step within about 10 % of its least step. Neither is built, and the row drift_lock_held stays missed at tt (230 cycles) and ss (174 cycles).
+
 Counter
 -------
 
@@ -583,6 +586,9 @@ One wake a corner
 
 Stop time in the echo
   The first runs at tt failed the stop-time check at a stop time of 21.20953 ns, because ngspice echoes the last time point with five digits (2.1209E-08). The decks now stop on a whole picosecond.
+
+Drift figures missing from a run
+  The first tt and ss runs of the model bench with the drift case printed none of the drift figures, because the bench process had read its figure list before the list grew. signoff reported the rows as not measured. The runs on 31dd07c printed every figure at tt, ss and ff.
 
 Logic bench
 -----------
