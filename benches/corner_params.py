@@ -490,12 +490,17 @@ SKEW_FIGURES = ("skew_taps", "flip_taps", "retimer_instant_s", "tdc_offset_s")
 
 
 def find_skew_function():
-    """The split retimer search of skew_parts, or None while it is not there."""
+    """measure() of skew_parts, the split retimer search; raises when it can't be imported."""
     try:
         import skew_parts
-    except ImportError:
-        return None
-    return getattr(skew_parts, "measure", None)
+    except ImportError as error:
+        raise RuntimeError(f"the split retimer search can't be imported ({error}), so SKEW, the flip, the "
+                           "retimer instant and the TDC offset can't be measured") from None
+    search = getattr(skew_parts, "measure", None)
+    if not callable(search):
+        raise RuntimeError("skew_parts has no measure(), so SKEW, the flip, the retimer instant and the TDC "
+                           "offset can't be measured")
+    return search
 
 
 def skew_figures(found):
@@ -511,29 +516,25 @@ def skew_figures(found):
 
 def measure():
     """Measure the corner, check the fit, and write corner.json; returns (corner, path)."""
+    # Find the retimer search before any run, so a missing one stops the bench at once
+    find_skew = find_skew_function()
+
     bench = Bench()
     log(f"corner {bench.corner.name}: {bench.process}, {bench.corner.vdd} V, {bench.temp_c:g} C, "
         f"{bench.fines} fine units")
     corner = bench.dco()
     corner.tap_s = bench.tdc_taps()
-
-    # SKEW, the flip and the TDC offset from the split retimer search where it is there
-    find_skew = find_skew_function()
-    if find_skew is None:
-        corner.tdc_offset_s = bench.tdc_offset(corner.tap_s[-1])
     log(f"{bench.runs} DCO and TDC runs, {cpu_seconds():.0f} CPU-s")
-    if find_skew is not None:
-        values = skew_figures(find_skew(bench.corner, bench.cells, bench.folder))
-        log(f"split retimer search: skew {values['skew_taps']:.2f} taps, flip {values['flip_taps']:.2f} taps, "
-            f"TDC offset {values['tdc_offset_s'] * 1e12:+.1f} ps")
-        for name, value in values.items():
-            setattr(corner, name, value)
-        sources = ("taps from one rise and one fall down the TDC line; SKEW, flip, retimer instant and TDC "
-                   "offset from the split retimer search at FCW 18 (the count's flip without the TDC, and the "
-                   "TDC's reading from four edges near it)")
-    else:
-        sources = ("taps from one rise and one fall down the TDC line, TDC offset from a sweep of 8 samples; "
-                   "skew_taps, flip_taps and retimer_instant_s are stand-ins (0), since the retimer sweep is not there")
+
+    # Take SKEW, the flip, the retimer instant and the TDC offset from the split retimer search
+    values = skew_figures(find_skew(bench.corner, bench.cells, bench.folder))
+    log(f"split retimer search: skew {values['skew_taps']:.2f} taps, flip {values['flip_taps']:.2f} taps, "
+        f"TDC offset {values['tdc_offset_s'] * 1e12:+.1f} ps")
+    for name, value in values.items():
+        setattr(corner, name, value)
+    sources = ("taps from one rise and one fall down the TDC line; SKEW, flip, retimer instant and TDC "
+               "offset from the split retimer search at FCW 18 (the count's flip without the TDC, and the "
+               "TDC's reading from four edges near it)")
 
     errors = check_points(corner)
     for band, fine, measured, error in errors:

@@ -38,6 +38,12 @@ Normalisation held in tracking
   drifts with a biased sign. alpha_N is now refreshed in calibration, in the
   wake count and after a loss of lock only, and held in TRACK.
 
+Wrapper failures listed as misses
+  tb/run_tests.sh listed a failing lint, cosim_test or vlnggen step as a miss
+  and exited 0 whenever benches/cosim/pll_cosim.sv lacked ``.reg_toggle``, so a
+  deleted or renamed wrapper passed ``make test``. The switch was taken out, and
+  those steps pass or fail like the others. tests/test_missing_parts.py runs the
+  script without the wrapper, with ``STOP_ON_FAILURE=1``, and expects it to fail.
 
 Counter
 -------

@@ -7,7 +7,6 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 build="${BUILD_DIR:-$root/build/rtl}"
 jobs="${JOBS:-2}"
 failed=()
-missed=()
 
 cd "$root"
 mkdir -p "$build"
@@ -16,26 +15,24 @@ step() {
     echo "== $1"
 }
 
+summary() {
+    echo "failures = ${#failed[@]}"
+    if [ ${#failed[@]} -ne 0 ]; then
+        printf 'failed: %s\n' "${failed[@]}"
+        exit 1
+    fi
+}
+
+# STOP_ON_FAILURE=1 ends the run at the first failed step
 pass_or_fail() {
     if [ "$2" -eq 0 ]; then
         echo "PASS $1"
     else
         echo "FAIL $1"
         failed+=("$1")
-    fi
-}
-
-# The cosimulation wrapper is built elsewhere against the controller's ports. Until
-# it drives the write toggle, its steps are listed as misses instead of failures.
-wrapper_pending=0
-grep -q '\.reg_toggle' benches/cosim/pll_cosim.sv || wrapper_pending=1
-
-pass_fail_or_miss() {
-    if [ "$2" -ne 0 ] && [ $wrapper_pending -eq 1 ]; then
-        echo "MISS $1 (the wrapper has not taken the register toggle port yet)"
-        missed+=("$1")
-    else
-        pass_or_fail "$1" "$2"
+        if [ "${STOP_ON_FAILURE:-0}" = 1 ]; then
+            summary
+        fi
     fi
 }
 
@@ -46,7 +43,7 @@ pass_or_fail "lint pll_ctrl" $?
 verilator --lint-only -Wall --top-module pll_ctrl -GFINE_BITS=8 rtl/*.sv >> "$build/lint.log" 2>&1
 pass_or_fail "lint pll_ctrl, FINE_BITS 8" $?
 verilator --lint-only -Wall --top-module pll_cosim benches/cosim/pll_cosim.sv rtl/*.sv >> "$build/lint.log" 2>&1
-pass_fail_or_miss "lint pll_cosim" $?
+pass_or_fail "lint pll_cosim" $?
 
 # Build and run each Verilator test, in a folder of its own name
 run_test() {
@@ -77,7 +74,7 @@ run_test cal_test cal_test_fine8 -DFINE_BITS=8
 pass_or_fail "cal_test, FINE_BITS 8" $status
 
 run_test cosim_test cosim_test benches/cosim/pll_cosim.sv
-pass_fail_or_miss cosim_test $status
+pass_or_fail cosim_test $status
 
 # Check for unknown outputs after reset in Icarus
 step "reset_test"
@@ -122,12 +119,6 @@ printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "${PDK_ROOT
 (cd "$build" && ngspice -- /usr/local/share/ngspice/scripts/vlnggen pll_cosim.v "$root"/rtl/*.sv \
     > vlnggen.log 2>&1)
 [ -f "$build/pll_cosim.so" ]
-pass_fail_or_miss "vlnggen pll_cosim.so" $?
+pass_or_fail "vlnggen pll_cosim.so" $?
 
-echo "misses = ${#missed[@]}"
-[ ${#missed[@]} -ne 0 ] && printf 'missed: %s\n' "${missed[@]}"
-echo "failures = ${#failed[@]}"
-if [ ${#failed[@]} -ne 0 ]; then
-    printf 'failed: %s\n' "${failed[@]}"
-    exit 1
-fi
+summary
