@@ -14,8 +14,9 @@ CROSSING_RUNS = build/crossings
 CROSSINGS = ss_cold:0 ff_hot_low:100 ff_cap_high:0 ss_cap_low:100
 CROSSING_BENCHES ?= counter retimer refbuf outbuf tdc dco
 CROSSING_NOTE ?=
+LOGIC_CORNER_RUNS = build/logic_corners
 
-.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep_full crossings crossings_record model cocotb wireload datasheet flow logic clean
+.PHONY: setup tables bench loop test signoff plots dco_sweep retimer_sweep_full crossings crossings_record model cocotb wireload datasheet flow logic logic_corners clean
 
 $(SETUP): requirements.txt
 	mkdir -p build
@@ -101,6 +102,20 @@ logic: $(SETUP)
 
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(C)
+
+# The model bench at ss and ff, one corner after the other, whose corner files become the logic bench's
+# ss and ff corners. A model row may fail and still leave a sound corner file, so the run's status is
+# printed and the file is taken; the run folder is emptied first, so a run that stopped leaves none.
+logic_corners: $(SETUP)
+	source="on $$(git rev-parse --short HEAD)$$(git diff --name-only HEAD -- analog benches model | sed 's/^/, changed /' | tr -d '\n')"; \
+	for corner in ss ff; do \
+	  out=$(LOGIC_CORNER_RUNS)/$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $$out; \
+	  echo "signoff sim model --corner $$corner: exit $$?"; \
+	  $(PYTHON) tests/cases/logic_corner_make.py --take $$corner $$out/spec/model/$$corner/corner.json \
+	    --source "signoff sim $(CONFIG) model --corner $$corner $$source" || exit 1; \
+	done
+	$(PYTHON) tests/cases/logic_corner_make.py
 
 # The DCO, TDC and counter benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
 # tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a

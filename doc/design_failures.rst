@@ -45,6 +45,29 @@ Wrapper failures listed as misses
   those steps pass or fail like the others. tests/test_missing_parts.py runs the
   script without the wrapper, with ``STOP_ON_FAILURE=1``, and expects it to fail.
 
+Stand-in DCO at ss and ff in the logic bench
+  The logic bench's ss and ff case files were the tt stand-in DCO with its taps
+  scaled to 14 and 5 ps, so no measured band or fine bank reached the RTL. They
+  are now copied whole from the model bench's corner files at ss and ff
+  (tests/cases/measured_ss.json and measured_ff.json), and ``make
+  logic_corners`` measures them again. A test fails when analog/dco.sp differs
+  from the netlist that was measured. The measured ss bank spans 218 MHz at FCW
+  18, wider than the 88 MHz that a 20 C drift moves it, so a wake at FCW 18 needs
+  no hop at ss. The relock cases therefore relock at FCW 12 as well.
+
+Wake hop one band long across a band carry (open)
+  On the measured ff corner, relock_drift_ff at FCW 12 locks in band 29 at fine
+  71. After the 0 to 20 C drift the target needs fine 222.6 there, and three
+  band steps (band 32, fine 105.3) bring it inside the 16 LSB margins. The wake
+  hop took four, to band 33 at fine 70.8, and relocked in 0.308 us. The hop
+  counts every band step as one calibrated BAND_STEP. In the measured bank the
+  steps from band 29 to 31 are 34 fine LSB each, but the step from band 31 to
+  32 carries into bit 5 and is 49 LSB. With 34 LSB a step the rest after three
+  steps reads about 120 LSB, above the margin, so a fourth step follows. The
+  case is kept and fails the logic bench. Band bit weights taken from
+  calibration, or a second count after the hop, are the candidates.
+
+
 Counter
 -------
 

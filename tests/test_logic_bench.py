@@ -1,7 +1,6 @@
 """Measurements and parsers of the logic bench"""
 
 import importlib.util
-import json
 import re
 import subprocess
 import sys
@@ -318,32 +317,12 @@ def test_input_paths_parse_needs_every_mark():
 
 
 # Stand-in corners
-def test_stand_in_corners_have_the_ss_and_ff_taps():
-    slow = read(ROOT / "tests" / "cases" / "logic_ss.json")
-    fast = read(ROOT / "tests" / "cases" / "logic_ff.json")
-    assert slow.tap_mean_s() == pytest.approx(14e-12)
-    assert fast.tap_mean_s() == pytest.approx(5e-12)
-    assert (slow.temp_c, fast.temp_c) == (100.0, 0.0)
-    for corner in (slow, fast):
-        assert corner.kind == "stand-in" and "stand-in" in corner.run and "measured by no bench" in corner.run
-
-
 def test_stand_in_range_corners():
     narrow = read(ROOT / "tests" / "cases" / "logic_narrow.json")
     top = read(ROOT / "tests" / "cases" / "logic_top.json")
     assert narrow.fine_units == top.fine_units == 127
     assert narrow.frequency_hz(127, 127) < 4.5e9
     assert top.frequency_hz(125, 127) < 4.5e9 < top.frequency_hz(127, 127)
-
-
-def test_stand_in_corners_match_their_generator(tmp_path):
-    sys.path.insert(0, str(ROOT / "tests" / "cases"))
-    import logic_corner_make
-
-    for stem, corner in logic_corner_make.corners().items():
-        committed = json.loads((ROOT / "tests" / "cases" / f"{stem}.json").read_text())
-        from dataclasses import asdict
-        assert json.loads(json.dumps(asdict(corner))) == committed
 
 
 def test_runner_fails_without_icarus(tmp_path):

@@ -145,6 +145,35 @@ def steady_codes(edges):
     return moves
 
 
+def fine_needed(corner, band, fcw, temp_c):
+    """Fine word, not rounded, that puts the corner's DCO on fcw at a band and temperature."""
+    base = corner.band_period_s(band)
+    drift = corner.temp_coeff_per_c * (temp_c - corner.temp_c)
+    period = (1 + drift) / (fcw * corner.f_ref_hz)
+    return corner.fine_units - (period - base) / corner.fine_unit_s(base)
+
+
+def band_steps_needed(corner, band, fcw, temp_c, margin, bands=128):
+    """Signed band steps from band that bring the fine word needed at temp_c within margin of its ends.
+
+    The count stops at the first band that does, without turning back, as the wake hop does, and
+    at the last band there is.
+    """
+    top = corner.fine_units - margin
+    fine = fine_needed(corner, band, fcw, temp_c)
+    direction = 1 if fine > top else -1 if fine < margin else 0
+    steps = 0
+    while direction and (fine > top if direction > 0 else fine < margin) and 0 <= band + steps + direction < bands:
+        steps += direction
+        fine = fine_needed(corner, band + steps, fcw, temp_c)
+    return steps
+
+
+def band_changes(edges, start):
+    """Indices from start on at which the BAND register differs from the edge before."""
+    return [index for index in range(max(start, 1), len(edges)) if edges[index].band != edges[index - 1].band]
+
+
 def edge_after(time_ps, edge_times, count):
     """Index of the count-th FREF_L edge after time_ps, None if the run ends first."""
     later = [index for index, when in enumerate(edge_times) if when > time_ps]

@@ -4,13 +4,14 @@ import functools
 
 import cocotb
 
-from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, LOST, PARKED, RELOCK_CYCLES, RESET, SEARCH,
-                   TRACK, Bench, bit, model_loop)
+from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, HOP, LOST, PARKED, RELOCK_CYCLES, RESET,
+                   SEARCH, TRACK, Bench, bit, model_loop)
 import measure
 
 CASE_LIMIT_US = 40
 DRIFT_C_PER_EDGE = 0.004
 DRIFT_EDGES = 4000
+HOP_SLACK_LSB = 2
 
 
 def case(corner="model_corner"):
@@ -95,31 +96,60 @@ async def cold_lock_fcw18_ff(bench):
 
 
 # Relock from standby after a 20 C drift toward the far end of the range
-async def relock_after_drift(bench, fcw=18):
+async def relock_after_drift(bench, fcw):
     if not await cold_lock(bench, fcw):
-        bench.check("relock", False, "no cold lock to relock from")
+        bench.check(f"relock at FCW {fcw}", False, "no cold lock to relock from")
         return
     band = bench.edges[-1].band
+    fine = bench.edges[-1].fine
     await park(bench)
     far = model_loop.far_temperature(bench.corner)
     bench.plant.set_temperature(far)
     await bench.sleep(0)
     start = bench.sleep_changes[-1][2]
     await bench.expect_lock(start, RELOCK_CYCLES, fcw,
-                            f"relock after {bench.corner.temp_c:g} to {far:g} C")
+                            f"relock at FCW {fcw} after {bench.corner.temp_c:g} to {far:g} C")
     calibrated = visited(bench, start, (SEARCH, GAIN))
-    bench.check("wake skips band search and gain calibration", not calibrated, f"states {calibrated} after wake")
-    bench.note(f"band {band} before the drift, {bench.edges[-1].band} after the relock")
+    bench.check(f"wake at FCW {fcw} skips band search and gain calibration", not calibrated,
+                f"states {calibrated} after wake")
+
+    # Count the band steps that the drift calls for, with the hop's margin give or take a few LSB for its estimate
+    margin = (bench.units + 1) // 8
+    needed = [measure.band_steps_needed(bench.corner, band, fcw, far, margin + slack)
+              for slack in (-HOP_SLACK_LSB, 0, HOP_SLACK_LSB)]
+    after = bench.edges[-1].band
+    bench.check(f"the wake hop at FCW {fcw} moves BAND by the steps the drift needs", min(needed) <= after - band <= max(needed),
+                f"band {band} to {after} ({after - band:+d}), {needed[1]:+d} needed "
+                f"({min(needed):+d} to {max(needed):+d} within {HOP_SLACK_LSB} LSB of the margin); fine {fine} "
+                f"before the drift, {measure.fine_needed(bench.corner, band, fcw, far):.1f} needed after it")
+
+    # Check that every band change comes in the hop, before the loop tracks
+    # The trace gives the state an edge starts in and the band that leaves on it.
+    tracking = next((index for index in range(start, len(bench.edges)) if bench.edges[index].state == TRACK), None)
+    changes = measure.band_changes(bench.edges, start)
+    late = [index - start for index in changes if tracking is None or index >= tracking]
+    outside = [index - start for index in changes if bench.edges[index].state != HOP]
+    bench.check(f"BAND moves only in the wake hop at FCW {fcw}, before acquisition", not late and not outside,
+                f"band changes at edges {[index - start for index in changes]} after wake, tracking from edge "
+                f"{None if tracking is None else tracking - start}; after tracking {late}, outside HOP {outside}")
+    bench.note(f"FCW {fcw}: band {band} before the drift, {after} after the relock, {after - band:+d} steps, "
+               f"{needed[1]:+d} needed")
+
+    # Park and cool back, ready for the next word
+    await park(bench)
+    bench.plant.set_temperature(bench.corner.temp_c)
 
 
 @case("logic_ss")
 async def relock_drift_ss(bench):
-    await relock_after_drift(bench)
+    for fcw in (18, 12):
+        await relock_after_drift(bench, fcw)
 
 
 @case("logic_ff")
 async def relock_drift_ff(bench):
-    await relock_after_drift(bench)
+    for fcw in (18, 12):
+        await relock_after_drift(bench, fcw)
 
 
 # Change of FCW while locked
