@@ -60,12 +60,12 @@ Wake hop one band long across a band carry (open)
   71. After the 0 to 20 C drift the target needs fine 222.6 there, and three
   band steps (band 32, fine 105.3) bring it inside the 16 LSB margins. The wake
   hop took four, to band 33 at fine 70.8, and relocked in 0.308 us. The hop
-  counts every band step as one calibrated BAND_STEP. In the measured bank the
-  steps from band 29 to 31 are 34 fine LSB each, but the step from band 31 to
-  32 carries into bit 5 and is 49 LSB. With 34 LSB a step the rest after three
-  steps reads about 120 LSB, above the margin, so a fourth step follows. The
-  case is kept and fails the logic bench. Band bit weights taken from
-  calibration, or a second count after the hop, are the candidates.
+  counts every band step as BAND_STEP, which calibration measures from the
+  chosen band to the next (29 to 30, 34 fine LSB in the measured bank). The
+  step from band 31 to 32 carries into bit 5 and is 49 LSB, so after three
+  steps the rest still reads about 120 LSB, above the margin, and a fourth step
+  follows. The case is kept and fails the logic bench. Band bit weights taken
+  from calibration, or a second count after the hop, are the candidates.
 
 
 Counter
