@@ -38,6 +38,35 @@ Normalisation held in tracking
   drifts with a biased sign. alpha_N is now refreshed in calibration, in the
   wake count and after a loss of lock only, and held in TRACK.
 
+Wrapper failures listed as misses
+  tb/run_tests.sh listed a failing lint, cosim_test or vlnggen step as a miss
+  and exited 0 whenever benches/cosim/pll_cosim.sv lacked ``.reg_toggle``, so a
+  deleted or renamed wrapper passed ``make test``. The switch was taken out, and
+  those steps pass or fail like the others. tests/test_missing_parts.py runs the
+  script without the wrapper, with ``STOP_ON_FAILURE=1``, and expects it to fail.
+
+Stand-in DCO at ss and ff in the logic bench
+  The logic bench's ss and ff case files were the tt stand-in DCO with its taps
+  scaled to 14 and 5 ps, so no measured band or fine bank reached the RTL. They
+  are now copied whole from the model bench's corner files at ss and ff
+  (tests/cases/measured_ss.json and measured_ff.json), and ``make
+  logic_corners`` measures them again. A test fails when analog/dco.sp differs
+  from the netlist that was measured. The measured ss bank spans 218 MHz at FCW
+  18, wider than the 88 MHz that a 20 C drift moves it, so a wake at FCW 18 needs
+  no hop at ss. The relock cases therefore relock at FCW 12 as well.
+
+Wake hop one band long across a band carry (open)
+  On the measured ff corner, relock_drift_ff at FCW 12 locks in band 29 at fine
+  71. After the 0 to 20 C drift the target needs fine 222.6 there, and three
+  band steps (band 32, fine 105.3) bring it inside the 16 LSB margins. The wake
+  hop took four, to band 33 at fine 70.8, and relocked in 0.308 us. The hop
+  counts every band step as BAND_STEP, which calibration measures from the
+  chosen band to the next (29 to 30, 34 fine LSB in the measured bank). The
+  step from band 31 to 32 carries into bit 5 and is 49 LSB, so after three
+  steps the rest still reads about 120 LSB, above the margin, and a fourth step
+  follows. The case is kept and fails the logic bench. Band bit weights taken
+  from calibration, or a second count after the hop, are the candidates.
+
 
 Loss of lock at a tracking hop over a band carry (open)
   In the model's drift case (``signoff sim signoff/pll.toml model`` on 31dd07c, schematic corner files, a ramp over 0 to 100 C at 0.1 C/us), LOCKED cleared in 5 of the 8 runs at tt and ss, for 69 to 90 cycles each, and in none at ff. Every loss came 6 to 10 cycles after a tracking hop across a band transition that carries into bit 3 or bit 4, whose step is 1.1 to 1.6 times BAND_STEP. At tt, FCW 12, 0 to 100 C, the hop from band 79 to 80 at 79 C needs 46.7 MHz, while BAND_STEP, measured between bands 70 and 71 at 0 C, moves I by 29.9 MHz. phi_E reached -0.21 UI (8 TDC steps) and stayed beyond the loss window for four samples. The loss reloads the table entry (band 70, written at 0 C), and the wake count then hops back to band 80. At ss, FCW 18, the hops between bands 119 and 120 need 162 to 164 MHz against a BAND_STEP of 100 to 114 MHz. A trial script that set alpha_N on every edge to the value of the drifted taps kept LOCKED in only one of the five runs (tt, FCW 12, 0 to 100 C), so updating alpha_N does not cure it. A second trial set BAND_STEP before every edge to the true step of the transition ahead at the drifted temperature. It kept LOCKED in four of the five runs, with phi_E within 0.09 to 0.39 UI. At ss, FCW 18, 0 to 100 C, the hop from band 119 to 120 at 80 C still left phi_E at 0.41 UI for four samples, because the fine gain of band 120 at 80 C is 1.10 times that of band 117 at 0 C, where G was calibrated, so FINE landed about 10 LSB off. The candidates are therefore a tracking hop sized by the step of the transition it crosses (from the band bits' own weights) together with a fine gain that follows the band, or a band bank whose carries step within about 10 % of its least step. Neither is built, and the row drift_lock_held stays missed at tt (230 cycles) and ss (174 cycles). The logic shows the same loss. With the ss and ff corner files of that run in place of the stand-ins (a trial, not committed), the logic bench's drift_range_ss lost LOCKED for 84 edges from 100 to 0 C and for 72 edges on the way back, between bands 120 and 117, while drift_range_ff held.
