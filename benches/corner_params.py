@@ -10,7 +10,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner_runs  # noqa: E402
-import tdc_post  # noqa: E402
 import waveform  # noqa: E402
 from corner_runs import TAPS, cumulative_taps, dco_ports, line_times, tdc_line_deck  # noqa: E402
 
@@ -31,9 +30,6 @@ RUN_BREAK = 5e-12
 SKIP_CYCLES = 0
 TIMED_CYCLES = 3
 FIRST_EDGE_PERIODS = 1.0
-TDC_SAMPLES = 8
-TDC_PERIOD = 800e-12
-TDC_LEAD = 300e-12
 
 
 def log(text):
@@ -182,19 +178,6 @@ def check_points(corner, limit=CHECK_LIMIT_PCT):
     return errors
 
 
-def sampling_offset(times, edges, delay):
-    """Time after the FREF_T rise at which a DCO_T edge reads between tap 0 and tap 1.
-
-    times are the tap crossings of each sample, edges its DCO_T edge, and delay the sampling
-    instant after FREF_T. Positive where that edge arrives after FREF_T, as the TDC bench prints it."""
-    times = np.asarray(times, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    if times.ndim != 2 or times.shape[0] != edges.size or times.shape[1] < 2:
-        raise ValueError("tap times and edges do not pair")
-    lead = np.mean(times[:, 0] - edges) + np.mean(times[:, 1] - times[:, 0]) / 2
-    return float(delay - lead)
-
-
 # Decks
 
 def whole_ps(time):
@@ -304,61 +287,6 @@ wrdata {data} v(xdco.ring3)
 .end
 """
     return text, stop, t_on
-
-
-def tdc_deck(header, cells, span, data):
-    """TDC sampled TDC_SAMPLES times, the DCO_T edge one slide further down the line each time."""
-    margin = span / 8
-    slide = (span + 2 * margin) / (TDC_SAMPLES - 1)
-    half = TDC_PERIOD - slide
-    start = TDC_LEAD + margin
-    stop = whole_ps(TDC_LEAD + (TDC_SAMPLES - 0.1) * TDC_PERIOD)
-    outputs = " ".join(f"TDC_Q{k}" for k in range(TAPS))
-    loads = "\n".join(f"Ncap{k}p cap{k} TDC_Q{k} VDD VDD pmos_lvt l=20n nfin=1 delvtrand=0 $ capture flop input\n"
-                      f"Ncap{k}n cap{k} TDC_Q{k} VSS VSS nmos_lvt l=20n nfin=1 delvtrand=0 $ capture flop input\n"
-                      f"Cw_q{k} TDC_Q{k} VSS {{0.15f*cap_scale}}\nCw_cap{k} cap{k} VSS {{0.15f*cap_scale}}"
-                      for k in range(TAPS))
-    lines = "\n".join(f"let line{k} = v(xtdc.tap{k}) - v(xtdc.mid{k})" for k in range(TAPS))
-    names = " ".join(f"line{k}" for k in range(TAPS))
-    codes = " ".join(f"v(TDC_Q{k})" for k in range(TAPS))
-    clocks = " ".join(f"v(xtdc.clk{g})" for g in range(tdc_post.GROUPS))
-    ps = 1e12
-    text = f"""TDC sampling sweep
-.include {header}
-.include {cells}
-Vdd VDD 0 {{vdd}}
-Vss VSS 0 0
-
-* Reference and DCO_T through inverters
-Vfref fref_in 0 pulse(0 {{vdd}} {(TDC_LEAD * ps - 5):.3f}p 10p 10p {(TDC_PERIOD / 2 * ps - 10):.3f}p {TDC_PERIOD * ps:.3f}p)
-Nfref_p1 fref_drive fref_in VDD VDD pmos_lvt l=20n nfin=12 delvtrand=0 $ as the reference buffer's TDC branch
-Nfref_n1 fref_drive fref_in VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as the reference buffer's TDC branch
-Nfref_p2 FREF_T fref_drive VDD VDD pmos_lvt l=20n nfin=48 delvtrand=0 $ as the reference buffer's TDC branch
-Nfref_n2 FREF_T fref_drive VSS VSS nmos_lvt l=20n nfin=32 delvtrand=0 $ as the reference buffer's TDC branch
-Cw_fref_drive fref_drive VSS {{0.15f*cap_scale}}
-Vdco dco_in 0 pulse(0 {{vdd}} {(start * ps - 6):.3f}p 12p 12p {(half * ps - 12):.3f}p {2 * half * ps:.3f}p)
-Ndco_p DCO_T dco_in VDD VDD pmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
-Ndco_n DCO_T dco_in VSS VSS nmos_lvt l=20n nfin=8 delvtrand=0 $ as the DCO's DCO_T buffer
-Cw_fref_t FREF_T VSS {{0.15f*cap_scale}}
-Cw_dco_t DCO_T VSS {{0.15f*cap_scale}}
-
-xtdc VDD VSS DCO_T FREF_T {outputs} tdc
-{loads}
-
-.tran 0.5p {stop:.4e} 0 2p
-.options method=trap rshunt=1e9
-.control
-run
-let last_time = time[length(time) - 1]
-echo "# stop_time $&last_time"
-{lines}
-wrdata {data}_taps.txt {names}
-wrdata {data}_clock.txt v(DCO_T) v(FREF_T) {clocks}
-wrdata {data}_codes.txt {codes}
-.endc
-.end
-"""
-    return text, stop
 
 
 # Runs
@@ -488,28 +416,6 @@ class Bench:
         coefficient = tap_coefficient(tap_s, self.temp_c, self.tdc_taps(other), other)
         log(f"taps move {coefficient * 1e2 * (other - self.temp_c):+.2f} % from {self.temp_c:g} to {other:g} C")
         return coefficient
-
-    def tdc_offset(self, span):
-        """Sampling offset of the comparators, from a short sweep of the DCO_T edge."""
-        text, stop = tdc_deck(self.header(self.temp_c), self.cells, span, "tdc_sweep")
-        self.spice("tdc_sweep", text, stop)
-        supply = self.corner.vdd
-        clock = waveform.read_wrdata(self.folder / "tdc_sweep_clock.txt",
-                                     ["dco", "fref"] + [f"clk{g}" for g in range(tdc_post.GROUPS)])
-        taps = waveform.read_wrdata(self.folder / "tdc_sweep_taps.txt", [f"line{i}" for i in range(TAPS)])
-        codes = waveform.read_wrdata(self.folder / "tdc_sweep_codes.txt", [f"q{i}" for i in range(TAPS)])
-        for data in (clock, taps, codes):
-            tdc_post.check_span(data, stop, "tdc_sweep")
-        fref, edges, rising, after, period = tdc_post.sweep_edges(clock, TDC_SAMPLES, supply)
-        times = tdc_post.tap_times(taps, edges, rising, after)
-        bits = tdc_post.read_codes(codes, fref + tdc_post.READ_AT * period, supply)
-        delay = tdc_post.fit_instant(times, fref, rising, bits)
-        wrong, _, _ = tdc_post.errors(times, fref + delay, rising, bits)
-        if np.count_nonzero(wrong):
-            log(f"{np.count_nonzero(wrong)} bits off the fitted sampling instant")
-        offset = sampling_offset(times, edges, delay)
-        log(f"TDC sampling offset {offset * 1e12:+.1f} ps")
-        return offset
 
 
 def cpu_seconds():

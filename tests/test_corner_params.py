@@ -352,17 +352,6 @@ def test_wake_change_sign_and_limit():
             corner_params.wake_change_pct(4.5e9, 4.5e9 * factor)
 
 
-def test_sampling_offset_known_and_signed():
-    delays = 6e-12 + 8e-12 * np.arange(48)
-    edges = np.array([1e-9, 2e-9, 3e-9])
-    times = edges[:, None] + delays[None, :]
-    # Tap 0 to 1 lies 10 ps after the DCO_T edge, so a sampler 25 ps after FREF_T reads it from an edge 15 ps late
-    assert corner_params.sampling_offset(times, edges, 25e-12) == pytest.approx(15e-12, rel=1e-9)
-    assert corner_params.sampling_offset(times, edges, 4e-12) == pytest.approx(-6e-12, rel=1e-9)
-    with pytest.raises(ValueError):
-        corner_params.sampling_offset(times, edges[:2], 25e-12)
-
-
 class SyntheticBench(corner_params.Bench):
     """Bench whose DCO runs return periods of a known linear ring."""
 
