@@ -102,9 +102,10 @@ logic: $(SETUP)
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(C)
 
-# The DCO, TDC and counter benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
-# tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a
-# row is missed with either load
+# The DCO, TDC and counter rows judged by signoff run in two copies of the tracked files under
+# build/wireload, one with every cwire default doubled. signoff run --only takes no rows, so each copy
+# gets a configuration with only those three benches; the target fails where signoff fails a row or
+# where a bench did not move
 wireload: $(SETUP)
 	$(PYTHON) benches/wireload.py -j $(JOBS) --record doc/wireload.md
 

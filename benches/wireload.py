@@ -1,21 +1,7 @@
-"""make wireload: the DCO, TDC and counter benches with every wire load doubled, against the normal loads.
-
-On ASAP7 no analog block is drawn, so the 0.15 fF wire load on every local net (cwire) stands in
-for the layout, and doubling it stands in for an extraction. This script copies the project's
-tracked files twice under the output folder, doubles cwire in one copy (every subcircuit's
-default and every bench deck that sets it), runs the DCO, TDC and counter benches through
-`signoff sim` in both at tt, ss and ff, and prints one line a row and corner: the limit, the
-figure with normal and with doubled loads, and each margin as a share of the limit.
-
-    margin = (figure - min) / |min|   for a lower limit
-    margin = (max - figure) / |max|   for an upper limit
-
-The nearer of the two for a row with both. A limit of zero (a count that must stay at zero) has
-no share, so its margin is left blank and only met or not met is printed.
-"""
+"""Doubled wire loads through signoff"""
 
 import argparse
-import csv
+import json
 import re
 import shutil
 import subprocess
@@ -26,13 +12,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 # The counter counts at each corner's highest DCO frequency, which the doubled loads move
 BENCHES = ["dco", "tdc", "counter"]
-CORNERS = "tt,ss,ff"
 NORMAL = "0.15f"
 DOUBLED = "0.3f"
 WIRE = re.compile(r"\bcwire=0\.15f\b")
 # Files that must carry the wire load's default: each block, the top, and the TDC bench's own
 WIRED = ["analog/dco.sp", "analog/tdc.sp", "analog/counter.sp", "analog/retimer.sp", "analog/refbuf.sp",
          "analog/outbuf.sp", "analog/pll_analog.sp", "benches/tdc.sp"]
+CONFIG = "signoff/pll.toml"
+TRIMMED = "signoff/wireload.toml"
+REPORT = "build/signoff/wireload"
+# Item text of a measured row, as in "11.88 ps (at most 20) at ss temp=100; 6 values from 6.956 to 11.88"
+ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(]*?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)"
+                  r"(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>[^,\s]+)(?:, \d+ outside)?)?$")
 
 
 def log(text):
@@ -57,12 +48,13 @@ def copy_tree(root, dest):
 
 
 def double_wires(tree):
-    """Every cwire default of 0.15f in the copy's blocks and bench decks made 0.3f.
+    """Every cwire default of 0.15f in the copy's blocks, decks and bench scripts made 0.3f.
 
     Fails unless each file of WIRED had at least one, so that a renamed parameter can't leave
     the doubled run at normal loads. Returns the number of defaults changed per file."""
     changed = {}
-    for path in sorted(list(tree.glob("analog/*.sp")) + list(tree.glob("benches/*.sp"))):
+    paths = list(tree.glob("analog/*.sp")) + list(tree.glob("benches/*.sp")) + list(tree.glob("benches/*.py"))
+    for path in sorted(paths):
         text = path.read_text()
         new, count = WIRE.subn(f"cwire={DOUBLED}", text)
         if count:
@@ -84,162 +76,189 @@ def chosen_benches(names):
     return [name for name in BENCHES if name in names]
 
 
-def run_benches(tree, out, cores, benches=BENCHES):
-    """signoff sim of the chosen benches at every corner, in the copy at tree."""
-    command = ["signoff", "sim", "signoff/pll.toml", *benches, "--corner", CORNERS, "-j", str(cores),
-               "--out", str(out)]
+def trim_config(text, benches):
+    """The configuration with only the named benches, under the name pll.
+
+    `signoff run --only` takes checks, not rows, so the other benches are left out of a copy of the
+    configuration instead. Their rows then fail at once as having no bench, and are not tabulated."""
+    chunks = re.split(r"(?m)^(?=\[)", text)
+    kept = []
+    for chunk in chunks:
+        if chunk.startswith("[[bench]]") and tomllib.loads(chunk)["bench"][0]["name"] not in benches:
+            continue
+        kept.append(chunk)
+    trimmed = 'name = "pll"\n' + "".join(kept)
+
+    # Check that only the benches changed
+    before, after = tomllib.loads(text), tomllib.loads(trimmed)
+    found = [bench["name"] for bench in after.get("bench", [])]
+    if sorted(found) != sorted(benches):
+        raise RuntimeError(f"{CONFIG}: benches {', '.join(benches)} wanted, {', '.join(found) or 'none'} kept")
+    before.pop("bench", None)
+    after.pop("bench", None)
+    after.pop("name")
+    if before != after:
+        raise RuntimeError(f"{CONFIG}: trimming the benches changed more than the benches")
+    return trimmed
+
+
+def run_signoff(tree, cores, benches):
+    """signoff run --only spec on the trimmed configuration in the copy at tree; the path of its report."""
+    (tree / TRIMMED).write_text(trim_config((tree / CONFIG).read_text(), benches))
+    command = ["signoff", "run", TRIMMED, "--only", "spec", "-j", str(cores), "--out", REPORT]
     log(f"{tree.name}: {' '.join(command)}")
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    (out.parent / f"{tree.name}.log").write_text(done.stdout + done.stderr)
-    values = out / "spec" / "values.csv"
-    if not values.is_file():
-        raise RuntimeError(f"{tree.name}: signoff sim wrote no values.csv (exit {done.returncode})")
-    return values
+    (tree.parent / f"{tree.name}.log").write_text(done.stdout + done.stderr)
+    report = tree / REPORT / "report.json"
+    if not report.is_file():
+        raise RuntimeError(f"{tree.name}: signoff run wrote no report.json (exit {done.returncode})")
+    log(f"{tree.name}: {done.stdout.strip().splitlines()[-1] if done.stdout.strip() else 'no verdict printed'}")
+    return report
 
 
-def read_values(path):
-    """{(row, where): (value, unit)} from a values.csv of signoff sim."""
-    table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where, value and unit columns")
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError) as error:
-                raise ValueError(f"{path}: value {line['value']!r} of {line['row']} at {line['where']}") from error
-            key = (line["row"], line["where"])
-            if key in table:
-                raise ValueError(f"{path}: {line['row']} at {line['where']} given twice")
-            table[key] = (value, line["unit"])
-    if not table:
-        raise ValueError(f"{path}: no figures")
-    return table
-
-
-def read_limits(config):
-    """{row: (min, max)} of every spec row in the configuration and the files it includes."""
-    limits = {}
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop()
-        data = tomllib.loads(path.read_text())
-        include = data.get("include", [])
-        for name in [include] if isinstance(include, str) else include:
-            pending.append(path.parent.parent / name if not Path(name).is_absolute() else Path(name))
-        for row in data.get("spec", []):
-            limits[row["name"]] = (row.get("min"), row.get("max"))
-    return limits
-
-
-def margin(value, low, high):
-    """Share of the limit left, negative where the figure is outside it; None for a limit of 0."""
-    shares = []
-    for limit, sign in ((low, 1), (high, -1)):
-        if limit is None:
+def read_report(path):
+    """{row: figure} of every row that report.json gives a figure, with signoff's limit and verdict."""
+    data = json.loads(Path(path).read_text())
+    try:
+        items = data["checks"]["spec"]["items"]
+        figures = data["figures"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no spec check or no figures") from error
+    notes = data["checks"]["spec"].get("notes", [])
+    view = "schematic" if any("no layout extracted" in note for note in notes) else "extracted"
+    rows = {}
+    for item in items:
+        key = f"spec.{item['name']}"
+        if key not in figures:
             continue
-        if limit == 0:
-            return None
-        shares.append(sign * (value - limit) / abs(limit))
-    if not shares:
-        raise ValueError("a row without a limit")
-    return min(shares)
+        match = ITEM.match(item["text"])
+        if not match:
+            raise ValueError(f"{path}: {item['name']}: item text {item['text']!r} not understood")
+        rows[item["name"]] = {
+            "value": float(figures[key]), "unit": match["unit"] or "", "limit": match["limit"],
+            "where": match["where"], "low": None if match["low"] is None else float(match["low"]),
+            "high": None if match["high"] is None else float(match["high"]), "count": int(match["count"] or 1),
+            "status": item["status"], "pending": item.get("pending"), "view": view}
+    if not rows:
+        raise ValueError(f"{path}: no row has a figure")
+    return rows
 
 
-def met(value, low, high):
-    return (low is None or value >= low) and (high is None or value <= high)
+def bench_of(row, benches):
+    """The bench whose name starts the row's, the longest that does."""
+    names = [bench for bench in benches if row.startswith(f"{bench}_")]
+    if not names:
+        raise ValueError(f"row {row} belongs to none of the benches {', '.join(benches)}")
+    return max(names, key=len)
 
 
-def limit_text(low, high):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+def unmoved_benches(normal, doubled, benches):
+    """Benches every one of whose rows has the same worst figure and range under both loads."""
+    same = {bench: True for bench in benches}
+    seen = set()
+    for row in set(normal) | set(doubled):
+        bench = bench_of(row, benches)
+        seen.add(bench)
+        first, second = normal.get(row), doubled.get(row)
+        if first is None or second is None:
+            same[bench] = False
+            continue
+        if [first[key] for key in ("value", "low", "high")] != [second[key] for key in ("value", "low", "high")]:
+            same[bench] = False
+    return [bench for bench in benches if bench in seen and same[bench]]
 
 
-def compare(normal, doubled, limits):
-    """One line a row and place, in the order of the normal run and then any the doubled run adds.
-
-    A figure that one run did not give is printed as not measured, and counts as not met."""
-    keys = list(normal) + [key for key in doubled if key not in normal]
-    lines = []
-    for key in keys:
-        row, where = key
-        if row not in limits:
-            raise ValueError(f"row {row} has no limit in the configuration")
-        low, high = limits[row]
-        value, unit = normal.get(key, (None, doubled.get(key, (None, ""))[1]))
-        twice = doubled.get(key, (None, unit))[0]
-        before = None if value is None else margin(value, low, high)
-        after = None if twice is None else margin(twice, low, high)
-        lines.append({"row": row, "where": where, "unit": unit, "limit": limit_text(low, high),
-                      "normal": value, "doubled": twice, "margin_normal": before, "margin_doubled": after,
-                      "moved": None if before is None or after is None else after - before,
-                      "met_normal": value is not None and met(value, low, high),
-                      "met_doubled": twice is not None and met(twice, low, high)})
-    return lines
-
-
-def figure(value, passed):
-    if value is None:
+def figure(row):
+    if row is None:
         return "not measured"
-    return f"{value:.4g}" + ("" if passed else " (not met)")
+    text = f"{row['value']:.4g} at {row['where']}"
+    if row["low"] is not None and row["count"] > 1:
+        text += f" ({row['count']} values, {row['low']:.4g} to {row['high']:.4g})"
+    return text
 
 
-def percent(share):
-    return "" if share is None else f"{100 * share:+.1f} %"
+def verdict(row):
+    if row is None:
+        return "not measured"
+    return row["status"] + (" (pending)" if row["pending"] else "")
 
 
-def table(lines, heading):
-    """The comparison as a Markdown table."""
-    out = [heading, "",
-           "| row | where | limit | normal | doubled | margin, normal | margin, doubled | moved |",
-           "|---|---|---|---|---|---|---|---|"]
-    for line in lines:
-        out.append(f"| {line['row']} | {line['where']} | {line['limit']} {line['unit']} | "
-                   f"{figure(line['normal'], line['met_normal'])} | {figure(line['doubled'], line['met_doubled'])} | "
-                   f"{percent(line['margin_normal'])} | {percent(line['margin_doubled'])} | {percent(line['moved'])} |")
+def table(normal, doubled, runs):
+    """The two reports side by side as a Markdown table, in the normal report's order."""
+    names = list(normal) + [row for row in doubled if row not in normal]
+    out = [f"| row | limit | normal: {runs['normal']} | verdict | doubled: {runs['doubled']} | verdict |",
+           "|---|---|---|---|---|---|"]
+    for name in names:
+        first, second = normal.get(name), doubled.get(name)
+        either = first or second
+        limit = f"{either['limit']} {either['unit']}".strip()
+        out.append(f"| {name} | {limit} | {figure(first)} | {verdict(first)} | {figure(second)} | {verdict(second)} |")
     return "\n".join(out) + "\n"
 
 
+def document(normal, doubled, runs, benches):
+    names = [name if name == "counter" else name.upper() for name in benches]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return (f"<!-- Generated by benches/wireload.py (make wireload); do not edit. -->\n\n"
+            f"# Doubled wire loads\n\n"
+            f"The {listed} rows of the specification, as `signoff run --only spec` judged them at every corner in "
+            f"two copies of the tracked files. In the normal copy every local net carries its {NORMAL}F wire load "
+            f"(`cwire`), and in the doubled copy every `cwire` default of the blocks, decks and bench scripts is "
+            f"{DOUBLED}F. Each figure is the row's worst over the corners, with the point where it fell and the "
+            f"range of all its values, and each verdict is signoff's. You rebuild this page with `make wireload`.\n\n"
+            + table(normal, doubled, runs))
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="DCO, TDC and counter benches with doubled wire loads")
+    parser = argparse.ArgumentParser(description="DCO, TDC and counter rows with doubled wire loads")
+    parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--out", default=str(ROOT / "build" / "wireload"))
     parser.add_argument("-j", "--cores", type=int, default=2)
-    parser.add_argument("--record", help="write the table here, headed by the run that made it")
+    parser.add_argument("--record", help="write the table here")
     parser.add_argument("--bench", action="append", help="run only this bench (dco, tdc or counter), once for each")
     options = parser.parse_args(arguments)
     benches = chosen_benches(options.bench)
+    root = Path(options.root).resolve()
     out = Path(options.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
                             capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, check=True,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, check=True,
                            capture_output=True, text=True).stdout.strip()
+    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
-    normal_tree = copy_tree(ROOT, out / "normal")
-    doubled_tree = copy_tree(ROOT, out / "doubled")
+    # Copy the tree twice and double the loads in one copy
+    log(f"copying the tracked files of {source}")
+    normal_tree = copy_tree(root, out / "normal")
+    doubled_tree = copy_tree(root, out / "doubled")
     changed = double_wires(doubled_tree)
     log(f"cwire {NORMAL} -> {DOUBLED}: " + ", ".join(f"{name} {count}" for name, count in changed.items()))
-    normal = read_values(run_benches(normal_tree, out / "normal_runs", options.cores, benches))
-    doubled = read_values(run_benches(doubled_tree, out / "doubled_runs", options.cores, benches))
-    lines = compare(normal, doubled, read_limits(normal_tree / "signoff" / "pll.toml"))
 
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    titles = [name if name == "counter" else name.upper() for name in benches]
-    names = titles[0] if len(titles) == 1 else ", ".join(titles[:-1]) + " and " + titles[-1]
-    heading = (f"{names} benches, schematic, with the wire load of every local net at {NORMAL}F and doubled to "
-               f"{DOUBLED}F: `make wireload` (benches/wireload.py) on {source}. Margins are shares of the limit; "
-               f"a limit of 0 has none.")
-    text = table(lines, heading)
+    # Run signoff in each copy
+    normal = read_report(run_signoff(normal_tree, options.cores, benches))
+    doubled = read_report(run_signoff(doubled_tree, options.cores, benches))
+
+    # Tabulate both reports
+    view = normal[next(iter(normal))]["view"]
+    runs = {"normal": f"{source}, cwire {NORMAL}F, {view}",
+            "doubled": f"{source}, cwire {DOUBLED}F, {doubled[next(iter(doubled))]['view']}"}
+    text = document(normal, doubled, runs, benches)
     print(text)
     if options.record:
-        Path(options.record).write_text("<!-- Generated by benches/wireload.py (make wireload); do not edit. -->\n\n"
-                                         + text)
-    failed = [line for line in lines if not (line["met_doubled"] and line["met_normal"])]
-    for line in failed:
-        log(f"{line['row']} at {line['where']}: not met with normal or doubled loads ({figure(line['doubled'], False)} {line['unit']})")
-    return 1 if failed else 0
+        Path(options.record).write_text(text)
+        log(f"table written to {options.record}")
+
+    # Fail where the doubled copy moved nothing, or signoff failed a row
+    unmoved = unmoved_benches(normal, doubled, benches)
+    for bench in unmoved:
+        log(f"{bench}: every figure with doubled loads equals the normal one, so the loads were not doubled")
+    failed = [(name, run) for run, rows in (("normal", normal), ("doubled", doubled)) for name in rows
+              if rows[name]["status"] != "pass"]
+    failed += [(name, "doubled") for name in normal if name not in doubled]
+    failed += [(name, "normal") for name in doubled if name not in normal]
+    for name, run in failed:
+        log(f"{name}: not passed by signoff in the {run} copy")
+    return 1 if unmoved or failed else 0
 
 
 if __name__ == "__main__":
