@@ -72,12 +72,16 @@ let low_level = 0.2*supply
 let high_level = 0.8*supply
 
 * Time the second reference cycle
+* A test deck may set timed_cycles to time more cycles with the same code.
+if $?timed_cycles eq 0
+  set timed_cycles = 2
+end
 let valid = complete
 let worst_edge = 0
 let worst_fall = 0
 let skew_high = 0
 let skew_low = 1
-foreach cycle 2
+foreach cycle $timed_cycles
   if complete > 0
     let t_start = ($cycle - 1)*4n
     let t_low = -1
