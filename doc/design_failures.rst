@@ -653,3 +653,9 @@ No operating point with every fine unit out
 
 First settling sample inside the count flip
   With the DCO of 127 units of commit afa1e65 the loop bench stopped at tt in its settling run, because the sequencer stayed in REZERO for the first two samples. The first sample read dT_R 9 (0.35 UI) instead of the lock point, so it lay inside the count flip and the re-zero waited, as the controller is meant to. The stand-in DCO is a free-running ``d_osc`` gated by DCO_EN, so its phase at wake follows the whole code history of the run, and the start run, which holds the codes from time zero, does not predict it. The settling runs before this one had read their first sample 0.17 to 0.20 UI from the lock point without reaching the flip. The settling run now measures the first sample's age from DCO_T and FREF_T, and runs once more with every reference edge from the first sample on moved by the difference when it lies more than 0.05 UI off. Rerun from the saved stand-ins of that tt run, it moved the reference 51.1 ps and read the first sample 0.017 UI from the lock point.
+
+Benches
+-------
+
+Rows chosen for make wireload
+  ``signoff run --only`` takes checks and groups (``spec``, ``faults`` and the like), not rows, so ``--only spec:dco_fmax`` was refused, and ``--only spec`` on pll.toml would have run every bench, the loop bench included. make wireload now writes ``signoff/wireload.toml`` in each copy of the tree, which is pll.toml with only the dco, tdc and counter benches, and runs ``signoff run signoff/wireload.toml --only spec`` there. The other rows fail at once for want of a bench, give no figure, and are left out of the table.
