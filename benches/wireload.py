@@ -135,7 +135,8 @@ def read_report(path):
         if not match:
             raise ValueError(f"{path}: {item['name']}: item text {item['text']!r} not understood")
         rows[item["name"]] = {
-            "value": float(figures[key]), "unit": match["unit"] or "", "limit": match["limit"],
+            "value": float(figures[key]), "shown": match["value"], "range": (match["low"], match["high"]),
+            "unit": match["unit"] or "", "limit": match["limit"],
             "where": match["where"], "low": None if match["low"] is None else float(match["low"]),
             "high": None if match["high"] is None else float(match["high"]), "count": int(match["count"] or 1),
             "status": item["status"], "pending": item.get("pending"), "view": view}
@@ -169,11 +170,12 @@ def unmoved_benches(normal, doubled, benches):
 
 
 def figure(row):
+    """The worst figure and the range as signoff printed them, so that the two agree to the digit."""
     if row is None:
         return "not measured"
-    text = f"{row['value']:.4g} at {row['where']}"
+    text = f"{row['shown']} at {row['where']}"
     if row["low"] is not None and row["count"] > 1:
-        text += f" ({row['count']} values, {row['low']:.4g} to {row['high']:.4g})"
+        text += f" ({row['count']} values, {row['range'][0]} to {row['range'][1]})"
     return text
 
 
