@@ -659,3 +659,6 @@ Benches
 
 Rows chosen for make wireload
   ``signoff run --only`` takes checks and groups (``spec``, ``faults`` and the like), not rows, so ``--only spec:dco_fmax`` was refused, and ``--only spec`` on pll.toml would have run every bench, the loop bench included. make wireload now writes ``signoff/wireload.toml`` in each copy of the tree, which is pll.toml with only the dco, tdc and counter benches, and runs ``signoff run signoff/wireload.toml --only spec`` there. The other rows fail at once for want of a bench, give no figure, and are left out of the table.
+
+Rounded ranges in the wire-load table
+  The first table of ``make wireload`` (commit 6459985) printed every figure to four digits, so the doubled ``dco_duty_fcw18`` read a worst of 49.33 % with a range from 49.34 %, because signoff's worst 49.3346 and range start 49.335 rounded apart. The table now prints the figures and ranges as report.json gives them, and was made again on 08d88e2.

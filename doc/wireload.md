@@ -4,19 +4,19 @@
 
 The DCO, TDC and counter rows of the specification, as `signoff run --only spec` judged them at every corner in two copies of the tracked files. In the normal copy every local net carries its 0.15fF wire load (`cwire`), and in the doubled copy every `cwire` default of the blocks, decks and bench scripts is 0.3fF. Each figure is the row's worst over the corners, with the point where it fell and the range of all its values, and each verdict is signoff's. You rebuild this page with `make wireload`.
 
-| row | limit | normal: commit 6459985, cwire 0.15fF, schematic | verdict | doubled: commit 6459985, cwire 0.3fF, schematic | verdict |
+| row | limit | normal: commit 08d88e2, cwire 0.15fF, schematic | verdict | doubled: commit 08d88e2, cwire 0.3fF, schematic | verdict |
 |---|---|---|---|---|---|
-| dco_fmin | at most 3 GHz | 2.468 at ff temp=0 (6 values, 0.9888 to 2.468) | pass | 2.464 at ff temp=0 (6 values, 0.9867 to 2.464) | pass |
-| dco_fmax | at least 4.5 GHz | 5.587 at ss temp=100 (6 values, 5.587 to 8.709) | pass | 5.048 at ss temp=100 (6 values, 5.048 to 8.236) | pass |
-| dco_overlap | at least 30 % | 41.32 at ss temp=0 (6 values, 41.32 to 264.3) | pass | 42.35 at ss temp=0 (6 values, 42.35 to 253.9) | pass |
+| dco_fmin | at most 3 GHz | 2.46834 at ff temp=0 (6 values, 0.98876 to 2.4683) | pass | 2.4639 at ff temp=0 (6 values, 0.9867 to 2.4639) | pass |
+| dco_fmax | at least 4.5 GHz | 5.58686 at ss temp=100 (6 values, 5.5869 to 8.7086) | pass | 5.048 at ss temp=100 (6 values, 5.048 to 8.2363) | pass |
+| dco_overlap | at least 30 % | 41.3161 at ss temp=0 (6 values, 41.316 to 264.33) | pass | 42.3466 at ss temp=0 (6 values, 42.347 to 253.88) | pass |
 | tdc_span | at least 170 ps | 296.8 at ff temp=0 (6 values, 296.8 to 527.2) | pass | 364.1 at ff temp=0 (6 values, 364.1 to 708.2) | pass |
 | tdc_step | at most 20 ps | 11.88 at ss temp=100 (6 values, 6.956 to 11.88) | pass | 15.67 at ss temp=100 (6 values, 8.308 to 15.67) | pass |
 | tdc_clock_skew | at most 1 ps | 0.01053 at ff temp=100 (6 values, 0.00335 to 0.01053) | pass | 0.006259 at ff temp=100 (6 values, 0.002025 to 0.006259) | pass |
-| dco_fine_range | at least 120 MHz | 163.2 at ff temp=0 (6 values, 163.2 to 226.6) | pass | 163.6 at ff temp=0 (6 values, 163.6 to 221.5) | pass |
-| dco_fine_step | at most 2.5 MHz | 2.009 at ss temp=100 (2 values, 1.773 to 2.009) | pass | 1.959 at ss temp=100 (2 values, 1.701 to 1.959) | pass |
+| dco_fine_range | at least 120 MHz | 163.184 at ff temp=0 (6 values, 163.18 to 226.62) | pass | 163.624 at ff temp=0 (6 values, 163.62 to 221.51) | pass |
+| dco_fine_step | at most 2.5 MHz | 2.00901 at ss temp=100 (2 values, 1.7728 to 2.009) | pass | 1.95916 at ss temp=100 (2 values, 1.7014 to 1.9592) | pass |
 | dco_band_order | at most 0 | 0 at tt temp=0 (6 values, 0 to 0) | pass | 0 at tt temp=0 (6 values, 0 to 0) | pass |
 | dco_fine_order | at most 0 | 0 at tt temp=0 (6 values, 0 to 0) | pass | 0 at tt temp=0 (6 values, 0 to 0) | pass |
-| dco_duty_fcw18 | at least 48, at most 52 % | 49.12 at ss temp=0 (6 values, 49.12 to 50.52) | pass | 49.33 at ss temp=100 (6 values, 49.34 to 50.03) | pass |
-| dco_duty_fcw12 | at least 48, at most 52 % | 49.49 at ss temp=100 (6 values, 49.49 to 49.85) | pass | 49.34 at tt temp=100 (6 values, 49.34 to 50.25) | pass |
+| dco_duty_fcw18 | at least 48, at most 52 % | 49.1242 at ss temp=0 (6 values, 49.124 to 50.525) | pass | 49.3346 at ss temp=100 (6 values, 49.335 to 50.035) | pass |
+| dco_duty_fcw12 | at least 48, at most 52 % | 49.4872 at ss temp=100 (6 values, 49.487 to 49.854) | pass | 49.3423 at tt temp=100 (6 values, 49.342 to 50.246) | pass |
 | counter_count | at least 1 | 1 at tt temp=0 (6 values, 1 to 1) | pass | 1 at tt temp=0 (6 values, 1 to 1) | pass |
-| counter_settle | at most 100 ps | 53.62 at ss temp=100 (6 values, 29.01 to 53.62) | pass | 74.45 at ss temp=100 (6 values, 42.9 to 74.45) | pass |
+| counter_settle | at most 100 ps | 53.6168 at ss temp=100 (6 values, 29.008 to 53.617) | pass | 74.45 at ss temp=100 (6 values, 42.895 to 74.45) | pass |
