@@ -130,7 +130,8 @@ class LoopFilter:
         control = shift_round(alpha * phi_in + (integral << p.ALPHA_FRAC), p.ALPHA_FRAC)
         level, y = self.rounded(control, g)
         alone, _ = self.rounded(self.integral, g)
-        return dict(integral=integral, fine=saturate(level, 0, self.fine_max), y=y, gear=gear,
+        return dict(integral=integral, control=saturate(control, -(1 << 24), (1 << 24) - 1),
+                    fine=saturate(level, 0, self.fine_max), y=y, gear=gear,
                     cycle=cycle, fine_low=level <= 0, fine_high=level >= self.fine_max,
                     integral_low=alone <= 0, integral_high=alone >= self.fine_max)
 
@@ -543,6 +544,13 @@ class Controller:
         self.norm_restart = False
         self.hop_count = 0
         self.hop_made = False
+        self.hop_age = 0
+        self.trim_now = False
+        self.trim_phase = 0
+        self.trim_first = 0
+        self.trim_sum = 0
+        self.trim_first_usable = False
+        self.trim_sum_usable = False
         self.cal_clear = False
 
     @property
@@ -692,12 +700,27 @@ class Controller:
         filter_step = not regs["fine_ovr"] and (filter_start or (pd_step and state == p.TRACK))
         track_step = filter_step and state == p.TRACK
 
+        # Trim the integral after a tracking hop from the phase change at the new band. Each
+        # phase change is the frequency error left by the control of two edges before, so the
+        # integral that holds the frequency is that control plus the change. A sample in the
+        # flip window is a prediction, and the trim then waits one edge and takes the mean of two.
+        trim_single = self.hop_age == p.TRIM_FIRST and self.trim_first_usable and not result.replaced
+        trim_double = self.hop_age == p.TRIM_FIRST + 1 and self.trim_sum_usable and not result.replaced
+        trim_now = track_step and (trim_single or trim_double)
+        trim_change = wrap(phi - self.trim_phase, 32)
+        if trim_single:
+            trim_value = wrap(self.trim_first + trim_change, 32)
+        else:
+            trim_value = wrap(self.trim_sum + trim_change, 32) >> 1
+
         # Loop filter, with loads, adjustments and register writes
         adjust = 0
         if state == p.HOP and hop_done:
             adjust = -self.standby.error_rest
         elif hop_now:
             adjust = -self.band_step if preview["integral_high"] else self.band_step
+        elif trim_now:
+            adjust = wrap(trim_value - self.filter.integral, 32)
         out = self.filter.evaluate(phi, regs, self.g, filter_step, filter_start, adjust)
 
         # Detect a loss of lock, which counts again from the running word's table entry, so
@@ -798,7 +821,25 @@ class Controller:
         elif pd_step and result.replaced:
             self.status.replaced = min(self.status.replaced + 1, 0xFFFF)
 
-        # Hop counter of tracking
+        # Hop counter of tracking, and the trim after a hop
+        self.trim_now = trim_now
+        control_usable = not (out["fine_low"] or out["fine_high"])
+        if state != p.TRACK:
+            self.hop_age = 0
+        elif track_step:
+            if hop_now:
+                self.hop_age = 1
+                self.trim_first, self.trim_first_usable = out["control"], control_usable
+            elif self.hop_age == 1:
+                self.hop_age = 2
+                self.trim_phase = phi
+                self.trim_first_usable = self.trim_first_usable and not result.replaced
+                self.trim_sum = wrap(self.trim_first + out["control"], 32)
+                self.trim_sum_usable = self.trim_first_usable and control_usable
+            elif self.hop_age == p.TRIM_FIRST and not trim_now:
+                self.hop_age = p.TRIM_FIRST + 1
+            else:
+                self.hop_age = 0
         if state != p.TRACK:
             self.hop_count, self.hop_made = 0, False
         elif track_step:

@@ -31,6 +31,7 @@ module loop_filter #(
     output logic signed [31:0] integral,
     output logic signed [31:0] integral_next,
     output logic signed [41:0] y,
+    output logic signed [24:0] control,
     output logic [FINE_BITS-1:0] fine_target,
     output logic               fine_low,
     output logic               fine_high,
@@ -145,7 +146,6 @@ module loop_filter #(
     logic signed [32:0] proportional;
     logic signed [40:0] control_sum;
     logic signed [32:0] control_full;
-    logic signed [24:0] control;
     logic signed [19:0] y_rounded;
     logic signed [25:0] y_q6;
 

@@ -111,6 +111,7 @@ module pll_ctrl #(
     logic signed [31:0]   integral;
     logic signed [31:0]   integral_next;
     logic signed [41:0]   y;
+    logic signed [24:0]   control;
     logic [FINE_BITS-1:0] fine_target;
     logic [15:0]          y_readback;
     logic                 locked;
@@ -280,6 +281,7 @@ module pll_ctrl #(
         .integral      (integral),
         .integral_next (integral_next),
         .y             (y),
+        .control       (control),
         .fine_target   (fine_target),
         .fine_low      (fine_low),
         .fine_high     (fine_high),
@@ -499,6 +501,59 @@ module pll_ctrl #(
         end
     end
 
+    // Trim the integral after a tracking hop from the phase change at the new band. Each
+    // phase change is the frequency error left by the control of two edges before, so the
+    // integral that holds the frequency is that control plus the change. A sample in the
+    // flip window is a prediction, and the trim then waits one edge and takes the mean of two.
+    logic [1:0]         hop_age;
+    logic signed [31:0] trim_phase;
+    logic signed [31:0] trim_first;
+    logic signed [31:0] trim_sum;
+    logic               trim_first_usable;
+    logic               trim_sum_usable;
+    logic               trim_single;
+    logic               trim_double;
+    logic               trim_now;
+    logic signed [31:0] trim_change;
+    logic signed [31:0] trim_value;
+    logic               control_usable;
+
+    assign trim_single    = hop_age == 2'd2 && trim_first_usable && !replace;
+    assign trim_double    = hop_age == 2'd3 && trim_sum_usable && !replace;
+    assign trim_now       = track_step && (trim_single || trim_double);
+    assign trim_change    = phi_e - trim_phase;
+    assign trim_value     = trim_single ? trim_first + trim_change : (trim_sum + trim_change) >>> 1;
+    assign control_usable = !(fine_low || fine_high);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_age           <= '0;
+            trim_phase        <= '0;
+            trim_first        <= '0;
+            trim_sum          <= '0;
+            trim_first_usable <= 1'b0;
+            trim_sum_usable   <= 1'b0;
+        end else if (state != TRACK) begin
+            hop_age <= '0;
+        end else if (track_step) begin
+            if (hop_now) begin
+                hop_age           <= 2'd1;
+                trim_first        <= 32'(control);
+                trim_first_usable <= control_usable;
+            end else if (hop_age == 2'd1) begin
+                hop_age           <= 2'd2;
+                trim_phase        <= phi_e;
+                trim_first_usable <= trim_first_usable && !replace;
+                trim_sum          <= trim_first + 32'(control);
+                trim_sum_usable   <= trim_first_usable && !replace && control_usable;
+            end else if (hop_age == 2'd2 && !trim_now) begin
+                hop_age <= 2'd3;
+            end else begin
+                hop_age <= '0;
+            end
+        end
+    end
+
     // Move the integral with the band
 
     assign integral_load  = table_load || gain_apply;
@@ -510,6 +565,8 @@ module pll_ctrl #(
             integral_adjust = -error_rest;
         else if (hop_now)
             integral_adjust = integral_high ? -$signed({16'd0, band_step}) : $signed({16'd0, band_step});
+        else if (trim_now)
+            integral_adjust = trim_value - integral;
     end
 
     // Detect lock and write the table at each lock

@@ -97,8 +97,10 @@ ADDRESSES = {"CTRL": 0x00, "FCW": 0x01, "BAND": 0x02, "FINE_SET": 0x03, "I_LO": 
              "LOCK_WIN": 0x12, "BAND_STEP": 0x1A}
 
 
-def scenario_run(corner, samples, asleep, writes=None, drift_at=None, phase=0.3):
+def scenario_run(corner, samples, asleep, writes=None, drift_at=None, phase=0.3, ramp=None):
     """Run the model with SLEEP high on the given samples and register writes before given samples.
+
+    A ramp (first sample, last sample, temperature) moves the plant there in equal steps.
 
     A write before model sample s is captured at the logic's edge s + 1, so the logic's
     bench toggles it two samples earlier.
@@ -113,6 +115,9 @@ def scenario_run(corner, samples, asleep, writes=None, drift_at=None, phase=0.3)
             port[cycle - 2] = 1 << 21 | ADDRESSES[name] << 16 | value
         if cycle == drift_at:
             run.plant.set_temperature(loop.far_temperature(corner))
+        if ramp and ramp[0] <= cycle <= ramp[1]:
+            first, last, temp_c = ramp
+            run.plant.set_temperature(corner.temp_c + (temp_c - corner.temp_c) * (cycle - first) / (last - first))
         run.step(sleep=cycle in asleep)
         sleeps.append(int(cycle in asleep))
     return run, sleeps, port
@@ -164,6 +169,15 @@ def locked_codes(corner):
             ("G", logic.g), ("ALPHA_N", logic.alpha_n), ("GEAR_ACQ", 8), ("GEAR_MID", 4), ("RHO_ACQ", 0)]
 
 
+def codes_a_band_low(corner):
+    """Codes of the same lock one band lower, with I moved by the calibrated band step."""
+    logic = loop.cold_start(corner, 18, 0).logic
+    integral = (logic.filter.integral + logic.band_step) & 0xFFFFFFFF
+    return [("CTRL", 0b101), ("BAND", logic.band - 1), ("I_LO", integral & 0xFFFF), ("I_HI", integral >> 16),
+            ("G", logic.g), ("ALPHA_N", logic.alpha_n), ("BAND_STEP", logic.band_step), ("GEAR_ACQ", 8),
+            ("GEAR_MID", 4), ("RHO_ACQ", 0)]
+
+
 def scenarios(corner):
     """Cold start, standby and wake; new and known words; the loop bench's preset wake; a failed search;
     a loss of lock and a band hop in tracking."""
@@ -192,10 +206,14 @@ def scenarios(corner):
     yield "band step wider than the fine window, standby and wake", dict(samples=440, asleep=set(range(340, 346)),
                                                                          writes={330: ("BAND_STEP", 53248)},
                                                                          drift_at=343)
+    # A ramp of 5 C pushes FINE of the band below the lock to its limit, so the loop hops and trims I
+    presets = {3 * k + 2: write for k, write in enumerate(codes_a_band_low(corner))}
+    yield "tracking hop on a ramp", dict(samples=700, asleep=set(range(0, 40)), writes=presets,
+                                         ramp=(150, 650, corner.temp_c + 5))
 
 
-@pytest.fixture(scope="module", params=range(9),
-                ids=["wake", "retune", "bypass", "fail", "drift", "fast", "slow", "waiting", "wide"])
+@pytest.fixture(scope="module", params=range(10),
+                ids=["wake", "retune", "bypass", "fail", "drift", "fast", "slow", "waiting", "wide", "hop"])
 def traces(request, tmp_path_factory, logic_bench):
     corner = corner_file.read(CORNER)
     name, settings = list(scenarios(corner))[request.param]
@@ -225,7 +243,8 @@ def test_scenarios_reach_their_states(traces):
               "target out of range": {3, 4, 8}, "drift while tracking": {6, 7, 9},
               "5 ps taps at FCW 13, standby and wake": {3, 4, 5, 6, 7, 9},
               "14 ps taps at every word": {3, 4, 5, 7}, "preset codes on frequency in the flip window": {2, 7},
-              "band step wider than the fine window, standby and wake": {3, 4, 5, 6, 7, 9}}
+              "band step wider than the fine window, standby and wake": {3, 4, 5, 6, 7, 9},
+              "tracking hop on a ramp": {2, 7}}
     print(name, sorted(states))
     assert wanted[name] <= states
 
