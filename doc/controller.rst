@@ -208,6 +208,22 @@ Band hop in tracking
 
 In TRACK a counter counts filter steps on which I alone is at a limit, and clears on any other step. On the sixteenth such step in a row, with a non-zero BAND_STEP and a band left in that direction, BAND moves by one (up when I alone is at FINE_MAX, down when at 0) and adjust = -BAND_STEP (up) or +BAND_STEP (down) on that same step, so FINE jumps to the other side of its range in the same edge. The counter then starts again.
 
+BAND_STEP is measured from the chosen band to the next, and a transition that carries into a higher band bit can step 1.1 to 1.6 times as far on the measured banks, so I alone would leave a frequency error after such a hop. The integral is therefore trimmed on the second filter step after the hop, whose sample is the first that the new band has moved. The change of the measured phase (phi_E before any prediction replaces it) from the sample before is the frequency error that the control of the hop step left, so I becomes that control plus the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter step
+     - Trim
+   * - h (hop)
+     - u_h = alpha phi_E + I after the hop's adjustment, in Q16.16 UI and limited to +-256 UI, is kept, and the trim is cancelled when FINE is saturated on this step
+   * - h + 1
+     - the measured phase is kept as phi_ref
+   * - h + 2
+     - adjust = u_h + d - I, with d the low 16 bits of the measured phase less phi_ref, read as a signed number
+
+The adjustment adds to the integral step of that edge, so I becomes the trim plus the usual rho phi_E. The trim takes the measured phase even where phi_E is a prediction, and d is wrapped to +-0.5 UI, because a sample in the flip window may be one edge off while the error left by a hop stays well under half a UI a cycle. The change is quantised to one TDC step a cycle, and the tracking gear removes what the trim leaves. Each hop makes one trim at most, and none when the sequencer leaves TRACK.
+
 Lock detection
 --------------
 

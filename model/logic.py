@@ -547,10 +547,8 @@ class Controller:
         self.hop_age = 0
         self.trim_now = False
         self.trim_phase = 0
-        self.trim_first = 0
-        self.trim_sum = 0
-        self.trim_first_usable = False
-        self.trim_sum_usable = False
+        self.trim_control = 0
+        self.trim_usable = False
         self.cal_clear = False
 
     @property
@@ -700,18 +698,13 @@ class Controller:
         filter_step = not regs["fine_ovr"] and (filter_start or (pd_step and state == p.TRACK))
         track_step = filter_step and state == p.TRACK
 
-        # Trim the integral after a tracking hop from the phase change at the new band. Each
-        # phase change is the frequency error left by the control of two edges before, so the
-        # integral that holds the frequency is that control plus the change. A sample in the
-        # flip window is a prediction, and the trim then waits one edge and takes the mean of two.
-        trim_single = self.hop_age == p.TRIM_FIRST and self.trim_first_usable and not result.replaced
-        trim_double = self.hop_age == p.TRIM_FIRST + 1 and self.trim_sum_usable and not result.replaced
-        trim_now = track_step and (trim_single or trim_double)
-        trim_change = wrap(phi - self.trim_phase, 32)
-        if trim_single:
-            trim_value = wrap(self.trim_first + trim_change, 32)
-        else:
-            trim_value = wrap(self.trim_sum + trim_change, 32) >> 1
+        # Trim the integral after a tracking hop from the phase change at the new band. That
+        # change is the frequency error left by the control of the hop edge, so the integral
+        # that holds the frequency is that control plus the change. The change is taken from
+        # the measured phases and wrapped to half a UI, because a sample in the flip window
+        # may be one edge off, while the error of a hop stays well under half a UI a cycle.
+        trim_now = track_step and self.hop_age == p.TRIM_EDGE and self.trim_usable
+        trim_value = wrap(self.trim_control + wrap(result.measured - self.trim_phase, 16), 32)
 
         # Loop filter, with loads, adjustments and register writes
         adjust = 0
@@ -823,21 +816,16 @@ class Controller:
 
         # Hop counter of tracking, and the trim after a hop
         self.trim_now = trim_now
-        control_usable = not (out["fine_low"] or out["fine_high"])
         if state != p.TRACK:
             self.hop_age = 0
         elif track_step:
             if hop_now:
                 self.hop_age = 1
-                self.trim_first, self.trim_first_usable = out["control"], control_usable
+                self.trim_control = out["control"]
+                self.trim_usable = not (out["fine_low"] or out["fine_high"])
             elif self.hop_age == 1:
                 self.hop_age = 2
-                self.trim_phase = phi
-                self.trim_first_usable = self.trim_first_usable and not result.replaced
-                self.trim_sum = wrap(self.trim_first + out["control"], 32)
-                self.trim_sum_usable = self.trim_first_usable and control_usable
-            elif self.hop_age == p.TRIM_FIRST and not trim_now:
-                self.hop_age = p.TRIM_FIRST + 1
+                self.trim_phase = result.measured
             else:
                 self.hop_age = 0
         if state != p.TRACK:

@@ -84,8 +84,8 @@ LOCK_CYCLES = 32
 LOSS_CYCLES = 4
 SATURATED_CYCLES = 16
 HOP_CYCLES = 16
-# Edges after a tracking hop at which the integral trim is taken
-TRIM_FIRST = 2
+# Filter step after a tracking hop at which the integral is trimmed
+TRIM_EDGE = 2
 
 REZERO_WAITS = 7
 

@@ -501,53 +501,39 @@ module pll_ctrl #(
         end
     end
 
-    // Trim the integral after a tracking hop from the phase change at the new band. Each
-    // phase change is the frequency error left by the control of two edges before, so the
-    // integral that holds the frequency is that control plus the change. A sample in the
-    // flip window is a prediction, and the trim then waits one edge and takes the mean of two.
+    // Trim the integral after a tracking hop from the phase change at the new band. That
+    // change is the frequency error left by the control of the hop edge, so the integral
+    // that holds the frequency is that control plus the change. The change is taken from
+    // the measured phases and wrapped to half a UI, because a sample in the flip window
+    // may be one edge off, while the error of a hop stays well under half a UI a cycle.
     logic [1:0]         hop_age;
-    logic signed [31:0] trim_phase;
-    logic signed [31:0] trim_first;
-    logic signed [31:0] trim_sum;
-    logic               trim_first_usable;
-    logic               trim_sum_usable;
-    logic               trim_single;
-    logic               trim_double;
+    logic [15:0]        trim_phase;
+    logic signed [31:0] trim_control;
+    logic               trim_usable;
     logic               trim_now;
-    logic signed [31:0] trim_change;
+    logic signed [15:0] trim_change;
     logic signed [31:0] trim_value;
-    logic               control_usable;
 
-    assign trim_single    = hop_age == 2'd2 && trim_first_usable && !replace;
-    assign trim_double    = hop_age == 2'd3 && trim_sum_usable && !replace;
-    assign trim_now       = track_step && (trim_single || trim_double);
-    assign trim_change    = phi_e - trim_phase;
-    assign trim_value     = trim_single ? trim_first + trim_change : (trim_sum + trim_change) >>> 1;
-    assign control_usable = !(fine_low || fine_high);
+    assign trim_now    = track_step && hop_age == 2'd2 && trim_usable;
+    assign trim_change = $signed(phi_measured[15:0] - trim_phase);
+    assign trim_value  = trim_control + 32'(trim_change);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            hop_age           <= '0;
-            trim_phase        <= '0;
-            trim_first        <= '0;
-            trim_sum          <= '0;
-            trim_first_usable <= 1'b0;
-            trim_sum_usable   <= 1'b0;
+            hop_age      <= '0;
+            trim_phase   <= '0;
+            trim_control <= '0;
+            trim_usable  <= 1'b0;
         end else if (state != TRACK) begin
             hop_age <= '0;
         end else if (track_step) begin
             if (hop_now) begin
-                hop_age           <= 2'd1;
-                trim_first        <= 32'(control);
-                trim_first_usable <= control_usable;
+                hop_age      <= 2'd1;
+                trim_control <= 32'(control);
+                trim_usable  <= !(fine_low || fine_high);
             end else if (hop_age == 2'd1) begin
-                hop_age           <= 2'd2;
-                trim_phase        <= phi_e;
-                trim_first_usable <= trim_first_usable && !replace;
-                trim_sum          <= trim_first + 32'(control);
-                trim_sum_usable   <= trim_first_usable && !replace && control_usable;
-            end else if (hop_age == 2'd2 && !trim_now) begin
-                hop_age <= 2'd3;
+                hop_age    <= 2'd2;
+                trim_phase <= phi_measured[15:0];
             end else begin
                 hop_age <= '0;
             end

@@ -131,8 +131,7 @@ module hop_test;
         $display("%s: band %0d after the hop, largest phi_E %.2f taps, %0d samples in a row beyond %0d taps, LOCKED clear on %0d edges, FINE %0d",
                  name, band_after, peak / (2.0 * ALPHA_N), longest, LOSS_TAPS, dropped, dut.fine_word);
         check({name, " hop across the carry"}, hop_edge >= 0 && band_after == (drift_hz < 0 ? band + 1 : band - 1));
-        check({name, " integral trimmed two or three steps after the hop"},
-              trim_edge >= hop_edge + 2 && trim_edge <= hop_edge + 3);
+        check({name, " integral trimmed two steps after the hop"}, trim_edge == hop_edge + 2);
         check({name, " fewer samples beyond the loss window than a loss of lock needs"}, longest < LOSS_RUN);
         check({name, " LOCKED held"}, dropped == 0);
         check({name, " thermometer pins"}, plant.bad_codes == 0);

@@ -68,7 +68,7 @@ def test_lock_holds_across_the_carry(carry_corner, start_c, end_c):
 
 def test_untrimmed_hop_loses_lock(carry_corner, monkeypatch):
     print("the same ramp without the trim drops LOCKED after the hop from 95 to 96")
-    monkeypatch.setattr(p, "TRIM_FIRST", 99)
+    monkeypatch.setattr(p, "TRIM_EDGE", 99)
     _, hops, trims, unlocked = ramp(carry_corner, 18, 0.0, 100.0)
     assert (95, 96) in hops
     assert trims == 0
@@ -87,31 +87,43 @@ def integral_step(phi):
     return (p.GEARS[2].rho * phi + (1 << (p.RHO_FRAC - 1))) >> p.RHO_FRAC
 
 
-@pytest.mark.parametrize("control", [20000, -20000])
-def test_trim_sets_the_integral_from_the_phase_change(carry_corner, control):
-    print("two edges after a hop, I becomes the control of the hop edge plus the phase change since")
+@pytest.mark.parametrize("control, change", [(20000, 3000), (-20000, -3000)])
+def test_trim_sets_the_integral_from_the_phase_change(carry_corner, control, change):
+    print("two steps after a hop, I becomes the control of the hop step plus the phase change since")
     run = locked_loop(carry_corner)
     logic = run.logic
-    logic.hop_age, logic.trim_first, logic.trim_first_usable = p.TRIM_FIRST, control, True
-    logic.trim_phase = logic.phase.phi_last - 3000
+    logic.hop_age, logic.trim_control, logic.trim_usable = p.TRIM_EDGE, control, True
+    logic.trim_phase = logic.phase.phi_last - change
     run.step()
     row = run.rows[-1]
     assert not row[12], "the sample fell in the flip window"
-    change = row[3] - logic.trim_phase
-    assert row[10] == control + change + integral_step(row[3])
+    measured = row[3] - logic.trim_phase
+    assert abs(measured - change) < 8000
+    assert row[10] == control + measured + integral_step(row[3])
     assert logic.trim_now and logic.hop_age == 0
+
+
+@pytest.mark.parametrize("edges", [1, -1])
+def test_trim_ignores_a_count_one_edge_off(carry_corner, edges):
+    print("a reference phase one UI off, as a sample in the flip window can be, trims to the same I")
+    integrals = []
+    for offset in (0, edges * p.UI):
+        run = locked_loop(carry_corner)
+        logic = run.logic
+        logic.hop_age, logic.trim_control, logic.trim_usable = p.TRIM_EDGE, 20000, True
+        logic.trim_phase = logic.phase.phi_last - 3000 + offset
+        run.step()
+        integrals.append(run.rows[-1][10])
+    assert integrals[0] == integrals[1]
 
 
 def test_trim_skipped_after_a_saturated_control(carry_corner):
     print("a control that held FINE at a limit measures nothing, so I only integrates")
     run = locked_loop(carry_corner)
     logic = run.logic
-    logic.hop_age, logic.trim_first = p.TRIM_FIRST, 20000
-    logic.trim_first_usable = logic.trim_sum_usable = False
-    for _ in range(2):
-        before = logic.filter.integral
-        run.step()
-        row = run.rows[-1]
-        assert row[10] == before + integral_step(row[3])
-        assert not logic.trim_now
-    assert logic.hop_age == 0
+    logic.hop_age, logic.trim_control, logic.trim_usable = p.TRIM_EDGE, 20000, False
+    before = logic.filter.integral
+    run.step()
+    row = run.rows[-1]
+    assert row[10] == before + integral_step(row[3])
+    assert not logic.trim_now and logic.hop_age == 0
