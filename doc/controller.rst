@@ -236,7 +236,7 @@ Drift in tracking
 
 Nothing moves G or alpha_N in TRACK, so a temperature drift while locked changes the loop gain through the taps and the fine gain of the band the loop reaches. The model's drift case shows what that costs. It locks at 0 C and at 100 C at FCW 12 and FCW 18, ramps the DCO (``temp_coeff_per_c``) and the taps (``tap_temp_coeff_per_c``) together to the other end at 0.1 C/us, one step a reference cycle, and lets the loop settle for 200 cycles. At each end it takes the loop gain from the held G and alpha_N, the taps of that temperature and the fine gain of the band reached, and gives the tracking bandwidth and peaking of that gain. The lock error is the larger of \|phi_E\| and the spread of the DCO phase about its mean over the last 64 cycles, in taps of that temperature. The ramp covers the range in 1 ms, faster than a die's bulk heats, and the figures at the ends do not depend on it.
 
-The model bench prints the figures below as ``drift_bw_min_mhz``, ``drift_bw_max_mhz``, ``drift_peaking_db``, ``drift_lock_error_steps`` and ``drift_unlocked_cycles``, and the project's rows hold them to 12 to 18 MHz, 2 dB, the lock window of 2 steps and no cycle with LOCKED clear. The figures are from ``signoff sim signoff/pll.toml model`` on the schematic corner files of commit 31dd07c. You can run the case alone with ``model/run.py`` on a corner file that the bench writes.
+The model bench prints the figures below as ``drift_bw_min_mhz``, ``drift_bw_max_mhz``, ``drift_peaking_db``, ``drift_lock_error_steps`` and ``drift_unlocked_cycles``, and the project's rows hold them to 12 to 18 MHz, 2 dB, the lock window of 2 steps and no cycle with LOCKED clear. The figures are from ``signoff sim signoff/pll.toml model`` on the schematic corner files of commit 8beeb26 (tt and ss) and 5055624 (ff), in the model. The largest phi_E during the ramp is printed in the bench's log. You can run the case alone with ``model/run.py`` on a corner file that the bench writes.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,7 @@ The model bench prints the figures below as ``drift_bw_min_mhz``, ``drift_bw_max
      - Bandwidth (MHz)
      - Peaking (dB)
      - Lock error (TDC steps)
+     - Largest phi_E in the ramp (TDC steps)
      - Cycles with LOCKED clear
    * - tt
      - +8.4 %
@@ -254,25 +255,28 @@ The model bench prints the figures below as ``drift_bw_min_mhz``, ``drift_bw_max
      - 14.14 to 17.11
      - 0.93
      - 0.80
-     - 230
+     - 3.99
+     - 0
    * - ss
      - +8.6 %
-     - 0.989 to 1.041
-     - 14.89 to 16.13
+     - 0.989 to 1.042
+     - 14.89 to 16.15
      - 0.91
      - 1.46
-     - 174
+     - 8.98
+     - 0
    * - ff
      - +8.7 %
-     - 0.931 to 1.078
-     - 13.59 to 17.05
+     - 0.931 to 1.077
+     - 13.59 to 17.01
      - 0.95
      - 1.43
+     - 4.40
      - 0
 
-Bandwidth, peaking and lock error hold at every corner with alpha_N held, so the acquisition after a wake does not update alpha_N beyond the sign-LMS of the wake count. Note that the held alpha_N moves the lock point, because the loop keeps alpha_N x dT_R at 0.6 UI. At the far end the DCO phase sits up to 2.7 TDC steps from 0.6 UI (ff, FCW 12, 100 to 0 C). LOCKED clears in 5 of the 8 runs at tt and ss, for 69 to 90 cycles each, after a tracking hop across a band carry whose step BAND_STEP does not match (see ``doc/design_failures.rst``).
+Bandwidth, peaking and lock error hold at every corner with alpha_N held, so the acquisition after a wake does not update alpha_N beyond the sign-LMS of the wake count. Note that the held alpha_N moves the lock point, because the loop keeps alpha_N x dT_R at 0.6 UI. At the far end the DCO phase sits up to 2.7 TDC steps from 0.6 UI (ff, FCW 12, 100 to 0 C). LOCKED holds in every run. The largest phi_E comes at ss, FCW 18, after the hops between bands 119 and 120, a carry into bit 3 that steps 1.4 to 1.6 times BAND_STEP. The trim after each hop leaves at most one sample beyond the 8-step loss window, where four in a row would clear LOCKED.
 
-The logic bench cases ``drift_range_ss`` and ``drift_range_ff`` lock on the case files at their own temperature, ramp the DCO and the taps to the other end of the range and back at 1 C/us, and check LOCKED on every edge. On these stand-ins, whose band banks are exactly binary, LOCKED holds.
+The logic bench cases ``drift_range_ss`` and ``drift_range_ff`` lock on the case files at their own temperature, ramp the DCO and the taps to the other end of the range and back at 1 C/us, and check LOCKED on every edge. On the measured ss and ff case files LOCKED holds on every edge, and phi_E reaches at most 8.99 TDC steps (ss, 100 to 0 C) in ``signoff sim signoff/pll.toml logic`` on 5055624.
 
 Wake count and hop
 ------------------

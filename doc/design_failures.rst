@@ -68,8 +68,31 @@ Wake hop one band long across a band carry (open)
   from calibration, or a second count after the hop, are the candidates.
 
 
-Loss of lock at a tracking hop over a band carry (open)
+Loss of lock at a tracking hop over a band carry
   In the model's drift case (``signoff sim signoff/pll.toml model`` on 31dd07c, schematic corner files, a ramp over 0 to 100 C at 0.1 C/us), LOCKED cleared in 5 of the 8 runs at tt and ss, for 69 to 90 cycles each, and in none at ff. Every loss came 6 to 10 cycles after a tracking hop across a band transition that carries into bit 3 or bit 4, whose step is 1.1 to 1.6 times BAND_STEP. At tt, FCW 12, 0 to 100 C, the hop from band 79 to 80 at 79 C needs 46.7 MHz, while BAND_STEP, measured between bands 70 and 71 at 0 C, moves I by 29.9 MHz. phi_E reached -0.21 UI (8 TDC steps) and stayed beyond the loss window for four samples. The loss reloads the table entry (band 70, written at 0 C), and the wake count then hops back to band 80. At ss, FCW 18, the hops between bands 119 and 120 need 162 to 164 MHz against a BAND_STEP of 100 to 114 MHz. A trial script that set alpha_N on every edge to the value of the drifted taps kept LOCKED in only one of the five runs (tt, FCW 12, 0 to 100 C), so updating alpha_N does not cure it. A second trial set BAND_STEP before every edge to the true step of the transition ahead at the drifted temperature. It kept LOCKED in four of the five runs, with phi_E within 0.09 to 0.39 UI. At ss, FCW 18, 0 to 100 C, the hop from band 119 to 120 at 80 C still left phi_E at 0.41 UI for four samples, because the fine gain of band 120 at 80 C is 1.10 times that of band 117 at 0 C, where G was calibrated, so FINE landed about 10 LSB off. The candidates are therefore a tracking hop sized by the step of the transition it crosses (from the band bits' own weights) together with a fine gain that follows the band, or a band bank whose carries step within about 10 % of its least step. Neither is built, and the row drift_lock_held stays missed at tt (230 cycles) and ss (174 cycles). The logic shows the same loss. With the ss and ff corner files of that run in place of the stand-ins (a trial, not committed), the logic bench's drift_range_ss lost LOCKED for 84 edges from 100 to 0 C and for 72 edges on the way back, between bands 120 and 117, while drift_range_ff held.
+
+Integral trim after a tracking hop
+  The tracking hop now trims I on the second filter step after the hop, to the
+  control of the hop step plus the phase change that the new band made (see
+  Band hop in tracking in doc/controller.rst), and this closes the loss above.
+  Hops sized from band bit weights measured in calibration were not built,
+  because the trial with the true step of every transition still lost LOCKED
+  where the fine gain of the new band differs from the calibrated one, and
+  because seven more counts of about ten cycles each would lengthen every cold
+  lock by about 0.3 us. The trim measures the error that is left, whatever
+  its cause. Its first form read the change from phi_E and, when the sample
+  after the hop lay in the flip window and was a prediction, waited one step
+  and took the mean of two changes. On the ss corner file of ``signoff sim signoff/pll.toml model
+  --corner tt,ss`` (3b66601), FCW 18, 100 to 0 C, the hop from band 120 to 119
+  at 67 C met that case. phi_E reached 10.3 TDC steps and stayed beyond the
+  8-step loss window for 3 samples in a row, one short of a loss. Without the
+  mean, the same hop lost LOCKED for 90 cycles (a trial on the measured ss file
+  with a tap coefficient of 8.7e-4 per C added by hand). The trim now always
+  comes on the second step and takes the measured phase, with the change
+  wrapped to +-0.5 UI, so a sample one edge off gives the same trim. The same
+  case then reached 8.98 steps, with 1 sample beyond the loss window. In the
+  logic bench on 5055624, drift_range_ss holds LOCKED both ways on the measured
+  ss file, with phi_E at most 8.99 TDC steps.
 
 Counter
 -------
