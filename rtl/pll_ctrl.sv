@@ -111,6 +111,7 @@ module pll_ctrl #(
     logic signed [31:0]   integral;
     logic signed [31:0]   integral_next;
     logic signed [41:0]   y;
+    logic signed [24:0]   control;
     logic [FINE_BITS-1:0] fine_target;
     logic [15:0]          y_readback;
     logic                 locked;
@@ -280,6 +281,7 @@ module pll_ctrl #(
         .integral      (integral),
         .integral_next (integral_next),
         .y             (y),
+        .control       (control),
         .fine_target   (fine_target),
         .fine_low      (fine_low),
         .fine_high     (fine_high),
@@ -499,6 +501,45 @@ module pll_ctrl #(
         end
     end
 
+    // Trim the integral after a tracking hop from the phase change at the new band. That
+    // change is the frequency error left by the control of the hop edge, so the integral
+    // that holds the frequency is that control plus the change. The change is taken from
+    // the measured phases and wrapped to half a UI, because a sample in the flip window
+    // may be one edge off, while the error of a hop stays well under half a UI a cycle.
+    logic [1:0]         hop_age;
+    logic [15:0]        trim_phase;
+    logic signed [31:0] trim_control;
+    logic               trim_usable;
+    logic               trim_now;
+    logic signed [15:0] trim_change;
+    logic signed [31:0] trim_value;
+
+    assign trim_now    = track_step && hop_age == 2'd2 && trim_usable;
+    assign trim_change = $signed(phi_measured[15:0] - trim_phase);
+    assign trim_value  = trim_control + 32'(trim_change);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_age      <= '0;
+            trim_phase   <= '0;
+            trim_control <= '0;
+            trim_usable  <= 1'b0;
+        end else if (state != TRACK) begin
+            hop_age <= '0;
+        end else if (track_step) begin
+            if (hop_now) begin
+                hop_age      <= 2'd1;
+                trim_control <= 32'(control);
+                trim_usable  <= !(fine_low || fine_high);
+            end else if (hop_age == 2'd1) begin
+                hop_age    <= 2'd2;
+                trim_phase <= phi_measured[15:0];
+            end else begin
+                hop_age <= '0;
+            end
+        end
+    end
+
     // Move the integral with the band
 
     assign integral_load  = table_load || gain_apply;
@@ -510,6 +551,8 @@ module pll_ctrl #(
             integral_adjust = -error_rest;
         else if (hop_now)
             integral_adjust = integral_high ? -$signed({16'd0, band_step}) : $signed({16'd0, band_step});
+        else if (trim_now)
+            integral_adjust = trim_value - integral;
     end
 
     // Detect lock and write the table at each lock
