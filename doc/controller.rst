@@ -113,7 +113,10 @@ The sequencer leaves PARKED on the edge that sees SLEEP low through the synchron
      - count done
      - HOP
    * - HOP
-     - no further hop (Wake count and hop, below)
+     - second count due (Wake count and hop, below)
+     - COUNT
+   * - HOP
+     - no further hop
      - REZERO, then TRACK
    * - TRACK
      - loss of lock
@@ -218,12 +221,16 @@ While locked, LOCKED clears (a loss of lock, which sets LOST) on the fourth samp
 Wake count and hop
 ------------------
 
-COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). The end of HOP will set I to I - err, and HOP moves BAND so that this rest leaves FINE at least M LSB inside both ends of its range. The rest level is formed from I - err as the filter forms the level of I alone: the 33-bit difference is limited to +-256 UI, multiplied by G and rounded, (G x (I - err) + 2^21) >> 22. On each edge of HOP, with a non-zero BAND_STEP:
+COUNT is a count of 8 cycles at the frozen codes, which gives the frequency error err = (-delta + 4) >> 3 (Q16.16 UI per cycle, positive when fast). The end of HOP will set I to I - err, and HOP moves BAND so that this rest leaves FINE at least M LSB inside both ends of its range. The rest level is formed from I - err as the filter forms the level of I alone: the 33-bit difference is limited to +-256 UI, multiplied by G and rounded, (G x (I - err) + 2^21) >> 22. A rest is low when err > 0 and its level is below M, and high when err < 0 and its level is above FINE_MAX - M. With a non-zero BAND_STEP, each edge of HOP can make one move:
 
-- BAND moves up and err += BAND_STEP when err < 0 and the rest level is above FINE_MAX - M;
-- BAND moves down and err -= BAND_STEP when err > 0 and the rest level is below M.
+- BAND moves up and err += BAND_STEP when the rest is high;
+- BAND moves down and err -= BAND_STEP when the rest is low.
 
-A move never goes beyond band 0 or 127, and never opposes a move already made in this HOP. On the first edge with no move, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
+After the first count of a wake, a move is made only while the rest after it would still be high (or low), so the last step is left out. On the first edge without such a move, HOP goes back to COUNT if BAND has moved. The second count runs at the new band with FINE and I unchanged, and the HOP after it makes every move that the rule above asks for from the new err. If BAND has not moved, the last step is taken on the first count, and the HOP goes on under the same rule. A wake that needs one step or none therefore counts once, and a wake that needs two or more counts twice, which adds about 11 cycles.
+
+The second count is needed because BAND_STEP is measured between the calibrated band and the next one, and a step that carries into a high bit of the binary band bank can be much wider. In the measured ff bank the step from band 31 to 32 is 1.44 BAND_STEP, and a hop that counts every step as BAND_STEP moves one band too far. A step that is wider or narrower than BAND_STEP is read by the second count before the last move is chosen, as long as the steps before it sum to within one BAND_STEP of their estimate.
+
+A move never goes beyond band 0 or 127, and never opposes a move already made since the first count, not even after the second count. On the first edge with no move and no second count to come, adjust = -err moves I by the rest, and the next sample re-zeros before TRACK. With BAND_STEP 0 only I moves.
 
 A rest that leaves FINE between the margins keeps its band even when err is larger than half a band step, and a rest near an end moves one band further than the nearest band. The number of hops can therefore differ by one from the drift divided by the band step. Note that the margins leave a window of FINE_MAX - 2M LSB (95). When BAND_STEP is wider than that window no band may suit, and the ban on turning back ends HOP after the move that crossed the window, with FINE within M LSB of the other end or beyond it. The tracking hop then takes over if the loop needs it.
 

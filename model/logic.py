@@ -446,49 +446,70 @@ class CalEntry:
 
 
 class Standby:
-    """Wake count at the frozen codes and the band hop it asks for."""
+    """Wake count at the frozen codes, the band hop it asks for, and the second count after a long hop."""
 
     def __init__(self, fine_max):
         self.fine_max = fine_max
         self.margin = p.hop_margin((fine_max + 1).bit_length() - 1)
         self.counting = False
         self.hopping = False
+        self.first_hop = False
+        self.second_count = False
         self.moved_up = False
         self.moved_down = False
         self.error_rest = 0
         self.count = PhaseCount(p.WAKE_COUNT)
+
+    def outside(self, rest, filter_, g):
+        """Whether a rest leaves FINE within the margin of the end that a hop down or up would cure."""
+        level, _ = filter_.rounded(filter_.integral - rest, g)
+        return rest > 0 and level < self.margin, rest < 0 and level > self.fine_max - self.margin
 
     def evaluate(self, step, phi, in_window, band, band_step, filter_, g):
         count_done, delta = self.count.evaluate(step, phi, in_window)
         counted = self.counting and count_done
 
         # Hop while the rest would leave FINE within the margin of an end, and never turn back
-        level, _ = filter_.rounded(filter_.integral - self.error_rest, g)
-        hop_down = (self.hopping and band_step != 0 and band != 0 and not self.moved_up
-                    and self.error_rest > 0 and level < self.margin)
-        hop_up = (self.hopping and band_step != 0 and band != p.BAND_MAX and not self.moved_down
-                  and self.error_rest < 0 and level > self.fine_max - self.margin)
-        hop_done = self.hopping and not hop_down and not hop_up
-        return counted, hop_down, hop_up, hop_done, (4 - delta) >> 3, count_done
+        low, high = self.outside(self.error_rest, filter_, g)
+        low_after, _ = self.outside(self.error_rest - band_step, filter_, g)
+        _, high_after = self.outside(self.error_rest + band_step, filter_, g)
+        moved = self.moved_up or self.moved_down
 
-    def commit(self, asleep, count_start, step, phi, in_window, counted, hop_down, hop_up, hop_done, error,
-               band_step, count_done):
-        self.count.commit(count_start, step, phi, in_window, count_done)
+        # After the first count, take only the steps that leave a further step to go, then count
+        # again, so that a band step unlike the calibrated one never hops past the band needed
+        last_step_allowed = not self.first_hop or not moved
+        hop_down = (self.hopping and band_step != 0 and band != 0 and not self.moved_up
+                    and low and (low_after or last_step_allowed))
+        hop_up = (self.hopping and band_step != 0 and band != p.BAND_MAX and not self.moved_down
+                  and high and (high_after or last_step_allowed))
+        hop_again = self.hopping and self.first_hop and moved and not hop_down and not hop_up
+        hop_done = self.hopping and not hop_down and not hop_up and not hop_again
+        step_follows = (hop_down and low_after) or (hop_up and high_after)
+        return dict(counted=counted, hop_down=hop_down, hop_up=hop_up, hop_again=hop_again, hop_done=hop_done,
+                    step_follows=step_follows, error=(4 - delta) >> 3, count_done=count_done)
+
+    def commit(self, asleep, count_start, recount, step, phi, in_window, out, band_step):
+        self.count.commit(count_start, step, phi, in_window, out["count_done"])
         if asleep:
             self.counting = self.hopping = False
         elif count_start:
             self.counting, self.hopping = True, False
-        elif counted:
+            self.second_count = recount
+        elif out["counted"]:
             self.counting, self.hopping = False, True
-            self.moved_up = self.moved_down = False
-            self.error_rest = wrap(error, 32)
-        elif hop_down:
+            self.first_hop = not self.second_count
+            if not self.second_count:
+                self.moved_up = self.moved_down = False
+            self.error_rest = wrap(out["error"], 32)
+        elif out["hop_down"]:
             self.error_rest -= band_step
             self.moved_down = True
-        elif hop_up:
+            self.first_hop = self.first_hop and out["step_follows"]
+        elif out["hop_up"]:
             self.error_rest += band_step
             self.moved_up = True
-        elif hop_done:
+            self.first_hop = self.first_hop and out["step_follows"]
+        elif out["hop_done"]:
             self.hopping = False
 
 
@@ -639,8 +660,8 @@ class Controller:
             search_step, measured, untrusted)
         gain_state, gain_done, gain_fail, gain_band_step, gain_counted, gain_again = self.gain.evaluate(
             gain_step, measured, untrusted, self.norm.settled)
-        counted, hop_down, hop_up, hop_done, error, wake_counted = self.standby.evaluate(
-            count_step, measured, untrusted, self.band, self.band_step, self.filter, self.g)
+        wake = self.standby.evaluate(count_step, measured, untrusted, self.band, self.band_step, self.filter, self.g)
+        counted, hop_down, hop_up, hop_done = wake["counted"], wake["hop_down"], wake["hop_up"], wake["hop_done"]
         load_fcw = ports["fcw_write"] if ports["fcw_changed"] else self.fcw
         entry = self.table.get(load_fcw)
         table_load = ports["fcw_changed"] and entry is not None and not regs["cal_bypass"]
@@ -654,7 +675,7 @@ class Controller:
 
         # Step the sequencer
         state_next, goal_next = state, self.goal_track
-        search_start = gain_start = gain_apply = count_start = filter_start = False
+        search_start = gain_start = gain_apply = count_start = filter_start = recount = False
         if asleep:
             state_next = p.PARKED
         elif ports["fcw_changed"] and running:
@@ -688,6 +709,8 @@ class Controller:
         elif state == p.HOP:
             if hop_done:
                 state_next, goal_next = p.REZERO, True
+            elif wake["hop_again"]:
+                state_next, count_start, recount = p.COUNT, True, True
 
         filter_step = not regs["fine_ovr"] and (filter_start or (pd_step and state == p.TRACK))
         track_step = filter_step and state == p.TRACK
@@ -826,8 +849,7 @@ class Controller:
         for key, value in gain_state.items():
             setattr(self.gain, key, value)
         self.gain.count.commit(gain_again, gain_step, measured, untrusted, gain_counted)
-        self.standby.commit(asleep, count_start, count_step, measured, untrusted, counted, hop_down, hop_up,
-                            hop_done, error, self.band_step, wake_counted)
+        self.standby.commit(asleep, count_start, recount, count_step, measured, untrusted, wake, self.band_step)
         # Clear the table one edge after the write, as the CAL_CLEAR flop does
         if self.cal_clear:
             self.table.clear()

@@ -144,6 +144,8 @@ module pll_ctrl #(
     logic               counted;
     logic               hop_down;
     logic               hop_up;
+    logic               hop_again;
+    logic               recount;
     logic               hop_done;
     logic signed [31:0] error_rest;
     logic               integral_load;
@@ -398,7 +400,9 @@ module pll_ctrl #(
     assign track_next     = goal_track || cal_bypass;
     assign filter_start   = rezero_go && track_next;
     assign search_start   = rezero_go && !track_next && !load_valid;
-    assign count_start    = (rezero_go && !track_next && load_valid) || (sequencer_free && state == TRACK && lose);
+    assign recount        = sequencer_free && state == HOP && hop_again;
+    assign count_start    = (rezero_go && !track_next && load_valid) || (sequencer_free && state == TRACK && lose)
+                            || recount;
     assign gain_start     = sequencer_free && state == SEARCH && search_done && !search_fail;
     assign gain_apply     = sequencer_free && state == GAIN && gain_done && !gain_fail;
 
@@ -438,7 +442,8 @@ module pll_ctrl #(
                     if (hop_done) begin
                         state_next = REZERO;
                         goal_next  = 1'b1;
-                    end
+                    end else if (hop_again)
+                        state_next = COUNT;
                 end
                 TRACK: if (count_start) state_next = COUNT;
                 default: ;
@@ -543,6 +548,7 @@ module pll_ctrl #(
         .sleep       (sleep),
         .asleep      (asleep),
         .count_start (count_start),
+        .recount     (recount),
         .step        (pd_step && state == COUNT),
         .phi         (phi_measured),
         .in_window   (in_window),
@@ -553,6 +559,7 @@ module pll_ctrl #(
         .counted     (counted),
         .hop_down    (hop_down),
         .hop_up      (hop_up),
+        .hop_again   (hop_again),
         .hop_done    (hop_done),
         .error_rest  (error_rest)
     );

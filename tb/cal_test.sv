@@ -202,7 +202,7 @@ module cal_test;
         run_to_lock(300, cycles);
         $display("states%s, lock after %0d cycles from SLEEP low, band %0d -> %0d, FINE %0d after the hop",
                  path, cycles, band_before, dut.band_word, hop_fine);
-        check("wake counts and hops", path == " 0 1 2 6 9 2 7");
+        check("wake counts, hops, counts again and takes the last step", path == " 0 1 2 6 9 6 9 2 7");
         check("band moved up by 3", int'(dut.band_word) == band_before + 3);
         check("hop leaves FINE an eighth of the range inside both ends",
               hop_fine >= MARGIN && hop_fine <= FINE_UNITS - MARGIN);
@@ -242,7 +242,7 @@ module cal_test;
         check("loss of lock detected", !dut.locked && value[9] == 1'b1);
         run_to_lock(300, cycles);
         $display("states%s, relock after %0d cycles", path, cycles);
-        check("relocks after the loss", dut.locked && path == " 7 6 9 2 7");
+        check("relocks after the loss", dut.locked && path == " 7 6 9 6 9 2 7");
         check("relocks after the loss within 0.4 us", cycles < 100);
         read_reg(5'h13, value);
         check("LOST cleared at lock", value[9] == 1'b0);

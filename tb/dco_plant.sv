@@ -17,6 +17,8 @@ module dco_plant #(
     real kf_hz        = 1.0e6;
     real kband_hz     = 30.0e6;
     int  band_ref     = 64;
+    int  heavy_bit    = 0;
+    real heavy_hz     = 0.0;
     real tap_ps       = 8.0;
     real retime_ps    = 50.0;
     real park_phase   = 0.3;
@@ -56,7 +58,8 @@ module dco_plant #(
         end
         fine_code = zeros;
         band_code = int'(7'(~band_pins));
-        freq_hz = dco_en ? f0_hz + fine_code * kf_hz + (band_code - band_ref) * kband_hz : 0.0;
+        freq_hz = dco_en ? f0_hz + fine_code * kf_hz + (band_code - band_ref) * kband_hz
+                           + ((band_code >> heavy_bit & 1) - (band_ref >> heavy_bit & 1)) * heavy_hz : 0.0;
     endfunction
 
     // Every delay below runs to a computed edge time and is never zero.

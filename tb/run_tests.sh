@@ -65,7 +65,7 @@ run_test() {
     fi
 }
 
-for test in reg_test decode_test loop_test gear_test standby_test cal_test sweep_test; do
+for test in reg_test decode_test loop_test gear_test standby_test hop_test cal_test sweep_test; do
     run_test "$test" "$test"
     pass_or_fail "$test" $status
 done
