@@ -55,17 +55,34 @@ Stand-in DCO at ss and ff in the logic bench
   18, wider than the 88 MHz that a 20 C drift moves it, so a wake at FCW 18 needs
   no hop at ss. The relock cases therefore relock at FCW 12 as well.
 
-Wake hop one band long across a band carry (open)
+Wake hop one band long across a band carry
   On the measured ff corner, relock_drift_ff at FCW 12 locks in band 29 at fine
   71. After the 0 to 20 C drift the target needs fine 222.6 there, and three
   band steps (band 32, fine 105.3) bring it inside the 16 LSB margins. The wake
-  hop took four, to band 33 at fine 70.8, and relocked in 0.308 us. The hop
-  counts every band step as BAND_STEP, which calibration measures from the
-  chosen band to the next (29 to 30, 34 fine LSB in the measured bank). The
-  step from band 31 to 32 carries into bit 5 and is 49 LSB, so after three
-  steps the rest still reads about 120 LSB, above the margin, and a fourth step
-  follows. The case is kept and fails the logic bench. Band bit weights taken
-  from calibration, or a second count after the hop, are the candidates.
+  hop took four, to band 33 at fine 70.8, and relocked in 0.308 us, so the
+  logic bench failed the case. The hop counted every band step as BAND_STEP,
+  which calibration measures from the chosen band to the next (29 to 30, 34
+  fine LSB in the measured bank). The step from band 31 to 32 carries into bit
+  5 and is 49 LSB, so after three steps the estimated rest still read about
+  120 LSB, above the margin, and a fourth step followed.
+
+  After the first count the hop now takes only the steps that leave a further
+  step to go. It then counts 8 cycles again at the new band and chooses the
+  last step from that count. A wake that needs one step or none counts once.
+  Band bit weights from calibration were not used, because they need a count
+  for each bit at every word and a wider table entry. In the logic bench
+  (signoff sim logic on 4d5a334) the case now hops to band 32 and relocks in
+  0.252 us, and all 15 cases pass. The second count costs about 11 cycles, so
+  relock at FCW 18 on the same corner (+2 bands) went from 0.220 to 0.260 us.
+  In the model bench (signoff sim model at tt, ss and ff on 4d5a334) the worst
+  relock is 0.172, 0.120 and 0.228 us, against 0.204, 0.120 and 0.176 us with
+  the former hop on the same corner files, and cold lock is unchanged (0.908,
+  0.960 and 0.824 us). At tt the former hop also went one band too far, at FCW
+  14. At ff the relock stretch of 0.2 us is now missed, because every word
+  there hops two to four bands and pays for the second count. A second count
+  only after a step into bit 2 or above was tried in the model and not kept.
+  It gave 0.204, 0.120 and 0.232 us and still went one band too far at FCW 15
+  at ff.
 
 
 Counter

@@ -4,8 +4,8 @@ import functools
 
 import cocotb
 
-from bench import (CAL_FAIL, COLD_LOCK_CYCLES, FAIL, FCW_REFUSED, GAIN, HOP, LOST, PARKED, RELOCK_CYCLES, RESET,
-                   SEARCH, TRACK, Bench, bit, model_loop)
+from bench import (CAL_FAIL, COLD_LOCK_CYCLES, COUNT, FAIL, FCW_REFUSED, GAIN, HOP, LOST, PARKED, RELOCK_CYCLES,
+                   RESET, SEARCH, TRACK, Bench, bit, model_loop)
 import measure
 
 CASE_LIMIT_US = 40
@@ -132,8 +132,16 @@ async def relock_after_drift(bench, fcw):
     bench.check(f"BAND moves only in the wake hop at FCW {fcw}, before acquisition", not late and not outside,
                 f"band changes at edges {[index - start for index in changes]} after wake, tracking from edge "
                 f"{None if tracking is None else tracking - start}; after tracking {late}, outside HOP {outside}")
+
+    # Check that the wake counts once, or twice with a band move before the second count
+    entries = [index for index in range(start + 1, len(bench.edges))
+               if bench.edges[index].state == COUNT and bench.edges[index - 1].state != COUNT]
+    moved_first = len(entries) == 2 and bench.edges[entries[1]].band != band
+    bench.check(f"the wake at FCW {fcw} counts once, or twice after a band move", len(entries) == 1 or moved_first,
+                f"{len(entries)} counts, band {band} before, {[bench.edges[index].band for index in entries]} "
+                f"at each count")
     bench.note(f"FCW {fcw}: band {band} before the drift, {after} after the relock, {after - band:+d} steps, "
-               f"{needed[1]:+d} needed")
+               f"{needed[1]:+d} needed, {len(entries)} counts")
 
     # Park and cool back, ready for the next word
     await park(bench)
