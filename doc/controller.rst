@@ -226,7 +226,7 @@ COUNT is a count of 8 cycles at the frozen codes, which gives the frequency erro
 - BAND moves up and err += BAND_STEP when the rest is high;
 - BAND moves down and err -= BAND_STEP when the rest is low.
 
-After the first count of a wake, a move is made only while the rest after it would still be high (or low), so the last step is left out. On the first edge without such a move, HOP goes back to COUNT if BAND has moved. The second count runs at the new band with FINE and I unchanged, and the HOP after it makes every move that the rule above asks for from the new err. If BAND has not moved, the last step is taken on the first count, and the HOP goes on under the same rule. A wake that needs one step or none therefore counts once, and a wake that needs two or more counts twice, which adds about 11 cycles.
+After the first count of a wake, a move is made only while the rest after it would still be high (or low), so the last step is left out. The level after a move is taken as the rest level less (or plus) the level of BAND_STEP, (G x BAND_STEP + 2^21) >> 22, which can differ by one LSB from forming it anew. On the first edge without such a move, HOP goes back to COUNT if BAND has moved. The second count runs at the new band with FINE and I unchanged, and the HOP after it makes every move that the rule above asks for from the new err. If BAND has not moved, the last step is taken on the first count, and the HOP goes on under the same rule. A wake that needs one step or none therefore counts once, and a wake that needs two or more counts twice, which adds about 11 cycles.
 
 The second count is needed because BAND_STEP is measured between the calibrated band and the next one, and a step that carries into a high bit of the binary band bank can be much wider. In the measured ff bank the step from band 31 to 32 is 1.44 BAND_STEP, and a hop that counts every step as BAND_STEP moves one band too far. A step that is wider or narrower than BAND_STEP is read by the second count before the last move is chosen, as long as the steps before it sum to within one BAND_STEP of their estimate.
 

@@ -460,19 +460,18 @@ class Standby:
         self.error_rest = 0
         self.count = PhaseCount(p.WAKE_COUNT)
 
-    def outside(self, rest, filter_, g):
-        """Whether a rest leaves FINE within the margin of the end that a hop down or up would cure."""
-        level, _ = filter_.rounded(filter_.integral - rest, g)
-        return rest > 0 and level < self.margin, rest < 0 and level > self.fine_max - self.margin
-
     def evaluate(self, step, phi, in_window, band, band_step, filter_, g):
         count_done, delta = self.count.evaluate(step, phi, in_window)
         counted = self.counting and count_done
 
-        # Hop while the rest would leave FINE within the margin of an end, and never turn back
-        low, high = self.outside(self.error_rest, filter_, g)
-        low_after, _ = self.outside(self.error_rest - band_step, filter_, g)
-        _, high_after = self.outside(self.error_rest + band_step, filter_, g)
+        # Hop while the rest would leave FINE within the margin of an end, and never turn back. The level
+        # one band further is the rest's level moved by the step's, as the logic forms it.
+        level, _ = filter_.rounded(filter_.integral - self.error_rest, g)
+        step_level = shift_round(g * band_step, p.Y_FRAC)
+        low = self.error_rest > 0 and level < self.margin
+        high = self.error_rest < 0 and level > self.fine_max - self.margin
+        low_after = self.error_rest - band_step > 0 and level + step_level < self.margin
+        high_after = self.error_rest + band_step < 0 and level - step_level > self.fine_max - self.margin
         moved = self.moved_up or self.moved_down
 
         # After the first count, take only the steps that leave a further step to go, then count

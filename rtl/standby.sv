@@ -65,44 +65,47 @@ module standby #(
     localparam int FINE_MAX = (1 << FINE_BITS) - 1;
     localparam int MARGIN   = 1 << (FINE_BITS - 3);
 
-    function automatic logic signed [19:0] fine_level(input logic signed [31:0] level_integral,
-                                                      input logic [15:0] level_g,
-                                                      input logic signed [31:0] rest);
-        logic signed [32:0] rest_integral;
-        logic signed [24:0] rest_limited;
-        logic signed [41:0] rest_y;
-        rest_integral = 33'(level_integral) - 33'(rest);
+    logic signed [32:0] rest_integral;
+    logic signed [24:0] rest_limited;
+    logic signed [41:0] rest_y;
+    logic signed [19:0] rest_fine;
+
+    assign rest_integral = 33'(integral) - 33'(error_rest);
+
+    always_comb begin
         if (rest_integral > 33'sd16777215)
             rest_limited = 25'sd16777215;
         else if (rest_integral < -33'sd16777216)
             rest_limited = -25'sd16777216;
         else
             rest_limited = rest_integral[24:0];
-        rest_y = $signed({1'b0, level_g}) * 42'(rest_limited);
-        return 20'((rest_y + 42'sd2097152) >>> 22);
-    endfunction
+    end
 
-    // Find whether the rest, and the rest one band further, leave FINE within an eighth of
-    // its range of the end that a hop would cure (16 LSB for 7 bits)
+    assign rest_y    = $signed({1'b0, g}) * 42'(rest_limited);
+    assign rest_fine = 20'((rest_y + 42'sd2097152) >>> 22);
+
+    // Scale BAND_STEP the same way, and find whether the rest, and the rest one band
+    // further, leave FINE within an eighth of its range of the end that a hop would cure
+    // (16 LSB for 7 bits). The level one band further is taken as the rest's level moved
+    // by the step's, which can differ by an LSB from scaling the new rest, to avoid a
+    // second wide multiplier.
+    logic [32:0]        step_y;
+    logic signed [19:0] step_fine;
     logic signed [31:0] rest_down;
     logic signed [31:0] rest_up;
-    logic signed [19:0] rest_fine;
-    logic signed [19:0] down_fine;
-    logic signed [19:0] up_fine;
     logic               low;
     logic               high;
     logic               low_after;
     logic               high_after;
 
+    assign step_y     = 33'(g) * 33'(band_step);
+    assign step_fine  = 20'((step_y + 33'd2097152) >> 22);
     assign rest_down  = error_rest - {16'd0, band_step};
     assign rest_up    = error_rest + {16'd0, band_step};
-    assign rest_fine  = fine_level(integral, g, error_rest);
-    assign down_fine  = fine_level(integral, g, rest_down);
-    assign up_fine    = fine_level(integral, g, rest_up);
     assign low        = error_rest > 32'sd0 && rest_fine < 20'(MARGIN);
     assign high       = error_rest < 32'sd0 && rest_fine > 20'(FINE_MAX - MARGIN);
-    assign low_after  = rest_down > 32'sd0 && down_fine < 20'(MARGIN);
-    assign high_after = rest_up < 32'sd0 && up_fine > 20'(FINE_MAX - MARGIN);
+    assign low_after  = rest_down > 32'sd0 && rest_fine + step_fine < 20'(MARGIN);
+    assign high_after = rest_up < 32'sd0 && rest_fine - step_fine > 20'(FINE_MAX - MARGIN);
 
     // Hop one band an edge. After the first count, take only the steps that leave a further
     // step to go, and count again at the new band before the last one, because a step that
