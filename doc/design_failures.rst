@@ -71,10 +71,10 @@ Wake hop one band long across a band carry
   last step from that count. A wake that needs one step or none counts once.
   Band bit weights from calibration were not used, because they need a count
   for each bit at every word and a wider table entry. In the logic bench
-  (signoff sim logic on 4d5a334) the case now hops to band 32 and relocks in
+  (signoff sim logic on 57e87f4) the case now hops to band 32 and relocks in
   0.252 us, and all 15 cases pass. The second count costs about 11 cycles, so
   relock at FCW 18 on the same corner (+2 bands) went from 0.220 to 0.260 us.
-  In the model bench (signoff sim model at tt, ss and ff on 4d5a334) the worst
+  In the model bench (signoff sim model at tt, ss and ff on 57e87f4) the worst
   relock is 0.172, 0.120 and 0.228 us, against 0.204, 0.120 and 0.176 us with
   the former hop on the same corner files, and cold lock is unchanged (0.908,
   0.960 and 0.824 us). At tt the former hop also went one band too far, at FCW
