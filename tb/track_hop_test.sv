@@ -2,7 +2,7 @@
 
 `timescale 1ps/1fs
 
-module hop_test;
+module track_hop_test;
 
     logic        clk_ref;
     logic        rst_n = 1'b1;
@@ -147,7 +147,7 @@ module hop_test;
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         if (failures != 0)
-            $fatal(1, "hop_test failed");
+            $fatal(1, "track_hop_test failed");
         $finish;
     end
 
