@@ -34,7 +34,7 @@ First review
      - high
      - The full gear schedule plus wake and 8 locked cycles needs 45 cycles, about 43 minutes a corner on transistors.
      - The loop bench writes gear lengths of 8 and 4. It runs ten cycles on transistors and lets a run on stand-ins fitted to the corner settle to 8 locked cycles (the specification's two-run form).
-     - ``loop`` bench prints ``cycles_run``, ``settling_cycles_run`` and ``time_points``. The full schedule on transistors is a recorded make target, not built yet.
+     - ``loop`` bench prints ``cycles_run``, ``settling_cycles_run`` and ``time_points``. The full schedule on transistors, a recorded make target, is not built and stands in ``signoff/pending``.
    * - R5
      - high
      - After wake the first phase error could be near zero, so the loop bench tested nothing. A 0.5 UI error in a steep gear clips FINE.
@@ -44,7 +44,7 @@ First review
      - medium
      - A largest-difference agreement metric failed on TDC quantisation alone in 29 % of pairs.
      - ``model_error_pct`` is the RMS difference over the run as a share of the step, with the corner's measured tap table in the model.
-     - ``model_error_pct`` and its known-answer tests in ``tests/test_model_replay.py``. Row ``model_agreement`` is pending, because the loop bench does not run the replay yet.
+     - ``model_error_pct`` and its known-answer tests in ``tests/test_model_replay.py``. The loop bench replays the model on its own run, and row ``model_agreement`` judges the figure at tt, ss and ff (see R29).
    * - R7
      - medium
      - alpha_N walked from reset by 4 LSB a cycle and took 170 cycles at ss, so G was calibrated with a 14 to 22 % error.
@@ -142,7 +142,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - 63 equal fine units give 82 MHz of range at ff and a 3.76 MHz step at ss.
      - Fine bank of about 140 units or two thermometer banks. The logic's fine word width is the parameter FINE_BITS.
-     - Rows ``dco_fine_range`` and ``dco_fine_step`` (pending with their figures until the bank is redesigned). ``tb/cal_test.sv`` runs at FINE_BITS 8.
+     - 127 thermometer varactor units (R39), rows ``dco_fine_range`` and ``dco_fine_step`` met with both wire loads. ``tb/cal_test.sv`` also runs at FINE_BITS 8.
    * - R16
      - medium
      - SLEEP reached the state flops unsynchronised and could freeze any fine code.
@@ -157,7 +157,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - The README quoted figures from a run other than the one its plots came from.
      - One run is quoted for each figure, and each figure names its run.
-     - README results table. The loop plots are drawn from the tt run of the clean-clone CI that the README's loop table quotes. The DCO tuning plot waits for ``make dco_sweep`` (``signoff/pending``, ``dco_sweep``).
+     - README results table. The loop plots are drawn from the tt run of the clean-clone CI that the README's loop table quotes. The DCO tuning plots come from ``make dco_sweep`` (``doc/dco_sweep.rst``).
    * - R19
      - medium
      - The DCO's frequencies and the tap measurement had no test.
@@ -177,7 +177,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - low
      - FREF_T was loaded by 96 fins and 12 fF, and the comparator clock edges were not timed.
      - FREF_T drives the TDC cell in the refbuf bench, and the TDC bench times the comparator clocks.
-     - Rows ``refbuf_fref_t_edge``, ``refbuf_skew`` (pending at ss, 63.1 ps) and ``tdc_clock_skew``.
+     - Rows ``refbuf_fref_t_edge``, ``refbuf_skew`` (met at every corner since R41) and ``tdc_clock_skew``.
    * - R23
      - low
      - Missing pending rows, wording, kit paths and a plot label.
@@ -192,7 +192,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - At ff a 20 C drift needs a band hop after 16 cycles at the fine limit, 0.52 to 0.81 us.
      - On wake the logic counts 8 cycles at the frozen codes and hops the nearest whole number of band steps before acquisition.
-     - Row ``relock`` of the model bench at every corner, and the logic bench's relock cases at ss and ff. The nearest whole number of steps left FINE out of range at one word a corner, so the hop now keeps FINE 8 LSB inside either end and never turns back (``tests/test_model_hop.py``).
+     - Row ``relock`` of the model bench at every corner, and the logic bench's relock cases at ss and ff on measured corner files. The hop keeps FINE 16 LSB inside either end and never turns back. A hop of two or more bands leaves out its last step, counts again at the new band and then takes it, because a step that carries into a high band bit is up to 1.44 times BAND_STEP (``tb/wake_hop_test.sv``, ``tests/test_model_hop.py``).
    * - R26
      - medium
      - An advancing step put a sample in the flip window for only a few step sizes.
@@ -207,7 +207,7 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - medium
      - A 2 ps sweep over a period at two words cost about 86 CPU-minutes over three corners.
      - One-tap steps over the period and 2 ps steps near the flip, as a make target. The sign-off bench spreads 12 phases over the period at FCW 18 and 8 at FCW 12, with 2 ps steps across the flip.
-     - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 9.5, 9.1 and 16.1 CPU-minutes in the clean-clone CI of 473f492, and ff is over its time, listed in ``signoff/pending`` (``retimer_sweep``).
+     - ``make retimer_sweep_full``, recorded in ``doc/retimer_sweep_full.rst`` (no count error at tt, ss or ff). The short bench took 3.4, 3.0 and 7.7 CPU-minutes of ngspice in the clean-clone CI of 2ab7532. The full record predates the B sources and the reference buffer's retrim and is listed in ``signoff/pending`` (``retimer_sweep_full``).
 
 Review of the self-calibrating loop
 -----------------------------------
@@ -227,42 +227,42 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - high
      - ``model_error_pct`` compares samples of the acquisition gear with rho 0, one of them equal by construction, so it passes a model whose loop gain is off by -35 to +50 %.
      - The transistor run takes its step in the tracking gear, leaves out samples fixed by construction, and fits a loop gain to both sequences (``model_gain_error_pct``, at most 10 %).
-     - Open. ``model_agreement`` is still judged on the acquisition samples.
+     - OPEN_R29
    * - R30
      - medium
      - The settling run's counter and retimer stand-ins, the stand-in duty cycle and two offsets found at tt are used at every corner.
      - Every stand-in parameter comes from the bench's own runs at its corner, and the log names its source.
-     - Open.
+     - OPEN_R30
    * - R31
      - medium
      - alpha_N is held while locked, and the TDC span moves 8.7 % from 0 to 100 C.
      - A model case drifts the DCO and taps from 0 to 100 C while locked. Where a row fails, alpha_N is updated again in each wake's acquisition.
-     - Open.
+     - The model bench's drift case at tt, ss and ff, with the taps measured at both ends of 0 to 100 C, and project rows ``drift_bandwidth_min``, ``drift_bandwidth_max``, ``drift_peaking``, ``drift_lock_error`` and ``drift_lock_held``. Bandwidth, peaking and lock error hold with alpha_N held, so alpha_N is not updated on wake. LOCKED was lost after tracking hops across band carries, which an integral trim two steps after each hop now cures (``tb/track_hop_test.sv``, ``tests/test_track_hop.py``). The logic bench's ``drift_range_ss`` and ``drift_range_ff`` hold LOCKED over the whole range and back.
    * - R32
      - medium
      - The logic bench's ss and ff cases share the tt stand-in DCO and differ only in tap delay.
      - Case files generated from the model bench's measured corner files.
-     - Open. ``tests/cases/logic_ss.json`` and ``logic_ff.json`` are regenerated for the 127-unit bank but are still stand-ins.
+     - ``tests/cases/logic_ss.json`` and ``logic_ff.json`` are copied by ``tests/cases/logic_corner_make.py`` from the model bench's corner files (``measured_ss.json``, ``measured_ff.json``, ``make logic_corners``), and ``tests/test_logic_corners.py`` fails when ``analog/dco.sp`` differs from the netlist measured. The relock cases at ss and ff check the band count of the wake hop, and at ff FCW 12 the hop crosses three bands.
    * - R33
      - medium
      - ``tb/run_tests.sh`` turns wrapper failures into misses.
      - The switch goes.
-     - Open.
+     - ``tests/test_missing_parts.py`` runs ``tb/run_tests.sh`` in a copy without ``benches/cosim/pll_cosim.sv`` and expects it to fail.
    * - R34
      - high
      - The model bench falls back to SKEW 0 when the retimer search cannot be imported.
      - The fallback goes, and a missing search fails the bench.
-     - Open.
+     - ``tests/test_missing_parts.py`` runs the model bench in a copy without ``benches/skew_parts.py`` and expects a non-zero exit and no figure.
    * - R35
      - medium
      - The decks' own measurements of refbuf skew, outbuf edge and the retimer's worst phase have no known-answer tests.
      - Each is run on PWL sources with known edges.
-     - Open.
+     - ``tests/test_deck_measures.py`` runs each deck's own control block on PWL edges: skew farther from 50 ps in either order, the slower edge in either order, the worst of 24 phases wherever it lies, and an edge that never comes.
    * - R36
      - medium
      - ``benches/wireload.py`` judges rows itself and disagrees with signoff on ``dco_fine_step``, which holds at ss only.
      - ``make wireload`` runs ``signoff run`` in both copies and only tabulates the two reports.
-     - Open. The table of ``doc/wireload.md`` lists ``dco_fine_step`` at every corner, and every figure there meets the limit, so the verdicts agree today.
+     - ``make wireload`` runs ``signoff run --only spec`` in both copies and tabulates the two ``report.json`` files with signoff's verdicts (``doc/wireload.md``, every DCO, TDC and counter row passed with both loads on 08d88e2). ``signoff run --only`` takes checks and groups but not rows, so each copy gets a configuration with only the dco, tdc and counter benches.
    * - R37
      - medium
      - The pending list quoted runs on a loaded machine and missed the 30-minute CI aim.
@@ -302,7 +302,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - high
      - Pointing signoff at doubled-load copies of the blocks alone would leave the TDC bench's own ``cwire`` at normal loads.
      - Two copies of the tracked files, the second with every ``cwire`` doubled. The run fails where a bench's doubled figures all equal its normal ones.
-     - ``benches/wireload.py`` doubles every default in both the blocks and the decks and fails where a wired file has none. The check on equal figures is open.
+     - ``benches/wireload.py`` doubles every default in the blocks, decks and bench scripts and fails where a wired file has none, or where a bench's doubled figures all equal its normal ones (``tests/test_wireload.py``). The TDC step moves from 11.88 to 15.67 ps at ss and 100 C.
    * - R45
      - high
      - CI cannot pass in 120 minutes on 2 cores.
@@ -322,4 +322,4 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - medium
      - A one-tap dither in tracking adds about 3.4 ps rms at ss.
      - No dither, and alpha_N stays held in tracking.
-     - The controller has no dither. The random jitter estimate (``jitter`` row) is 2.0 to 2.5 ps at ss. The drift case of R31 is open.
+     - The controller has no dither, and alpha_N stays held in tracking because the drift case of R31 meets its rows without an update. The random jitter estimate (``jitter`` row) is 2.03 ps at ss.
