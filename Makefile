@@ -99,8 +99,15 @@ cocotb: $(SETUP)
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
+# The model bench, then the loop bench for its comparison of the model with the transistor loop
+MODEL_RUNS = build/model_sim/$(C)
 model: $(SETUP)
-	signoff sim $(CONFIG) model --corner $(C)
+	signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model
+	signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop
+	@figures=$$(grep -hE '^model_(gain_)?error_pct = ' $(MODEL_RUNS)/loop/spec/loop/$(C)/command.log); \
+	test "$$(printf '%s\n' "$$figures" | grep -c .)" -eq 2 || \
+	{ echo "make model: the loop bench at $(C) printed no model_error_pct or model_gain_error_pct" >&2; exit 1; }; \
+	printf 'loop bench at $(C), schematic against the model:\n%s\n' "$$figures"
 
 # The DCO, TDC and counter benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
 # tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a

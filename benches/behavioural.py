@@ -9,7 +9,7 @@ def _bridges(vdd):
     return BRIDGES.format(low=0.5 * vdd - 1e-4, high=0.5 * vdd, vdd=vdd)
 
 
-def dco(vdd, f_top_hz, band_step_s, fine_step_s, fines):
+def dco(vdd, f_top_hz, band_step_s, fine_step_s, fines, duty=0.5):
     """Ring as a digital oscillator whose period grows linearly with the capacitors switched in."""
     band = " + ".join(f"{2 ** k}*v(BAND{k})" for k in range(7))
     fine = " + ".join(f"v(FINE{k})" for k in range(fines))
@@ -21,7 +21,7 @@ def dco(vdd, f_top_hz, band_step_s, fine_step_s, fines):
 Bcontrol control VSS V = 1e-9 / ({1 / f_top_hz:.6e} + {band_step_s:.6e}*({band})/{vdd} + {fine_step_s:.6e}*({fine})/{vdd})
 Rcontrol control VSS 1e6
 aosc control ring_free oscillator
-.model oscillator d_osc(cntl_array=[0 20] freq_array=[0 20e9] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+.model oscillator d_osc(cntl_array=[0 20] freq_array=[0 20e9] duty_cycle={duty:.4f} init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aenable [DCO_EN] [enable_d] to_digital
 agate [ring_free enable_d] ring_d gate
 .model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
@@ -54,11 +54,11 @@ def tdc(vdd, tap_s, offset_s=10e-12, clock_delay_s=1e-12):
     return "\n".join(lines) + "\n"
 
 
-def counter(vdd):
+def counter(vdd, stage_s=12e-12):
     ports = "VDD VSS DCO_C CKR " + " ".join(f"CNT_Q{k}" for k in range(5))
     lines = [f".subckt counter {ports} params: cwire=0.15f", _bridges(vdd),
              "ainput [DCO_C CKR] [clock sample] to_digital",
-             ".model toggle d_dff(clk_delay=12e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)",
+             f".model toggle d_dff(clk_delay={stage_s:.4e} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12 ic=0)",
              ".model hold d_dff(clk_delay=15e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)"]
     previous = "clock"
     for k in range(5):

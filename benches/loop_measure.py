@@ -261,3 +261,31 @@ def tdc_offset(fref_edges, dco_edges, words, tap_s):
             raise ValueError("no rising DCO edge before a reference edge")
         offsets.append(low[0] * tap - (instant - before[-1]))
     return float(np.mean(offsets))
+
+
+def counter_settle_s(time, dco_c, bits, level, t_start, t_stop):
+    """Longest time from a DCO_C rise to the last ripple bit it moves, over the full carries in a window.
+
+    bits are the ripple nodes from bit 0 to the last, sampled with time. A full carry is a DCO_C
+    period in which the last bit moves, so the result is the counter's settle time through every
+    stage. ValueError is raised when the window holds no full carry.
+    """
+    if len(bits) < 1:
+        raise ValueError("no ripple bits given")
+    rises = edge_times(time, dco_c, level, True)
+    rises = rises[(rises >= t_start) & (rises < t_stop)]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} DCO_C rises in the window, at least 2 needed")
+    moves = [np.sort(np.concatenate([edge_times(time, bit, level, True), edge_times(time, bit, level, False)]))
+             for bit in bits]
+    settles = []
+    for rise, following in zip(rises[:-1], rises[1:]):
+        last = [values[(values > rise) & (values < following)] for values in moves]
+        if last[-1].size == 0:
+            continue
+        if any(values.size == 0 for values in last):
+            raise ValueError(f"the last bit moved after the DCO_C rise at {rise:.4g} s, but an earlier bit did not")
+        settles.append(max(values[-1] for values in last) - rise)
+    if not settles:
+        raise ValueError("no full carry in the window")
+    return float(max(settles))

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -285,13 +286,26 @@ def tdc_and_retimer(corner, cells_path):
 
 
 TARGET_UI = 0.6
-GEAR_ACQ = 8
-GEAR_MID = 4
-ALPHA_ACQ = 72 / 256
+
+
+class Schedule(NamedTuple):
+    """Gear writes of a run, the gear in which its step is taken and how many samples that gear lasts."""
+    writes: list
+    alpha: float
+    rho: float
+    samples: int
+
+
+# The transistor run needs no acquisition, because the preset codes already hold the frequency,
+# so its step is taken in the tracking gear that the bandwidth rows describe
+TRACKING = Schedule([("GEAR_ACQ", 0), ("GEAR_MID", 0), ("ALPHA_TRK", 54), ("RHO_TRK", 24)], 54 / 256,
+                    24 / 4096, 255)
+# The settling run locks through the whole schedule, acquisition with rho 0 then the middle gear
+ACQUISITION = Schedule([("GEAR_ACQ", 8), ("GEAR_MID", 4), ("RHO_ACQ", 0)], 72 / 256, 0.0, 8)
 START_ENABLE_EDGE = 3
 FAST_PERIOD = 0.5e-9
 LOCKED_CYCLES = 8
-TRANSISTOR_SAMPLES = 10
+TRANSISTOR_SAMPLES = 13
 SETTLING_SAMPLES = 16
 LOCKED_TAIL = 4
 
@@ -310,9 +324,7 @@ def register_values(preset):
         ("ALPHA_N", int(round(preset["alpha_n"] * 2 ** 15))),
         ("SKEW", int(round(preset["skew_taps"] * 4))),
         ("FLIP", int(round(preset["flip_taps"] * 4))),
-        ("GEAR_ACQ", GEAR_ACQ),
-        ("GEAR_MID", GEAR_MID),
-        ("RHO_ACQ", 0),
+    ] + preset.get("schedule", TRACKING).writes + [
         ("FCW", FCW),
         # loop enabled, calibration bypassed
         ("CTRL", 0x0005),
@@ -439,30 +451,46 @@ def window_distance_taps(age, preset):
     return abs((age - centre + 0.5) % 1.0 - 0.5) / preset["alpha_n"]
 
 
-def predicted_ages(step_ui, drift_ui, samples):
-    """Ages of the samples after an advancing step, from the acquisition gear's proportional path."""
-    phases = [0.0, step_ui + drift_ui]
-    while len(phases) < samples + 1:
-        phases.append(phases[-1] + drift_ui - ALPHA_ACQ * phases[-2])
+def predicted_ages(step_ui, drift_ui, samples, schedule=TRACKING):
+    """Ages of the samples after an advancing step, from the linear loop in the gear of the step."""
+    import replay as model_replay
+
+    phases = model_replay.linear_phase(0.0, step_ui, drift_ui, schedule.alpha, schedule.rho, 1.0, samples + 1)
     return [(TARGET_UI - phase) % 1.0 for phase in phases[1:]]
 
 
-def choose_step(preset, drift_ui):
-    """The advance in 0.5 to 0.8 UI that puts a sample in acquisition nearest the flip's centre."""
+# Prefer the smallest advance whose sample lands this near the flip centre, because the type-II
+# tail after a larger step holds the phase further below the lock point over the locked cycles
+STEP_TOLERANCE_TAPS = 0.25
+
+
+def choose_step(preset, drift_ui, samples):
+    """The advance in 0.5 to 0.8 UI that puts one of the samples after it, in the gear of the step, in the count flip.
+
+    Returns the step, the predicted distance from the flip centre in taps and the sample.
+    """
+    schedule = preset.get("schedule", TRACKING)
     best = None
     for step in np.arange(0.50, 0.8001, 0.005):
-        ages = predicted_ages(step, drift_ui, GEAR_ACQ)
+        ages = predicted_ages(step, drift_ui, min(samples, schedule.samples), schedule)
         distances = [window_distance_taps(age, preset) for age in ages]
         sample = int(np.argmin(distances))
+        found = (float(step), distances[sample], sample + 1)
+        if distances[sample] <= STEP_TOLERANCE_TAPS:
+            return found
         if best is None or distances[sample] < best[1]:
-            best = (float(step), distances[sample], sample + 1)
+            best = found
     return best
+
+
+COUNTER_BITS = 5
 
 
 class LoopRun:
     """The closed loop: registers written while parked, SLEEP lowered with the last write."""
 
-    def __init__(self, corner, cells_path, library, preset, samples):
+    def __init__(self, corner, cells_path, library, preset, samples, ripple=False):
+        self.ripple = ripple
         self.corner = corner
         self.cells_path = cells_path
         self.library = library
@@ -488,6 +516,10 @@ class LoopRun:
         fref = loop_deck.fref_pwl(self.timing.edges(), stop, self.corner.vdd)
         data = "loop_wave.txt"
         probes = ["v(CLK_OUT)", "v(xpll.FREF_T)", "v(xpll.DCO_T)", "i(Vdd)", "v(FREF_L)"]
+        names = ["clk_out", "fref_t", "dco_t", "i_vdd", "fref_l"]
+        if self.ripple:
+            probes += ["v(xpll.DCO_C)"] + [f"v(xpll.xcounter.bit{k})" for k in range(COUNTER_BITS)]
+            names += ["dco_c"] + [f"bit{k}" for k in range(COUNTER_BITS)]
         def build(max_step, shunt):
             return loop_deck.deck("Closed loop", [self.corner.header, self.cells_path,
                                                   ROOT / "analog" / "pll_analog.sp"],
@@ -499,7 +531,7 @@ class LoopRun:
             f"{self.enable_edge}, {self.samples} phase samples")
         points, final = run_deck(self.corner, "loop", build, stop, first=first, settings=settings)
         rows = read_trace(folder / trace)
-        wave = waveform.read_wrdata(folder / data, ["clk_out", "fref_t", "dco_t", "i_vdd", "fref_l"])
+        wave = waveform.read_wrdata(folder / data, names)
         return rows, wave, points, final
 
 
@@ -552,18 +584,23 @@ def count_errors(sequence, instants, dco_edges, offset):
     return errors
 
 
-def wrong_sign_samples(sequence, fine, gears, alpha_n, least_steps=2.0):
-    """Acquisition samples whose fine code has moved from the first sample's against the phase error.
+def wrong_sign_samples(sequence, fine, alpha_n, least_steps=2.0):
+    """Samples after the step whose fine code has moved from the first sample's against the phase error.
 
-    A positive phase error needs a faster DCO, so a higher fine word. Samples within
-    least_steps TDC steps of zero are left out, because the code may rest there.
+    A positive phase error needs a faster DCO, so a higher fine word. Only the samples before
+    the phase error first changes sign are judged, because after that the integral path may
+    rightly hold the code on the side of the step. Samples within least_steps TDC steps of zero
+    are left out, because the code may rest there.
     """
-    sequence, fine, gears = (np.asarray(values) for values in (sequence, fine, gears))
-    if not sequence.size == fine.size == gears.size:
-        raise ValueError("phase, fine and gear sequences differ in length")
+    sequence, fine = np.asarray(sequence, dtype=float), np.asarray(fine)
+    if sequence.size != fine.size or sequence.size < 2:
+        raise ValueError("phase and fine sequences differ in length or hold under two samples")
     wrong = 0
-    for phase, code, gear in zip(sequence[1:], fine[1:], gears[1:]):
-        if gear != 0 or abs(phase) < least_steps * alpha_n:
+    side = np.sign(sequence[1])
+    for phase, code in zip(sequence[1:], fine[1:]):
+        if np.sign(phase) != side:
+            break
+        if abs(phase) < least_steps * alpha_n:
             continue
         if np.sign(code - fine[0]) != np.sign(phase):
             wrong += 1
@@ -608,7 +645,7 @@ def report_transistors(corner, loop, rows, wave, preset, step, offset):
         errors = count_errors(sequence, instants, dco_edges, offset)
     except ValueError as error:
         raise RuntimeError(f"count check: {error}") from error
-    wrong = wrong_sign_samples(sequence, codes[:, 1], codes[:, 0], preset["alpha_n"])
+    wrong = wrong_sign_samples(sequence, codes[:, 1], preset["alpha_n"])
 
     # Lock error, lock point and power over the locked cycles at the end
     tail = cycles[-LOCKED_TAIL:]
@@ -643,6 +680,19 @@ def report_transistors(corner, loop, rows, wave, preset, step, offset):
     print(f"lock_point_error_steps = {point_steps:.3f}")
     print(f"cycles_run = {loop.samples + 1}")
     return sequence
+
+
+def counter_settle(corner, loop, wave):
+    """Settle time of the transistor counter's ripple over the loop run's samples after wake."""
+    start = loop.timing.edge(loop.first_sample)
+    bits = [wave[f"bit{k}"] for k in range(COUNTER_BITS)]
+    try:
+        settle = loop_measure.counter_settle_s(wave["time"], wave["dco_c"], bits, corner.vdd / 2, start,
+                                               wave["time"][-1])
+    except ValueError as error:
+        raise RuntimeError(f"counter settle time: {error}") from error
+    log(f"counter: a full carry settles {settle * 1e12:.1f} ps after the DCO_C rise in the loop run")
+    return settle
 
 
 def report_settling(corner, loop, rows, wave, preset):
@@ -764,8 +814,12 @@ def model_sequence(parameters, registers, offset_hz, first_phi, step, count):
     return np.array([rows[first + k][3] / model_params.UI for k in range(count)]), rows[first:first + count]
 
 
-def model_agreement(corner, parameters, registers, offset_hz, sequence, step):
-    """model_error_pct over the samples after the step, with both sequences logged and kept."""
+def model_agreement(corner, parameters, registers, offset_hz, sequence, step, drift):
+    """model_error_pct and model_gain_error_pct over the samples after the step, both sequences logged and kept.
+
+    The samples before the first correction of the step lands are equal by construction, so both
+    figures leave them out. drift is the start run's lag in UI a cycle left after the fine preset moved.
+    """
     import replay as model_replay
 
     model, rows = model_sequence(parameters, registers, offset_hz, float(sequence[0]), step, len(sequence))
@@ -774,45 +828,125 @@ def model_agreement(corner, parameters, registers, offset_hz, sequence, step):
             f"model fine {row[8]}" + (", replaced" if row[12] else ""))
     np.savetxt(corner.folder / "loop_model.txt", np.column_stack([np.arange(1, len(model) + 1), model, sequence]),
                fmt=["%d", "%.6f", "%.6f"], header="sample model_phase_ui transistor_phase_ui")
+    fixed = model_replay.FIXED_SAMPLES
+    values = dict(registers)
+    alpha, rho = values["ALPHA_TRK"] / 256, values["RHO_TRK"] / 4096
     try:
-        return model_replay.model_error_pct(model[1:], sequence[1:], step)
+        error = model_replay.model_error_pct(model[fixed:], sequence[fixed:], step)
+        gains = [model_replay.fit_loop_gain(phases, step, drift, alpha, rho) for phases in (model, sequence)]
+        gain_error = model_replay.gain_error_pct(*gains)
     except ValueError as error:
         raise RuntimeError(f"model agreement: {error}") from error
+    log(f"model agreement over samples {fixed + 1} to {len(sequence)}: loop gain {gains[0]:.3f} in the model and "
+        f"{gains[1]:.3f} on transistors against the linear loop of alpha {alpha:.4f} and rho {rho:.5f}, "
+        f"drift {drift:+.4f} UI a cycle from the start run")
+    return error, gain_error
 
 
 # The stand-ins' flops take data at the clock edge itself, so the settling run steps at 1 ps to
 # keep the bridges' timing error within an eighth of a tap
 SETTLING_SETTINGS = [(1.0e-12, 1e9)]
 STAND_IN_FIRST_S = 2e-12
-# Offsets of the stand-in chain found by its own search at tt: its TDC reads 4 ps before its
-# clock delay less the first tap, and its SKEW lies 0.13 taps below the delays' difference
-STAND_IN_OFFSET_S = 4e-12
-STAND_IN_SKEW_TAPS = -0.13
+# Input bridge and flop output delays inside every stand-in path
+BRIDGE_S = 1e-12
+FLOP_OUTPUT_S = 1e-12
+STAND_IN_FLOP_S = 15e-12
+STAND_IN_REFBUF_S = 20e-12
+STAND_IN_OUTBUF_S = 25e-12
 
 
-def stand_in_cells(folder, vdd, parameters, band, word, frequency_hz, tap_s, tdc_offset_s, skew_taps):
+def stand_in_cells(folder, vdd, parameters, band, word, frequency_hz, tap_s, timing):
     """Every block as a stand-in fitted to this corner's runs; returns the cells file.
 
     The DCO's period is linear in the codes with the corner's band and fine steps, and runs at
-    the start run's frequency at the preset codes. The TDC has the mean tap, and its clock and
-    the reference buffer's FREF_R are delayed so that its offset and SKEW come near the
-    transistors'. The settling run searches its own SKEW, so these need not be exact.
+    the start run's frequency at the preset codes. timing holds the DCO_T duty cycle, the
+    counter's stage delay, the TDC's clock delay and the reference buffer's FREF_R delay.
     """
     band_step = parameters.band_bit_s[0]
     fine_step = sorted(parameters.fine_unit_points)[-1][1]
     fines = parameters.fine_units
     period_top = 1 / frequency_hz - band_step * (127 - band) - fine_step * (fines - word)
-    clock_delay = max(1e-12, tdc_offset_s + STAND_IN_FIRST_S + STAND_IN_OFFSET_S)
-    skew_s = (skew_taps - STAND_IN_SKEW_TAPS) * tap_s - STAND_IN_FIRST_S + clock_delay
-    cells = [behavioural.dco(vdd, 1 / period_top, band_step, fine_step, fines),
-             behavioural.counter(vdd),
-             behavioural.tdc(vdd, tap_s, STAND_IN_FIRST_S, clock_delay),
+    cells = [behavioural.dco(vdd, 1 / period_top, band_step, fine_step, fines, timing["duty"]),
+             behavioural.counter(vdd, timing["counter_stage_s"]),
+             behavioural.tdc(vdd, tap_s, STAND_IN_FIRST_S, timing["tdc_clock_s"]),
              behavioural.retimer(vdd),
-             behavioural.refbuf(vdd, skew_s),
+             behavioural.refbuf(vdd, timing["fref_r_s"]),
              behavioural.outbuf(vdd)]
     path = folder / "loop_cells.sp"
     path.write_text("* stand-ins of the blocks, fitted to the corner\n" + "\n".join(cells) + "\n")
     return path, period_top, band_step, fine_step
+
+
+def counter_stage_s(settle_s):
+    """Clock-to-output delay of each stand-in toggle flop that gives the measured settle time over five stages."""
+    return max(1e-12, (settle_s - BRIDGE_S) / COUNTER_BITS - FLOP_OUTPUT_S)
+
+
+def fit_stand_ins(settling, vdd, parameters, band, word, frequency_hz, tap_s, sweep, duty, settle_s):
+    """Stand-ins whose TDC offset and retimer instant are those of the transistors at this corner.
+
+    A first search on the stand-ins measures how far their own chain moves both figures from
+    the delays set, and the second, on the corrected stand-ins, gives the settling run's
+    registers. Returns the cells file, the DCO fit and the second search.
+    """
+    timing = {"duty": duty, "counter_stage_s": counter_stage_s(settle_s),
+              "tdc_clock_s": max(1e-12, sweep["tdc_offset_s"] + STAND_IN_FIRST_S),
+              "fref_r_s": max(1e-12, sweep["retimer_instant_s"])}
+    trial = settling.folder / "fit"
+    trial.mkdir(exist_ok=True)
+    cells, *_ = stand_in_cells(trial, vdd, parameters, band, word, frequency_hz, tap_s, timing)
+    first = retimer_sweep.find_skew(settling, cells, trial, fcw=FCW)
+    offset_move = sweep["tdc_offset_s"] - float(first["tdc_offset_s"])
+    instant_move = sweep["retimer_instant_s"] - float(first["retimer_instant_s"])
+    log(f"stand-in search before correction: TDC offset {first['tdc_offset_s'] * 1e12:.1f} ps, retimer instant "
+        f"{first['retimer_instant_s'] * 1e12:.1f} ps, SKEW {first['skew_taps']:.2f} taps")
+    timing["tdc_clock_s"] = max(1e-12, timing["tdc_clock_s"] + offset_move)
+    timing["fref_r_s"] = max(1e-12, timing["fref_r_s"] + instant_move)
+    cells, period_top, band_step, fine_step = stand_in_cells(settling.folder, vdd, parameters, band, word,
+                                                             frequency_hz, tap_s, timing)
+    found = retimer_sweep.find_skew(settling, cells, settling.folder, fcw=FCW)
+    log_stand_in_sources(parameters, band, frequency_hz, tap_s, sweep, timing, settle_s, found)
+    return cells, period_top, band_step, fine_step, found
+
+
+def log_stand_in_sources(parameters, band, frequency_hz, tap_s, sweep, timing, settle_s, found):
+    """One log line for every stand-in parameter, naming the run it comes from or why it stays generic."""
+    fines = parameters.fine_units
+    period = 1 / frequency_hz
+    ckr_s = STAND_IN_FLOP_S + FLOP_OUTPUT_S
+    lines = [
+        f"DCO period at the preset codes {period * 1e12:.2f} ps: the start run at this corner",
+        f"DCO band step {parameters.band_bit_s[0] * 1e15:.1f} fs a band LSB: the scans of band {band} "
+        "and its neighbour at the middle fine word",
+        f"DCO fine step {sorted(parameters.fine_unit_points)[-1][1] * 1e15:.2f} fs a unit: the scans of band "
+        f"{band} at fine 0 and {fines}",
+        f"DCO_T duty cycle {timing['duty']:.3f}: the scan of band {band} at fine {fines}",
+        f"TDC tap {tap_s * 1e12:.3f} ps: the mean of the tap table from the TDC line run",
+        f"TDC clock delay {timing['tdc_clock_s'] * 1e12:.1f} ps: gives the transistors' TDC offset of "
+        f"{sweep['tdc_offset_s'] * 1e12:.1f} ps from the split retimer search (stand-ins "
+        f"{found['tdc_offset_s'] * 1e12:.1f} ps in their own search)",
+        f"TDC first tap {STAND_IN_FIRST_S * 1e12:.0f} ps: generic, because only its difference from the clock "
+        "delay bears on the reading, and the clock delay is fitted to the measured offset",
+        f"reference buffer FREF_R delay {timing['fref_r_s'] * 1e12:.1f} ps after FREF_T: gives the transistors' "
+        f"retimer instant of {sweep['retimer_instant_s'] * 1e12:.1f} ps from the split retimer search "
+        f"(stand-ins {found['retimer_instant_s'] * 1e12:.1f} ps, SKEW {found['skew_taps']:.2f} taps against "
+        f"{sweep['skew_taps']:.2f})",
+        f"reference buffer FREF_L and FREF_T delay {STAND_IN_REFBUF_S * 1e12:.0f} ps: generic, because it moves "
+        "every reference edge alike and the start run places the first sample on the stand-ins' own edges",
+        f"counter stage {timing['counter_stage_s'] * 1e12:.2f} ps: a full carry settles in "
+        f"{settle_s * 1e12:.1f} ps, as the transistor counter's ripple did in the loop run",
+        f"counter, TDC and retimer flop clock to output {STAND_IN_FLOP_S * 1e12:.0f} ps: generic, because the "
+        f"controller captures CNT_Q and TDC_Q at the FREF_L fall, 2 ns later, and CKR samples the count "
+        f"{ckr_s * 1e12:.0f} ps after the DCO_R fall, {(period * timing['duty'] + ckr_s) * 1e12:.0f} ps after the "
+        f"DCO_C rise that the count settles from ({settle_s * 1e12:.1f} ps) and "
+        f"{(period * (1 - timing['duty']) - ckr_s) * 1e12:.0f} ps before the next",
+        f"output buffer {STAND_IN_OUTBUF_S * 1e12:.0f} ps: generic, because the lock error and the spur are "
+        "taken from differences of CLK_OUT edges, which a fixed delay leaves as they are",
+        f"bridges {BRIDGE_S * 1e12:.0f} ps in and 8 ps edges out: generic, because they lie inside the TDC offset "
+        "and the retimer instant that the stand-in search measures and the fit corrects",
+    ]
+    for line in lines:
+        log(f"stand-in {line}")
 
 
 def stand_in_frequency(period_top, band_step, fine_step, band, word, fines):
@@ -842,7 +976,7 @@ def realign_ui(age):
 REALIGN_LIMIT_UI = 0.05
 
 
-def closed_loop(corner, cells_path, library, preset, gain, offset, samples, settings, realign=False):
+def closed_loop(corner, cells_path, library, preset, gain, offset, samples, settings, realign=False, ripple=False):
     """Start run, step and closed-loop run at the preset codes; returns what the reports need.
 
     With realign, a loop run whose first sample lies more than REALIGN_LIMIT_UI from the lock
@@ -863,11 +997,11 @@ def closed_loop(corner, cells_path, library, preset, gain, offset, samples, sett
     if not 0 <= preset["word"] <= preset["fines"]:
         raise RuntimeError(f"fine preset {preset['word']} outside the bank")
 
-    # Put the first sample on the lock point, then advance the reference so that a sample in
-    # acquisition lands in the count flip, where the prediction must replace it
-    step, distance, sample = choose_step(preset, residual)
+    # Put the first sample on the lock point, then advance the reference so that a later sample
+    # lands in the count flip, where the prediction must replace it
+    step, distance, sample = choose_step(preset, residual, samples - 1)
     log(f"step: advance {step:.3f} UI, sample {sample} after it predicted {distance:.2f} taps from the flip centre")
-    loop = LoopRun(corner, cells_path, library, preset, samples)
+    loop = LoopRun(corner, cells_path, library, preset, samples, ripple)
     period = 1 / F_TARGET
     age_main = age + correction * gain / loop_deck.F_REF
     settle = ((TARGET_UI - age_main) % 1.0) * period
@@ -892,7 +1026,7 @@ def closed_loop(corner, cells_path, library, preset, gain, offset, samples, sett
     check_reference(loop, rows, wave, corner.vdd)
     check_wake(loop, rows)
     return {"loop": loop, "rows": rows, "wave": wave, "preset": preset, "step": step, "drift": drift,
-            "points": start_points + points}
+            "residual": residual, "points": start_points + points}
 
 
 class SubCorner:
@@ -951,8 +1085,10 @@ def main():
 
     # Ten cycles on transistors, started in lock, with the step after the first sample
     log(f"transistor run: every block on transistors, {arguments.samples} samples")
-    run = closed_loop(corner, cells_path, library, preset, gain, offset, arguments.samples, SOLVER_SETTINGS)
+    run = closed_loop(corner, cells_path, library, preset, gain, offset, arguments.samples, SOLVER_SETTINGS,
+                      ripple=True)
     sequence = report_transistors(corner, run["loop"], run["rows"], run["wave"], run["preset"], run["step"], offset)
+    settle = counter_settle(corner, run["loop"], run["wave"])
     spent = stage_cpu("transistor start and loop runs", spent)
 
     # Replay the transistor run on the model, with the corner parameters of this bench's own runs
@@ -963,21 +1099,24 @@ def main():
     log(f"model: DCO {offset_hz / 1e6:+.2f} MHz from the corner fit in the start run, "
         f"tap table {tap_table[-1] / 47 * 1e12:.2f} ps mean")
     registers = model_registers(run["loop"])
-    print(f"model_error_pct = {model_agreement(corner, parameters, registers, offset_hz, sequence, run['step']):.2f}")
+    error, gain_error = model_agreement(corner, parameters, registers, offset_hz, sequence, run["step"],
+                                        run["residual"])
+    print(f"model_error_pct = {error:.2f}")
+    print(f"model_gain_error_pct = {gain_error:.2f}")
     spent = stage_cpu("tap table and model replay", spent)
 
     # Settling run: every block a stand-in fitted to this corner, with its own SKEW search
     settling = SubCorner(corner, "settling")
     mean_tap = tap_table[-1] / 47
-    stand_ins, period_top, band_step, fine_step = stand_in_cells(
-        settling.folder, corner.vdd, parameters, band, word, frequency, mean_tap, sweep["tdc_offset_s"], skew_taps)
-    found = retimer_sweep.find_skew(settling, stand_ins, settling.folder, fcw=FCW)
+    stand_ins, period_top, band_step, fine_step, found = fit_stand_ins(
+        settling, corner.vdd, parameters, band, word, frequency, mean_tap, sweep, scan["duty"], settle)
     fines = parameters.fine_units
     stand_in_gain = (stand_in_frequency(period_top, band_step, fine_step, band, fines, fines)
                      - stand_in_frequency(period_top, band_step, fine_step, band, 0, fines)) / fines
     stand_in_offset = float(found["tdc_offset_s"]) + float(found["tap_s"])
-    settling_preset = dict(preset, alpha_n=float(found["tap_s"]) / period, skew_taps=float(found["skew_taps"]),
-                           flip_taps=float(found["flip_taps"]), gain_lsb_per_ui=loop_deck.F_REF / stand_in_gain)
+    settling_preset = dict(preset, schedule=ACQUISITION, alpha_n=float(found["tap_s"]) / period,
+                           skew_taps=float(found["skew_taps"]), flip_taps=float(found["flip_taps"]),
+                           gain_lsb_per_ui=loop_deck.F_REF / stand_in_gain)
     log(f"settling run: stand-ins at {frequency / 1e9:.4f} GHz at band {band}, fine {word}, "
         f"{stand_in_gain / 1e6:.3f} MHz per fine step, tap {found['tap_s'] * 1e12:.2f} ps, "
         f"SKEW {found['skew_taps']:.2f} taps, flip {found['flip_taps']:.2f} taps")

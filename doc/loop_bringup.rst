@@ -50,18 +50,50 @@ Step 5 was the configuration that ``signoff run`` judged in the ``loop`` bench u
 Loop bench at the three corners
 -------------------------------
 
-The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for ten reference cycles, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
+The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures the blocks it needs at its corner, closes the loop on transistors for 13 reference cycles after wake, and then lets the loop settle with every block replaced by a stand-in fitted to those measurements. This is the specification's two-run form, used because the single transistor run to 8 locked cycles took 41 to 78 CPU-minutes a corner. Its steps are listed below in the order in which they run.
 
 1. The bench counts the FINE pins of the ``dco`` subcircuit (127) and stops unless the controller drives that many. A search on the band word at the middle fine word (64) times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose middle word lies nearer the target give the fine gain, and the run at the top fine word (127) gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band. A scan run that finds no operating point with the supply up at time zero is run again with the supply ramped from zero in the first 50 ps.
 2. The split retimer search (``measure`` of ``benches/skew_parts.py``) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant. A flip deck of the reference buffer, retimer and counter, with copies of the TDC's clock tree and line input in place of the TDC, runs 12 reference phases over a DCO period at FCW 18 and then 2 ps steps across the bracket; a short deck samples four edges near the flip on the TDC itself and gives each tap's delay, and every point of the flip deck takes the word that this gives. Run beside the retimer sweep's full search (``find_skew`` of ``benches/retimer_sweep.py``) at tt, ss and ff on commit f2be311, it gave SKEW within 0.13 taps of the full search's at 26 to 32 % of its CPU time (design failure note "TDC reading taken with the line at one speed"); those runs are not kept in the repository. The settling run still uses the full search on the stand-ins.
 3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
-4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked (acquisition 8 cycles with rho 0, middle 4 cycles), leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by the step chosen in 0.5 to 0.8 UI so that a sample in acquisition lands in the count flip. The run ends with the tenth sample after wake.
-5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the transistor run from the same codes, first phase error, start-run drift and step.
-6. The settling run (folder ``settling``) replaces every block by the stand-ins of ``benches/behavioural.py``, fitted to this corner: a DCO whose period is linear in the codes with the band step and fine unit of step 1, running at the start run's frequency at the preset codes, a TDC with the mean tap of step 5, and a reference buffer and TDC clock delayed toward the transistors' SKEW and offset. The same short search, run on the stand-ins, gives the SKEW and flip that its registers take. It then repeats steps 3 and 4 with the same controller for 16 samples, 8 to lock after the step and 8 locked, at a largest step of 1 ps, because the stand-ins' flops sample at the clock edge itself.
+4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked, leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The acquisition and middle gears are given a length of 0, because the preset codes already hold the frequency, so the loop runs in the tracking gear (alpha 27/128, rho 3/512, both reset values) from the re-zero on. The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by a step in 0.5 to 0.8 UI. The bench takes the smallest step for which the linear tracking loop, with the start run's drift, puts a later sample within 0.25 taps of the centre of the count flip. The run ends with the 13th sample after wake.
+5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the transistor run from the same codes, first phase error, start-run drift and step. One loop gain is fitted to each of the two phase-error sequences (see below).
+6. The settling run (folder ``settling``) replaces every block by the stand-ins of ``benches/behavioural.py``, fitted to this corner. Their parameters and sources are listed in the table below, and the bench log gives one line for each. The full retimer search (``find_skew``), run once on the stand-ins in ``settling/fit``, measures how far the stand-in chain moves the TDC offset and the retimer instant from the delays set, and the TDC clock and FREF_R delays are corrected by those amounts. The same search on the corrected stand-ins gives the SKEW and flip that the registers take. The run then repeats steps 3 and 4 with the same controller for 16 samples, 8 to lock after the step and 8 locked, with the acquisition gear for 8 cycles (rho 0) and the middle gear for 4, at a largest step of 1 ps, because the stand-ins' flops sample at the clock edge itself.
+
+The stand-ins of the settling run take these parameters. The generic ones are delays that the settling figures do not depend on, for the reason given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in parameter
+     - Source
+   * - DCO period at the preset codes
+     - start run (step 3)
+   * - DCO band step and fine unit
+     - band scans (step 1)
+   * - DCO_T duty cycle
+     - scan of the chosen band at the top fine word (step 1)
+   * - TDC tap
+     - mean of the tap table (step 5)
+   * - TDC clock delay
+     - TDC offset of the split retimer search (step 2), corrected by the search on the stand-ins
+   * - FREF_R delay of the reference buffer
+     - retimer instant of the split retimer search (step 2), corrected by the search on the stand-ins
+   * - counter stage delay
+     - settle time of a full carry of the transistor counter in the loop run (step 4), over five stages
+   * - TDC first tap (2 ps)
+     - generic: only its difference from the TDC clock delay bears on the reading, and that delay is fitted
+   * - FREF_L and FREF_T delay (20 ps)
+     - generic: it moves every reference edge alike, and the start run places the first sample on the stand-ins' own edges
+   * - flop clock to output (15 ps)
+     - generic: the controller captures CNT_Q and TDC_Q at the FREF_L fall 2 ns later, and CKR samples the count well inside the DCO period in which it is settled (the log gives both margins)
+   * - output buffer delay (25 ps)
+     - generic: the lock error and the spur come from differences of CLK_OUT edges
+   * - bridge delays (1 ps in, 8 ps edges out)
+     - generic: they lie inside the TDC offset and retimer instant that the stand-in search measures
 
 In the transistor run and its start run the reference is parked at 2 GHz up to the edge at which DCO_EN rises and runs at 250 MHz after it, so the DCO wakes with the same history in both. The reference source drives FREF_IN through 50 Ohm and 100 fF of route. Each transistor run is tried at a largest step of 4.0 ps, then 2.0 ps while the solver stalls, and the loop run starts at the step that completed the start run. Each loop run fails unless FREF_L rises through 20 % and 80 % of the supply once for every reference edge and the controller writes one trace line for each. At ss the reference buffer passes the 2 GHz reference rail to rail, with FREF_L, FREF_T and FREF_R each rising once every 500 ps (a check deck of the buffer, the TDC and the retimer at ss, schematic).
 
-The transistor run gives the count and sign checks, the samples that the prediction replaced, and, over its last 4 cycles, the lock error, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, and the analog power. ``count_errors`` counts the samples whose change of phase error differs by half a UI or more from FCW less the DCO_T periods between the TDC's sampling instants, so a count that misses or adds an edge shows. ``wrong_sign_samples`` counts the acquisition samples, 2 TDC steps or more from zero, whose fine code has moved from the first sample's against the phase error. ``model_error_pct`` is the RMS difference of the model's phase errors from the transistors' over the 9 samples after the step, as a share of the step. The settling run gives the lock error over its last 8 samples (the larger of the trace's and the CLK_OUT edges') and the spur. The bench also prints the time points of the transistor start and loop runs and the CPU minutes of all its runs.
+The transistor run gives the count and sign checks, the samples that the prediction replaced, and, over its last 4 cycles, the lock error, the lock point from DCO_T and FREF_T edges corrected by the TDC offset, and the analog power. ``count_errors`` counts the samples whose change of phase error differs by half a UI or more from FCW less the DCO_T periods between the TDC's sampling instants, so a count that misses or adds an edge shows. ``wrong_sign_samples`` counts the samples from the step up to the first change of sign of the phase error, 2 TDC steps or more from zero, whose fine code has moved from the first sample's against the phase error. After the first change of sign the integral path may rightly hold the code on the side of the step, so those samples are not judged. The first three samples do not depend on the loop gain (the start phase, then the step and the drift before the first correction lands), so the model comparison leaves them out. ``model_error_pct`` is the RMS difference of the model's phase errors from the transistors' over samples 4 to 13, as a share of the step. ``model_gain_error_pct`` is 100 |g_model - g_transistor| / g_transistor, where each g is the gain of the linear tracking loop (one cycle of latency) that fits that sequence best over samples 4 to 13 in the least-squares sense. The fit starts from the sequence's first sample and takes the step and the start run's drift as given, because a drift fitted as well trades against the gain over so few samples. The counter's settle time is the longest time from a DCO_C rise to the last ripple bit that it moves, over the full carries of the transistor loop run after wake. The settling run gives the lock error over its last 8 samples (the larger of the trace's and the CLK_OUT edges') and the spur. The bench also prints the time points of the transistor start and loop runs and the CPU minutes of all its runs.
 
 Runs
 ----

@@ -154,7 +154,11 @@ def closed_loop(alpha, rho, gain, f_ref_hz, latency=1):
 
 
 def bandwidth(alpha, rho, gain, f_ref_hz, latency=1):
-    """Closed-loop -3 dB frequency and peaking in dB; an unstable loop peaks at FAILED_DB."""
+    """Closed-loop -3 dB frequency and peaking in dB; an unstable loop peaks at FAILED_DB.
+
+    The bandwidth is the -3 dB point of the closed-loop transfer from reference phase to output
+    phase, with the loop's one cycle of latency, and not the open-loop crossover.
+    """
     system = closed_loop(alpha, rho, gain, f_ref_hz, latency)
     if np.max(np.abs(system.poles())) >= 1.0:
         return 0.0, FAILED_DB

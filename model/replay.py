@@ -89,3 +89,71 @@ def model_error_pct(model_phase, transistor_phase, step_ui):
     if not (math.isfinite(step_ui) and step_ui != 0):
         raise ValueError(f"step of {step_ui} UI")
     return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / abs(step_ui)
+
+
+def linear_phase(first_ui, step_ui, drift_ui, alpha, rho, gain, count):
+    """Phase errors of the linear loop after a reference advance of step_ui following the first sample.
+
+    Each sample's correction, alpha phi + I with I += rho phi, acts on the DCO over the cycle that
+    ends with the sample after the next, and drift_ui is the DCO's own lag in UI a cycle at the preset codes.
+    """
+    phase = [float(first_ui)]
+    integral = 0.0
+    corrections = [0.0]
+    for index in range(1, count):
+        integral += rho * phase[-1]
+        corrections.append(alpha * phase[-1] + integral)
+        moved = step_ui if index == 1 else 0.0
+        phase.append(phase[-1] + moved + drift_ui - gain * corrections[-2])
+    return np.array(phase)
+
+
+GAIN_RANGE = (0.2, 3.0)
+GAIN_GRID = 561
+FIXED_SAMPLES = 3
+
+
+def fit_loop_gain(phase_ui, step_ui, drift_ui, alpha, rho, fixed=FIXED_SAMPLES):
+    """Loop gain of a phase-error sequence against the linear loop, by least squares.
+
+    The first fixed samples do not depend on the gain (the start phase, then the step and the
+    drift before the first correction lands), so they are left out of the residual. The drift is
+    given, never fitted, because a fitted drift trades against the gain over so few samples.
+    """
+    phase = np.asarray(phase_ui, dtype=float)
+    if phase.ndim != 1 or phase.size < fixed + 4:
+        raise ValueError(f"a phase sequence of {phase.size} samples, at least {fixed + 4} needed")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("a phase error that is not a finite number")
+    for name, value in (("step", step_ui), ("drift", drift_ui), ("alpha", alpha), ("rho", rho)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} of {value}")
+    if step_ui == 0 or alpha <= 0 or rho < 0:
+        raise ValueError(f"step {step_ui} UI, alpha {alpha}, rho {rho}")
+
+    def misfit(gain):
+        model = linear_phase(phase[0], step_ui, drift_ui, alpha, rho, gain, phase.size)
+        return float(np.sum((model[fixed:] - phase[fixed:]) ** 2))
+
+    # Scan the range, then refine around the best point
+    gains = np.linspace(*GAIN_RANGE, GAIN_GRID)
+    errors = [misfit(gain) for gain in gains]
+    best = int(np.argmin(errors))
+    if best in (0, gains.size - 1):
+        raise ValueError(f"the best loop gain lies at the end of {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
+    low, high = gains[best - 1], gains[best + 1]
+    for _ in range(40):
+        third = (high - low) / 3
+        if misfit(low + third) < misfit(high - third):
+            high -= third
+        else:
+            low += third
+    return (low + high) / 2
+
+
+def gain_error_pct(model_gain, transistor_gain):
+    """Distance of the model's fitted loop gain from the transistors', in percent of the transistors'."""
+    for value in (model_gain, transistor_gain):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"loop gain of {value}")
+    return 100.0 * abs(model_gain - transistor_gain) / transistor_gain

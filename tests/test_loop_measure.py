@@ -370,3 +370,54 @@ def test_tdc_offset_bubble_and_bad_input():
         loop_measure.tdc_offset(fref, dco, words[:2], tap)
     with pytest.raises(ValueError):
         loop_measure.tdc_offset(fref, dco + 1e-9, words, tap)
+
+
+# Counter settle time
+
+def ripple(stage_delays, period=200e-12, stop=8e-9, vdd=0.7):
+    """A DCO_C square wave and an ideal ripple counter on it, bit k moving its stage delay after bit k - 1."""
+    t = np.arange(0.0, stop, 0.25 * PS)
+    clock = np.where((t % period) < period / 2, vdd, 0.0)
+    clock[t < period / 2] = 0.0
+    arrival = np.cumsum(stage_delays)
+    bits = []
+    for k, delay in enumerate(arrival):
+        count = np.floor((t - period - delay) / period) + 1
+        count[t - period - delay < 0] = 0
+        bits.append(((count.astype(int) >> k) & 1) * vdd)
+    return t, clock, bits
+
+
+def test_counter_settle_known():
+    print("five stages of 10 ps settle 50 ps after the DCO_C rise of a full carry")
+    t, clock, bits = ripple([10 * PS] * 5)
+    assert loop_measure.counter_settle_s(t, clock, bits, 0.35, 0.0, 8e-9) == pytest.approx(50 * PS, abs=0.5 * PS)
+
+
+def test_counter_settle_slow_stage_either_place():
+    for delays in ([10 * PS, 10 * PS, 10 * PS, 30 * PS, 10 * PS], [30 * PS, 10 * PS, 10 * PS, 10 * PS, 10 * PS]):
+        t, clock, bits = ripple(delays)
+        assert loop_measure.counter_settle_s(t, clock, bits, 0.35, 0.0, 8e-9) == pytest.approx(70 * PS, abs=0.5 * PS)
+
+
+def test_counter_settle_needs_a_full_carry():
+    t, clock, bits = ripple([10 * PS] * 5)
+    with pytest.raises(ValueError):
+        loop_measure.counter_settle_s(t, clock, bits, 0.35, 0.0, 2.5e-9)
+    with pytest.raises(ValueError):
+        loop_measure.counter_settle_s(t, clock, bits, 0.35, 9e-9, 10e-9)
+    with pytest.raises(ValueError):
+        loop_measure.counter_settle_s(t, clock, [], 0.35, 0.0, 8e-9)
+
+
+def test_counter_settle_refuses_a_lone_last_bit():
+    t, clock, bits = ripple([10 * PS] * 5)
+    with pytest.raises(ValueError):
+        loop_measure.counter_settle_s(t, clock, [np.zeros_like(t)] + bits[1:], 0.35, 0.0, 8e-9)
+
+
+def test_counter_settle_garbled():
+    t, clock, bits = ripple([10 * PS] * 5)
+    clock[100] = np.nan
+    with pytest.raises(ValueError):
+        loop_measure.counter_settle_s(t, clock, bits, 0.35, 0.0, 8e-9)

@@ -8,7 +8,7 @@ import pytest
 import corner as corner_file
 import loop
 import params as p
-from replay import first_error_ui, model_error_pct, replay
+from replay import first_error_ui, fit_loop_gain, gain_error_pct, linear_phase, model_error_pct, replay
 
 CORNER = Path(__file__).resolve().parent / "cases" / "model_corner.json"
 
@@ -131,3 +131,100 @@ def test_loop_disabled_holds_codes_in_rezero(corner):
     print("states", [row[1] for row in running], "fine", {row[8] for row in running})
     assert all(row[1] == p.REZERO for row in running)
     assert len({(row[8], row[9], row[10]) for row in running}) == 1
+
+
+ALPHA = 27 / 128
+RHO = 3 / 512
+
+
+def test_linear_phase_by_hand():
+    print("a correction lands two samples after its own, and the drift adds every cycle")
+    phase = linear_phase(0.1, 0.5, 0.01, 0.25, 0.0, 1.0, 5)
+    expected = [0.1, 0.61, 0.62 - 0.025, 0.605 - 0.1525, 0.4525 + 0.01 - 0.25 * 0.595]
+    assert phase == pytest.approx(expected, abs=1e-12)
+
+
+def test_linear_phase_integral_path():
+    phase = linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 4)
+    assert phase[3] == pytest.approx(0.6 - (ALPHA + RHO) * 0.6)
+    phase = linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 5)
+    assert phase[4] == pytest.approx(phase[3] - (ALPHA * 0.6 + 2 * RHO * 0.6))
+
+
+def quantised(phase, step=0.039, offset=0.0145):
+    return offset + step * np.round((np.asarray(phase) - offset) / step)
+
+
+def test_gain_error_in_both_orders():
+    print("model 0.8 against transistors 1.0 reads 20 %, and model 1.0 against transistors 0.8 reads 25 %")
+    slow = linear_phase(0.0145, 0.6, 0.004, ALPHA, RHO, 0.8, 13)
+    nominal = linear_phase(0.0145, 0.6, 0.004, ALPHA, RHO, 1.0, 13)
+    gains = [fit_loop_gain(phases, 0.6, 0.004, ALPHA, RHO) for phases in (slow, nominal)]
+    assert gain_error_pct(gains[0], gains[1]) == pytest.approx(20.0, abs=1.0)
+    assert gain_error_pct(gains[1], gains[0]) == pytest.approx(25.0, abs=1.0)
+
+
+def test_gain_error_of_sequences_read_in_tdc_steps():
+    print("the same sequences rounded to 0.039 UI TDC steps stay within 2 points")
+    slow = quantised(linear_phase(0.0145, 0.6, 0.004, ALPHA, RHO, 0.8, 13))
+    nominal = quantised(linear_phase(0.0145, 0.6, 0.004, ALPHA, RHO, 1.0, 13))
+    gains = [fit_loop_gain(phases, 0.6, 0.004, ALPHA, RHO) for phases in (slow, nominal)]
+    print(f"fitted gains {gains[0]:.3f} and {gains[1]:.3f}")
+    assert gain_error_pct(gains[0], gains[1]) == pytest.approx(20.0, abs=2.0)
+    assert gain_error_pct(gains[1], gains[0]) == pytest.approx(25.0, abs=2.0)
+
+
+def test_fit_reads_the_gain_exactly_with_the_drift_given():
+    for gain in (0.5, 1.0, 1.5):
+        phase = linear_phase(-0.03, 0.55, -0.012, ALPHA, RHO, gain, 13)
+        assert fit_loop_gain(phase, 0.55, -0.012, ALPHA, RHO) == pytest.approx(gain, rel=1e-6)
+
+
+def test_fit_leaves_out_the_fixed_samples():
+    phase = linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.2, 13)
+    phase[1:3] += 0.3
+    assert fit_loop_gain(phase, 0.6, 0.0, ALPHA, RHO) == pytest.approx(1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("phase, step", [
+    (linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 6), 0.6),
+    (np.append(linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 12), np.nan), 0.6),
+    (np.append(linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 12), np.inf), 0.6),
+    (linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 13), 0.0),
+    (linear_phase(0.0, 0.6, 0.0, ALPHA, RHO, 1.0, 13).reshape(1, 13), 0.6),
+    (np.r_[0.0, np.full(12, 0.6)], 0.6),
+])
+def test_fit_refuses_bad_input(phase, step):
+    with pytest.raises(ValueError):
+        fit_loop_gain(phase, step, 0.0, ALPHA, RHO)
+
+
+def test_gain_error_refuses_bad_gains():
+    for model, transistor in ((1.0, 0.0), (np.nan, 1.0), (1.0, -0.5)):
+        with pytest.raises(ValueError):
+            gain_error_pct(model, transistor)
+
+
+def tracking_sequence(corner, g_scale, step=0.6, count=13):
+    registers = dict(locked_state(corner), gear_acq=0, gear_mid=0)
+    # Scale the integral against G, so that the preset fine code holds
+    registers["g"] = int(round(registers["g"] * g_scale))
+    registers["integral"] = int(round(registers["integral"] / g_scale))
+    run = {"fcw": 18, "registers": registers, "delays": {}, "offset_hz": 0.0, "samples": 40,
+           "first_phi_ui": 0.0}
+    rows = replay(corner, run)
+    first = next(k for k, (row, after) in enumerate(zip(rows, rows[1:]))
+                 if row[1] == p.REZERO and row[11] and after[1] != p.REZERO)
+    run["delays"] = {cycle: -step / 4.5e9 for cycle in range(first + 1, first + count)}
+    run["samples"] = first + count
+    rows = replay(corner, run)
+    return np.array([row[3] / p.UI for row in rows[first:first + count]])
+
+
+def test_fit_of_the_model_in_the_tracking_gear(corner):
+    print("the model's own loop reads a gain near 1, and with G at 0.8 of its value a gain near 0.8")
+    nominal = fit_loop_gain(tracking_sequence(corner, 1.0), 0.6, 0.0, ALPHA, RHO)
+    slow = fit_loop_gain(tracking_sequence(corner, 0.8), 0.6, 0.0, ALPHA, RHO)
+    print(f"fitted gains {nominal:.3f} and {slow:.3f}")
+    assert nominal == pytest.approx(1.0, abs=0.1)
+    assert gain_error_pct(slow, nominal) == pytest.approx(20.0, abs=5.0)

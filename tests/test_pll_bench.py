@@ -65,7 +65,11 @@ def test_writes_leave_out_reset_values():
     names = [name for name, _ in writes]
     assert "FCW" not in names and "FLIP" not in names and "I_HI" not in names
     assert names[0] == "BAND" and names[-1] == "CTRL"
-    assert dict(writes)["GEAR_ACQ"] == 8 and dict(writes)["GEAR_MID"] == 4 and dict(writes)["RHO_ACQ"] == 0
+    assert dict(writes)["GEAR_ACQ"] == 0 and dict(writes)["GEAR_MID"] == 0
+    print("the tracking gear's alpha 27/128 and rho 3/512 are the reset values and are not written")
+    assert "ALPHA_TRK" not in names and "RHO_TRK" not in names and "RHO_ACQ" not in names
+    assert dict(pll_bench.register_values(PRESET))["ALPHA_TRK"] == 54
+    assert dict(pll_bench.register_values(PRESET))["RHO_TRK"] == 24
     assert dict(writes)["CTRL"] == 0x0005
     assert dict(writes)["SKEW"] == 12
     assert dict(writes)["G"] == round(200.6 * 64)
@@ -226,10 +230,11 @@ def test_expected_frequency():
 
 
 def test_predicted_ages_walk_back_to_the_lock_point():
-    ages = pll_bench.predicted_ages(0.65, 0.0, 40)
+    print("tracking gear: two samples at the step, then the proportional path of 27/128")
+    ages = pll_bench.predicted_ages(0.65, 0.0, 60)
     assert ages[0] == pytest.approx(0.95) and ages[1] == pytest.approx(0.95)
-    assert ages[2] == pytest.approx((0.6 - 0.65 * (1 - pll_bench.ALPHA_ACQ)) % 1.0)
-    assert ages[-1] == pytest.approx(0.6, abs=1e-3)
+    assert ages[2] == pytest.approx((0.6 - 0.65 * (1 - 27 / 128 - 3 / 512)) % 1.0)
+    assert ages[-1] == pytest.approx(0.6, abs=0.02)
 
 
 def test_window_distance():
@@ -244,11 +249,20 @@ def test_choose_step_lands_a_sample_in_the_window():
     print("the chosen advance lies in 0.5 to 0.8 UI and puts a sample within a tap of the flip")
     for skew in (2.0, 3.0, 4.0, 5.0):
         preset = dict(PRESET, skew_taps=skew)
-        step, distance, sample = pll_bench.choose_step(preset, 0.0)
+        step, distance, sample = pll_bench.choose_step(preset, 0.0, 12)
         assert 0.5 <= step <= 0.8
-        ages = pll_bench.predicted_ages(step, 0.0, pll_bench.GEAR_ACQ)
+        ages = pll_bench.predicted_ages(step, 0.0, 12)
         assert pll_bench.window_distance_taps(ages[sample - 1], preset) == pytest.approx(distance)
-        assert distance < 1.0
+        assert distance <= pll_bench.STEP_TOLERANCE_TAPS
+
+
+def test_choose_step_takes_the_smallest_advance_near_the_flip():
+    preset = dict(PRESET, skew_taps=3.0)
+    step, distance, sample = pll_bench.choose_step(preset, 0.0, 12)
+    smaller = step - 0.005
+    if smaller >= 0.5:
+        ages = pll_bench.predicted_ages(smaller, 0.0, 12)
+        assert min(pll_bench.window_distance_taps(age, preset) for age in ages) > pll_bench.STEP_TOLERANCE_TAPS
 
 
 def test_read_trace(tmp_path):
@@ -419,17 +433,37 @@ def test_model_sequence_follows_the_advance(tmp_path, signoff_env):
 
 
 def test_model_agreement_known_offset(tmp_path, signoff_env):
-    print("transistor phases 0.03 UI off the model after the step read 5 % of a 0.6 UI step")
+    print("transistor phases 0.03 UI off the model after its first correction read 5 % of a 0.6 UI step")
     parameters, registers = model_run(tmp_path)
-    model, _ = pll_bench.model_sequence(parameters, registers, 0.0, 0.02, 0.6, 16)
+    model, _ = pll_bench.model_sequence(parameters, registers, 0.0, 0.02, 0.6, 13)
     shifted = model.copy()
-    shifted[1:] += 0.03
-    assert pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, shifted, 0.6) == \
-        pytest.approx(5.0, abs=0.01)
-    assert pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, model, 0.6) == \
+    shifted[3:] += 0.03
+    corner = FakeCorner(tmp_path)
+    error, _ = pll_bench.model_agreement(corner, parameters, registers, 0.0, shifted, 0.6, 0.0)
+    assert error == pytest.approx(5.0, abs=0.01)
+    print("the samples fixed by construction are left out of both figures")
+    moved = model.copy()
+    moved[1:3] += 0.2
+    error, gain_error = pll_bench.model_agreement(corner, parameters, registers, 0.0, model, 0.6, 0.0)
+    assert error == pytest.approx(0.0, abs=1e-6) and gain_error == pytest.approx(0.0, abs=1e-6)
+    assert pll_bench.model_agreement(corner, parameters, registers, 0.0, moved, 0.6, 0.0)[0] == \
         pytest.approx(0.0, abs=1e-6)
     with pytest.raises(RuntimeError):
-        pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, model[:1], 0.6)
+        pll_bench.model_agreement(corner, parameters, registers, 0.0, model[:1], 0.6, 0.0)
+
+
+def test_model_agreement_reads_a_slow_loop(tmp_path, signoff_env):
+    print("a transistor sequence of loop gain 0.8 against the model's reads about 20 %")
+    import replay
+
+    parameters, registers = model_run(tmp_path)
+    model, _ = pll_bench.model_sequence(parameters, registers, 0.0, 0.02, 0.6, 13)
+    slow = replay.linear_phase(model[0], 0.6, 0.0, 54 / 256, 24 / 4096, 0.8, 13)
+    fitted = replay.fit_loop_gain(model, 0.6, 0.0, 54 / 256, 24 / 4096)
+    print(f"model gain {fitted:.3f}")
+    _, gain_error = pll_bench.model_agreement(FakeCorner(tmp_path), parameters, registers, 0.0, slow, 0.6, 0.0)
+    assert gain_error == pytest.approx(100 * abs(fitted - 0.8) / 0.8, abs=1e-6)
+    assert 10 < gain_error < 35
 
 
 def test_first_sample_row():
@@ -511,16 +545,26 @@ def test_count_errors_garbled():
 
 def test_wrong_sign_samples():
     alpha = 0.04
-    phases = [0.0, 0.55, 0.44, 0.30, 0.02, -0.3]
-    gears = [0, 0, 0, 0, 0, 1]
-    assert pll_bench.wrong_sign_samples(phases, [22, 42, 38, 33, 23, 10], gears, alpha) == 0
+    phases = [0.0, 0.55, 0.44, 0.30, 0.02, -0.3, 0.2]
+    assert pll_bench.wrong_sign_samples(phases, [22, 42, 38, 33, 23, 30, 10], alpha) == 0
     # Fine moved down against a positive error, in one sample and then in all three
-    assert pll_bench.wrong_sign_samples(phases, [22, 42, 18, 33, 23, 10], gears, alpha) == 1
-    assert pll_bench.wrong_sign_samples(phases, [22, 2, 6, 11, 21, 30], gears, alpha) == 3
-    # An unmoved code counts as wrong, and a small error or a later gear is left out
-    assert pll_bench.wrong_sign_samples(phases, [22, 22, 38, 33, 22, 40], gears, alpha) == 1
+    assert pll_bench.wrong_sign_samples(phases, [22, 42, 18, 33, 23, 30, 10], alpha) == 1
+    assert pll_bench.wrong_sign_samples(phases, [22, 2, 6, 11, 21, 30, 10], alpha) == 3
+    # An unmoved code counts as wrong, and a small error or one past the first crossing is left out
+    assert pll_bench.wrong_sign_samples(phases, [22, 22, 38, 33, 22, 40, 10], alpha) == 1
+
+
+def test_wrong_sign_samples_of_a_retarding_step():
+    phases = [0.0, -0.55, -0.44, -0.30, 0.1]
+    assert pll_bench.wrong_sign_samples(phases, [40, 20, 25, 30, 45], 0.04) == 0
+    assert pll_bench.wrong_sign_samples(phases, [40, 60, 55, 30, 45], 0.04) == 2
+
+
+def test_wrong_sign_samples_bad_input():
     with pytest.raises(ValueError):
-        pll_bench.wrong_sign_samples(phases, [22, 42], gears, alpha)
+        pll_bench.wrong_sign_samples([0.0, 0.5, 0.4], [22, 42], 0.04)
+    with pytest.raises(ValueError):
+        pll_bench.wrong_sign_samples([0.0], [22], 0.04)
 
 
 def test_stand_ins_run_at_the_start_frequency(tmp_path):
@@ -529,8 +573,9 @@ def test_stand_ins_run_at_the_start_frequency(tmp_path):
         fine_unit_points = [[2.18e-10, 0.5e-13]]
         fine_units = 127
 
+    timing = {"duty": 0.46, "counter_stage_s": 9e-12, "tdc_clock_s": 23e-12, "fref_r_s": 52e-12}
     path, top, band_step, fine_step = pll_bench.stand_in_cells(
-        tmp_path, 0.7, Parameters(), 107, 42, 4.4966e9, 8.6e-12, 20e-12, 3.7)
+        tmp_path, 0.7, Parameters(), 107, 42, 4.4966e9, 8.6e-12, timing)
     assert pll_bench.stand_in_frequency(top, band_step, fine_step, 107, 42, 127) == pytest.approx(4.4966e9)
     assert band_step == pytest.approx(3.7e-12) and fine_step == pytest.approx(0.5e-13)
     # A higher fine word runs faster, a higher band word too
@@ -540,6 +585,18 @@ def test_stand_ins_run_at_the_start_frequency(tmp_path):
     assert "v(FINE126)" in text and "v(FINE127)" not in text
     for block in corner_runs.BLOCKS:
         assert f".subckt {block} " in text
+    print("the fitted duty cycle, counter stage, TDC clock and FREF_R delay reach the stand-ins")
+    assert "duty_cycle=0.4600" in text
+    assert "toggle d_dff(clk_delay=9.0000e-12" in text
+    assert "clocking d_buffer(rise_delay=2.3000e-11" in text
+    assert "late d_buffer(rise_delay=7.2000e-11" in text
+
+
+def test_counter_stage_gives_the_settle_time():
+    print("five stages, each with its flop's 1 ps output delay, after the 1 ps input bridge")
+    stage = pll_bench.counter_stage_s(56e-12)
+    assert 1e-12 + 5 * (stage + 1e-12) == pytest.approx(56e-12)
+    assert pll_bench.counter_stage_s(2e-12) == pytest.approx(1e-12)
 
 
 def test_stage_cpu_counts_a_child_run_and_returns_the_running_pair(capsys):
@@ -549,3 +606,41 @@ def test_stage_cpu_counts_a_child_run_and_returns_the_running_pair(capsys):
     second = pll_bench.stage_cpu("child", first)
     assert second[0] > first[0] and second[1] >= first[1]
     assert "# child:" in capsys.readouterr().out
+
+
+def test_fit_stand_ins_corrects_offset_and_instant(tmp_path, monkeypatch, capsys):
+    print("the first stand-in search reads 3 ps too early and 2 ps too late, so the second stand-ins move by that")
+
+    class Parameters:
+        band_bit_s = [3.7e-12 * 2 ** k for k in range(7)]
+        fine_unit_points = [[2.18e-10, 0.5e-13]]
+        fine_units = 127
+
+    class Settling:
+        folder = tmp_path
+        vdd = 0.7
+
+    searches = []
+
+    def find_skew(corner, cells, folder, fcw):
+        text = Path(cells).read_text()
+        searches.append(text)
+        if len(searches) == 1:
+            return {"tdc_offset_s": 20e-12, "retimer_instant_s": 54e-12, "skew_taps": 3.1}
+        return {"tdc_offset_s": 23e-12, "retimer_instant_s": 52e-12, "skew_taps": 3.0, "flip_taps": 0.3,
+                "tap_s": 8.6e-12}
+
+    monkeypatch.setattr(pll_bench.retimer_sweep, "find_skew", find_skew)
+    sweep = {"tdc_offset_s": 23e-12, "retimer_instant_s": 52e-12, "skew_taps": 3.03}
+    cells, *_, found = pll_bench.fit_stand_ins(Settling(), 0.7, Parameters(), 107, 42, 4.4966e9, 8.6e-12,
+                                              sweep, 0.49, 56e-12)
+    assert len(searches) == 2 and found["skew_taps"] == 3.0
+    assert "clocking d_buffer(rise_delay=2.5000e-11" in searches[0]
+    assert "clocking d_buffer(rise_delay=2.8000e-11" in searches[1]
+    assert "late d_buffer(rise_delay=7.2000e-11" in searches[0]
+    assert "late d_buffer(rise_delay=7.0000e-11" in searches[1]
+    assert Path(cells).read_text() == searches[1]
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("# stand-in ")]
+    print("\n".join(lines))
+    assert len(lines) == 14
+    assert sum("generic, because" in line for line in lines) == 5
