@@ -526,8 +526,8 @@ class LoopRun:
                                   self.corner.vdd, fref, stop, probes, data, self.preset["fines"],
                                   logic=(self.library, registers), max_step=max_step, shunt=shunt)
 
-        names = ", ".join(f"{name} {value}" for name, value in self.writes)
-        log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({names}), DCO enabled at edge "
+        writes = ", ".join(f"{name} {value}" for name, value in self.writes)
+        log(f"loop run: {stop * 1e9:.1f} ns, {len(self.writes)} writes ({writes}), DCO enabled at edge "
             f"{self.enable_edge}, {self.samples} phase samples")
         points, final = run_deck(self.corner, "loop", build, stop, first=first, settings=settings)
         rows = read_trace(folder / trace)

@@ -332,6 +332,15 @@ Start run too short at the slow corner
 Register writes at three cycles each
   The write toggle passes a two-flop synchroniser, so every access is held for three FREF_L cycles, and the nine writes of the bench took 27 cycles, more than the 24 cycles of the loop itself. While the DCO is parked the bench runs the reference at 2 GHz, and it returns to 250 MHz one cycle before DCO_EN rises, so the DCO starts and the loop runs on the true reference. The start run parks on the same pattern, so the DCO wakes with the same history in both runs. The parked cycles still cost time points, because the largest step holds through them and each source corner cuts the step.
 
+Model agreement that passed a wrong loop gain
+  ``model_error_pct`` compared nine samples taken in the acquisition gear with rho 0, and the first of them was equal in the model and on transistors by construction. A linear loop scored against one of gain 1 read under 20 % for gains of 0.7 to 1.5, and the tracking gear, to which the bandwidth rows apply, was never compared. The transistor run now takes its step in the tracking gear. Both figures leave out the first three samples, which the loop gain cannot move (the start phase, then the step and the start run's drift before the first correction lands). A loop gain is fitted to each sequence with the drift taken from the start run, and ``model_gain_error_pct`` is held to 10 % by a row of its own.
+
+Tracking-gear step over ten samples
+  With the acquisition and middle gears cut to zero cycles, the model replay on the corner files of runs R of ``doc/loop_bringup.rst`` (model, not transistors) left the phase error over the last 4 of 10 samples at 3.4, 2.3 and 5.5 TDC steps at tt, ss and ff, over the 2 steps of ``loop_transistor_lock``. The tracking gear takes 27/128 of the error off a cycle against 72/256 in acquisition. With 13 samples the same replay gave 1.6, 0.7 and 1.5 steps, so the transistor run now has 13 samples. The integral path leaves an undershoot of about a tenth of the step, so the bench takes the smallest advance in 0.5 to 0.8 UI that puts a sample within 0.25 taps of the flip centre. The sign check counted acquisition samples only, and would have judged none, so it now judges the samples from the step up to the first change of sign of the phase error.
+
+Stand-in constants found at tt
+  The settling run's counter and retimer stand-ins were fixed 12 and 15 ps flops, the stand-in DCO ran at a duty cycle of 0.5, and the offsets of the stand-in chain (4 ps on the TDC clock, -0.13 taps on SKEW) had been found by its own search at tt and were used at every corner. The stand-ins now take the DCO_T duty cycle from the scan, the counter's stage delay from the settle time of the transistor counter in the loop run, and TDC clock and FREF_R delays that give the transistors' TDC offset and retimer instant. The stand-in chain's own shift of those two figures is measured at each corner by a first search on the stand-ins. The delays that stay generic are named in the bench log with the reason they do not bear on the settling figures.
+
 TDC
 ---
 
