@@ -99,15 +99,21 @@ cocotb: $(SETUP)
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
-# The model bench, then the loop bench for its comparison of the model with the transistor loop
+# The model bench, then the loop bench for its comparison of the model with the transistor loop. A row
+# missed by the model bench must not keep the comparison from running, so both statuses are kept and
+# the target fails after printing the figures if either bench failed.
 MODEL_RUNS = build/model_sim/$(C)
 model: $(SETUP)
-	signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model
-	signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop
-	@figures=$$(grep -hE '^model_(gain_)?error_pct = ' $(MODEL_RUNS)/loop/spec/loop/$(C)/command.log); \
+	@status=0; \
+	echo "signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model"; \
+	signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model || status=1; \
+	echo "signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop"; \
+	signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop || status=1; \
+	figures=$$(grep -hE '^model_(gain_)?error_pct = ' $(MODEL_RUNS)/loop/spec/loop/$(C)/command.log); \
 	test "$$(printf '%s\n' "$$figures" | grep -c .)" -eq 2 || \
 	{ echo "make model: the loop bench at $(C) printed no model_error_pct or model_gain_error_pct" >&2; exit 1; }; \
-	printf 'loop bench at $(C), schematic against the model:\n%s\n' "$$figures"
+	printf 'loop bench at $(C), schematic against the model:\n%s\n' "$$figures"; \
+	exit $$status
 
 # The DCO, TDC and counter benches at tt, ss and ff with normal and doubled wire loads, each in a copy of the
 # tracked files under build/wireload; the table goes to doc/wireload.md, and the target fails where a

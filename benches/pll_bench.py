@@ -303,6 +303,9 @@ TRACKING = Schedule([("GEAR_ACQ", 0), ("GEAR_MID", 0), ("ALPHA_TRK", 54), ("RHO_
 # The settling run locks through the whole schedule, acquisition with rho 0 then the middle gear
 ACQUISITION = Schedule([("GEAR_ACQ", 8), ("GEAR_MID", 4), ("RHO_ACQ", 0)], 72 / 256, 0.0, 8)
 START_ENABLE_EDGE = 3
+# At ss the ring ran 4 MHz slow in the cycle after the first sample and settled within about five
+# cycles, so the drift that the preset, the model and the gain fit take is the mean over four
+DRIFT_CYCLES = 4
 FAST_PERIOD = 0.5e-9
 LOCKED_CYCLES = 8
 TRANSISTOR_SAMPLES = 13
@@ -400,12 +403,13 @@ def run_deck(corner, name, build, stop, first=0, settings=None):
 
 
 def start_run(corner, cells_path, preset, offset, settings=None):
-    """The DCO woken at the preset codes with no loop: its age at the first sample and its drift."""
+    """The DCO woken at the preset codes with no loop: its age at the first sample and its mean drift."""
     enable = START_ENABLE_EDGE
-    timing = wake_timing(enable, enable + 4)
+    timing = wake_timing(enable, enable + DRIFT_CYCLES + 3)
     first = enable + 1
-    # Run on past the second sample's instant by more than a period at the slowest corner
-    stop = stop_time(timing.edge(first + 1) + 0.6e-9)
+    last = first + DRIFT_CYCLES
+    # Run on past the last sample's instant by more than a period at the slowest corner
+    stop = stop_time(timing.edge(last) + 0.6e-9)
     (corner.folder / "start_wake.txt").write_text(
         loop_deck.wake_script((timing.edge(enable - 1) + timing.edge(enable)) / 2, stop))
     fref = loop_deck.fref_pwl(timing.edges(), stop, corner.vdd)
@@ -423,13 +427,16 @@ def start_run(corner, cells_path, preset, offset, settings=None):
     level = corner.vdd / 2
     dco = waveform.crossings(wave["time"], wave["dco_t"], level, True)
     fref = waveform.crossings(wave["time"], wave["fref_t"], level, True)
-    instants = [fref[np.argmin(np.abs(fref - timing.edge(cycle)))] for cycle in (first, first + 1)]
+    instants = [fref[np.argmin(np.abs(fref - timing.edge(cycle)))] for cycle in range(first, last + 1)]
     try:
         age = loop_measure.lock_point_ui([instants[0]], dco, offset)
-        advance = loop_measure.phase_advance_ui(dco, instants[0] + offset, instants[1] + offset)
+        advances = [loop_measure.phase_advance_ui(dco, start + offset, end + offset)
+                    for start, end in zip(instants, instants[1:])]
     except ValueError as error:
         raise RuntimeError(f"start run: {error}") from error
-    return age, FCW - advance, points, final
+    log("start run: drift " + ", ".join(f"{FCW - advance:+.4f}" for advance in advances) + " UI in the cycles after "
+        "the first sample")
+    return age, FCW - float(np.mean(advances)), points, final
 
 
 # Largest step and shunt resistance, tried in this order while the solver stalls. The first
@@ -991,7 +998,7 @@ def closed_loop(corner, cells_path, library, preset, gain, offset, samples, sett
     word = preset["word"]
     correction = int(round(drift * loop_deck.F_REF / gain))
     residual = drift - correction * gain / loop_deck.F_REF
-    log(f"start run: first sample {age:.3f} UI after the last rise, drift {drift:+.4f} UI a cycle, "
+    log(f"start run: first sample {age:.3f} UI after the last rise, mean drift {drift:+.4f} UI a cycle, "
         f"fine preset moved {correction:+d}")
     preset = dict(preset, word=word + correction)
     if not 0 <= preset["word"] <= preset["fines"]:

@@ -54,7 +54,7 @@ The ``loop`` bench (``signoff sim signoff/pll.toml loop --corner C``) measures t
 
 1. The bench counts the FINE pins of the ``dco`` subcircuit (127) and stops unless the controller drives that many. A search on the band word at the middle fine word (64) times bands 63 and 95, then takes the period as linear in the band word through the two timed bands nearest 4.5 GHz and times the band it predicts, until two adjacent bands bracket the target. This takes four runs at each corner. The fine ends of the band whose middle word lies nearer the target give the fine gain, and the run at the top fine word (127) gives the duty cycle of DCO_T. Each scan run lasts for 6 timed periods (10 at the fine ends) at the frequency expected for its band. A scan run that finds no operating point with the supply up at time zero is run again with the supply ramped from zero in the first 50 ps.
 2. The split retimer search (``measure`` of ``benches/skew_parts.py``) gives the mean tap, the TDC offset, SKEW, the flip width and the retimer's sampling instant. A flip deck of the reference buffer, retimer and counter, with copies of the TDC's clock tree and line input in place of the TDC, runs 12 reference phases over a DCO period at FCW 18 and then 2 ps steps across the bracket; a short deck samples four edges near the flip on the TDC itself and gives each tap's delay, and every point of the flip deck takes the word that this gives. Run beside the retimer sweep's full search (``find_skew`` of ``benches/retimer_sweep.py``) at tt, ss and ff on commit f2be311, it gave SKEW within 0.13 taps of the full search's at 26 to 32 % of its CPU time (design failure note "TDC reading taken with the line at one speed"); those runs are not kept in the repository. The settling run still uses the full search on the stand-ins.
-3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the drift over the next cycle, and the fine preset is moved by the drift.
+3. The start run holds the codes at the controller's pin levels and raises DCO_EN from a flop on FREF_L at the third reference edge. It gives the age of the last rising edge at the first sample and the mean drift over the next four cycles, and the fine preset is moved by that drift. Four cycles are taken because at ss the ring is still settling after wake (see the design failure note "Model gain at ss after wake").
 4. The transistor run writes the codes and gear lengths through the register port while the DCO is parked, leaves out every write that equals its reset value, and lowers SLEEP with the last write (CTRL with LOOP_EN and CAL_BYPASS). The acquisition and middle gears are given a length of 0, because the preset codes already hold the frequency, so the loop runs in the tracking gear (alpha 27/128, rho 3/512, both reset values) from the re-zero on. The first sample is moved onto the lock point (0.6 UI), so the run starts in lock, and the reference is then advanced by a step in 0.5 to 0.8 UI. The bench takes the smallest step for which the linear tracking loop, with the start run's drift, puts a later sample within 0.25 taps of the centre of the count flip. The run ends with the 13th sample after wake.
 5. One rise and one fall down the idle TDC line give the delay of every tap. With the scans and the retimer search, this makes the model's corner file (``loop_corner.json`` in the run folder), and the model replays the transistor run from the same codes, first phase error, start-run drift and step. One loop gain is fitted to each of the two phase-error sequences (see below).
 6. The settling run (folder ``settling``) replaces every block by the stand-ins of ``benches/behavioural.py``, fitted to this corner. Their parameters and sources are listed in the table below, and the bench log gives one line for each. The full retimer search (``find_skew``), run once on the stand-ins in ``settling/fit``, measures how far the stand-in chain moves the TDC offset and the retimer instant from the delays set, and the TDC clock and FREF_R delays are corrected by those amounts. The same search on the corrected stand-ins gives the SKEW and flip that the registers take. The run then repeats steps 3 and 4 with the same controller for 16 samples, 8 to lock after the step and 8 locked, with the acquisition gear for 8 cycles (rho 0) and the middle gear for 4, at a largest step of 1 ps, because the stand-ins' flops sample at the clock edge itself.
