@@ -341,6 +341,9 @@ Tracking-gear step over ten samples
 Stand-in constants found at tt
   The settling run's counter and retimer stand-ins were fixed 12 and 15 ps flops, the stand-in DCO ran at a duty cycle of 0.5, and the offsets of the stand-in chain (4 ps on the TDC clock, -0.13 taps on SKEW) had been found by its own search at tt and were used at every corner. The stand-ins now take the DCO_T duty cycle from the scan, the counter's stage delay from the settle time of the transistor counter in the loop run, and TDC clock and FREF_R delays that give the transistors' TDC offset and retimer instant. The stand-in chain's own shift of those two figures is measured at each corner by a first search on the stand-ins. The delays that stay generic are named in the bench log with the reason they do not bear on the settling figures.
 
+Model gain at ss after wake
+  In ``signoff sim signoff/pll.toml loop --corner tt,ss`` on commit 5ff1103, ``model_gain_error_pct`` read 16.1 % at ss, over its 10 % row, with fitted loop gains of 0.939 in the model and 1.118 on transistors (5.3 % at tt). The DCO_T periods of the transistor loop run, set against the corner fit at the fine code in force in each cycle, show the ring 4.2 MHz slower than the fit in the cycle after the first sample, 1.5 MHz slower two cycles later and within 0.7 MHz from the fifth cycle on. The start run gave 3.7 MHz from its one cycle, and the model kept that for the whole run, so from the ninth sample the transistor phase sat one TDC step (0.053 UI) below the model's, which the fit with its drift held fixed read as gain. At tt the ring held within 0.3 MHz of a constant 4.4 MHz below the fit. Replayed by a scratch script (not kept) with the measured frequency of each cycle in place of the constant offset, the model gave the transistor sequence sample for sample and the same fitted gain, so the model's loop gain is not in question. The start run now runs four cycles past the first sample and gives their mean drift (at ss 0.0222, 0.0178, 0.0140 and 0.0112 UI a cycle, mean 0.0163), at about 3,100 more time points a corner.
+
 TDC
 ---
 
