@@ -489,3 +489,68 @@ Runs P are ``signoff sim signoff/pll.toml loop --corner C``, one corner at a tim
 Runs Q are ``signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 2`` on commit 44a25be with the DCO of commit afa1e65 copied into the tree, beside other benches on the same machine. At tt the settling run stopped with its first sample inside the count flip (design failure note "First settling sample inside the count flip"), and the tt row is ``--corner tt`` on commit 2958fd8, whose settling run moved the reference 51.4 ps and ran once more. The scans found band 105 at tt (1.427 MHz a fine step, preset FINE 37), band 121 at ss (1.802 MHz, FINE 36) and band 80 at ff (1.282 MHz, FINE 69), and the start runs moved the preset by +4, +3 and -1. At ff the start run stalled at 1.868 ns at 4.0 ps, and the start and loop runs completed at 2.0 ps. By stage the bench spent 85, 106 and 98 CPU-seconds on the band scans, 32, 29 and 58 on the retimer search, 776, 658 and 1,116 on the transistor start and loop runs, and 241, 133 and 144 on the settling search and runs at tt, ss and ff.
 
 Runs R are the ``loop`` bench inside ``.ci/run`` on a clean clone of commit 2ab7532, with the 127-unit DCO of afa1e65 and the retrimmed reference buffer of ee0091a, each corner beside the other benches of the sign-off run. The scans found band 105 at tt, 121 at ss and 80 at ff, as in runs Q, and the start runs moved the fine preset by +4, +3 and -1. At ff the start and loop runs again completed at 2.0 ps. By stage the bench spent 94, 111 and 106 CPU-seconds on the band scans, 796, 652 and 1,748 on the transistor start and loop runs, and 268, 254 and 250 on the settling search and runs at tt, ss and ff. The ff bench took 36.5 CPU-minutes against 23.9 in runs Q, where its transistor runs took 1,116 CPU-seconds beside fewer other runs.
+
+Runs of the tracking-gear comparison
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From commit 4f55bfa the transistor run takes its step in the tracking gear and lasts 13 samples, and the bench prints ``model_gain_error_pct`` beside ``model_error_pct``. Both compare samples 4 to 13 only. The columns are those of the table above, with the model's gain error added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Count errors
+     - Wrong sign
+     - Lock error, transistors
+     - Lock point
+     - Replaced
+     - Model error
+     - Model gain error
+     - Lock error, settling
+     - Spur, settling
+     - Time points
+     - CPU minutes
+   * - S
+     - tt
+     - 0
+     - 0
+     - 1.63 steps
+     - 0.630 UI (0.78 steps)
+     - 1
+     - 3.8 %
+     - 0.5 %
+     - 0.57 steps
+     - -56.5 dBc
+     - 25,474
+     - 30.6
+   * - S
+     - ss
+     - 0
+     - 0
+     - 1.60 steps
+     - 0.638 UI (0.72 steps)
+     - 1
+     - 10.3 %
+     - 4.2 %
+     - 0.71 steps
+     - -73.6 dBc
+     - 24,687
+     - 27.7
+   * - S
+     - ff
+     - 0
+     - 0
+     - 1.69 steps
+     - 0.624 UI (0.83 steps)
+     - 1
+     - 5.6 %
+     - 2.0 %
+     - 0.51 steps
+     - -60.8 dBc
+     - 41,868
+     - 49.2
+
+Runs S are ``signoff sim signoff/pll.toml loop --corner tt,ss -j 2`` on commit ab64bac and, at ff, ``signoff sim signoff/pll.toml loop --corner ff`` on commit 5ff1103, whose start run took the drift of one cycle. The same ff command on ab64bac gave a mean drift of -0.0072 UI a cycle (-0.0070 to -0.0074 over the four cycles, so the ring does not settle there as it does at ss), the same fine move of -1 and the same advance, and had not finished when this record was written. The runs went side by side with each other and with other benches on the same machine. The start runs gave a drift of +0.0215, +0.0163 and -0.0070 UI a cycle and moved the fine preset by +4, +2 and -1. The advances were 0.565, 0.535 and 0.665 UI, and the fifth sample after the step (the sixth after wake) was replaced at every corner. The loop gains fitted over samples 4 to 13 were 0.980 and 0.975 at tt, 0.977 and 1.020 at ss and 1.017 and 0.997 at ff (model and transistors). The transistor counter settled a full carry in 47.1, 63.2 and 36.7 ps, and the stand-ins' own search put their SKEW at 2.72, 2.09 and 4.54 taps against the transistors' 3.03, 2.32 and 5.10, because the stand-in DCO drives DCO_T and DCO_R from one node. By stage the bench spent 1,366, 1,147 and 2,427 CPU-seconds on the transistor start and loop runs and 303, 304 and 290 on the settling searches and run at tt, ss and ff. At ff the start run stalled at 4.0 ps, and the start and loop runs completed at 2.0 ps.
+
+The tt and ss runs on commit 5ff1103 gave a model gain error of 5.3 and 16.1 % (design failure note "Model gain at ss after wake"), with the other rows met and lock errors on transistors of 0.63 and 1.60 steps. Against runs R, the 13 samples and the longer start run add about 6,000 time points a corner (25,474 against 19,435 at tt). These CPU figures were taken beside other runs and are not a measure of the bench alone. A first run at tt on the working tree before commit 4f55bfa, with the 13 samples and the one-cycle drift, took 23.0 CPU-minutes.
