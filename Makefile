@@ -100,8 +100,21 @@ cocotb: $(SETUP)
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
 
+# The model bench, then the loop bench for its comparison of the model with the transistor loop. A row
+# missed by the model bench must not keep the comparison from running, so both statuses are kept and
+# the target fails after printing the figures if either bench failed.
+MODEL_RUNS = build/model_sim/$(C)
 model: $(SETUP)
-	signoff sim $(CONFIG) model --corner $(C)
+	@status=0; \
+	echo "signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model"; \
+	signoff sim $(CONFIG) model --corner $(C) --out $(MODEL_RUNS)/model || status=1; \
+	echo "signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop"; \
+	signoff sim $(CONFIG) loop --corner $(C) --out $(MODEL_RUNS)/loop || status=1; \
+	figures=$$(grep -hE '^model_(gain_)?error_pct = ' $(MODEL_RUNS)/loop/spec/loop/$(C)/command.log); \
+	test "$$(printf '%s\n' "$$figures" | grep -c .)" -eq 2 || \
+	{ echo "make model: the loop bench at $(C) printed no model_error_pct or model_gain_error_pct" >&2; exit 1; }; \
+	printf 'loop bench at $(C), schematic against the model:\n%s\n' "$$figures"; \
+	exit $$status
 
 # The model bench at ss and ff, one corner after the other, whose corner files become the logic bench's
 # ss and ff corners. A model row may fail and still leave a sound corner file, so the run's status is
