@@ -768,10 +768,11 @@ def model_corner(corner, scan, sweep, tap_table, kind):
         run=(f"loop bench at {corner.name}: band {band} and its fine ends, band step from bands {low} and "
              f"{high} at fine {middle} (bank taken as linear in the band word), taps from one rise and fall down "
              f"the TDC line, SKEW, flip, retimer instant and TDC offset from the split retimer search at FCW {FCW}; "
-             "temperature coefficient not measured"),
+             "temperature coefficients of the DCO and taps not measured, because the replay runs at one temperature"),
         kind=kind, period_top_s=period_out - band_step * (127 - band),
         band_bit_s=[band_step * 2 ** k for k in range(7)], fine_units=fines,
-        fine_unit_points=[[period_out, unit]], temp_coeff_per_c=0.0, checks=checks, tap_s=tap_table,
+        fine_unit_points=[[period_out, unit]], temp_coeff_per_c=0.0, tap_temp_coeff_per_c=0.0, checks=checks,
+        tap_s=tap_table,
         tdc_offset_s=sweep["tdc_offset_s"], retimer_instant_s=sweep["retimer_instant_s"],
         skew_taps=sweep["skew_taps"], flip_taps=sweep["flip_taps"], duty_cycle=scan["duty"])
     try:
