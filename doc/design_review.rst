@@ -127,12 +127,12 @@ The landed loop was read as a whole: netlists, benches, logic, the loop's trace 
      - high
      - The loop bench took 34 minutes at tt, half of it in the parked register preamble.
      - Writes equal to reset values are left out, SLEEP falls with the CTRL write, the reference runs at 2 GHz while the DCO is parked, and the band is found from the period in 6 DCO runs. The bench takes the two-run form: ten cycles on transistors started in lock, with rows on the count, the sign of the correction and the lock over the last 4 cycles, and a settling run on fitted stand-ins for the lock error and spur over 8 locked cycles. SKEW comes from the split retimer search.
-     - ``loop`` prints ``time_points`` and ``cpu_minutes``, and rows ``loop_count``, ``loop_correction_sign`` and ``loop_transistor_lock`` judge the transistor run. Runs O of ``doc/loop_bringup.rst`` took 36.5, 35.4 and 50.8 CPU-minutes at tt, ss and ff, and the clean-clone CI of 58a2ac0 33.1, 33.1 and 48.6, still over 30, listed in ``signoff/pending`` (``loop_time``). The bench logs the CPU of each stage.
+     - ``loop`` prints ``time_points`` and ``cpu_minutes``, and rows ``loop_count``, ``loop_correction_sign`` and ``loop_transistor_lock`` judge the transistor run. Runs O of ``doc/loop_bringup.rst`` took 36.5, 35.4 and 50.8 CPU-minutes at tt, ss and ff. With the tracking-gear step of R29 the clean-clone CI of 0cd4fbb took 27.4, 24.3 and 51.5, so ff is over 30, listed in ``signoff/pending`` (``loop_time``). The bench logs the CPU of each stage.
    * - R13
      - high
      - A clean-clone sign-off took about 320 CPU-minutes.
      - The DCO bench times only the bands its rows need (full sweep in ``make dco_sweep``), and the TDC bench is shortened.
-     - ``/usr/bin/time`` around ``.ci/run``, because ``build/signoff/pll/report.json`` keeps the wall seconds of each check and no CPU time, and the benches' own CPU logs. The clean-clone CI of 2ab7532 took 163 CPU-minutes in all, tests and faults included, within the 200 of the goal. Before it, the CI of 473f492 took about 350 and that of d20f658 293.
+     - ``/usr/bin/time`` around ``.ci/run``, because ``build/signoff/pll/report.json`` keeps the wall seconds of each check and no CPU time, and the benches' own CPU logs. The clean-clone CI of 2ab7532 took 163 CPU-minutes in all, tests and faults included, within the 200 of the goal, and that of 0cd4fbb 221, over it again (``cpu_budget`` in ``signoff/pending``). Before them, the CI of 473f492 took about 350 and that of d20f658 293.
    * - R14
      - high
      - No row judged the counter, retimer, refbuf or outbuf, so signoff never ran their benches, and an early stop printed nothing.
@@ -227,12 +227,12 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - high
      - ``model_error_pct`` compares samples of the acquisition gear with rho 0, one of them equal by construction, so it passes a model whose loop gain is off by -35 to +50 %.
      - The transistor run takes its step in the tracking gear, leaves out samples fixed by construction, and fits a loop gain to both sequences (``model_gain_error_pct``, at most 10 %).
-     - OPEN_R29
+     - The loop bench's transistor run takes its step in the tracking gear over 13 samples and fits one loop gain to each sequence over samples 4 to 13, with the drift from the start run. Project row ``model_gain_error``: 0.54, 4.21 and 2.03 % at tt, ss and ff in the clean-clone CI of 0cd4fbb, beside ``model_agreement`` (3.78, 10.32 and 5.62 %). ``tests/test_model_replay.py`` reads 20 % for a model of gain 0.8 against transistors of gain 1.0 and 25 % with the two swapped, within a point, because the share is of the transistors' gain, and refuses a sequence too short or not finite.
    * - R30
      - medium
      - The settling run's counter and retimer stand-ins, the stand-in duty cycle and two offsets found at tt are used at every corner.
      - Every stand-in parameter comes from the bench's own runs at its corner, and the log names its source.
-     - OPEN_R30
+     - The loop bench log names the source of every stand-in parameter. DCO period, band and fine steps and DCO_T duty cycle come from the scans and the start run, the tap from the line run, the TDC clock and FREF_R delays from the transistors' TDC offset and retimer instant, and the counter's stage delay from the settle time of the transistor counter in the loop run. The buffers' common delays, the flops' clock-to-output delays and the bridges stay generic, as the README's loop section says.
    * - R31
      - medium
      - alpha_N is held while locked, and the TDC span moves 8.7 % from 0 to 100 C.
@@ -267,7 +267,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - medium
      - The pending list quoted runs on a loaded machine and missed the 30-minute CI aim.
      - Pending rewritten from the last clean-clone run.
-     - ``signoff/pending``, rewritten from the clean-clone CI of 2ab7532, with the rows ``loop_time`` and ``ci_time`` (the specification's 30-minute aim) and the stale record of ``make retimer_sweep_full``. The 200 CPU-minute goal is met there (163 CPU-minutes in all).
+     - ``signoff/pending``, rewritten from the clean-clone CI of 0cd4fbb, with the rows ``loop_time``, ``ci_time`` (the specification's 30-minute aim, 73.6 minutes), ``cpu_budget`` (221 CPU-minutes against 200), the stale record of ``make retimer_sweep_full`` and the plan's transistor make targets that are not built.
    * - R38
      - high
      - Band capacitors trimmed against one 0.15 fF switch node open a gap of -31.7 to -50.4 % between bands 31 and 32 with doubled loads.
@@ -307,7 +307,7 @@ The landed controller, model, logic bench, two-run loop bench, block benches and
      - high
      - CI cannot pass in 120 minutes on 2 cores.
      - CI runs on 8 cores within 90 minutes, and the 200 CPU-minute goal stays pending.
-     - CI log: ``.ci/run`` on a clean clone of 2ab7532 took 52.5 minutes of wall time and 163 CPU-minutes on 8 cores, tests and faults included. The 30-minute aim stands in ``signoff/pending`` as ``ci_time``.
+     - CI log: ``.ci/run`` on a clean clone of 0cd4fbb took 73.6 minutes of wall time and 221 CPU-minutes on 8 cores, tests and faults included. The 30-minute aim stands in ``signoff/pending`` as ``ci_time``, and the 200 CPU-minute goal as ``cpu_budget``.
    * - R46
      - medium
      - A mismatch budget of 5 CPU-minutes a corner is too little to time 48 comparators.

@@ -554,3 +554,5 @@ From commit 4f55bfa the transistor run takes its step in the tracking gear and l
 Runs S are ``signoff sim signoff/pll.toml loop --corner tt,ss -j 2`` on commit ab64bac and, at ff, ``signoff sim signoff/pll.toml loop --corner ff`` on commit 5ff1103, whose start run took the drift of one cycle. The same ff command on ab64bac gave a mean drift of -0.0072 UI a cycle (-0.0070 to -0.0074 over the four cycles, so the ring does not settle there as it does at ss), the same fine move of -1 and the same advance. Its transistor run gave the figures of the ff row (lock error 1.69 steps, one sample replaced, no count error), with a model error of 5.6 % and a model gain error of 2.0 % (gains 1.016 and 0.996), and its settling run had not finished when this record was written. The runs went side by side with each other and with other benches on the same machine. The start runs gave a drift of +0.0215, +0.0163 and -0.0070 UI a cycle and moved the fine preset by +4, +2 and -1. The advances were 0.565, 0.535 and 0.665 UI, and the fifth sample after the step (the sixth after wake) was replaced at every corner. The loop gains fitted over samples 4 to 13 were 0.980 and 0.975 at tt, 0.977 and 1.020 at ss and 1.017 and 0.997 at ff (model and transistors). The transistor counter settled a full carry in 47.1, 63.2 and 36.7 ps, and the stand-ins' own search put their SKEW at 2.72, 2.09 and 4.54 taps against the transistors' 3.03, 2.32 and 5.10, because the stand-in DCO drives DCO_T and DCO_R from one node. By stage the bench spent 1,366, 1,147 and 2,427 CPU-seconds on the transistor start and loop runs and 303, 304 and 290 on the settling searches and run at tt, ss and ff. At ff the start run stalled at 4.0 ps, and the start and loop runs completed at 2.0 ps.
 
 The tt and ss runs on commit 5ff1103 gave a model gain error of 5.3 and 16.1 % (design failure note "Model gain at ss after wake"), with the other rows met and lock errors on transistors of 0.63 and 1.60 steps. Against runs R, the 13 samples and the longer start run add about 6,000 time points a corner (25,474 against 19,435 at tt). These CPU figures were taken beside other runs and are not a measure of the bench alone. A first run at tt on the working tree before commit 4f55bfa, with the 13 samples and the one-cycle drift, took 23.0 CPU-minutes.
+
+Runs T are the ``loop`` bench inside ``.ci/run`` on a clean clone of commit 0cd4fbb, each corner beside the other benches of the sign-off run. Every loop row was met at tt, ss and ff: lock error on transistors 1.63, 1.60 and 1.69 steps, lock point 0.630, 0.638 and 0.624 UI, one replaced sample at each corner, model error 3.8, 10.3 and 5.6 %, model gain error 0.54, 4.21 and 2.03 %, settling lock error 0.57, 0.71 and 0.51 steps and spur -56.5, -73.6 and -61.1 dBc. The advances were 0.565, 0.535 and 0.665 UI, as in runs S. By stage the bench spent 106, 129 and 118 CPU-seconds on the band scans, 1,174, 986 and 2,579 on the transistor start and loop runs, and 294, 274 and 288 on the settling search and run at tt, ss and ff, 27.4, 24.3 and 51.5 CPU-minutes in all. At ff the start and loop runs again completed at 2.0 ps.

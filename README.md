@@ -43,7 +43,7 @@ Every figure below is from a schematic simulation (no layout is drawn) or from t
 | FREF_T edge into the TDC | at most 15 ps (project) | 2.5 ps | 3.6 ps | 2.1 ps |
 | output edge on 60 fF, duty | 25 ps, 50 +- 5 % (project) | 13.2 ps, 50.3 % | 21.9 ps, 50.4 % | 8.7 ps, 50.2 % |
 
-The DCO, TDC and counter figures come from the normal-load runs of `make wireload` on commit 486da18 (`signoff sim` of the `dco`, `tdc` and `counter` benches in a copy of the tracked files). The mismatch rows come from `signoff sim signoff/pll.toml tdc_mismatch --corner C` on commit a8f8d87, at each corner's own temperature, with eight fixed seeds of a 20 mV threshold offset over the root of each device's fin count. The retimer, reference buffer and output buffer figures come from `.ci/run` on a clean clone of commit 2ab7532.
+The DCO, TDC and counter figures come from the normal-load runs of `make wireload` on commit 486da18 (`signoff sim` of the `dco`, `tdc` and `counter` benches in a copy of the tracked files). The mismatch rows come from `signoff sim signoff/pll.toml tdc_mismatch --corner C` on commit a8f8d87, at each corner's own temperature, with eight fixed seeds of a 20 mV threshold offset over the root of each device's fin count. The retimer, reference buffer and output buffer figures come from `.ci/run` on a clean clone of commit 2ab7532, and the clean-clone CI of 0cd4fbb, whose blocks are the same, gave the same worst figures.
 
 The DCO's fine bank has 127 thermometer units, each a one-fin pmos varactor with its gate on a ring node and its source and drain on its FINE line, so no plate floats and the step shrinks where the ring is most sensitive. The band bank's upper bits are built from 16-unit cells on every node, so that each bit keeps its weight under any wire load. The tuning curves below come from `make dco_sweep` on commit afa1e65, with every band at both fine limits (``doc/dco_sweep.rst``).
 
@@ -67,7 +67,7 @@ The plan's budgets are held too: DCO all codes off at least 4.95 GHz at ss and 1
 
 ### Doubled wire loads (schematic, `make wireload`)
 
-No analog block is drawn, so the 0.15 fF wire load on every local net stands in for the layout, and `make wireload` doubles it to stand in for an extraction. Every DCO, TDC and counter row is met with both loads at tt, ss and ff, at 0 and 100 C. The whole table, with each row's margin under both loads, is in `doc/wireload.md`, from `make wireload` on commit 486da18.
+No analog block is drawn, so the 0.15 fF wire load on every local net stands in for the layout, and `make wireload` doubles it to stand in for an extraction. It runs `signoff run` in two copies of the tracked files, one with every `cwire` default of the blocks, decks and bench scripts doubled, and tabulates the two reports. Every DCO, TDC and counter row passed with both loads at tt, ss and ff, at 0 and 100 C, by signoff's verdict. The whole table is in `doc/wireload.md`, from `make wireload` on commit 08d88e2, whose blocks and decks are those of this design.
 
 | figure | limit | normal loads, worst point | doubled loads, worst point |
 |---|---|---|---|
@@ -97,7 +97,7 @@ The retimer sweep runs the reference buffer, TDC, retimer and counter on transis
 | count errors | 0 (project) | 0 of 33 | 0 of 34 | 0 of 34 |
 | CPU minutes of ngspice | | 3.4 | 3.0 | 7.7 |
 
-These figures come from `.ci/run` on a clean clone of commit 2ab7532. `make retimer_sweep_full` spaces the phases one tap apart over the whole period at both words. Its record, ``doc/retimer_sweep_full.rst``, is from commit 0ea750e and predates both the sweep's B sources and the retrimmed reference buffer, which moved SKEW by -0.25, -0.90 and +0.74 taps at tt, ss and ff, so it has to be rerun before it describes this design.
+These figures come from `.ci/run` on a clean clone of commit 2ab7532, and the clean-clone CI of 0cd4fbb gave the same. `make retimer_sweep_full` spaces the phases one tap apart over the whole period at both words. Its record, ``doc/retimer_sweep_full.rst``, is from commit 0ea750e and predates both the sweep's B sources and the retrimmed reference buffer, which moved SKEW by -0.25, -0.90 and +0.74 taps at tt, ss and ff, so it has to be rerun before it describes this design.
 
 ### Model (`model` bench: parameters measured on the schematic, figures from the model)
 
@@ -105,12 +105,20 @@ These figures come from `.ci/run` on a clean clone of commit 2ab7532. `make reti
 |---|---|---|---|---|
 | tracking bandwidth, FCW 12 to 18 | 12 to 18 MHz | 14.59 to 15.87 MHz | 15.13 to 16.13 MHz | 15.02 to 15.55 MHz |
 | peaking | below 2 dB | 0.92 dB | 0.91 dB | 0.91 dB |
-| cold lock, worst of 7 words and 8 seeds | within 2 us | 0.908 us | 0.960 us | 0.824 us |
-| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.204 us | 0.120 us | 0.176 us |
+| cold lock, worst of 7 words and 8 seeds | within 2 us | 0.896 us | 0.960 us | 0.824 us |
+| relock after 20 C in standby, worst word | within 0.4 us (0.2 us stretch) | 0.172 us | 0.108 us | 0.228 us (stretch missed) |
 | change to a word locked before | within 0.4 us (stretch) | 0.064 us | 0.068 us | 0.064 us |
 | random jitter estimate, 10 kHz to 100 MHz at 4.5 GHz | below 5 ps rms (4 ps stretch) | | 2.03 ps | |
+| tracking bandwidth at both ends of a 0 to 100 C drift in lock | 12 to 18 MHz (project) | 14.14 to 17.11 MHz | 14.89 to 16.15 MHz | 13.59 to 17.01 MHz |
+| peaking at both ends of the drift | below 2 dB (project) | 0.93 dB | 0.91 dB | 0.95 dB |
+| lock error at both ends of the drift | at most 2 TDC steps (project) | 0.80 steps | 1.46 steps | 1.43 steps |
+| cycles with LOCKED clear during the drift | none (project) | 0 | 0 | 0 |
 
-These figures come from `.ci/run` on a clean clone of commit 2ab7532. The model bench measures the DCO, TDC and retimer at its corner, takes SKEW, the flip and the TDC offset from the split retimer search, and runs the model with the corner's band table, 127-unit fine gain and tap table. On wake the logic hops whole band steps until the integral left would put FINE at least 16 LSB (an eighth of the range) inside either end, so every word relocks. The relock stretch of 0.2 us is missed by 4 ns at tt, where acquisition still has to pull in the part of the wake error that the whole band steps leave. The jitter estimate runs at ss only, where its row is.
+These figures come from `.ci/run` on a clean clone of commit 0cd4fbb. The model bench measures the DCO, TDC and retimer at its corner, takes SKEW, the flip and the TDC offset from the split retimer search, and runs the model with the corner's band table, 127-unit fine gain and tap table. The jitter estimate runs at ss only, where its row is.
+
+On wake the logic counts the phase gained over 8 cycles at the frozen codes and hops whole band steps until the integral left would put FINE at least 16 LSB (an eighth of the range) inside either end. A hop of two or more bands leaves out its last step, counts again at the new band and then takes the last step from that count, because a step that carries into a high band bit is up to 1.44 times BAND_STEP in the measured banks. At ff every word hops two to four bands and pays for the second count (about 11 cycles), so the relock stretch of 0.2 us is missed there, while the relock row of 0.4 us is met at every corner.
+
+The drift case locks the model at FCW 12 and 18 at one end of 0 to 100 C and ramps the DCO and the TDC taps, each with its temperature coefficient measured at the corner, to the other end at 0.1 C/us and back, with G and alpha_N held. The taps move 8.4 to 8.7 % over the range, and the loop gain moves by at most 8 % from its calibrated value, so alpha_N is held in tracking and never dithered. After every tracking band hop the logic trims the integral on the second filter step from the phase change that the new band made, because a hop across a band carry moves the frequency by up to 1.6 times BAND_STEP, which would otherwise hold the phase beyond the loss window for four samples.
 
 ### Random jitter estimate (schematic sensitivities, shaped by the model)
 
@@ -131,27 +139,30 @@ The figures come from `.ci/run` on a clean clone of commit 2ab7532 (254 CPU-seco
 
 ### Closed loop (schematic, logic cosimulated, FCW 18)
 
-The loop bench takes the specification's two-run form. Ten reference cycles run on transistors, started in lock at the corner's measured codes, with the reference advanced after the first sample so that a sample in acquisition lands in the count flip. A settling run then closes the same controller around stand-ins of every block, fitted to the corner's DCO, TDC and retimer runs, for 16 samples, and gives the lock error and spur over the last 8.
+The loop bench takes the specification's two-run form. Thirteen reference cycles run on transistors in the tracking gear, started in lock at the corner's measured codes. The acquisition and middle gears are left out of this run, because the preset codes already hold the frequency. The reference is advanced after the first sample by 0.5 to 0.8 UI, so that a later sample lands in the count flip and must be replaced by its prediction. The model replays the run from the same codes, first phase error, step and start-run drift. One loop gain is fitted to each phase-error sequence over samples 4 to 13, with the frequency offset taken from the start run rather than fitted, and the two gains must agree within 10 %.
+
+A settling run then closes the same controller around stand-ins of every block for 16 samples, through the acquisition and middle gears, and gives the lock error and spur over the last 8. The stand-ins are fitted to the corner wherever a parameter bears on those figures. The DCO's period, band and fine steps and DCO_T duty cycle come from the scans and the start run, and the TDC tap from the line run. The TDC clock and FREF_R delays are set so that the stand-ins give the transistors' TDC offset and retimer instant, and the counter's stage delay gives the settle time that the transistor counter showed in the loop run. The buffers' common delays, the flops' clock-to-output delays and the bridges stay generic, because the figures come from differences of edges that they move alike, and the controller captures every output 2 ns after its clock. The bench log names the source of each parameter.
 
 | figure | run | limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | count errors | transistors | none (project) | 0 | 0 | 0 |
 | corrections of the wrong sign | transistors | none (project) | 0 | 0 | 0 |
-| lock error, last 4 of 10 samples | transistors | at most 2 TDC steps (project) | 1.37 steps | 0.73 steps | 1.48 steps |
-| lock point, last 4 samples | transistors | 0.6 UI within 2 TDC steps (project) | 0.595 UI | 0.625 UI | 0.602 UI |
+| lock error, last 4 of 13 samples | transistors | at most 2 TDC steps (project) | 1.63 steps | 1.60 steps | 1.69 steps |
+| lock point, last 4 samples | transistors | 0.6 UI within 2 TDC steps (project) | 0.630 UI | 0.638 UI | 0.624 UI |
 | samples replaced by the prediction | transistors | at least 1 (project) | 1 | 1 | 1 |
-| step after the advance | transistors | 0.5 to 0.8 UI | 0.522 UI | 0.495 UI (0.005 UI under) | 0.537 UI |
-| model against transistors, RMS over 9 samples | transistors | at most 20 % of the step | 6.3 % | 7.8 % | 10.6 % |
+| step after the advance | transistors | 0.5 to 0.8 UI | 0.546 UI | 0.547 UI | 0.625 UI |
+| model against transistors, RMS over samples 4 to 13 | transistors | at most 20 % of the step | 3.8 % | 10.3 % | 5.6 % |
+| model loop gain against the transistors' | transistors | at most 10 % (project) | 0.5 % | 4.2 % | 2.0 % |
 | analog power in lock | transistors | below 32 mW with the logic | 0.66 mW | 0.51 mW | 0.87 mW |
-| lock error, last 8 of 16 samples | settling, stand-ins | at most 2 TDC steps | 0.57 steps | 0.71 steps | 0.53 steps |
-| reference spur at 4.5 GHz | settling, stand-ins | below -30 dBc | -56.5 dBc | -58.9 dBc | -60.8 dBc |
-| time points of the transistor runs, CPU minutes of the bench | | | 19,435, 20.3 | 18,847, 18.1 | 36,533, 36.5 |
+| lock error, last 8 of 16 samples | settling, stand-ins | at most 2 TDC steps | 0.57 steps | 0.71 steps | 0.51 steps |
+| reference spur at 4.5 GHz | settling, stand-ins | below -30 dBc | -56.5 dBc | -73.6 dBc | -61.1 dBc |
+| time points of the transistor runs, CPU minutes of the bench | | | 25,474, 27.4 | 24,687, 24.3 | 47,959, 51.5 |
 
-These figures come from `.ci/run` on a clean clone of commit 2ab7532 (runs R of ``doc/loop_bringup.rst``). The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop, and then runs the loop from the register writes to the tenth sample. The model is replayed on the same codes, step and gear schedule, with its corner file built from the bench's own block runs. At ff the start run stalls at 4 ps, and both transistor runs then take a 2 ps step, so the ff bench is over its 30 CPU-minutes (`loop_time` in `signoff/pending`). The figures are noiseless, so the lock errors and spurs show quantisation and settling only. The step after the advance is the first phase error that the advance leaves, and the advance itself lies in 0.5 to 0.8 UI at every corner (0.505, 0.505 and 0.585 UI).
+These figures come from `.ci/run` on a clean clone of commit 0cd4fbb. The bench finds the band and the corner's SKEW, wakes the DCO at the preset codes once without the loop to measure its drift over four cycles, and then runs the loop from the register writes to the thirteenth sample. The model's corner file is built from the bench's own block runs. At ff the start run stalls at 4 ps, and both transistor runs then take a 2 ps step, so the ff bench is over its 30 CPU-minutes (`loop_time` in `signoff/pending`). The figures are noiseless, so the lock errors and spurs show quantisation and settling only. The step after the advance is the first phase error that the advance leaves (advances of 0.565, 0.535 and 0.665 UI).
 
 ### Logic (`signoff sim signoff/pll.toml logic`, cocotb with Icarus around the model's plant)
 
-All 15 cases pass with the 7-bit fine word: cold lock at FCW 12 and 18 with the tap delays of ss and ff (0.77 to 0.99 us), relock after a 20 C drift at ss and ff (0.200 and 0.216 us), a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. These figures come from `.ci/run` on a clean clone of commit 2ab7532. The ss and ff corners of this bench are stand-ins with 14 and 5 ps taps and 127 fine units (``tests/cases/logic_ss.json``, ``logic_ff.json``), not measured corners.
+All 17 cases pass with the 7-bit fine word: cold lock at FCW 12 and 18 at ss and ff (0.75 to 0.90 us), relock after a 20 C drift at FCW 12 and 18 at ss and ff (0.19 to 0.26 us, with the wake hop's band count checked against the drift, three bands at ff and FCW 12), a drift over the whole of 0 to 100 C and back at 1 C/us at ss and ff with LOCKED held, a new word (0.748 us) and a word locked before (0.204 us), CAL_FAIL for a target outside the range, a target at the range edge, loss of lock and relock, a band hop under drift with LOCKED held, SLEEP and the write toggle at random offsets to FREF_L, sleep during band search, and a gear shift that must not move the tuning word. The Icarus reset test finds no unknown output. These figures come from `.ci/run` on a clean clone of commit 0cd4fbb. The ss and ff corners of this bench are the model bench's measured corner files (``tests/cases/measured_ss.json``, ``measured_ff.json``, copied into ``logic_ss.json`` and ``logic_ff.json`` by ``make logic_corners``). The narrow-range and top-band cases run on stand-ins built from the model's test corner.
 
 The phase error and lock transient below are drawn from the tt run of the single-run loop bench in `.ci/run` on a clean clone of commit 473f492 (run L of ``doc/loop_bringup.rst``, `benches/plot_loop.py` on that run's folder), 16 samples on transistors with the 63-unit DCO. They have not been redrawn for the present DCO.
 
@@ -175,12 +186,13 @@ Other targets:
 | `make tables` | sweeps the kit's devices into gm/ID and inverter-delay tables under `tables/` and prints the ss-to-ff delay ratio |
 | `make bench B=tdc C=ss` | runs one block bench at one corner (`dco`, `tdc`, `tdc_mismatch`, `counter`, `retimer`, `refbuf`, `outbuf`) |
 | `make signoff` | runs `signoff run signoff/pll.toml`, every bench at every corner |
-| `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model, with the random jitter estimate at ss |
+| `make model C=ff` | measures the model's parameters on the blocks at one corner and runs the model (with the random jitter estimate at ss), then runs the loop bench at the same corner and prints `model_error_pct` and `model_gain_error_pct` |
 | `make cocotb` | runs the self-checking logic bench, cocotb with Icarus around the model's plant |
 | `make dco_sweep` | sweeps every DCO band at both fine limits at tt, ss and ff, 0 and 100 C, writes `doc/dco_sweep.rst` and draws one tuning plot a corner |
 | `make retimer_sweep_full` | runs the retimer sweep one tap apart over the DCO period at tt, ss and ff and writes `doc/retimer_sweep_full.rst` |
 | `make plots TAP_PS=7.95` | redraws the tuning plots from the last `make dco_sweep` and the loop plots from the last `make loop` run at tt |
-| `make wireload JOBS=6` | reruns the DCO, TDC and counter benches at tt, ss and ff with normal and with doubled wire loads, each in a copy of the tracked files, writes the table to `doc/wireload.md`, and fails where a row is missed with either load |
+| `make wireload JOBS=6` | runs `signoff run --only spec` on the DCO, TDC and counter benches in two copies of the tracked files, one with every wire load doubled, writes signoff's figures and verdicts to `doc/wireload.md`, and fails where signoff fails a row or a bench's figures do not move |
+| `make logic_corners` | runs the model bench at ss and ff and copies its corner files into the logic bench's ss and ff cases (`tests/cases/measured_*.json`, `logic_ss.json`, `logic_ff.json`), which a test requires after every change of `analog/dco.sp` |
 | `make crossings` | runs the shortest bench of every block at the four crossings of process, supply, temperature and capacitors, one `signoff sim` run each, and writes `doc/crossings.rst` (`CROSSING_BENCHES="counter retimer"` runs some) |
 | `make datasheet` | not built yet, and fails with a message |
 
@@ -197,7 +209,7 @@ Each sign-off also plants these faults in a copy of the project and expects the 
 | `gear_rescale` | gear shift without the integral rescale | `logic_bench` |
 | `tdc_falling_edge` | TDC comparators clocked on the falling edge of FREF_T | `tdc_step`, with `signoff run --release` only, because it reruns the TDC bench at six points |
 
-A clean-clone `.ci/run` of commit 2ab7532 took 52.5 minutes of wall time and 163 CPU-minutes on 8 cores, tests and faults included, and ended in SIGNOFF OPEN with only the flow's rows failing. The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18: the loop and model benches with the split search of `benches/skew_parts.py` (the count's flip without the TDC, and a short TDC deck), the retimer sweep bench with the full search on all four blocks, whose points over the DCO period it also judges.
+A clean-clone `.ci/run` of commit 0cd4fbb took 73.6 minutes of wall time and 221 CPU-minutes on 8 cores, tests and faults included, and ended in SIGNOFF OPEN with only the flow's rows failing. The loop bench at ff (51.5 CPU-minutes) sets the wall time, and both figures stand in `signoff/pending` against the 30-minute aim and the 200 CPU-minute goal. The flow fault (synthesis at the fast corner only) waits for the flow script. Every bench makes its own runs, so the loop, model and retimer sweep benches each search for SKEW at FCW 18: the loop and model benches with the split search of `benches/skew_parts.py` (the count's flip without the TDC, and a short TDC deck), the retimer sweep bench with the full search on all four blocks, whose points over the DCO period it also judges.
 
 ## Layout of the repository
 
