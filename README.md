@@ -133,7 +133,7 @@ The jitter row is judged on an estimate, because ngspice has no periodic noise a
 | TDC delay line | 0.14 | 0.4 % |
 | estimate | 2.03 | |
 
-The figures come from `.ci/run` on a clean clone of commit 2ab7532 (254 CPU-seconds for the estimate). With the earlier 63-unit fine bank the same estimate gave 2.50 ps, of which 1.63 ps was fine-step quantisation. The reference buffer's own stages add about 0.49 ps to each edge, over its 60 fs budget, which `signoff/pending` lists.
+The figures come from `.ci/run` on a clean clone of commit 2ab7532 (254 CPU-seconds for the estimate), and the clean-clone CI of 0cd4fbb gave the same 2.03 ps (276 CPU-seconds). With the earlier 63-unit fine bank the same estimate gave 2.50 ps, of which 1.63 ps was fine-step quantisation. The reference buffer's own stages add about 0.49 ps to each edge, over its 60 fs budget, which `signoff/pending` lists.
 
 ![Phase noise by source at ss, an estimate](doc/plots/phase_noise_ss.png)
 
@@ -176,7 +176,7 @@ Two commands set everything up on a fresh machine of this kind (ngspice, Verilat
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (`C=ss` or `C=ff` for the others): ten cycles on transistors and a settling run on fitted stand-ins, with the logic cosimulated |
+| `make loop` | runs the loop bench at the typical corner (`C=ss` or `C=ff` for the others): thirteen cycles on transistors in the tracking gear and a settling run on fitted stand-ins, with the logic cosimulated |
 | `make test` | runs the tests of every measurement the project writes, and the controller's Verilator and Icarus tests |
 
 Other targets:
